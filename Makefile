@@ -1,0 +1,34 @@
+CXX ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
+BIN := build/bin
+
+.PHONY: all meas unit
+all: meas
+
+meas: $(BIN)/meas
+
+$(BIN)/meas: meas/meas.cpp meas/main.cpp meas/meas.hpp
+	mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ meas/meas.cpp meas/main.cpp
+
+$(BIN)/meas_test: meas/meas.cpp meas/meas.hpp tests/meas_test.cpp
+	mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imeas -o $@ meas/meas.cpp tests/meas_test.cpp
+
+unit: $(BIN)/meas_test $(BIN)/meas
+	$(BIN)/meas_test
+
+CORNER ?= typ
+
+.PHONY: test loop vco bench-%
+test: unit
+	signoff run signoff/enaclk.toml
+
+loop: meas
+	signoff sim signoff/enaclk.toml loop --corner $(CORNER)
+
+vco: meas
+	signoff sim signoff/enaclk.toml vco --corner $(CORNER)
+
+bench-%:
+	python3 benches/run.py benches/$*.sp --corner $(CORNER)

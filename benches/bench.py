@@ -1,0 +1,41 @@
+"""Set-up shared by the command benches: sign-off's files, or a corner of the locked limits when run by hand."""
+import os
+import pathlib
+import sys
+
+import run
+
+ROOT = run.ROOT
+STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+FAST_END = 0.25
+SLOW_HEADROOM = 0.45
+
+
+def window(vdd, points=5):
+    """Control window from the fast end (0.25 V) to vdd - 0.45 V, evenly spaced."""
+    slow = vdd - SLOW_HEADROOM
+    return [FAST_END + (slow - FAST_END) * i / (points - 1) for i in range(points)]
+
+
+def setup(corner, folder, name, netlist=None):
+    """Header, cell netlist, work folder and supply: from sign-off's environment, else from the named corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+            if not os.environ.get(key):
+                sys.exit(f"{name}: {key} is not set")
+        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+                pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+    table = run.corner_table()
+    if corner not in table:
+        sys.exit(f"{name}: no corner {corner}")
+    work = pathlib.Path(folder) if folder else ROOT / "build" / "run" / name / corner
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "header.spice").write_text(run.header(table[corner], 1))
+    if netlist is None:
+        netlist = work / "cells.spice"
+        netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "circuits").glob("*.spice"))
+                                   if path.name != "enaclk.spice"))
+    (work / ".spiceinit").write_text(run.spiceinit())
+    os.environ["SPICE_USERINIT_DIR"] = str(work)
+    return work / "header.spice", pathlib.Path(netlist), work, float(table[corner]["vdd"])

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Run one bench deck at one corner of the locked limits, outside sign-off.
+
+The deck carries no models or cells: the header of the corner, every circuit in
+circuits/ and the kit's standard cells are put in front of it, as sign-off does.
+"""
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "enaclk.limits.toml"
+
+
+def corner_table():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def header(corner, seed):
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    models = pdk / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    lines = [
+        f"* {corner['name']}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def cells():
+    stdcell = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    lines = [f".include {path}" for path in sorted((ROOT / "circuits").glob("*.spice"))]
+    lines.append(f".include {stdcell}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--dir", help="run folder (default build/run/DECK/CORNER)")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, appended as .param")
+    args = parser.parse_args()
+
+    table = corner_table()
+    if args.corner not in table:
+        sys.exit(f"run.py: no corner {args.corner} in {LIMITS.name}")
+    deck = pathlib.Path(args.deck).resolve()
+    body = deck.read_text().splitlines(keepends=True)
+    if not body:
+        sys.exit(f"run.py: {deck} is empty")
+    folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / deck.stem / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+
+    params = "".join(f".param {item}\n" for item in args.param)
+    text = body[0] + header(table[args.corner], args.seed) + params + cells() + "".join(body[1:])
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(spiceinit())
+
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), ROOT=str(ROOT))
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    log_text = (folder / "ngspice.log").read_text(errors="replace")
+    for line in log_text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().isidentifier():
+            print(line.strip())
+    failed = [line for line in log_text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or failed:
+        sys.exit(f"run.py: ngspice failed, see {folder / 'ngspice.log'}")
+
+
+if __name__ == "__main__":
+    main()
