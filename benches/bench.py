@@ -1,11 +1,13 @@
 """Set-up shared by the command benches: sign-off's files, or a corner of the locked limits when run by hand."""
 import os
 import pathlib
+import subprocess
 import sys
 
 import run
 
 ROOT = run.ROOT
+MEAS = ROOT / "build" / "bin" / "meas"
 STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FAST_END = 0.25
 SLOW_HEADROOM = 0.45
@@ -39,3 +41,16 @@ def setup(corner, folder, name, netlist=None):
     (work / ".spiceinit").write_text(run.spiceinit())
     os.environ["SPICE_USERINIT_DIR"] = str(work)
     return work / "header.spice", pathlib.Path(netlist), work, float(table[corner]["vdd"])
+
+
+def run_deck(name, header, netlist, folder):
+    """Run benches/NAME.sp with the header, the cells and the kit's standard cells in front; return the log."""
+    body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines(keepends=True)
+    text = body[0] + f".include {header}\n.include {netlist}\n.include {STDCELL}\n" + "".join(body[1:])
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log_text.splitlines()):
+        sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return log_text

@@ -11,7 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 
-MEAS = ROOT / "build" / "bin" / "meas"
 N = 20
 MOD = N // 2 - 5
 FREF = 50e6
@@ -28,7 +27,7 @@ LOCK_FREQ_ERROR = 1e-3
 
 
 def measure(*args):
-    result = subprocess.run([str(MEAS), *map(str, args)], capture_output=True, text=True)
+    result = subprocess.run([str(bench.MEAS), *map(str, args)], capture_output=True, text=True)
     if result.returncode != 0:
         sys.exit(f"loop: meas {' '.join(map(str, args))} failed: {result.stderr.strip()}")
     figures = {}
@@ -126,6 +125,7 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir")
     parser.add_argument("--netlist", help="cell netlist in place of circuits/ (development)")
+    parser.add_argument("--settle", type=float, default=SETTLE, help="run time after the phase step, s")
     parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTL", "KVCO"),
                         help="skip the curves (development)")
     args = parser.parse_args()
@@ -136,7 +136,7 @@ def main():
         band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
     else:
         import vco
-        curve = vco.curves(header, netlist, folder / "curves", range(16), bench.window(vdd))
+        curve = vco.curves(header, netlist, folder / "curves", range(16), bench.window(vdd), vdd)
         band = choose_band(curve, vdd)
         vctl, kvco = lock_point(curve, band, N * FREF)
     print(f"band = {band}")
@@ -156,7 +156,7 @@ def main():
     clr_release = target_ref - 4e-9
 
     # closed loop
-    stop = target_ref + SETTLE
+    stop = target_ref + args.settle
     waves, cpu = simulate(folder / "closed", deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop, True))
     start = stop - WINDOW_CYCLES * TREF
     first, _ = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, "--from", target_ref - 1e-9, "--to", target_ref + 2e-9)
@@ -164,7 +164,7 @@ def main():
     errors = [float(row.split()[1]) for row in listing.splitlines() if "=" not in row and row.strip()]
     spread = max(errors) - min(errors)
     freq, _ = measure("freq", waves, "v(clk_out)", "--level", vdd / 2, "--from", start, "--to", stop)
-    spur, _ = measure("spur", waves, "v(xpll.vctl)", "--fref", FREF, "--kvco", kvco, "--from", start, "--to", stop)
+    spur, _ = measure("spur", waves, "v(xpll.vctl)", "--fref", FREF, "--kvco", abs(kvco), "--from", start, "--to", stop)
     supply, _ = measure("mean", waves, "i(vdd)", "--from", start, "--to", stop)
     duty, _ = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", start, "--to", stop)
 

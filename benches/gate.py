@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Gate bench: runs benches/gate.sp and measures every pulse that reaches the converter's pin."""
+import argparse
+import subprocess
+import sys
+
+import bench
+
+OUTPUTS = ("en", "rs", "pa", "pb", "pc")
+FREQUENCIES_MHZ = (1000, 500)
+
+
+def pulses(data, column, vdd, period):
+    result = subprocess.run([str(bench.MEAS), "pulses", str(data), column, "--level", f"{vdd / 2:g}", "--period", f"{period:g}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"gate: meas pulses {data.name} {column} failed: {result.stderr.strip()}")
+    return {name.strip(): float(value) for name, value in (line.split("=", 1) for line in result.stdout.splitlines() if "=" in line)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "gate")
+
+    bench.run_deck("gate", header, netlist, folder)
+
+    shortest_high, shortest_low, count = 100.0, 100.0, 0
+    for mhz in FREQUENCIES_MHZ:
+        data = folder / f"gate_{mhz}"
+        if not data.exists():
+            sys.exit(f"gate: no waveform {data}")
+        for output in OUTPUTS:
+            figures = pulses(data, f"v(out_{output})", vdd, 1e-6 / mhz)
+            count += int(figures["pulses"])
+            shortest_high = min(shortest_high, figures["min_pulse_pct"])
+            if "min_low_pct" in figures:
+                shortest_low = min(shortest_low, figures["min_low_pct"])
+    print(f"pulses = {count}")
+    print(f"min_low_pct = {shortest_low:.2f}")
+    print(f"min_pulse_pct = {shortest_high:.2f}")
+
+
+if __name__ == "__main__":
+    main()
