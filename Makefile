@@ -20,7 +20,7 @@ unit: $(BIN)/meas_test $(BIN)/meas
 
 CORNER ?= typ
 
-.PHONY: test loop vco bench-%
+.PHONY: test loop vco plots bench-%
 test: unit
 	signoff run signoff/enaclk.toml
 
@@ -32,3 +32,8 @@ vco: meas
 
 bench-%:
 	python3 benches/run.py benches/$*.sp --corner $(CORNER)
+
+# tuning-curve plot from a curves.csv of the vco or loop bench (needs matplotlib)
+CURVES ?= build/signoff/enaclk.sim.vco/spec/vco/typ/curves.csv
+plots:
+	python3 doc/plots/curves.py $(CURVES) "ring tuning curves, typ, schematic" doc/plots/vco_curves_typ.png

@@ -1,0 +1,153 @@
+# enaclk
+
+enaclk is the sampling-clock PLL of an 8-bit converter on an IHP SG13G2 chip.
+It multiplies a 50 MHz reference by N = 10 to 20 (even values) to 500 to
+1000 MHz in 100 MHz steps, on 1.2 V sg13_lv devices, over 1.14 to 1.26 V and
+-40 to 125 °C. The oscillator is a digitally load-controlled ring: three
+current-starved inverters whose inner nodes each carry a 4-bit binary bank of
+cap_cmim loads, switched by a band code, with a degenerated PMOS for the
+analog control. A frequency-range detector chooses the band at start-up, so
+the analog control only has to cover one band. A duty-cycle corrector and a
+glitch-free gate feed the converter's track-and-hold.
+
+```
+ ref_pad ─►buf─►┌─────┐ up/dn ┌──────┐ vctl ┌──────────────────┐ ck  ┌─────┐ ckc ┌─────────┐ clk_out
+                │ pfd ├──────►│ pump ├──┬──►│ vco: ring, banks ├──┬─►│ dcc ├────►│ clkgate ├──┬──► 250 fF
+          ┌────►└─────┘       └──▲───┘  │   └────────▲─────────┘  │  └──▲──┘     └──▲───┬──┘  │
+          │ fb               freeze  filter,         band[3:0]    │     └── sense ───┼───┼─────┘
+          │                          precharge                    │                  │en │closed
+          └──────────── divider (TSPC /2, then /5 to /10) ◄───────┘                  │   │
+                                 │ fb, slot                                          │   │
+                                 └──────────► logic (not built yet) ◄────────────────┴───┘
+                bias (beta multiplier, temperature-flattened) feeds pump, vco and dcc
+```
+
+## Results
+
+Every figure below comes from the schematic: transistors with junction areas
+and estimated wire loads. No block is drawn yet, so no figure comes from an
+extracted layout, and the loop model is not built, so no figure comes from the
+model. The last column names the run. Rows that are unmet or not built yet are
+listed in `signoff/pending` and shown here as such.
+
+| Row | Limit | typ | slow | fast | Status | Run |
+|---|---|---|---|---|---|---|
+| range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | loop bench curves at each corner (the same decks as the vco bench) |
+| range_high (MHz) | ≥ 1000 | 1604 | 1340 | 2041 | met | as above |
+| band_overlap (%) | ≥ 10 | 87.5 | 79.9 | 91.2 | met | as above |
+| lock_typical | locked = 1 | LOCK_TYP | | | LOCK_TYP_STATUS | loop bench, typ |
+| lock | locked = 1 | LOCK_TYP | LOCK_SLOW | LOCK_FAST | LOCK_STATUS | loop bench at each corner |
+| spur (dBc) | ≤ -35 | SPUR_TYP | SPUR_SLOW | SPUR_FAST | SPUR_STATUS | loop bench at each corner |
+| power (mW) | ≤ 15 | POWER_TYP | | | POWER_STATUS | loop bench, typ |
+| duty (%) | 48 to 52 | 49.6 to 50.8 | 50.1 to 50.9 | 48.6 to 50.3 | met | dcc bench (ck from a 46, 50 and 54% source at 500 and 1000 MHz) |
+| duty_mismatch (%) | 48 to 52 | DUTY_MM | | | DUTY_MM_STATUS | dcc bench, 10 mismatch samples at typ |
+| gate_pulse (%) | ≥ 40 | 50.25 | 50.34 | 50.07 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
+| bandwidth, peaking, jitter, lock time, agreement | | | | | not built | the loop model does not exist yet |
+| refloss_pulse, refloss_flag | | | | | not built | needs the reference-loss logic |
+| logic_bench, logic_reset, slack, violations | | | | | not built | needs the logic and its flow |
+
+The project's own rows, for findings of the design review that no locked row
+holds:
+
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | divider bench, every modulus at 2 GHz and 1 GHz with changes of M |
+| pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | pump bench, sourcing against sinking over the control window |
+| pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | pump bench, frozen at the window's ends |
+
+Closed-loop figures at each corner (loop bench, schematic):
+
+LOOP_TABLE
+
+Ring figures with the corrector's load (loop bench curves, schematic). k is
+(1/f)·df/dvctl, s the ratio of a band's frequency at the window's slow end to
+its fast end, and r the largest ratio of adjacent bands.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band 0 at the fast end (MHz) | 1604 | 1340 | 2041 |
+| band 15 at the slow end (MHz) | 199 | 181 | 249 |
+| s, largest | 0.44 | 0.53 | 0.39 |
+| r, largest | 1.18 | 1.22 | 1.16 |
+| k at the fast end (/V) | 1.14 to 1.24 | 1.03 to 1.16 | 1.07 to 1.16 |
+| k at the slow end (/V) | 2.21 to 2.29 | 1.76 to 1.86 | 2.45 to 2.52 |
+
+![tuning curves at typ](doc/plots/vco_curves_typ.png)
+
+Block figures from the block benches (schematic, `make bench-NAME CORNER=...`):
+
+| Block | Figure | typ | slow | fast |
+|---|---|---|---|---|
+| bias | icore (µA) | 50.3 | 46.8 | 54.5 |
+| bias | icore at 125 °C over -40 °C | 1.00 | 0.97 | 1.03 |
+| bias | own supply current (µA) | 38.7 | 40.3 | 39.6 |
+| pump | current (µA) | 3.60 | 3.60 | 3.61 |
+| precharge | ready after pre, from vdd (ns) | 80 | 110 | 59 |
+| precharge | fast end, settled (V) | 0.250 | 0.238 | 0.263 |
+| pfd | up and dn width at zero error (ps) | 326 | 454 | 239 |
+| divider | supply at 1 GHz, M = 10 (µA) | 66 | 61 | 71 |
+| clkgate | out rise into 250 fF, 20 to 80% (ps) | 49 | 68 | 36 |
+| ring | drift at band 8, mid-window, -40 to 125 °C, ideal icore | ±8.2% | ±9.9% | ±6.5% |
+
+The ring's raw duty (39 to 51% at the slow and fast corners) is outside the
+plan's 50 ± 4%, its drift over temperature is over the ±8% budget, and its k
+doubles across the control window. These are listed in `signoff/pending`.
+
+## Use
+
+The closed loop at the typical corner, printing its figures (about an hour of
+CPU on one core):
+
+    make loop
+
+The project's own tests, then the whole sign-off:
+
+    make test
+
+`make vco CORNER=slow` runs the tuning curves at one corner, and
+`make bench-pfd CORNER=fast` runs one block bench (`benches/NAME.sp`) at one
+corner outside sign-off.
+
+The project needs these tools on the machine: ngspice (45), the IHP SG13G2
+PDK under `PDK_ROOT`, g++ with C++17, python3 with numpy, and `signoff`, the
+sign-off command that runs every bench at the corners of
+`signoff/enaclk.limits.toml` and holds each figure to the specification. Only
+a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failed item is on the open list, `signoff/pending`. `.ci/run` installs
+what is missing from the distribution and runs `make test`.
+
+## Closed loop
+
+The `loop` bench (`benches/loop.py`) runs at each corner of the locked limits.
+It first measures the ring's tuning curves at the corner, and emulates the band
+search on them: the chosen band is the slowest whose frequency at the control
+window's fast end (0.25 V) is at least (1 + 5/32)·N·f_ref. vctl and vint are
+preset to the point where that band's curve crosses 1000 MHz. A short run with
+the PFD cleared gives the phase of fb, and the reference is then started so
+that its first compared edge leads fb by 1 ns. The whole transistor loop runs
+at N = 20 for LOOP_SETTLE µs after that edge. Every analog block is
+transistors, the logic's static settings enter through kit buffers, the
+reference comes from a 1.2 V source with 100 ps edges through 200 Ω into the
+IP's input buffer, and clk_out drives 250 fF.
+
+The loop is taken as locked when, over the last 16 reference cycles, the
+phase error between ref and fb at the PFD never exceeds 100 ps, varies by at
+most 20 ps, and the mean output frequency is within 0.1% of 1000 MHz. The spur
+is computed from the amplitude A1 of the 50 MHz component of vctl over the
+same cycles and the band's measured gain Kvco at the lock point, as the
+narrow-band FM sideband 20·log10(Kvco·A1/(2·f_ref)). Power is the mean supply
+current of every block over the same cycles times vdd, with the kit buffers at
+the logic boundary on their own supply.
+
+CPU_TABLE
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written subcircuit per block, and the top `enaclk.spice` |
+| `benches/` | block benches (plain ngspice decks) and the sign-off command benches `vco.py` and `loop.py` |
+| `meas/` | the measurement tool (C++): edges, frequency, phase error, ripple and spur, duty, pulse widths |
+| `tests/` | unit tests of the measurement tool, and their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `doc/` | the design review table and notes on design failures (`doc/failures/`) |
