@@ -38,14 +38,19 @@ def measure(*args):
     return figures, result.stdout
 
 
-def choose_band(curve, vdd):
-    """The search: the slowest band that runs at least the margin above N*fref at the window's fast end."""
+def search_band(header, netlist, folder, vdd):
+    """The band search of the logic: MSB first, a bit stays set if the band still runs at least
+    the margin above N*fref at the window's fast end."""
+    import vco
     threshold = (1 + MARGIN) * N * FREF
-    fast = {band: freq for band, vctl, freq in curve if abs(vctl - bench.FAST_END) < 1e-6}
-    passing = [band for band, freq in fast.items() if freq >= threshold]
-    if not passing:
-        sys.exit(f"loop: no band reaches {threshold / 1e6:.0f} MHz at the window's fast end")
-    return max(passing)
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        (_, _, freq), = vco.curves(header, netlist, folder / f"search{bit}", [trial], [bench.FAST_END], vdd)
+        print(f"search_band{trial:02d}_mhz = {freq / 1e6:.1f}")
+        if freq >= threshold:
+            code = trial
+    return code
 
 
 def lock_point(curve, band, target):
@@ -58,7 +63,7 @@ def lock_point(curve, band, target):
     sys.exit(f"loop: band {band} does not reach {target / 1e6:.0f} MHz inside the control window")
 
 
-def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop, save_all):
+def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     mods = [(MOD >> bit) & 1 for bit in (2, 1, 0)]
     level = lambda bit: f"{vdd * bit:g}"
@@ -136,8 +141,8 @@ def main():
         band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
     else:
         import vco
-        curve = vco.curves(header, netlist, folder / "curves", range(16), bench.window(vdd), vdd)
-        band = choose_band(curve, vdd)
+        band = search_band(header, netlist, folder, vdd)
+        curve = vco.curves(header, netlist, folder / "curve", [band], bench.window(vdd), vdd)
         vctl, kvco = lock_point(curve, band, N * FREF)
     print(f"band = {band}")
     print(f"vctl_preset_v = {vctl:.4f}")
@@ -145,7 +150,7 @@ def main():
 
     # fb phase with the pump held off
     probe_ref = 20e-9
-    waves, _ = simulate(folder / "probe", deck(header, netlist, vdd, band, vctl, probe_ref, 1e-6, 160e-9, False))
+    waves, _ = simulate(folder / "probe", deck(header, netlist, vdd, band, vctl, probe_ref, 1e-6, 160e-9))
     fb_edges = [float(x) for x in measure("edges", waves, "v(xpll.fb)", "--level", vdd / 2, "--from", 100e-9)[1].split()]
     ref_edges = [float(x) for x in measure("edges", waves, "v(xpll.ref)", "--level", vdd / 2)[1].split()]
     if not fb_edges or not ref_edges:
@@ -157,7 +162,7 @@ def main():
 
     # closed loop
     stop = target_ref + args.settle
-    waves, cpu = simulate(folder / "closed", deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop, True))
+    waves, cpu = simulate(folder / "closed", deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop))
     start = stop - WINDOW_CYCLES * TREF
     first, _ = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, "--from", target_ref - 1e-9, "--to", target_ref + 2e-9)
     last, listing = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, "--from", start, "--to", stop, "--list")
@@ -175,7 +180,7 @@ def main():
     print(f"phase_max_abs_ps = {last['phase_max_abs_s'] * 1e12:.2f}")
     print(f"phase_spread_ps = {spread * 1e12:.2f}")
     print(f"fout_mhz = {freq['freq_hz'] / 1e6:.4f}")
-    print(f"duty_raw_pct = {duty['duty_pct']:.2f}")
+    print(f"duty_out_pct = {duty['duty_pct']:.2f}")
     print(f"ripple_fund_mv = {spur['ripple_fund_v'] * 1e3:.4f}")
     print(f"spur_dbc = {spur['spur_dbc']:.2f}")
     print(f"power_mw = {-supply['mean'] * vdd * 1e3:.3f}")

@@ -32,7 +32,7 @@ listed in `signoff/pending` and shown here as such.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | loop bench curves at each corner (the same decks as the vco bench) |
+| range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | vco bench decks at each corner (development run of all 16 bands) |
 | range_high (MHz) | ≥ 1000 | 1604 | 1340 | 2041 | met | as above |
 | band_overlap (%) | ≥ 10 | 87.5 | 79.9 | 91.2 | met | as above |
 | lock_typical | locked = 1 | LOCK_TYP | | | LOCK_TYP_STATUS | loop bench, typ |
@@ -40,7 +40,7 @@ listed in `signoff/pending` and shown here as such.
 | spur (dBc) | ≤ -35 | SPUR_TYP | SPUR_SLOW | SPUR_FAST | SPUR_STATUS | loop bench at each corner |
 | power (mW) | ≤ 15 | POWER_TYP | | | POWER_STATUS | loop bench, typ |
 | duty (%) | 48 to 52 | 49.6 to 50.8 | 50.1 to 50.9 | 48.6 to 50.3 | met | dcc bench (ck from a 46, 50 and 54% source at 500 and 1000 MHz) |
-| duty_mismatch (%) | 48 to 52 | DUTY_MM | | | DUTY_MM_STATUS | dcc bench, 10 mismatch samples at typ |
+| duty_mismatch (%) | 48 to 52 | 48.4 to 51.9 over 10 samples | | | met | dcc bench, 10 mismatch samples at typ |
 | gate_pulse (%) | ≥ 40 | 50.25 | 50.34 | 50.07 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
 | bandwidth, peaking, jitter, lock time, agreement | | | | | not built | the loop model does not exist yet |
 | refloss_pulse, refloss_flag | | | | | not built | needs the reference-loss logic |
@@ -119,13 +119,15 @@ what is missing from the distribution and runs `make test`.
 ## Closed loop
 
 The `loop` bench (`benches/loop.py`) runs at each corner of the locked limits.
-It first measures the ring's tuning curves at the corner, and emulates the band
-search on them: the chosen band is the slowest whose frequency at the control
-window's fast end (0.25 V) is at least (1 + 5/32)·N·f_ref. vctl and vint are
-preset to the point where that band's curve crosses 1000 MHz. A short run with
+It first runs the band search of the logic on the ring at that corner: from
+the most significant bit down, a trial bit stays set if the band still runs at
+least (1 + 5/32)·N·f_ref at the control window's fast end (0.25 V), so the
+chosen band is the slowest that does. The chosen band's tuning curve is then
+measured over the window, and vctl and vint are preset to the point where it
+crosses 1000 MHz. A short run with
 the PFD cleared gives the phase of fb, and the reference is then started so
 that its first compared edge leads fb by 1 ns. The whole transistor loop runs
-at N = 20 for LOOP_SETTLE µs after that edge. Every analog block is
+at N = 20 for 2.5 µs after that edge. Every analog block is
 transistors, the logic's static settings enter through kit buffers, the
 reference comes from a 1.2 V source with 100 ps edges through 200 Ω into the
 IP's input buffer, and clk_out drives 250 fF.
@@ -140,6 +142,21 @@ current of every block over the same cycles times vdd, with the kit buffers at
 the logic boundary on their own supply.
 
 CPU_TABLE
+
+The loop was closed on behavioural stand-ins first (`benches/dev/`, run through
+`benches/loop.py --netlist` with a preset band and vctl) and the blocks were
+then swapped for transistors. These development runs at typ, with the same
+1 ns phase step, gave:
+
+| Run | Transistor blocks | Run time | First error | Last error | locked | CPU |
+|---|---|---|---|---|---|---|
+| all behavioural | none (kit buffers only) | 5 µs | 1001 ps | -10.4 ps | 1 | 739 s |
+| mixed | bias, pfd, pump, filter, precharge, divider | 2.5 µs | 1000 ps | -46.1 ps | 1 | 2025 s |
+| whole | every block | 2.5 µs | see above | | | |
+
+The whole-transistor run showed that the corrector's stages load the ring's
+virtual supply (`doc/failures/loop-vring-load.md`), so the tuning curves are
+taken with the corrector in place.
 
 ## Layout of the project
 
