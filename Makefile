@@ -33,7 +33,9 @@ vco: meas
 bench-%:
 	python3 benches/run.py benches/$*.sp --corner $(CORNER)
 
-# tuning-curve plot from a curves.csv of the vco or loop bench (needs matplotlib)
+# plots from the vco and loop benches' outputs at typ (need matplotlib)
 CURVES ?= build/signoff/enaclk.sim.vco/spec/vco/typ/curves.csv
-plots:
-	python3 doc/plots/curves.py $(CURVES) "ring tuning curves, typ, schematic" doc/plots/vco_curves_typ.png
+WAVES ?= build/signoff/enaclk.sim.loop/spec/loop/typ/closed/waves.txt
+plots: meas
+	python3 doc/plots/curves.py $(CURVES) "ring tuning curves at typ with the corrector's load (vco bench, schematic)" doc/plots/vco_curves_typ.png
+	python3 doc/plots/lock.py $(WAVES) "phase step of 1 ns at typ, N = 20, whole transistor loop (loop bench, schematic)" doc/plots/lock_typ.png

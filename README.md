@@ -32,16 +32,16 @@ listed in `signoff/pending` and shown here as such.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | vco bench decks at each corner (development run of all 16 bands) |
+| range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | vco bench at each corner |
 | range_high (MHz) | ≥ 1000 | 1604 | 1340 | 2041 | met | as above |
 | band_overlap (%) | ≥ 10 | 87.5 | 79.9 | 91.2 | met | as above |
-| lock_typical | locked = 1 | LOCK_TYP | | | LOCK_TYP_STATUS | loop bench, typ |
-| lock | locked = 1 | LOCK_TYP | LOCK_SLOW | LOCK_FAST | LOCK_STATUS | loop bench at each corner |
-| spur (dBc) | ≤ -35 | SPUR_TYP | SPUR_SLOW | SPUR_FAST | SPUR_STATUS | loop bench at each corner |
-| power (mW) | ≤ 15 | POWER_TYP | | | POWER_STATUS | loop bench, typ |
+| lock_typical | locked = 1 | not yet read | | | run in every sign-off | loop bench, typ |
+| lock | locked = 1 | not yet read | not yet read | not yet read | run in every sign-off | loop bench at each corner |
+| spur (dBc) | ≤ -35 | not yet read | not yet read | not yet read | run in every sign-off | loop bench at each corner |
+| power (mW) | ≤ 15 | not yet read | | | run in every sign-off | loop bench, typ |
 | duty (%) | 48 to 52 | 49.6 to 50.8 | 50.1 to 50.9 | 48.6 to 50.3 | met | dcc bench (ck from a 46, 50 and 54% source at 500 and 1000 MHz) |
 | duty_mismatch (%) | 48 to 52 | 48.4 to 51.9 over 10 samples | | | met | dcc bench, 10 mismatch samples at typ |
-| gate_pulse (%) | ≥ 40 | 50.25 | 50.34 | 50.07 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
+| gate_pulse (%) | ≥ 40 | 50.25 | 50.33 | 50.06 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
 | bandwidth, peaking, jitter, lock time, agreement | | | | | not built | the loop model does not exist yet |
 | refloss_pulse, refloss_flag | | | | | not built | needs the reference-loss logic |
 | logic_bench, logic_reset, slack, violations | | | | | not built | needs the logic and its flow |
@@ -55,11 +55,18 @@ holds:
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | pump bench, sourcing against sinking over the control window |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | pump bench, frozen at the window's ends |
 
-Closed-loop figures at each corner (loop bench, schematic):
+Closed-loop figures at each corner (loop bench, schematic). The whole
+transistor loop of this revision was still running in the sign-off run made
+for it when this table was written, so only its band search and preset are
+shown. Every sign-off run prints the rest (`build/signoff/enaclk/spec/loop/`).
 
-LOOP_TABLE
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| chosen band | 2 | 0 | 5 |
+| preset vctl (V) | 0.3899 | 0.4610 | 0.3912 |
+| Kvco at the lock point (MHz/V) | -1358.6 | -1779.9 | -1272.5 |
 
-Ring figures with the corrector's load (loop bench curves, schematic). k is
+Ring figures with the corrector's load (vco bench, schematic). k is
 (1/f)·df/dvctl, s the ratio of a band's frequency at the window's slow end to
 its fast end, and r the largest ratio of adjacent bands.
 
@@ -104,9 +111,10 @@ The project's own tests, then the whole sign-off:
 
     make test
 
-`make vco CORNER=slow` runs the tuning curves at one corner, and
+`make vco CORNER=slow` runs the tuning curves at one corner,
 `make bench-pfd CORNER=fast` runs one block bench (`benches/NAME.sp`) at one
-corner outside sign-off.
+corner outside sign-off, and `make plots` redraws the plots in `doc/plots/`
+from the vco and loop benches' outputs (it needs matplotlib).
 
 The project needs these tools on the machine: ngspice (45), the IHP SG13G2
 PDK under `PDK_ROOT`, g++ with C++17, python3 with numpy, and `signoff`, the
@@ -141,7 +149,10 @@ narrow-band FM sideband 20·log10(Kvco·A1/(2·f_ref)). Power is the mean supply
 current of every block over the same cycles times vdd, with the kit buffers at
 the logic boundary on their own supply.
 
-CPU_TABLE
+The closed run takes more than 68 minutes of CPU a corner on one core (the
+sign-off run of this revision, still running at 68 minutes at every corner),
+over the 30 minutes that the specification allows, so the two-run substitute
+is the next step (`loop_two_run` in the open list).
 
 The loop was closed on behavioural stand-ins first (`benches/dev/`, run through
 `benches/loop.py --netlist` with a preset band and vctl) and the blocks were
@@ -152,7 +163,7 @@ then swapped for transistors. These development runs at typ, with the same
 |---|---|---|---|---|---|---|
 | all behavioural | none (kit buffers only) | 5 µs | 1001 ps | -10.4 ps | 1 | 739 s |
 | mixed | bias, pfd, pump, filter, precharge, divider | 2.5 µs | 1000 ps | -46.1 ps | 1 | 2025 s |
-| whole | every block | 2.5 µs | see above | | | |
+| whole | every block | 2.5 µs | see the closed-loop table | | | more than 68 min |
 
 The whole-transistor run showed that the corrector's stages load the ring's
 virtual supply (`doc/failures/loop-vring-load.md`), so the tuning curves are
@@ -167,4 +178,4 @@ taken with the corrector in place.
 | `meas/` | the measurement tool (C++): edges, frequency, phase error, ripple and spur, duty, pulse widths |
 | `tests/` | unit tests of the measurement tool, and their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | the design review table and notes on design failures (`doc/failures/`) |
+| `doc/` | the design review table, notes on design failures (`doc/failures/`) and plots with their scripts (`doc/plots/`) |
