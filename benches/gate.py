@@ -27,7 +27,7 @@ def main():
 
     bench.run_deck("gate", header, netlist, folder)
 
-    shortest_high, shortest_low, count = 100.0, 100.0, 0
+    shortest_high, lows, count = 100.0, [], 0
     for mhz in FREQUENCIES_MHZ:
         data = folder / f"gate_{mhz}"
         if not data.exists():
@@ -37,9 +37,10 @@ def main():
             count += int(figures["pulses"])
             shortest_high = min(shortest_high, figures["min_pulse_pct"])
             if "min_low_pct" in figures:
-                shortest_low = min(shortest_low, figures["min_low_pct"])
+                lows.append(figures["min_low_pct"])
     print(f"pulses = {count}")
-    print(f"min_low_pct = {shortest_low:.2f}")
+    if lows:
+        print(f"min_low_pct = {min(lows):.2f}")
     print(f"min_pulse_pct = {shortest_high:.2f}")
 
 
