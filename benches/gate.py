@@ -27,7 +27,7 @@ def main():
 
     bench.run_deck("gate", header, netlist, folder)
 
-    shortest_high, lows, count = 100.0, [], 0
+    shortest_high, lows, count = float("inf"), [], 0
     for mhz in FREQUENCIES_MHZ:
         data = folder / f"gate_{mhz}"
         if not data.exists():
