@@ -35,10 +35,10 @@ listed in `signoff/pending` and shown here as such.
 | range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | vco bench at each corner |
 | range_high (MHz) | ≥ 1000 | 1604 | 1340 | 2041 | met | as above |
 | band_overlap (%) | ≥ 10 | 87.5 | 79.9 | 91.2 | met | as above |
-| lock_typical | locked = 1 | not yet read | | | run in every sign-off | loop bench, typ |
-| lock | locked = 1 | not yet read | not yet read | not yet read | run in every sign-off | loop bench at each corner |
-| spur (dBc) | ≤ -35 | not yet read | not yet read | not yet read | run in every sign-off | loop bench at each corner |
-| power (mW) | ≤ 15 | not yet read | | | run in every sign-off | loop bench, typ |
+| lock_typical | locked = 1 | no figure yet | | | unmet (time-out) | loop bench, typ |
+| lock | locked = 1 | no figure yet | no figure yet | no figure yet | unmet (time-out) | loop bench at each corner |
+| spur (dBc) | ≤ -35 | no figure yet | no figure yet | no figure yet | unmet (time-out) | loop bench at each corner |
+| power (mW) | ≤ 15 | no figure yet | | | unmet (time-out) | loop bench, typ |
 | duty (%) | 48 to 52 | 49.6 to 50.8 | 50.1 to 50.9 | 48.6 to 50.3 | met | dcc bench (ck from a 46, 50 and 54% source at 500 and 1000 MHz) |
 | duty_mismatch (%) | 48 to 52 | 48.4 to 51.9 over 10 samples | | | met | dcc bench, 10 mismatch samples at typ |
 | gate_pulse (%) | ≥ 40 | 50.25 | 50.33 | 50.06 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
@@ -55,10 +55,11 @@ holds:
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | pump bench, sourcing against sinking over the control window |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | pump bench, frozen at the window's ends |
 
-Closed-loop figures at each corner (loop bench, schematic). The whole
-transistor loop of this revision was still running in the sign-off run made
-for it when this table was written, so only its band search and preset are
-shown. Every sign-off run prints the rest (`build/signoff/enaclk/spec/loop/`).
+Closed-loop figures at each corner (loop bench, schematic). In the sign-off run
+made for this revision the whole transistor loop was stopped by the bench's
+100-minute time-out at every corner, past 85 minutes of CPU, so only its band
+search and preset are shown and the lock, spur and power rows have no figure
+yet. The time-out is now 110 minutes. Every sign-off run prints the rest (`build/signoff/enaclk/spec/loop/`).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -149,8 +150,8 @@ narrow-band FM sideband 20·log10(Kvco·A1/(2·f_ref)). Power is the mean supply
 current of every block over the same cycles times vdd, with the kit buffers at
 the logic boundary on their own supply.
 
-The closed run takes more than 68 minutes of CPU a corner on one core (the
-sign-off run of this revision, still running at 68 minutes at every corner),
+The closed run takes more than 85 minutes of CPU a corner on one core (the
+sign-off run of this revision, stopped by its time-out),
 over the 30 minutes that the specification allows, so the two-run substitute
 is the next step (`loop_two_run` in the open list).
 
@@ -163,7 +164,7 @@ then swapped for transistors. These development runs at typ, with the same
 |---|---|---|---|---|---|---|
 | all behavioural | none (kit buffers only) | 5 µs | 1001 ps | -10.4 ps | 1 | 739 s |
 | mixed | bias, pfd, pump, filter, precharge, divider | 2.5 µs | 1000 ps | -46.1 ps | 1 | 2025 s |
-| whole | every block | 2.5 µs | see the closed-loop table | | | more than 68 min |
+| whole | every block | 2.5 µs | not finished | | | more than 85 min |
 
 The whole-transistor run showed that the corrector's stages load the ring's
 virtual supply (`doc/failures/loop-vring-load.md`), so the tuning curves are
