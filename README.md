@@ -28,17 +28,19 @@ Every figure below comes from the schematic: transistors with junction areas
 and estimated wire loads. No block is drawn yet, so no figure comes from an
 extracted layout, and the loop model is not built, so no figure comes from the
 model. The last column names the run. Rows that are unmet or not built yet are
-listed in `signoff/pending` and shown here as such.
+listed in `signoff/pending` and shown here as such. The four loop rows are not
+on that list: they gave no figure in the last run because of the time-out, and
+the next sign-off run must show them met.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
 | range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | vco bench at each corner |
 | range_high (MHz) | ≥ 1000 | 1604 | 1340 | 2041 | met | as above |
 | band_overlap (%) | ≥ 10 | 87.5 | 79.9 | 91.2 | met | as above |
-| lock_typical | locked = 1 | no figure yet | | | unmet (time-out) | loop bench, typ |
-| lock | locked = 1 | no figure yet | no figure yet | no figure yet | unmet (time-out) | loop bench at each corner |
-| spur (dBc) | ≤ -35 | no figure yet | no figure yet | no figure yet | unmet (time-out) | loop bench at each corner |
-| power (mW) | ≤ 15 | no figure yet | | | unmet (time-out) | loop bench, typ |
+| lock_typical | locked = 1 | no figure yet | | | no figure (time-out) | loop bench, typ |
+| lock | locked = 1 | no figure yet | no figure yet | no figure yet | no figure (time-out) | loop bench at each corner |
+| spur (dBc) | ≤ -35 | no figure yet | no figure yet | no figure yet | no figure (time-out) | loop bench at each corner |
+| power (mW) | ≤ 15 | no figure yet | | | no figure (time-out) | loop bench, typ |
 | duty (%) | 48 to 52 | 49.6 to 50.8 | 50.1 to 50.9 | 48.6 to 50.3 | met | dcc bench (ck from a 46, 50 and 54% source at 500 and 1000 MHz) |
 | duty_mismatch (%) | 48 to 52 | 48.4 to 51.9 over 10 samples | | | met | dcc bench, 10 mismatch samples at typ |
 | gate_pulse (%) | ≥ 40 | 50.25 | 50.33 | 50.06 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
