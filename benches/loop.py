@@ -50,6 +50,13 @@ def search_band(header, netlist, folder, vdd):
         print(f"search_band{trial:02d}_mhz = {freq / 1e6:.1f}")
         if freq >= threshold:
             code = trial
+
+    # the search never tries band 0; the logic flags a calibration failure there
+    if code == 0:
+        (_, _, freq), = vco.curves(header, netlist, folder / "search_band0", [0], [bench.FAST_END], vdd)
+        print(f"search_band00_mhz = {freq / 1e6:.1f}")
+        if freq < threshold:
+            sys.exit(f"loop: band 0 runs {freq / 1e6:.0f} MHz at the window's fast end, under the search threshold")
     return code
 
 
