@@ -1,7 +1,6 @@
 """Set-up shared by the command benches: sign-off's files, or a corner of the locked limits when run by hand."""
 import os
 import pathlib
-import subprocess
 import sys
 
 import run
@@ -25,13 +24,13 @@ def setup(corner, folder, name, netlist=None):
         for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
             if not os.environ.get(key):
                 sys.exit(f"{name}: {key} is not set")
-        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
-                pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(), pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
 
     table = run.corner_table()
     if corner not in table:
         sys.exit(f"{name}: no corner {corner}")
-    work = pathlib.Path(folder) if folder else ROOT / "build" / "run" / name / corner
+    work = pathlib.Path(folder).resolve() if folder else ROOT / "build" / "run" / name / corner
     work.mkdir(parents=True, exist_ok=True)
     (work / "header.spice").write_text(run.header(table[corner], 1))
     if netlist is None:
@@ -40,7 +39,15 @@ def setup(corner, folder, name, netlist=None):
                                    if path.name != "enaclk.spice"))
     (work / ".spiceinit").write_text(run.spiceinit())
     os.environ["SPICE_USERINIT_DIR"] = str(work)
-    return work / "header.spice", pathlib.Path(netlist), work, float(table[corner]["vdd"])
+    return work / "header.spice", pathlib.Path(netlist).resolve(), work, float(table[corner]["vdd"])
+
+
+def ngspice(folder, deck, log, env=None):
+    """ngspice in batch on folder/deck; exit with the reason when it fails (run.ngspice)."""
+    try:
+        return run.ngspice(folder, deck, log, env)
+    except run.SimulationError as error:
+        sys.exit(str(error))
 
 
 def run_deck(name, header, netlist, folder):
@@ -48,9 +55,4 @@ def run_deck(name, header, netlist, folder):
     body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines(keepends=True)
     text = body[0] + f".include {header}\n.include {netlist}\n.include {STDCELL}\n" + "".join(body[1:])
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log_text.splitlines()):
-        sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
-    return log_text
+    return ngspice(folder, f"{name}.sp", f"{name}.log")

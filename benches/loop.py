@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner, N = 20, from a preset band and vctl with a 1 ns phase error."""
 import argparse
-import os
 import pathlib
 import resource
 import subprocess
@@ -120,13 +119,10 @@ def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
+    (folder / "waves.txt").unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    bench.ngspice(folder, "deck.sp", "ngspice.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        sys.exit(f"loop: ngspice failed in {folder}")
     if not (folder / "waves.txt").exists():
         sys.exit(f"loop: no waveform from {folder}")
     return folder / "waves.txt", cpu

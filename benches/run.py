@@ -57,6 +57,24 @@ def cells():
     return "\n".join(lines) + "\n"
 
 
+class SimulationError(Exception):
+    pass
+
+
+def ngspice(folder, deck, log, env=None):
+    """Run ngspice in batch on folder/deck with its output in folder/log, and return the log's text.
+    Raise SimulationError when ngspice exits non-zero or prints a line that starts with 'error'."""
+    folder = pathlib.Path(folder)
+    with open(folder / log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=env)
+    text = (folder / log).read_text(errors="replace")
+    failed = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or failed:
+        reason = failed[0].strip() if failed else f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice failed in {folder / log}: {reason}")
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
@@ -65,7 +83,13 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, appended as .param")
     args = parser.parse_args()
+    try:
+        run_one(args)
+    except SimulationError as error:
+        sys.exit(f"run.py: {error}")
 
+
+def run_one(args):
     table = corner_table()
     if args.corner not in table:
         sys.exit(f"run.py: no corner {args.corner} in {LIMITS.name}")
@@ -82,16 +106,14 @@ def main():
     (folder / ".spiceinit").write_text(spiceinit())
 
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), ROOT=str(ROOT))
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
-    log_text = (folder / "ngspice.log").read_text(errors="replace")
-    for line in log_text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().isidentifier():
-            print(line.strip())
-    failed = [line for line in log_text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or failed:
-        sys.exit(f"run.py: ngspice failed, see {folder / 'ngspice.log'}")
+    try:
+        ngspice(folder, "deck.sp", "ngspice.log", env)
+    finally:
+        # the figures printed before a failure are shown too; the failure still ends the run
+        for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip().isidentifier():
+                print(line.strip())
 
 
 if __name__ == "__main__":

@@ -10,8 +10,12 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MEAS = ROOT / "build" / "bin" / "meas"
-STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+sys.path.insert(0, str(ROOT / "benches"))
+import bench  # noqa: E402
+import run  # noqa: E402
+
+MEAS = bench.MEAS
+STDCELL = bench.STDCELL
 
 BANDS = list(range(16))
 POINTS = 5
@@ -33,7 +37,7 @@ class BenchError(Exception):
 
 
 def window(vdd):
-    return 0.25, vdd - 0.45
+    return bench.FAST_END, vdd - bench.SLOW_HEADROOM
 
 
 def window_points(vdd, count=POINTS):
@@ -135,10 +139,12 @@ def run_band(header, netlist, folder, band, points, vdd, environment):
     data = folder / f"band{band:02d}.dat"
     if data.exists():
         data.unlink()
-    with open(folder / f"band{band:02d}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    if result.returncode != 0 or not data.exists():
-        raise BenchError(f"ngspice failed on band {band}, see {folder / deck.name.replace('.sp', '.log')}")
+    try:
+        run.ngspice(folder, deck.name, f"band{band:02d}.log", environment)
+    except run.SimulationError as error:
+        raise BenchError(f"band {band}: {error}") from error
+    if not data.exists():
+        raise BenchError(f"band {band}: ngspice wrote no {data.name}")
     return [(band, vctl, measure_freq(data, begin, end, vdd / 2)) for vctl, (begin, end) in zip(points, windows)]
 
 
@@ -216,37 +222,14 @@ def write_csv(path, table):
             handle.write(f"{band},{vctl:.4f},{freq / 1e6:.3f}\n")
 
 
-def standalone(corner_name, folder):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import run
-
-    corner = run.corner_table()[corner_name]
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    header.write_text(run.header(corner, 1))
-    netlist = folder / "netlist.sp"
-    netlist.write_text("".join(line + "\n" for line in run.cells().splitlines() if "sg13g2_stdcell" not in line))
-    (folder / ".spiceinit").write_text(run.spiceinit())
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    return header, netlist, float(corner["vdd"]), environment
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("--dir", help="work folder (default build/run/vco/bench/CORNER)")
+    parser.add_argument("--dir", help="work folder (default build/run/vco/CORNER)")
     args = parser.parse_args()
 
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        environment = dict(os.environ)
-    else:
-        folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / "vco" / "bench" / args.corner
-        header, netlist, vdd, environment = standalone(args.corner, folder.resolve())
-    folder = folder.resolve()
+    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "vco")
+    environment = dict(os.environ)
 
     try:
         table = curves(header, netlist, folder, BANDS, window_points(vdd), vdd, environment)
