@@ -17,6 +17,7 @@ $(BIN)/meas_test: meas/meas.cpp meas/meas.hpp tests/meas_test.cpp
 
 unit: $(BIN)/meas_test $(BIN)/meas
 	$(BIN)/meas_test
+	python3 tests/loop_test.py
 
 CORNER ?= typ
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner, N = 20, from a preset band and vctl with a 1 ns phase error."""
 import argparse
+import math
 import pathlib
 import resource
 import subprocess
@@ -16,13 +17,27 @@ FREF = 50e6
 TREF = 1 / FREF
 MARGIN = 5 / 32
 PHASE_STEP = 1e-9
-SETTLE = 5e-6
+SETTLE = 2.5e-6
 WINDOW_CYCLES = 16
 
 # lock criterion over the last reference cycles
 LOCK_MAX_ERROR = 100e-12
 LOCK_SPREAD = 20e-12
 LOCK_FREQ_ERROR = 1e-3
+
+
+def lock_verdict(errors, freq_hz):
+    """Locked when every phase error of the window is within LOCK_MAX_ERROR, their spread within
+    LOCK_SPREAD, and fout within LOCK_FREQ_ERROR of N*fref. Returns (locked, max_abs, spread)."""
+    if len(errors) < WINDOW_CYCLES - 1:
+        raise ValueError(f"{len(errors)} reference edges in the lock window, at least {WINDOW_CYCLES - 1} needed")
+    if not all(map(math.isfinite, [*errors, freq_hz])) or freq_hz <= 0:
+        raise ValueError("a phase error or the output frequency is not a finite positive number")
+    max_abs = max(abs(error) for error in errors)
+    spread = max(errors) - min(errors)
+    locked = (max_abs <= LOCK_MAX_ERROR and spread <= LOCK_SPREAD
+              and abs(freq_hz / (N * FREF) - 1) <= LOCK_FREQ_ERROR)
+    return locked, max_abs, spread
 
 
 def measure(*args):
@@ -98,7 +113,8 @@ def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
         f"vclr clr 0 pwl(0 {vdd:g} {clr_release:.12e} {vdd:g} {clr_release + 100e-12:.12e} 0)",
         f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
         f"ven en 0 pwl(0 0 10n 0 10.1n {vdd:g})",
-        "vhold hold 0 0",
+        "* the logic drives the corrector's hold as the inverse of en",
+        f"vhold hold 0 pwl(0 {vdd:g} 10n {vdd:g} 10.1n 0)",
         "xpll vdd vddl 0 ref_pad clk_out band3 band2 band1 band0 mod2 mod1 mod0",
         "+ bias_en pre mid freeze clr rst en hold ref_l fb_l slot_l ready_l closed_l enaclk",
         f".ic v(xpll.vctl)={vctl:.6f} v(xpll.vint)={vctl:.6f}",
@@ -170,17 +186,18 @@ def main():
     first, _ = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, "--from", target_ref - 1e-9, "--to", target_ref + 2e-9)
     last, listing = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, "--from", start, "--to", stop, "--list")
     errors = [float(row.split()[1]) for row in listing.splitlines() if "=" not in row and row.strip()]
-    spread = max(errors) - min(errors)
     freq, _ = measure("freq", waves, "v(clk_out)", "--level", vdd / 2, "--from", start, "--to", stop)
     spur, _ = measure("spur", waves, "v(xpll.vctl)", "--fref", FREF, "--kvco", abs(kvco), "--from", start, "--to", stop)
     supply, _ = measure("mean", waves, "i(vdd)", "--from", start, "--to", stop)
     duty, _ = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", start, "--to", stop)
+    try:
+        locked, max_abs, spread = lock_verdict(errors, freq["freq_hz"])
+    except ValueError as error:
+        sys.exit(f"loop: {error}")
 
-    locked = (abs(last["phase_max_abs_s"]) <= LOCK_MAX_ERROR and spread <= LOCK_SPREAD
-              and abs(freq["freq_hz"] / (N * FREF) - 1) <= LOCK_FREQ_ERROR)
     print(f"phase_first_ps = {first['phase_first_s'] * 1e12:.1f}")
     print(f"phase_last_ps = {last['phase_last_s'] * 1e12:.2f}")
-    print(f"phase_max_abs_ps = {last['phase_max_abs_s'] * 1e12:.2f}")
+    print(f"phase_max_abs_ps = {max_abs * 1e12:.2f}")
     print(f"phase_spread_ps = {spread * 1e12:.2f}")
     print(f"fout_mhz = {freq['freq_hz'] / 1e6:.4f}")
     print(f"duty_out_pct = {duty['duty_pct']:.2f}")

@@ -28,19 +28,17 @@ Every figure below comes from the schematic: transistors with junction areas
 and estimated wire loads. No block is drawn yet, so no figure comes from an
 extracted layout, and the loop model is not built, so no figure comes from the
 model. The last column names the run. Rows that are unmet or not built yet are
-listed in `signoff/pending` and shown here as such. The four loop rows are not
-on that list: they gave no figure in the last run because of the time-out, and
-the next sign-off run must show them met.
+listed in `signoff/pending` and shown here as such.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 199 | 181 | 249 | met | vco bench at each corner |
-| range_high (MHz) | ≥ 1000 | 1604 | 1340 | 2041 | met | as above |
-| band_overlap (%) | ≥ 10 | 87.5 | 79.9 | 91.2 | met | as above |
-| lock_typical | locked = 1 | no figure yet | | | no figure (time-out) | loop bench, typ |
-| lock | locked = 1 | no figure yet | no figure yet | no figure yet | no figure (time-out) | loop bench at each corner |
-| spur (dBc) | ≤ -35 | no figure yet | no figure yet | no figure yet | no figure (time-out) | loop bench at each corner |
-| power (mW) | ≤ 15 | no figure yet | | | no figure (time-out) | loop bench, typ |
+| range_low (MHz) | ≤ 500 | 200 | 176 | 259 | met | vco bench at each corner |
+| range_high (MHz) | ≥ 1000 | 1610 | 1354 | 2058 | met | as above |
+| band_overlap (%) | ≥ 10 | 87.4 | 80.9 | 90.6 | met | as above |
+| lock_typical | locked = 1 | 1 | | | met | loop bench, typ |
+| lock | locked = 1 | 1 | 0 | 1 | unmet at slow (listed) | loop bench at each corner |
+| spur (dBc) | ≤ -35 | -63.6 | -47.3 | -62.2 | met | loop bench at each corner |
+| power (mW) | ≤ 15 | 1.74 | | | met | loop bench, typ |
 | duty (%) | 48 to 52 | 49.6 to 50.8 | 50.1 to 50.9 | 48.6 to 50.3 | met | dcc bench (ck from a 46, 50 and 54% source at 500 and 1000 MHz) |
 | duty_mismatch (%) | 48 to 52 | 48.4 to 51.9 over 10 samples | | | met | dcc bench, 10 mismatch samples at typ |
 | gate_pulse (%) | ≥ 40 | 50.25 | 50.33 | 50.06 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
@@ -57,30 +55,50 @@ holds:
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | pump bench, sourcing against sinking over the control window |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | pump bench, frozen at the window's ends |
 
-Closed-loop figures at each corner (loop bench, schematic). In the sign-off run
-made for this revision the whole transistor loop was stopped by the bench's
-100-minute time-out at every corner, past 85 minutes of CPU, so only its band
-search and preset are shown and the lock, spur and power rows have no figure
-yet. The time-out is now 110 minutes. Every sign-off run prints the rest (`build/signoff/enaclk/spec/loop/`).
+Closed-loop figures at each corner, from the loop bench run by hand at this
+revision (`python3 benches/loop.py --corner NAME`, the command that sign-off
+runs), on the schematic. The range, lock, spur and power figures in the tables
+above come from these runs and from the vco bench runs named below. Every
+sign-off run prints them again (`build/signoff/enaclk/spec/loop/`).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | chosen band | 2 | 0 | 5 |
-| preset vctl (V) | 0.3899 | 0.4610 | 0.3912 |
-| Kvco at the lock point (MHz/V) | -1358.6 | -1779.9 | -1272.5 |
+| preset vctl (V) | 0.3904 | 0.4484 | 0.4023 |
+| Kvco at the lock point (MHz/V) | -1356.1 | -1680.0 | -1263.5 |
+| phase error at the step (ps) | 999.3 | 999.7 | 1001.2 |
+| largest error, last 16 cycles (ps) | 35.8 | 171.7 | 37.8 |
+| spread of the error, last 16 cycles (ps) | 1.0 | 20.7 | 9.1 |
+| fout, last 16 cycles (MHz) | 999.9954 | 999.9271 | 999.9713 |
+| duty at clk_out (%) | 43.9 | 48.7 | 49.1 |
+| vctl ripple at 50 MHz (mV) | 0.049 | 0.257 | 0.062 |
+| spur (dBc) | -63.6 | -47.3 | -62.2 |
+| power (mW) | 1.739 | 1.436 | 2.086 |
+| locked | 1 | 0 | 1 |
+| CPU of the closed run (s) | 3722 | 3551 | 4157 |
 
-Ring figures with the corrector's load (vco bench, schematic). k is
+At slow the error was still moving at the end of the run: it fell from
+-304 ps at 0.7 µs after the step to -157 ps at 2.5 µs, slower than the loop's
+own slow mode (about 1 µs at typ), and the cause is not found yet. At typ the
+corrector sits at the end of its trim, so clk_out runs at 43.9% (ring_duty in
+the open list).
+
+![lock transient at typ](doc/plots/lock_typ.png)
+
+Ring figures with the corrector's load and currents from the bias block (vco
+bench at each corner, run by hand at this revision with the command that
+sign-off runs, schematic). k is
 (1/f)·df/dvctl, s the ratio of a band's frequency at the window's slow end to
 its fast end, and r the largest ratio of adjacent bands.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| band 0 at the fast end (MHz) | 1604 | 1340 | 2041 |
-| band 15 at the slow end (MHz) | 199 | 181 | 249 |
-| s, largest | 0.44 | 0.53 | 0.39 |
-| r, largest | 1.18 | 1.22 | 1.16 |
-| k at the fast end (/V) | 1.14 to 1.24 | 1.03 to 1.16 | 1.07 to 1.16 |
-| k at the slow end (/V) | 2.21 to 2.29 | 1.76 to 1.86 | 2.45 to 2.52 |
+| band 0 at the fast end (MHz) | 1610 | 1354 | 2058 |
+| band 15 at the slow end (MHz) | 200 | 176 | 259 |
+| s, largest | 0.44 | 0.52 | 0.40 |
+| r, largest | 1.18 | 1.24 | 1.16 |
+| k at the fast end (/V) | 1.14 to 1.27 | 1.06 to 1.50 | 1.05 to 1.13 |
+| k at the slow end (/V) | 2.19 to 2.27 | 1.83 to 1.92 | 2.34 to 2.41 |
 
 ![tuning curves at typ](doc/plots/vco_curves_typ.png)
 
@@ -105,8 +123,8 @@ doubles across the control window. These are listed in `signoff/pending`.
 
 ## Use
 
-The closed loop at the typical corner, printing its figures (about an hour of
-CPU on one core):
+The closed loop at the typical corner, printing its figures (about 70 minutes
+of CPU on one core):
 
     make loop
 
@@ -152,21 +170,29 @@ narrow-band FM sideband 20·log10(Kvco·A1/(2·f_ref)). Power is the mean supply
 current of every block over the same cycles times vdd, with the kit buffers at
 the logic boundary on their own supply.
 
-The closed run takes more than 85 minutes of CPU a corner on one core (the
-sign-off run of this revision, stopped by its time-out),
-over the 30 minutes that the specification allows, so the two-run substitute
-is the next step (`loop_two_run` in the open list).
+The run lasts 2.5 µs after the step. With Icp = 3.6 µA, R1 = 30 kΩ,
+C1 = 40 pF, N = 20 and Kvco near 1.36 GHz/V the loop is overdamped, and the
+error after a step decays in a fast mode of about 160 ns and a slow one of
+about 1 µs. The criterion was first met over the 16 cycles up to 1.0 µs
+after the step at typ and 0.82 µs at fast, so 2.5 µs leaves about 1.5 µs of
+margin there. At slow it was not met (above).
+
+The closed run takes 3551 to 4157 s of CPU a corner on one core (59 to 69
+minutes, table above), over the 30 minutes that the specification allows, so
+the two-run substitute is the next step (`loop_two_run` in the open list). The
+whole bench, with its band search, curve and probe run, takes about 8 minutes
+more.
 
 The loop was closed on behavioural stand-ins first (`benches/dev/`, run through
 `benches/loop.py --netlist` with a preset band and vctl) and the blocks were
-then swapped for transistors. These development runs at typ, with the same
-1 ns phase step, gave:
+then swapped for transistors. These runs at typ, with the same 1 ns phase
+step, gave (the last row is the loop bench run above):
 
 | Run | Transistor blocks | Run time | First error | Last error | locked | CPU |
 |---|---|---|---|---|---|---|
 | all behavioural | none (kit buffers only) | 5 µs | 1001 ps | -10.4 ps | 1 | 739 s |
 | mixed | bias, pfd, pump, filter, precharge, divider | 2.5 µs | 1000 ps | -46.1 ps | 1 | 2025 s |
-| whole | every block | 2.5 µs | not finished | | | more than 85 min |
+| whole | every block | 2.5 µs | 999 ps | -34.8 ps | 1 | 3722 s |
 
 The whole-transistor run showed that the corrector's stages load the ring's
 virtual supply (`doc/failures/loop-vring-load.md`), so the tuning curves are
@@ -179,6 +205,6 @@ taken with the corrector in place.
 | `circuits/` | one hand-written subcircuit per block, and the top `enaclk.spice` |
 | `benches/` | block benches (plain ngspice decks) and the sign-off command benches `vco.py` and `loop.py` |
 | `meas/` | the measurement tool (C++): edges, frequency, phase error, ripple and spur, duty, pulse widths |
-| `tests/` | unit tests of the measurement tool, and their inputs in `tests/cases/` |
+| `tests/` | unit tests of the measurement tool and of the loop bench's lock verdict, and their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | the design review table, notes on design failures (`doc/failures/`) and plots with their scripts (`doc/plots/`) |
