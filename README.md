@@ -77,9 +77,10 @@ sign-off run prints them again (`build/signoff/enaclk/spec/loop/`).
 | locked | 1 | 0 | 1 |
 | CPU of the closed run (s) | 3722 | 3551 | 4157 |
 
-At slow the error was still moving at the end of the run: it fell from
--304 ps at 0.7 µs after the step to -157 ps at 2.5 µs, slower than the loop's
-own slow mode (about 1 µs at typ), and the cause is not found yet. At typ the
+At slow the error was still moving at the end of the run: it went from -304 ps
+about 0.6 µs after the step to -157 ps at the end. A single exponential of 3
+to 4 µs fits its last 1.5 µs within 0.6 ps rms, where the loop's own slow mode
+is about 1 µs, and the cause of the slower drift is not found yet. At typ the
 corrector sits at the end of its trim, so clk_out runs at 43.9% (ring_duty in
 the open list).
 
@@ -171,9 +172,9 @@ current of every block over the same cycles times vdd, with the kit buffers at
 the logic boundary on their own supply.
 
 The run lasts 2.5 µs after the step. With Icp = 3.6 µA, R1 = 30 kΩ,
-C1 = 40 pF, N = 20 and Kvco near 1.36 GHz/V the loop is overdamped, and the
-error after a step decays in a fast mode of about 160 ns and a slow one of
-about 1 µs. The criterion was first met over the 16 cycles up to 1.0 µs
+C1 = 40 pF, N = 20 and Kvco near 1.36 GHz/V the loop's equations give an
+overdamped loop whose error after a step decays in a fast mode of about 160 ns
+and a slow one of about 1 µs. The criterion was first met over the 16 cycles up to 1.0 µs
 after the step at typ and 0.82 µs at fast, so 2.5 µs leaves about 1.5 µs of
 margin there. At slow it was not met (above).
 
