@@ -18,7 +18,6 @@ TREF = 1 / FREF
 MARGIN = 5 / 32
 PHASE_STEP = 1e-9
 SETTLE = 2.5e-6
-ENABLE_AT = 10e-9
 WINDOW_CYCLES = 16
 
 # lock criterion over the last reference cycles
@@ -113,9 +112,9 @@ def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
         "vfreeze freeze 0 0",
         f"vclr clr 0 pwl(0 {vdd:g} {clr_release:.12e} {vdd:g} {clr_release + 100e-12:.12e} 0)",
         f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
-        f"ven en 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 100e-12:g} {vdd:g})",
+        f"ven en 0 pwl(0 0 10n 0 10.1n {vdd:g})",
         "* the logic drives the corrector's hold as the inverse of en",
-        f"vhold hold 0 pwl(0 {vdd:g} {ENABLE_AT:g} {vdd:g} {ENABLE_AT + 100e-12:g} 0)",
+        f"vhold hold 0 pwl(0 {vdd:g} 10n {vdd:g} 10.1n 0)",
         "xpll vdd vddl 0 ref_pad clk_out band3 band2 band1 band0 mod2 mod1 mod0",
         "+ bias_en pre mid freeze clr rst en hold ref_l fb_l slot_l ready_l closed_l enaclk",
         f".ic v(xpll.vctl)={vctl:.6f} v(xpll.vint)={vctl:.6f}",
