@@ -1,0 +1,80 @@
+#pragma once
+
+#include "params.hpp"
+
+#include <complex>
+#include <string>
+#include <vector>
+
+namespace model {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double boltzmann = 1.380649e-23;
+
+// where the loop settles for one band and one N
+struct LockPoint {
+    int band;
+    int n;
+    double vctl;
+    double kvco;  // Hz/V, negative: the ring slows as vctl rises
+    double icp;
+};
+
+// continuous-time loop: PFD Icp/2pi, Z(s) of R1, C1 and C2, 2 pi Kvco/s, 1/N
+struct LinearLoop {
+    double icp;
+    double kvco;
+    double n;
+    double r1;
+    double c1;
+    double c2;
+
+    LinearLoop(const Params& params, const LockPoint& point);
+    LinearLoop(double icp, double kvco, double n, double r1, double c1, double c2);
+
+    std::complex<double> impedance(double freq) const;
+    std::complex<double> open(double freq) const;
+    std::complex<double> closed(double freq) const { return open(freq) / (1.0 + open(freq)); }
+    std::complex<double> error(double freq) const { return 1.0 / (1.0 + open(freq)); }
+
+    double bandwidth() const;
+    double peaking_db() const;
+};
+
+// lock points the band search can leave
+struct SearchResult {
+    std::vector<LockPoint> points;
+    std::vector<std::string> unreachable;
+};
+
+constexpr int search_margin = 5;
+constexpr int search_window = 32;
+
+int chosen_band(const Params& params, int n, int margin = search_margin);
+SearchResult lock_points(const Params& params, int margin = search_margin);
+double lock_vctl(const Params& params, int band, double freq);
+
+// index of the largest key, the first one on a tie
+std::size_t largest(const std::vector<double>& keys);
+std::size_t smallest(const std::vector<double>& keys);
+
+// output time jitter, each source through its own transfer
+struct JitterShare {
+    std::string source;
+    double rms_s;
+};
+
+struct Jitter {
+    std::vector<JitterShare> shares;
+    double total_s;
+};
+
+constexpr double jitter_from = 10e3;
+constexpr double jitter_to = 25e6;
+
+double output_time_psd(const Params& params, const LockPoint& point, const NoiseSource& source,
+                       double freq);
+Jitter jitter(const Params& params, const LockPoint& point, double from = jitter_from,
+              double to = jitter_to);
+
+}

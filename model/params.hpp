@@ -1,0 +1,99 @@
+#pragma once
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace model {
+
+// the parameter file or the command line cannot be used (exit status 2)
+struct InputError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// the inputs were read but a figure cannot be made (exit status 3)
+struct ModelError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int band_count = 16;
+
+// monotone cubic (Fritsch-Carlson) through measured points, extended by the end tangents
+class Curve {
+public:
+    Curve() = default;
+    Curve(std::vector<double> x, std::vector<double> y);
+
+    double operator()(double at) const;
+    double slope(double at) const;
+    double first() const { return x_.front(); }
+    double last() const { return x_.back(); }
+    bool empty() const { return x_.empty(); }
+
+private:
+    std::size_t segment(double at) const;
+
+    std::vector<double> x_;
+    std::vector<double> y_;
+    std::vector<double> tangent_;
+};
+
+// piecewise linear, held at the end values
+class Table {
+public:
+    Table() = default;
+    Table(std::vector<double> x, std::vector<double> y);
+
+    double operator()(double at) const;
+    double first() const { return x_.front(); }
+    double last() const { return x_.back(); }
+
+private:
+    std::vector<double> x_;
+    std::vector<double> y_;
+};
+
+enum class NoiseKind { timing, current, series, freq };
+
+// one-sided density, interpolated and extended along straight lines in log-log
+struct NoiseSource {
+    std::string name;
+    NoiseKind kind;
+    std::vector<double> freq;
+    std::vector<double> psd;
+
+    double operator()(double at) const;
+};
+
+struct Params {
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    double fref = 0;
+    double window_fast = 0;
+    double window_slow = 0;
+    std::array<Curve, band_count> ring;
+    Table source;
+    Table sink;
+    Table leak;
+    double pfd_reset = 0;
+    double divider_delay = 0;
+    double r1 = 0;
+    double c1 = 0;
+    double c2 = 0;
+    double precharge_fast = 0;
+    double precharge_mid = 0;
+    double precharge_tau = 0;
+    std::vector<NoiseSource> noise;
+
+    double icp(double vctl) const { return 0.5 * (source(vctl) + sink(vctl)); }
+};
+
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& name);
+
+std::string kind_name(NoiseKind kind);
+
+}

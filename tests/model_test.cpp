@@ -1,0 +1,424 @@
+#include "linear.hpp"
+#include "runs.hpp"
+#include "start.hpp"
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+const std::string binary = "build/bin/enaclk_model";
+const std::string cases = "tests/cases/";
+const std::string stderr_path = "build/model_test.stderr";
+
+std::string text(double number)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.9g", number);
+    return buffer;
+}
+
+struct Test {
+    std::string problem;
+
+    void fail(const std::string& what)
+    {
+        if (problem.empty())
+            problem = what;
+    }
+
+    void near(const std::string& what, double got, double want, double tolerance)
+    {
+        if (!(std::abs(got - want) <= tolerance))
+            fail(what + " = " + text(got) + ", expected " + text(want));
+    }
+
+    void relative(const std::string& what, double got, double want, double tolerance)
+    {
+        near(what, got, want, tolerance * std::abs(want));
+    }
+
+    void truth(const std::string& what, bool ok)
+    {
+        if (!ok)
+            fail(what);
+    }
+
+    void input_error(const std::string& what, const std::function<void()>& body, const std::string& message)
+    {
+        try {
+            body();
+        } catch (const InputError& error) {
+            if (std::string(error.what()).find(message) == std::string::npos)
+                fail(what + " failed for another reason: " + error.what());
+            return;
+        } catch (const std::exception& error) {
+            fail(what + " threw the wrong error: " + error.what());
+            return;
+        }
+        fail(what + " was accepted");
+    }
+};
+
+int passed = 0;
+int failed = 0;
+
+void run(const std::string& name, const std::function<void(Test&)>& body)
+{
+    Test test;
+    try {
+        body(test);
+    } catch (const std::exception& error) {
+        test.fail(std::string("threw ") + error.what());
+    }
+    if (test.problem.empty()) {
+        ++passed;
+        std::printf("pass  %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL  %s: %s\n", name.c_str(), test.problem.c_str());
+    }
+}
+
+struct Result {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+Result cli(const std::string& arguments)
+{
+    Result result{-1, "", ""};
+    const std::string command = binary + " " + arguments + " 2>" + stderr_path;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return result;
+    char buffer[4096];
+    std::size_t count;
+    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        result.out.append(buffer, count);
+    const int raw = pclose(pipe);
+    result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+
+    std::ifstream err(stderr_path);
+    std::stringstream content;
+    content << err.rdbuf();
+    result.err = content.str();
+    return result;
+}
+
+double figure(const std::string& out, const std::string& name)
+{
+    std::istringstream lines(out);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind(name + " = ", 0) == 0)
+            return std::stod(line.substr(name.size() + 3));
+    return std::nan("");
+}
+
+// second-order type-2 loop with C2 left out
+struct SecondOrder {
+    double natural;
+    double damping;
+
+    SecondOrder(double icp, double kvco, double n, double r1, double c1)
+        : natural(std::sqrt(icp * std::abs(kvco) / (n * c1))), damping(0.5 * r1 * c1 * natural)
+    {
+    }
+
+    double bandwidth() const
+    {
+        const double a = 1 + 2 * damping * damping;
+        return natural * std::sqrt(a + std::sqrt(a * a + 1)) / (2 * pi);
+    }
+
+    double peaking_db() const
+    {
+        const double z2 = damping * damping;
+        const double x = (std::sqrt(1 + 8 * z2) - 1) / (4 * z2);
+        return 10 * std::log10((1 + 4 * z2 * x) / ((1 - x) * (1 - x) + 4 * z2 * x));
+    }
+};
+
+bool within(double got, double want, double tolerance) { return std::abs(got - want) <= tolerance * std::abs(want); }
+
+Params with_leak(Params params, double current)
+{
+    params.leak = Table({0.0, params.vdd}, {current, current});
+    return params;
+}
+
+}
+
+int main()
+{
+    const Params linear = read_params(cases + "model_linear.txt");
+    const Params dev = read_params(cases + "model_dev.txt");
+
+    // parameter reader
+    run("reader takes the linear case", [&](Test& t) {
+        t.near("r1", linear.r1, 20e3, 0);
+        t.near("c2", linear.c2, 0.04e-12, 0);
+        t.near("window fast end", linear.window_fast, 0.25, 0);
+        t.relative("band 0 at the fast end", linear.ring[0](0.25), 1600e6, 1e-12);
+        t.relative("band 15 at the slow end", linear.ring[15](0.75), 200e6, 1e-12);
+        t.relative("slope between points", linear.ring[7].slope(0.4321), -1e9, 1e-9);
+        t.relative("icp", linear.icp(0.5), 4e-6, 1e-12);
+        t.truth("one noise source", linear.noise.size() == 1 && linear.noise[0].kind == NoiseKind::series);
+    });
+
+    run("reader refuses a missing, unknown or garbled record", [&](Test& t) {
+        t.input_error("missing r1", [] { read_params(cases + "model_missing.txt"); }, "no r1 record");
+        t.input_error("unknown record", [] { read_params(cases + "model_unknown.txt"); }, "unknown record ripple");
+        t.input_error("garbled number", [] { read_params(cases + "model_garbled.txt"); }, "not a finite number");
+        t.input_error("absent file", [] { read_params(cases + "model_absent.txt"); }, "cannot open");
+        t.input_error("a file of one record", [] { parse_params("corner x\n", "memory"); }, "no window record");
+    });
+
+    run("reader refuses a curve that speeds up as vctl rises", [&](Test& t) {
+        std::ifstream in(cases + "model_linear.txt");
+        std::stringstream content;
+        content << in.rdbuf();
+        std::string flipped = content.str();
+        const std::string point = "curve 3 0.50 1.170000e+09";
+        const std::size_t at = flipped.find(point);
+        t.truth("point present", at != std::string::npos);
+        if (at != std::string::npos)
+            flipped.replace(at, point.size(), "curve 3 0.50 1.600000e+09");
+        t.input_error("rising curve", [&] { parse_params(flipped, "memory"); }, "does not slow");
+    });
+
+    // linear loop against the closed form
+    run("bandwidth and peaking of a second-order loop", [&](Test& t) {
+        const SearchResult search = lock_points(linear);
+        t.truth("every N has a lock point", search.unreachable.empty() && search.points.size() >= 6);
+        for (const LockPoint& point : search.points) {
+            const std::string where = "band " + std::to_string(point.band) + " N " + std::to_string(point.n);
+            t.relative(where + " kvco", point.kvco, -1e9, 1e-9);
+            const LinearLoop loop(linear, point);
+            const SecondOrder closed(4e-6, 1e9, point.n, 20e3, 40e-12);
+            t.relative(where + " bandwidth", loop.bandwidth(), closed.bandwidth(), 0.03);
+            t.near(where + " peaking", loop.peaking_db(), closed.peaking_db(), 0.05);
+        }
+    });
+
+    run("a factor of 2 in Icp fails the closed form", [&](Test& t) {
+        const LockPoint point = lock_points(linear).points.front();
+        const SecondOrder closed(4e-6, 1e9, point.n, 20e3, 40e-12);
+        const LinearLoop doubled(8e-6, point.kvco, point.n, 20e3, 40e-12, 0.04e-12);
+        const LinearLoop halved(2e-6, point.kvco, point.n, 20e3, 40e-12, 0.04e-12);
+        t.truth("doubled Icp passes", !within(doubled.bandwidth(), closed.bandwidth(), 0.03));
+        t.truth("halved Icp passes", !within(halved.bandwidth(), closed.bandwidth(), 0.03));
+    });
+
+    run("search picks the slowest band over the threshold", [&](Test& t) {
+        // 1600 - 60 b >= 37/32 N 50: band 7 at N = 20, band 15 at N = 10
+        t.truth("N 20", chosen_band(linear, 20) == 7);
+        t.truth("N 10", chosen_band(linear, 10) == 15);
+        t.truth("N 14", chosen_band(linear, 14) == 13);
+        t.relative("lock vctl band 7 N 20", lock_vctl(linear, 7, 1e9), 0.43, 1e-9);
+    });
+
+    // jitter
+    run("filter resistor jitter is kT k / (Icp fref)", [&](Test& t) {
+        const LockPoint point = lock_points(linear).points.front();
+        const double fout = point.n * linear.fref;
+        const double expected = boltzmann * 298.15 * (1e9 / fout) / (4e-6 * linear.fref);
+        const Jitter wide = jitter(linear, point, 1, 1e10);
+        t.relative("rms", wide.total_s, std::sqrt(expected), 0.02);
+        t.truth("one share", wide.shares.size() == 1 && wide.shares[0].source == "r1");
+    });
+
+    run("timing noise is passed as |H|^2 in time", [&](Test& t) {
+        Params params = linear;
+        params.noise = {{"ref", NoiseKind::timing, {1e3, 1e9}, {1e-30, 1e-30}}};
+        const LockPoint point = lock_points(params).points.front();
+        t.relative("in band", output_time_psd(params, point, params.noise[0], 1e3), 1e-30, 1e-3);
+        t.truth("out of band", output_time_psd(params, point, params.noise[0], 1e9) < 1e-33);
+    });
+
+    run("ring noise is shaped by 1 - H", [&](Test& t) {
+        Params params = linear;
+        params.noise = {{"ring", NoiseKind::freq, {1e3, 1e9}, {1e4, 1e4}}};
+        const LockPoint point = lock_points(params).points.front();
+        const double fout = point.n * params.fref;
+        const double far = 500e6;
+        t.relative("free running far out", output_time_psd(params, point, params.noise[0], far),
+                   1e4 / std::pow(2 * pi * far * fout, 2), 0.01);
+        t.truth("suppressed in band", output_time_psd(params, point, params.noise[0], 1e3) <
+                                          1e-3 * 1e4 / std::pow(2 * pi * 1e3 * fout, 2));
+    });
+
+    // worst-case picks
+    run("worst picked in both orders", [&](Test& t) {
+        t.truth("largest, rising", largest({0.8, 1.6}) == 1);
+        t.truth("largest, falling", largest({1.6, 0.8}) == 0);
+        t.truth("smallest, rising", smallest({0.8, 1.6}) == 0);
+        t.truth("smallest, falling", smallest({1.6, 0.8}) == 1);
+        t.truth("largest, middle", largest({1.2, 3.0, 2.9}) == 1);
+        bool threw = false;
+        try {
+            largest({});
+        } catch (const ModelError&) {
+            threw = true;
+        }
+        t.truth("empty list refused", threw);
+    });
+
+    // event model
+    run("filter conserves charge and settles to I R1 C1 / (C1 + C2)", [&](Test& t) {
+        const Filter filter{30e3, 40e-12, 0.4e-12, 0.5, 0.5};
+        double vctl;
+        double vint;
+        filter.charge(1e-6, 4e-6, vctl, vint);
+        t.relative("charge", 40e-12 * vint + 0.4e-12 * vctl - 40.4e-12 * 0.5, 4e-12, 1e-9);
+        t.relative("difference", vctl - vint, 4e-6 * 30e3 * 40 / 40.4, 1e-9);
+    });
+
+    run("phase step decays with the right sign", [&](Test& t) {
+        const double vctl = lock_vctl(dev, 2, 1e9);
+        const StepResponse early = step_response(dev, 2, 20, vctl, 1e-9, 40);
+        const StepResponse late = step_response(dev, 2, 20, vctl, -1e-9, 40);
+        t.relative("first error", early.errors[0], 1e-9, 0.01);
+        t.truth("ref early: the error falls", early.errors[1] < early.errors[0] && early.errors[5] < 0.6e-9);
+        t.truth("ref late: the error rises", late.errors[1] > late.errors[0] && late.errors[5] > -0.6e-9);
+        for (int k = 0; k < 10; ++k)
+            t.near("mirror at cycle " + std::to_string(k), late.errors[std::size_t(k)], -early.errors[std::size_t(k)],
+                   0.05e-9);
+        t.truth("correction factor between 0 and 1",
+                early.correction_factor > 0 && early.correction_factor < 1);
+    });
+
+    run("phase step follows the two poles of the continuous loop", [&](Test& t) {
+        const auto deviation = [&](double icp) {
+            Params params = linear;
+            params.source = Table({0.2, 0.8}, {icp, icp});
+            params.sink = params.source;
+            const double vctl = lock_vctl(params, 7, 1e9);
+            const StepResponse response = step_response(params, 7, 20, vctl, 0.5e-9, 60);
+
+            // e(t) / S = (p1 exp(p1 t) - p2 exp(p2 t)) / (p1 - p2), poles of s^2 + 2 zeta wn s + wn^2
+            const SecondOrder loop(4e-6, 1e9, 20, 20e3, 40e-12);
+            const std::complex<double> root = std::sqrt(std::complex<double>(loop.damping * loop.damping - 1));
+            const std::complex<double> p1 = loop.natural * (-loop.damping + root);
+            const std::complex<double> p2 = loop.natural * (-loop.damping - root);
+            double worst = 0;
+            for (std::size_t k = 0; k < response.errors.size(); ++k) {
+                const double time = double(k) / params.fref;
+                const double expected = ((p1 * std::exp(p1 * time) - p2 * std::exp(p2 * time)) / (p1 - p2)).real();
+                worst = std::max(worst, std::abs(response.errors[k] / 0.5e-9 - expected));
+            }
+            return worst;
+        };
+        const double nominal = deviation(4e-6);
+        t.truth("largest difference " + text(nominal) + " of the step", nominal < 0.04);
+        t.truth("doubled Icp passes", deviation(8e-6) > 0.04);
+        t.truth("halved Icp passes", deviation(2e-6) > 0.04);
+    });
+
+    run("a start on either side of the lock point converges", [&](Test& t) {
+        const double vctl = lock_vctl(dev, 2, 1e9);
+        for (double offset : {-0.04, 0.04}) {
+            const StepResponse response = step_response(dev, 2, 20, vctl + offset, 0, 400);
+            t.relative("frequency from " + text(offset), response.final_frequency, 1e9, 5e-4);
+            t.near("error from " + text(offset), response.final_error, 0, 50e-12);
+        }
+    });
+
+    run("a flipped pump sign does not converge", [&](Test& t) {
+        const double vctl = lock_vctl(dev, 2, 1e9);
+        for (double offset : {-0.04, 0.04}) {
+            const StepResponse response = step_response(dev, 2, 20, vctl + offset, 0, 400, -1);
+            t.truth("frequency from " + text(offset) + " stays off",
+                    std::abs(response.final_frequency / 1e9 - 1) > 0.01);
+        }
+    });
+
+    run("hold drift from a constant leak", [&](Test& t) {
+        const Params leaky = with_leak(linear, 40e-9);
+        const LockPoint point = lock_points(leaky).points.front();
+        const double rise = 40e-9 * 20e-6 / 40.04e-12 + 40e-9 * 20e3 * 40 / 40.04;
+        const double start = leaky.ring[std::size_t(point.band)](point.vctl);
+        t.relative("drift", hold_drift(leaky, point, 20e-6), -100 * 1e9 * rise / start, 0.01);
+        t.near("no leak", hold_drift(linear, point, 20e-6), 0, 1e-9);
+    });
+
+    // cold start through the logic
+    run("cold start locks on the searched band", [&](Test& t) {
+        for (int n : {10, 20}) {
+            const std::unique_ptr<Logic> logic = make_logic();
+            bool preset = false;
+            bool opened_after_preset = true;
+            const ColdStart start = cold_start(linear, *logic, n, cold_start_cycles,
+                                               [&](const Loop&, const LogicOutputs& outputs) {
+                                                   preset = preset || outputs.mid;
+                                                   if (outputs.en && !preset)
+                                                       opened_after_preset = false;
+                                               });
+            const std::string where = "N " + std::to_string(n);
+            t.truth(where + " locked", start.locked);
+            t.truth(where + " band " + std::to_string(start.band), start.band == chosen_band(linear, n));
+            t.truth(where + " en rose before the mid preset", opened_after_preset);
+            t.truth(where + " time " + text(start.time), start.time > 3.4e-6 && start.time < 15e-6);
+            t.near(where + " vctl", start.vctl, lock_vctl(linear, start.band, n * linear.fref), 0.02);
+        }
+    });
+
+    run("cold start with every band too slow never opens the gate", [&](Test& t) {
+        Params slow = linear;
+        for (int band = 0; band < band_count; ++band)
+            slow.ring[std::size_t(band)] = Curve({0.2, 0.8}, {500e6 - 10e6 * band, 400e6 - 10e6 * band});
+        const std::unique_ptr<Logic> logic = make_logic();
+        const ColdStart start = cold_start(slow, *logic, 20, 2000);
+        t.truth("not locked", !start.locked);
+    });
+
+    // command line
+    run("figures print every row", [&](Test& t) {
+        const Result result = cli("figures " + cases + "model_dev.txt");
+        t.truth("status 0, stderr: " + result.err, result.status == 0);
+        for (const char* name : {"bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "jitter_r1_ps",
+                                 "jitter_ring_ps", "lock_time_us", "hold_drift_pct"})
+            t.truth(std::string(name) + " printed", !std::isnan(figure(result.out, name)));
+        t.truth("bandwidth ordered", figure(result.out, "bw_min_mhz") <= figure(result.out, "bw_max_mhz"));
+        t.truth("no lock failure", result.out.find("lock_failed") == std::string::npos);
+    });
+
+    run("figures fail without noise records or with a bad file", [&](Test& t) {
+        const Result quiet = cli("figures " + cases + "model_no_noise.txt");
+        t.truth("no noise: status 2", quiet.status == 2 && quiet.err.find("no noise record") != std::string::npos);
+        t.truth("no noise: nothing printed", quiet.out.empty());
+        t.truth("missing record", cli("figures " + cases + "model_missing.txt").status == 2);
+        t.truth("absent file", cli("figures " + cases + "model_absent.txt").status == 2);
+        t.truth("no arguments", cli("").status == 2);
+    });
+
+    run("step prints one error a cycle and the correction factor", [&](Test& t) {
+        const Result result = cli("step " + cases + "model_dev.txt --band 2 --n 20 --vctl 0.3803 --step 1e-9 --cycles 12");
+        t.truth("status 0", result.status == 0);
+        std::istringstream lines(result.out);
+        int cycles = 0;
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("cycle " + std::to_string(cycles) + " error_s ", 0) == 0)
+                ++cycles;
+        t.truth("12 cycles", cycles == 12);
+        t.truth("correction factor", figure(result.out, "correction_factor") > 0);
+        t.truth("missing option", cli("step " + cases + "model_dev.txt --band 2 --n 20 --vctl 0.38 --step 1e-9").status == 2);
+        t.truth("odd N", cli("step " + cases + "model_dev.txt --band 2 --n 19 --vctl 0.38 --step 1e-9 --cycles 5").status == 2);
+        t.truth("garbled step", cli("step " + cases + "model_dev.txt --band 2 --n 20 --vctl 0.38 --step 1ns --cycles 5").status == 2);
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,103 @@
+# Loop model
+
+The loop model (`model/`, built by `make model` into `build/bin/enaclk_model`) gives the figures of the specification that are judged on the model: bandwidth, peaking, jitter, lock time and holdover. It has two parts. A linear continuous-time analysis of the locked loop gives bandwidth, peaking and jitter at every lock point that the band search can leave. An event-driven simulation of the ring, divider, PFD, pump, filter, pre-charge and clock gate around the Verilated `enaclk_ctrl` gives the cold start and the phase-step response. Every figure is a model figure and depends only on the parameter file of one corner.
+
+## Parameter file
+
+One record a line, `#` starts a comment, and every value is in SI units. A record name that the reader does not know, a field that is not a finite number, a scalar given twice and a missing record are errors.
+
+| Record | Fields | Meaning |
+|---|---|---|
+| corner | NAME | corner name |
+| vdd, temp, fref | value | supply (V), temperature (°C), reference frequency (Hz) |
+| window | FAST SLOW | control window (V) |
+| curve | BAND VCTL FREQ | ring frequency (Hz) of BAND (0 to 15) at VCTL |
+| pump | VCTL ISOURCE ISINK | pump current magnitudes (A) with the pump driven |
+| leak | VCTL CURRENT | net current into vctl (A) with the pump frozen |
+| pfd_reset | S | up and dn width at zero phase error |
+| divider_delay | S | ck edge to fb edge |
+| r1, c1, c2 | value | filter (Ω, F) |
+| precharge_fast, precharge_mid | V | levels that pre and mid drive vctl and vint to |
+| precharge_tau | S | time constant of vctl and vint towards those levels |
+| noise | SOURCE KIND FREQ PSD | one-sided density of one source (below) |
+
+Every band needs at least 9 points that span the window, and its frequency must fall as vctl rises. The pump and leak tables must span the window too. Between points the ring curve is a monotone cubic (Fritsch and Carlson), so Kvco is continuous, and outside them it continues along the end tangents. The pump and leak tables are interpolated linearly and held at their end values.
+
+Noise densities are interpolated and extended as straight lines on log-log axes.
+
+| Kind | Unit | Source |
+|---|---|---|
+| timing | s²/Hz | edge time at the PFD input (reference buffer, divider) |
+| current | A²/Hz | current into vctl (pump) |
+| series | V²/Hz | in series with R1 |
+| freq | Hz²/Hz | free-running output frequency of the ring (ring devices, Rs, bias, mirrors) |
+
+## Linear loop
+
+With Icp the mean of the source and sink currents and Kvco the slope of the band's curve at the lock point (in Hz/V, taken by magnitude since the pump's sign matches the ring's), the open-loop gain is
+
+    L(s) = Icp · |Kvco| · Z(s) / (s · N)
+    Z(s) = (1 + s·R1·C1) / (s·(C1 + C2)·(1 + s·R1·Cs)),   Cs = C1·C2 / (C1 + C2)
+
+and the jitter transfer is T = L / (1 + L). The bandwidth is the lowest frequency at which |T| falls to 1/√2, and the peaking is the largest |T| in dB (0 dB when |T| never exceeds 1).
+
+The lock points are found as the band search finds them, with the default margin m = 5 counts of 32. For each even N from 10 to 20 the chosen band is the slowest whose frequency at the window's fast end is at least (32 + m)/32 · N · fref. Because the count over a window can be one higher or one lower than 32·f/(N·fref), the next slower band is also taken when its count is within one of the threshold, and the next faster band when the chosen band's count is. The lock point of each band is where its curve crosses N · fref inside the window. A band that the search can leave but whose curve does not cross N · fref inside the window is reported as unreachable and makes `figures` exit with status 4.
+
+Each noise source reaches the output time through its own transfer, with s = j2πf and fout = N · fref:
+
+| Kind | Output time density |
+|---|---|
+| timing | \|T\|² · S |
+| current | \|Kvco · Z / (s · fout · (1 + L))\|² · S |
+| series | \|Kvco · H_R / (s · fout · (1 + L))\|² · S, with H_R = (C1 / (C1 + C2)) / (1 + s·R1·Cs) |
+| freq | \|1 / (s · fout · (1 + L))\|² · S |
+
+The rms jitter of a source is the square root of its density integrated from 10 kHz to 25 MHz, and jitter_ps is the root-sum-square of the sources. The shares and the total are taken at the lock point with the largest total. With `--noise-csv FILE`, the single-sideband phase noise L(f) = (2π·fout)² · S / 2 of each source and their sum are written in dBc/Hz at that point. These are estimates from simulated sensitivities and device noise, never a measured jitter.
+
+## Event simulation
+
+The simulation advances from event to event. Between events the inputs of the analog parts are constant, vctl and vint are solved exactly, and the ring's phase is the integral of f(band, vctl(t)) by Simpson's rule on panels of 0.25 ns. A segment lasts at most 1 ns while the pump is driven and 10 ns otherwise, so that the pump and leak tables follow vctl.
+
+| Event | Effect |
+|---|---|
+| ref rising | PFD sets up (unless clr), logic clocked |
+| ref falling | logic clocked |
+| ring phase reaches the divider's count | fb edge queued divider_delay later |
+| fb rising | PFD sets dn (unless clr), logic clocked, the next count of 2M loaded |
+| fb falling | logic clocked |
+| up and dn both set, plus pfd_reset | both cleared |
+| en changes | the gate's latched enable follows two ck periods later, closed = not latched |
+
+The filter holds C2 on vctl, R1 from vctl to vint and C1 on vint. With a constant current I into vctl, the charge Q = C1·vint + C2·vctl rises as I·t, and the difference d = vctl − vint moves towards I·R1·C1/(C1 + C2) with the time constant R1·Cs. The current is the leak alone while freeze is asserted or bias_en is low. Otherwise dn adds the source current and up subtracts the sink current, so a ref edge that leads fb lowers vctl and speeds the ring. While pre or mid is asserted (mid has priority), vctl and vint both relax to the level with precharge_tau and the pump has no effect. vctl and vint are held between 0 and vdd.
+
+ready is asserted while vctl is within 50 mV of precharge_fast. slot is high within two ck cycles of an fb rising edge, counted on the ring's phase one divider delay earlier. div_rst stops the divider with fb low, and the count restarts when it is released. The ring runs while bias_en is high. fb falls after 2·⌈M/2⌉ ck cycles of each count of 2M.
+
+### Cold start and lock time
+
+The cold start begins with vctl and vint at vdd and the bias settled. rst_n is held low over four reference cycles and released at t = 0, and the reference runs at fref from there. For N other than 20 the modulus register is written with M = N/2 at the first ref edge after div_rst falls, and the write is checked by reading the register back. The lock time is the time at which en rises. lock_time_us is the largest over N = 10 to 20, and each N's time, band and final vctl are printed as `# lock_time N = ...` lines. If cal_fail is set or en has not risen within 5000 reference cycles (100 µs at 50 MHz), the figure is the time reached, `lock_failed = 1` is printed and the command exits with status 4.
+
+### Phase step
+
+`step` starts in lock at vctl = vint = V on band B at N, with the logic bypassed (pump live, PFD live, no pre-charge). The divider is aligned so that the ring, left alone, would put its next fb edge S after the first ref edge. Errors are printed for K reference cycles as `cycle k error_s E`, with E the k-th fb rising edge minus the k-th ref rising edge. The correction factor g is the least-squares slope of e[k+1] − e[k] = −g·e[k] + c over the printed cycles.
+
+### Holdover
+
+hold_drift_pct is the largest magnitude, over the lock points, of the frequency change after 20 µs with the pump frozen and the leak table's current integrated on the filter (through R1), the leak taken afresh every 100 ns.
+
+## Commands
+
+    build/bin/enaclk_model figures PARAMS [--noise-csv FILE]
+    build/bin/enaclk_model step PARAMS --band B --n N --vctl V --step S --cycles K
+
+| Status | Meaning |
+|---|---|
+| 0 | every figure made |
+| 2 | the parameter file or the command line cannot be used, including a file with no noise record |
+| 3 | a figure cannot be made (no lock point at all, fewer fb edges than reference cycles in `step`) |
+| 4 | figures printed, but a cold start failed or a lock point is unreachable |
+
+`make model-test` builds and runs the model's tests (`tests/model_test.cpp`, inputs `tests/cases/model_*.txt`), and `make unit` runs them too.
+
+## Limits of the model
+
+The ring follows vctl at once, with no delay in its control path and no dependence on the supply or temperature during a run. The corrector, the gate's output path and the bias's own settling are not modelled, and the gate's reset is taken to close it at once when ck has stopped. The pump current is held over each segment and has no charge sharing, clock feedthrough or dependence on the phase error beyond the up and dn widths. The PFD has a fixed reset width and no dead zone. The divider delay is fixed and slot carries the same delay as fb. The logic's synchronisers never go metastable, so a count that sits between two values resolves the same way in every run with the same parameters. Noise enters the linear analysis only, and the event simulation is noiseless. Reference loss is not simulated through the logic, and holdover is computed on the filter alone.
