@@ -10,6 +10,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "enaclk_ctrl.sv"
 RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
+LOGIC_BENCH = "build/bin/logic_bench"
 
 
 class BenchError(Exception):
@@ -33,6 +34,40 @@ def parse_unknown_outputs(text):
     return int(found[0])
 
 
+def parse_failures(text):
+    """The failed-check count from the logic bench's one 'failures = K' line, checked against its case lines."""
+    found = re.findall(r"^failures = (\S*)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"expected one failures line from the logic bench, found {len(found)}")
+    if not found[0].isdigit():
+        raise BenchError(f"unparsed failures value '{found[0]}'")
+    failures = int(found[0])
+    cases = re.findall(r"^case (\S+) (pass|FAIL: .+)$", text, re.MULTILINE)
+    if not cases:
+        raise BenchError("the logic bench printed no case")
+    failed = sum(1 for _, verdict in cases if verdict != "pass")
+    if failures < failed or (failures > 0) != (failed > 0):
+        raise BenchError(f"failures = {failures} does not match {failed} failed cases of {len(cases)}")
+    return failures
+
+
+def logic_bench(folder=None, report=None):
+    """Builds the logic bench, runs it on the parameter files and returns its count of failed checks.
+    Its case lines and notes go to report, as comments."""
+    make = tool("make")
+    built = subprocess.run([make, "-s", LOGIC_BENCH], cwd=ROOT, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"the logic bench does not build:\n{built.stderr.strip()}")
+    command = [str(ROOT / LOGIC_BENCH)] + ([str(folder)] if folder else [])
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if report is not None:
+        report += [line if line.startswith("#") else f"# {line}" for line in run.stdout.splitlines()
+                   if line.startswith(("#", "case "))]
+    if run.returncode != 0:
+        raise BenchError(f"the logic bench exited with {run.returncode}:\n{run.stderr.strip()}")
+    return parse_failures(run.stdout)
+
+
 def reset_test(rtl=RTL):
     """Icarus run of the reset test on the given logic source. Returns the number of unknown output bits."""
     iverilog = tool("iverilog")
@@ -53,14 +88,21 @@ def reset_test(rtl=RTL):
 
 
 def main():
-    try:
-        figures = {"unknown_outputs": reset_test()}
-    except BenchError as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    status = 0
+    report = []
+    for name, measure in (("unknown_outputs", reset_test), ("failures", lambda: logic_bench(report=report))):
+        try:
+            value = measure()
+        except BenchError as error:
+            print(f"logic: {error}", file=sys.stderr)
+            status = 1
+            value = None
+        for line in report:
+            print(line)
+        report.clear()
+        if value is not None:
+            print(f"{name} = {value}")
+    return status
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ model: $(BIN)/enaclk_model
 
 $(VERILATED)/libVenaclk_ctrl.a: $(wildcard rtl/*.sv)
 	rm -rf $(VERILATED)
+	mkdir -p $(VERILATED)
 	verilator --cc rtl/enaclk_ctrl.sv -y rtl --top-module enaclk_ctrl --Mdir $(VERILATED) --build -j 1
 
 $(VERILATED)/libverilated.a: $(VERILATED)/libVenaclk_ctrl.a
@@ -24,3 +25,11 @@ $(BIN)/model_test: $(MODEL_CORE) $(MODEL_HEADERS) model/verilated_logic.cpp test
 
 model-test: $(BIN)/model_test $(BIN)/enaclk_model
 	$(BIN)/model_test
+
+# self-checking bench of the logic, closed around the loop
+.PHONY: logic-bench
+logic-bench: $(BIN)/logic_bench
+
+$(BIN)/logic_bench: $(MODEL_CORE) $(MODEL_HEADERS) model/verilated_logic.cpp model/logic_bench.cpp $(VERILATED_LIBS)
+	mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) $(VERILATED_FLAGS) -o $@ $(MODEL_CORE) model/verilated_logic.cpp model/logic_bench.cpp $(VERILATED_LIBS) -pthread

@@ -255,11 +255,16 @@ module enaclk_ctrl #(
   logic write_modulus;
   logic modulus_valid;
   logic count_passes;
+  logic confirm_passes;
 
   assign write_control = we && addr == ADDR_CONTROL;
   assign write_modulus = we && addr == ADDR_MODULUS;
   assign modulus_valid = wdata >= 8'd5 && wdata <= 8'd10;
   assign count_passes = {1'b0, count} >= 10'd32 + {2'b0, margin};
+
+  // a count can tip by one between two windows on the same band, so the confirming window
+  // takes one count less. band 0 never had a search window of its own and gets no allowance.
+  assign confirm_passes = {1'b0, count} + {9'b0, band_q != 4'd0} >= 10'd32 + {2'b0, margin};
 
   always_comb begin
     state_next = state;
@@ -383,7 +388,7 @@ module enaclk_ctrl #(
           timer_next = '0;
           if (window_lost || lost_seen) state_next = SETTLE;
           else if (confirming) begin
-            if (count_passes) begin
+            if (confirm_passes) begin
               mid_next = 1'b1;
               state_next = PRESET;
             end else begin

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the logic bench's reset test and its count of unknown outputs."""
+"""Tests of the logic benches: the reset test's count of unknown outputs and the logic bench's failed checks."""
 import os
 import pathlib
 import subprocess
@@ -62,6 +62,25 @@ def garbled_output():
         expect_error(logic.parse_unknown_outputs, text)
 
 
+def failures_parsed():
+    assert logic.parse_failures("case a pass\ncase b pass\nfailures = 0\n") == 0
+    assert logic.parse_failures("# a: band 2\ncase a pass\ncase b FAIL: en rose\nfailures = 3\n") == 3
+    for text in ("", "case a pass\n", "failures = 0\n", "case a pass\nfailures = \n", "case a pass\nfailures = x\n",
+                 "case a pass\nfailures = -1\n", "case a pass\nfailures = 2.5\n",
+                 "case a pass\nfailures = 0\nfailures = 0\n", "case a FAIL: en rose\nfailures = 0\n",
+                 "case a pass\nfailures = 2\n", "case a FAIL: x\ncase b FAIL: y\nfailures = 1\n"):
+        expect_error(logic.parse_failures, text)
+
+
+def bench_inputs_missing_or_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        expect_error(logic.logic_bench, folder)
+        garbled = (ROOT / "tests" / "cases" / "model_garbled.txt").read_text()
+        for name in ("typ", "slow", "fast", "supply_high", "supply_low"):
+            (pathlib.Path(folder) / f"model_{name}.txt").write_text(garbled)
+        expect_error(logic.logic_bench, folder)
+
+
 def missing_icarus():
     with tempfile.TemporaryDirectory() as empty:
         saved = os.environ["PATH"]
@@ -73,11 +92,12 @@ def missing_icarus():
         run = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
                              env={**os.environ, "PATH": empty})
     assert run.returncode != 0
-    assert "unknown_outputs" not in run.stdout
+    assert "unknown_outputs" not in run.stdout and "failures =" not in run.stdout
 
 
 def main():
-    tests = [clean_logic, undriven_output, band_without_reset, broken_source, garbled_output, missing_icarus]
+    tests = [clean_logic, undriven_output, band_without_reset, broken_source, garbled_output, failures_parsed,
+             bench_inputs_missing_or_garbled, missing_icarus]
     failed = 0
     for test in tests:
         try:

@@ -38,7 +38,7 @@ hold falls on the fb edge at which en rises. It rises again only once closed, sy
 
 ### Band search
 
-The search starts from band 8 and sets each bit from the MSB down. For every trial the band is applied, 2 ref cycles pass for the ring to settle, and the fb edges over the next 32 ref cycles are counted. A bit stays set if the count is at least 32 + margin, otherwise it is cleared. After the LSB one more window on the final code confirms it. The code found is therefore the slowest band whose fb still runs margin counts above the reference at the window's fast end.
+The search starts from band 8 and sets each bit from the MSB down. For every trial the band is applied, 2 ref cycles pass for the ring to settle, and the fb edges over the next 32 ref cycles are counted. A bit stays set if the count is at least 32 + margin, otherwise it is cleared. After the LSB one more window on the final code confirms it. The confirming window accepts a count one below the threshold, because a count can differ by one between two windows on the same band and the final code has already passed a window of its own. Band 0 is the exception, since a final code of 0 means that every trial failed, so its confirming window needs the full threshold. The code found is therefore the slowest band whose fb still runs margin counts above the reference at the window's fast end.
 
 The fb edges are counted by a free-running 9-bit counter in the fb domain, passed to the ref domain in Gray code through two flops and sampled at the start and the end of the window. The Gray value arrives two ref cycles late, so the settle wait is 4 cycles in all. The counter stops while ref_lost is high. A window during which ref_lost was seen, or in the two cycles after it, is thrown away and repeated, and a window only starts while ref_lost is low.
 
@@ -137,7 +137,41 @@ The Gray buses must reach their first flops with less skew between bits than one
 | Check | Result |
 |---|---|
 | `verilator --lint-only -Wall` (5.032 and 5.046) | no warning |
-| Yosys `synth -top enaclk_ctrl` | 808 generic cells, 168 of them flops, no latch, `check` clean |
+| Yosys `synth -top enaclk_ctrl` (0.69) | 866 generic cells, 171 of them flops, no latch, `check` clean |
 | Icarus reset test (`python3 benches/logic.py`, Icarus 12 and 13) | unknown_outputs = 0 |
+| logic bench on stand-in parameter files (below) | failures = 0, 36 cases |
 
 The reset test runs both clocks from power-up with fb unrelated to ref, holds closed high and ready low, and places slot around every ref edge. It walks the read address over every register, writes each register (a forced band reaches lock and raises en), turns the enable bit off and on, and applies reset a second time while the logic runs. Every output bit is checked every 5 ns from the moment reset is first applied. Its own tests plant an undriven output (1 unknown bit) and a band with no reset value (8 unknown bits, band and its read-back) in copies of the logic, and check that a source that does not compile, a missing Icarus and garbled output each fail. `make logic` runs the lint, the synthesis check, these tests and the reset test.
+
+## Logic bench
+
+The logic bench (`model/logic_bench.cpp`, built by `make logic-bench` into `build/bin/logic_bench`) closes the Verilated `enaclk_ctrl` around the loop model's ring, divider, PFD, pump, filter, pre-charge and gate. It reads `model_typ.txt`, `model_slow.txt`, `model_fast.txt`, `model_supply_high.txt` and `model_supply_low.txt` from `tests/cases/` (or from the folder given as its argument) and prints `case NAME pass` or `case NAME FAIL: reason` for each case, then `failures = K`, the number of failed checks. A missing or unreadable file fails every case that needs it, and the bench then exits with status 2. A crash exits non-zero as well. `python3 benches/logic.py` builds and runs it and prints `failures` next to `unknown_outputs`.
+
+The reference is a clock at fref, and the bench can stop it, delay it, or hold back the gate's closed report. These rules are checked at every evaluation of the logic in every case, and each broken rule counts once in a case:
+
+- band, mod, pre and mid change, and hold rises, only while the gate is closed and en is low;
+- bias_en falls only with the gate closed and the pump frozen;
+- ref_lost is never high without freeze and clr;
+- en is high only with the bias on, no preset, and the pump running or the reference lost, and it rises only with lock;
+- mod stays within M = 5 to 10, and div_rst rises only in reset.
+
+| Case | Run | Checks |
+|---|---|---|
+| cold_CORNER_nN | cold start at each corner and each even N from 10 to 20, with the reference at four phases against the ring | en rises, the calibration runs once, the band is the slowest whose count reaches 32 + margin within one count, mod is N/2, and over the 200 cycles after en lock and en hold, fb runs within 0.1% of fref and vctl stays in the window |
+| calibration_fails | N = 20 with every band scaled to 0.9 of N·fref at the pre-charge level | one retry from band 8, cal_fail after two searches, en never rises, the gate is closed, the pump is frozen and pre and mid are off |
+| gap_precharge, gap_window0 to gap_window4, gap_acquire | 1 µs without reference during the pre-charge, in each of the five search windows, and after the release | ref_lost set while the reference is away and cleared within 10 periods of its return, a gap in a window moves the release by one window, the band follows the search rule, and the loop locks |
+| gap_lock | 1 µs without reference in lock | ref_lost within 2 periods of the first missing edge, en held through the gap and dropped once the reference returns until lock is seen again, no recalibration |
+| lock_loss_relock | the reference delayed by 0.3 of a period in lock | lock and en fall, en rises again with lock, no recalibration and no ref_lost |
+| lock_loss_recalibrate | N = 14, the ring slowed until its band misses N·fref even at vctl = 0 | en falls with lock, the band is held for 1024 cycles, then a recalibration finds a faster band that locks |
+| modulus_write | M = 8 written in lock at N = 20 | en falls before band, mod, pre, mid, hold or bias_en change, mod changes once, no ref_lost, lock at N = 16 |
+| late_closed | as modulus_write, with the closed report 2 µs late | nothing changes before the report arrives |
+| band_force | force value and force bit written in lock, then the force bit cleared | the force value alone changes nothing, the forced band is reached directly after en falls and locks, and clearing the force searches again |
+| bad_modulus | M = 4, 11, 0, 15 and 255 written in lock | bad_write set, the modulus register unchanged, no output changes, bad_write cleared only by a 1 in bit 4 |
+| disable_enable | enable bit cleared in lock, then set | en falls, then bias_en after freeze, the ring stops, the pre-charge starts at least 4.4 µs after bias_en rises, and the loop locks on the same band |
+| reset_in_lock | rst_n low for 4 cycles in lock | en falls at once, the reset values reach band, mod, pre and mid only after the gate closes, and the loop locks again |
+| supply_step | calibration on the 1.26 V curves at each N, then the ring's curves blended into the 1.14 V ones over 20 µs in 50 steps | lock and en never fall, and vctl ends inside the 1.14 V window with fb on fref |
+
+The 4.4 µs of disable_enable covers the bias filter's bypass pulse (up to 3.4 µs) and the settling of icore within 2% after it (up to 1.0 µs). The supply case changes only the ring's curves, and the pump, leakage and pre-charge keep their 1.26 V values. Before lock the reference-loss flag can take up to about 4 periods on a trial band whose fb runs near half the reference, so the 2-period limit is checked in lock only.
+
+Every case passes on stand-in files made from the development parameter file, with the curves scaled by 1, 0.85 and 1.15 for the three corners and by 1.04 and 0.96 for the two supplies. These figures describe the logic on those stand-ins and not on the corner benches.
+
