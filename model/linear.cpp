@@ -180,8 +180,11 @@ double output_time_psd(const Params& params, const LockPoint& point, const Noise
         const complex divider = params.c1 / (params.c1 + params.c2) / (1.0 + s * params.r1 * series);
         return std::norm(loop.kvco * divider * error / (s * fout)) * density;
     }
-    case NoiseKind::freq:
-        return std::norm(error / (s * fout)) * density;
+    case NoiseKind::freq: {
+        // the ring's frequency noise follows its current, so it scales with the square of the frequency
+        const double scale = fout / params.noise_ring;
+        return std::norm(error / (s * fout)) * density * scale * scale;
+    }
     }
     return 0;
 }

@@ -188,7 +188,7 @@ int figures(const Arguments& arguments)
 
 int step(const Arguments& arguments)
 {
-    const Params params = read_params(arguments.params);
+    const Params params = read_params(arguments.params, integer(arguments, "--band"));
     const StepResponse response =
         step_response(params, integer(arguments, "--band"), integer(arguments, "--n"), real(arguments, "--vctl"),
                       real(arguments, "--step"), integer(arguments, "--cycles"));

@@ -191,7 +191,7 @@ void check_span(const Points& points, const std::string& what, double fast, doub
 
 }
 
-Params parse_params(const std::string& text, const std::string& name)
+Params parse_params(const std::string& text, const std::string& name, int only_band)
 {
     const std::set<std::string> scalars = {"vdd",           "temp",           "fref",
                                            "pfd_reset",     "divider_delay",  "r1",
@@ -259,6 +259,13 @@ Params parse_params(const std::string& text, const std::string& name)
         } else if (record == "leak") {
             arity(line, 2);
             leak.add({number(line, 1), number(line, 2)});
+        } else if (record == "noise_ring") {
+            arity(line, 1);
+            if (params.noise_ring > 0)
+                throw InputError(line.where + "noise_ring given twice");
+            params.noise_ring = number(line, 1);
+            if (!(params.noise_ring > 0))
+                throw InputError(line.where + "noise_ring must be positive");
         } else if (record == "noise") {
             arity(line, 4);
             const std::string& source = line.fields[1];
@@ -321,6 +328,8 @@ Params parse_params(const std::string& text, const std::string& name)
     for (int band = 0; band < band_count; ++band) {
         Points& points = curves[std::size_t(band)];
         const std::string what = name + ": curve of band " + std::to_string(band);
+        if (only_band >= 0 && band != only_band && points.rows.empty())
+            continue;
         if (points.rows.size() < 9)
             throw InputError(what + " has " + std::to_string(points.rows.size()) + " points, needs 9");
         points.sort(what);
@@ -338,6 +347,9 @@ Params parse_params(const std::string& text, const std::string& name)
     leak.sort(name + ": leak");
     check_span(leak, name + ": leak", fast, slow);
     params.leak = Table(leak.column(0), leak.column(1));
+    for (const auto& [source, kind] : kinds)
+        if (kind == NoiseKind::freq && !(params.noise_ring > 0))
+            throw InputError(name + ": frequency noise of " + source + " needs the noise_ring record");
     for (auto& [source, points] : noise) {
         points.sort(name + ": noise " + source);
         params.noise.push_back({source, kinds[source], points.column(0), points.column(1)});
@@ -345,7 +357,7 @@ Params parse_params(const std::string& text, const std::string& name)
     return params;
 }
 
-Params read_params(const std::string& path)
+Params read_params(const std::string& path, int band)
 {
     std::ifstream in(path);
     if (!in)
@@ -354,7 +366,7 @@ Params read_params(const std::string& path)
     text << in.rdbuf();
     if (in.bad())
         throw InputError(path + ": read error");
-    return parse_params(text.str(), path);
+    return parse_params(text.str(), path, band);
 }
 
 }

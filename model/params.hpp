@@ -87,12 +87,14 @@ struct Params {
     double precharge_mid = 0;
     double precharge_tau = 0;
     std::vector<NoiseSource> noise;
+    double noise_ring = 0;
 
     double icp(double vctl) const { return 0.5 * (source(vctl) + sink(vctl)); }
 };
 
-Params read_params(const std::string& path);
-Params parse_params(const std::string& text, const std::string& name);
+// band >= 0 asks for that band's curve alone, as the step response needs; the others may be absent
+Params read_params(const std::string& path, int band = -1);
+Params parse_params(const std::string& text, const std::string& name, int band = -1);
 
 std::string kind_name(NoiseKind kind);
 

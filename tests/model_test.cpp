@@ -199,6 +199,27 @@ int main()
         t.input_error("rising curve", [&] { parse_params(flipped, "memory"); }, "does not slow");
     });
 
+    run("reader takes one band's curve for the step response only", [&](Test& t) {
+        std::ifstream in(cases + "model_linear.txt");
+        std::string line, text;
+        while (std::getline(in, line))
+            if (line.rfind("curve ", 0) != 0 || line.rfind("curve 3 ", 0) == 0)
+                text += line + "\n";
+        const Params one = parse_params(text, "memory", 3);
+        t.relative("band 3 kept", one.ring[3](0.50), 1.17e9, 1e-9);
+        t.input_error("every band for the figures", [&] { parse_params(text, "memory"); }, "curve of band 0 has 0 points");
+        t.input_error("the asked band missing", [&] { parse_params(text, "memory", 4); }, "curve of band 4 has 0 points");
+    });
+
+    run("reader refuses ring noise without the frequency it was taken at", [&](Test& t) {
+        std::ifstream in(cases + "model_dev.txt");
+        std::string line, text;
+        while (std::getline(in, line))
+            if (line.rfind("noise_ring", 0) != 0)
+                text += line + "\n";
+        t.input_error("no noise_ring", [&] { parse_params(text, "memory"); }, "needs the noise_ring record");
+    });
+
     // linear loop against the closed form
     run("bandwidth and peaking of a second-order loop", [&](Test& t) {
         const SearchResult search = lock_points(linear);
@@ -253,11 +274,23 @@ int main()
         params.noise = {{"ring", NoiseKind::freq, {1e3, 1e9}, {1e4, 1e4}}};
         const LockPoint point = lock_points(params).points.front();
         const double fout = point.n * params.fref;
+        params.noise_ring = fout;
         const double far = 500e6;
         t.relative("free running far out", output_time_psd(params, point, params.noise[0], far),
                    1e4 / std::pow(2 * pi * far * fout, 2), 0.01);
         t.truth("suppressed in band", output_time_psd(params, point, params.noise[0], 1e3) <
                                           1e-3 * 1e4 / std::pow(2 * pi * 1e3 * fout, 2));
+    });
+
+    run("ring noise taken at another frequency scales with its square", [&](Test& t) {
+        Params params = linear;
+        params.noise = {{"ring", NoiseKind::freq, {1e3, 1e9}, {1e4, 1e4}}};
+        const LockPoint point = lock_points(params).points.front();
+        const double fout = point.n * params.fref;
+        params.noise_ring = fout;
+        const double same = output_time_psd(params, point, params.noise[0], 500e6);
+        params.noise_ring = 2 * fout;
+        t.relative("taken at twice the output", output_time_psd(params, point, params.noise[0], 500e6), same / 4, 1e-9);
     });
 
     // worst-case picks

@@ -20,6 +20,7 @@ One record a line, `#` starts a comment, and every value is in SI units. A recor
 | precharge_fast, precharge_mid | V | levels that pre and mid drive vctl and vint to |
 | precharge_tau | S | time constant of vctl and vint towards those levels |
 | noise | SOURCE KIND FREQ PSD | one-sided density of one source (below) |
+| noise_ring | FREQ | ring frequency (Hz) at the point where the freq sources were taken, needed when one is given |
 
 Every band needs at least 9 points that span the window, and its frequency must fall as vctl rises. The pump and leak tables must span the window too. Between points the ring curve is a monotone cubic (Fritsch and Carlson), so Kvco is continuous, and outside them it continues along the end tangents. The pump and leak tables are interpolated linearly and held at their end values.
 
@@ -50,9 +51,9 @@ Each noise source reaches the output time through its own transfer, with s = j2�
 | timing | \|T\|² · S |
 | current | \|Kvco · Z / (s · fout · (1 + L))\|² · S |
 | series | \|Kvco · H_R / (s · fout · (1 + L))\|² · S, with H_R = (C1 / (C1 + C2)) / (1 + s·R1·Cs) |
-| freq | \|1 / (s · fout · (1 + L))\|² · S |
+| freq | \|1 / (s · fout · (1 + L))\|² · S · (fout / f_noise)² |
 
-The rms jitter of a source is the square root of its density integrated from 10 kHz to 25 MHz, and jitter_ps is the root-sum-square of the sources. The shares and the total are taken at the lock point with the largest total. With `--noise-csv FILE`, the single-sideband phase noise L(f) = (2π·fout)² · S / 2 of each source and their sum are written in dBc/Hz at that point. These are estimates from simulated sensitivities and device noise, never a measured jitter.
+The ring's frequency noise follows its current, whose relative noise does not change much between lock points, so a freq source taken at f_noise (the noise_ring record) is scaled by (fout / f_noise)² at every other lock point. The rms jitter of a source is the square root of its density integrated from 10 kHz to 25 MHz, and jitter_ps is the root-sum-square of the sources. The shares and the total are taken at the lock point with the largest total. With `--noise-csv FILE`, the single-sideband phase noise L(f) = (2π·fout)² · S / 2 of each source and their sum are written in dBc/Hz at that point. These are estimates from simulated sensitivities and device noise, never a measured jitter.
 
 ## Event simulation
 
