@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner, N = 20, from a preset band and vctl with a 1 ns phase error."""
+"""Closed loop at one corner, N = 20, from a preset band and vctl with a 1 ns phase error."""
 import argparse
 import math
+import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -19,11 +23,34 @@ MARGIN = 5 / 32
 PHASE_STEP = 1e-9
 SETTLE = 2.5e-6
 WINDOW_CYCLES = 16
+MODEL = ROOT / "build" / "bin" / "enaclk_model"
+STAND_INS = ROOT / "benches" / "behavioural_ring.spice"
+REPLACED = ("vco", "divider", "dcc", "clkgate")
 
 # lock criterion over the last reference cycles
 LOCK_MAX_ERROR = 100e-12
 LOCK_SPREAD = 20e-12
 LOCK_FREQ_ERROR = 1e-3
+
+# settling run
+SETTLING_STEP = 1e-9
+
+# transistor run
+CHECK_CYCLES = 10
+WARM = 37e-9
+
+# model records: the chosen band's curve finely, since the model and the stand-in interpolate it in
+# different ways, and the pump over the window
+CURVE_POINTS = 41
+TABLE_POINTS = 9
+
+# blocks whose state the settling run hands on, and the nets between them
+CARRIED_BLOCKS = ("xbias", "xpump", "xfilter", "xprecharge")
+CARRIED_NETS = ("vctl", "vint", "ipump", "icore", "idcc")
+
+# nets that the deck drives from sources
+DRIVEN = {"vdd", "vddl", "ref_src", "band3", "band2", "band1", "band0", "mod2", "mod1", "mod0",
+          "bias_en", "pre", "mid", "freeze", "clr", "rst", "en", "hold"}
 
 
 def lock_verdict(errors, freq_hz):
@@ -40,6 +67,101 @@ def lock_verdict(errors, freq_hz):
     return locked, max_abs, spread
 
 
+def ck_counts(fb_edges, ck_edges):
+    """Rising ck edges in each fb cycle, from one fb edge up to the next: the divider's count."""
+    if len(fb_edges) < 2:
+        raise ValueError("fewer than two fb edges")
+    if any(b <= a for a, b in zip(fb_edges, fb_edges[1:])) or any(b <= a for a, b in zip(ck_edges, ck_edges[1:])):
+        raise ValueError("edge times do not increase")
+    ck = np.asarray(ck_edges, dtype=float)
+    return [int(np.count_nonzero((ck >= start) & (ck < end))) for start, end in zip(fb_edges, fb_edges[1:])]
+
+
+def correction_factor(errors):
+    """Least-squares g and c of e[k+1] - e[k] = -g*e[k] + c over consecutive phase errors."""
+    if len(errors) < 3:
+        raise ValueError(f"{len(errors)} phase errors, at least 3 needed for a fit")
+    e = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(e)):
+        raise ValueError("a phase error is not a finite number")
+    if np.ptp(e[:-1]) <= 1e-3 * max(np.max(np.abs(e)), 1e-15):
+        raise ValueError("the phase errors do not move, so no correction can be fitted")
+    design = np.column_stack([-e[:-1], np.ones(len(e) - 1)])
+    (g, c), *_ = np.linalg.lstsq(design, np.diff(e), rcond=None)
+    return float(g), float(c)
+
+
+def corrects(errors):
+    """True when the first cycle moves the error towards zero and the fitted g is positive."""
+    g, _ = correction_factor(errors)
+    return errors[0] != 0 and (errors[1] - errors[0]) * errors[0] < 0 and g > 0
+
+
+def agreement_pct(model_errors, transistor_errors, step):
+    """Largest difference of the per-cycle errors as a percentage of the step."""
+    if len(model_errors) != len(transistor_errors) or not model_errors:
+        raise ValueError(f"{len(model_errors)} model cycles against {len(transistor_errors)} transistor cycles")
+    if not step or not all(map(math.isfinite, [*model_errors, *transistor_errors, step])):
+        raise ValueError("a phase error or the step is not a finite number")
+    return 100 * max(abs(m - t) for m, t in zip(model_errors, transistor_errors)) / abs(step)
+
+
+def parse_model_step(text):
+    """Per-cycle errors and the correction factor from the model's step command."""
+    errors = {}
+    factor = None
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) == 4 and words[0] == "cycle" and words[2] == "error_s":
+            cycle, error = int(words[1]), float(words[3])
+            if cycle in errors:
+                raise ValueError(f"cycle {cycle} given twice")
+            errors[cycle] = error
+        elif len(words) == 3 and words[0] == "correction_factor" and words[1] == "=":
+            factor = float(words[2])
+        else:
+            raise ValueError(f"unread line from the model: {line.strip()}")
+    if not errors or factor is None:
+        raise ValueError("the model printed no cycles or no correction_factor")
+    if sorted(errors) != list(range(len(errors))):
+        raise ValueError("the model's cycles are not numbered 0, 1, 2 and on")
+    values = [errors[k] for k in range(len(errors))]
+    if not all(map(math.isfinite, [*values, factor])):
+        raise ValueError("the model printed a figure that is not a finite number")
+    return values, factor
+
+
+def read_raw_last(path):
+    """Names and values of every vector at the last point of an ngspice binary raw file."""
+    try:
+        data = pathlib.Path(path).read_bytes()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex data")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    if start is None or len(header) < start + count:
+        raise ValueError(f"{path}: fewer variable lines than the count")
+    names = [line.split()[1] for line in header[start:start + count]]
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 1 or len(body) != points * count * 8:
+        raise ValueError(f"{path}: {len(body)} bytes of data for {points} points of {count} variables")
+    last = np.frombuffer(body[-count * 8:], dtype="<f8")
+    return dict(zip(names, map(float, last)))
+
+
 def measure(*args):
     result = subprocess.run([str(bench.MEAS), *map(str, args)], capture_output=True, text=True)
     if result.returncode != 0:
@@ -50,6 +172,11 @@ def measure(*args):
             name, value = line.split("=", 1)
             figures[name.strip()] = float(value)
     return figures, result.stdout
+
+
+def edges(waves, signal, level, start=None, stop=None):
+    window = (["--from", start] if start is not None else []) + (["--to", stop] if stop is not None else [])
+    return [float(x) for x in measure("edges", waves, signal, "--level", level, *window)[1].split()]
 
 
 def search_band(header, netlist, folder, vdd):
@@ -84,16 +211,45 @@ def lock_point(curve, band, target):
     sys.exit(f"loop: band {band} does not reach {target / 1e6:.0f} MHz inside the control window")
 
 
-def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
+def subcircuits(text):
+    """Every subcircuit of a netlist by name, following .include lines."""
+    chunks = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        if match:
+            chunks.update(subcircuits(pathlib.Path(match.group(1)).read_text()))
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\w+)\b.*?^\.ends\b[^\n]*\n?", text):
+        chunks.setdefault(match.group(1).lower(), match.group(0))
+    return chunks
+
+
+def settling_cells(netlist, folder):
+    """The cell netlist with the ring, divider, corrector and gate replaced by the bench stand-ins."""
+    cells = subcircuits(pathlib.Path(netlist).read_text())
+    missing = [name for name in ("bias", "pfd", "pump", "filter", "precharge") if name not in cells]
+    if missing:
+        sys.exit(f"loop: the cell netlist has no {', '.join(missing)}")
+    kept = [chunk for name, chunk in cells.items() if name not in REPLACED]
+    path = folder / "settling_cells.spice"
+    path.write_text("".join(kept) + "\n" + STAND_INS.read_text())
+    return path
+
+
+def controls(vdd, band, ref_delay, clr_release, started=False):
+    """Sources for the reference and the logic's static settings."""
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     mods = [(MOD >> bit) & 1 for bit in (2, 1, 0)]
     level = lambda bit: f"{vdd * bit:g}"
-    lines = [
-        "enaclk closed loop",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'circuits' / 'enaclk.spice'}",
-        f".include {bench.STDCELL}",
+    if started:
+        resets = ["vrst rst 0 0", f"ven en 0 {vdd:g}", "vhold hold 0 0"]
+    else:
+        resets = [
+            f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
+            f"ven en 0 pwl(0 0 10n 0 10.1n {vdd:g})",
+            "* the logic drives the corrector's hold as the inverse of en",
+            f"vhold hold 0 pwl(0 {vdd:g} 10n {vdd:g} 10.1n 0)",
+        ]
+    return [
         f"vdd vdd 0 {vdd:g}",
         f"vddl vddl 0 {vdd:g}",
         f"vref ref_src 0 pulse(0 {vdd:g} {ref_delay:.12e} 100p 100p {TREF / 2 - 100e-12:.12e} {TREF:.12e})",
@@ -111,21 +267,37 @@ def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
         "vmid mid 0 0",
         "vfreeze freeze 0 0",
         f"vclr clr 0 pwl(0 {vdd:g} {clr_release:.12e} {vdd:g} {clr_release + 100e-12:.12e} 0)",
-        f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
-        f"ven en 0 pwl(0 0 10n 0 10.1n {vdd:g})",
-        "* the logic drives the corrector's hold as the inverse of en",
-        f"vhold hold 0 pwl(0 {vdd:g} 10n {vdd:g} 10.1n 0)",
+        *resets,
         "xpll vdd vddl 0 ref_pad clk_out band3 band2 band1 band0 mod2 mod1 mod0",
         "+ bias_en pre mid freeze clr rst en hold ref_l fb_l slot_l ready_l closed_l enaclk",
-        f".ic v(xpll.vctl)={vctl:.6f} v(xpll.vint)={vctl:.6f}",
+    ]
+
+
+def initial_conditions(state):
+    lines = []
+    items = sorted(state.items())
+    for start in range(0, len(items), 6):
+        lines.append(".ic " + " ".join(f"v({name})={value:.9g}" for name, value in items[start:start + 6]))
+    return lines
+
+
+def deck(title, header, cells, body, saves, stop, max_step, raw=False):
+    lines = [
+        title,
+        f".include {header}",
+        f".include {cells}",
+        f".include {ROOT / 'circuits' / 'enaclk.spice'}",
+        f".include {bench.STDCELL}",
+        *body,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        "save v(xpll.ref) v(xpll.fb) v(xpll.vctl) v(clk_out) i(vdd)",
-        f"tran 20p {stop:.12e} 0 20p",
-        "wrdata waves.txt v(xpll.ref) v(xpll.fb) v(xpll.vctl) v(clk_out) i(vdd)",
+        "save all" if raw else "save " + " ".join(saves),
+        f"tran 20p {stop:.12e} 0 {max_step:.3e}",
+        "wrdata waves.txt " + " ".join(saves),
+        *(["write state.raw"] if raw else []),
         ".endc",
         ".end",
     ]
@@ -135,7 +307,8 @@ def deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / "waves.txt").unlink(missing_ok=True)
+    for name in ("waves.txt", "state.raw"):
+        (folder / name).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bench.ngspice(folder, "deck.sp", "ngspice.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -144,68 +317,474 @@ def simulate(folder, text):
     return folder / "waves.txt", cpu
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typ")
-    parser.add_argument("--dir")
-    parser.add_argument("--netlist", help="cell netlist in place of circuits/ (development)")
-    parser.add_argument("--settle", type=float, default=SETTLE, help="run time after the phase step, s")
-    parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTL", "KVCO"),
-                        help="skip the curves (development)")
-    args = parser.parse_args()
-    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "loop", args.netlist)
+def whole_deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
+    body = [*controls(vdd, band, ref_delay, clr_release), f".ic v(xpll.vctl)={vctl:.6f} v(xpll.vint)={vctl:.6f}"]
+    saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctl)", "v(clk_out)", "i(vdd)"]
+    return deck("enaclk closed loop", header, netlist, body, saves, stop, 20e-12)
 
-    # band and preset from the ring's curves at this corner
-    if args.preset:
-        band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
-    else:
-        import vco
-        band = search_band(header, netlist, folder, vdd)
-        curve = vco.curves(header, netlist, folder / "curve", [band], bench.window(vdd), vdd)
-        vctl, kvco = lock_point(curve, band, N * FREF)
-    print(f"band = {band}")
-    print(f"vctl_preset_v = {vctl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
-    # fb phase with the pump held off
+def whole_run(header, netlist, folder, vdd, band, vctl, kvco, settle):
+    """The whole transistor loop from the preset, with a probe run first for fb's phase."""
     probe_ref = 20e-9
-    waves, _ = simulate(folder / "probe", deck(header, netlist, vdd, band, vctl, probe_ref, 1e-6, 160e-9))
-    fb_edges = [float(x) for x in measure("edges", waves, "v(xpll.fb)", "--level", vdd / 2, "--from", 100e-9)[1].split()]
-    ref_edges = [float(x) for x in measure("edges", waves, "v(xpll.ref)", "--level", vdd / 2)[1].split()]
-    if not fb_edges or not ref_edges:
-        sys.exit("loop: no fb or ref edge in the probe run")
+    waves, _ = simulate(folder / "probe", whole_deck(header, netlist, vdd, band, vctl, probe_ref, 1e-6, 160e-9))
+    fb_edges = edges(waves, "v(xpll.fb)", vdd / 2, 100e-9)
+    ref_edges = edges(waves, "v(xpll.ref)", vdd / 2)
     buffer_delay = ref_edges[0] - probe_ref
     target_ref = fb_edges[0] - PHASE_STEP
     ref_delay = (target_ref - buffer_delay) % TREF
     clr_release = target_ref - 4e-9
 
-    # closed loop
-    stop = target_ref + args.settle
-    waves, cpu = simulate(folder / "closed", deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop))
+    stop = target_ref + settle
+    waves, cpu = simulate(folder / "closed", whole_deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop))
+    figures = settled_figures(waves, vdd, kvco, target_ref, stop, "v(clk_out)")
+    supply, _ = measure("mean", waves, "i(vdd)", "--from", stop - WINDOW_CYCLES * TREF, "--to", stop)
+    duty, _ = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", stop - WINDOW_CYCLES * TREF, "--to", stop)
+    print_settled(figures, "whole transistor run")
+    print(f"duty_out_pct = {duty['duty_pct']:.2f}")
+    print(f"power_mw = {-supply['mean'] * vdd * 1e3:.3f}")
+    print(f"loop_cpu_s = {cpu:.0f}")
+    print(f"locked = {int(figures['locked'])}")
+
+
+def settled_figures(waves, vdd, kvco, target_ref, stop, output=None):
+    """Phase step, the lock verdict over the last cycles, fout (from fb without an output) and the spur."""
     start = stop - WINDOW_CYCLES * TREF
     first, _ = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, "--from", target_ref - 1e-9, "--to", target_ref + 2e-9)
     last, listing = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, "--from", start, "--to", stop, "--list")
     errors = [float(row.split()[1]) for row in listing.splitlines() if "=" not in row and row.strip()]
-    freq, _ = measure("freq", waves, "v(clk_out)", "--level", vdd / 2, "--from", start, "--to", stop)
+    if output:
+        freq = measure("freq", waves, output, "--level", vdd / 2, "--from", start, "--to", stop)[0]["freq_hz"]
+    else:
+        fb_edges = edges(waves, "v(xpll.fb)", vdd / 2, start, stop)
+        if len(fb_edges) < 2:
+            sys.exit("loop: fewer than two fb edges in the lock window")
+        freq = N * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0])
     spur, _ = measure("spur", waves, "v(xpll.vctl)", "--fref", FREF, "--kvco", abs(kvco), "--from", start, "--to", stop)
-    supply, _ = measure("mean", waves, "i(vdd)", "--from", start, "--to", stop)
-    duty, _ = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", start, "--to", stop)
     try:
-        locked, max_abs, spread = lock_verdict(errors, freq["freq_hz"])
+        locked, max_abs, spread = lock_verdict(errors, freq)
+    except ValueError as error:
+        sys.exit(f"loop: {error}")
+    return {"first": first["phase_first_s"], "last": last["phase_last_s"], "max_abs": max_abs, "spread": spread,
+            "freq": freq, "ripple": spur["ripple_fund_v"], "spur": spur["spur_dbc"], "locked": locked}
+
+
+def print_settled(figures, run, prefix=""):
+    print(f"# {run}")
+    print(f"{prefix}phase_first_ps = {figures['first'] * 1e12:.1f}")
+    print(f"{prefix}phase_last_ps = {figures['last'] * 1e12:.2f}")
+    print(f"{prefix}phase_max_abs_ps = {figures['max_abs'] * 1e12:.2f}")
+    print(f"{prefix}phase_spread_ps = {figures['spread'] * 1e12:.2f}")
+    print(f"{prefix}fout_mhz = {figures['freq'] / 1e6:.4f}")
+    print(f"{prefix}ripple_fund_mv = {figures['ripple'] * 1e3:.4f}")
+    print(f"{prefix}spur_dbc = {figures['spur']:.2f}")
+
+
+def node_state(values, keep):
+    """Node voltages from a raw file's last point, by node name, for the nodes that keep accepts."""
+    state = {}
+    for name, value in values.items():
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if "#" in node or node.lower().startswith("i(") or node == "time" or not re.fullmatch(r"[\w.]+", node):
+            continue
+        if keep(node.lower()):
+            state[node.lower()] = value
+    return state
+
+
+def carried(node):
+    parts = node.split(".")
+    return parts[0] == "xpll" and len(parts) > 1 and (parts[1] in CARRIED_BLOCKS or (len(parts) == 2 and parts[1] in CARRIED_NETS))
+
+
+def divider_delay(header, netlist, folder, vdd):
+    """Delay from the ck edge that launches fb to fb, for the transistor divider at M = 10 with ck from a
+    source with 40 ps edges through a kit buffer, and the reference's delay from its source to the PFD.
+    ck runs at a quarter of N*fref, so that a delay longer than a ck period at speed is not taken for a
+    short one."""
+    period = 4 / (N * FREF)
+    mods = [(MOD >> bit) & 1 for bit in (2, 1, 0)]
+    body = [
+        f"vdd vdd 0 {vdd:g}",
+        f"vck sck 0 pulse(0 {vdd:g} 0 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})",
+        "rck sck ack 200",
+        "xbck ck ack vdd 0 sg13g2_buf_2",
+        "cck ck 0 12f",
+        f"vrst srst 0 pwl(0 {vdd:g} 4n {vdd:g} 4.05n 0)",
+        "xbrst rst srst vdd 0 sg13g2_buf_2",
+        *[f"vm{bit} mod{bit} 0 {vdd * value:g}" for bit, value in zip((2, 1, 0), mods)],
+        "xdiv vdd 0 ck mod2 mod1 mod0 rst fb slot divider",
+        "vclr sclr 0 0",
+        "xbclr clr sclr vdd 0 sg13g2_buf_2",
+        f"vref sref 0 pulse(0 {vdd:g} 2n 100p 100p {TREF / 2 - 100e-12:.6e} {TREF:.6e})",
+        "rref sref aref 200",
+        "xbref ref aref vdd 0 sg13g2_buf_2",
+        "xlref refl ref vdd 0 sg13g2_buf_2",
+        "cref ref 0 8f",
+        "xpfd vdd 0 ref fb clr up upb dn dnb pfd",
+        "xlfb fbl fb vdd 0 sg13g2_buf_2",
+        "xlslot slotl slot vdd 0 sg13g2_buf_2",
+        "cfb fb 0 8f",
+        "cslot slot 0 8f",
+    ]
+    lines = [
+        "divider delay from ck to fb",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {bench.STDCELL}",
+        *body,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        "save v(ck) v(fb) v(ref)",
+        f"tran 10p {4e-9 + 3 * N * period:.6e} 0 20p",
+        "wrdata waves.txt v(ck) v(fb) v(ref)",
+        ".endc",
+        ".end",
+    ]
+    waves, _ = simulate(folder / "divider", "\n".join(lines) + "\n")
+    falls = measure("edges", waves, "v(ck)", "--level", vdd / 2, "--edge", "fall")[1].split()
+    ck = sorted(edges(waves, "v(ck)", vdd / 2) + [float(x) for x in falls])
+    fb = edges(waves, "v(fb)", vdd / 2, 4e-9 + N * period)
+    delays = [t - max(c for c in ck if c < t) for t in fb if any(c < t for c in ck)]
+    if not delays:
+        sys.exit("loop: no fb edge after a ck edge in the divider run")
+    return float(np.mean(delays)), edges(waves, "v(ref)", vdd / 2)[0] - 2e-9
+
+
+def settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, buffer_delay, settle):
+    """Bias, PFD, pump, filter and pre-charge on transistors, the ring and divider from their fits."""
+    cells = settling_cells(netlist, folder)
+    points = sorted((v, f) for b, v, f in curve if b == band)
+    table = ", ".join(f"{v:.6g}, {f:.9g}" for v, f in points)
+
+    # the stand-in's fb crosses mid-rail half a period, its delay and half its 30 ps edge after each
+    # whole period
+    target_ref = 2.5 * TREF + delay + 15e-12 - PHASE_STEP
+    ref_delay = target_ref - buffer_delay
+    clr_release = target_ref - 4e-9
+    stop = target_ref + settle + TREF / 2
+    body = [
+        f".func ring_freq(x) = pwl(x, {table})",
+        f".param ring_n={N} divider_delay={max(delay, 1e-12):.6e}",
+        *controls(vdd, band, ref_delay, clr_release),
+        f".ic v(xpll.vctl)={vctl:.6f} v(xpll.vint)={vctl:.6f}",
+    ]
+    saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctl)", "v(xpll.vint)", "v(xpll.ck)"]
+    text = deck("enaclk settling run, ring and divider fitted", header, cells, body, saves, stop, SETTLING_STEP,
+                raw=True)
+    waves, cpu = simulate(folder / "settling", text)
+    figures = settled_figures(waves, vdd, kvco, target_ref, stop)
+    try:
+        figures["state"] = node_state(read_raw_last(folder / "settling" / "state.raw"), carried)
+    except ValueError as error:
+        sys.exit(f"loop: settling run: {error}")
+    (folder / "settling" / "state.raw").unlink()
+    figures["cpu"] = cpu
+    return figures
+
+
+def transistor_run(header, netlist, folder, vdd, band, kvco, state):
+    """Every block on transistors: a warm start with the PFD held clear from the settling run's slow
+    nodes, then the whole state carried into CHECK_CYCLES reference cycles after a phase step."""
+    warm_ref = 2e-9
+    body = [*controls(vdd, band, warm_ref, 1.0), *initial_conditions(state), ".ic v(xpll.xvco.n1)=0"]
+    saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)"]
+    text = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, 20e-12, raw=True)
+    waves, warm_cpu = simulate(folder / "warm", text)
+    try:
+        warm_state = node_state(read_raw_last(folder / "warm" / "state.raw"), lambda node: node not in DRIVEN)
+    except ValueError as error:
+        sys.exit(f"loop: warm start: {error}")
+    (folder / "warm" / "state.raw").unlink()
+
+    # next fb edges from the warm run's last ones, and the reference buffer's delay
+    fb = edges(waves, "v(xpll.fb)", vdd / 2, WARM / 2)
+    ck = edges(waves, "v(xpll.ck)", vdd / 2, WARM - 10e-9)
+    ref = edges(waves, "v(xpll.ref)", vdd / 2)
+    if not fb or len(ck) < 4 or not ref:
+        sys.exit("loop: the warm start gave no fb, ck or ref edges")
+    fb_period = N * (ck[-1] - ck[0]) / (len(ck) - 1)
+    buffer_delay = ref[0] - warm_ref
+    next_fb = fb[-1] - WARM
+    while next_fb - PHASE_STEP < 1.5e-9:
+        next_fb += fb_period
+    target_ref = next_fb - PHASE_STEP
+    stop = target_ref + CHECK_CYCLES * TREF + 2e-9
+
+    body = [*controls(vdd, band, target_ref - buffer_delay, target_ref - 1e-9, started=True),
+            *initial_conditions(warm_state)]
+    saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)", "v(xpll.vint)", "v(clk_out)", "i(vdd)"]
+    text = deck("enaclk transistor run, phase step", header, netlist, body, saves, stop, 20e-12)
+    waves, cpu = simulate(folder / "check", text)
+
+    figures = check_figures(waves, vdd, kvco, target_ref, stop)
+    figures.update(warm_cpu=warm_cpu, cpu=cpu)
+    return figures
+
+
+def check_figures(waves, vdd, kvco, target_ref, stop):
+    """Phase errors from the step on, the divider's count in each fb cycle, the correction, and the
+    spur and power over the cycles after the first two."""
+    span = ("--from", target_ref - 1e-9, "--to", stop)
+    _, listing = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, *span, "--list")
+    rows = [row.split() for row in listing.splitlines() if "=" not in row and row.strip()]
+    errors = [float(row[1]) for row in rows]
+    ref_edges = [float(row[0]) for row in rows]
+    if len(errors) != CHECK_CYCLES + 1:
+        sys.exit(f"loop: {len(errors)} compared reference edges in the transistor run, {CHECK_CYCLES + 1} expected")
+    fb_edges = edges(waves, "v(xpll.fb)", vdd / 2, max(ref_edges[0] - TREF / 2, 0.0), stop)
+    try:
+        counts = ck_counts(fb_edges, edges(waves, "v(xpll.ck)", vdd / 2, fb_edges[0], fb_edges[-1]))
+    except ValueError as error:
+        sys.exit(f"loop: transistor run: {error}")
+    tail = ("--from", ref_edges[2], "--to", ref_edges[-1])
+    spur, _ = measure("spur", waves, "v(xpll.vctl)", "--fref", FREF, "--kvco", abs(kvco), *tail)
+    supply, _ = measure("mean", waves, "i(vdd)", *tail)
+    vctl_start, _ = measure("mean", waves, "v(xpll.vctl)", "--from", 0, "--to", target_ref)
+    try:
+        g, _ = correction_factor(errors)
+        right_sign = corrects(errors)
+    except ValueError as error:
+        sys.exit(f"loop: transistor run: {error}")
+    return {"errors": errors, "counts": counts, "g": g, "right_sign": right_sign, "spur": spur["spur_dbc"],
+            "ripple": spur["ripple_fund_v"], "power": -supply["mean"] * vdd, "vctl": vctl_start["mean"]}
+
+
+def record_deck(header, netlist, vdd):
+    """Pump currents and frozen leakage over the window, R1, C1 and C2, the PFD's reset width and the
+    pre-charge levels and time constant, each block alone with the bias block's currents."""
+    low, high = bench.FAST_END, vdd - bench.SLOW_HEADROOM
+    step = (high - low) / (TABLE_POINTS - 1)
+    return f"""loop model records
+.include {header}
+.include {netlist}
+.include {bench.STDCELL}
+vdd vdd 0 {vdd:g}
+vbias_en bias_en_in 0 {vdd:g}
+xbias_en bias_en bias_en_in vdd 0 sg13g2_buf_2
+xbias vdd 0 bias_en ipump icore idcc bias
+xmicore icore icore vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xmidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cw_ipump ipump 0 20f
+
+vup upi 0 0
+vupb upbi 0 {vdd:g}
+vdn dni 0 0
+vdnb dnbi 0 {vdd:g}
+vfz fzi 0 0
+xbup up upi vdd 0 sg13g2_buf_2
+xbupb upb upbi vdd 0 sg13g2_buf_2
+xbdn dn dni vdd 0 sg13g2_buf_2
+xbdnb dnb dnbi vdd 0 sg13g2_buf_2
+xbfz fz fzi vdd 0 sg13g2_buf_2
+vpump vc 0 {low:g}
+xpump vdd 0 up upb dn dnb fz ipump vc pump
+
+vfa fa 0 0 ac 0
+vfb fb 0 0 ac 0
+xfilter fa fb 0 filter
+
+vref sref 0 pulse(0 {vdd:g} 5n 100p 100p 9.9n 20n)
+rref sref aref 200
+xbref ref aref vdd 0 sg13g2_buf_2
+vfbk sfbk 0 pulse(0 {vdd:g} 5n 100p 100p 9.9n 20n)
+rfbk sfbk afbk 200
+xbfbk fbk afbk vdd 0 sg13g2_buf_2
+vclr clr 0 0
+xpfd vdd 0 ref fbk clr pup pupb pdn pdnb pfd
+cpup pup 0 7f
+cpupb pupb 0 7f
+cpdn pdn 0 7f
+cpdnb pdnb 0 7f
+
+vpre prei 0 pwl(0 0 10n 0 10.1n {vdd:g} 250n {vdd:g} 250.1n 0)
+vmid midi 0 pwl(0 0 250n 0 250.1n {vdd:g})
+xbpre pre prei vdd 0 sg13g2_buf_2
+xbmid mid midi vdd 0 sg13g2_buf_2
+xprecharge vdd 0 pctl pint pre mid ready precharge
+xpfilter pctl pint 0 filter
+xlready readyl ready vdd 0 sg13g2_buf_2
+.ic v(pctl)={vdd / 2:g} v(pint)={vdd / 2:g}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alter vdn dc={vdd:g}
+alter vdnb dc=0
+dc vpump {low:g} {high + step / 2:g} {step:g}
+let source = i(vpump)
+alter vdn dc=0
+alter vdnb dc={vdd:g}
+alter vup dc={vdd:g}
+alter vupb dc=0
+dc vpump {low:g} {high + step / 2:g} {step:g}
+let sink = -i(vpump)
+alter vup dc=0
+alter vupb dc={vdd:g}
+alter vfz dc={vdd:g}
+dc vpump {low:g} {high + step / 2:g} {step:g}
+let leak = i(vpump)
+let source = dc1.source
+let sink = dc2.sink
+wrdata pump.txt source sink leak
+
+alter vfa dc=1
+op
+let r1 = 1 / abs(i(vfa))
+print r1
+alter vfa dc=0
+alter vfb ac=1
+ac lin 1 1meg 1meg
+let c1 = abs(imag(i(vfb))) / (2 * pi * 1e6)
+print c1
+alter vfb ac=0
+alter vfa ac=1
+ac lin 1 1meg 1meg
+let c2 = abs(imag(i(vfa))) / (2 * pi * 1e6)
+print c2
+
+tran 5p 450n 0 1n
+meas tran up_rise when v(pup)={vdd / 2:g} rise=2
+meas tran up_fall when v(pup)={vdd / 2:g} fall=2
+meas tran dn_rise when v(pdn)={vdd / 2:g} rise=2
+meas tran dn_fall when v(pdn)={vdd / 2:g} fall=2
+let pfd_reset = (up_fall - up_rise + dn_fall - dn_rise) / 2
+print pfd_reset
+meas tran precharge_fast find v(pctl) at=245n
+meas tran precharge_mid find v(pctl) at=445n
+let level = {vdd / 2:g} + 0.632 * (precharge_fast - {vdd / 2:g})
+meas tran reach when v(pint)=$&level fall=1
+let precharge_tau = reach - 10.1n
+print precharge_fast precharge_mid precharge_tau
+.endc
+.end
+"""
+
+
+def model_params(header, netlist, folder, vdd, corner, curve, delay):
+    """The model's parameter file from the runs at this corner: the chosen band's curve, the divider
+    delay, and the records of record_deck."""
+    work = folder / "records"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "deck.sp").write_text(record_deck(header, netlist, vdd))
+    log = bench.ngspice(work, "deck.sp", "ngspice.log")
+    scalars = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(r1|c1|c2|pfd_reset|precharge_fast|precharge_mid|precharge_tau)\s*=\s*(\S+)", line)
+        if match:
+            scalars[match.group(1)] = float(match.group(2))
+    missing = {"r1", "c1", "c2", "pfd_reset", "precharge_fast", "precharge_mid", "precharge_tau"} - set(scalars)
+    if missing or not all(map(math.isfinite, scalars.values())):
+        sys.exit(f"loop: the record run gave no {', '.join(sorted(missing)) or 'finite figures'}")
+    pump = np.loadtxt(work / "pump.txt", skiprows=1, ndmin=2)
+    if pump.shape != (TABLE_POINTS, 4):
+        sys.exit(f"loop: the record run's pump table has shape {pump.shape}")
+
+    temp = os.environ.get("SIGNOFF_TEMP") or bench.run.corner_table()[corner]["temp"]
+    lines = [f"# written by benches/loop.py at {corner}: the loop bench's own runs", f"corner {corner}",
+             f"vdd {vdd:g}", f"temp {temp}", f"fref {FREF:g}",
+             f"window {bench.FAST_END:g} {vdd - bench.SLOW_HEADROOM:g}"]
+    lines += [f"curve {band} {v:.6f} {f:.6e}" for band, v, f in sorted(curve)]
+    lines += [f"pump {row[0]:.6f} {row[1]:.6e} {row[2]:.6e}" for row in pump]
+    lines += [f"leak {row[0]:.6f} {row[3]:.6e}" for row in pump]
+    lines += [f"{name} {scalars[name]:.6e}" for name in ("pfd_reset", "r1", "c1", "c2", "precharge_fast",
+                                                          "precharge_mid", "precharge_tau")]
+    lines.append(f"divider_delay {delay:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(params, band, vctl, step, cycles):
+    """The model's response to the same step from the same vctl, and its correction factor."""
+    if not MODEL.exists():
+        sys.exit(f"loop: the loop model {MODEL.relative_to(ROOT)} is missing (make model), so no agreement figure")
+    command = [str(MODEL), "step", str(params), "--band", str(band), "--n", str(N), "--vctl", f"{vctl:.6f}",
+               "--step", f"{step:.6e}", "--cycles", str(cycles)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"loop: the model failed: {result.stderr.strip() or result.stdout.strip()}")
+    try:
+        return parse_model_step(result.stdout)
     except ValueError as error:
         sys.exit(f"loop: {error}")
 
-    print(f"phase_first_ps = {first['phase_first_s'] * 1e12:.1f}")
-    print(f"phase_last_ps = {last['phase_last_s'] * 1e12:.2f}")
-    print(f"phase_max_abs_ps = {max_abs * 1e12:.2f}")
-    print(f"phase_spread_ps = {spread * 1e12:.2f}")
-    print(f"fout_mhz = {freq['freq_hz'] / 1e6:.4f}")
-    print(f"duty_out_pct = {duty['duty_pct']:.2f}")
-    print(f"ripple_fund_mv = {spur['ripple_fund_v'] * 1e3:.4f}")
-    print(f"spur_dbc = {spur['spur_dbc']:.2f}")
-    print(f"power_mw = {-supply['mean'] * vdd * 1e3:.3f}")
-    print(f"loop_cpu_s = {cpu:.0f}")
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--dir")
+    parser.add_argument("--netlist", help="cell netlist in place of circuits/ (development)")
+    parser.add_argument("--whole", action="store_true", help="the whole transistor loop from the preset instead")
+    parser.add_argument("--settle", type=float, default=SETTLE, help="run time after the phase step, s")
+    parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTL", "KVCO"),
+                        help="skip the search and take the curve's lock point as given (development, --whole only)")
+    args = parser.parse_args()
+    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "loop", args.netlist)
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # band and preset from the ring's curves at this corner
+    import vco
+    if args.preset:
+        if not args.whole:
+            sys.exit("loop: --preset needs --whole, since the settling run needs the measured curve")
+        band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
+    else:
+        band = search_band(header, netlist, folder, vdd)
+        curve = vco.curves(header, netlist, folder / "curve", [band], bench.window(vdd, CURVE_POINTS), vdd,
+                           passes="ends")
+        vctl, kvco = lock_point(curve, band, N * FREF)
+    print(f"band = {band}")
+    print(f"vctl_preset_v = {vctl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+
+    if args.whole:
+        whole_run(header, netlist, folder, vdd, band, vctl, kvco, args.settle)
+        return
+
+    delay, buffer_delay = divider_delay(header, netlist, folder, vdd)
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
+
+    settling = settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, buffer_delay, args.settle)
+    print_settled(settling, "settling run: ring and divider fitted to their benches, every other block on transistors",
+                  "settling_")
+    print(f"settling_locked = {int(settling['locked'])}")
+    print(f"settling_cpu_s = {settling['cpu']:.0f}")
+
+    check = transistor_run(header, netlist, folder, vdd, band, kvco, settling["state"])
+    errors = check["errors"]
+    print("# transistor run: every block on transistors, from the settling run's state")
+    counts = check["counts"] + [None]
+    for cycle, error in enumerate(errors):
+        print(f"# cycle {cycle} error {error * 1e12:.1f} ps, ck edges in the fb cycle that follows {counts[cycle] or '-'}")
+    print(f"step_ps = {errors[0] * 1e12:.1f}")
+    print(f"vctl_check_v = {check['vctl']:.4f}")
+    print(f"ck_per_ref_min = {min(check['counts'])}")
+    print(f"ck_per_ref_max = {max(check['counts'])}")
+    print(f"correction_transistor = {check['g']:.4f}")
+    print(f"correction_sign = {int(check['right_sign'])}")
+    print(f"ripple_fund_mv = {check['ripple'] * 1e3:.4f}")
+    print(f"spur_dbc = {check['spur']:.2f}")
+    print(f"power_mw = {check['power'] * 1e3:.3f}")
+    print(f"warm_cpu_s = {check['warm_cpu']:.0f}")
+    print(f"check_cpu_s = {check['cpu']:.0f}")
+    locked = settling["locked"] and check["right_sign"] and all(count == N for count in check["counts"])
     print(f"locked = {int(locked)}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {used.ru_utime + used.ru_stime - start_cpu.ru_utime - start_cpu.ru_stime:.0f}")
+
+    # the model on the same step
+    params = folder / "loop_params.txt"
+    params.write_text(model_params(header, netlist, folder, vdd, args.corner, curve, delay))
+    model_errors, g_model = run_model(params, band, vctl, errors[0], len(errors))
+    if len(model_errors) != len(errors):
+        sys.exit(f"loop: the model printed {len(model_errors)} cycles, the transistor run has {len(errors)}")
+    print("# model: the same step from the lock point of the measured curve")
+    print(f"correction_model = {g_model:.4f}")
+    print(f"agreement_pct = {agreement_pct(model_errors, errors, errors[0]):.2f}")
+    print(f"gain_match_pct = {100 * abs(g_model / check['g'] - 1):.2f}")
 
 
 if __name__ == "__main__":

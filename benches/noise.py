@@ -762,7 +762,7 @@ def records(header, netlist, folder, vdd, band, vctl):
     }
     if not np.allclose(freq_pump[:count], FREQS, rtol=1e-6) or not np.allclose(freq_ring[:count], FREQS, rtol=1e-6):
         raise NoiseError("unexpected noise frequencies")
-    lines = []
+    lines = [f"noise_ring {1 / kicks['period']:.6e}"]
     for source, (kind, values) in psd.items():
         if len(values) != count or not np.all(np.isfinite(values)) or np.any(values < 0):
             raise NoiseError(f"{source}: density is not {count} finite values of at least 0")

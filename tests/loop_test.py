@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Tests of the loop bench's lock verdict."""
+"""Tests of the loop bench's measurements: lock verdict, ck count, correction factor, model output and raw state."""
 import math
 import pathlib
+import struct
 import sys
+import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
@@ -55,13 +57,140 @@ def missing_input():
         raise AssertionError(f"no error for {len(errors)} edges at {freq} Hz")
 
 
+def fails(function, *args):
+    try:
+        function(*args)
+    except ValueError:
+        return True
+    return False
+
+
+def decaying(step, g, cycles, offset=0.0):
+    errors = [step]
+    for _ in range(cycles):
+        errors.append(errors[-1] - g * errors[-1] + offset)
+    return errors
+
+
+def count_per_cycle():
+    period = 1e-9
+    fb = [0.3e-9 + k * loop.N * period + 30e-12 for k in range(4)]
+    ck = [0.3e-9 + k * period for k in range(3 * loop.N + 1)]
+    assert loop.ck_counts(fb, ck) == [loop.N] * 3
+
+    # a divider counting to half of N, or a ck edge lost in the second cycle
+    half = [0.3e-9 + k * loop.N // 2 * period + 30e-12 for k in range(7)]
+    assert loop.ck_counts(half, ck) == [loop.N // 2] * 6
+    lost = ck[:loop.N + 5] + ck[loop.N + 6:]
+    assert loop.ck_counts(fb, lost) == [loop.N, loop.N - 1, loop.N]
+
+
+def count_bad_input():
+    assert fails(loop.ck_counts, [0.0], [1e-9])
+    assert fails(loop.ck_counts, [2e-8, 1e-8, 3e-8], [1e-9])
+    assert fails(loop.ck_counts, [0.0, 2e-8], [2e-9, 1e-9])
+
+
+def correction_known():
+    # a known g and offset are found again, and a g twice as large is told apart
+    for g in (0.15, 0.3):
+        found, offset = loop.correction_factor(decaying(1000 * PS, g, 10, 2 * PS))
+        assert abs(found - g) < 1e-6 and abs(offset - 2 * PS) < 1e-15
+    found, _ = loop.correction_factor(decaying(-1000 * PS, 0.15, 10))
+    assert abs(found - 0.15) < 1e-6
+
+
+def correction_sign():
+    assert loop.corrects(decaying(1000 * PS, 0.15, 10))
+    assert loop.corrects(decaying(-1000 * PS, 0.15, 10))
+
+    # an error that grows, either way round, is the wrong sign
+    growing = decaying(1000 * PS, -0.1, 10)
+    assert loop.correction_factor(growing)[0] < 0
+    assert not loop.corrects(growing)
+    assert not loop.corrects(decaying(-1000 * PS, -0.1, 10))
+
+
+def correction_bad_input():
+    assert fails(loop.correction_factor, [1e-9, 0.9e-9])
+    assert fails(loop.correction_factor, [1e-9] * 11)
+    assert fails(loop.correction_factor, decaying(1e-9, 0.15, 10)[:-1] + [math.nan])
+
+
+def agreement():
+    transistor = decaying(1000 * PS, 0.15, 10)
+    model = [error + (30 * PS if k == 4 else 0) for k, error in enumerate(transistor)]
+    assert abs(loop.agreement_pct(model, transistor, 1000 * PS) - 3.0) < 1e-9
+    assert abs(loop.agreement_pct(transistor, model, -1000 * PS) - 3.0) < 1e-9
+
+    # the larger of two differences counts, in either order
+    for early, late in ((10 * PS, 30 * PS), (30 * PS, 10 * PS)):
+        shifted = [error + (early if k == 2 else late if k == 7 else 0) for k, error in enumerate(transistor)]
+        assert abs(loop.agreement_pct(shifted, transistor, 1000 * PS) - 3.0) < 1e-9
+
+    # a model with twice the loop gain is far off after a few cycles
+    assert loop.agreement_pct(decaying(1000 * PS, 0.3, 10), transistor, 1000 * PS) > 20
+    assert fails(loop.agreement_pct, model[:-1], transistor, 1000 * PS)
+    assert fails(loop.agreement_pct, model, transistor, 0.0)
+
+
+def model_output():
+    text = ("# model figures\ncycle 0 error_s 1e-9\ncycle 1 error_s 8.5e-10\ncycle 2 error_s 7.2e-10\n"
+            "correction_factor = 0.15\n")
+    errors, g = loop.parse_model_step(text)
+    assert errors == [1e-9, 8.5e-10, 7.2e-10] and g == 0.15
+
+
+def model_output_garbled():
+    good = "cycle 0 error_s 1e-9\ncycle 1 error_s 8.5e-10\ncorrection_factor = 0.15\n"
+    for text in ("", good.replace("correction_factor = 0.15\n", ""), good.replace("8.5e-10", "8.5e-1O"),
+                 good + "cycle 1 error_s 8e-10\n", good.replace("cycle 1", "cycle 2"), good + "lock_failed = 1\n",
+                 good.replace("0.15", "nan")):
+        assert fails(loop.parse_model_step, text), text
+
+
+def raw_file(names, rows, points=None, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    handle = tempfile.NamedTemporaryFile(suffix=".raw", delete=False)
+    handle.write(("\n".join(header) + "\nBinary:\n").encode() + body)
+    handle.close()
+    return handle.name
+
+
+def raw_state():
+    path = raw_file(["time", "xpll.vctl", "v(xpll.xbias.vng)", "vdd#branch", "xpll.xfilter.xr1#r"],
+                    [[0, 0.4, 0.7, -1e-3, 0.1], [1e-9, 0.41, 0.71, -2e-3, 0.2]])
+    values = loop.read_raw_last(path)
+    assert values["xpll.vctl"] == 0.41 and values["time"] == 1e-9
+    state = loop.node_state(values, lambda node: True)
+    assert state == {"xpll.vctl": 0.41, "xpll.xbias.vng": 0.71}
+    assert loop.node_state(values, loop.carried) == state
+    assert loop.node_state({"xpll.xvco.n1": 0.6, "xpll.ck": 0.3, "xpll.vint": 0.4}, loop.carried) == {"xpll.vint": 0.4}
+
+
+def raw_garbled():
+    names = ["time", "xpll.vctl"]
+    for path in (raw_file(names, [[0, 0.4], [1e-9, 0.41]], points=3), raw_file(names, [[0, 0.4]], flags="complex"),
+                 raw_file(names, [[0, 0.4, 1.0]])):
+        assert fails(loop.read_raw_last, path), path
+    empty = tempfile.NamedTemporaryFile(suffix=".raw", delete=False)
+    empty.close()
+    assert fails(loop.read_raw_last, empty.name)
+    assert fails(loop.read_raw_last, empty.name + ".missing")
+
+
 def main():
-    tests = [settled, error_outside, still_moving, wrong_frequency, missing_input]
+    tests = [settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_cycle, count_bad_input,
+             correction_known, correction_sign, correction_bad_input, agreement, model_output, model_output_garbled,
+             raw_state, raw_garbled]
     failed = 0
     for test in tests:
         try:
             test()
-        except AssertionError as error:
+        except (AssertionError, ValueError) as error:
             failed += 1
             print(f"FAIL {test.__name__}: {error}")
     print(f"{len(tests) - failed} passed, {failed} failed")
