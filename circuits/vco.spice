@@ -11,25 +11,38 @@ xmf2 vring icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.6
 * tuned ring current
 * The control PMOS works into an NMOS diode at about 0.4 V rather than into vring,
 * which sits at 0.8 to 1.0 V and would push it into triode at the fast end.
-xrs vdd tsrc vss rppd w=1u l=60u  ; rs, matched to the filter's r1
-xmt tn vctl tsrc vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; vsg well above rs drop, so di/dvctl is near 1/rs
-xmtn0 tn tn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; long for flicker
-xmtn1 tp tn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; x2
-xmtn2 tp tn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; x2
-xmtp0 tp tp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; two units
-xmtp1 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp2 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp3 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp4 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp5 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp6 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp7 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp8 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp9 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp10 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp11 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp12 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
-xmtp13 vring tp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; x6.5 into vring
+* Both mirrors are 1:1, with rs short to match, because the noise of rs and of
+* each diode reaches vring multiplied by the mirror gain.
+xrs vdd tsrc vss rppd w=1u l=4.5u  ; rs, r1's width, sets di/dvctl through the unity mirrors
+xmt tn vctl tsrc vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=13.26p pd=53.36u ps=80.04u  ; gm times rs near 4, so di/dvctl is near 1/rs
+xmtn0 tn tn vss vss sg13_lv_nmos w=52u l=2u ng=4 ad=8.84p as=13.26p pd=53.36u ps=80.04u  ; long for flicker, tn below 0.45 v at the fast end
+xmtn1 tp tn vss vss sg13_lv_nmos w=52u l=2u ng=4 ad=8.84p as=13.26p pd=53.36u ps=80.04u  ; x1
+xmtp0a tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0b tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0c tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0d tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0e tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0f tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0g tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0h tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0i tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0j tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0k tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0l tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp0m tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
+xmtp1 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp2 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp3 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp4 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp5 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp6 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp7 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp8 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp9 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp10 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp11 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp12 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xmtp13 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
 
 * ring
 xmp0 n2 n1 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
