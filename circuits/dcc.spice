@@ -4,13 +4,39 @@
 xmh1 holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic only
 xmh2 holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic only
 
-* input stage on vring
-xmp1 p ck vring vring sg13_lv_pmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u ; rise as fast as the fall, so no fixed skew
+* local supply following vring
+* the delay stages run on vreg, a copy of vring that draws no ring current, so that vc cannot move the
+* ring's frequency. vring only meets a gate. the amplifier is folded to keep its pair saturated with
+* vring up to 1 v at 1.14 v.
+xmr1 tr nb vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 40 ua tail, four times xmb3
+xmr2 f1 vreg tr vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; feedback input, long for offset
+xmr3 f2 vring tr vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; senses vring, gate only
+xmr4 pb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 ua into the source reference
+xmr5 pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; source reference
+xmr7 f1 pb vdd vdd sg13_lv_pmos w=32u l=1u ng=2 ad=5.44p as=10.88p pd=32.68u ps=65.36u ; 40 ua into the fold
+xmr8 f2 pb vdd vdd sg13_lv_pmos w=32u l=1u ng=2 ad=5.44p as=10.88p pd=32.68u ps=65.36u ; 40 ua into the fold
+xmr9 cp nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 ua into the cascode bias
+xmr10 cp cp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; narrow, so cp sits low enough for the cascodes
+xmr11 n1 cp f1 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u ; cascode, 20 ua
+xmr12 g cp f2 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u ; cascode, 20 ua
+xmr13 n1 n1 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; mirror load
+xmr14 g n1 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; mirror load
+xmr15 vreg g vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u ; pass, 90 ua with 0.2 v of headroom at slow
+xcc g zc cap_cmim w=25.8u l=25.8u ; 1 pf miller, splits the poles
+xrz zc vreg vss rppd w=1u l=8u ; 2 kohm, nulls the right-half-plane zero
+* the bleed keeps the pass conducting with the ring stopped, so vreg cannot float up to vdd on leakage
+xmr16 vreg nb vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 ua bleed
+xcreg vreg vss cap_cmim w=44.7u l=44.7u ; 3 pf, carries each cycle's charge
+cwg g vss 3f ; estimated wire load
+cwreg vreg vss 10f ; estimated wire load
+
+* input stage on vreg
+xmp1 p ck vreg vreg sg13_lv_pmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u ; rise as fast as the fall, so no fixed skew
 xmn1 p ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; gate at full rail, kept narrow
 cwp p vss 2f ; estimated wire load
 
-* trim stage on vring
-xmp2 a p vring vring sg13_lv_pmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fast fixed edge, so the node settles every phase
+* trim stage on vreg
+xmp2 a p vreg vreg sg13_lv_pmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fast fixed edge, so the node settles every phase
 xmn2 a p vss vss sg13_lv_nmos w=0.75u l=0.26u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; slowest falling edge, still full swing at 1 ghz
 xmn3 a p x vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; trimmed share of the falling edge
 xmn4 x vc vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; set by the integrator
@@ -26,17 +52,17 @@ xs2 k2 band2 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.0
 xc3 a k3 cap_cmim w=2.4u l=4.8u ; eight units
 xs3 k3 band3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u ; switch scaled with its unit
 
-* restore on vring
-xmp5 b a vring vring sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; threshold centres the trim range
+* restore on vreg
+xmp5 b a vreg vreg sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; threshold centres the trim range
 xmn5 b a vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; slices the trim ramp
-xmp10 c b vring vring sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; complement for the shifter
+xmp10 c b vreg vreg sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; complement for the shifter
 xmn10 c b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; complement for the shifter
 cwb b vss 2f ; estimated wire load
 cwc c vss 2f ; estimated wire load
 
 * level shifter to vdd
-xmn6 l b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; wins over xmp6 from a low vring
-xmn7 r c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; wins over xmp7 from a low vring
+xmn6 l b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; wins over xmp6 from a low vreg
+xmn7 r c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; wins over xmp7 from a low vreg
 xmp6 l r vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak cross-coupled load
 xmp7 r l vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak cross-coupled load
 
@@ -49,11 +75,19 @@ xmn11 out o2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.8
 xmp11 out o2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=6.88u ps=6.88u ; drives the gate clock pins
 
 * sense average and reference
-xrf sense avg vss rppd w=0.5u l=96u ; 50 kohm, 25 ns with cf
+xrf sense sf vss rppd w=0.5u l=96u ; 50 kohm, 25 ns with cf
+xmq7 sf holdb avg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cuts sense from avg while held
+xmq8 sf hold avg vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cuts sense from avg while held
 xcf avg vss cap_cmim w=18.3u l=18.3u ; 0.5 pf
 xrr1 vdd ref vss rppd w=0.5u l=96u ; matches xrf
 xrr2 ref vss vss rppd w=0.5u l=96u ; matches xrr1
 xcr ref vss cap_cmim w=18.3u l=18.3u ; matches xcf
+
+* average preset while held
+* sense is low while the gate is closed. avg is cut from sense and held at ref, so that on release
+* the integrator does not drive vc towards the dead end of its range while avg rises.
+xmq5 avg hold ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
+xmq6 avg holdb ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
 
 * bias from idcc
 xmb1 idcc idcc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; terminates idcc
@@ -67,7 +101,9 @@ xma1 d1 avg t vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.3
 xma2 vc ref t vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xma1
 xma3 d1 d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; low vsg keeps xma1 saturated
 xma4 vc d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; long for gain
-xci vc vss cap_cmim w=25.8u l=25.8u ; 1 pf
+xrs vc ci vss rppd w=0.5u l=29u ; 15 kohm, zero that damps the loop against the 25 ns average
+xci ci vss cap_cmim w=25.8u l=25.8u ; 1 pf
+xcv vc vss cap_cmim w=11.5u l=11.5u ; 0.2 pf, keeps the clock ripple of the zero off vc
 
 * preset while held
 xmq1 qt holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; divider on only while held

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Duty of clk_out at 1000 and 500 MHz, with ck from the ring itself through the corrector and the gate."""
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import bench  # noqa: E402
+
+# band and preset control for each output, read from tuning curves taken with the regulated corrector
+SETTINGS = {
+    "typ": {1000: (3, 0.450), 500: (9, 0.536)},
+    "slow": {1000: (0, 0.605), 500: (6, 0.515)},
+    "fast": {1000: (6, 0.469), 500: (11, 0.675)},
+}
+RELEASE = 10e-9
+SETTLE_PERIODS = {1000: 200, 500: 130}
+WINDOW_PERIODS = 16
+STEPS_PER_PERIOD = 50
+SETTLED_PCT = 0.2
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(header, netlist, vdd, band, vctl, period, stop):
+    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    step = period / STEPS_PER_PERIOD
+    lines = [
+        f"dcc duty, band {band}, vctl {vctl:.3f} V",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {bench.STDCELL}",
+        f"vdd vdd 0 {vdd:g}",
+        f"vddl vddl 0 {vdd:g}",
+        "",
+        "* logic levels and edges through kit buffers, as at the top",
+        f"vbias_en bias_en 0 {vdd:g}",
+        "xlen_bias en_bias bias_en vddl 0 sg13g2_buf_2",
+        *[f"vb{bit} band{bit} 0 {vdd * level:g}\nxlb{bit} b{bit} band{bit} vddl 0 sg13g2_buf_2\ncw_b{bit} b{bit} 0 20f"
+          for bit, level in zip((3, 2, 1, 0), bits)],
+        f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
+        "xlrst rst_a rst vddl 0 sg13g2_buf_2",
+        f"ven en 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd:g})",
+        "xlen en_a en vddl 0 sg13g2_buf_2",
+        f"vhold hold 0 pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 100e-12:g} 0)",
+        "xlhold hold_a hold vddl 0 sg13g2_buf_2",
+        "",
+        "* bias, with the pump's bias input as the load on ipump",
+        "xbias vdd 0 en_bias ipump icore idcc bias",
+        "xmipump ipump ipump vdd vdd sg13_lv_pmos w=50u l=2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u",
+        "",
+        "* the control sits on the loop filter, preset as in the loop bench, with the pump absent",
+        "xfilter vctl vint 0 filter",
+        "",
+        "xvco vdd 0 vctl b3 b2 b1 b0 icore ck vring vco",
+        "xdcc vdd 0 ck clk_out hold_a vring b3 b2 b1 b0 idcc ckc dcc",
+        "xclkgate vdd 0 ckc en_a rst_a clk_out closed clkgate",
+        "",
+        "* the divider's input inverter and route on ck, the converter pin on clk_out",
+        "xmdn ckd ck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u",
+        "xmdp ckd ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u",
+        "cw_ckd ckd 0 5f",
+        "cload clk_out 0 250f",
+        "",
+        "* route loads as at the top",
+        "cw_ck ck 0 12f",
+        "cw_vring vring 0 12f",
+        "cw_ckc ckc 0 4f",
+        "cw_sense clk_out 0 20f",
+        "cw_vctl vctl 0 16f",
+        "cw_vint vint 0 4f",
+        "cw_ipump ipump 0 20f",
+        "cw_icore icore 0 20f",
+        "cw_idcc idcc 0 20f",
+        "",
+        "* one ring node starts low so that the ring starts",
+        f".ic v(xvco.n1)=0 v(vctl)={vctl:.4f} v(vint)={vctl:.4f}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        "save v(ck) v(clk_out) v(xdcc.vc) v(vring) v(xdcc.vreg)",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "wrdata waves.txt v(ck) v(clk_out) v(xdcc.vc) v(vring) v(xdcc.vreg)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure(*args):
+    result = subprocess.run([str(bench.MEAS), *map(str, args)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"meas {' '.join(map(str, args))} failed: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition("=")
+        if value:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def run_case(header, netlist, folder, vdd, target_mhz, band, vctl):
+    period = 1e-6 / target_mhz
+    stop = RELEASE + SETTLE_PERIODS[target_mhz] * period
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck(header, netlist, vdd, band, vctl, period, stop))
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    bench.ngspice(folder, "deck.sp", "ngspice.log")
+    if not waves.exists():
+        raise BenchError(f"ngspice wrote no {waves}")
+
+    # the ring's own period sets the windows, so a missed preset cannot shift them
+    freq = measure("freq", waves, "v(ck)", "--level", vdd / 2, "--from", stop - 2 * WINDOW_PERIODS * period, "--to", stop)["freq_hz"]
+    window = WINDOW_PERIODS / freq
+    last = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", stop - window, "--to", stop)["duty_pct"]
+    before = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", stop - 2 * window, "--to", stop - window)["duty_pct"]
+    raw = measure("duty", waves, "v(ck)", "--level", vdd / 2, "--from", stop - window, "--to", stop)["duty_pct"]
+    vc = measure("mean", waves, "v(xdcc.vc)", "--from", stop - window, "--to", stop)["mean"]
+    if abs(last - before) > SETTLED_PCT:
+        raise BenchError(f"{target_mhz} MHz: duty moved from {before:.2f}% to {last:.2f}% over the last two windows, not settled")
+    return freq, raw, last, vc
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "dcc")
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    if corner not in SETTINGS:
+        sys.exit(f"dcc: no band and control chosen for corner {corner}")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for target_mhz, (band, vctl) in SETTINGS[corner].items():
+        try:
+            freq, raw, duty, vc = run_case(header, netlist, folder / f"f{target_mhz}", vdd, target_mhz, band, vctl)
+        except BenchError as error:
+            sys.exit(f"dcc: {error}")
+        print(f"band_{target_mhz} = {band}")
+        print(f"freq_mhz_{target_mhz} = {freq / 1e6:.1f}")
+        print(f"raw_pct_{target_mhz} = {raw:.2f}")
+        print(f"vc_v_{target_mhz} = {vc:.3f}")
+        print(f"duty_pct = {duty:.2f}")
+    print(f"dcc_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f}")
+
+
+if __name__ == "__main__":
+    main()
