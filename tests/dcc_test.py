@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Tests of the dcc bench's judgement of a run: frequency, settled duty and the saved nodes."""
+import pathlib
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dcc  # noqa: E402
+
+VDD = 1.2
+EDGE = 20e-12
+
+
+def square(time, period, duty, delay=0.0):
+    """A clock of the given duty with straight edges of EDGE, high first."""
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    rise = np.clip(phase / EDGE, 0, 1)
+    fall = np.clip((phase - high) / EDGE, 0, 1)
+    return VDD * (rise - fall)
+
+
+def waves(folder, freq_hz, ck_duty, out_duty, periods, drift=0.0, name="waves.txt"):
+    """Columns as the bench saves them; the output's duty moves by drift (%) over the run."""
+    period = 1 / freq_hz
+    time = np.linspace(0, periods * period, periods * 200 + 1)
+    duty = out_duty / 100 + drift / 100 * time / time[-1]
+    columns = {"ck": square(time, period, ck_duty / 100)}
+    columns["clk_out"] = square(time, period, duty)
+    for index, node in enumerate(dcc.SAVED[2:]):
+        columns[node] = np.full_like(time, 0.1 * (index + 1))
+    path = pathlib.Path(folder) / name
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(f"v({node})" for node in dcc.SAVED) + "\n")
+        for row in zip(time, *(columns[node] for node in dcc.SAVED)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path, periods * period
+
+
+def expect_failure(action, *args):
+    try:
+        action(*args)
+    except (dcc.BenchError, SystemExit):
+        return
+    raise AssertionError(f"{action.__name__} passed where it must fail")
+
+
+def known_clock(folder):
+    path, stop = waves(folder, 1e9, 44.0, 50.6, 60)
+    freq, raw, duty, settled = dcc.judge(path, VDD, 1000, stop)
+    assert abs(freq / 1e9 - 1) < 1e-3, freq
+    assert abs(raw - 44.0) < 0.5, raw
+    assert abs(duty - 50.6) < 0.5, duty
+    assert abs(settled["xdcc.vc"] - 0.1) < 1e-6 and abs(settled["vring"] - 0.7) < 1e-6, settled
+
+
+def swapped_duty(folder):
+    # the raw and the corrected duty must not be confused
+    path, stop = waves(folder, 1e9, 56.0, 49.4, 60)
+    _, raw, duty, _ = dcc.judge(path, VDD, 1000, stop)
+    assert raw > 55 and duty < 50, (raw, duty)
+
+
+def off_target(folder):
+    # half the target frequency and 5% off both fail; 2% off passes
+    path, stop = waves(folder, 500e6, 50.0, 50.0, 60)
+    expect_failure(dcc.judge, path, VDD, 1000, stop)
+    path, stop = waves(folder, 950e6, 50.0, 50.0, 60)
+    expect_failure(dcc.judge, path, VDD, 1000, stop)
+    path, stop = waves(folder, 980e6, 50.0, 50.0, 60)
+    dcc.judge(path, VDD, 1000, stop)
+
+
+def unsettled(folder):
+    # a duty still moving by 2% over the run moves by more than the settled bound between windows
+    path, stop = waves(folder, 1e9, 50.0, 49.0, 60, drift=2.0)
+    expect_failure(dcc.judge, path, VDD, 1000, stop)
+    path, stop = waves(folder, 1e9, 50.0, 51.0, 60, drift=-2.0)
+    expect_failure(dcc.judge, path, VDD, 1000, stop)
+
+
+def missing_or_garbled(folder):
+    expect_failure(dcc.judge, pathlib.Path(folder) / "absent.txt", VDD, 1000, 60e-9)
+    garbled = pathlib.Path(folder) / "garbled.txt"
+    garbled.write_text(" time v(ck)\n 0 0\n 1e-9 nonsense\n")
+    expect_failure(dcc.judge, garbled, VDD, 1000, 1e-9)
+
+
+def main():
+    tests = [known_clock, swapped_duty, off_target, unsettled, missing_or_garbled]
+    failed = 0
+    for test in tests:
+        with tempfile.TemporaryDirectory() as folder:
+            try:
+                test(folder)
+                print(f"pass  {test.__name__}")
+            except AssertionError as error:
+                failed += 1
+                print(f"FAIL  {test.__name__}: {error}")
+    print(f"{len(tests) - failed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
