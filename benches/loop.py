@@ -35,13 +35,14 @@ LOCK_FREQ_ERROR = 1e-3
 # settling run
 SETTLING_STEP = 1e-9
 
-# transistor run
+# transistor run: reference cycles in lock before the step, and after it
+LOCK_CYCLES = 4
 CHECK_CYCLES = 10
 WARM = 37e-9
 
-# model records: the chosen band's curve finely, since the model and the stand-in interpolate it in
-# different ways, and the pump over the window
-CURVE_POINTS = 41
+# model records: the chosen band's curve in 25 mV steps, where a straight segment stays within 0.02%
+# of the ring between its ends, and the pump over the window
+CURVE_POINTS = 21
 TABLE_POINTS = 9
 
 # blocks whose state the settling run hands on, and the nets between them
@@ -235,8 +236,25 @@ def settling_cells(netlist, folder):
     return path
 
 
-def controls(vdd, band, ref_delay, clr_release, started=False):
-    """Sources for the reference and the logic's static settings."""
+def reference_pwl(rises, vdd, edge=100e-12):
+    """A reference source with a rising edge at each time of rises, high for half a period each."""
+    if not rises or not all(map(math.isfinite, rises)) or rises[0] < 0:
+        raise ValueError("the reference needs edge times that are finite and not negative")
+    if any(b - a < TREF / 2 + 2 * edge for a, b in zip(rises, rises[1:])):
+        raise ValueError("reference edges closer than half a period")
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + TREF / 2, vdd), (rise + TREF / 2 + edge, 0.0)]
+    if points[1][0] == 0.0:
+        points.pop(0)
+    pairs = [f"{t:.12e} {v:g}" for t, v in points]
+    lines = [" ".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def controls(vdd, band, ref_delay, clr_release, started=False, reference=None):
+    """Sources for the reference and the logic's static settings. reference, when given, is the
+    reference source's waveform in place of a pulse train from ref_delay."""
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     mods = [(MOD >> bit) & 1 for bit in (2, 1, 0)]
     level = lambda bit: f"{vdd * bit:g}"
@@ -252,7 +270,7 @@ def controls(vdd, band, ref_delay, clr_release, started=False):
     return [
         f"vdd vdd 0 {vdd:g}",
         f"vddl vddl 0 {vdd:g}",
-        f"vref ref_src 0 pulse(0 {vdd:g} {ref_delay:.12e} 100p 100p {TREF / 2 - 100e-12:.12e} {TREF:.12e})",
+        "vref ref_src 0 " + (reference or f"pulse(0 {vdd:g} {ref_delay:.12e} 100p 100p {TREF / 2 - 100e-12:.12e} {TREF:.12e})"),
         "rref ref_src ref_pad 200",
         "cload clk_out 0 250f",
         f"vb3 band3 0 {level(bits[0])}",
@@ -400,7 +418,8 @@ def divider_delay(header, netlist, folder, vdd):
     """Delay from the ck edge that launches fb to fb, for the transistor divider at M = 10 with ck from a
     source with 40 ps edges through a kit buffer, and the reference's delay from its source to the PFD.
     ck runs at a quarter of N*fref, so that a delay longer than a ck period at speed is not taken for a
-    short one."""
+    short one. The first fb rise after the reset comes from the same gates as every later one, so one
+    fb cycle is enough."""
     period = 4 / (N * FREF)
     mods = [(MOD >> bit) & 1 for bit in (2, 1, 0)]
     body = [
@@ -438,7 +457,7 @@ def divider_delay(header, netlist, folder, vdd):
         "set wr_vecnames",
         "option method=trap",
         "save v(ck) v(fb) v(ref)",
-        f"tran 10p {4e-9 + 3 * N * period:.6e} 0 20p",
+        f"tran 10p {4e-9 + N * period:.6e} 0 20p",
         "wrdata waves.txt v(ck) v(fb) v(ref)",
         ".endc",
         ".end",
@@ -446,7 +465,7 @@ def divider_delay(header, netlist, folder, vdd):
     waves, _ = simulate(folder / "divider", "\n".join(lines) + "\n")
     falls = measure("edges", waves, "v(ck)", "--level", vdd / 2, "--edge", "fall")[1].split()
     ck = sorted(edges(waves, "v(ck)", vdd / 2) + [float(x) for x in falls])
-    fb = edges(waves, "v(fb)", vdd / 2, 4e-9 + N * period)
+    fb = edges(waves, "v(fb)", vdd / 2, 4e-9 + N * period / 2)
     delays = [t - max(c for c in ck if c < t) for t in fb if any(c < t for c in ck)]
     if not delays:
         sys.exit("loop: no fb edge after a ck edge in the divider run")
@@ -474,20 +493,20 @@ def settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, b
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctl)", "v(xpll.vint)", "v(xpll.ck)"]
     text = deck("enaclk settling run, ring and divider fitted", header, cells, body, saves, stop, SETTLING_STEP,
                 raw=True)
-    waves, cpu = simulate(folder / "settling", text)
+    waves, _ = simulate(folder / "settling", text)
     figures = settled_figures(waves, vdd, kvco, target_ref, stop)
     try:
         figures["state"] = node_state(read_raw_last(folder / "settling" / "state.raw"), carried)
     except ValueError as error:
         sys.exit(f"loop: settling run: {error}")
     (folder / "settling" / "state.raw").unlink()
-    figures["cpu"] = cpu
     return figures
 
 
 def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     """Every block on transistors: a warm start with the PFD held clear from the settling run's slow
-    nodes, then the whole state carried into CHECK_CYCLES reference cycles after a phase step."""
+    nodes, then the whole state carried into LOCK_CYCLES reference cycles in lock and CHECK_CYCLES
+    cycles after a phase step, made by moving the reference's edges."""
     warm_ref = 2e-9
     body = [*controls(vdd, band, warm_ref, 1.0), *initial_conditions(state), ".ic v(xpll.xvco.n1)=0"]
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)"]
@@ -508,48 +527,67 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     fb_period = N * (ck[-1] - ck[0]) / (len(ck) - 1)
     buffer_delay = ref[0] - warm_ref
     next_fb = fb[-1] - WARM
-    while next_fb - PHASE_STEP < 1.5e-9:
+    while next_fb < 2.5e-9:
         next_fb += fb_period
-    target_ref = next_fb - PHASE_STEP
-    stop = target_ref + CHECK_CYCLES * TREF + 2e-9
 
-    body = [*controls(vdd, band, target_ref - buffer_delay, target_ref - 1e-9, started=True),
+    # reference edges on fb's for the lock cycles, then PHASE_STEP early from the step on
+    rises = [next_fb + k * TREF - (PHASE_STEP if k >= LOCK_CYCLES else 0.0)
+             for k in range(LOCK_CYCLES + CHECK_CYCLES + 1)]
+    stop = rises[-1] + 2e-9
+    reference = reference_pwl([rise - buffer_delay for rise in rises], vdd)
+    body = [*controls(vdd, band, 0.0, rises[0] - 1e-9, started=True, reference=reference),
             *initial_conditions(warm_state)]
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)", "v(xpll.vint)", "v(clk_out)", "i(vdd)"]
-    text = deck("enaclk transistor run, phase step", header, netlist, body, saves, stop, 20e-12)
+    text = deck("enaclk transistor run, lock and phase step", header, netlist, body, saves, stop, 20e-12)
     waves, cpu = simulate(folder / "check", text)
 
-    figures = check_figures(waves, vdd, kvco, target_ref, stop)
+    figures = check_figures(waves, vdd, kvco, rises[0], stop)
     figures.update(warm_cpu=warm_cpu, cpu=cpu)
     return figures
 
 
-def check_figures(waves, vdd, kvco, target_ref, stop):
-    """Phase errors from the step on, the divider's count in each fb cycle, the correction, and the
-    spur and power over the cycles after the first two."""
-    span = ("--from", target_ref - 1e-9, "--to", stop)
+def lock_window(ref_edges):
+    """Whole reference periods in lock, from a quarter period before the second compared edge, so
+    that the first comparison after the PFD's release and the step's first pulse are both left out."""
+    if len(ref_edges) < LOCK_CYCLES + 1:
+        raise ValueError(f"{len(ref_edges)} reference edges, at least {LOCK_CYCLES + 1} needed")
+    start = ref_edges[1] - TREF / 4
+    stop = start + (LOCK_CYCLES - 1) * TREF
+    if stop > ref_edges[LOCK_CYCLES] - PHASE_STEP / 2:
+        raise ValueError("the lock window reaches the phase step")
+    return start, stop
+
+
+def check_figures(waves, vdd, kvco, first_ref, stop):
+    """Phase errors in lock and from the step on, the divider's count in each fb cycle, the
+    correction, and the spur and power over the cycles in lock."""
+    span = ("--from", first_ref - 1e-9, "--to", stop)
     _, listing = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, *span, "--list")
     rows = [row.split() for row in listing.splitlines() if "=" not in row and row.strip()]
     errors = [float(row[1]) for row in rows]
     ref_edges = [float(row[0]) for row in rows]
-    if len(errors) != CHECK_CYCLES + 1:
-        sys.exit(f"loop: {len(errors)} compared reference edges in the transistor run, {CHECK_CYCLES + 1} expected")
+    if len(errors) != LOCK_CYCLES + CHECK_CYCLES + 1:
+        sys.exit(f"loop: {len(errors)} compared reference edges in the transistor run, "
+                 f"{LOCK_CYCLES + CHECK_CYCLES + 1} expected")
     fb_edges = edges(waves, "v(xpll.fb)", vdd / 2, max(ref_edges[0] - TREF / 2, 0.0), stop)
     try:
         counts = ck_counts(fb_edges, edges(waves, "v(xpll.ck)", vdd / 2, fb_edges[0], fb_edges[-1]))
+        start, end = lock_window(ref_edges)
     except ValueError as error:
         sys.exit(f"loop: transistor run: {error}")
-    tail = ("--from", ref_edges[2], "--to", ref_edges[-1])
-    spur, _ = measure("spur", waves, "v(xpll.vctl)", "--fref", FREF, "--kvco", abs(kvco), *tail)
-    supply, _ = measure("mean", waves, "i(vdd)", *tail)
-    vctl_start, _ = measure("mean", waves, "v(xpll.vctl)", "--from", 0, "--to", target_ref)
+    locked = ("--from", start, "--to", end)
+    spur, _ = measure("spur", waves, "v(xpll.vctl)", "--fref", FREF, "--kvco", abs(kvco), *locked)
+    supply, _ = measure("mean", waves, "i(vdd)", *locked)
+    vctl_lock, _ = measure("mean", waves, "v(xpll.vctl)", *locked)
+    step = errors[LOCK_CYCLES:]
     try:
-        g, _ = correction_factor(errors)
-        right_sign = corrects(errors)
+        g, _ = correction_factor(step)
+        right_sign = corrects(step)
     except ValueError as error:
         sys.exit(f"loop: transistor run: {error}")
-    return {"errors": errors, "counts": counts, "g": g, "right_sign": right_sign, "spur": spur["spur_dbc"],
-            "ripple": spur["ripple_fund_v"], "power": -supply["mean"] * vdd, "vctl": vctl_start["mean"]}
+    return {"lock_errors": errors[:LOCK_CYCLES], "errors": step, "counts": counts, "g": g,
+            "right_sign": right_sign, "spur": spur["spur_dbc"], "ripple": spur["ripple_fund_v"],
+            "power": -supply["mean"] * vdd, "vctl": vctl_lock["mean"]}
 
 
 def record_deck(header, netlist, vdd):
@@ -664,9 +702,109 @@ print precharge_fast precharge_mid precharge_tau
 """
 
 
-def model_params(header, netlist, folder, vdd, corner, curve, delay):
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    """A SPICE number with an optional scale suffix (16f, 0.4p, 2.5meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {word}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def wire_load(text, net):
+    """Sum of the capacitors from net to vss at the level of the top subcircuit's text."""
+    total = 0.0
+    found = False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("c") and {words[1].lower(), words[2].lower()} == {net, "vss"}:
+            total += spice_number(words[3])
+            found = True
+    if not found:
+        raise ValueError(f"no wire load on {net}")
+    return total
+
+
+def printed_values(text, names):
+    """Each of names from an ngspice log's 'name = value' lines, exactly once and finite."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in values:
+            raise ValueError(f"{name} printed twice")
+        try:
+            values[name] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unread value for {name}: {match.group(2)}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the log")
+    if not all(map(math.isfinite, values.values())):
+        raise ValueError("a printed value is not a finite number")
+    return values
+
+
+LOADS = ("c_pump", "c_ring", "c_precharge")
+
+
+def vctl_load(header, netlist, folder, vdd, band, vctl):
+    """Capacitance that the blocks other than the filter put on vctl at the lock point, taken at fref
+    (the pump idle, the ring's control input, the pre-charge with pre and mid low), and the top
+    level's wire load. The ring is held at its operating point, which sets its control device as
+    in the running ring, because that device sees only the slow mirror nodes."""
+    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    lines = [
+        "vctl loads",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd:g}",
+        f"vbias_en bias_en 0 {vdd:g}",
+        "xbias vdd 0 bias_en ipump icore idcc bias",
+        "xmidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "cw_ipump ipump 0 20f",
+        "vup up 0 0",
+        f"vupb upb 0 {vdd:g}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd:g}",
+        "vfz fz 0 0",
+        f"vpump pump_out 0 {vctl:.6f} ac 1",
+        "xpump vdd 0 up upb dn dnb fz ipump pump_out pump",
+        *[f"vb{bit} b{bit} 0 {vdd * value:g}" for bit, value in zip((3, 2, 1, 0), bits)],
+        f"vring ring_in 0 {vctl:.6f} ac 1",
+        "xvco vdd 0 ring_in b3 b2 b1 b0 icore ck vring vco",
+        f"vprecharge precharge_in 0 {vctl:.6f} ac 1",
+        f"vprecharge_int precharge_int 0 {vctl:.6f}",
+        "xprecharge vdd 0 precharge_in precharge_int 0 0 ready precharge",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {FREF:g} {FREF:g}",
+        f"let c_pump = abs(imag(i(vpump))) / (2 * pi * {FREF:g})",
+        f"let c_ring = abs(imag(i(vring))) / (2 * pi * {FREF:g})",
+        f"let c_precharge = abs(imag(i(vprecharge))) / (2 * pi * {FREF:g})",
+        "print " + " ".join(LOADS),
+        ".endc",
+        ".end",
+    ]
+    work = folder / "vctl_load"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "deck.sp").write_text("\n".join(lines) + "\n")
+    log = bench.ngspice(work, "deck.sp", "ngspice.log")
+    try:
+        loads = printed_values(log, LOADS)
+        loads["c_wire"] = wire_load((ROOT / "circuits" / "enaclk.spice").read_text(), "vctl")
+    except ValueError as error:
+        sys.exit(f"loop: vctl load: {error}")
+    return loads
+
+
+def model_params(header, netlist, folder, vdd, corner, curve, delay, load):
     """The model's parameter file from the runs at this corner: the chosen band's curve, the divider
-    delay, and the records of record_deck."""
+    delay, the records of record_deck, and c2 with load, the other blocks' capacitance on vctl."""
     work = folder / "records"
     work.mkdir(parents=True, exist_ok=True)
     (work / "deck.sp").write_text(record_deck(header, netlist, vdd))
@@ -690,6 +828,8 @@ def model_params(header, netlist, folder, vdd, corner, curve, delay):
     lines += [f"curve {band} {v:.6f} {f:.6e}" for band, v, f in sorted(curve)]
     lines += [f"pump {row[0]:.6f} {row[1]:.6e} {row[2]:.6e}" for row in pump]
     lines += [f"leak {row[0]:.6f} {row[3]:.6e}" for row in pump]
+    scalars["c2"] += load
+    lines.append("# c2 holds the filter's c2 and every other block's load on vctl")
     lines += [f"{name} {scalars[name]:.6e}" for name in ("pfd_reset", "r1", "c1", "c2", "precharge_fast",
                                                           "precharge_mid", "precharge_tau")]
     lines.append(f"divider_delay {delay:.6e}")
@@ -711,6 +851,24 @@ def run_model(params, band, vctl, step, cycles):
         sys.exit(f"loop: {error}")
 
 
+def child_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+class Stopwatch:
+    """CPU time of the bench's child processes, part by part."""
+
+    def __init__(self):
+        self.parts = {}
+        self.mark = child_cpu()
+
+    def lap(self, name):
+        now = child_cpu()
+        self.parts[name] = self.parts.get(name, 0.0) + now - self.mark
+        self.mark = now
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
@@ -722,7 +880,7 @@ def main():
                         help="skip the search and take the curve's lock point as given (development, --whole only)")
     args = parser.parse_args()
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "loop", args.netlist)
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    clock = Stopwatch()
 
     # band and preset from the ring's curves at this corner
     import vco
@@ -732,8 +890,10 @@ def main():
         band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
     else:
         band = search_band(header, netlist, folder, vdd)
+        clock.lap("search")
         curve = vco.curves(header, netlist, folder / "curve", [band], bench.window(vdd, CURVE_POINTS), vdd,
                            passes="ends")
+        clock.lap("curve")
         vctl, kvco = lock_point(curve, band, N * FREF)
     print(f"band = {band}")
     print(f"vctl_preset_v = {vctl:.4f}")
@@ -744,23 +904,28 @@ def main():
         return
 
     delay, buffer_delay = divider_delay(header, netlist, folder, vdd)
+    clock.lap("divider")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
 
     settling = settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, buffer_delay, args.settle)
+    clock.lap("settling")
     print_settled(settling, "settling run: ring and divider fitted to their benches, every other block on transistors",
                   "settling_")
     print(f"settling_locked = {int(settling['locked'])}")
-    print(f"settling_cpu_s = {settling['cpu']:.0f}")
 
     check = transistor_run(header, netlist, folder, vdd, band, kvco, settling["state"])
+    clock.lap("transistor")
     errors = check["errors"]
     print("# transistor run: every block on transistors, from the settling run's state")
-    counts = check["counts"] + [None]
+    for cycle, error in enumerate(check["lock_errors"]):
+        print(f"# lock cycle {cycle} error {error * 1e12:.1f} ps")
+    counts = check["counts"][LOCK_CYCLES:] + [None]
     for cycle, error in enumerate(errors):
         print(f"# cycle {cycle} error {error * 1e12:.1f} ps, ck edges in the fb cycle that follows {counts[cycle] or '-'}")
+    print(f"lock_phase_max_abs_ps = {max(abs(error) for error in check['lock_errors'][1:]) * 1e12:.1f}")
     print(f"step_ps = {errors[0] * 1e12:.1f}")
-    print(f"vctl_check_v = {check['vctl']:.4f}")
+    print(f"vctl_lock_v = {check['vctl']:.4f}")
     print(f"ck_per_ref_min = {min(check['counts'])}")
     print(f"ck_per_ref_max = {max(check['counts'])}")
     print(f"correction_transistor = {check['g']:.4f}")
@@ -768,23 +933,31 @@ def main():
     print(f"ripple_fund_mv = {check['ripple'] * 1e3:.4f}")
     print(f"spur_dbc = {check['spur']:.2f}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
-    print(f"warm_cpu_s = {check['warm_cpu']:.0f}")
-    print(f"check_cpu_s = {check['cpu']:.0f}")
     locked = settling["locked"] and check["right_sign"] and all(count == N for count in check["counts"])
     print(f"locked = {int(locked)}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {used.ru_utime + used.ru_stime - start_cpu.ru_utime - start_cpu.ru_stime:.0f}")
 
-    # the model on the same step
+    # the model on the same step, with the other blocks' load on vctl in c2
+    loads = vctl_load(header, netlist, folder, vdd, band, vctl)
+    for name, value in loads.items():
+        print(f"vctl_load_{name[2:]}_ff = {value * 1e15:.1f}")
     params = folder / "loop_params.txt"
-    params.write_text(model_params(header, netlist, folder, vdd, args.corner, curve, delay))
+    params.write_text(model_params(header, netlist, folder, vdd, args.corner, curve, delay, sum(loads.values())))
+    clock.lap("records")
     model_errors, g_model = run_model(params, band, vctl, errors[0], len(errors))
+    clock.lap("model")
     if len(model_errors) != len(errors):
         sys.exit(f"loop: the model printed {len(model_errors)} cycles, the transistor run has {len(errors)}")
     print("# model: the same step from the lock point of the measured curve")
     print(f"correction_model = {g_model:.4f}")
     print(f"agreement_pct = {agreement_pct(model_errors, errors, errors[0]):.2f}")
     print(f"gain_match_pct = {100 * abs(g_model / check['g'] - 1):.2f}")
+
+    print(f"warm_cpu_s = {check['warm_cpu']:.0f}")
+    print(f"check_cpu_s = {check['cpu']:.0f}")
+    for name, seconds in clock.parts.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"bench_cpu_s = {sum(clock.parts.values()) + own.ru_utime + own.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the loop bench's measurements: lock verdict, ck count, correction factor, model output and raw state."""
+"""Tests of the loop bench's measurements."""
 import math
 import pathlib
 import struct
@@ -182,10 +182,81 @@ def raw_garbled():
     assert fails(loop.read_raw_last, empty.name + ".missing")
 
 
+def pwl_crossings(text, level):
+    words = text.replace("pwl(", "").replace(")", "").replace("\n+", " ").split()
+    points = [(float(t), float(v)) for t, v in zip(words[::2], words[1::2])]
+    assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
+    rises, falls = [], []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            (rises if v1 > v0 else falls).append(crossing)
+    return rises, falls
+
+
+def reference_edges():
+    # the lock edges one period apart, then a step 1 ns early: each edge where it was asked for
+    period = loop.TREF
+    rises = [3e-9 + k * period - (1e-9 if k >= 2 else 0.0) for k in range(5)]
+    found, falls = pwl_crossings(loop.reference_pwl(rises, 1.2), 0.6)
+    assert len(found) == 5 and all(abs(f - (r + 50e-12)) < 1e-15 for f, r in zip(found, rises))
+    assert all(abs(f - (r + period / 2 + 50e-12)) < 1e-15 for f, r in zip(falls, rises))
+    assert abs((found[2] - found[1]) - (period - 1e-9)) < 1e-15
+    assert abs((found[4] - found[3]) - period) < 1e-15
+
+
+def reference_bad_input():
+    assert fails(loop.reference_pwl, [], 1.2)
+    assert fails(loop.reference_pwl, [3e-9, 2e-9], 1.2)
+    assert fails(loop.reference_pwl, [3e-9, 3e-9 + loop.TREF / 2], 1.2)
+    assert fails(loop.reference_pwl, [-1e-9, 2e-8], 1.2)
+    assert fails(loop.reference_pwl, [3e-9, math.nan], 1.2)
+
+
+def lock_span():
+    period = loop.TREF
+    lock = [3e-9 + k * period for k in range(loop.LOCK_CYCLES)]
+    step = [3e-9 + k * period - loop.PHASE_STEP for k in range(loop.LOCK_CYCLES, loop.LOCK_CYCLES + 11)]
+    start, stop = loop.lock_window(lock + step)
+    assert abs(start - (lock[1] - period / 4)) < 1e-15
+    assert abs((stop - start) - (loop.LOCK_CYCLES - 1) * period) < 1e-15
+    assert stop < step[0]
+
+    # too few edges, or a step inside the window, is refused
+    assert fails(loop.lock_window, lock)
+    assert fails(loop.lock_window, lock + [lock[1] + 2.5 * period] + step[1:])
+
+
+def numbers():
+    assert abs(loop.spice_number("16f") - 16e-15) < 1e-27
+    assert abs(loop.spice_number("0.4p") - 0.4e-12) < 1e-24
+    assert abs(loop.spice_number("2.5Meg") - 2.5e6) < 1e-6
+    assert abs(loop.spice_number("1e-12") - 1e-12) < 1e-24
+    assert abs(loop.spice_number("3m") - 3e-3) < 1e-15
+    for word in ("16x", "f", "", "1.2.3p"):
+        assert fails(loop.spice_number, word), word
+
+
+def wire_loads():
+    text = "xpump vdd vss up vctl pump\ncw_vctl vctl vss 16f\ncw_vint vint vss 4f\ncw_vctl2 vss vctl 0.1p\n"
+    assert abs(loop.wire_load(text, "vctl") - 116e-15) < 1e-27
+    assert abs(loop.wire_load(text, "vint") - 4e-15) < 1e-27
+    assert fails(loop.wire_load, text, "ck")
+    assert fails(loop.wire_load, "cw_vctl vctl vss 16q\n", "vctl")
+
+
+def printed():
+    log = "Doing analysis\nc_pump = 6.6e-14\nc_ring = 1.28e-13\n  other = 5\n"
+    assert loop.printed_values(log, ("c_pump", "c_ring")) == {"c_pump": 6.6e-14, "c_ring": 1.28e-13}
+    for text in (log.replace("c_ring = 1.28e-13\n", ""), log + "c_pump = 7e-14\n", log.replace("1.28e-13", "1.28e-1x"),
+                 log.replace("6.6e-14", "nan"), ""):
+        assert fails(loop.printed_values, text, ("c_pump", "c_ring")), text
+
+
 def main():
     tests = [settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_cycle, count_bad_input,
              correction_known, correction_sign, correction_bad_input, agreement, model_output, model_output_garbled,
-             raw_state, raw_garbled]
+             raw_state, raw_garbled, reference_edges, reference_bad_input, lock_span, numbers, wire_loads, printed]
     failed = 0
     for test in tests:
         try:
