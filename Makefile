@@ -24,6 +24,7 @@ CORNER ?= typ
 .PHONY: test loop vco plots bench-%
 test: unit
 	signoff run signoff/enaclk.toml
+	signoff run signoff/vco.toml
 
 loop: meas
 	signoff sim signoff/enaclk.toml loop --corner $(CORNER)

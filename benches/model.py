@@ -1,0 +1,630 @@
+#!/usr/bin/env python3
+"""Loop-model parameters measured on the blocks at one corner, and the model's figures from them."""
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import bench  # noqa: E402
+import run  # noqa: E402
+import vco  # noqa: E402
+
+MODEL = ROOT / "build" / "bin" / "enaclk_model"
+STDCELL = bench.STDCELL
+FREF = 50e6
+N_CASE = 20
+MARGIN = 5
+CURVE_POINTS = 9
+SWEEP_POINTS = 11
+WORKERS = 2
+
+# filter
+FILTER_STEP = 0.01
+FILTER_FREQ = 1e6
+
+# pre-charge: pre from PRE_AT, then mid as well from MID_AT
+PRE_AT = 5e-9
+MID_AT = 305e-9
+PRECHARGE_STOP = 605e-9
+SETTLED_SPREAD = 1e-3
+
+# pfd: clr released, then ref and fb edges together at EDGE_AT
+CLEAR_UNTIL = 1e-9
+EDGE_AT = 3e-9
+SOURCE_EDGE = 100e-12
+SOURCE_R = 200
+PIN_SKEW_LIMIT = 5e-12
+
+# divider: ck at N_CASE * FREF, and a slower ck to tell which ck edge moves fb
+DIVIDER_PERIODS = (1 / (N_CASE * FREF), 1.25 / (N_CASE * FREF))
+DIVIDER_STOP = 50e-9
+DIVIDER_LOOKBACK = 4e-9
+DIVIDER_MATCH = 30e-12
+
+# area: a MOSFET's gate and junctions are doubled for contacts, wells and spacing
+MOS_OVERHEAD = 2.0
+AREA_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def logic(name, value, vdd, node=None):
+    """A static logic level entering the blocks through a kit buffer, as from the logic."""
+    node = node or name
+    return [f"v{name} {name}_in 0 {vdd * value:g}", f"xl{name} {node} {name}_in vdd vss sg13g2_buf_2"]
+
+
+def head(title, header, netlist, vdd):
+    return [title, f".include {header}", f".include {netlist}", f".include {STDCELL}", "",
+            f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
+
+
+def control(lines):
+    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines,
+            "quit 0", ".endc", ".end"]
+
+
+def bias_block(vdd):
+    return [*logic("bias_en", 1, vdd), "xbias vdd vss bias_en ipump icore idcc bias",
+            "cw_ipump ipump vss 20f", "cw_icore icore vss 20f", "cw_idcc idcc vss 20f"]
+
+
+def terminations():
+    """icore and idcc end in copies of their own input devices when the ring and corrector are absent."""
+    return ["xmicore icore icore vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u",
+            "xmidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"]
+
+
+def band_code(band, vdd):
+    lines = []
+    for bit in (3, 2, 1, 0):
+        lines += logic(f"band{bit}", (band >> bit) & 1, vdd, f"b{bit}")
+    return lines
+
+
+# decks
+
+def filter_deck(header, netlist, vdd):
+    low, high = vco.window(vdd)
+    centre = (low + high) / 2
+    lines = head("model bench: loop filter at the window's centre", header, netlist, vdd)
+    lines += [f"vctl vctl 0 dc {centre:g} ac 1", f"vint vint 0 dc {centre:g} ac 0", "xfilter vctl vint vss filter"]
+    lines += control([
+        f"dc vctl {centre:g} {centre + FILTER_STEP:g} {FILTER_STEP:g}",
+        f"let r1 = {FILTER_STEP:g} / (i(vctl)[0] - i(vctl)[1])",
+        "print r1",
+        f"ac lin 1 {FILTER_FREQ:g} {FILTER_FREQ:g}",
+        f"let c2 = -imag(i(vctl)) / (2 * pi * {FILTER_FREQ:g})",
+        "print c2",
+        "alter @vctl[acmag] = 0",
+        "alter @vint[acmag] = 1",
+        f"ac lin 1 {FILTER_FREQ:g} {FILTER_FREQ:g}",
+        f"let c1 = -imag(i(vint)) / (2 * pi * {FILTER_FREQ:g})",
+        "print c1",
+    ])
+    return "\n".join(lines) + "\n"
+
+
+def precharge_deck(header, netlist, vdd):
+    _, high = vco.window(vdd)
+    lines = head("model bench: pre-charge levels and time constant", header, netlist, vdd)
+    lines += [f"vpre pre_in 0 pwl(0 0 {PRE_AT:g} 0 {PRE_AT + 1e-10:g} {vdd:g})",
+              "xlpre pre pre_in vdd vss sg13g2_buf_2",
+              f"vmid mid_in 0 pwl(0 0 {MID_AT:g} 0 {MID_AT + 1e-10:g} {vdd:g})",
+              "xlmid mid mid_in vdd vss sg13g2_buf_2",
+              "cw_pre pre vss 20f", "cw_mid mid vss 20f",
+              "xprecharge vdd vss vctl vint pre mid ready precharge",
+              "xfilter vctl vint vss filter",
+              "cw_vctl vctl vss 16f", "cw_vint vint vss 4f",
+              "xlready ready_l ready vdd vss sg13g2_buf_2", "cw_ready ready vss 8f",
+              "* a recalibration starts from the window's slow end",
+              f".ic v(vctl)={high:g} v(vint)={high:g}"]
+    lines += control(["option method=trap", "save v(vctl) v(vint)", f"tran 0.1n {PRECHARGE_STOP:g} 0 0.1n",
+                      "wrdata precharge.dat v(vctl) v(vint)"])
+    return "\n".join(lines) + "\n"
+
+
+def pump_deck(header, netlist, vdd, band):
+    """The blocks on vctl and vint as in the top, vctl swept across the window by a bench source:
+    the pump driven from buffers, the pre-charge idle, the filter, and the ring's control gate."""
+    low, high = vco.window(vdd)
+    step = (high - low) / (SWEEP_POINTS - 1)
+    lines = head("model bench: pump currents and leakage into vctl over the control window", header, netlist, vdd)
+    lines += bias_block(vdd)
+    for name, value in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("freeze", 0), ("pre", 0), ("mid", 0)):
+        lines += logic(name, value, vdd)
+    lines += band_code(band, vdd)
+    lines += ["xpump vdd vss up upb dn dnb freeze ipump vctl pump",
+              "xfilter vctl vint vss filter",
+              "xprecharge vdd vss vctl vint pre mid ready precharge",
+              "xlready ready_l ready vdd vss sg13g2_buf_2",
+              "xvco vdd vss vctl b3 b2 b1 b0 icore ck vring vco",
+              "xlck ck_l ck vdd vss sg13g2_buf_2",
+              *logic("hold", 1, vdd),
+              "xdcc vdd vss ck sense hold vring b3 b2 b1 b0 idcc ckc dcc",
+              "xsense sense ckc vdd vss sg13g2_buf_4",
+              f"vctl vctl 0 {low:g}"]
+    sweep = f"dc vctl {low:g} {high + step / 1000:g} {step:g}"
+    high_level, low_level = f"{vdd:g}", "0"
+    lines += control([
+        f"alter vdn dc={high_level}", f"alter vdnb dc={low_level}", sweep, "wrdata pump_source.dat i(vctl)",
+        f"alter vdn dc={low_level}", f"alter vdnb dc={high_level}", f"alter vup dc={high_level}",
+        f"alter vupb dc={low_level}", sweep, "wrdata pump_sink.dat i(vctl)",
+        f"alter vup dc={low_level}", f"alter vupb dc={high_level}", f"alter vfreeze dc={high_level}",
+        sweep, "wrdata pump_frozen.dat i(vctl)",
+    ])
+    return "\n".join(lines) + "\n"
+
+
+def pfd_deck(header, netlist, vdd):
+    low, high = vco.window(vdd)
+    lines = head("model bench: pfd up and dn widths at zero phase error", header, netlist, vdd)
+    pulse = f"pulse(0 {vdd:g} {EDGE_AT - SOURCE_EDGE / 2:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} 10n 20n)"
+    lines += ["* ref through the IP's input buffer, fb through a kit buffer standing in for the divider's output",
+              f"vref ref_src 0 {pulse}", f"rref ref_src ref_pad {SOURCE_R}",
+              "xrefin ref ref_pad vdd vss sg13g2_buf_2",
+              f"vfb fb_src 0 {pulse}", f"rfb fb_src fb_pad {SOURCE_R}",
+              "xfbout fb fb_pad vdd vss sg13g2_buf_2",
+              "xlref ref_l ref vdd vss sg13g2_buf_2", "xlfb fb_l fb vdd vss sg13g2_buf_2",
+              "cw_ref ref vss 8f", "cw_fb fb vss 8f",
+              f"vclr clr_in 0 pwl(0 {vdd:g} {CLEAR_UNTIL:g} {vdd:g} {CLEAR_UNTIL + 1e-10:g} 0)",
+              "xlclr clr clr_in vdd vss sg13g2_buf_2",
+              "xpfd vdd vss ref fb clr up upb dn dnb pfd",
+              "cw_up up vss 4f", "cw_upb upb vss 4f", "cw_dn dn vss 4f", "cw_dnb dnb vss 4f",
+              *bias_block(vdd), *terminations(), *logic("freeze", 0, vdd),
+              "xpump vdd vss up upb dn dnb freeze ipump vctl pump",
+              f"vctl vctl 0 {(low + high) / 2:g}"]
+    lines += control(["option method=trap", "save v(ref) v(fb) v(up) v(dn)", f"tran 2p {EDGE_AT + 3e-9:g} 0 2p",
+                      "wrdata pfd.dat v(ref) v(fb) v(up) v(dn)"])
+    return "\n".join(lines) + "\n"
+
+
+def divider_deck(header, netlist, vdd, period):
+    mod = N_CASE // 2 - 5
+    lines = head("model bench: divider delay from ck to fb", header, netlist, vdd)
+    lines += ["* the ring's output driver stands in as a kit buffer fed through a source impedance",
+              f"vck ck_src 0 pulse(0 {vdd:g} 0 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})",
+              f"rck ck_src ck_pad {SOURCE_R}", "xckout ck ck_pad vdd vss sg13g2_buf_2", "cw_ck ck vss 12f",
+              f"vrst rst_in 0 pwl(0 {vdd:g} 2n {vdd:g} 2.05n 0)", "xlrst rst rst_in vdd vss sg13g2_buf_2"]
+    for bit in (2, 1, 0):
+        lines += logic(f"mod{bit}", (mod >> bit) & 1, vdd, f"m{bit}")
+    lines += ["xdivider vdd vss ck m2 m1 m0 rst fb slot divider",
+              "cw_fb fb vss 8f", "cw_slot slot vss 8f",
+              "xlfb fb_l fb vdd vss sg13g2_buf_2", "xlslot slot_l slot vdd vss sg13g2_buf_2",
+              *logic("ref", 0, vdd), *logic("clr", 1, vdd),
+              "xpfd vdd vss ref fb clr up upb dn dnb pfd",
+              "cw_up up vss 4f", "cw_upb upb vss 4f", "cw_dn dn vss 4f", "cw_dnb dnb vss 4f"]
+    step = period / 50
+    lines += control(["option method=trap", "save v(ck) v(fb)", f"tran {step:.4g} {DIVIDER_STOP:g} 0 {step:.4g}",
+                      "wrdata divider.dat v(ck) v(fb)"])
+    return "\n".join(lines) + "\n"
+
+
+# measurements
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file by name, every value finite."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+        table = np.array([[float(word) for word in row] for row in rows], ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read {path}: {error}") from error
+    missing = [name for name in columns if name not in names]
+    if missing or table.size == 0 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} has no clean {' '.join(missing or columns)}")
+    return [table[:, names.index(name)] for name in columns]
+
+
+def printed(log, names):
+    """Values that ngspice printed as 'name = value', each name exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"{match.group(1)} printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"{match.group(1)} printed as {match.group(2)}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the deck printed no {' '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError("a printed value is not finite")
+    return found
+
+
+def crossings(time, value, level, rising=True):
+    sign = np.sign(value - level)
+    if rising:
+        index = np.where((sign[:-1] < 0) & (sign[1:] >= 0))[0]
+    else:
+        index = np.where((sign[:-1] > 0) & (sign[1:] <= 0))[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def settled_level(time, value, begin, end):
+    """Mean of value over [begin, end], which must not move more than SETTLED_SPREAD."""
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 3:
+        raise BenchError(f"no samples between {begin:.4g} and {end:.4g} s")
+    if np.ptp(value[inside]) > SETTLED_SPREAD:
+        raise BenchError(f"still moving by {np.ptp(value[inside]) * 1e3:.1f} mV between {begin:.4g} and {end:.4g} s")
+    return float(value[inside].mean())
+
+
+def time_constant(time, value, begin, final):
+    """Time constant of value's approach to final after begin, from the log of the remaining
+    distance while it falls from 30% to 3% of its size at begin."""
+    after = time >= begin
+    time, distance = time[after], np.abs(value[after] - final)
+    if len(time) < 2 or distance[0] < 0.02:
+        raise BenchError(f"no approach to {final:.3f} V after {begin:.4g} s")
+    used = (distance <= 0.3 * distance[0]) & (distance >= 0.03 * distance[0])
+    first = np.argmax(used)
+    tail = np.where(~used[first:])[0]
+    used[first + (tail[0] if len(tail) else len(used) - first):] = False
+    if used.sum() < 5:
+        raise BenchError(f"too few samples on the approach to {final:.3f} V")
+    slope = np.polyfit(time[used], np.log(distance[used]), 1)[0]
+    if slope >= 0:
+        raise BenchError(f"the approach to {final:.3f} V does not decay")
+    return -1 / slope
+
+
+def pulse_width(time, value, level, after):
+    rises = crossings(time, value, level, True)
+    rises = rises[rises > after]
+    if not len(rises):
+        raise BenchError(f"no pulse after {after:.4g} s")
+    falls = crossings(time, value, level, False)
+    falls = falls[falls > rises[0]]
+    if not len(falls):
+        raise BenchError(f"the pulse from {rises[0]:.4g} s does not end")
+    return rises[0], falls[0] - rises[0]
+
+
+def trigger_delay(runs):
+    """Delay of fb's rising edge from the ck edge that moves it. runs holds (ck rises, ck falls,
+    fb rise) at two ck periods; the true delay is the one that does not change with the period.
+    Returns (edge, delay at the first period, ck high time before it)."""
+    candidates = []
+    for rises, falls, fb in runs:
+        found = {}
+        for edge, times in (("rise", rises), ("fall", falls)):
+            before = times[(times < fb) & (times > fb - DIVIDER_LOOKBACK)]
+            found[edge] = fb - before
+        candidates.append(found)
+    matches = []
+    for edge in ("rise", "fall"):
+        for first in candidates[0][edge]:
+            for second in candidates[1][edge]:
+                matches.append((abs(first - second), edge, first))
+    if not matches:
+        raise BenchError("no ck edge precedes fb")
+    matches.sort()
+    if matches[0][0] > DIVIDER_MATCH or (len(matches) > 1 and matches[1][0] < 2 * DIVIDER_MATCH):
+        raise BenchError("the ck edge that moves fb is not clear from the two periods")
+    _, edge, delay = matches[0]
+    rises, falls, fb = runs[0]
+    if edge == "rise":
+        return edge, delay, 0.0
+    trigger = fb - delay
+    start = rises[rises < trigger]
+    if not len(start):
+        raise BenchError("no ck rise before the falling edge that moves fb")
+    return edge, delay, trigger - start[-1]
+
+
+def search_band(table, n=N_CASE, margin=MARGIN):
+    """The slowest band whose fast-end frequency reaches (32 + margin)/32 of N * fref, as the
+    logic's search leaves it."""
+    fast = {}
+    for band, vctl, freq in table:
+        if band not in fast or vctl < fast[band][0]:
+            fast[band] = (vctl, freq)
+    threshold = (32 + margin) / 32 * n * FREF
+    passing = [band for band, (_, freq) in fast.items() if freq >= threshold]
+    if not passing:
+        raise BenchError(f"no band reaches {threshold / 1e6:.0f} MHz at the window's fast end")
+    return max(passing)
+
+
+def lock_point(table, band, target):
+    points = sorted((vctl, freq) for b, vctl, freq in table if b == band)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if (f0 - target) * (f1 - target) <= 0 and f0 != f1:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the control window")
+
+
+def value(text, name):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
+    if not match:
+        raise BenchError(f"{name}={text} is not a number")
+    number, suffix = match.groups()
+    for unit in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if suffix.startswith(unit):
+            return float(number) * SCALE[unit]
+    if suffix:
+        raise BenchError(f"{name}={text} has an unknown unit")
+    return float(number)
+
+
+def device_area(words):
+    """Estimated area in um2 of one instance line, or None for anything but a kit device."""
+    model = next((word for word in words[1:] if "=" not in word and word in AREA_DEVICES), None)
+    if model is None:
+        return None
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    for key in ("w", "l"):
+        if key not in params:
+            raise BenchError(f"{words[0]} has no {key}")
+    width, length = value(params["w"], "w") * 1e6, value(params["l"], "l") * 1e6
+    count = value(params.get("m", "1"), "m")
+    if model in ("rppd", "cap_cmim"):
+        return count * width * length
+    # w is the total width of all fingers on this kit, so w * l is the whole gate
+    junctions = sum(value(params.get(key, "0"), key) * 1e12 for key in ("as", "ad"))
+    return count * MOS_OVERHEAD * (width * length + junctions)
+
+
+def active_area(texts):
+    """Estimated active area (um2) of every kit device inside the subcircuits of texts."""
+    total = 0.0
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            line = re.split(r"[;$]", line, 1)[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        inside = False
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                inside = True
+            elif words[0] == ".ends":
+                inside = False
+            elif inside and words[0].startswith("x"):
+                area = device_area(words)
+                total += area or 0.0
+    return total
+
+
+def temperature(header):
+    match = re.search(r"^\.temp\s+(\S+)", pathlib.Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{header} sets no temperature")
+    return float(match.group(1))
+
+
+# runs
+
+def simulate(folder, name, text, environment):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    try:
+        return run.ngspice(folder, f"{name}.sp", f"{name}.log", environment)
+    except run.SimulationError as error:
+        raise BenchError(str(error)) from error
+
+
+def measure_filter(folder, header, netlist, vdd, environment):
+    log = simulate(folder, "filter", filter_deck(header, netlist, vdd), environment)
+    found = printed(log, ("r1", "c1", "c2"))
+    if not all(found[name] > 0 for name in found):
+        raise BenchError(f"filter values are not all positive: {found}")
+    return found
+
+
+def measure_precharge(folder, header, netlist, vdd, environment):
+    simulate(folder, "precharge", precharge_deck(header, netlist, vdd), environment)
+    time, vctl, vint = read_table(folder / "precharge.dat", ("time", "v(vctl)", "v(vint)"))
+    fast = settled_level(time, vctl, MID_AT - 10e-9, MID_AT)
+    mid = settled_level(time, vctl, PRECHARGE_STOP - 10e-9, PRECHARGE_STOP)
+    pre_window = time <= MID_AT
+    taus = {
+        "pre": time_constant(time[pre_window], vint[pre_window], PRE_AT, settled_level(time, vint, MID_AT - 10e-9, MID_AT)),
+        "mid": time_constant(time, vint, MID_AT, settled_level(time, vint, PRECHARGE_STOP - 10e-9, PRECHARGE_STOP)),
+    }
+    return fast, mid, taus
+
+
+def measure_pump(folder, header, netlist, vdd, band, environment):
+    simulate(folder, "pump", pump_deck(header, netlist, vdd, band), environment)
+    sweeps = {}
+    for name in ("source", "sink", "frozen"):
+        level, current = read_table(folder / f"pump_{name}.dat", ("v-sweep", "i(vctl)"))
+        sweeps[name] = (level, current)
+    low, high = vco.window(vdd)
+    level = sweeps["source"][0]
+    if len(level) < 9 or level[0] > low + 1e-6 or level[-1] < high - 1e-6:
+        raise BenchError(f"the pump sweep covers {level[0]:.3f} to {level[-1]:.3f} V, not the window")
+    for name in ("sink", "frozen"):
+        if not np.allclose(sweeps[name][0], level):
+            raise BenchError(f"the {name} sweep has other points")
+    source, sink, leak = sweeps["source"][1], -sweeps["sink"][1], sweeps["frozen"][1]
+    if not (np.all(source > 0) and np.all(sink > 0)):
+        raise BenchError("a driven pump half does not conduct in its own direction")
+    return level, source, sink, leak
+
+
+def measure_pfd(folder, header, netlist, vdd, environment):
+    simulate(folder, "pfd", pfd_deck(header, netlist, vdd), environment)
+    time, ref, fb, up, dn = read_table(folder / "pfd.dat", ("time", "v(ref)", "v(fb)", "v(up)", "v(dn)"))
+    level = vdd / 2
+    ref_at = crossings(time, ref, level)
+    fb_at = crossings(time, fb, level)
+    ref_at, fb_at = ref_at[ref_at > CLEAR_UNTIL], fb_at[fb_at > CLEAR_UNTIL]
+    if not len(ref_at) or not len(fb_at):
+        raise BenchError("no ref or fb edge at the pfd")
+    skew = fb_at[0] - ref_at[0]
+    if abs(skew) > PIN_SKEW_LIMIT:
+        raise BenchError(f"ref and fb reach the pfd {skew * 1e12:.1f} ps apart")
+    _, up_width = pulse_width(time, up, level, CLEAR_UNTIL)
+    _, dn_width = pulse_width(time, dn, level, CLEAR_UNTIL)
+    return up_width, dn_width, skew
+
+
+def measure_divider(folder, header, netlist, vdd, environment):
+    runs = []
+    for index, period in enumerate(DIVIDER_PERIODS):
+        place = folder / f"ck{index}"
+        simulate(place, "divider", divider_deck(header, netlist, vdd, period), environment)
+        time, ck, fb = read_table(place / "divider.dat", ("time", "v(ck)", "v(fb)"))
+        fb_rises = crossings(time, fb, vdd / 2)
+        if len(fb_rises) < 2:
+            raise BenchError(f"fb rose {len(fb_rises)} times with ck at {1e-6 / period:.0f} MHz")
+        rises, falls = crossings(time, ck, vdd / 2), crossings(time, ck, vdd / 2, False)
+        cycles = np.sum((rises > fb_rises[-2]) & (rises <= fb_rises[-1]))
+        if cycles != N_CASE:
+            raise BenchError(f"fb counts {cycles} ck cycles, not {N_CASE}")
+        runs.append((rises, falls, fb_rises[-1]))
+    return trigger_delay(runs)
+
+
+def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values, precharge, noise_lines):
+    low, high = vco.window(vdd)
+    level, source, sink, leak = pump
+    fast, mid, taus = precharge
+    lines = [
+        f"corner {corner}",
+        f"vdd {vdd:g}",
+        f"temp {temp:g}",
+        f"fref {FREF:g}",
+        f"window {low:g} {high:g}",
+        "",
+        f"# ring curves: {CURVE_POINTS} points a band from the polynomial through {vco.SUPPORT} settled points of "
+        "its staircase, settling checked at the slow end",
+    ]
+    lines += [f"curve {band} {vctl:.4f} {freq:.6e}" for band, vctl, freq in sorted(curves)]
+    lines += ["", "# pump driven from kit buffers, biased by the bias block"]
+    lines += [f"pump {v:.4f} {a:.6e} {b:.6e}" for v, a, b in zip(level, source, sink)]
+    lines += ["", "# frozen, with the pre-charge idle and the ring's control gate on vctl"]
+    lines += [f"leak {v:.4f} {i:.6e}" for v, i in zip(level, leak)]
+    lines += ["", f"# mean of the up ({pfd[0] * 1e12:.1f} ps) and dn ({pfd[1] * 1e12:.1f} ps) widths",
+              f"pfd_reset {(pfd[0] + pfd[1]) / 2:.6e}",
+              f"# from the ck rise of the cycle whose {dict(rise='rising', fall='falling')[divider[0]]} edge moves fb",
+              f"divider_delay {divider[1] + divider[2]:.6e}",
+              f"r1 {filter_values['r1']:.6e}",
+              f"c1 {filter_values['c1']:.6e}",
+              f"c2 {filter_values['c2']:.6e}",
+              f"precharge_fast {fast:.6f}",
+              f"precharge_mid {mid:.6f}",
+              f"# slower of vint's approach under pre ({taus['pre'] * 1e9:.2f} ns) and mid ({taus['mid'] * 1e9:.2f} ns)",
+              f"precharge_tau {max(taus.values()):.6e}"]
+    if noise_lines:
+        lines += ["", *noise_lines]
+    return "\n".join(lines) + "\n"
+
+
+def run_model(params):
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL.relative_to(ROOT)} is not built (make model)")
+    result = subprocess.run([str(MODEL), "figures", str(params)], capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        print(line)
+    if result.returncode != 0:
+        raise BenchError(f"the model failed: {result.stderr.strip() or 'exit code ' + str(result.returncode)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--dir", help="work folder (default build/run/model/CORNER)")
+    args = parser.parse_args()
+    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "model")
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    environment = dict(os.environ)
+
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else temperature(header)
+        low, high = vco.window(vdd)
+
+        # block benches, two at a time
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {
+                "filter": pool.submit(measure_filter, folder / "filter", header, netlist, vdd, environment),
+                "precharge": pool.submit(measure_precharge, folder / "precharge", header, netlist, vdd, environment),
+                "pfd": pool.submit(measure_pfd, folder / "pfd", header, netlist, vdd, environment),
+                "divider": pool.submit(measure_divider, folder / "divider", header, netlist, vdd, environment),
+            }
+            blocks = {name: job.result() for name, job in jobs.items()}
+
+        # ring curves, then the band and lock point of the loop bench's case
+        details = {}
+        curves = vco.curves(header, netlist, folder / "curves", vco.BANDS, vco.window_points(vdd, CURVE_POINTS),
+                            vdd, environment, details, passes="ends")
+        vco.write_settling(folder / "curves" / "settling.csv", details)
+        band = search_band(curves)
+        vctl = lock_point(curves, band, N_CASE * FREF)
+        pump = measure_pump(folder / "pump", header, netlist, vdd, band, environment)
+
+        noise_lines = []
+        if (ROOT / "benches" / "noise.py").exists():
+            import noise
+            noise_lines = noise.records(header, netlist, folder / "noise", vdd, band, vctl)
+        else:
+            print("# benches/noise.py is missing, so the parameters carry no noise records")
+
+        params = folder / "model_params.txt"
+        params.write_text(parameter_lines(corner, vdd, temp, curves, pump, blocks["pfd"], blocks["divider"],
+                                          blocks["filter"], blocks["precharge"], noise_lines))
+        area = active_area(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))
+                           if path.name != "enaclk.spice")
+    except vco.BenchError as error:
+        sys.exit(f"model: {error}")
+    except BenchError as error:
+        sys.exit(f"model: {error}")
+
+    level, source, sink, leak = pump
+    centre = len(level) // 2
+    fast, mid, taus = blocks["precharge"]
+    print(f"band_case = {band}")
+    print(f"vctl_case_v = {vctl:.4f}")
+    print(f"settle_pct = {100 * max(item['settle'] for item in details.values()):.4g}")
+    print(f"pump_source_ua = {source[centre] * 1e6:.4g}")
+    print(f"pump_sink_ua = {sink[centre] * 1e6:.4g}")
+    print(f"leak_max_na = {np.max(np.abs(leak)) * 1e9:.4g}")
+    print(f"pfd_reset_ps = {(blocks['pfd'][0] + blocks['pfd'][1]) / 2 * 1e12:.4g}")
+    print(f"divider_delay_ps = {(blocks['divider'][1] + blocks['divider'][2]) * 1e12:.4g}")
+    print(f"r1_kohm = {blocks['filter']['r1'] / 1e3:.4g}")
+    print(f"c1_pf = {blocks['filter']['c1'] * 1e12:.4g}")
+    print(f"c2_pf = {blocks['filter']['c2'] * 1e12:.4g}")
+    print(f"precharge_fast_v = {fast:.4g}")
+    print(f"precharge_mid_v = {mid:.4g}")
+    print(f"precharge_tau_ns = {max(taus.values()) * 1e9:.4g}")
+    print(f"area_um2 = {area:.0f}")
+    print("# area_um2 is an estimate from the device sizes of the schematic")
+    try:
+        run_model(params)
+    except BenchError as error:
+        sys.exit(f"model: {error}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+
+
+if __name__ == "__main__":
+    main()

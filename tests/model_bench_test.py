@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Tests of the model bench's measurements and its area estimate."""
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def fails(function, *args):
+    try:
+        function(*args)
+    except model.BenchError:
+        return True
+    return False
+
+
+def area():
+    # 2 * (1 * 0.5 + 0.3 + 0.2) for the MOSFET, 2 * 5 for the resistor pair, 100 for the capacitor
+    text = (CASES / "area_cell.spice").read_text()
+    assert abs(model.active_area([text]) - 112.0) < 1e-9, model.active_area([text])
+    assert abs(model.active_area([text, text]) - 224.0) < 1e-9
+    for broken in ("xm1 a b 0 0 sg13_lv_nmos l=0.13u", "xm1 a b 0 0 sg13_lv_nmos w=1x l=1u",
+                   "xr1 a b 0 rppd w=1u l=1..2u"):
+        assert fails(model.active_area, [f".subckt s a b\n{broken}\n.ends\n"]), broken
+
+
+def time_constant():
+    time = np.linspace(0, 200e-9, 2001)
+    for tau in (12e-9, 24e-9):
+        falling = 0.25 + 0.5 * np.exp(-np.clip(time - 5e-9, 0, None) / tau)
+        rising = 0.45 - 0.2 * np.exp(-np.clip(time - 5e-9, 0, None) / tau)
+        for wave, final in ((falling, 0.25), (rising, 0.45)):
+            found = model.time_constant(time, wave, 5e-9, final)
+            assert abs(found / tau - 1) < 0.01, (tau, found)
+    assert fails(model.time_constant, time, np.full_like(time, 0.3), 5e-9, 0.3)
+    assert fails(model.time_constant, time, 0.25 + 0.5 * np.exp(time / 50e-9), 5e-9, 0.25)
+
+
+def settled():
+    time = np.linspace(0, 10e-9, 101)
+    assert abs(model.settled_level(time, np.full_like(time, 0.4), 0, 10e-9) - 0.4) < 1e-12
+    assert fails(model.settled_level, time, 0.4 + time * 1e6, 0, 10e-9)
+
+
+def pulse():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.where((time > 1.5e-9) & (time < 1.8e-9), 1.2, 0.0)
+    start, width = model.pulse_width(time, wave, 0.6, 1e-9)
+    assert abs(width - 300e-12) < 2e-12 and abs(start - 1.5e-9) < 2e-12, (start, width)
+    assert fails(model.pulse_width, time, np.where(time > 3e-9, 1.2, 0.0), 0.6, 1e-9)
+    assert fails(model.pulse_width, time, np.zeros_like(time), 0.6, 1e-9)
+
+
+def edges(period, trigger, delay, high=0.5):
+    rises = np.arange(0, 40e-9, period)
+    falls = rises + high * period
+    moving = (falls if trigger == "fall" else rises)[25]
+    return rises, falls, moving + delay
+
+
+def divider_edge():
+    for trigger, high_time in (("fall", 0.5e-9), ("rise", 0.0)):
+        runs = [edges(period, trigger, 1.3e-9) for period in (1e-9, 1.25e-9)]
+        edge, delay, before = model.trigger_delay(runs)
+        assert edge == trigger and abs(delay - 1.3e-9) < 1e-15 and abs(before - high_time) < 1e-15, (edge, delay, before)
+    # one period alone cannot tell the edges apart
+    assert fails(model.trigger_delay, [edges(1e-9, "rise", 1.3e-9)] * 2)
+
+
+def band_choice():
+    table = [(band, 0.25, 1.4e9 / (1 + 0.1 * band)) for band in range(8)] + [(3, 0.5, 0.9e9)]
+    threshold = 37 / 32 * 20 * 50e6
+    want = max(band for band in range(8) if 1.4e9 / (1 + 0.1 * band) >= threshold)
+    assert model.search_band(table) == want
+    assert model.search_band(list(reversed(table))) == want
+    assert fails(model.search_band, [(0, 0.25, 1.0e9), (1, 0.25, 0.9e9)])
+
+
+def crossing():
+    table = [(2, 0.25, 1.2e9), (2, 0.5, 1.0e9 - 1e8), (2, 0.75, 0.6e9), (3, 0.25, 0.9e9)]
+    assert abs(model.lock_point(table, 2, 1.0e9) - (0.25 + 0.25 * 0.2 / 0.3)) < 1e-12
+    assert abs(model.lock_point(list(reversed(table)), 2, 1.0e9) - (0.25 + 0.25 * 0.2 / 0.3)) < 1e-12
+    assert fails(model.lock_point, table, 3, 1.0e9)
+
+
+def readers():
+    assert fails(model.read_table, CASES / "model_bench_missing.txt", ("time",))
+    assert fails(model.read_table, CASES / "vco_garbled.txt", ("time", "v(ck)"))
+    assert fails(model.read_table, CASES / "empty.txt", ("time",))
+    assert fails(model.read_table, CASES / "clock.txt", ("time", "v(ck)"))
+    log = "r1 = 3.0e4\nc1 = 4e-11\n"
+    assert model.printed(log, ("r1", "c1")) == {"r1": 3.0e4, "c1": 4e-11}
+    assert fails(model.printed, log, ("r1", "c2"))
+    assert fails(model.printed, log + "r1 = 3.1e4\n", ("r1",))
+    assert fails(model.printed, "r1 = 3.0x4\n", ("r1",))
+
+
+def parameter_file():
+    # every record of the model's format, and the slower pre-charge approach whichever it is
+    curves = [(band, vctl, 2e9 / (1 + 0.1 * band) * (1 - vctl)) for band in range(16) for vctl in (0.25, 0.5, 0.75)]
+    level = np.array([0.25, 0.5, 0.75])
+    pump = (level, np.full(3, 3.6e-6), np.full(3, 3.5e-6), np.array([1e-11, 0.0, -1e-11]))
+    for taus in ({"pre": 1e-8, "mid": 2e-8}, {"pre": 2e-8, "mid": 1e-8}):
+        text = model.parameter_lines("typ", 1.2, 25, curves, pump, (3.2e-10, 3.4e-10), ("fall", 5e-10, 5e-10),
+                                     {"r1": 3e4, "c1": 4e-11, "c2": 4e-13}, (0.25, 0.5, taus), ["noise r1 series 1000 1e-16"])
+        records = {}
+        for line in text.splitlines():
+            words = line.split("#")[0].split()
+            if words:
+                records.setdefault(words[0], []).append(words[1:])
+        assert records["precharge_tau"] == [["2.000000e-08"]], records["precharge_tau"]
+        assert records["pfd_reset"] == [["3.300000e-10"]] and records["divider_delay"] == [["1.000000e-09"]]
+        assert len(records["curve"]) == 48 and len(records["pump"]) == 3 and len(records["leak"]) == 3
+        assert records["window"] == [["0.25", "0.75"]] and records["noise"] == [["r1", "series", "1000", "1e-16"]]
+        for name in ("corner", "vdd", "temp", "fref", "r1", "c1", "c2", "precharge_fast", "precharge_mid"):
+            assert len(records[name]) == 1, name
+
+
+def main():
+    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, crossing, readers, parameter_file]
+    failed = 0
+    for test in tests:
+        try:
+            test()
+        except AssertionError as error:
+            failed += 1
+            print(f"FAIL {test.__name__}: {error}")
+    print(f"{len(tests) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
