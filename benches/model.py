@@ -530,6 +530,7 @@ def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values
               f"divider_delay {divider[1] + divider[2]:.6e}",
               f"r1 {filter_values['r1']:.6e}",
               f"c1 {filter_values['c1']:.6e}",
+              f"# c2 is the filter's own C2 ({filter_values.get('c2_filter', filter_values['c2']) * 1e12:.3f} pF) and every other load on vctl",
               f"c2 {filter_values['c2']:.6e}",
               f"precharge_fast {fast:.6f}",
               f"precharge_mid {mid:.6f}",
@@ -582,6 +583,12 @@ def main():
         vctl = lock_point(curves, band, N_CASE * FREF)
         pump = measure_pump(folder / "pump", header, netlist, vdd, band, environment)
 
+        # the pump, the ring's control device, the pre-charge and the route load vctl beside C2
+        import loop
+        loads = loop.vctl_load(header, netlist, folder, vdd, band, vctl)
+        blocks["filter"]["c2_filter"] = blocks["filter"]["c2"]
+        blocks["filter"]["c2"] += sum(loads.values())
+
         noise_lines = []
         if (ROOT / "benches" / "noise.py").exists():
             import noise
@@ -598,6 +605,10 @@ def main():
         sys.exit(f"model: {error}")
     except BenchError as error:
         sys.exit(f"model: {error}")
+    except Exception as error:
+        if type(error).__name__ != "NoiseError":
+            raise
+        sys.exit(f"model: noise: {error}")
 
     level, source, sink, leak = pump
     centre = len(level) // 2
@@ -612,7 +623,8 @@ def main():
     print(f"divider_delay_ps = {(blocks['divider'][1] + blocks['divider'][2]) * 1e12:.4g}")
     print(f"r1_kohm = {blocks['filter']['r1'] / 1e3:.4g}")
     print(f"c1_pf = {blocks['filter']['c1'] * 1e12:.4g}")
-    print(f"c2_pf = {blocks['filter']['c2'] * 1e12:.4g}")
+    print(f"c2_pf = {blocks['filter']['c2_filter'] * 1e12:.4g}")
+    print(f"c2_vctl_pf = {blocks['filter']['c2'] * 1e12:.4g}")
     print(f"precharge_fast_v = {fast:.4g}")
     print(f"precharge_mid_v = {mid:.4g}")
     print(f"precharge_tau_ns = {max(taus.values()) * 1e9:.4g}")

@@ -16,7 +16,7 @@ One record a line, `#` starts a comment, and every value is in SI units. A recor
 | leak | VCTL CURRENT | net current into vctl (A) with the pump frozen |
 | pfd_reset | S | up and dn width at zero phase error |
 | divider_delay | S | ck edge to fb edge |
-| r1, c1, c2 | value | filter (Ω, F) |
+| r1, c1, c2 | value | filter (Ω, F); c2 is every capacitance on vctl, the filter's own C2 with the loads of the pump, the ring's control device, the pre-charge and the route |
 | precharge_fast, precharge_mid | V | levels that pre and mid drive vctl and vint to |
 | precharge_tau | S | time constant of vctl and vint towards those levels |
 | noise | SOURCE KIND FREQ PSD | one-sided density of one source (below) |
