@@ -18,8 +18,9 @@ def window(vdd, points=5):
     return [FAST_END + (slow - FAST_END) * i / (points - 1) for i in range(points)]
 
 
-def setup(corner, folder, name, netlist=None):
-    """Header, cell netlist, work folder and supply: from sign-off's environment, else from the named corner."""
+def setup(corner, folder, name, netlist=None, vdd=None):
+    """Header, cell netlist, work folder and supply: from sign-off's environment, else from the named corner,
+    whose supply vdd may replace by hand."""
     if os.environ.get("SIGNOFF_HEADER"):
         for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
             if not os.environ.get(key):
@@ -30,16 +31,19 @@ def setup(corner, folder, name, netlist=None):
     table = run.corner_table()
     if corner not in table:
         sys.exit(f"{name}: no corner {corner}")
+    chosen = dict(table[corner])
+    if vdd is not None:
+        chosen["vdd"] = vdd
     work = pathlib.Path(folder).resolve() if folder else ROOT / "build" / "run" / name / corner
     work.mkdir(parents=True, exist_ok=True)
-    (work / "header.spice").write_text(run.header(table[corner], 1))
+    (work / "header.spice").write_text(run.header(chosen, 1))
     if netlist is None:
         netlist = work / "cells.spice"
         netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "circuits").glob("*.spice"))
                                    if path.name != "enaclk.spice"))
     (work / ".spiceinit").write_text(run.spiceinit())
     os.environ["SPICE_USERINIT_DIR"] = str(work)
-    return work / "header.spice", pathlib.Path(netlist).resolve(), work, float(table[corner]["vdd"])
+    return work / "header.spice", pathlib.Path(netlist).resolve(), work, float(chosen["vdd"])
 
 
 def ngspice(folder, deck, log, env=None):

@@ -42,7 +42,7 @@ WARM = 37e-9
 
 # model records: the chosen band's curve in 25 mV steps, where a straight segment stays within 0.02%
 # of the ring between its ends, and the pump over the window
-CURVE_POINTS = 21
+CURVE_POINTS = 11
 TABLE_POINTS = 9
 
 # blocks whose state the settling run hands on, and the nets between them

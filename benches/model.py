@@ -23,7 +23,7 @@ STDCELL = bench.STDCELL
 FREF = 50e6
 N_CASE = 20
 MARGIN = 5
-CURVE_POINTS = 9
+CURVE_POINTS = 5
 SWEEP_POINTS = 11
 WORKERS = 2
 
@@ -348,6 +348,21 @@ def search_band(table, n=N_CASE, margin=MARGIN):
     return max(passing)
 
 
+def choosable_bands(table, margin=MARGIN):
+    """Every band that the search can leave at some N, with its neighbours, since one count either way
+    can tip the choice. An N that no band reaches is left to the model, which reports it."""
+    bands = set()
+    for n in range(10, 21, 2):
+        try:
+            band = search_band(table, n, margin)
+        except BenchError:
+            continue
+        bands |= {max(0, band - 1), band, min(vco.BANDS[-1], band + 1)}
+    if not bands:
+        raise BenchError("no band passes the search at any N")
+    return sorted(bands)
+
+
 def lock_point(table, band, target):
     points = sorted((vctl, freq) for b, vctl, freq in table if b == band)
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
@@ -516,8 +531,8 @@ def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values
         f"fref {FREF:g}",
         f"window {low:g} {high:g}",
         "",
-        f"# ring curves: {CURVE_POINTS} points a band from the polynomial through {vco.SUPPORT} settled points of "
-        "its staircase, settling checked at the slow end",
+        "# ring curves, each point started settled from the operating point at its control: every band at the",
+        f"# window's ends, and {CURVE_POINTS} points for each band that the search can leave at some N",
     ]
     lines += [f"curve {band} {vctl:.4f} {freq:.6e}" for band, vctl, freq in sorted(curves)]
     lines += ["", "# pump driven from kit buffers, biased by the bias block"]
@@ -555,8 +570,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir", help="work folder (default build/run/model/CORNER)")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's (hand runs)")
     args = parser.parse_args()
-    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "model")
+    if args.vdd is not None and os.environ.get("SIGNOFF_HEADER"):
+        sys.exit("model: --vdd is for hand runs; sign-off sets the supply")
+    header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "model", vdd=args.vdd)
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     environment = dict(os.environ)
 
@@ -574,11 +592,15 @@ def main():
             }
             blocks = {name: job.result() for name, job in jobs.items()}
 
-        # ring curves, then the band and lock point of the loop bench's case
-        details = {}
-        curves = vco.curves(header, netlist, folder / "curves", vco.BANDS, vco.window_points(vdd, CURVE_POINTS),
-                            vdd, environment, details, passes="ends")
+        # every band at the window's ends, then the inner points of the bands that the search can leave
+        details, inner_details = {}, {}
+        curves = vco.curves(header, netlist, folder / "curves", vco.BANDS, [low, high], vdd, environment, details)
         vco.write_settling(folder / "curves" / "settling.csv", details)
+        chosen = choosable_bands(curves)
+        curves += vco.curves(header, netlist, folder / "curves_inner", chosen,
+                             vco.window_points(vdd, CURVE_POINTS)[1:-1], vdd, environment, inner_details)
+        vco.write_settling(folder / "curves_inner" / "settling.csv", inner_details)
+        details.update({f"inner{band}": item for band, item in inner_details.items()})
         band = search_band(curves)
         vctl = lock_point(curves, band, N_CASE * FREF)
         pump = measure_pump(folder / "pump", header, netlist, vdd, band, environment)

@@ -2,7 +2,6 @@
 """Per-band tuning curves of the banded ring oscillator over the control window."""
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import resource
@@ -21,7 +20,9 @@ STDCELL = bench.STDCELL
 
 BANDS = list(range(16))
 POINTS = 5
-SUPPORT = 5
+# the rows need each band's ends alone; the model bench measures the bends
+BENCH_POINTS = 2
+SUPPORT = POINTS
 LOCK_LOW_MHZ = 500.0
 LOCK_HIGH_MHZ = 1000.0
 WORKERS = 2
@@ -29,39 +30,34 @@ WORKERS = 2
 # time step and measurement
 STEPS_PER_CYCLE = 50
 MEASURE_CYCLES = 2
-STEP_EDGE = 200e-12
+RETRY_LIMIT = 5e-4
 SETTLE_LIMIT = 1e-3
 LEVEL_TOLERANCE = 1e-3
+BAND_TOLERANCE = 0.1
 
-# The ring follows vctl with a time constant that grows towards the window's slow end, where
-# the tuned current is smallest (about 1.8 ns at the fast end and 3.8 ns at the slow end on the
-# schematic at typ and slow). Each hold lasts until a step of the expected gain has decayed to
-# RESIDUAL, so a down and an up visit differ by at most twice that.
-TAU_FAST = 1.8e-9
-TAU_SLOW = 3.8e-9
-GAIN_FAST = 1.5
-GAIN_SLOW = 2.5
-RESIDUAL = 5e-4
-START_SETTLE = 25e-9
-TURN_GAP = 2 * TAU_FAST
+# Every point starts from the operating point at its own vctl, where the ring is still and vring
+# sits above its running level. The frequency then settles with a tail of about 9 ns at the
+# window's slow end on band 0 at typ, much slower than the tuned mirror alone, so the settling
+# check compares the last window with one a whole tail earlier rather than with its neighbour.
+TAU_FAST = 4.5e-9
+TAU_SLOW = 9e-9
+START_TAUS = 3.0
 RETRY_SCALE = 1.6
+ATTEMPTS = 3
 
-# A band's speed is guessed from the bands measured before it. The first guess, before any
-# band is measured, is high for the time step and low for the measuring windows, since a time
-# step that is too fine and a window that is too long only cost steps.
-FAST_GUESS_HZ = 3.0e9
+# Guesses of a point's frequency size its time step and its length. The period is close to linear
+# in the band code and the frequency close to linear in vctl, so three pilot points fix them for
+# the corner. Without pilots the step is sized for the fast guess and the length for the slow one.
+FAST_GUESS_HZ = 2.4e9
+SLOW_GUESS_HZ = 1.2e9
 UNIT_LOAD = 0.2
-SLOW_SHARE_GUESS = 0.4
-FIRST_WINDOW_SHARE = 0.8
+SLOW_SHARE_GUESS = 0.43
 GUESS_MARGIN = 1.05
 STEP_SHORTFALL = 0.9
+PILOT_BANDS = 3
 
 
 class BenchError(Exception):
-    pass
-
-
-class ShortWindow(BenchError):
     pass
 
 
@@ -74,71 +70,85 @@ def window_points(vdd, count=POINTS):
     return [round(float(v), 4) for v in np.linspace(low, high, count)]
 
 
-def support_points(points):
-    """vctl values that are simulated: the requested ones, or SUPPORT of them spanning their range."""
-    points = sorted(set(float(v) for v in points))
-    if not points:
-        raise BenchError("no vctl points requested")
-    if len(points) <= SUPPORT:
-        return points
-    return [float(v) for v in np.linspace(points[0], points[-1], SUPPORT)]
-
-
 def window_share(level, low, high):
     return min(max((level - low) / max(high - low, 1e-3), 0.0), 1.0)
 
 
-def settle_time(previous, level, low, high):
-    if previous is None:
-        return START_SETTLE
-    share = window_share(level, low, high)
-    tau = TAU_FAST + (TAU_SLOW - TAU_FAST) * share
-    step = (GAIN_FAST + (GAIN_SLOW - GAIN_FAST) * share) * abs(level - previous)
-    return tau * max(math.log(step / RESIDUAL), 2.0)
+class Guess:
+    """Frequency of a band at vctl: fast_hz / (1 + unit_load * band) at the window's fast end,
+    falling linearly to share of that at its slow end."""
+
+    def __init__(self, fast_hz, unit_load, share, low, high):
+        self.fast_hz, self.unit_load, self.share = fast_hz, unit_load, share
+        self.low, self.high = low, high
+
+    def __call__(self, band, vctl):
+        fast = self.fast_hz / (1 + self.unit_load * band)
+        return fast * (1 - (1 - self.share) * window_share(vctl, self.low, self.high))
+
+    @classmethod
+    def fitted(cls, measured, low, high):
+        """From (band, vctl, freq) at both ends of one band and the fast end of another."""
+        fast = {band: freq for band, vctl, freq in measured if abs(vctl - low) < 1e-6}
+        slow = {band: freq for band, vctl, freq in measured if abs(vctl - high) < 1e-6}
+        both = sorted(set(fast) & set(slow))
+        if len(fast) < 2 or not both:
+            raise BenchError("the pilot points do not fix the guess")
+        share = min(slow[band] / fast[band] for band in both)
+        (band_a, freq_a), (band_b, freq_b) = sorted(fast.items())[0], sorted(fast.items())[-1]
+        unit_load = (freq_a / freq_b - 1) / (band_b - freq_a / freq_b * band_a)
+        return cls(freq_a * (1 + unit_load * band_a), unit_load, share, low, high)
 
 
-def schedule(points, speed, low, high, scale=1.0, passes="full"):
-    """Holds of a staircase that starts at the slowest point and steps down to the fastest, the
-    turnaround, then back up over every point (passes "full") or straight to the slowest ("ends"):
-    (level, start, settled, end, direction). Each hold ends with MEASURE_CYCLES periods at the speed
-    that speed(level) guesses after its settling time, and the turnaround, which is visited once,
-    with two such windows TURN_GAP apart."""
-    levels = sorted(points, reverse=True)
-    order = [(level, "down") for level in levels[:-1]] + [(levels[-1], "turn")]
-    if len(levels) > 1:
-        order += [(level, "up") for level in (levels[-2::-1] if passes == "full" else levels[:1])]
-    holds = []
-    time = 0.0
-    previous = None
-    for level, direction in order:
-        settle = scale * settle_time(previous, level, low, high)
-        length = settle + (MEASURE_CYCLES + 1) / speed(level)
-        if direction == "turn" and len(levels) > 1:
-            length += TURN_GAP
-        start = time if previous is None else time + STEP_EDGE
-        holds.append((level, start, time + settle, time + length, direction))
-        time += length
-        previous = level
-    return holds
+class Point:
+    """One (band, vctl) transient: time step from step_hz, a start of start seconds, then at least
+    a window of MEASURE_CYCLES periods at length_hz and another one gap earlier."""
+
+    def __init__(self, band, vctl, step_hz, length_hz, low, high, scale=1.0):
+        self.band, self.vctl = band, float(vctl)
+        self.step = 1 / (step_hz * GUESS_MARGIN * STEPS_PER_CYCLE)
+        tau = TAU_FAST + (TAU_SLOW - TAU_FAST) * window_share(self.vctl, low, high)
+        self.start = scale * START_TAUS * tau
+        self.gap = tau
+        self.stop = self.start + self.gap + GUESS_MARGIN * (MEASURE_CYCLES + 1.5) / length_hz
+        self.scale = scale
+
+    @property
+    def name(self):
+        return f"band{self.band:02d}_{round(self.vctl * 1e4):05d}"
+
+    @property
+    def steps(self):
+        return self.stop / self.step
 
 
-def band_deck(header, netlist, band, holds, vdd, fast_hz):
-    step = 1 / (fast_hz * STEPS_PER_CYCLE)
-    stop = holds[-1][3]
+def band_bits(band):
+    return [(band >> position) & 1 for position in (3, 2, 1, 0)]
 
-    pwl = [(0.0, holds[0][0])]
-    for (_, _, _, end, _), (level, *_) in zip(holds, holds[1:]):
-        pwl += [(end, pwl[-1][1]), (end + STEP_EDGE, level)]
-    pwl_text = " ".join(f"{t:.9g} {v:.6g}" for t, v in pwl)
 
-    bits = [(band >> position) & 1 for position in (3, 2, 1, 0)]
+BAND_NODES = ("band3", "band2", "band1", "band0")
+
+
+def session_deck(header, netlist, points, vdd):
+    """One deck that loads the models once and runs every point in turn, each from its own
+    operating point, writing POINT.dat with ck, vctl and the band code."""
+    first = points[0]
     band_lines = []
-    for name, bit in zip(("band3", "band2", "band1", "band0"), bits):
+    for name, bit in zip(BAND_NODES, band_bits(first.band)):
         band_lines.append(f"v{name} {name}_in 0 {vdd * bit:g}")
         band_lines.append(f"x{name} {name} {name}_in vdd vss sg13g2_buf_2")
 
+    runs = []
+    for point in points:
+        runs += [f"alter v{name} dc={vdd * bit:g}" for name, bit in zip(BAND_NODES, band_bits(point.band))]
+        runs += [f"alter vctl dc={point.vctl:.6g}",
+                 f"tran {point.step:.4g} {point.stop:.6g} 0 {point.step:.4g}",
+                 f"wrdata {point.name}.dat v(ck) v(vctl) {' '.join(f'v({name})' for name in BAND_NODES)}",
+                 f"echo point {point.name} done",
+                 "destroy all"]
+
     lines = [
-        f"vco tuning curve, band {band}",
+        f"vco tuning curve points, {len(points)} of them",
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELL}",
@@ -155,8 +165,8 @@ def band_deck(header, netlist, band, holds, vdd, fast_hz):
         "* the pump's bias input terminates ipump",
         "xmipump ipump ipump vdd vdd sg13_lv_pmos w=50u l=2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u",
         "",
-        "* control staircase",
-        f"vctl vctl 0 pwl({pwl_text})",
+        "* control",
+        f"vctl vctl 0 {first.vctl:.6g}",
         "",
         "* band code",
         *band_lines,
@@ -164,7 +174,7 @@ def band_deck(header, netlist, band, holds, vdd, fast_hz):
         "xvco vdd vss vctl band3 band2 band1 band0 icore ck vring vco",
         "cw_vring vring vss 12f",
         "",
-        "* ck and vring loads: the divider's input and the duty-cycle corrector",
+        "* ck and vring loads: the divider's input and the duty-cycle corrector, held",
         "cck ck 0 12f",
         "xck ck_load ck vdd vss sg13g2_buf_2",
         "cckload ck_load 0 2f",
@@ -174,7 +184,7 @@ def band_deck(header, netlist, band, holds, vdd, fast_hz):
         "xsense sense ckc vdd vss sg13g2_buf_4",
         "csense sense 0 100f",
         "",
-        "* the supply is steady from the operating point, so one ring node starts low to start the ring",
+        "* the operating point has a still ring, so one ring node starts low to start it",
         ".ic v(xvco.n1)=0",
         "",
         ".control",
@@ -182,15 +192,41 @@ def band_deck(header, netlist, band, holds, vdd, fast_hz):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        "save v(ck) v(vctl)",
-        f"tran {step:.4g} {stop:.9g} 0 {step:.4g}",
-        f"wrdata band{band:02d}.dat v(ck) v(vctl)",
+        "save v(ck) v(vctl) " + " ".join(f"v({name})" for name in BAND_NODES),
+        *runs,
         "rusage trantime",
         "quit 0",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def read_table(data):
+    try:
+        with open(data) as handle:
+            names = handle.readline().split()
+            rows = handle.read().split("\n")
+        table = np.array([[float(word) for word in row.split()] for row in rows if row.strip()], ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read {data}: {error}") from error
+    wanted = ["v(ck)", "v(vctl)", *(f"v({name})" for name in BAND_NODES)]
+    if (any(name not in names for name in wanted) or table.size == 0 or table.shape[1] != len(names)
+            or not np.all(np.isfinite(table))):
+        raise BenchError(f"{data} has no clean ck, vctl and band columns")
+    return {name: table[:, names.index(name)] for name in wanted}, table[:, 0]
+
+
+def check_point(columns, time, point, vdd):
+    """The file must hold the point's vctl and band code over its whole run."""
+    if time[-1] < point.stop - point.step:
+        raise BenchError(f"{point.name} stops at {time[-1]:.4g} s, before {point.stop:.4g} s")
+    vctl = columns["v(vctl)"]
+    if np.max(np.abs(vctl - point.vctl)) > LEVEL_TOLERANCE:
+        raise BenchError(f"{point.name} holds vctl at {np.mean(vctl):.4f} V, not {point.vctl:.4f} V")
+    for name, bit in zip(BAND_NODES, band_bits(point.band)):
+        if np.max(np.abs(columns[f"v({name})"][time >= point.start] - vdd * bit)) > BAND_TOLERANCE * vdd:
+            raise BenchError(f"{point.name} has {name} at {np.mean(columns[f'v({name})']):.3f} V, not {vdd * bit:g} V")
 
 
 def edge_times(data, level):
@@ -207,237 +243,162 @@ def edge_times(data, level):
         raise BenchError(f"meas gave an unreadable edge list for {data}") from error
 
 
-def control_levels(data, holds):
-    """Mean vctl over the second half of every hold, from the data file's v(vctl) column."""
+def windows(edges, start, gap):
+    """Frequencies of the window of MEASURE_CYCLES periods that ends the run and of the one that
+    ends gap earlier, or None when the run holds no such pair after start."""
+    late = edges[-MEASURE_CYCLES - 1:]
+    early = edges[(edges >= start) & (edges <= late[-1] - gap)][-MEASURE_CYCLES - 1:]
+    if len(edges) < MEASURE_CYCLES + 1 or len(early) < MEASURE_CYCLES + 1 or early[0] < start:
+        return None
+    return MEASURE_CYCLES / (early[-1] - early[0]), MEASURE_CYCLES / (late[-1] - late[0])
+
+
+def analyse(data, point, vdd):
+    """(freq, drift) of one point: the last window's frequency and its relative change from the
+    window a gap earlier, or (freq, None) with freq a rough rate when the windows do not fit."""
+    columns, time = read_table(data)
+    check_point(columns, time, point, vdd)
+    edges = edge_times(data, vdd / 2)
+    if len(edges) < 2 or edges[-1] < point.stop - (point.stop - point.start) / 2:
+        raise BenchError(f"{point.name}: ck stops or never starts")
+    found = windows(edges, point.start, point.gap)
+    if found is None:
+        inside = edges[edges >= point.start]
+        rate = (len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) > 1 else 1 / (point.stop - point.start)
+        return rate, None
+    early, late = found
+    return late, abs(late - early) / late
+
+
+def run_session(header, netlist, folder, points, vdd, environment):
+    """All points in one ngspice run in folder; returns the run's CPU time from its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for point in points:
+        (folder / f"{point.name}.dat").unlink(missing_ok=True)
+    (folder / "session.sp").write_text(session_deck(header, netlist, points, vdd))
     try:
-        with open(data) as handle:
-            names = handle.readline().split()
-            rows = handle.read().split("\n")
-        table = np.array([[float(word) for word in row.split()] for row in rows if row.strip()], ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"can't read {data}: {error}") from error
-    if "v(vctl)" not in names or table.size == 0 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
-        raise BenchError(f"{data} has no clean v(vctl) column")
-    time, vctl = table[:, 0], table[:, names.index("v(vctl)")]
-    levels = []
-    for _, start, _, end, _ in holds:
-        inside = (time >= (start + end) / 2) & (time <= end)
-        if not inside.any():
-            raise BenchError(f"{data} has no samples between {start:.4g} and {end:.4g} s")
-        levels.append(float(vctl[inside].mean()))
-    return levels
+        run.ngspice(folder, "session.sp", "session.log", environment)
+    except run.SimulationError as error:
+        raise BenchError(str(error)) from error
+    return simulated_cpu(folder / "session.log")
 
 
-def last_periods(edges, start, end, count=MEASURE_CYCLES):
-    """Mean frequency of the last count periods that end by end and begin after start; two periods
-    at least when the ring runs slower than its guess."""
-    inside = edges[(edges >= start) & (edges <= end)]
-    if len(inside) < 3:
-        raise ShortWindow(f"fewer than two ck periods between {start:.4g} and {end:.4g} s")
-    last = inside[-count - 1:]
-    return (len(last) - 1) / (last[-1] - last[0])
+def measure(header, netlist, folder, points, vdd, environment, label):
+    """Every point across WORKERS sessions, balanced by their time steps: {point: (freq, drift)}
+    and the CPU time of the sessions."""
+    shares = [[] for _ in range(WORKERS)]
+    for point in sorted(points, key=lambda item: -item.steps):
+        min(shares, key=lambda share: sum(item.steps for item in share)).append(point)
+    shares = [share for share in shares if share]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_session, header, netlist, folder / f"{label}{index}", share, vdd, environment)
+                for index, share in enumerate(shares)]
+        cpu = sum(job.result() for job in jobs)
+    results = {}
+    for index, share in enumerate(shares):
+        for point in share:
+            data = folder / f"{label}{index}" / f"{point.name}.dat"
+            if not data.exists():
+                raise BenchError(f"ngspice wrote no {data.name}")
+            results[point] = analyse(data, point, vdd)
+    return results, cpu
 
 
-def hold_frequencies(edges, holds):
-    """(level, direction, freq) of every hold from its last periods after its settling time, and the
-    turnaround's drift: the relative change from a window TURN_GAP earlier."""
-    if len(edges) == 0 or edges[-1] < holds[-1][3] - (holds[-1][3] - holds[-1][2]) / 2:
-        raise BenchError("ck stops before the last hold ends")
-    results = []
-    drift = 0.0
-    for level, _, settled, end, direction in holds:
-        freq = last_periods(edges, settled, end)
-        if direction == "turn" and len(holds) > 1:
-            early = last_periods(edges, settled, end - TURN_GAP)
-            drift = abs(freq - early) / freq
-        results.append((level, direction, freq))
-    return results, drift
-
-
-def analyse(data, holds, level):
-    """Frequencies of the holds in data, checked against the schedule: (level, direction, freq) of
-    each hold and the turnaround's drift."""
-    for (expected, start, _, end, _), found in zip(holds, control_levels(data, holds)):
-        if abs(found - expected) > LEVEL_TOLERANCE:
-            raise BenchError(f"vctl is {found:.4f} V between {start:.4g} and {end:.4g} s, where the schedule holds {expected:.4f} V")
-    return hold_frequencies(edge_times(data, level), holds)
-
-
-def combine(results):
-    """Mean of the down and up visits of each level, and the largest relative difference of a pair.
-    The turnaround counts as a down visit."""
-    visits = {}
-    for level, direction, freq in results:
-        visits.setdefault(level, {})["up" if direction == "up" else "down"] = freq
-    curve = []
-    settle = 0.0
-    for level in sorted(visits):
-        pair = visits[level]
-        if "down" not in pair:
-            raise BenchError(f"no down visit at {level:.4f} V")
-        if "up" in pair:
-            mean = (pair["down"] + pair["up"]) / 2
-            settle = max(settle, abs(pair["down"] - pair["up"]) / mean)
-        else:
-            mean = pair["down"]
-        curve.append((level, mean))
-    return curve, settle
-
-
-def interpolate(curve, points):
-    """Frequencies at the requested points from the simulated ones, by the polynomial through them."""
-    levels = np.array([v for v, _ in curve])
-    freqs = np.array([f for _, f in curve])
-    requested = np.array(points, dtype=float)
-    if len(levels) == 1:
-        if np.any(np.abs(requested - levels[0]) > 1e-6):
-            raise BenchError("one simulated point cannot give another")
-        return [float(freqs[0])] * len(requested)
-    if requested.min() < levels.min() - 1e-6 or requested.max() > levels.max() + 1e-6:
-        raise BenchError("a requested point lies outside the simulated ones")
-    centre = (levels.min() + levels.max()) / 2
-    half = (levels.max() - levels.min()) / 2
-    coefficients = np.polynomial.polynomial.polyfit((levels - centre) / half, freqs, len(levels) - 1)
-    return [float(f) for f in np.polynomial.polynomial.polyval((requested - centre) / half, coefficients)]
-
-
-def run_band(header, netlist, folder, band, points, vdd, environment, guess, passes="full"):
-    """One transient of band over the support points, with guess = (fast-end Hz for the time step,
-    speed(level) for the windows). Returns the curve at the requested points, the settling error, the
-    measured fast end and slow-end share, and the holds' scale. A run whose time step proves too
-    coarse, whose windows too short, or whose visits disagree is repeated with that corrected."""
+def settle(header, netlist, folder, points, vdd, environment, label):
+    """Measure points and repeat those whose step was too coarse, whose windows did not fit, or whose
+    windows differ by more than RETRY_LIMIT: {(band, vctl): (freq, drift, scale)} and CPU time."""
     low, high = window(vdd)
-    support = support_points(points)
-    fast_hz, speed = guess
-    scale = 1.0
-    for attempt in range(4):
-        holds = schedule(support, speed, low, high, scale, passes)
-        deck = folder / f"band{band:02d}.sp"
-        deck.write_text(band_deck(header, netlist, band, holds, vdd, fast_hz))
-        data = folder / f"band{band:02d}.dat"
-        data.unlink(missing_ok=True)
-        try:
-            run.ngspice(folder, deck.name, f"band{band:02d}.log", environment)
-        except run.SimulationError as error:
-            raise BenchError(f"band {band}: {error}") from error
-        if not data.exists():
-            raise BenchError(f"band {band}: ngspice wrote no {data.name}")
-        try:
-            results, drift = analyse(data, holds, vdd / 2)
-        except ShortWindow as error:
-            if attempt == 3:
-                raise BenchError(f"band {band}: {error}") from error
-            speed = halved(speed)
-            continue
-        except BenchError as error:
-            raise BenchError(f"band {band}: {error}") from error
-        curve, settle = combine(results)
-        settle = max(settle, drift)
-        measured = dict(curve)
-        fastest = max(measured.values())
-        speed = measured_speed(measured)
-        if fastest * STEP_SHORTFALL > fast_hz and attempt < 3:
-            fast_hz = fastest * GUESS_MARGIN
-        elif settle > SETTLE_LIMIT and scale == 1.0 and attempt < 3:
-            scale = RETRY_SCALE
-        else:
+    done = {}
+    cpu = 0.0
+    for attempt in range(ATTEMPTS):
+        results, used = measure(header, netlist, folder, points, vdd, environment, f"{label}{attempt}_")
+        cpu += used
+        again = []
+        for point, (freq, drift) in results.items():
+            coarse = freq * STEP_SHORTFALL > 1 / (point.step * GUESS_MARGIN * STEPS_PER_CYCLE)
+            short = drift is None
+            slow = not short and drift > RETRY_LIMIT and point.scale == 1.0
+            if (coarse or short or slow) and attempt < ATTEMPTS - 1:
+                scale = RETRY_SCALE if slow else point.scale
+                again.append(Point(point.band, point.vctl, max(freq, 1 / (point.step * GUESS_MARGIN * STEPS_PER_CYCLE)),
+                                   freq, low, high, scale))
+                continue
+            if coarse:
+                raise BenchError(f"{point.name} ran at {freq / 1e6:.0f} MHz, too fast for its time step")
+            if short:
+                raise BenchError(f"{point.name} holds fewer than {2 * MEASURE_CYCLES} ck periods after its start")
+            if drift > SETTLE_LIMIT:
+                raise BenchError(f"{point.name}: successive windows differ by {100 * drift:.3f}%, "
+                                 f"over {100 * SETTLE_LIMIT:g}%")
+            done[(point.band, point.vctl)] = (freq, drift, point.scale)
+        if not again:
             break
-    if fastest * STEP_SHORTFALL > fast_hz:
-        raise BenchError(f"band {band}: ran at {fastest / 1e6:.0f} MHz, too fast for its time step")
-    if settle > SETTLE_LIMIT:
-        raise BenchError(f"band {band}: the down and up visits differ by {100 * settle:.3f}%, "
-                         f"over {100 * SETTLE_LIMIT:g}%")
-    freqs = interpolate(curve, points)
-    share = min(measured.values()) / fastest
-    return [(band, float(v), f) for v, f in zip(points, freqs)], settle, fastest, share, scale
-
-
-def halved(speed):
-    return lambda level: speed(level) / 2
-
-
-def measured_speed(measured):
-    """speed(level) from a band's own measured points, a little low for safety."""
-    levels = sorted(measured)
-    freqs = [measured[level] for level in levels]
-    return lambda level: float(np.interp(level, levels, freqs)) / GUESS_MARGIN
-
-
-def fast_guess(band, measured):
-    """Fast-end frequency to size a band's time step: the period is close to linear in the band
-    code, so it is extrapolated from the bands measured so far."""
-    if len(measured) >= 2:
-        codes = np.array(sorted(measured))
-        periods = np.array([1 / measured[code] for code in codes])
-        slope, offset = np.polyfit(codes, periods, 1)
-        period = offset + slope * band
-        if period > 0:
-            return GUESS_MARGIN / period
-    if len(measured) == 1:
-        (code, freq), = measured.items()
-        return GUESS_MARGIN * freq * (1 + UNIT_LOAD * code) / (1 + UNIT_LOAD * band)
-    return FAST_GUESS_HZ / (1 + UNIT_LOAD * band)
-
-
-def band_guess(band, measured, low, high):
-    """(time-step Hz, speed(level)) for band from the bands measured so far, given as fast-end Hz
-    and slow-end share each."""
-    def shaped(fast, share, window_scale=1.0):
-        return lambda level: window_scale * fast / GUESS_MARGIN * (1 - (1 - share) * window_share(level, low, high))
-
-    if not measured:
-        fast = FAST_GUESS_HZ / (1 + UNIT_LOAD * band)
-        return fast, shaped(fast, SLOW_SHARE_GUESS, FIRST_WINDOW_SHARE)
-    share = min(item[1] for item in measured.values())
-    fast = fast_guess(band, {code: item[0] for code, item in measured.items()})
-    return fast, shaped(fast / GUESS_MARGIN, share)
+        points = again
+    return done, cpu
 
 
 def curves(header, netlist, folder, bands=BANDS, vctl_points=None, vdd=None, environment=None, details=None,
            passes="ends"):
-    """(band, vctl, freq_hz) of every band at every requested point, from settled staircases.
-    details, when a dict, gets each band's settling error, fast-end frequency, holds' scale and CPU
-    time. passes "ends" checks the settling at the slowest point and the turnaround only, for about
-    three quarters of the time that "full" takes."""
+    """(band, vctl, freq_hz) of every band at every requested point, each from its own settled
+    transient. details, when a dict, gets each band's settling error (the largest relative change
+    between the last two windows of its points), fast-end frequency, start scale and CPU share.
+    passes is accepted and has no effect, since every point is settled on its own."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if vdd is None:
         vdd = float(os.environ["SIGNOFF_VDD"])
     if vctl_points is None:
         vctl_points = window_points(vdd)
-    points = sorted(float(v) for v in vctl_points)
+    points = sorted(set(float(v) for v in vctl_points))
+    bands = list(bands)
+    if not points or not bands:
+        raise BenchError("no band or vctl point requested")
     environment = dict(os.environ if environment is None else environment)
+    low, high = window(vdd)
+    wanted = [(band, vctl) for band in bands for vctl in points]
 
-    # slowest bands first, so that each faster band's time step comes from measured ones
-    pending = sorted(bands, reverse=True)
-    measured = {}
-    found = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        running = {}
-        while pending or running:
-            while pending and len(running) < WORKERS:
-                band = pending.pop(0)
-                job = pool.submit(run_band, header, netlist, folder, band, points, vdd, environment,
-                                  band_guess(band, measured, *window(vdd)), passes)
-                running[job] = band
-            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
-            for job in done:
-                band = running.pop(job)
-                table, settle, fastest, share, scale = job.result()
-                found[band] = table
-                measured[band] = (fastest, share)
-                if details is not None:
-                    details[band] = {"settle": settle, "fast_hz": fastest, "scale": scale,
-                                     "cpu_s": simulated_cpu(folder / f"band{band:02d}.log")}
-    return [row for band in bands for row in found[band]]
+    # pilots at the window's ends fix the guesses for the corner when there are many points
+    done = {}
+    cpu = 0.0
+    fast_guess = Guess(FAST_GUESS_HZ, UNIT_LOAD, SLOW_SHARE_GUESS, low, high)
+    slow_guess = Guess(SLOW_GUESS_HZ, UNIT_LOAD, SLOW_SHARE_GUESS, low, high)
+    guess = None
+    ends = abs(points[0] - low) < 1e-6 and abs(points[-1] - high) < 1e-6
+    if len(set(bands)) >= PILOT_BANDS and ends:
+        first, last = min(bands), max(bands)
+        pilots = [Point(first, low, fast_guess(first, low), slow_guess(first, low), low, high),
+                  Point(first, high, fast_guess(first, high), slow_guess(first, high), low, high),
+                  Point(last, low, fast_guess(last, low), slow_guess(last, low), low, high)]
+        found, used = settle(header, netlist, folder, pilots, vdd, environment, "pilot")
+        done.update(found)
+        cpu += used
+        guess = Guess.fitted([(band, vctl, item[0]) for (band, vctl), item in found.items()], low, high)
+
+    rest = [key for key in wanted if key not in done]
+    if rest:
+        if guess is None:
+            chosen = [Point(band, vctl, fast_guess(band, vctl), slow_guess(band, vctl), low, high)
+                      for band, vctl in rest]
+        else:
+            chosen = [Point(band, vctl, guess(band, vctl), guess(band, vctl), low, high) for band, vctl in rest]
+        found, used = settle(header, netlist, folder, chosen, vdd, environment, "points")
+        done.update(found)
+        cpu += used
+
+    if details is not None:
+        for band in bands:
+            items = [done[(band, vctl)] for vctl in points]
+            details[band] = {"settle": max(item[1] for item in items), "fast_hz": items[0][0],
+                             "scale": max(item[2] for item in items), "cpu_s": cpu * len(points) / len(wanted)}
+    return [(band, vctl, done[(band, vctl)][0]) for band in bands for vctl in points]
 
 
 def simulated_cpu(log):
-    """Transient CPU time that ngspice reports for its last run of a band."""
+    """Transient CPU time that ngspice reports at the end of a session."""
     for line in reversed(pathlib.Path(log).read_text(errors="replace").splitlines()):
         if line.strip().startswith("Transient analysis time"):
             return float(line.split("=")[1])
-    return float("nan")
+    raise BenchError(f"{log} reports no transient analysis time")
 
 
 def figures(table, vdd):
@@ -456,9 +417,10 @@ def figures(table, vdd):
         (va, fa), (vb, fb) = points[index_a], points[index_b]
         return (np.log(fb) - np.log(fa)) / (vb - va)
 
-    # k is positive for a ring that slows as vctl rises
+    # k is positive for a ring that slows as vctl rises; with the ends alone it is the secant's
     k_fast = [-gain(curve[band], 0, 1) for band in bands]
     k_slow = [-gain(curve[band], -2, -1) for band in bands]
+    inner = min(len(curve[band]) for band in bands) >= 3
 
     ratios = []
     for position in range(len(curve[bands[0]])):
@@ -476,19 +438,21 @@ def figures(table, vdd):
     if not overlaps:
         raise BenchError("no pair of adjacent bands reaches into the output range")
 
-    return {
+    result = {
         "fmin_mhz": min(slow_end.values()) / 1e6,
         "fmax_mhz": max(fast_end.values()) / 1e6,
         "overlap_pct": min(overlaps),
         "s_max": max(slow_end[b] / fast_end[b] for b in bands),
         "r_max": max(ratios),
-        "k_fast_min_per_v": min(k_fast),
-        "k_fast_max_per_v": max(k_fast),
-        "k_slow_min_per_v": min(k_slow),
-        "k_slow_max_per_v": max(k_slow),
-        "band0_fast_mhz": fast_end.get(0, float("nan")) / 1e6,
-        "band15_slow_mhz": slow_end.get(15, float("nan")) / 1e6,
     }
+    if inner:
+        result.update({"k_fast_min_per_v": min(k_fast), "k_fast_max_per_v": max(k_fast),
+                       "k_slow_min_per_v": min(k_slow), "k_slow_max_per_v": max(k_slow)})
+    else:
+        result.update({"k_secant_min_per_v": min(k_fast), "k_secant_max_per_v": max(k_fast)})
+    result["band0_fast_mhz"] = fast_end.get(0, float("nan")) / 1e6
+    result["band15_slow_mhz"] = slow_end.get(15, float("nan")) / 1e6
+    return result
 
 
 def write_settling(path, details):
@@ -519,7 +483,7 @@ def main():
 
     details = {}
     try:
-        table = curves(header, netlist, folder, args.bands, window_points(vdd), vdd, environment, details, args.passes)
+        table = curves(header, netlist, folder, args.bands, window_points(vdd, BENCH_POINTS), vdd, environment, details, args.passes)
         write_csv(folder / "curves.csv", table)
         write_settling(folder / "settling.csv", details)
         result = figures(table, vdd)

@@ -96,6 +96,9 @@ double lock_vctl(const Params& params, int band, double freq)
 
 namespace {
 
+// a band whose lock point is judged needs its curve's bend, not only its ends
+constexpr std::size_t lock_curve_points = 5;
+
 double counts(const Params& params, int band, int n)
 {
     return search_window * params.ring[std::size_t(band)](params.window_fast) / (n * params.fref);
@@ -137,7 +140,12 @@ SearchResult lock_points(const Params& params, int margin)
                                              ": the curve does not cross N fref inside the window");
                 continue;
             }
-            const double kvco = params.ring[std::size_t(candidate)].slope(vctl);
+            const Curve& ring = params.ring[std::size_t(candidate)];
+            if (ring.size() < lock_curve_points)
+                throw InputError("band " + std::to_string(candidate) + " can be chosen for N " + std::to_string(n) +
+                                 " but its curve has " + std::to_string(ring.size()) + " points, a lock point needs " +
+                                 std::to_string(lock_curve_points));
+            const double kvco = ring.slope(vctl);
             result.points.push_back({candidate, n, vctl, kvco, params.icp(vctl)});
         }
     }

@@ -330,8 +330,8 @@ Params parse_params(const std::string& text, const std::string& name, int only_b
         const std::string what = name + ": curve of band " + std::to_string(band);
         if (only_band >= 0 && band != only_band && points.rows.empty())
             continue;
-        if (points.rows.size() < 9)
-            throw InputError(what + " has " + std::to_string(points.rows.size()) + " points, needs 9");
+        if (points.rows.size() < 2)
+            throw InputError(what + " has " + std::to_string(points.rows.size()) + " points, needs 2");
         points.sort(what);
         check_span(points, what, fast, slow);
         for (std::size_t i = 1; i < points.rows.size(); ++i)

@@ -31,6 +31,7 @@ public:
     double first() const { return x_.front(); }
     double last() const { return x_.back(); }
     bool empty() const { return x_.empty(); }
+    std::size_t size() const { return x_.size(); }
 
 private:
     std::size_t segment(double at) const;

@@ -82,6 +82,20 @@ def band_choice():
     assert fails(model.search_band, [(0, 0.25, 1.0e9), (1, 0.25, 0.9e9)])
 
 
+def choosable():
+    # 16 bands from 2.0 GHz, each 8% slower: for N = 10 to 20 the search leaves bands 7 to 15
+    table = [(band, 0.25, 2.0e9 / 1.08 ** band) for band in range(16)]
+    want = set()
+    for n in range(10, 21, 2):
+        chosen = max(band for band in range(16) if 2.0e9 / 1.08 ** band >= 37 / 32 * n * 50e6)
+        want |= {chosen - 1, chosen, min(15, chosen + 1)}
+    assert model.choosable_bands(table) == sorted(want), model.choosable_bands(table)
+    assert model.choosable_bands(list(reversed(table))) == sorted(want)
+    assert min(want) == 6 and max(want) == 15
+    # a ring too slow for every N gives no band
+    assert fails(model.choosable_bands, [(band, 0.25, 0.4e9) for band in range(16)])
+
+
 def crossing():
     table = [(2, 0.25, 1.2e9), (2, 0.5, 1.0e9 - 1e8), (2, 0.75, 0.6e9), (3, 0.25, 0.9e9)]
     assert abs(model.lock_point(table, 2, 1.0e9) - (0.25 + 0.25 * 0.2 / 0.3)) < 1e-12
@@ -123,7 +137,7 @@ def parameter_file():
 
 
 def main():
-    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, crossing, readers, parameter_file]
+    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, choosable, crossing, readers, parameter_file]
     failed = 0
     for test in tests:
         try:

@@ -211,6 +211,21 @@ int main()
         t.input_error("the asked band missing", [&] { parse_params(text, "memory", 4); }, "curve of band 4 has 0 points");
     });
 
+    run("a band known by its ends alone is read, but judged at no lock point", [&](Test& t) {
+        std::ifstream in(cases + "model_linear.txt");
+        std::string line, text;
+        while (std::getline(in, line)) {
+            std::istringstream words(line);
+            std::string record, band, vctl;
+            words >> record >> band >> vctl;
+            if (record != "curve" || vctl == "0.25" || vctl == "0.75")
+                text += line + "\n";
+        }
+        const Params ends = parse_params(text, "memory");
+        t.relative("band 15 at the slow end", ends.ring[15](0.75), 200e6, 1e-12);
+        t.input_error("lock point on an end-only band", [&] { lock_points(ends); }, "a lock point needs 5");
+    });
+
     run("reader refuses ring noise without the frequency it was taken at", [&](Test& t) {
         std::ifstream in(cases + "model_dev.txt");
         std::string line, text;

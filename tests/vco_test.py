@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the vco bench's staircase measurement."""
+"""Tests of the vco bench's point measurement."""
 import math
 import pathlib
 import sys
@@ -14,131 +14,180 @@ import vco  # noqa: E402
 VDD = 1.2
 LOW, HIGH = 0.25, 0.75
 CASES = ROOT / "tests" / "cases"
+SAMPLE = 4e-12
 
 
-def ring(vctl):
-    """A band's curve: 2 GHz at the fast end, k of 1.1 /V there, bending like the schematic's."""
-    x = np.asarray(vctl) - LOW
-    return 2e9 * (1 - 1.1 * x + 0.3 * x ** 2)
-
-
-def control(holds, time):
-    """The deck's staircase: each level from its hold's start, reached after STEP_EDGE."""
-    vctl = np.full_like(time, holds[0][0])
-    for (previous, _, _, end, _), (level, *_) in zip(holds, holds[1:]):
-        ramp = np.clip((time - end) / vco.STEP_EDGE, 0.0, 1.0)
-        vctl = np.where(time >= end, previous + (level - previous) * ramp, vctl)
-    return vctl
-
-
-def waveform(path, holds, tau, reverse=False, stop_share=1.0):
-    """A ck whose frequency follows vctl through a first-order lag of tau, written as ngspice's wrdata.
-    reverse runs the staircase from the fast end instead."""
-    stop = holds[-1][3] * stop_share
-    time = np.arange(0.0, stop, 4e-12)
-    if reverse:
-        holds = [(LOW + HIGH - level, *rest) for level, *rest in holds]
-    vctl = control(holds, time)
-    lagged = np.empty_like(vctl)
-    lagged[0] = vctl[0]
-    decay = math.exp(-4e-12 / tau)
-    for index in range(1, len(time)):
-        lagged[index] = vctl[index] + (lagged[index - 1] - vctl[index]) * decay
-    phase = np.concatenate([[0.25], 0.25 + np.cumsum(ring(lagged[1:]) * 4e-12)])
+def waveform(path, point, final_hz, tau, excess=0.01, vctl=None, band=None, stop_share=1.0):
+    """A ck that starts excess above final_hz and settles to it with tau, written as ngspice's
+    wrdata with the point's vctl and band code unless others are given."""
+    time = np.arange(0.0, point.stop * stop_share + SAMPLE / 2, SAMPLE)
+    freq = final_hz * (1 + excess * np.exp(-time / tau))
+    phase = 0.25 + np.concatenate([[0.0], np.cumsum(freq[1:] * SAMPLE)])
     ck = VDD / 2 + VDD / 2 * np.sin(2 * math.pi * phase)
-    np.savetxt(path, np.column_stack([time, ck, vctl]), header=" time v(ck) v(vctl)", comments="", fmt="%.10e")
+    level = point.vctl if vctl is None else vctl
+    bits = vco.band_bits(point.band if band is None else band)
+    columns = [time, ck, np.full_like(time, level), *(np.full_like(time, VDD * bit) for bit in bits)]
+    names = " time v(ck) v(vctl) " + " ".join(f"v({name})" for name in vco.BAND_NODES)
+    np.savetxt(path, np.column_stack(columns), header=names, comments="", fmt="%.10e")
 
 
-def staircase(tau, passes="full", **options):
-    holds = vco.schedule(vco.support_points(vco.window_points(VDD, 9)), lambda level: ring(level) / 1.05, LOW, HIGH,
-                         passes=passes)
+def point(band=5, vctl=0.5, freq=1e9, scale=1.0):
+    return vco.Point(band, vctl, freq, freq, LOW, HIGH, scale)
+
+
+def analysed(target, final_hz, tau, **options):
     with tempfile.TemporaryDirectory() as folder:
-        data = pathlib.Path(folder) / "band.dat"
-        waveform(data, holds, tau, **options)
-        results, drift = vco.analyse(data, holds, VDD / 2)
-    curve, settle = vco.combine(results)
-    return curve, max(settle, drift)
+        data = pathlib.Path(folder) / "point.dat"
+        waveform(data, target, final_hz, tau, **options)
+        return vco.analyse(data, target, VDD)
 
 
-def known_curve():
-    # a settled staircase gives the curve at every requested point, through the polynomial
-    for passes in ("full", "ends"):
-        curve, settle = staircase(1.5e-9, passes)
-        assert settle < 2e-4, f"settling error {settle:.2e} ({passes})"
-        points = vco.window_points(VDD, 9)
-        for vctl, freq in zip(points, vco.interpolate(curve, points)):
-            assert abs(freq / ring(vctl) - 1) < 2e-4, f"{freq:.6g} Hz at {vctl} V, want {ring(vctl):.6g} ({passes})"
+def known_answer():
+    # a ring that settles well within the start gives its frequency and a small drift
+    for final in (0.9e9, 1.6e9):
+        target = point(freq=final)
+        freq, drift = analysed(target, final, 1.5e-9)
+        assert abs(freq / final - 1) < 1e-4, f"{freq:.6g} Hz, want {final:.6g}"
+        assert drift < 1e-4, f"drift {drift:.2e}"
 
 
-def unsettled():
-    # a ring five times slower to follow than the holds allow shows a large down and up difference
-    for passes in ("full", "ends"):
-        _, settle = staircase(8e-9, passes)
-        assert settle > vco.SETTLE_LIMIT, f"settling error {settle:.2e} not caught ({passes})"
+def slow_tail():
+    # a tail three times longer than the start allows shows as drift over the retry limit
+    target = point(freq=1e9)
+    freq, drift = analysed(target, 1e9, 3 * vco.TAU_SLOW)
+    assert drift > vco.RETRY_LIMIT, f"drift {drift:.2e} not caught"
+    assert freq > 1e9 * (1 + 1e-4), f"{freq:.6g} Hz"
 
 
-def swapped_direction():
-    # a staircase that ran from the fast end, read against the schedule, must fail
-    try:
-        staircase(1.5e-9, reverse=True)
-    except vco.BenchError:
-        return
-    raise AssertionError("a reversed staircase was read as the schedule")
+def swapped_files():
+    # a file that holds another point's vctl or band code must fail
+    target = point(band=5, vctl=0.5)
+    for options in ({"vctl": 0.25}, {"band": 10}, {"band": 4}):
+        try:
+            analysed(target, 1e9, 1.5e-9, **options)
+        except vco.BenchError:
+            continue
+        raise AssertionError(f"a file with {options} was read as band 5 at 0.5 V")
 
 
 def truncated():
     try:
-        staircase(1.5e-9, stop_share=0.6)
+        analysed(point(), 1e9, 1.5e-9, stop_share=0.7)
     except vco.BenchError:
         return
     raise AssertionError("a run that stopped early was read")
 
 
 def bad_files():
-    holds = vco.schedule([LOW, HIGH], lambda level: 2e9, LOW, HIGH)
+    target = point()
     for path in (CASES / "vco_missing.txt", CASES / "vco_garbled.txt", CASES / "empty.txt"):
         try:
-            vco.analyse(path, holds, VDD / 2)
+            vco.analyse(path, target, VDD)
         except vco.BenchError:
             continue
         raise AssertionError(f"{path.name} was read")
 
 
-def pairs_either_way():
-    # the down and up visits average, and their difference counts whichever is higher
-    for down, up in ((1.000e9, 1.002e9), (1.002e9, 1.000e9)):
-        curve, settle = vco.combine([(0.5, "down", down), (0.25, "down", 2e9), (0.5, "up", up)])
-        assert curve == [(0.25, 2e9), (0.5, 1.001e9)], curve
-        assert abs(settle - 0.002 / 1.001) < 1e-9, settle
-
-
-def interpolation():
-    levels = [0.25, 0.375, 0.5, 0.625, 0.75]
-    quartic = lambda v: 1e9 * (2 - v + 0.4 * v ** 2 - 0.3 * v ** 3 + 0.2 * v ** 4)
-    curve = [(v, quartic(v)) for v in levels]
-    for v, f in zip([0.3, 0.6875], vco.interpolate(curve, [0.3, 0.6875])):
-        assert abs(f / quartic(v) - 1) < 1e-12, (v, f)
-    for outside in ([0.2], [0.8]):
+def still_ring():
+    # a ck that never switches must fail
+    target = point()
+    with tempfile.TemporaryDirectory() as folder:
+        data = pathlib.Path(folder) / "point.dat"
+        waveform(data, target, 1e9, 1.5e-9)
+        table = np.loadtxt(data, skiprows=1)
+        table[:, 1] = 0.0
+        np.savetxt(data, table, header=data.read_text().splitlines()[0], comments="", fmt="%.10e")
         try:
-            vco.interpolate(curve, outside)
+            vco.analyse(data, target, VDD)
         except vco.BenchError:
-            continue
-        raise AssertionError(f"{outside} outside the curve was interpolated")
+            return
+    raise AssertionError("a still ck was read")
 
 
-def step_guess():
-    # periods linear in the band code: the next band's speed follows, with the margin
-    measured = {15: 1 / 2.0e-9, 14: 1 / 1.9e-9}
-    assert abs(vco.fast_guess(13, measured) * 1.8e-9 / vco.GUESS_MARGIN - 1) < 1e-9
-    assert vco.fast_guess(0, {}) == vco.FAST_GUESS_HZ
-    fast, speed = vco.band_guess(13, {15: (1 / 2.0e-9, 0.4), 14: (1 / 1.9e-9, 0.5)}, LOW, HIGH)
-    assert abs(fast * 1.8e-9 / vco.GUESS_MARGIN - 1) < 1e-9
-    assert abs(speed(HIGH) * 1.8e-9 * vco.GUESS_MARGIN / 0.4 - 1) < 1e-9
+def fake_settle(sequence):
+    """settle with measure replaced by a list of drifts, one per attempt; returns the result and
+    the scales that were run."""
+    scales = []
+    original = vco.measure
+
+    def measure(header, netlist, folder, points, vdd, environment, label):
+        drift = sequence[len(scales)]
+        scales.append([item.scale for item in points])
+        return {item: (1 / (item.step * vco.GUESS_MARGIN * vco.STEPS_PER_CYCLE), drift) for item in points}, 1.0
+
+    vco.measure = measure
+    try:
+        return vco.settle(None, None, None, [point()], VDD, {}, "test"), scales
+    finally:
+        vco.measure = original
+
+
+def unsettled_fails():
+    # over the retry limit the point runs again with a longer start, and fails over the settle limit
+    (done, _), scales = fake_settle([2e-4])
+    assert scales == [[1.0]] and list(done.values())[0][2] == 1.0, scales
+    (done, _), scales = fake_settle([7e-4, 7e-4])
+    assert scales == [[1.0], [vco.RETRY_SCALE]], scales
+    try:
+        fake_settle([2e-3, 2e-3])
+    except vco.BenchError:
+        pass
+    else:
+        raise AssertionError("a point over the settle limit after its retry was accepted")
+    try:
+        fake_settle([2e-3, None, None])
+    except vco.BenchError:
+        return
+    raise AssertionError("a point without its windows was accepted")
+
+
+def guess_fit():
+    # periods linear in the band code, frequency linear in vctl: the fit recovers them in either order
+    truth = vco.Guess(2.0e9, 0.2, 0.45, LOW, HIGH)
+    pilots = [(0, LOW, truth(0, LOW)), (0, HIGH, truth(0, HIGH)), (15, LOW, truth(15, LOW))]
+    for order in (pilots, pilots[::-1]):
+        fitted = vco.Guess.fitted(order, LOW, HIGH)
+        for band in (0, 7, 15):
+            for vctl in (LOW, 0.5, HIGH):
+                assert abs(fitted(band, vctl) / truth(band, vctl) - 1) < 1e-9, (band, vctl)
+    try:
+        vco.Guess.fitted(pilots[:2], LOW, HIGH)
+    except vco.BenchError:
+        return
+    raise AssertionError("two points of one band fixed the guess")
+
+
+def deck():
+    points = [point(band=0, vctl=LOW, freq=2e9), point(band=9, vctl=HIGH, freq=4e8)]
+    text = vco.session_deck("header.spice", "cells.spice", points, VDD)
+    assert text.count("\ntran ") == 2 and text.count(".include header.spice") == 1
+    assert "alter vband3 dc=1.2" in text and "alter vband0 dc=1.2" in text and "alter vctl dc=0.75" in text
+    assert text.index("alter vctl dc=0.75") > text.index("wrdata band00_02500.dat")
+    assert "wrdata band09_07500.dat" in text
+    for item, freq in zip(points, (2e9, 4e8)):
+        assert abs(item.step * freq * vco.GUESS_MARGIN * vco.STEPS_PER_CYCLE - 1) < 1e-12
+
+
+def range_figures():
+    # band 0 spans 600 to 1200 MHz and band 1 400 to 900 MHz: overlap 300 of the narrower 500 MHz
+    table = [(0, LOW, 1200e6), (0, HIGH, 600e6), (1, LOW, 900e6), (1, HIGH, 400e6)]
+    for order in (table, list(reversed(table))):
+        result = vco.figures(order, VDD)
+        assert abs(result["fmax_mhz"] - 1200) < 1e-9 and abs(result["fmin_mhz"] - 400) < 1e-9, result
+        assert abs(result["overlap_pct"] - 60.0) < 1e-9, result
+        assert abs(result["s_max"] - 0.5) < 1e-9 and abs(result["r_max"] - 1.5) < 1e-9, result
+        assert "k_secant_min_per_v" in result and "k_fast_min_per_v" not in result
+    # a band that misses the window's slow end fails
+    try:
+        vco.figures([(0, LOW, 1200e6), (0, 0.5, 900e6), (1, LOW, 900e6), (1, HIGH, 400e6)], VDD)
+    except vco.BenchError:
+        return
+    raise AssertionError("a band short of the window passed")
 
 
 def main():
-    tests = [known_curve, unsettled, swapped_direction, truncated, bad_files, pairs_either_way,
-             interpolation, step_guess]
+    tests = [known_answer, slow_tail, swapped_files, truncated, bad_files, still_ring, unsettled_fails,
+             guess_fit, deck, range_figures]
     failed = 0
     for test in tests:
         try:

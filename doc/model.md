@@ -22,7 +22,7 @@ One record a line, `#` starts a comment, and every value is in SI units. A recor
 | noise | SOURCE KIND FREQ PSD | one-sided density of one source (below) |
 | noise_ring | FREQ | ring frequency (Hz) at the point where the freq sources were taken, needed when one is given |
 
-Every band needs at least 9 points that span the window, and its frequency must fall as vctl rises. The pump and leak tables must span the window too. Between points the ring curve is a monotone cubic (Fritsch and Carlson), so Kvco is continuous, and outside them it continues along the end tangents. The pump and leak tables are interpolated linearly and held at their end values.
+Every band needs at least 2 points that span the window, and its frequency must fall as vctl rises. A band that the search can leave at some N needs at least 5, because its lock point and Kvco follow the curve's bend, and the model refuses to judge a lock point on fewer. The pump and leak tables must span the window too. Between points the ring curve is a monotone cubic (Fritsch and Carlson), so Kvco is continuous, and outside them it continues along the end tangents. The pump and leak tables are interpolated linearly and held at their end values.
 
 Noise densities are interpolated and extended as straight lines on log-log axes.
 
