@@ -25,21 +25,21 @@ FREQ_TOLERANCE = 0.03
 # `python3 benches/dcc.py --corner NAME --full` on the schematic at each corner.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.5785, "xdcc.ci": 0.5797, "xdcc.avg": 0.5945, "xdcc.sf": 0.6027,
+        1000: {"xdcc.vc": 0.5840, "xdcc.ci": 0.5840, "xdcc.avg": 0.5956, "xdcc.sf": 0.5976,
                "xdcc.vreg": 0.8751, "xdcc.g": 0.6531, "vring": 0.8614},
-        500: {"xdcc.vc": 0.4837, "xdcc.ci": 0.4845, "xdcc.avg": 0.5910, "xdcc.sf": 0.6004,
-              "xdcc.vreg": 0.8497, "xdcc.g": 0.6875, "vring": 0.8342},
+        500: {"xdcc.vc": 0.4911, "xdcc.ci": 0.4914, "xdcc.avg": 0.5913, "xdcc.sf": 0.5930,
+              "xdcc.vreg": 0.8496, "xdcc.g": 0.6875, "vring": 0.8342},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.4794, "xdcc.ci": 0.4802, "xdcc.avg": 0.5611, "xdcc.sf": 0.5716,
-               "xdcc.vreg": 0.7967, "xdcc.g": 0.6044, "vring": 0.7822},
-        500: {"xdcc.vc": 0.5609, "xdcc.ci": 0.5621, "xdcc.avg": 0.5647, "xdcc.sf": 0.5764,
+        1000: {"xdcc.vc": 0.4843, "xdcc.ci": 0.4843, "xdcc.avg": 0.5626, "xdcc.sf": 0.5660,
+               "xdcc.vreg": 0.7966, "xdcc.g": 0.6043, "vring": 0.7822},
+        500: {"xdcc.vc": 0.5677, "xdcc.ci": 0.5678, "xdcc.avg": 0.5664, "xdcc.sf": 0.5697,
               "xdcc.vreg": 0.8544, "xdcc.g": 0.6222, "vring": 0.8391},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.5411, "xdcc.ci": 0.5412, "xdcc.avg": 0.6219, "xdcc.sf": 0.6254,
+        1000: {"xdcc.vc": 0.5380, "xdcc.ci": 0.5380, "xdcc.avg": 0.6216, "xdcc.sf": 0.6222,
                "xdcc.vreg": 0.8820, "xdcc.g": 0.7433, "vring": 0.8658},
-        500: {"xdcc.vc": 0.4168, "xdcc.ci": 0.4170, "xdcc.avg": 0.6168, "xdcc.sf": 0.6207,
+        500: {"xdcc.vc": 0.4275, "xdcc.ci": 0.4268, "xdcc.avg": 0.6166, "xdcc.sf": 0.6171,
               "xdcc.vreg": 0.8021, "xdcc.g": 0.7824, "vring": 0.7838},
     },
 }
@@ -49,7 +49,7 @@ RELEASE = 10e-9
 SETTLE_PERIODS = {1000: 200, 500: 130}
 
 # short run from START, with the gate open and the corrector running from the first edge
-SHORT_PERIODS = {1000: 48, 500: 80}
+SHORT_PERIODS = {1000: 88, 500: 64}
 
 # Sense stays low until the ring's first edges have passed the corrector and the gate, which pulls avg
 # down before the loop runs. avg and sf start above their settled values by a share that makes up for

@@ -75,13 +75,15 @@ xmn11 out o2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.8
 xmp11 out o2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=6.88u ps=6.88u ; drives the gate clock pins
 
 * sense average and reference
-xrf sense sf vss rppd w=0.5u l=96u ; 50 kohm, 25 ns with cf
-xmq7 sf holdb avg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cuts sense from avg while held
-xmq8 sf hold avg vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cuts sense from avg while held
-xcf avg vss cap_cmim w=18.3u l=18.3u ; 0.5 pf
-xrr1 vdd ref vss rppd w=0.5u l=96u ; matches xrf
+* the switch carries the average's current at mid-supply, where its resistance depends on the level.
+* it is kept wide so that this cannot shift the mean of avg away from the mean of sense.
+xrf sense sf vss rppd w=0.5u l=38.4u ; 20 kohm, 7 ns with cf and the integrator's input
+xmq7 sf holdb avg vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cuts sense from avg while held
+xmq8 sf hold avg vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cuts sense from avg while held
+xcf avg vss cap_cmim w=8.2u l=8.2u ; 0.1 pf, the input pair adds about 0.2 pf
+xrr1 vdd ref vss rppd w=0.5u l=96u ; 50 kohm, draws 12 ua
 xrr2 ref vss vss rppd w=0.5u l=96u ; matches xrr1
-xcr ref vss cap_cmim w=18.3u l=18.3u ; matches xcf
+xcr ref vss cap_cmim w=8.2u l=8.2u ; matches xcf
 
 * average preset while held
 * sense is low while the gate is closed. avg is cut from sense and held at ref, so that on release
@@ -101,9 +103,9 @@ xma1 d1 avg t vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.3
 xma2 vc ref t vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matches xma1
 xma3 d1 d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; low vsg keeps xma1 saturated
 xma4 vc d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; long for gain
-xrs vc ci vss rppd w=0.5u l=29u ; 15 kohm, zero that damps the loop against the 25 ns average
-xci ci vss cap_cmim w=25.8u l=25.8u ; 1 pf
-xcv vc vss cap_cmim w=11.5u l=11.5u ; 0.2 pf, keeps the clock ripple of the zero off vc
+xrs vc ci vss rppd w=0.5u l=29u ; 15 kohm, zero that damps the loop against the 7 ns average
+xci ci vss cap_cmim w=18.3u l=18.3u ; 0.5 pf, less rings at slow where the trim gain is highest
+xcv vc vss cap_cmim w=5.8u l=5.8u ; 0.05 pf, keeps the clock ripple of the zero off vc
 
 * preset while held
 xmq1 qt holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; divider on only while held
