@@ -110,7 +110,9 @@ class Point:
         tau = TAU_FAST + (TAU_SLOW - TAU_FAST) * window_share(self.vctl, low, high)
         self.start = scale * START_TAUS * tau
         self.gap = tau
-        self.stop = self.start + self.gap + GUESS_MARGIN * (MEASURE_CYCLES + 1.5) / length_hz
+        # the early window must fit between the start and the gap before the late one, whatever the phase
+        # of the last edge, so two windows and two spare periods follow the start and the gap
+        self.stop = self.start + self.gap + GUESS_MARGIN * (2 * MEASURE_CYCLES + 2) / length_hz
         self.scale = scale
 
     @property
@@ -320,8 +322,9 @@ def settle(header, netlist, folder, points, vdd, environment, label):
             slow = not short and drift > RETRY_LIMIT and point.scale == 1.0
             if (coarse or short or slow) and attempt < ATTEMPTS - 1:
                 scale = RETRY_SCALE if slow else point.scale
+                length = freq / RETRY_SCALE if short else freq
                 again.append(Point(point.band, point.vctl, max(freq, 1 / (point.step * GUESS_MARGIN * STEPS_PER_CYCLE)),
-                                   freq, low, high, scale))
+                                   length, low, high, scale))
                 continue
             if coarse:
                 raise BenchError(f"{point.name} ran at {freq / 1e6:.0f} MHz, too fast for its time step")
