@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Drift of the ring at a fixed band and control from -40 to 125 C, with the bias block's current,
+at each process, at both ends and the middle of the control window; and the search inequality with it."""
+import argparse
+import os
+import pathlib
+
+import bench
+import run
+import vco
+
+BAND = 8
+COLD, HOT = -40, 125
+MARGIN = 5 / 32
+RESOLUTION = 1 / 32
+
+
+def drift(table):
+    """Half the relative spread of each point's frequency between the temperature ends, by point."""
+    result = {}
+    for (process, vctl), by_temp in table.items():
+        cold, hot = by_temp[COLD], by_temp[HOT]
+        result[(process, vctl)] = abs(hot - cold) / (hot + cold)
+    return result
+
+
+def search_holds(d, r, s, m=MARGIN, q=RESOLUTION):
+    """The plan's two conditions for a band chosen at the window's fast end to hold its lock point at any
+    later temperature: (1 + m - q)(1 - d) >= 1 and (1 + m + q) r s (1 + d) <= 1."""
+    return (1 + m - q) * (1 - d), (1 + m + q) * r * s * (1 + d)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=str(bench.ROOT / "build" / "run" / "ring_drift"))
+    parser.add_argument("--r", type=float, default=1.22, help="largest ratio of adjacent bands (vco bench)")
+    parser.add_argument("--s", type=float, default=0.52, help="largest slow-to-fast ratio of a band (vco bench)")
+    args = parser.parse_args()
+
+    corners = run.corner_table()
+    table = {}
+    for name in ("typ", "slow", "fast"):
+        for temp in (COLD, HOT):
+            corner = dict(corners[name], temp=temp)
+            folder = pathlib_folder(args.dir, f"{name}_{temp}")
+            (folder / "header.spice").write_text(run.header(corner, 1))
+            (folder / ".spiceinit").write_text(run.spiceinit())
+            cells = folder / "cells.spice"
+            cells.write_text("".join(f".include {path}\n" for path in sorted((bench.ROOT / "circuits").glob("*.spice"))
+                                     if path.name != "enaclk.spice"))
+            environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+            vdd = float(corner["vdd"])
+            points = vco.window_points(vdd, 3)
+            for band, vctl, freq in vco.curves(folder / "header.spice", cells, folder, [BAND], points, vdd, environment):
+                table.setdefault((corner["process"], points.index(vctl)), {})[temp] = freq
+                print(f"freq_{name}_{temp}c_point{points.index(vctl)}_mhz = {freq / 1e6:.2f}")
+
+    spread = drift(table)
+    for (process, point), value in sorted(spread.items()):
+        print(f"drift_{process}_point{point}_pct = {100 * value:.2f}")
+    worst = max(spread.values())
+    low, high = search_holds(worst, args.r, args.s)
+    print(f"drift_max_pct = {100 * worst:.2f}")
+    print(f"search_low = {low:.4f}")
+    print(f"search_high = {high:.4f}")
+
+
+def pathlib_folder(root, name):
+    folder = pathlib.Path(root) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+if __name__ == "__main__":
+    main()

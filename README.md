@@ -6,9 +6,10 @@ It multiplies a 50 MHz reference by N = 10 to 20 (even values) to 500 to
 -40 to 125 °C. The oscillator is a digitally load-controlled ring: three
 current-starved inverters whose inner nodes each carry a 4-bit binary bank of
 cap_cmim loads, switched by a band code, with a degenerated PMOS for the
-analog control. A frequency-range detector chooses the band at start-up, so
-the analog control only has to cover one band. A duty-cycle corrector and a
-glitch-free gate feed the converter's track-and-hold.
+analog control. A frequency-range detector in the control logic chooses the
+band at start-up, so the analog control only has to cover one band. A
+duty-cycle corrector and a glitch-free gate feed the converter's
+track-and-hold.
 
 ```
  ref_pad ─►buf─►┌─────┐ up/dn ┌──────┐ vctl ┌──────────────────┐ ck  ┌─────┐ ckc ┌─────────┐ clk_out
@@ -18,194 +19,219 @@ glitch-free gate feed the converter's track-and-hold.
           │                          precharge                    │                  │en │closed
           └──────────── divider (TSPC /2, then /5 to /10) ◄───────┘                  │   │
                                  │ fb, slot                                          │   │
-                                 └──────────► logic (not built yet) ◄────────────────┴───┘
+                                 └──────────► logic (rtl/enaclk_ctrl.sv) ◄───────────┴───┘
                 bias (beta multiplier, temperature-flattened) feeds pump, vco and dcc
 ```
 
+The analog blocks are hand-written subcircuits in `circuits/`. The control
+logic (`rtl/enaclk_ctrl.sv`, described in `doc/logic.md`) runs the
+pre-charge, the band search, lock and loss-of-lock detection, reference-loss
+detection with the pump's freeze, the gate's enable and a register block. The
+loop model (`model/`, described in `doc/model.md`) is an event-driven C++ model
+built around the Verilated logic, fitted at each corner from block benches.
+
 ## Results
 
-Every figure below comes from the schematic: transistors with junction areas
-and estimated wire loads. No block is drawn yet, so no figure comes from an
-extracted layout, and the loop model is not built, so no figure comes from the
-model. The last column names the run. Rows that are unmet or not built yet are
-listed in `signoff/pending` and shown here as such.
+No block is drawn yet, so every transistor figure comes from the schematic
+(transistors with junction areas and estimated wire loads) and none from an
+extracted layout. The run column names the bench that made each figure:
+*model* is the model bench (the loop model fitted from block benches at that
+corner), *two-run* the loop bench's substitute for the whole transistor loop
+(below), *whole* the whole transistor loop recorded outside CI, and the others
+are the block benches on the schematic. Jitter is always an estimate from
+simulated sensitivities and device noise. Rows that are not met or not built
+are listed in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 200 | 176 | 259 | met | vco bench at each corner |
-| range_high (MHz) | ≥ 1000 | 1610 | 1354 | 2058 | met | as above |
-| band_overlap (%) | ≥ 10 | 87.4 | 80.9 | 90.6 | met | as above |
-| lock_typical | locked = 1 | 1 | | | met | loop bench, typ |
-| lock | locked = 1 | 1 | 0 | 1 | unmet at slow (listed) | loop bench at each corner |
-| spur (dBc) | ≤ -35 | -63.6 | -47.3 | -62.2 | met | loop bench at each corner |
-| power (mW) | ≤ 15 | 1.74 | | | met | loop bench, typ |
-| duty (%) | 48 to 52 | 49.6 to 50.8 | 50.1 to 50.9 | 48.6 to 50.3 | met | dcc bench (ck from a 46, 50 and 54% source at 500 and 1000 MHz) |
-| duty_mismatch (%) | 48 to 52 | 48.4 to 51.9 over 10 samples | | | met | dcc bench, 10 mismatch samples at typ |
-| gate_pulse (%) | ≥ 40 | 50.25 | 50.33 | 50.06 | met | gate bench (en at 20 phases, rst at 20 phases, three power-up cases) |
-| bandwidth, peaking, jitter, lock time, agreement | | | | | not built | the loop model does not exist yet |
-| refloss_pulse, refloss_flag | | | | | not built | needs the reference-loss logic |
-| logic_bench, logic_reset, slack, violations | | | | | not built | needs the logic and its flow |
+| range_low (MHz) | ≤ 500 | 220.8 | 193.7 | 286.1 | met | vco |
+| range_high (MHz) | ≥ 1000 | 2029 | 1632 | 2598 | met on the schematic | vco |
+| band_overlap (%) | ≥ 10 | 85.1 | 77.0 | 90.0 | met | vco |
+| bandwidth_low (MHz) | ≥ 0.5 | 1.32 | 1.39 | 1.20 | met | model |
+| bandwidth_high (MHz) | ≤ 2 | 1.56 | 1.74 | 1.62 | met | model |
+| peaking (dB) | ≤ 1.5 | 0.74 | 0.60 | 0.96 | met | model |
+| jitter (ps, estimate) | ≤ 12 | 13.9 | 16.8 | 11.3 | unmet (listed) | model |
+| lock_time (µs) | ≤ 15 | 7.92 | 7.98 | 7.16 | met | model |
+| holdover (%, stretch) | ≤ 2 | 0.006 | 0.006 | 0.012 | met | model |
+| area (µm², estimate) | reported | 44 393 | | | | model |
+| lock_typical | locked = 1 | 1 | | | met | two-run |
+| lock | locked = 1 | 1 | 1 | 1 | see the whole runs | two-run |
+| model_agreement (%) | ≤ 20 | 1.61 | 2.57 | 0.69 | met | two-run and model |
+| spur (dBc) | ≤ -35 | -60.7 | -60.6 | -70.6 | met | two-run, cycles in lock on transistors |
+| power (mW) | ≤ 15 | 2.24 | | | met | two-run, cycles in lock on transistors |
+| duty (%) | 48 to 52 | 49.56 to 49.98 | 49.96 to 50.13 | 49.00 to 49.44 | met | dcc, ck from the ring |
+| duty_mismatch (%) | 48 to 52 | 49.20 to 50.35 over 10 samples | | | met | dcc |
+| gate_pulse (%) | ≥ 40 | 50.25 | 50.33 | 50.06 | met (earlier revision of the bench's inputs) | gate |
+| logic_bench | 0 failures | 0 | | | met | logic bench around the model |
+| logic_reset | 0 unknown | 0 | | | met | Icarus reset test |
+| refloss_pulse, refloss_flag | | | | | not built | |
+| slack_setup, slack_hold, route_violations, logic_power | | | | | not built | the logic's flow |
 
 The project's own rows, for findings of the design review that no locked row
 holds:
 
-| Row | Limit | typ | slow | fast | Run |
-|---|---|---|---|---|---|
-| divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | divider bench, every modulus at 2 GHz and 1 GHz with changes of M |
-| pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | pump bench, sourcing against sinking over the control window |
-| pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | pump bench, frozen at the window's ends |
+| Row | Limit | typ | slow | fast | Status | Run |
+|---|---|---|---|---|---|---|
+| loop_gain_match (%) | ≤ 10 | 9.70 | 20.27 | 5.62 | unmet at slow (listed) | two-run and model |
+| divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | met | divider |
+| pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | met | pump |
+| pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | met | pump |
 
-Closed-loop figures at each corner, from the loop bench run by hand at this
-revision (`python3 benches/loop.py --corner NAME`, the command that sign-off
-runs), on the schematic. The range, lock, spur and power figures in the tables
-above come from these runs and from the vco bench runs named below. Every
-sign-off run prints them again (`build/signoff/enaclk/spec/loop/`).
+The figures above come from hand runs of the benches at this revision, with
+the commands that sign-off runs: the vco, model, loop and dcc benches at each
+corner, and the dcc bench's ten mismatch samples at typ through
+`signoff sim`. The gate, divider and pump figures come from an earlier
+revision whose circuits of those blocks are unchanged. The CI run of this
+revision prints every figure again (`build/signoff/enaclk/`).
 
-| Figure | typ | slow | fast |
+The model's jitter shares at the worst lock point (model bench, estimates):
+
+| Source | typ | slow | fast |
 |---|---|---|---|
-| chosen band | 2 | 0 | 5 |
-| preset vctl (V) | 0.3904 | 0.4484 | 0.4023 |
-| Kvco at the lock point (MHz/V) | -1356.1 | -1680.0 | -1263.5 |
-| phase error at the step (ps) | 999.3 | 999.7 | 1001.2 |
-| largest error, last 16 cycles (ps) | 35.8 | 171.7 | 37.8 |
-| spread of the error, last 16 cycles (ps) | 1.0 | 20.7 | 9.1 |
-| fout, last 16 cycles (MHz) | 999.9954 | 999.9271 | 999.9713 |
-| duty at clk_out (%) | 43.9 | 48.7 | 49.1 |
-| vctl ripple at 50 MHz (mV) | 0.049 | 0.257 | 0.062 |
-| spur (dBc) | -63.6 | -47.3 | -62.2 |
-| power (mW) | 1.739 | 1.436 | 2.086 |
-| locked | 1 | 0 | 1 |
-| CPU of the closed run (s) | 3722 | 3551 | 4157 |
+| bias and mirrors into the ring | 11.8 | 13.9 | 9.6 |
+| ring's own stages | see model output | 15.1 | 3.1 |
+| filter resistor R1 | | 6.3 | 4.3 |
+| ring's Rs and control device | | 2.7 | 2.0 |
+| pump | | 2.7 | 1.4 |
+| reference buffer and divider | | under 0.1 | under 0.1 |
 
-At slow the error was still moving at the end of the run: it went from -304 ps
-about 0.6 µs after the step to -157 ps at the end. A single exponential of 3
-to 4 µs fits its last 1.5 µs within 0.6 ps rms, where the loop's own slow mode
-is about 1 µs, and the cause of the slower drift is not found yet. At typ the
-corrector sits at the end of its trim, so clk_out runs at 43.9% (ring_duty in
-the open list).
-
-![lock transient at typ](doc/plots/lock_typ.png)
-
-Ring figures with the corrector's load and currents from the bias block (vco
-bench at each corner, run by hand at this revision with the command that
-sign-off runs, schematic). k is
-(1/f)·df/dvctl, s the ratio of a band's frequency at the window's slow end to
-its fast end, and r the largest ratio of adjacent bands.
-
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| band 0 at the fast end (MHz) | 1610 | 1354 | 2058 |
-| band 15 at the slow end (MHz) | 200 | 176 | 259 |
-| s, largest | 0.44 | 0.52 | 0.40 |
-| r, largest | 1.18 | 1.24 | 1.16 |
-| k at the fast end (/V) | 1.14 to 1.27 | 1.06 to 1.50 | 1.05 to 1.13 |
-| k at the slow end (/V) | 2.19 to 2.27 | 1.83 to 1.92 | 2.34 to 2.41 |
-
-![tuning curves at typ](doc/plots/vco_curves_typ.png)
-
-Block figures from the block benches (schematic, `make bench-NAME CORNER=...`):
-
-| Block | Figure | typ | slow | fast |
-|---|---|---|---|---|
-| bias | icore (µA) | 50.3 | 46.8 | 54.5 |
-| bias | icore at 125 °C over -40 °C | 1.00 | 0.97 | 1.03 |
-| bias | own supply current (µA) | 38.7 | 40.3 | 39.6 |
-| pump | current (µA) | 3.60 | 3.60 | 3.61 |
-| precharge | ready after pre, from vdd (ns) | 80 | 110 | 59 |
-| precharge | fast end, settled (V) | 0.250 | 0.238 | 0.263 |
-| pfd | up and dn width at zero error (ps) | 326 | 454 | 239 |
-| divider | supply at 1 GHz, M = 10 (µA) | 66 | 61 | 71 |
-| clkgate | out rise into 250 fF, 20 to 80% (ps) | 49 | 68 | 36 |
-| ring | drift at band 8, mid-window, -40 to 125 °C, ideal icore | ±8.2% | ±9.9% | ±6.5% |
-
-The ring's raw duty (39 to 51% at the slow and fast corners) is outside the
-plan's 50 ± 4%, its drift over temperature is over the ±8% budget, and its k
-doubles across the control window. These are listed in `signoff/pending`.
-
-## Use
-
-The closed loop at the typical corner, printing its figures (about 70 minutes
-of CPU on one core):
-
-    make loop
-
-The project's own tests, then the whole sign-off:
-
-    make test
-
-`make vco CORNER=slow` runs the tuning curves at one corner,
-`make bench-pfd CORNER=fast` runs one block bench (`benches/NAME.sp`) at one
-corner outside sign-off, and `make plots` redraws the plots in `doc/plots/`
-from the vco and loop benches' outputs (it needs matplotlib).
-
-The project needs these tools on the machine: ngspice (45), the IHP SG13G2
-PDK under `PDK_ROOT`, g++ with C++17, python3 with numpy, and `signoff`, the
-sign-off command that runs every bench at the corners of
-`signoff/enaclk.limits.toml` and holds each figure to the specification. Only
-a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failed item is on the open list, `signoff/pending`. `.ci/run` installs
-what is missing from the distribution and runs `make test`.
+![phase noise by source at typ](doc/plots/phase_noise_typ.png)
 
 ## Closed loop
 
-The `loop` bench (`benches/loop.py`) runs at each corner of the locked limits.
-It first runs the band search of the logic on the ring at that corner: from
-the most significant bit down, a trial bit stays set if the band still runs at
-least (1 + 5/32)·N·f_ref at the control window's fast end (0.25 V), so the
-chosen band is the slowest that does. The chosen band's tuning curve is then
-measured over the window, and vctl and vint are preset to the point where it
-crosses 1000 MHz. A short run with
-the PFD cleared gives the phase of fb, and the reference is then started so
-that its first compared edge leads fb by 1 ns. The whole transistor loop runs
-at N = 20 for 2.5 µs after that edge. Every analog block is
-transistors, the logic's static settings enter through kit buffers, the
-reference comes from a 1.2 V source with 100 ps edges through 200 Ω into the
-IP's input buffer, and clk_out drives 250 fF.
+The loop bench (`benches/loop.py`) runs at each corner in two runs, since the
+whole transistor loop takes over an hour of CPU a corner. It first runs the
+band search of the logic on the ring at that corner: from the most significant
+bit down, a trial bit stays set if the band still runs at least
+(1 + 5/32)·N·f_ref at the control window's fast end (0.25 V). The chosen
+band's curve is then measured, and vctl and vint are preset to the point where
+it crosses 1000 MHz.
 
-The loop is taken as locked when, over the last 16 reference cycles, the
-phase error between ref and fb at the PFD never exceeds 100 ps, varies by at
-most 20 ps, and the mean output frequency is within 0.1% of 1000 MHz. The spur
-is computed from the amplitude A1 of the 50 MHz component of vctl over the
-same cycles and the band's measured gain Kvco at the lock point, as the
-narrow-band FM sideband 20·log10(Kvco·A1/(2·f_ref)). Power is the mean supply
-current of every block over the same cycles times vdd, with the kit buffers at
-the logic boundary on their own supply.
+The settling run keeps the bias, PFD, pump, filter and pre-charge on
+transistors and replaces the ring and the divider by a stand-in fitted at the
+same corner (`benches/behavioural_ring.spice`: the ring's measured curve and
+the divider's measured delay). It runs 2.5 µs after a 1 ns phase step and must
+meet the lock criterion below. The whole transistor loop then starts from the
+settling run's state (every node of the bias, pump, filter and pre-charge),
+runs 37 ns with the PFD held clear so that the ring, divider, corrector and
+gate get going, holds lock for 4 reference cycles, and takes a 1 ns step for 10
+more cycles. locked is 1 when the settling run locks, every fb cycle of the
+transistor run holds N ck cycles, and its correction has the right sign. The
+spur and power come from the cycles in lock on transistors.
 
-The run lasts 2.5 µs after the step. With Icp = 3.6 µA, R1 = 30 kΩ,
-C1 = 40 pF, N = 20 and Kvco near 1.36 GHz/V the loop's equations give an
-overdamped loop whose error after a step decays in a fast mode of about 160 ns
-and a slow one of about 1 µs. The criterion was first met over the 16 cycles up to 1.0 µs
-after the step at typ and 0.82 µs at fast, so 2.5 µs leaves about 1.5 µs of
-margin there. At slow it was not met (above).
+The loop model is run on the same step from a parameter file that the bench
+writes from its own measurements, including the capacitance that the pump,
+the ring's control device, the pre-charge and the route add to vctl
+(0.23 pF at typ beside the filter's 0.40 pF). agreement_pct is the largest
+difference of the per-cycle errors as a share of the step. loop_gain_match
+compares the per-cycle correction factor g, fitted as
+e[k+1] - e[k] = -g·e[k] + c over the 10 cycles, between the model and the
+transistors. At slow the transistors' first correction is 24% weaker than the
+model's, because the ring lags vctl by about 3 ns and the pump delivers part of
+its charge after the pulse, and the model has neither.
 
-The closed run takes 3551 to 4157 s of CPU a corner on one core (59 to 69
-minutes, table above), over the 30 minutes that the specification allows, so
-the two-run substitute is the next step (`loop_two_run` in the open list). The
-whole bench, with its band search, curve and probe run, takes about 8 minutes
-more.
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| chosen band | 3 | 1 | 7 |
+| preset vctl (V) | 0.4480 | 0.4859 | 0.3978 |
+| Kvco at the lock point (MHz/V) | -1475.8 | -1557.1 | -1218.0 |
+| settling run: largest error, spread (ps) | 14.5, 2.7 | 11.7, 3.5 | 24.3, 7.0 |
+| transistor run: step (ps) | 1015.5 | 1009.9 | 995.0 |
+| correction factor, transistors / model | 0.0897 / 0.0984 | 0.0838 / 0.1008 | 0.0741 / 0.0783 |
+| vctl ripple at 50 MHz in lock (mV) | 0.063 | 0.060 | 0.024 |
+| CPU of the bench (s) | 1045 | 1098 | 1153 |
 
-The loop was closed on behavioural stand-ins first (`benches/dev/`, run through
-`benches/loop.py --netlist` with a preset band and vctl) and the blocks were
-then swapped for transistors. These runs at typ, with the same 1 ns phase
-step, gave (the last row is the loop bench run above):
+The loop is taken as locked when, over the last 16 reference cycles, the phase
+error between ref and fb at the PFD never exceeds 100 ps, varies by at most
+20 ps, and the mean output frequency is within 0.1% of 1000 MHz. The spur is
+20·log10(Kvco·A1/(2·f_ref)) from the amplitude A1 of the 50 MHz component of
+vctl and the band's Kvco at the lock point.
 
-| Run | Transistor blocks | Run time | First error | Last error | locked | CPU |
-|---|---|---|---|---|---|---|
-| all behavioural | none (kit buffers only) | 5 µs | 1001 ps | -10.4 ps | 1 | 739 s |
-| mixed | bias, pfd, pump, filter, precharge, divider | 2.5 µs | 1000 ps | -46.1 ps | 1 | 2025 s |
-| whole | every block | 2.5 µs | 999 ps | -34.8 ps | 1 | 3722 s |
+### Whole transistor runs
 
-The whole-transistor run showed that the corrector's stages load the ring's
-virtual supply (`doc/failures/loop-vring-load.md`), so the tuning curves are
-taken with the corrector in place.
+The whole transistor loop from the same preset and a 1 ns step, 2.5 µs long,
+is the make target `loop-whole` (`make loop-whole CORNER=slow`). It is run once
+at each corner outside CI and recorded here. Row lock at a corner stands only
+while this run locks there too.
+
+WHOLE_RUNS_TABLE
+
+![lock transient at typ](doc/plots/lock_typ.png)
+
+## Ring
+
+Tuning figures from the vco bench (each band at the window's ends) and the
+model bench (five points for each band that the search can leave), on the
+schematic at this revision. s is the ratio of a band's frequency at the
+window's slow end to its fast end, r the largest ratio of adjacent bands, k
+(1/f)·df/dvctl.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band 0 at the fast end (MHz) | 2029 | 1632 | 2598 |
+| band 15 at the slow end (MHz) | 220.8 | 193.7 | 286.1 |
+| s, largest | 0.44 | 0.52 | 0.40 |
+| r, largest | 1.20 | 1.22 | 1.17 |
+| k at the fast end (/V) | 1.11 to 1.14 | 1.05 to 1.12 | 1.07 to 1.08 |
+| k at the slow end (/V) | 2.22 to 2.24 | 1.89 to 1.91 | 2.36 to 2.38 |
+| raw duty of ck at 1000 / 500 MHz (%) | 45.2 / 44.0 | 41.3 / 44.8 | 45.3 / 43.7 |
+
+The corrector now runs on vreg, a regulated copy of vring whose only
+connection to vring is a gate, so its state no longer moves the ring's
+frequency (`doc/failures/loop-slow-drift.md`). The ring's tuned mirrors are
+1:1 with an Rs 13 times shorter than before, which cut the mirrored noise of
+Rs and the mirror diodes (`doc/failures/vco-noise-attempt-1.md`). The raw duty,
+the headroom for extraction and the off banks' floating plates are left for
+the ring's second cut (open list).
+
+![tuning curves at typ](doc/plots/vco_curves_typ.png)
+
+## Use
+
+The project needs these tools on the machine: ngspice (45), the IHP SG13G2
+PDK under `PDK_ROOT`, g++ with C++17, python3 with numpy, Verilator, Icarus
+Verilog, Yosys, and `signoff`, the sign-off command that runs every bench at
+the corners of the locked limits and holds each figure to the specification.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failed item is on the open list, `signoff/pending`. `.ci/run`
+installs what is missing from the distribution and runs `make test`.
+
+A first look at typ, in about 20 minutes of CPU: the model's rows and cold
+start on the committed typ parameters, the logic bench, and the two-run loop
+bench.
+
+    make typ
+
+The project's own tests, then the whole sign-off of both configurations
+(`signoff/enaclk.toml`, kind models, and `signoff/vco.toml`, the ring's own
+configuration of kind analog, whose row waits for the drawn ring):
+
+    make test
+
+Longer runs, recorded outside CI:
+
+| Target | What it runs | CPU |
+|---|---|---|
+| `make loop-whole CORNER=typ` | the whole transistor loop from the phase step | about 75 minutes |
+| `make model-params` | the model bench at each corner, copied to `tests/cases/model_*.txt` for the logic bench | about 15 minutes a corner |
+| `make model-supply` | the model bench at typ at 1.26 and 1.14 V, for the logic bench's supply step | about 30 minutes |
+| `make ring-drift` | the ring's drift over temperature at band 8 with the bias block | a few minutes |
+| `make plots` | tuning curves and the lock transient at typ (needs matplotlib) | seconds |
+
+`make loop`, `make vco` and `make bench-NAME` run one bench at `CORNER`
+outside sign-off.
+
+CI_TIME
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit per block, and the top `enaclk.spice` |
-| `benches/` | block benches (plain ngspice decks) and the sign-off command benches `vco.py` and `loop.py` |
+| `rtl/` | the control logic, `enaclk_ctrl` |
+| `model/` | the loop model and the logic bench around it |
+| `benches/` | block benches (plain ngspice decks) and the command benches of sign-off |
 | `meas/` | the measurement tool (C++): edges, frequency, phase error, ripple and spur, duty, pulse widths |
-| `tests/` | unit tests of the measurement tool and of the loop bench's lock verdict, and their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | the design review table, notes on design failures (`doc/failures/`) and plots with their scripts (`doc/plots/`) |
+| `tests/` | unit tests of the measurements, the model and the benches, the logic's reset test, planted faults (`tests/faults/`), and test inputs in `tests/cases/` |
+| `signoff/` | the sign-off configurations, the locked limits and the open list |
+| `doc/` | the logic, model and noise manuals, the design review table, notes on design failures (`doc/failures/`) and plots with their scripts (`doc/plots/`) |
