@@ -571,9 +571,11 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir", help="work folder (default build/run/model/CORNER)")
     parser.add_argument("--vdd", type=float, help="supply in place of the corner's (hand runs)")
+    parser.add_argument("--no-noise", action="store_true",
+                        help="leave out the noise records, for the logic bench's parameter files (hand runs)")
     args = parser.parse_args()
-    if args.vdd is not None and os.environ.get("SIGNOFF_HEADER"):
-        sys.exit("model: --vdd is for hand runs; sign-off sets the supply")
+    if (args.vdd is not None or args.no_noise) and os.environ.get("SIGNOFF_HEADER"):
+        sys.exit("model: --vdd and --no-noise are for hand runs")
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "model", vdd=args.vdd)
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     environment = dict(os.environ)
@@ -612,7 +614,9 @@ def main():
         blocks["filter"]["c2"] += sum(loads.values())
 
         noise_lines = []
-        if (ROOT / "benches" / "noise.py").exists():
+        if args.no_noise:
+            print("# noise records left out by --no-noise, so the model's jitter cannot run on this file")
+        elif (ROOT / "benches" / "noise.py").exists():
             import noise
             noise_lines = noise.records(header, netlist, folder / "noise", vdd, band, vctl)
         else:
@@ -652,6 +656,9 @@ def main():
     print(f"precharge_tau_ns = {max(taus.values()) * 1e9:.4g}")
     print(f"area_um2 = {area:.0f}")
     print("# area_um2 is an estimate from the device sizes of the schematic")
+    if args.no_noise:
+        print("# the model was not run, since the file has no noise records")
+        return
     try:
         run_model(params)
     except BenchError as error:

@@ -42,8 +42,8 @@ BAND_TOLERANCE = 0.1
 TAU_FAST = 4.5e-9
 TAU_SLOW = 9e-9
 START_TAUS = 3.0
-RETRY_SCALE = 1.6
-ATTEMPTS = 3
+RETRY_SCALE = 2.0
+ATTEMPTS = 4
 
 # Guesses of a point's frequency size its time step and its length. The period is close to linear
 # in the band code and the frequency close to linear in vctl, so three pilot points fix them for
@@ -319,9 +319,9 @@ def settle(header, netlist, folder, points, vdd, environment, label):
         for point, (freq, drift) in results.items():
             coarse = freq * STEP_SHORTFALL > 1 / (point.step * GUESS_MARGIN * STEPS_PER_CYCLE)
             short = drift is None
-            slow = not short and drift > RETRY_LIMIT and point.scale == 1.0
+            slow = not short and drift > RETRY_LIMIT
             if (coarse or short or slow) and attempt < ATTEMPTS - 1:
-                scale = RETRY_SCALE if slow else point.scale
+                scale = point.scale * RETRY_SCALE if slow else point.scale
                 length = freq / RETRY_SCALE if short else freq
                 again.append(Point(point.band, point.vctl, max(freq, 1 / (point.step * GUESS_MARGIN * STEPS_PER_CYCLE)),
                                    length, low, high, scale))

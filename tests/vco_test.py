@@ -126,16 +126,19 @@ def unsettled_fails():
     # over the retry limit the point runs again with a longer start, and fails over the settle limit
     (done, _), scales = fake_settle([2e-4])
     assert scales == [[1.0]] and list(done.values())[0][2] == 1.0, scales
-    (done, _), scales = fake_settle([7e-4, 7e-4])
+    (done, _), scales = fake_settle([7e-4, 2e-4])
     assert scales == [[1.0], [vco.RETRY_SCALE]], scales
+    # each retry lengthens the start again; the last attempt is judged against the settle limit
+    (done, _), scales = fake_settle([7e-4] * vco.ATTEMPTS)
+    assert scales == [[vco.RETRY_SCALE ** index] for index in range(vco.ATTEMPTS)], scales
     try:
-        fake_settle([2e-3, 2e-3])
+        fake_settle([2e-3] * vco.ATTEMPTS)
     except vco.BenchError:
         pass
     else:
-        raise AssertionError("a point over the settle limit after its retry was accepted")
+        raise AssertionError("a point over the settle limit after its retries was accepted")
     try:
-        fake_settle([2e-3, None, None])
+        fake_settle([2e-3] + [None] * (vco.ATTEMPTS - 1))
     except vco.BenchError:
         return
     raise AssertionError("a point without its windows was accepted")
