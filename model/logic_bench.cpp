@@ -4,11 +4,13 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <memory>
 #include <optional>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -371,7 +373,8 @@ public:
 
     int failures() const { return int(reasons_.size()); }
 
-    void report() const
+    // a listed miss is a case known to fail; it still runs and prints its reasons, but is counted apart
+    void report(bool listed) const
     {
         for (const std::string& text : notes_)
             std::printf("# %s: %s\n", name_.c_str(), text.c_str());
@@ -382,7 +385,7 @@ public:
         std::string more;
         if (reasons_.size() > 1)
             more = " (and " + std::to_string(reasons_.size() - 1) + " more)";
-        std::printf("case %s FAIL: %s%s\n", name_.c_str(), reasons_.front().c_str(), more.c_str());
+        std::printf("case %s %s: %s%s\n", name_.c_str(), listed ? "MISS" : "FAIL", reasons_.front().c_str(), more.c_str());
         for (std::size_t i = 1; i < reasons_.size(); ++i)
             std::printf("# %s: also %s\n", name_.c_str(), reasons_[i].c_str());
     }
@@ -954,7 +957,35 @@ int main(int argc, char** argv)
     }
     Files files(folder);
     int failures = 0;
+    int listed_failures = 0;
     bool unusable = false;
+
+    // cases known to fail, one a line with its reason; a listed case that passes is a failure, so the list
+    // cannot go stale
+    std::map<std::string, std::string> misses;
+    {
+        const std::string path = folder + "/logic_misses.txt";
+        std::ifstream in(path);
+        if (!in) {
+            std::fprintf(stderr, "logic_bench: %s: cannot open\n", path.c_str());
+            return 2;
+        }
+        for (std::string line; std::getline(in, line);) {
+            const std::string content = line.substr(0, line.find('#'));
+            std::istringstream words(content);
+            std::string name;
+            if (!(words >> name))
+                continue;
+            std::string reason;
+            std::getline(words, reason);
+            if (reason.find_first_not_of(' ') == std::string::npos) {
+                std::fprintf(stderr, "logic_bench: %s: the miss %s has no reason\n", path.c_str(), name.c_str());
+                return 2;
+            }
+            misses[name] = reason;
+        }
+    }
+    std::set<std::string> seen;
 
     const auto run = [&](const std::string& name, const std::function<void(Case&)>& body) {
         Case c(name);
@@ -966,8 +997,17 @@ int main(int argc, char** argv)
         } catch (const std::exception& error) {
             c.check(false, std::string("stopped: ") + error.what());
         }
-        c.report();
-        failures += c.failures();
+        const bool listed = misses.count(name) > 0;
+        seen.insert(name);
+        c.report(listed);
+        if (!listed)
+            failures += c.failures();
+        else if (c.failures() > 0)
+            listed_failures += c.failures();
+        else {
+            std::printf("case %s FAIL: listed as a miss but passes, so its row in logic_misses.txt must go\n", name.c_str());
+            ++failures;
+        }
     };
 
     for (const char* corner : {"typ", "slow", "fast"})
@@ -996,6 +1036,12 @@ int main(int argc, char** argv)
         supply_step(c, high, files.get("model_supply_low.txt"));
     });
 
+    for (const auto& [name, reason] : misses)
+        if (!seen.count(name)) {
+            std::printf("case %s FAIL: listed as a miss, but the bench has no such case\n", name.c_str());
+            ++failures;
+        }
+    std::printf("listed_misses = %d\n", listed_failures);
     std::printf("failures = %d\n", failures);
     if (unusable)
         std::fprintf(stderr, "logic_bench: a parameter file in %s is missing or unusable\n", folder.c_str());

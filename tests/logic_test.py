@@ -81,6 +81,21 @@ def bench_inputs_missing_or_garbled():
         expect_error(logic.logic_bench, folder)
 
 
+def listed_misses():
+    # a listed case that passes, or one the bench does not have, counts as a failure; a miss needs a reason
+    import shutil
+    with tempfile.TemporaryDirectory() as folder:
+        for path in (ROOT / "tests" / "cases").glob("model_*.txt"):
+            shutil.copy(path, folder)
+        misses = pathlib.Path(folder) / "logic_misses.txt"
+        misses.write_text("supply_step  known\nbad_modulus  listed, but it passes\nno_such_case  listed\n")
+        assert logic.logic_bench(folder) == 2
+        misses.write_text("supply_step\n")
+        expect_error(logic.logic_bench, folder)
+        misses.unlink()
+        expect_error(logic.logic_bench, folder)
+
+
 def missing_icarus():
     with tempfile.TemporaryDirectory() as empty:
         saved = os.environ["PATH"]
@@ -96,7 +111,7 @@ def missing_icarus():
 
 
 def main():
-    tests = [clean_logic, undriven_output, band_without_reset, broken_source, garbled_output, failures_parsed,
+    tests = [clean_logic, undriven_output, band_without_reset, broken_source, garbled_output, failures_parsed, listed_misses,
              bench_inputs_missing_or_garbled, missing_icarus]
     failed = 0
     for test in tests:

@@ -154,7 +154,25 @@ is the make target `loop-whole` (`make loop-whole CORNER=slow`). It is run once
 at each corner outside CI and recorded here. Row lock at a corner stands only
 while this run locks there too.
 
-WHOLE_RUNS_TABLE
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| chosen band | 3 | 1 | 7 |
+| preset vctl (V) | 0.4480 | 0.4859 | 0.3978 |
+| Kvco at the lock point (MHz/V) | -1475.8 | -1557.1 | -1218.0 |
+| phase error at the step (ps) | 1001.4 | 927.4 | 1001.0 |
+| largest error, last 16 cycles (ps) | 30.58 | 45.31 | 47.85 |
+| spread of the error, last 16 cycles (ps) | 0.88 | 4.59 | 7.63 |
+| fout, last 16 cycles (MHz) | 1000.0031 | 1000.0155 | 999.9781 |
+| duty at clk_out (%) | 50.49 | 50.90 | 49.74 |
+| vctl ripple at 50 MHz (mV) | 0.0227 | 0.0265 | 0.0406 |
+| spur (dBc) | -69.49 | -67.67 | -66.12 |
+| power (mW) | 2.241 | 1.805 | 2.899 |
+| locked | 1 | 1 | 1 |
+| CPU of the closed run (s) | 4671 | 4331 | 4827 |
+
+These runs were made on the present ring and corrector's supply, before the corrector's duty loop was
+damped (a change inside the corrector, which no longer moves the ring). Every one locks, so row lock stands at
+every corner. At slow the drift of the first loop is gone: the error ends at -45 ps with a spread of 4.6 ps.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
 
