@@ -29,8 +29,8 @@ WORKERS = 2
 
 # time step and measurement
 STEPS_PER_CYCLE = 50
-# single periods beat by about 0.2% against the time step, so a window spans five of them
-MEASURE_CYCLES = 5
+# single periods beat by about 0.2% against the time step, so a window spans ten of them
+MEASURE_CYCLES = 10
 RETRY_LIMIT = 5e-4
 SETTLE_LIMIT = 1e-3
 LEVEL_TOLERANCE = 1e-3
