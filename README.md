@@ -47,13 +47,13 @@ are listed in `signoff/pending`.
 | range_low (MHz) | ≤ 500 | 220.8 | 193.7 | 286.1 | met | vco |
 | range_high (MHz) | ≥ 1000 | 2029 | 1632 | 2598 | met on the schematic | vco |
 | band_overlap (%) | ≥ 10 | 85.1 | 77.0 | 90.0 | met | vco |
-| bandwidth_low (MHz) | ≥ 0.5 | 1.32 | 1.39 | 1.20 | met | model |
-| bandwidth_high (MHz) | ≤ 2 | 1.56 | 1.74 | 1.62 | met | model |
-| peaking (dB) | ≤ 1.5 | 0.74 | 0.60 | 0.96 | met | model |
-| jitter (ps, estimate) | ≤ 12 | 13.9 | 16.8 | 11.3 | unmet (listed) | model |
+| bandwidth_low (MHz) | ≥ 0.5 | 1.32 | 1.45 | 1.19 | met | model |
+| bandwidth_high (MHz) | ≤ 2 | 1.56 | 1.84 | 1.62 | met | model |
+| peaking (dB) | ≤ 1.5 | 0.74 | 0.62 | 0.96 | met | model |
+| jitter (ps, estimate) | ≤ 12 | 13.9 | 17.2 | 11.2 | unmet (listed) | model |
 | lock_time (µs) | ≤ 15 | 7.92 | 7.98 | 7.16 | met | model |
 | holdover (%, stretch) | ≤ 2 | 0.006 | 0.006 | 0.012 | met | model |
-| area (µm², estimate) | reported | 44 393 | | | | model |
+| area (µm², estimate) | reported | 43 409 | | | | model |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
 | lock | locked = 1 | 1 | 1 | 1 | see the whole runs | two-run |
 | model_agreement (%) | ≤ 20 | 1.61 | 2.57 | 0.69 | met | two-run and model |
@@ -77,23 +77,29 @@ holds:
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | met | pump |
 
-The figures above come from hand runs of the benches at this revision, with
-the commands that sign-off runs: the vco, model, loop and dcc benches at each
-corner, and the dcc bench's ten mismatch samples at typ through
-`signoff sim`. The gate, divider and pump figures come from an earlier
-revision whose circuits of those blocks are unchanged. The CI run of this
-revision prints every figure again (`build/signoff/enaclk/`).
+The model figures come from the model bench's parameter files in `tests/cases/`,
+run through `enaclk_model figures`: `model_slow.txt` was made by the model bench at
+this revision, `model_typ.txt` and `model_fast.txt` by the same bench one change
+earlier, before C2 carried the loads on vctl (0.23 pF beside the filter's 0.40 pF,
+which raised bw_max at slow from 1.74 to 1.84 MHz). The vco, loop and dcc figures
+come from hand runs of those benches with the commands that sign-off runs, and the
+dcc bench's ten mismatch samples at typ from `signoff sim`. The gate, divider and
+pump figures come from an earlier revision whose circuits of those blocks are
+unchanged. The CI run of a revision prints every figure again
+(`build/signoff/enaclk/`).
 
-The model's jitter shares at the worst lock point (model bench, estimates):
+The model's jitter shares at the worst lock point (model, estimates from the noise
+bench, ps):
 
 | Source | typ | slow | fast |
 |---|---|---|---|
-| bias and mirrors into the ring | 11.8 | 13.9 | 9.6 |
-| ring's own stages | see model output | 15.1 | 3.1 |
-| filter resistor R1 | | 6.3 | 4.3 |
-| ring's Rs and control device | | 2.7 | 2.0 |
-| pump | | 2.7 | 1.4 |
-| reference buffer and divider | | under 0.1 | under 0.1 |
+| bias and mirrors into the ring | 11.8 | 14.3 | 9.6 |
+| filter resistor R1 | 5.3 | 6.3 | 4.3 |
+| ring's own stages | 3.9 | 5.6 | 3.1 |
+| ring's Rs and control device | 2.7 | 3.5 | 2.0 |
+| pump | 2.0 | 2.7 | 1.4 |
+| reference buffer and divider | under 0.1 | under 0.1 | under 0.1 |
+| root-sum-square | 13.9 | 17.2 | 11.2 |
 
 ![phase noise by source at typ](doc/plots/phase_noise_typ.png)
 
@@ -239,7 +245,18 @@ Longer runs, recorded outside CI:
 `make loop`, `make vco` and `make bench-NAME` run one bench at `CORNER`
 outside sign-off.
 
-CI_TIME
+### CI time
+
+A rehearsal of `.ci/run` on a clean clone of this revision (8 cores, CI=true, an
+empty HOME) was started at the end of the session that made it; its time was not
+recorded before the session ended. The parts that set it, from the hand runs above
+(CPU a run): the loop bench 1045 to 1153 s a corner, the model bench about 25
+minutes a corner, the vco bench about 10 to 20 minutes a corner with its ten-period
+windows, the dcc bench 92 to 124 s a run over 13 runs, so CI's total CPU is about
+three hours, over the aim of 90 minutes; on 8 cores it is expected to take more
+than an hour. The planted fault of the model (`vco_rs_swapped`) runs only with
+`signoff run --release`, since it reruns the model bench at every corner. Cutting
+the curve measurement's cost is the next step.
 
 ## Layout of the project
 
