@@ -255,7 +255,8 @@ minutes a corner, the vco bench about 10 to 20 minutes a corner with its ten-per
 windows, the dcc bench 92 to 124 s a run over 13 runs, so CI's total CPU is about
 three hours, over the aim of 90 minutes; on 8 cores it is expected to take more
 than an hour. The planted fault of the model (`vco_rs_swapped`) runs only with
-`signoff run --release`, since it reruns the model bench at every corner. Cutting
+`signoff run --release`, since it reruns the model bench at every corner; it has
+not been run at this revision, so whether it is caught is not shown yet. Cutting
 the curve measurement's cost is the next step.
 
 ## Layout of the project
