@@ -247,14 +247,15 @@ outside sign-off.
 
 ### CI time
 
-A rehearsal of `.ci/run` on a clean clone of this revision (8 cores, CI=true, an
-empty HOME) was started at the end of the session that made it; its time was not
-recorded before the session ended. The parts that set it, from the hand runs above
-(CPU a run): the loop bench 1045 to 1153 s a corner, the model bench about 25
-minutes a corner, the vco bench about 10 to 20 minutes a corner with its ten-period
-windows, the dcc bench 92 to 124 s a run over 13 runs, so CI's total CPU is about
-three hours, over the aim of 90 minutes; on 8 cores it is expected to take more
-than an hour. The planted fault of the model (`vco_rs_swapped`) runs only with
+A rehearsal of `.ci/run` on a clean clone of this revision's benches and circuits
+(8 cores, CI=true, an empty HOME) took 44 minutes 44 seconds of wall time and 329
+minutes of user CPU (`time bash .ci/run`), and ended SIGNOFF OPEN for both
+configurations. That is well over the aim of 30 minutes on 8 cores and 90 minutes of
+CPU, and on a machine of 2 cores it would not finish within two hours. The CPU goes
+mostly to the tuning curves, which the vco, model and loop benches each measure for
+themselves: in that run the model bench took 2105 to 2933 s a corner, the loop
+bench 1448 to 1720 s, the vco bench 809 to 905 s, and the dcc bench about 115 s a
+run over 13 runs. The planted fault of the model (`vco_rs_swapped`) runs only with
 `signoff run --release`, since it reruns the model bench at every corner; it has
 not been run at this revision, so whether it is caught is not shown yet. Cutting
 the curve measurement's cost is the next step.
