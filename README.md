@@ -55,7 +55,7 @@ are listed in `signoff/pending`.
 | holdover (%, stretch) | ≤ 2 | 0.006 | 0.006 | 0.012 | met | model |
 | area (µm², estimate) | reported | 43 409 | | | | model |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
-| lock | locked = 1 | 1 | 1 | 1 | see the whole runs | two-run |
+| lock | locked = 1 | 1 | 1 | 1 | met, and the recorded whole runs lock too | two-run |
 | model_agreement (%) | ≤ 20 | 1.61 | 2.57 | 0.69 | met | two-run and model |
 | spur (dBc) | ≤ -35 | -60.7 | -60.6 | -70.6 | met | two-run, cycles in lock on transistors |
 | power (mW) | ≤ 15 | 2.24 | | | met | two-run, cycles in lock on transistors |
