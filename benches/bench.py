@@ -18,9 +18,9 @@ def window(vdd, points=5):
     return [FAST_END + (slow - FAST_END) * i / (points - 1) for i in range(points)]
 
 
-def setup(corner, folder, name, netlist=None, vdd=None):
+def setup(corner, folder, name, netlist=None, vdd=None, temp=None):
     """Header, cell netlist, work folder and supply: from sign-off's environment, else from the named corner,
-    whose supply vdd may replace by hand."""
+    whose supply vdd and temperature temp may replace by hand."""
     if os.environ.get("SIGNOFF_HEADER"):
         for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
             if not os.environ.get(key):
@@ -34,6 +34,8 @@ def setup(corner, folder, name, netlist=None, vdd=None):
     chosen = dict(table[corner])
     if vdd is not None:
         chosen["vdd"] = vdd
+    if temp is not None:
+        chosen["temp"] = temp
     work = pathlib.Path(folder).resolve() if folder else ROOT / "build" / "run" / name / corner
     work.mkdir(parents=True, exist_ok=True)
     (work / "header.spice").write_text(run.header(chosen, 1))

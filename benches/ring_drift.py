@@ -37,22 +37,15 @@ def main():
     parser.add_argument("--s", type=float, default=0.52, help="largest slow-to-fast ratio of a band (vco bench)")
     args = parser.parse_args()
 
-    corners = run.corner_table()
     table = {}
     for name in ("typ", "slow", "fast"):
         for temp in (COLD, HOT):
-            corner = dict(corners[name], temp=temp)
-            folder = pathlib_folder(args.dir, f"{name}_{temp}")
-            (folder / "header.spice").write_text(run.header(corner, 1))
-            (folder / ".spiceinit").write_text(run.spiceinit())
-            cells = folder / "cells.spice"
-            cells.write_text("".join(f".include {path}\n" for path in sorted((bench.ROOT / "circuits").glob("*.spice"))
-                                     if path.name != "enaclk.spice"))
-            environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-            vdd = float(corner["vdd"])
+            header, cells, folder, vdd = bench.setup(name, pathlib.Path(args.dir) / f"{name}_{temp}", "ring_drift",
+                                                     temp=temp)
+            process = run.corner_table()[name]["process"]
             points = vco.window_points(vdd, 3)
-            for band, vctl, freq in vco.curves(folder / "header.spice", cells, folder, [BAND], points, vdd, environment):
-                table.setdefault((corner["process"], points.index(vctl)), {})[temp] = freq
+            for band, vctl, freq in vco.curves(header, cells, folder, [BAND], points, vdd, dict(os.environ)):
+                table.setdefault((process, points.index(vctl)), {})[temp] = freq
                 print(f"freq_{name}_{temp}c_point{points.index(vctl)}_mhz = {freq / 1e6:.2f}")
 
     spread = drift(table)
@@ -63,12 +56,6 @@ def main():
     print(f"drift_max_pct = {100 * worst:.2f}")
     print(f"search_low = {low:.4f}")
     print(f"search_high = {high:.4f}")
-
-
-def pathlib_folder(root, name):
-    folder = pathlib.Path(root) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 if __name__ == "__main__":
