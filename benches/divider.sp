@@ -50,7 +50,7 @@ foreach ghz 2 1
     let nseg = 3
     let tstop = 192*tc
   end
-  let tmax = tc/50
+  let tmax = tc/30
   tran $&tmax $&tstop 0 $&tmax
   compose tdlist values 10 100 150 208 274 348 430
   compose mlist values 10 5 6 7 8 9 10

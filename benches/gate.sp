@@ -352,7 +352,7 @@ foreach mhz 1000 500
   save v(out_en) v(out_rs) v(out_pa) v(out_pb) v(out_pc)
   save v(closed_en) v(closed_rs) v(closed_pa) v(closed_pb) v(closed_pc)
   save v(xpa.clr) v(xpb.clr) v(xpc.clr)
-  let step = p/100
+  let step = p/50
   let stop = 134*p
   tran $&step $&stop
   wrdata gate_$mhz v(ck_en) v(out_en) v(out_rs) v(out_pa) v(out_pb) v(out_pc) v(closed_en) v(closed_rs)

@@ -43,6 +43,11 @@ WARM = 37e-9
 # model records: the chosen band's curve in 25 mV steps, where a straight segment stays within 0.02%
 # of the ring between its ends, and the pump over the window
 CURVE_POINTS = 11
+# the curve that the settling run's ring follows: LOCAL_POINTS of the grid around the lock point, at
+# the transistor run's step (20 ps is 50 steps a period at 1 GHz)
+LOCAL_POINTS = 5
+CURVE_STEPS_PER_CYCLE = 50
+SLOW_SHARE = 0.45
 TABLE_POINTS = 9
 
 # blocks whose state the settling run hands on, and the nets between them
@@ -182,14 +187,16 @@ def edges(waves, signal, level, start=None, stop=None):
 
 def search_band(header, netlist, folder, vdd):
     """The band search of the logic: MSB first, a bit stays set if the band still runs at least
-    the margin above N*fref at the window's fast end."""
+    the margin above N*fref at the window's fast end. Returns the band and its fast-end frequency."""
     import vco
     threshold = (1 + MARGIN) * N * FREF
     code = 0
+    fast = {}
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
         (_, _, freq), = vco.curves(header, netlist, folder / f"search{bit}", [trial], [bench.FAST_END], vdd)
         print(f"search_band{trial:02d}_mhz = {freq / 1e6:.1f}")
+        fast[trial] = freq
         if freq >= threshold:
             code = trial
 
@@ -199,7 +206,61 @@ def search_band(header, netlist, folder, vdd):
         print(f"search_band00_mhz = {freq / 1e6:.1f}")
         if freq < threshold:
             sys.exit(f"loop: band 0 runs {freq / 1e6:.0f} MHz at the window's fast end, under the search threshold")
-    return code
+        fast[0] = freq
+    return code, fast[code]
+
+
+def grid_guess(fast_hz, target, grid, count):
+    """Indices of count neighbouring grid points centred where a straight curve from fast_hz at the
+    grid's fast end to SLOW_SHARE of it at the slow end crosses target."""
+    share = min(max((1 - target / fast_hz) / (1 - SLOW_SHARE), 0.0), 1.0)
+    centre = round(share * (len(grid) - 1))
+    first = min(max(centre - count // 2, 0), len(grid) - count)
+    return list(range(first, first + count))
+
+
+def grid_extension(table, target, grid, measured, count=2):
+    """Grid indices to add when the measured points do not straddle target: count more past the end
+    that the target lies beyond; [] when they straddle it, None when the grid has no more there."""
+    freqs = [freq for _, _, freq in sorted(table, key=lambda row: row[1])]
+    if freqs[0] >= target >= freqs[-1]:
+        return []
+    if freqs[-1] > target:
+        more = [index for index in range(max(measured) + 1, len(grid))][:count]
+    else:
+        more = [index for index in range(min(measured) - 1, -1, -1)][:count]
+    return more or None
+
+
+def local_curve(header, netlist, folder, vdd, band, fast_hz):
+    """The band's curve at LOCAL_POINTS neighbouring points of the CURVE_POINTS grid around its lock
+    point, guessed from its fast-end frequency, and extended along the grid until the points straddle
+    N * fref, with the window's ends. Each point runs at the step that the transistor run uses."""
+    import vco
+    target = N * FREF
+    grid = bench.window(vdd, CURVE_POINTS)
+    chosen = grid_guess(fast_hz, target, grid, LOCAL_POINTS)
+    guess = vco.ends_guess([(band, grid[0], fast_hz), (band, grid[-1], SLOW_SHARE * fast_hz)])
+    measured, table = set(), []
+    for attempt in range(len(grid)):
+        todo = [index for index in chosen if index not in measured]
+        table += vco.curves(header, netlist, folder / f"curve{attempt}", [band], [grid[i] for i in todo], vdd,
+                            steps_per_cycle=CURVE_STEPS_PER_CYCLE, guess=guess)
+        measured |= set(todo)
+        more = grid_extension(table, target, grid, measured)
+        if more is None:
+            break
+        if more:
+            chosen = more
+            continue
+
+        # the model's parameter file holds curves that span the window
+        ends = [index for index in (0, len(grid) - 1) if index not in measured]
+        if ends:
+            table += vco.curves(header, netlist, folder / "curve_ends", [band], [grid[i] for i in ends], vdd,
+                                steps_per_cycle=CURVE_STEPS_PER_CYCLE, guess=guess)
+        return sorted(table, key=lambda row: row[1])
+    sys.exit(f"loop: band {band} does not reach {target / 1e6:.0f} MHz inside the control window")
 
 
 def lock_point(curve, band, target):
@@ -889,10 +950,9 @@ def main():
             sys.exit("loop: --preset needs --whole, since the settling run needs the measured curve")
         band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
     else:
-        band = search_band(header, netlist, folder, vdd)
+        band, fast_hz = search_band(header, netlist, folder, vdd)
         clock.lap("search")
-        curve = vco.curves(header, netlist, folder / "curve", [band], bench.window(vdd, CURVE_POINTS), vdd,
-                           passes="ends")
+        curve = local_curve(header, netlist, folder, vdd, band, fast_hz)
         clock.lap("curve")
         vctl, kvco = lock_point(curve, band, N * FREF)
     print(f"band = {band}")

@@ -25,6 +25,14 @@ N_CASE = 20
 MARGIN = 5
 CURVE_POINTS = 5
 SWEEP_POINTS = 11
+# Every band's curve is one tuned current into that band's load, so between two bands the curves
+# share their shape once scaled to their own ends: from the outer two of the three bands whose inner
+# points are measured, the middle one's are predicted within 0.02% (typ), 0.17% (slow) and 0.04%
+# (fast) in frequency, and its gain within 0.4, 0.8 and 0.5% (the CI rehearsal's model bench, every
+# choosable band measured). The bench measures the slowest, middle and fastest choosable band, takes the
+# others' inner points from the two measured bands either side, and fails when the middle band's own
+# prediction from the outer two misses by more than SHAPE_LIMIT.
+SHAPE_LIMIT = 5e-3
 WORKERS = 2
 
 # filter
@@ -363,6 +371,56 @@ def choosable_bands(table, margin=MARGIN):
     return sorted(bands)
 
 
+def reference_bands(chosen):
+    """The slowest, middle and fastest of the choosable bands, whose inner points are measured."""
+    chosen = sorted(chosen)
+    return sorted({chosen[0], chosen[len(chosen) // 2], chosen[-1]})
+
+
+def band_curve(table, band):
+    points = sorted((vctl, freq) for b, vctl, freq in table if b == band)
+    if len(points) < 2:
+        raise BenchError(f"band {band} has no curve across the window")
+    return points
+
+
+def shape(table, band):
+    """A measured band's inner points as shares of its span: 1 at the window's fast end, 0 at its slow end."""
+    points = band_curve(table, band)
+    fast, slow = points[0][1], points[-1][1]
+    if len(points) < 3 or fast == slow:
+        raise BenchError(f"band {band} has no inner points to give a shape")
+    return {vctl: (freq - slow) / (fast - slow) for vctl, freq in points[1:-1]}
+
+
+def transferred(table, band, references):
+    """Inner points of band from the shapes of the nearest references either side, blended linearly in
+    the band code and scaled to the band's own measured ends."""
+    lower = [ref for ref in references if ref <= band]
+    upper = [ref for ref in references if ref >= band]
+    if not lower or not upper:
+        raise BenchError(f"band {band} lies outside the measured bands {references}")
+    lower, upper = max(lower), min(upper)
+    share = 0.0 if upper == lower else (band - lower) / (upper - lower)
+    low_shape, up_shape = shape(table, lower), shape(table, upper)
+    if set(low_shape) != set(up_shape):
+        raise BenchError(f"bands {lower} and {upper} were measured at different points")
+    (_, fast), (_, slow) = band_curve(table, band)[0], band_curve(table, band)[-1]
+    return [(band, vctl, slow + (fast - slow) * ((1 - share) * low_shape[vctl] + share * up_shape[vctl]))
+            for vctl in sorted(low_shape)]
+
+
+def shape_error(table, references):
+    """Largest relative error of the middle reference's measured inner points against their prediction
+    from the outer references alone; None with fewer than three references."""
+    if len(references) < 3:
+        return None
+    middle = references[len(references) // 2]
+    predicted = transferred(table, middle, [references[0], references[-1]])
+    measured = dict(band_curve(table, middle))
+    return max(abs(freq / measured[vctl] - 1) for _, vctl, freq in predicted)
+
+
 def lock_point(table, band, target):
     points = sorted((vctl, freq) for b, vctl, freq in table if b == band)
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
@@ -520,7 +578,8 @@ def measure_divider(folder, header, netlist, vdd, environment):
     return trigger_delay(runs)
 
 
-def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values, precharge, noise_lines):
+def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values, precharge, noise_lines,
+                    shapes=None):
     low, high = vco.window(vdd)
     level, source, sink, leak = pump
     fast, mid, taus = precharge
@@ -534,6 +593,13 @@ def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values
         "# ring curves, each point started settled from the operating point at its control: every band at the",
         f"# window's ends, and {CURVE_POINTS} points for each band that the search can leave at some N",
     ]
+    if shapes:
+        references, miss = shapes
+        lines.append(f"# inner points measured on bands {', '.join(map(str, references))}; every other band's from the shapes "
+                     "of the measured bands either side, scaled to its own ends")
+        if miss is not None:
+            lines.append(f"# band {references[1]}'s inner points predicted from bands {references[0]} and "
+                         f"{references[-1]} alone miss by at most {100 * miss:.3f}%")
     lines += [f"curve {band} {vctl:.4f} {freq:.6e}" for band, vctl, freq in sorted(curves)]
     lines += ["", "# pump driven from kit buffers, biased by the bias block"]
     lines += [f"pump {v:.4f} {a:.6e} {b:.6e}" for v, a, b in zip(level, source, sink)]
@@ -599,10 +665,20 @@ def main():
         curves = vco.curves(header, netlist, folder / "curves", vco.BANDS, [low, high], vdd, environment, details)
         vco.write_settling(folder / "curves" / "settling.csv", details)
         chosen = choosable_bands(curves)
-        curves += vco.curves(header, netlist, folder / "curves_inner", chosen,
-                             vco.window_points(vdd, CURVE_POINTS)[1:-1], vdd, environment, inner_details)
+        references = reference_bands(chosen)
+        curves += vco.curves(header, netlist, folder / "curves_inner", references,
+                             vco.window_points(vdd, CURVE_POINTS)[1:-1], vdd, environment, inner_details,
+                             guess=vco.ends_guess(curves))
         vco.write_settling(folder / "curves_inner" / "settling.csv", inner_details)
         details.update({f"inner{band}": item for band, item in inner_details.items()})
+        miss = shape_error(curves, references)
+        if miss is not None and miss > SHAPE_LIMIT:
+            raise BenchError(f"band {references[1]}'s inner points miss their prediction from bands "
+                             f"{references[0]} and {references[-1]} by {100 * miss:.2f}%, over {100 * SHAPE_LIMIT:g}%")
+        measured = [(b, v, f) for b, v, f in curves]
+        for band in chosen:
+            if band not in references:
+                curves += transferred(measured, band, references)
         band = search_band(curves)
         vctl = lock_point(curves, band, N_CASE * FREF)
         pump = measure_pump(folder / "pump", header, netlist, vdd, band, environment)
@@ -624,7 +700,7 @@ def main():
 
         params = folder / "model_params.txt"
         params.write_text(parameter_lines(corner, vdd, temp, curves, pump, blocks["pfd"], blocks["divider"],
-                                          blocks["filter"], blocks["precharge"], noise_lines))
+                                          blocks["filter"], blocks["precharge"], noise_lines, (references, miss)))
         area = active_area(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))
                            if path.name != "enaclk.spice")
     except vco.BenchError as error:
@@ -642,6 +718,9 @@ def main():
     print(f"band_case = {band}")
     print(f"vctl_case_v = {vctl:.4f}")
     print(f"settle_pct = {100 * max(item['settle'] for item in details.values()):.4g}")
+    print(f"inner_bands = {' '.join(map(str, references))}")
+    if miss is not None:
+        print(f"shape_miss_pct = {100 * miss:.4g}")
     print(f"pump_source_ua = {source[centre] * 1e6:.4g}")
     print(f"pump_sink_ua = {sink[centre] * 1e6:.4g}")
     print(f"leak_max_na = {np.max(np.abs(leak)) * 1e9:.4g}")

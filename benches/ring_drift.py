@@ -24,6 +24,14 @@ def drift(table):
     return result
 
 
+def worst_by_point(spread):
+    """The largest drift over the processes at each point of the window."""
+    result = {}
+    for (_, point), value in spread.items():
+        result[point] = max(value, result.get(point, 0.0))
+    return result
+
+
 def search_holds(d, r, s, m=MARGIN, q=RESOLUTION):
     """The plan's two conditions for a band chosen at the window's fast end to hold its lock point at any
     later temperature: (1 + m - q)(1 - d) >= 1 and (1 + m + q) r s (1 + d) <= 1."""
@@ -51,6 +59,12 @@ def main():
     spread = drift(table)
     for (process, point), value in sorted(spread.items()):
         print(f"drift_{process}_point{point}_pct = {100 * value:.2f}")
+    # the lock point can sit anywhere in the window once the temperature has moved, so each point
+    # of the window gets the plan's two conditions with its own drift
+    for point, value in sorted(worst_by_point(spread).items()):
+        low, high = search_holds(value, args.r, args.s)
+        print(f"search_low_point{point} = {low:.4f}")
+        print(f"search_high_point{point} = {high:.4f}")
     worst = max(spread.values())
     low, high = search_holds(worst, args.r, args.s)
     print(f"drift_max_pct = {100 * worst:.2f}")

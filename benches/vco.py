@@ -27,8 +27,12 @@ LOCK_LOW_MHZ = 500.0
 LOCK_HIGH_MHZ = 1000.0
 WORKERS = 2
 
-# time step and measurement
-STEPS_PER_CYCLE = 50
+# time step and measurement. At 30 steps a period every frequency
+# sat 0.08% under 50 steps' (band 0 at the fast end, band 8 in the middle and band 15 at the slow end at
+# typ, by hand on this ring), and two adjacent windows of ten periods already differed by up to 0.08%
+# on points that had settled, over the retry limit. The loop bench, whose curve must match its own
+# transistor run, asks for 50.
+STEPS_PER_CYCLE = 40
 # single periods beat by about 0.2% against the time step, so a window spans ten of them
 MEASURE_CYCLES = 10
 RETRY_LIMIT = 5e-4
@@ -38,11 +42,14 @@ BAND_TOLERANCE = 0.1
 
 # Every point starts from the operating point at its own vctl, where the ring is still and vring
 # sits above its running level. The frequency then settles with a tail of about 9 ns at the
-# window's slow end on band 0 at typ, much slower than the tuned mirror alone, so the settling
-# check compares the last window with one a whole tail earlier rather than with its neighbour.
+# window's slow end on band 0 at typ (0.14% off after 12 ns, 0.035% after 23 ns), 4.5 ns at its
+# fast end, and well within the first window at band 8 and band 15. A point is measured two tails
+# after its start, in two adjacent windows: one window spans at least 10 periods, 1.1 tails at
+# band 0's fast end and more elsewhere, so a tail still running shows in their difference.
 TAU_FAST = 4.5e-9
 TAU_SLOW = 9e-9
-START_TAUS = 3.0
+START_TAUS = 2.0
+GAP_TAUS = 0.0
 RETRY_SCALE = 2.0
 ATTEMPTS = 4
 
@@ -69,6 +76,20 @@ def window(vdd):
 def window_points(vdd, count=POINTS):
     low, high = window(vdd)
     return [round(float(v), 4) for v in np.linspace(low, high, count)]
+
+
+def ends_guess(table):
+    """A guess from measured points: each band's frequency straight between its nearest measured points."""
+    bands = {}
+    for band, vctl, freq in table:
+        bands.setdefault(band, []).append((vctl, freq))
+
+    def guess(band, vctl):
+        if band not in bands:
+            raise BenchError(f"no measured point of band {band} to guess from")
+        known = sorted(bands[band])
+        return float(np.interp(vctl, [v for v, _ in known], [f for _, f in known]))
+    return guess
 
 
 def window_share(level, low, high):
@@ -105,12 +126,13 @@ class Point:
     """One (band, vctl) transient: time step from step_hz, a start of start seconds, then at least
     a window of MEASURE_CYCLES periods at length_hz and another one gap earlier."""
 
-    def __init__(self, band, vctl, step_hz, length_hz, low, high, scale=1.0):
+    def __init__(self, band, vctl, step_hz, length_hz, low, high, scale=1.0, steps_per_cycle=STEPS_PER_CYCLE):
         self.band, self.vctl = band, float(vctl)
-        self.step = 1 / (step_hz * GUESS_MARGIN * STEPS_PER_CYCLE)
+        self.steps_per_cycle = steps_per_cycle
+        self.step = 1 / (step_hz * GUESS_MARGIN * steps_per_cycle)
         tau = TAU_FAST + (TAU_SLOW - TAU_FAST) * window_share(self.vctl, low, high)
         self.start = scale * START_TAUS * tau
-        self.gap = tau
+        self.gap = GAP_TAUS * tau
         # the early window must fit between the start and the gap before the late one, whatever the phase
         # of the last edge, so two windows and two spare periods follow the start and the gap
         self.stop = self.start + self.gap + GUESS_MARGIN * (2 * MEASURE_CYCLES + 2) / length_hz
@@ -248,9 +270,9 @@ def edge_times(data, level):
 
 def windows(edges, start, gap):
     """Frequencies of the window of MEASURE_CYCLES periods that ends the run and of the one that
-    ends gap earlier, or None when the run holds no such pair after start."""
+    ends gap before it begins (adjacent for gap 0), or None when the run holds no such pair after start."""
     late = edges[-MEASURE_CYCLES - 1:]
-    early = edges[(edges >= start) & (edges <= late[-1] - gap)][-MEASURE_CYCLES - 1:]
+    early = edges[(edges >= start) & (edges <= late[0] - gap)][-MEASURE_CYCLES - 1:]
     if len(edges) < MEASURE_CYCLES + 1 or len(early) < MEASURE_CYCLES + 1 or early[0] < start:
         return None
     return MEASURE_CYCLES / (early[-1] - early[0]), MEASURE_CYCLES / (late[-1] - late[0])
@@ -318,14 +340,15 @@ def settle(header, netlist, folder, points, vdd, environment, label):
         cpu += used
         again = []
         for point, (freq, drift) in results.items():
-            coarse = freq * STEP_SHORTFALL > 1 / (point.step * GUESS_MARGIN * STEPS_PER_CYCLE)
+            fastest = 1 / (point.step * GUESS_MARGIN * point.steps_per_cycle)
+            coarse = freq * STEP_SHORTFALL > fastest
             short = drift is None
             slow = not short and drift > RETRY_LIMIT
             if (coarse or short or slow) and attempt < ATTEMPTS - 1:
                 scale = point.scale * RETRY_SCALE if slow else point.scale
                 length = freq / RETRY_SCALE if short else freq
-                again.append(Point(point.band, point.vctl, max(freq, 1 / (point.step * GUESS_MARGIN * STEPS_PER_CYCLE)),
-                                   length, low, high, scale))
+                again.append(Point(point.band, point.vctl, max(freq, fastest), length, low, high, scale,
+                                   point.steps_per_cycle))
                 continue
             if coarse:
                 raise BenchError(f"{point.name} ran at {freq / 1e6:.0f} MHz, too fast for its time step")
@@ -342,11 +365,13 @@ def settle(header, netlist, folder, points, vdd, environment, label):
 
 
 def curves(header, netlist, folder, bands=BANDS, vctl_points=None, vdd=None, environment=None, details=None,
-           passes="ends"):
+           passes="ends", steps_per_cycle=STEPS_PER_CYCLE, guess=None):
     """(band, vctl, freq_hz) of every band at every requested point, each from its own settled
     transient. details, when a dict, gets each band's settling error (the largest relative change
     between the last two windows of its points), fast-end frequency, start scale and CPU share.
-    passes is accepted and has no effect, since every point is settled on its own."""
+    passes is accepted and has no effect, since every point is settled on its own. steps_per_cycle sets
+    the time step against each point's guessed period; guess, a function of (band, vctl) in Hz from points
+    measured before, replaces the pilots and the default guesses."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if vdd is None:
@@ -366,13 +391,12 @@ def curves(header, netlist, folder, bands=BANDS, vctl_points=None, vdd=None, env
     cpu = 0.0
     fast_guess = Guess(FAST_GUESS_HZ, UNIT_LOAD, SLOW_SHARE_GUESS, low, high)
     slow_guess = Guess(SLOW_GUESS_HZ, UNIT_LOAD, SLOW_SHARE_GUESS, low, high)
-    guess = None
     ends = abs(points[0] - low) < 1e-6 and abs(points[-1] - high) < 1e-6
-    if len(set(bands)) >= PILOT_BANDS and ends:
+    if guess is None and len(set(bands)) >= PILOT_BANDS and ends:
         first, last = min(bands), max(bands)
-        pilots = [Point(first, low, fast_guess(first, low), slow_guess(first, low), low, high),
-                  Point(first, high, fast_guess(first, high), slow_guess(first, high), low, high),
-                  Point(last, low, fast_guess(last, low), slow_guess(last, low), low, high)]
+        pilots = [Point(first, low, fast_guess(first, low), slow_guess(first, low), low, high, 1.0, steps_per_cycle),
+                  Point(first, high, fast_guess(first, high), slow_guess(first, high), low, high, 1.0, steps_per_cycle),
+                  Point(last, low, fast_guess(last, low), slow_guess(last, low), low, high, 1.0, steps_per_cycle)]
         found, used = settle(header, netlist, folder, pilots, vdd, environment, "pilot")
         done.update(found)
         cpu += used
@@ -381,10 +405,11 @@ def curves(header, netlist, folder, bands=BANDS, vctl_points=None, vdd=None, env
     rest = [key for key in wanted if key not in done]
     if rest:
         if guess is None:
-            chosen = [Point(band, vctl, fast_guess(band, vctl), slow_guess(band, vctl), low, high)
+            chosen = [Point(band, vctl, fast_guess(band, vctl), slow_guess(band, vctl), low, high, 1.0, steps_per_cycle)
                       for band, vctl in rest]
         else:
-            chosen = [Point(band, vctl, guess(band, vctl), guess(band, vctl), low, high) for band, vctl in rest]
+            chosen = [Point(band, vctl, guess(band, vctl), guess(band, vctl), low, high, 1.0, steps_per_cycle)
+                      for band, vctl in rest]
         found, used = settle(header, netlist, folder, chosen, vdd, environment, "points")
         done.update(found)
         cpu += used

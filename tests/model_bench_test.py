@@ -96,6 +96,39 @@ def choosable():
     assert fails(model.choosable_bands, [(band, 0.25, 0.4e9) for band in range(16)])
 
 
+def curve_table(bands, bend, vctls=(0.25, 0.375, 0.5, 0.625, 0.75)):
+    """Bands whose frequency is 2 GHz / (1 + 0.2 band) times a shape with bend(band) of curvature."""
+    table = []
+    for band in bands:
+        for vctl in vctls:
+            x = (vctl - 0.25) / 0.5
+            table.append((band, vctl, 2e9 / (1 + 0.2 * band) * (1 - 0.55 * x - bend(band) * x * (1 - x))))
+    return table
+
+
+def shape_transfer():
+    # a shape whose curvature runs linearly in the band code comes back exactly between two measured bands
+    full = curve_table(range(2, 11), lambda band: 0.02 * band)
+    truth = {(band, vctl): freq for band, vctl, freq in full}
+    references = model.reference_bands([2, 3, 4, 5, 6, 7, 8, 9, 10])
+    assert references == [2, 6, 10], references
+    measured = [(b, v, f) for b, v, f in full if b in references or v in (0.25, 0.75)]
+    for order in (measured, measured[::-1]):
+        for band in (3, 5, 9):
+            for _, vctl, freq in model.transferred(order, band, references):
+                assert abs(freq / truth[(band, vctl)] - 1) < 1e-12, (band, vctl)
+        assert model.shape_error(order, references) < 1e-12
+    # the middle band bent 1% more than its neighbours: the check sees it, near the size of the bend
+    bent = [(b, v, f * (1 - 0.01 * ((v - 0.25) / 0.5) * (1 - (v - 0.25) / 0.5) * 4) if b == 6 else f)
+            for b, v, f in measured]
+    miss = model.shape_error(bent, references)
+    assert 0.005 < miss < 0.02, miss
+    assert model.shape_error(measured, [2, 10]) is None
+    # a band outside the measured ones, or measured bands without inner points, fail
+    assert fails(model.transferred, measured, 12, references)
+    assert fails(model.transferred, [row for row in measured if row[0] != 6 or row[1] in (0.25, 0.75)], 5, references)
+
+
 def crossing():
     table = [(2, 0.25, 1.2e9), (2, 0.5, 1.0e9 - 1e8), (2, 0.75, 0.6e9), (3, 0.25, 0.9e9)]
     assert abs(model.lock_point(table, 2, 1.0e9) - (0.25 + 0.25 * 0.2 / 0.3)) < 1e-12
@@ -137,7 +170,7 @@ def parameter_file():
 
 
 def main():
-    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, choosable, crossing, readers, parameter_file]
+    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, choosable, shape_transfer, crossing, readers, parameter_file]
     failed = 0
     for test in tests:
         try:

@@ -25,6 +25,13 @@ def inequality():
     assert ring_drift.search_holds(0.12, 1.30, 0.60)[0] < 1
 
 
+def worst_point():
+    # the worst process at each point, whichever comes first
+    spread = {("tt", 0): 0.03, ("ss", 0): 0.05, ("ff", 1): 0.09, ("tt", 1): 0.02}
+    for order in (spread, dict(reversed(list(spread.items())))):
+        assert ring_drift.worst_by_point(order) == {0: 0.05, 1: 0.09}
+
+
 def missing_end():
     try:
         ring_drift.drift({("tt", 0): {-40: 1e9}})
@@ -35,7 +42,7 @@ def missing_end():
 
 def main():
     failed = 0
-    tests = [spread, inequality, missing_end]
+    tests = [spread, inequality, worst_point, missing_end]
     for test in tests:
         try:
             test()

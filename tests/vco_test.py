@@ -59,6 +59,16 @@ def slow_tail():
     assert freq > 1e9 * (1 + 1e-4), f"{freq:.6g} Hz"
 
 
+def adjacent_windows():
+    # periods of 1 ns, then of 1.25 ns from the 20th edge on: the late window holds the slow periods
+    # alone and the early one ends where it begins, so they read 0.8 and 1 GHz in that order
+    edges = np.concatenate([np.arange(20) * 1e-9, 19e-9 + np.arange(1, 11) * 1.25e-9])
+    early, late = vco.windows(edges, 0.0, 0.0)
+    assert abs(early / 1e9 - 1) < 1e-9 and abs(late / 0.8e9 - 1) < 1e-9, (early, late)
+    # a start after the early window's first edge leaves no pair
+    assert vco.windows(edges, 9.5e-9, 0.0) is None
+
+
 def swapped_files():
     # a file that holds another point's vctl or band code must fail
     target = point(band=5, vctl=0.5)
@@ -160,6 +170,19 @@ def guess_fit():
     raise AssertionError("two points of one band fixed the guess")
 
 
+def measured_guess():
+    # straight between a band's measured points, in either order; a band never measured fails
+    table = [(3, HIGH, 0.6e9), (3, LOW, 1.2e9), (4, LOW, 1.0e9), (4, HIGH, 0.5e9)]
+    for order in (table, table[::-1]):
+        guess = vco.ends_guess(order)
+        assert abs(guess(3, 0.5) - 0.9e9) < 1 and abs(guess(4, LOW) - 1.0e9) < 1
+    try:
+        vco.ends_guess(table)(5, 0.5)
+    except vco.BenchError:
+        return
+    raise AssertionError("a band with no measured point was guessed")
+
+
 def deck():
     points = [point(band=0, vctl=LOW, freq=2e9), point(band=9, vctl=HIGH, freq=4e8)]
     text = vco.session_deck("header.spice", "cells.spice", points, VDD)
@@ -189,8 +212,8 @@ def range_figures():
 
 
 def main():
-    tests = [known_answer, slow_tail, swapped_files, truncated, bad_files, still_ring, unsettled_fails,
-             guess_fit, deck, range_figures]
+    tests = [known_answer, slow_tail, adjacent_windows, swapped_files, truncated, bad_files, still_ring, unsettled_fails,
+             guess_fit, measured_guess, deck, range_figures]
     failed = 0
     for test in tests:
         try:
