@@ -32,6 +32,14 @@ def worst_by_point(spread):
     return result
 
 
+def search_by_end(by_point, r, s):
+    """The first condition with the drift at the window's fast end (point 0), the second with the drift
+    at its slow end (the last point)."""
+    low, _ = search_holds(by_point[min(by_point)], r, s)
+    _, high = search_holds(by_point[max(by_point)], r, s)
+    return low, high
+
+
 def search_holds(d, r, s, m=MARGIN, q=RESOLUTION):
     """The plan's two conditions for a band chosen at the window's fast end to hold its lock point at any
     later temperature: (1 + m - q)(1 - d) >= 1 and (1 + m + q) r s (1 + d) <= 1."""
@@ -59,12 +67,12 @@ def main():
     spread = drift(table)
     for (process, point), value in sorted(spread.items()):
         print(f"drift_{process}_point{point}_pct = {100 * value:.2f}")
-    # the lock point can sit anywhere in the window once the temperature has moved, so each point
-    # of the window gets the plan's two conditions with its own drift
-    for point, value in sorted(worst_by_point(spread).items()):
-        low, high = search_holds(value, args.r, args.s)
-        print(f"search_low_point{point} = {low:.4f}")
-        print(f"search_high_point{point} = {high:.4f}")
+    # the first condition asks that the chosen band still reach up to N * fref at the window's fast end,
+    # so it takes the drift there; the second, that it still reach down to N * fref at the slow end, so it
+    # takes the drift at the slow end. The last lines take the largest drift for both.
+    low, high = search_by_end(worst_by_point(spread), args.r, args.s)
+    print(f"search_low_fast_end = {low:.4f}")
+    print(f"search_high_slow_end = {high:.4f}")
     worst = max(spread.values())
     low, high = search_holds(worst, args.r, args.s)
     print(f"drift_max_pct = {100 * worst:.2f}")

@@ -32,6 +32,14 @@ def worst_point():
         assert ring_drift.worst_by_point(order) == {0: 0.05, 1: 0.09}
 
 
+def by_end():
+    # 4% at the fast end goes to the first condition and 16% at the slow end to the second, in any order
+    for by_point in ({0: 0.04, 1: 0.09, 2: 0.16}, {2: 0.16, 1: 0.09, 0: 0.04}):
+        low, high = ring_drift.search_by_end(by_point, 1.22, 0.52)
+        assert abs(low - ring_drift.search_holds(0.04, 1.22, 0.52)[0]) < 1e-12
+        assert abs(high - ring_drift.search_holds(0.16, 1.22, 0.52)[1]) < 1e-12
+
+
 def missing_end():
     try:
         ring_drift.drift({("tt", 0): {-40: 1e9}})
@@ -42,7 +50,7 @@ def missing_end():
 
 def main():
     failed = 0
-    tests = [spread, inequality, worst_point, missing_end]
+    tests = [spread, inequality, worst_point, by_end, missing_end]
     for test in tests:
         try:
             test()
