@@ -125,3 +125,9 @@ ring-drift: meas
 ring-drift-test:
 	python3 tests/ring_drift_test.py
 unit: ring-drift-test
+
+# the ring's lag and the pump's charge tail, for the model
+.PHONY: delays-test
+delays-test:
+	python3 tests/delays_test.py
+unit: delays-test

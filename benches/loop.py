@@ -14,6 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
+import delays  # noqa: E402
 
 N = 20
 MOD = N // 2 - 5
@@ -863,9 +864,8 @@ def vctl_load(header, netlist, folder, vdd, band, vctl):
     return loads
 
 
-def model_params(header, netlist, folder, vdd, corner, curve, delay, load):
-    """The model's parameter file from the runs at this corner: the chosen band's curve, the divider
-    delay, the records of record_deck, and c2 with load, the other blocks' capacitance on vctl."""
+def record_values(header, netlist, folder, vdd):
+    """The scalars and the pump table of record_deck's run."""
     work = folder / "records"
     work.mkdir(parents=True, exist_ok=True)
     (work / "deck.sp").write_text(record_deck(header, netlist, vdd))
@@ -881,7 +881,14 @@ def model_params(header, netlist, folder, vdd, corner, curve, delay, load):
     pump = np.loadtxt(work / "pump.txt", skiprows=1, ndmin=2)
     if pump.shape != (TABLE_POINTS, 4):
         sys.exit(f"loop: the record run's pump table has shape {pump.shape}")
+    return scalars, pump
 
+
+def model_params(corner, vdd, curve, delay, load, records, delay_lines):
+    """The model's parameter file from the runs at this corner: the chosen band's curve, the divider
+    delay, the records of record_deck's run, c2 with load, the other blocks' capacitance on vctl, and
+    the lines of the ring's lag and the pump's tail."""
+    scalars, pump = dict(records[0]), records[1]
     temp = os.environ.get("SIGNOFF_TEMP") or bench.run.corner_table()[corner]["temp"]
     lines = [f"# written by benches/loop.py at {corner}: the loop bench's own runs", f"corner {corner}",
              f"vdd {vdd:g}", f"temp {temp}", f"fref {FREF:g}",
@@ -894,6 +901,7 @@ def model_params(header, netlist, folder, vdd, corner, curve, delay, load):
     lines += [f"{name} {scalars[name]:.6e}" for name in ("pfd_reset", "r1", "c1", "c2", "precharge_fast",
                                                           "precharge_mid", "precharge_tau")]
     lines.append(f"divider_delay {delay:.6e}")
+    lines += delay_lines
     return "\n".join(lines) + "\n"
 
 
@@ -1000,9 +1008,17 @@ def main():
     loads = vctl_load(header, netlist, folder, vdd, band, vctl)
     for name, value in loads.items():
         print(f"vctl_load_{name[2:]}_ff = {value * 1e15:.1f}")
-    params = folder / "loop_params.txt"
-    params.write_text(model_params(header, netlist, folder, vdd, args.corner, curve, delay, sum(loads.values())))
+    records = record_values(header, netlist, folder, vdd)
     clock.lap("records")
+    try:
+        lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl, records[0]["pfd_reset"])
+    except delays.DelayError as error:
+        sys.exit(f"loop: {error}")
+    clock.lap("delays")
+    delays.print_figures(lag, tail)
+    params = folder / "loop_params.txt"
+    params.write_text(model_params(args.corner, vdd, curve, delay, sum(loads.values()), records,
+                                   delays.records(lag, tail)))
     model_errors, g_model = run_model(params, band, vctl, errors[0], len(errors))
     clock.lap("model")
     if len(model_errors) != len(errors):

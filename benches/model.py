@@ -15,6 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
+import delays  # noqa: E402
 import run  # noqa: E402
 import vco  # noqa: E402
 
@@ -579,7 +580,7 @@ def measure_divider(folder, header, netlist, vdd, environment):
 
 
 def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values, precharge, noise_lines,
-                    shapes=None):
+                    shapes=None, delay_lines=()):
     low, high = vco.window(vdd)
     level, source, sink, leak = pump
     fast, mid, taus = precharge
@@ -617,6 +618,8 @@ def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values
               f"precharge_mid {mid:.6f}",
               f"# slower of vint's approach under pre ({taus['pre'] * 1e9:.2f} ns) and mid ({taus['mid'] * 1e9:.2f} ns)",
               f"precharge_tau {max(taus.values()):.6e}"]
+    if delay_lines:
+        lines += ["", *delay_lines]
     if noise_lines:
         lines += ["", *noise_lines]
     return "\n".join(lines) + "\n"
@@ -682,6 +685,8 @@ def main():
         band = search_band(curves)
         vctl = lock_point(curves, band, N_CASE * FREF)
         pump = measure_pump(folder / "pump", header, netlist, vdd, band, environment)
+        lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl,
+                                   sum(blocks["pfd"][:2]) / 2, environment)
 
         # the pump, the ring's control device, the pre-charge and the route load vctl beside C2
         import loop
@@ -700,12 +705,13 @@ def main():
 
         params = folder / "model_params.txt"
         params.write_text(parameter_lines(corner, vdd, temp, curves, pump, blocks["pfd"], blocks["divider"],
-                                          blocks["filter"], blocks["precharge"], noise_lines, (references, miss)))
+                                          blocks["filter"], blocks["precharge"], noise_lines, (references, miss),
+                                          delays.records(lag, tail)))
         area = active_area(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))
                            if path.name != "enaclk.spice")
     except vco.BenchError as error:
         sys.exit(f"model: {error}")
-    except BenchError as error:
+    except (BenchError, delays.DelayError) as error:
         sys.exit(f"model: {error}")
     except Exception as error:
         if type(error).__name__ != "NoiseError":
@@ -733,6 +739,7 @@ def main():
     print(f"precharge_fast_v = {fast:.4g}")
     print(f"precharge_mid_v = {mid:.4g}")
     print(f"precharge_tau_ns = {max(taus.values()) * 1e9:.4g}")
+    delays.print_figures(lag, tail)
     print(f"area_um2 = {area:.0f}")
     print("# area_um2 is an estimate from the device sizes of the schematic")
     if args.no_noise:

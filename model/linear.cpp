@@ -21,6 +21,9 @@ LinearLoop::LinearLoop(double icp, double kvco, double n, double r1, double c1, 
 LinearLoop::LinearLoop(const Params& params, const LockPoint& point)
     : LinearLoop(point.icp, point.kvco, point.n, params.r1, params.c1, params.c2)
 {
+    ring_lag = params.ring_lag;
+    tail_share = params.tail_share;
+    tail_tau = params.tail_tau;
 }
 
 complex LinearLoop::impedance(double freq) const
@@ -30,10 +33,17 @@ complex LinearLoop::impedance(double freq) const
     return (1.0 + s * r1 * c1) / (s * (c1 + c2) * (1.0 + s * r1 * series));
 }
 
+complex LinearLoop::pump(double freq) const
+{
+    return 1.0 - tail_share + tail_share / (1.0 + laplace(freq) * tail_tau);
+}
+
+complex LinearLoop::ring(double freq) const { return 1.0 / (1.0 + laplace(freq) * ring_lag); }
+
 complex LinearLoop::open(double freq) const
 {
-    // Icp/(2 pi) * Z * 2 pi Kvco / s / N
-    return icp * kvco * impedance(freq) / (laplace(freq) * n);
+    // Icp/(2 pi) * Z * 2 pi Kvco / s / N, with the pump's tail and the ring's lag
+    return icp * pump(freq) * kvco * ring(freq) * impedance(freq) / (laplace(freq) * n);
 }
 
 double LinearLoop::bandwidth() const
@@ -182,11 +192,11 @@ double output_time_psd(const Params& params, const LockPoint& point, const Noise
     case NoiseKind::timing:
         return std::norm(loop.closed(freq)) * density;
     case NoiseKind::current:
-        return std::norm(loop.kvco * loop.impedance(freq) * error / (s * fout)) * density;
+        return std::norm(loop.kvco * loop.ring(freq) * loop.impedance(freq) * error / (s * fout)) * density;
     case NoiseKind::series: {
         const double series = params.c1 * params.c2 / (params.c1 + params.c2);
         const complex divider = params.c1 / (params.c1 + params.c2) / (1.0 + s * params.r1 * series);
-        return std::norm(loop.kvco * divider * error / (s * fout)) * density;
+        return std::norm(loop.kvco * loop.ring(freq) * divider * error / (s * fout)) * density;
     }
     case NoiseKind::freq: {
         // the ring's frequency noise follows its current, so it scales with the square of the frequency

@@ -20,7 +20,7 @@ struct LockPoint {
     double icp;
 };
 
-// continuous-time loop: PFD Icp/2pi, Z(s) of R1, C1 and C2, 2 pi Kvco/s, 1/N
+// continuous-time loop: PFD Icp/2pi with the pump's tail, Z(s) of R1, C1 and C2, 2 pi Kvco/(s (1 + s lag)), 1/N
 struct LinearLoop {
     double icp;
     double kvco;
@@ -28,11 +28,17 @@ struct LinearLoop {
     double r1;
     double c1;
     double c2;
+    double ring_lag = 0;
+    double tail_share = 0;
+    double tail_tau = 0;
 
     LinearLoop(const Params& params, const LockPoint& point);
     LinearLoop(double icp, double kvco, double n, double r1, double c1, double c2);
 
     std::complex<double> impedance(double freq) const;
+    // pump current against the charge the PFD asks for, and ring frequency against vctl's, both 1 at DC
+    std::complex<double> pump(double freq) const;
+    std::complex<double> ring(double freq) const;
     std::complex<double> open(double freq) const;
     std::complex<double> closed(double freq) const { return open(freq) / (1.0 + open(freq)); }
     std::complex<double> error(double freq) const { return 1.0 / (1.0 + open(freq)); }

@@ -1,6 +1,7 @@
 #include "loop.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 
 namespace model {
@@ -18,6 +19,65 @@ int high_count(int count)
 {
     const int modulus = count / 2;
     return 2 * ((modulus + 1) / 2);
+}
+
+using Matrix = Generator;
+constexpr std::size_t order = 5;
+
+Matrix identity()
+{
+    Matrix unit{};
+    for (std::size_t i = 0; i < order; ++i)
+        unit[i][i] = 1;
+    return unit;
+}
+
+Matrix product(const Matrix& left, const Matrix& right)
+{
+    Matrix result{};
+    for (std::size_t i = 0; i < order; ++i)
+        for (std::size_t k = 0; k < order; ++k)
+            for (std::size_t j = 0; j < order; ++j)
+                result[i][j] += left[i][k] * right[k][j];
+    return result;
+}
+
+// exp(generator t) by scaling and squaring a Taylor series
+Matrix exponential(const Matrix& generator, double t)
+{
+    double norm = 0;
+    for (const auto& row : generator) {
+        double sum = 0;
+        for (double entry : row)
+            sum += std::abs(entry * t);
+        norm = std::max(norm, sum);
+    }
+    const int squarings = norm > 0.5 ? int(std::ceil(std::log2(norm / 0.5))) : 0;
+    const double scaled = t / std::ldexp(1.0, squarings);
+    Matrix term = identity();
+    Matrix sum = identity();
+    for (int k = 1; k <= 14; ++k) {
+        term = product(term, generator);
+        for (auto& row : term)
+            for (double& entry : row)
+                entry *= scaled / k;
+        for (std::size_t i = 0; i < order; ++i)
+            for (std::size_t j = 0; j < order; ++j)
+                sum[i][j] += term[i][j];
+    }
+    for (int i = 0; i < squarings; ++i)
+        sum = product(sum, sum);
+    return sum;
+}
+
+Analog propagate(const Matrix& transition, const Analog& from)
+{
+    const std::array<double, order> x = {from.vctl, from.vint, from.ring, from.tail, 1.0};
+    std::array<double, order> y{};
+    for (std::size_t i = 0; i < order; ++i)
+        for (std::size_t j = 0; j < order; ++j)
+            y[i] += transition[i][j] * x[j];
+    return {y[0], y[1], y[2], y[3]};
 }
 
 }
@@ -39,7 +99,7 @@ double Filter::relax(double from, double level, double dt, double tau)
 }
 
 Loop::Loop(const Params& params, double vctl, double vint)
-    : params_(params), filter_{params.r1, params.c1, params.c2, vctl, vint}
+    : params_(params), filter_{params.r1, params.c1, params.c2, vctl, vint}, ring_level_(vctl)
 {
     count_ = 2 * controls_.modulus;
     rise_phase_ = phase_ + count_;
@@ -52,7 +112,7 @@ double Loop::ring_at(double vctl) const
     return std::max(slowest_ring, params_.ring[std::size_t(controls_.band)](vctl));
 }
 
-double Loop::frequency() const { return ring_at(filter_.vctl); }
+double Loop::frequency() const { return ring_at(control(state())); }
 
 bool Loop::ready() const { return std::abs(filter_.vctl - params_.precharge_fast) <= ready_window; }
 
@@ -65,28 +125,83 @@ bool Loop::slot() const
            std::abs(rise_phase_ - delayed) <= slot_cycles;
 }
 
-double Loop::current() const
+double Loop::leak() const { return params_.leak(filter_.vctl); }
+
+double Loop::pump_current() const
 {
-    const double leak = params_.leak(filter_.vctl);
-    if (controls_.freeze || !controls_.bias_en)
-        return leak;
+    if (controls_.freeze || !controls_.bias_en || precharging())
+        return 0;
     double pump = 0;
     if (dn_)
         pump += params_.source(filter_.vctl);
     if (up_)
         pump -= params_.sink(filter_.vctl);
-    return leak + pump_polarity * pump;
+    return pump_polarity * pump;
 }
 
-void Loop::predict(double dt, double& vctl, double& vint) const
+Generator Loop::generator() const
 {
+    // the ring's level lags vctl, and the tail holds back its share of the pump's current
+    const double level = controls_.mid ? params_.precharge_mid : params_.precharge_fast;
+    Generator rates{};
+    const double share = params_.tail_share;
+    const double pump = pump_current();
+    if (params_.ring_lag > 0) {
+        rates[2][0] = 1 / params_.ring_lag;
+        rates[2][2] = -1 / params_.ring_lag;
+    }
+    if (share > 0) {
+        rates[3][3] = -1 / params_.tail_tau;
+        rates[3][4] = pump / params_.tail_tau;
+    }
+    if (precharging()) {
+        const double rate = 1 / params_.precharge_tau;
+        rates[0][0] = rates[1][1] = -rate;
+        rates[0][4] = rates[1][4] = rate * level;
+    } else {
+        const double conductance = 1 / params_.r1;
+        rates[0][0] = -conductance / params_.c2;
+        rates[0][1] = conductance / params_.c2;
+        rates[0][3] = share / params_.c2;
+        rates[0][4] = (leak() + (1 - share) * pump) / params_.c2;
+        rates[1][0] = conductance / params_.c1;
+        rates[1][1] = -conductance / params_.c1;
+    }
+    return rates;
+}
+
+Analog Loop::predict(double dt) const
+{
+    if (has_delays())
+        return propagate(exponential(generator(), dt), state());
+
+    // without lag or tail, vctl and vint in closed form
+    Analog next{0, 0, 0, 0};
     if (precharging()) {
         const double level = controls_.mid ? params_.precharge_mid : params_.precharge_fast;
-        vctl = Filter::relax(filter_.vctl, level, dt, params_.precharge_tau);
-        vint = Filter::relax(filter_.vint, level, dt, params_.precharge_tau);
-        return;
+        next.vctl = Filter::relax(filter_.vctl, level, dt, params_.precharge_tau);
+        next.vint = Filter::relax(filter_.vint, level, dt, params_.precharge_tau);
+    } else {
+        filter_.charge(dt, leak() + pump_current(), next.vctl, next.vint);
     }
-    filter_.charge(dt, current(), vctl, vint);
+    next.ring = next.vctl;
+    return next;
+}
+
+std::vector<Analog> Loop::samples(double dt, int panels) const
+{
+    std::vector<Analog> states;
+    const double h = dt / panels;
+    if (!has_delays()) {
+        for (int i = 0; i <= panels; ++i)
+            states.push_back(predict(i * h));
+        return states;
+    }
+    const Matrix step = exponential(generator(), h);
+    states.push_back(state());
+    for (int i = 0; i < panels; ++i)
+        states.push_back(propagate(step, states.back()));
+    return states;
 }
 
 double Loop::phase_gain(double dt) const
@@ -97,16 +212,13 @@ double Loop::phase_gain(double dt) const
     // Simpson's rule over the exact vctl of the segment
     int panels = 2 * int(std::ceil(dt / (2 * simpson_panel)));
     panels = std::max(panels, 2);
-    const double h = dt / panels;
+    const std::vector<Analog> states = samples(dt, panels);
     double sum = 0;
     for (int i = 0; i <= panels; ++i) {
-        double vctl;
-        double vint;
-        predict(i * h, vctl, vint);
         const double weight = (i == 0 || i == panels) ? 1 : (i % 2 ? 4 : 2);
-        sum += weight * ring_at(vctl);
+        sum += weight * ring_at(control(states[std::size_t(i)]));
     }
-    return sum * h / 3;
+    return sum * dt / panels / 3;
 }
 
 double Loop::time_to_phase(double need, double limit) const
@@ -126,10 +238,7 @@ double Loop::time_to_phase(double need, double limit) const
             low = guess;
         else
             high = guess;
-        double vctl;
-        double vint;
-        predict(guess, vctl, vint);
-        double next = guess + (need - gained) / std::max(ring_at(vctl), slowest_ring);
+        double next = guess + (need - gained) / std::max(ring_at(control(predict(guess))), slowest_ring);
         if (!(next > low && next < high))
             next = 0.5 * (low + high);
         if (std::abs(next - guess) < 1e-17 || high - low < 1e-17)
@@ -142,11 +251,11 @@ double Loop::time_to_phase(double need, double limit) const
 void Loop::advance(double dt)
 {
     const double gained = phase_gain(dt);
-    double vctl;
-    double vint;
-    predict(dt, vctl, vint);
-    filter_.vctl = std::clamp(vctl, 0.0, params_.vdd);
-    filter_.vint = std::clamp(vint, 0.0, params_.vdd);
+    const Analog next = predict(dt);
+    filter_.vctl = std::clamp(next.vctl, 0.0, params_.vdd);
+    filter_.vint = std::clamp(next.vint, 0.0, params_.vdd);
+    ring_level_ = params_.ring_lag > 0 ? std::clamp(next.ring, 0.0, params_.vdd) : filter_.vctl;
+    tail_ = next.tail;
     phase_ += gained;
 }
 

@@ -2,9 +2,11 @@
 
 #include "params.hpp"
 
+#include <array>
 #include <deque>
 #include <functional>
 #include <limits>
+#include <vector>
 
 namespace model {
 
@@ -42,6 +44,17 @@ struct FbEdge {
     bool rising;
 };
 
+// vctl, vint, the level that the ring's frequency follows, and the pump's delayed current
+struct Analog {
+    double vctl;
+    double vint;
+    double ring;
+    double tail;
+};
+
+// x' = A x + b over the four of Analog, held as [A b; 0 0] acting on (x, 1)
+using Generator = std::array<std::array<double, 5>, 5>;
+
 class Loop {
 public:
     Loop(const Params& params, double vctl, double vint);
@@ -70,9 +83,15 @@ public:
 
 private:
     double ring_at(double vctl) const;
-    double current() const;
+    double leak() const;
+    double pump_current() const;
     bool precharging() const { return controls_.pre || controls_.mid; }
-    void predict(double dt, double& vctl, double& vint) const;
+    bool has_delays() const { return params_.ring_lag > 0 || params_.tail_share > 0; }
+    Analog state() const { return {filter_.vctl, filter_.vint, ring_level_, tail_}; }
+    double control(const Analog& analog) const { return params_.ring_lag > 0 ? analog.ring : analog.vctl; }
+    Generator generator() const;
+    Analog predict(double dt) const;
+    std::vector<Analog> samples(double dt, int panels) const;
     double phase_gain(double dt) const;
     double time_to_phase(double need, double limit) const;
     void advance(double dt);
@@ -81,6 +100,8 @@ private:
 
     const Params& params_;
     Filter filter_;
+    double ring_level_;
+    double tail_ = 0;
     Controls controls_;
     double time_ = 0;
     double phase_ = 0;

@@ -200,6 +200,8 @@ Params parse_params(const std::string& text, const std::string& name, int only_b
     std::map<std::string, double> scalar;
     std::string corner;
     bool have_window = false;
+    bool have_lag = false;
+    bool have_tail = false;
     Params params;
     std::array<Points, band_count> curves;
     Points pump;
@@ -266,6 +268,25 @@ Params parse_params(const std::string& text, const std::string& name, int only_b
             params.noise_ring = number(line, 1);
             if (!(params.noise_ring > 0))
                 throw InputError(line.where + "noise_ring must be positive");
+        } else if (record == "ring_lag") {
+            arity(line, 1);
+            if (have_lag)
+                throw InputError(line.where + "ring_lag given twice");
+            params.ring_lag = number(line, 1);
+            if (params.ring_lag < 0)
+                throw InputError(line.where + "ring_lag cannot be negative");
+            have_lag = true;
+        } else if (record == "pump_tail") {
+            arity(line, 2);
+            if (have_tail)
+                throw InputError(line.where + "pump_tail given twice");
+            params.tail_share = number(line, 1);
+            params.tail_tau = number(line, 2);
+            if (params.tail_share < 0 || params.tail_share >= 1)
+                throw InputError(line.where + "pump_tail's share must be at least 0 and below 1");
+            if (params.tail_tau < 0 || (params.tail_share > 0 && !(params.tail_tau > 0)))
+                throw InputError(line.where + "pump_tail needs a positive time constant");
+            have_tail = true;
         } else if (record == "noise") {
             arity(line, 4);
             const std::string& source = line.fields[1];

@@ -90,6 +90,12 @@ struct Params {
     std::vector<NoiseSource> noise;
     double noise_ring = 0;
 
+    // the ring's frequency follows vctl through a first-order lag, and a share of the pump's current
+    // arrives through a first-order tail; both absent unless given
+    double ring_lag = 0;
+    double tail_share = 0;
+    double tail_tau = 0;
+
     double icp(double vctl) const { return 0.5 * (source(vctl) + sink(vctl)); }
 };
 

@@ -159,6 +159,45 @@ Params with_leak(Params params, double current)
     return params;
 }
 
+std::string file_text(const std::string& path)
+{
+    std::ifstream in(path);
+    std::stringstream content;
+    content << in.rdbuf();
+    return content.str();
+}
+
+// fb rising edges after vctl is stepped from 0.43 V to target at t = 0 through a mid preset of 0.1 ps,
+// and the ring's frequency at sample
+std::vector<double> stepped_edges(Params params, double lag, double target, double stop, double sample = 0,
+                                  double* frequency = nullptr)
+{
+    params.ring_lag = lag;
+    params.precharge_mid = target;
+    params.precharge_tau = 0.1e-12;
+    Loop loop(params, 0.43, 0.43);
+    Controls controls;
+    controls.band = 7;
+    controls.mid = true;
+    loop.apply(controls);
+
+    // the step inside a segment of its own, since Simpson's rule across it would misplace the phase
+    loop.run_to(1e-12);
+    std::vector<double> rises;
+    if (frequency) {
+        loop.run_to(sample);
+        *frequency = loop.frequency();
+    }
+    loop.run_to(stop, [&](const FbEdge& edge) {
+        if (edge.rising)
+            rises.push_back(edge.time);
+    });
+    return rises;
+}
+
+// charge on the filter, C1 vint + C2 vctl
+double charge(const Params& params, const Loop& loop) { return params.c1 * loop.vint() + params.c2 * loop.vctl(); }
+
 }
 
 int main()
@@ -226,6 +265,24 @@ int main()
         t.input_error("lock point on an end-only band", [&] { lock_points(ends); }, "a lock point needs 5");
     });
 
+    run("reader takes the ring's lag and the pump's tail, both absent unless given", [&](Test& t) {
+        t.truth("no lag or tail in the linear case", linear.ring_lag == 0 && linear.tail_share == 0);
+        const std::string base = file_text(cases + "model_linear.txt");
+        const Params delayed = parse_params(base + "ring_lag 3e-9\npump_tail 0.08 5e-9\n", "memory");
+        t.near("lag", delayed.ring_lag, 3e-9, 0);
+        t.near("share", delayed.tail_share, 0.08, 0);
+        t.near("tail", delayed.tail_tau, 5e-9, 0);
+        t.input_error("lag twice", [&] { parse_params(base + "ring_lag 3e-9\nring_lag 3e-9\n", "memory"); }, "given twice");
+        t.input_error("tail twice", [&] { parse_params(base + "pump_tail 0.1 1e-9\npump_tail 0.1 1e-9\n", "memory"); },
+                      "given twice");
+        t.input_error("negative lag", [&] { parse_params(base + "ring_lag -1e-9\n", "memory"); }, "cannot be negative");
+        t.input_error("whole share", [&] { parse_params(base + "pump_tail 1 1e-9\n", "memory"); }, "below 1");
+        t.input_error("tail of no length", [&] { parse_params(base + "pump_tail 0.1 0\n", "memory"); },
+                      "positive time constant");
+        t.input_error("tail with one field", [&] { parse_params(base + "pump_tail 0.1\n", "memory"); }, "takes 2 value(s)");
+        t.input_error("garbled lag", [&] { parse_params(base + "ring_lag 3ns\n", "memory"); }, "not a finite number");
+    });
+
     run("reader refuses ring noise without the frequency it was taken at", [&](Test& t) {
         std::ifstream in(cases + "model_dev.txt");
         std::string line, text;
@@ -256,6 +313,30 @@ int main()
         const LinearLoop halved(2e-6, point.kvco, point.n, 20e3, 40e-12, 0.04e-12);
         t.truth("doubled Icp passes", !within(doubled.bandwidth(), closed.bandwidth(), 0.03));
         t.truth("halved Icp passes", !within(halved.bandwidth(), closed.bandwidth(), 0.03));
+    });
+
+    run("the lag and the tail add their phase and gain to the open loop", [&](Test& t) {
+        const LockPoint point = lock_points(linear).points.front();
+        Params params = linear;
+        params.ring_lag = 3e-9;
+        params.tail_share = 0.1;
+        params.tail_tau = 5e-9;
+        const LinearLoop plain(linear, point);
+        const LinearLoop delayed(params, point);
+        for (double freq : {0.3e6, 1.5e6, 20e6}) {
+            const double w = 2 * pi * freq;
+            const std::complex<double> ratio = delayed.open(freq) / plain.open(freq);
+            const double phase = -std::atan(w * 3e-9) + std::atan(w * 5e-9 * 0.9) - std::atan(w * 5e-9);
+            const double gain = std::abs(0.9 + 0.1 / std::complex<double>(1, w * 5e-9)) / std::hypot(1, w * 3e-9);
+            t.near("phase at " + text(freq), std::arg(ratio), phase, 1e-9);
+            t.relative("gain at " + text(freq), std::abs(ratio), gain, 1e-9);
+        }
+        t.relative("unity at DC", std::abs(delayed.open(1) / plain.open(1)), 1, 1e-6);
+        t.truth("the lag raises the peaking", delayed.peaking_db() > plain.peaking_db());
+        params.tail_share = 0;
+        const LinearLoop lagged(params, point);
+        params.ring_lag = 6e-9;
+        t.truth("a longer lag raises it more", LinearLoop(params, point).peaking_db() > lagged.peaking_db());
     });
 
     run("search picks the slowest band over the threshold", [&](Test& t) {
@@ -393,6 +474,100 @@ int main()
         }
     });
 
+    run("after a vctl step the ring reaches 1 - 1/e of its new frequency one lag later", [&](Test& t) {
+        for (double target : {0.42, 0.44}) {
+            const double wanted = 1180e6 - 1e9 * (target - 0.25);
+            double reached = 0;
+            stepped_edges(linear, 3e-9, target, 3e-9, 3e-9, &reached);
+            t.near("frequency after one lag to " + text(target), reached, wanted + (1e9 - wanted) / std::exp(1.0), 2e3);
+            stepped_edges(linear, 0, target, 3e-9, 3e-9, &reached);
+            t.near("frequency with no lag", reached, wanted, 2e3);
+        }
+    });
+
+    run("a ring lag delays fb by the phase it loses against an instant change", [&](Test& t) {
+        for (double target : {0.42, 0.44}) {
+            const double wanted = 1180e6 - 1e9 * (target - 0.25);
+            const std::vector<double> instant = stepped_edges(linear, 0, target, 200e-9);
+            const std::vector<double> lagged = stepped_edges(linear, 3e-9, target, 200e-9);
+            t.truth("same edge count", instant.size() == lagged.size() && instant.size() >= 8);
+            const double shift = 3e-9 * (wanted - 1e9) / wanted;
+            for (std::size_t k = 2; k < instant.size() && k < lagged.size(); ++k)
+                t.near("edge " + std::to_string(k) + " to " + text(target), lagged[k] - instant[k], shift,
+                       0.01 * std::abs(shift));
+        }
+    });
+
+    run("the pump's tail holds back its share of a pulse and delivers it after", [&](Test& t) {
+        Params params = linear;
+        params.tail_share = 0.1;
+        params.tail_tau = 5e-9;
+        params.pfd_reset = 0;
+        params.divider_delay = 0;
+        for (int sign : {-1, 1}) {
+            // a sink pulse from ref at 1 ns to fb near 2 ns, or a source pulse from fb near 1 ns to ref at 2 ns
+            Loop loop(params, 0.43, 0.43);
+            Controls controls;
+            controls.band = 7;
+            loop.apply(controls);
+            loop.align_divider(loop.frequency() * (sign < 0 ? 2e-9 : 1e-9));
+            const double before = charge(params, loop);
+            double fb = 0;
+            double at_end = 0;
+            const auto on_fb = [&](const FbEdge& edge) {
+                if (!edge.rising || fb > 0)
+                    return;
+                fb = edge.time;
+                at_end = charge(params, loop);
+            };
+            loop.run_to(sign < 0 ? 1e-9 : 2e-9, on_fb);
+            if (sign > 0)
+                at_end = charge(params, loop);
+            loop.ref_rise();
+            loop.run_to(3e-9, on_fb);
+            controls.clr = true;
+            loop.apply(controls);
+            loop.run_to(100e-9, on_fb);
+            const double width = sign < 0 ? fb - 1e-9 : 2e-9 - fb;
+            const double total = sign * 4e-6 * width;
+            const double held = 0.1 * 5e-9 * -std::expm1(-width / 5e-9) / width;
+            const std::string where = sign < 0 ? "sink" : "source";
+            t.truth(where + " pulse width " + text(width), width > 0.5e-9 && width < 1.5e-9);
+            t.relative(where + " charge at the pulse's end", at_end - before, total * (1 - held), 1e-6);
+            t.relative(where + " charge after the tail", charge(params, loop) - before, total, 1e-6);
+        }
+    });
+
+    run("a vanishing lag and tail give the closed form's step response", [&](Test& t) {
+        const double vctl = lock_vctl(dev, 2, 1e9);
+        const StepResponse plain = step_response(dev, 2, 20, vctl, 1e-9, 12);
+        Params params = dev;
+        params.ring_lag = 1e-15;
+        params.tail_share = 1e-9;
+        params.tail_tau = 1e-9;
+        const StepResponse delayed = step_response(params, 2, 20, vctl, 1e-9, 12);
+        for (std::size_t k = 0; k < plain.errors.size(); ++k)
+            t.near("cycle " + std::to_string(k), delayed.errors[k], plain.errors[k], 1e-14);
+    });
+
+    run("the lag and the tail weaken the first correction, and the loop still settles", [&](Test& t) {
+        const double vctl = lock_vctl(dev, 2, 1e9);
+        Params params = dev;
+        params.ring_lag = 4e-9;
+        params.tail_share = 0.08;
+        params.tail_tau = 5e-9;
+        const StepResponse plain = step_response(dev, 2, 20, vctl, 1e-9, 12);
+        const StepResponse delayed = step_response(params, 2, 20, vctl, 1e-9, 12);
+        const double first = plain.errors[0] - plain.errors[1];
+        t.truth("first correction " + text(delayed.errors[0] - delayed.errors[1]) + " below " + text(first),
+                delayed.errors[0] - delayed.errors[1] < 0.95 * first);
+        for (double offset : {-0.04, 0.04}) {
+            const StepResponse response = step_response(params, 2, 20, vctl + offset, 0, 400);
+            t.relative("frequency from " + text(offset), response.final_frequency, 1e9, 5e-4);
+            t.near("error from " + text(offset), response.final_error, 0, 50e-12);
+        }
+    });
+
     run("hold drift from a constant leak", [&](Test& t) {
         const Params leaky = with_leak(linear, 40e-9);
         const LockPoint point = lock_points(leaky).points.front();
@@ -421,6 +596,17 @@ int main()
             t.truth(where + " time " + text(start.time), start.time > 3.4e-6 && start.time < 15e-6);
             t.near(where + " vctl", start.vctl, lock_vctl(linear, start.band, n * linear.fref), 0.02);
         }
+    });
+
+    run("cold start locks with the ring's lag and the pump's tail", [&](Test& t) {
+        Params params = linear;
+        params.ring_lag = 4e-9;
+        params.tail_share = 0.08;
+        params.tail_tau = 5e-9;
+        const std::unique_ptr<Logic> logic = make_logic();
+        const ColdStart start = cold_start(params, *logic, 20);
+        t.truth("locked", start.locked);
+        t.near("vctl", start.vctl, lock_vctl(params, start.band, 20 * params.fref), 0.02);
     });
 
     run("cold start with every band too slow never opens the gate", [&](Test& t) {

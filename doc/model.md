@@ -21,10 +21,14 @@ One record a line, `#` starts a comment, and every value is in SI units. A recor
 | precharge_tau | S | time constant of vctl and vint towards those levels |
 | noise | SOURCE KIND FREQ PSD | one-sided density of one source (below) |
 | noise_ring | FREQ | ring frequency (Hz) at the point where the freq sources were taken, needed when one is given |
+| ring_lag | S | time constant of the first-order lag of the ring's frequency behind vctl, 0 when absent |
+| pump_tail | SHARE S | share of the pump's current that reaches vctl through a first-order tail of time constant S, 0 when absent |
 
 Every band needs at least 2 points that span the window, and its frequency must fall as vctl rises. A band that the search can leave at some N needs at least 5, because its lock point and Kvco follow the curve's bend, and the model refuses to judge a lock point on fewer. The pump and leak tables must span the window too. Between points the ring curve is a monotone cubic (Fritsch and Carlson), so Kvco is continuous, and outside them it continues along the end tangents. The pump and leak tables are interpolated linearly and held at their end values.
 
 Noise densities are interpolated and extended as straight lines on log-log axes.
+
+ring_lag and pump_tail are optional, so that files written before them are still read, and each may be given once. The loop and model benches measure both at the lock point of N = 20 with the bias block's currents. The ring, with the loads of the vco bench, has vctl stepped up by 5 mV and back, and lines are fitted to the ck edges over 28 ns before each step and from 30 ns after it. The lag is the time at which the two phase lines cross less the time of the step, that is the phase that the ring loses against an instant change of frequency divided by that change, and ring_lag is the mean over both steps, which must agree within 20% of it. The pump, with the pre-charge and the filter as in the model bench but without the ring, drives a held vctl from kit buffers, first with up leading dn by 1 ns and then with dn leading up, each pulse ending after the PFD's reset width. The charge after a pulse is counted from 0.2 ns after up and dn fall, when the switches' edges are over, and its mean delay after that time is the tail's time constant. The two halves' delays must agree within 25% and their shares within 25% or 0.01, and the record takes their means. Because a first-order tail already delivers part of its charge during a pulse of width w, SHARE is the share measured after the pulse multiplied by w / (S·(1 − exp(−w/S))).
 
 | Kind | Unit | Source |
 |---|---|---|
@@ -37,8 +41,11 @@ Noise densities are interpolated and extended as straight lines on log-log axes.
 
 With Icp the mean of the source and sink currents and Kvco the slope of the band's curve at the lock point (in Hz/V, taken by magnitude since the pump's sign matches the ring's), the open-loop gain is
 
-    L(s) = Icp · |Kvco| · Z(s) / (s · N)
+    L(s) = Icp · P(s) · |Kvco| · V(s) · Z(s) / (s · N)
     Z(s) = (1 + s·R1·C1) / (s·(C1 + C2)·(1 + s·R1·Cs)),   Cs = C1·C2 / (C1 + C2)
+    P(s) = 1 − a + a / (1 + s·τp),   V(s) = 1 / (1 + s·τr)
+
+with a and τp the pump_tail record and τr the ring_lag record.
 
 and the jitter transfer is T = L / (1 + L). The bandwidth is the lowest frequency at which |T| falls to 1/√2, and the peaking is the largest |T| in dB (0 dB when |T| never exceeds 1).
 
@@ -49,11 +56,11 @@ Each noise source reaches the output time through its own transfer, with s = j2�
 | Kind | Output time density |
 |---|---|
 | timing | \|T\|² · S |
-| current | \|Kvco · Z / (s · fout · (1 + L))\|² · S |
-| series | \|Kvco · H_R / (s · fout · (1 + L))\|² · S, with H_R = (C1 / (C1 + C2)) / (1 + s·R1·Cs) |
+| current | \|Kvco · V · Z / (s · fout · (1 + L))\|² · S |
+| series | \|Kvco · V · H_R / (s · fout · (1 + L))\|² · S, with H_R = (C1 / (C1 + C2)) / (1 + s·R1·Cs) |
 | freq | \|1 / (s · fout · (1 + L))\|² · S · (fout / f_noise)² |
 
-The ring's frequency noise follows its current, whose relative noise does not change much between lock points, so a freq source taken at f_noise (the noise_ring record) is scaled by (fout / f_noise)² at every other lock point. The rms jitter of a source is the square root of its density integrated from 10 kHz to 25 MHz, and jitter_ps is the root-sum-square of the sources. The shares and the total are taken at the lock point with the largest total. With `--noise-csv FILE`, the single-sideband phase noise L(f) = (2π·fout)² · S / 2 of each source and their sum are written in dBc/Hz at that point. These are estimates from simulated sensitivities and device noise, never a measured jitter.
+The pump's noise is a current into vctl, so it does not pass through the tail P. The ring's frequency noise follows its current, whose relative noise does not change much between lock points, so a freq source taken at f_noise (the noise_ring record) is scaled by (fout / f_noise)² at every other lock point. The rms jitter of a source is the square root of its density integrated from 10 kHz to 25 MHz, and jitter_ps is the root-sum-square of the sources. The shares and the total are taken at the lock point with the largest total. With `--noise-csv FILE`, the single-sideband phase noise L(f) = (2π·fout)² · S / 2 of each source and their sum are written in dBc/Hz at that point. These are estimates from simulated sensitivities and device noise, never a measured jitter.
 
 ## Event simulation
 
@@ -70,6 +77,8 @@ The simulation advances from event to event. Between events the inputs of the an
 | en changes | the gate's latched enable follows two ck periods later, closed = not latched |
 
 The filter holds C2 on vctl, R1 from vctl to vint and C1 on vint. With a constant current I into vctl, the charge Q = C1·vint + C2·vctl rises as I·t, and the difference d = vctl − vint moves towards I·R1·C1/(C1 + C2) with the time constant R1·Cs. The current is the leak alone while freeze is asserted or bias_en is low. Otherwise dn adds the source current and up subtracts the sink current, so a ref edge that leads fb lowers vctl and speeds the ring. While pre or mid is asserted (mid has priority), vctl and vint both relax to the level with precharge_tau and the pump has no effect. vctl and vint are held between 0 and vdd.
+
+With a ring lag or a pump tail the state holds two more values: the level v that the ring's frequency follows, with τr·dv/dt = vctl − v, and the pump's delayed current x, with τp·dx/dt = i − x for the pump current i. The current into vctl is then the leak, (1 − a)·i and a·x, so a pulse's whole charge still arrives. Between events this is a linear system with constant inputs, and it is advanced exactly by its matrix exponential (scaling and squaring of a Taylor series). The ring's phase is the integral of f(band, v). Without either record, v is vctl and the closed form above is used.
 
 ready is asserted while vctl is within 50 mV of precharge_fast. slot is high within two ck cycles of an fb rising edge, counted on the ring's phase one divider delay earlier. div_rst stops the divider with fb low, and the count restarts when it is released. The ring runs while bias_en is high. fb falls after 2·⌈M/2⌉ ck cycles of each count of 2M.
 
@@ -101,4 +110,4 @@ hold_drift_pct is the largest magnitude, over the lock points, of the frequency 
 
 ## Limits of the model
 
-The ring follows vctl at once, with no delay in its control path and no dependence on the supply or temperature during a run. The corrector, the gate's output path and the bias's own settling are not modelled, and the gate's reset is taken to close it at once when ck has stopped. The pump current is held over each segment and has no charge sharing, clock feedthrough or dependence on the phase error beyond the up and dn widths. The PFD has a fixed reset width and no dead zone. The divider delay is fixed and slot carries the same delay as fb. The logic's synchronisers never go metastable, so a count that sits between two values resolves the same way in every run with the same parameters. Noise enters the linear analysis only, and the event simulation is noiseless. Reference loss is not simulated through the logic, and holdover is computed on the filter alone.
+The ring follows vctl through one first-order lag, which stands for the delay of its control path (the tuned mirror and vring), and has no dependence on the supply or temperature during a run. The lag and the pump's tail are measured at one lock point and used at every other. The corrector, the gate's output path and the bias's own settling are not modelled, and the gate's reset is taken to close it at once when ck has stopped. The pump current is held over each segment, a share of it is delayed through one first-order tail, and it has no charge sharing, clock feedthrough or dependence on the phase error beyond the up and dn widths. The PFD has a fixed reset width and no dead zone. The divider delay is fixed and slot carries the same delay as fb. The logic's synchronisers never go metastable, so a count that sits between two values resolves the same way in every run with the same parameters. Noise enters the linear analysis only, and the event simulation is noiseless. Reference loss is not simulated through the logic, and holdover is computed on the filter alone.
