@@ -131,3 +131,27 @@ unit: ring-drift-test
 delays-test:
 	python3 tests/delays_test.py
 unit: delays-test
+
+# the vco, dcc and model benches once at each crossing of benches/crossings.toml, outside CI, recorded in
+# doc/crossings.md (a few hours of CPU, two ngspice runs at a time). A bench that fails is recorded with
+# its error line, so the loop carries on past it.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml)
+CROSSINGS_RUN := build/run/crossings
+.PHONY: crossings
+crossings: meas model
+	python3 tests/crossings_test.py
+	for crossing in $(CROSSINGS); do \
+	  for name in vco dcc model; do \
+	    folder=$(CROSSINGS_RUN)/$$crossing/$$name; \
+	    rm -rf $$folder; mkdir -p $$folder; \
+	    /usr/bin/time -f "%U %S" -o $$folder/cpu.txt \
+	      python3 benches/$$name.py --corner $$crossing --dir $$folder > $$folder/out.txt 2> $$folder/err.txt; \
+	    echo $$? > $$folder/status; \
+	  done; \
+	done
+	python3 doc/crossings.py $(CROSSINGS_RUN) doc/crossings.md
+
+.PHONY: crossings-test
+crossings-test:
+	python3 tests/crossings_test.py
+unit: crossings-test

@@ -1,4 +1,4 @@
-"""Set-up shared by the command benches: sign-off's files, or a corner of the locked limits when run by hand."""
+"""Set-up shared by the command benches: sign-off's files, or a corner of the locked limits or a crossing when run by hand."""
 import os
 import pathlib
 import sys
@@ -19,8 +19,8 @@ def window(vdd, points=5):
 
 
 def setup(corner, folder, name, netlist=None, vdd=None, temp=None):
-    """Header, cell netlist, work folder and supply: from sign-off's environment, else from the named corner,
-    whose supply vdd and temperature temp may replace by hand."""
+    """Header, cell netlist, work folder and supply: from sign-off's environment, else from the named corner
+    or crossing, whose supply vdd and temperature temp may replace by hand."""
     if os.environ.get("SIGNOFF_HEADER"):
         for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
             if not os.environ.get(key):
@@ -28,10 +28,10 @@ def setup(corner, folder, name, netlist=None, vdd=None, temp=None):
         return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(), pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                 pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
 
-    table = run.corner_table()
-    if corner not in table:
-        sys.exit(f"{name}: no corner {corner}")
-    chosen = dict(table[corner])
+    try:
+        chosen = dict(run.corner(corner))
+    except run.CornerError as error:
+        sys.exit(f"{name}: {error}")
     if vdd is not None:
         chosen["vdd"] = vdd
     if temp is not None:

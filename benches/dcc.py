@@ -10,6 +10,7 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
+import vco  # noqa: E402
 
 # Band and preset control for each output, read from tuning curves taken with the regulated corrector.
 # The full run on the ring of this revision put them at 996.7 and 495.7 MHz (typ), 992.2 and 497.9 MHz
@@ -20,6 +21,12 @@ SETTINGS = {
     "fast": {1000: (6, 0.469), 500: (11, 0.675)},
 }
 FREQ_TOLERANCE = 0.03
+
+# At a crossing the band is the one that the logic's search leaves for each output (MSB first, a bit
+# stays while the band runs at least 5/32 above the output at the window's fast end), and the control
+# is read off that band's curve, straight between grid points, which errs by well under the frequency check.
+SEARCH_MARGIN = 5 / 32
+CURVE_POINTS = 5
 
 # Settled corrector and supply nodes, the means over the last 16 periods of
 # `python3 benches/dcc.py --corner NAME --full` on the schematic at each corner.
@@ -184,6 +191,57 @@ def judge(waves, vdd, target_mhz, stop):
     return freq, raw, last, settled
 
 
+def search(fast, target_hz):
+    """The logic's band search on {band: frequency at the window's fast end}."""
+    threshold = (1 + SEARCH_MARGIN) * target_hz
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if trial not in fast:
+            raise BenchError(f"band {trial} was not measured at the window's fast end")
+        if fast[trial] >= threshold:
+            code = trial
+    if code == 0 and fast.get(0, 0.0) < threshold:
+        raise BenchError(f"band 0 runs {fast.get(0, 0.0) / 1e6:.0f} MHz at the window's fast end, "
+                         f"under the search threshold for {target_hz / 1e6:.0f} MHz")
+    return code
+
+
+def crossing_point(curve, target_hz):
+    """vctl where a curve of (vctl, freq) crosses target_hz, straight between the points either side."""
+    points = sorted(curve)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if f0 != f1 and (f0 - target_hz) * (f1 - target_hz) <= 0:
+            return v0 + (v1 - v0) * (f0 - target_hz) / (f0 - f1)
+    if not points:
+        raise BenchError("no curve to read the control from")
+    raise BenchError(f"the curve runs {min(f for _, f in points) / 1e6:.0f} to {max(f for _, f in points) / 1e6:.0f} MHz "
+                     f"inside the control window, so it never crosses {target_hz / 1e6:.0f} MHz")
+
+
+def crossing_settings(header, netlist, folder, vdd):
+    """{target_mhz: (band, vctl)} from the ring's curves at this corner: every band at the window's fast
+    end for the search, then the chosen bands across the window."""
+    low, high = vco.window(vdd)
+    fast = {band: freq for band, _, freq in vco.curves(header, netlist, folder / "search", vco.BANDS, [low], vdd)}
+    bands = {target_mhz: search(fast, target_mhz * 1e6) for target_mhz in SETTLE_PERIODS}
+
+    def guess(band, vctl):
+        return fast[band] * (1 - (1 - vco.SLOW_SHARE_GUESS) * vco.window_share(vctl, low, high))
+
+    grid = vco.window_points(vdd, CURVE_POINTS)
+    table = vco.curves(header, netlist, folder / "bands", sorted(set(bands.values())), grid[1:], vdd, guess=guess)
+    settings = {}
+    for target_mhz, band in bands.items():
+        curve = [(low, fast[band])] + [(vctl, freq) for b, vctl, freq in table if b == band]
+        try:
+            vctl = crossing_point(curve, target_mhz * 1e6)
+        except BenchError as error:
+            raise BenchError(f"{target_mhz} MHz: band {band}: {error}") from error
+        settings[target_mhz] = (band, round(vctl, 4))
+    return settings, fast
+
+
 def run_case(header, netlist, folder, vdd, target_mhz, band, vctl, start):
     period = 1e-6 / target_mhz
     stop = RELEASE + SETTLE_PERIODS[target_mhz] * period if start is None else SHORT_PERIODS[target_mhz] * period
@@ -203,25 +261,46 @@ def main():
     args = parser.parse_args()
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "dcc")
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    if corner not in SETTINGS:
-        sys.exit(f"dcc: no band and control chosen for corner {corner}")
-
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for target_mhz, (band, vctl) in SETTINGS[corner].items():
-        start = None if args.full else START[corner][target_mhz]
+    if corner in SETTINGS:
+        settings, full = SETTINGS[corner], args.full
+    elif os.environ.get("SIGNOFF_HEADER"):
+        sys.exit(f"dcc: no band and control chosen for corner {corner}")
+    else:
+        # a crossing has no settled nodes to start from, so it runs from the corrector's preset
+        try:
+            settings, fast = crossing_settings(header, netlist, folder / "curves", vdd)
+        except (BenchError, vco.BenchError) as error:
+            sys.exit(f"dcc: {error}")
+        full = True
+        for target_mhz, (band, vctl) in settings.items():
+            print(f"search_band_{target_mhz} = {band}")
+            print(f"search_fast_mhz_{target_mhz} = {fast[band] / 1e6:.1f}")
+            print(f"vctl_v_{target_mhz} = {vctl:.4f}")
+
+    failed = []
+    for target_mhz, (band, vctl) in settings.items():
+        start = None if full else START[corner][target_mhz]
         try:
             freq, raw, duty, settled = run_case(header, netlist, folder / f"f{target_mhz}", vdd, target_mhz, band, vctl, start)
         except BenchError as error:
-            sys.exit(f"dcc: {error}")
+            if corner in SETTINGS:
+                sys.exit(f"dcc: {error}")
+            # a crossing goes on to its other output, so that a failure at both is seen
+            print(f"dcc: {error}", file=sys.stderr)
+            failed.append(f"{target_mhz} MHz")
+            continue
         print(f"band_{target_mhz} = {band}")
         print(f"freq_mhz_{target_mhz} = {freq / 1e6:.1f}")
         print(f"raw_pct_{target_mhz} = {raw:.2f}")
         print(f"vc_v_{target_mhz} = {settled['xdcc.vc']:.3f}")
         print(f"duty_pct = {duty:.2f}")
-        if args.full:
+        if full:
             for name, value in settled.items():
                 print(f"settled_{name.replace('xdcc.', '')}_v_{target_mhz} = {value:.4f}")
     print(f"dcc_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f}")
+    if failed:
+        sys.exit(f"dcc: failed at {' and '.join(failed)}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run one bench deck at one corner of the locked limits, outside sign-off.
+"""Run one bench deck at one corner of the locked limits or one crossing, outside sign-off.
 
 The deck carries no models or cells: the header of the corner, every circuit in
 circuits/ and the kit's standard cells are put in front of it, as sign-off does.
@@ -13,11 +13,52 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "enaclk.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
+
+PROCESSES = ("tt", "ss", "ff")
+PASSIVES = ("typ", "wcs", "bcs")
 
 
-def corner_table():
-    with open(LIMITS, "rb") as handle:
-        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+class CornerError(Exception):
+    pass
+
+
+def read_corners(path):
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"can't read {path.name}: {error}") from error
+    if not entries:
+        raise CornerError(f"{path.name} lists no corner")
+    for entry in entries:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CornerError(f"{path.name}: corner {entry.get('name', '?')} has no {', '.join(missing)}")
+        if entry["process"] not in PROCESSES:
+            raise CornerError(f"{path.name}: corner {entry['name']} has process {entry['process']}, not one of {', '.join(PROCESSES)}")
+        for key in ("res", "cap", "hbt"):
+            if entry.get(key, "typ") not in PASSIVES:
+                raise CornerError(f"{path.name}: corner {entry['name']} has {key} {entry[key]}, not one of {', '.join(PASSIVES)}")
+    return entries
+
+
+def corner_table(crossings=CROSSINGS):
+    """The locked corners, then the crossings of hand runs; a name given twice is an error."""
+    table = {}
+    for path in (LIMITS, crossings):
+        for entry in read_corners(path):
+            if entry["name"] in table:
+                raise CornerError(f"corner {entry['name']} is given twice ({path.name})")
+            table[entry["name"]] = entry
+    return table
+
+
+def corner(name, crossings=CROSSINGS):
+    table = corner_table(crossings)
+    if name not in table:
+        raise CornerError(f"no corner {name} in {LIMITS.name} or {pathlib.Path(crossings).name}")
+    return table[name]
 
 
 def header(corner, seed):
@@ -90,9 +131,10 @@ def main():
 
 
 def run_one(args):
-    table = corner_table()
-    if args.corner not in table:
-        sys.exit(f"run.py: no corner {args.corner} in {LIMITS.name}")
+    try:
+        chosen = corner(args.corner)
+    except CornerError as error:
+        sys.exit(f"run.py: {error}")
     deck = pathlib.Path(args.deck).resolve()
     body = deck.read_text().splitlines(keepends=True)
     if not body:
@@ -101,7 +143,7 @@ def run_one(args):
     folder.mkdir(parents=True, exist_ok=True)
 
     params = "".join(f".param {item}\n" for item in args.param)
-    text = body[0] + header(table[args.corner], args.seed) + params + cells() + "".join(body[1:])
+    text = body[0] + header(chosen, args.seed) + params + cells() + "".join(body[1:])
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit())
 

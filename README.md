@@ -110,8 +110,9 @@ whole transistor loop takes over an hour of CPU a corner. It first runs the
 band search of the logic on the ring at that corner: from the most significant
 bit down, a trial bit stays set if the band still runs at least
 (1 + 5/32)·N·f_ref at the control window's fast end (0.25 V). The chosen
-band's curve is then measured, and vctl and vint are preset to the point where
-it crosses 1000 MHz.
+band's curve is then measured at five neighbouring points 0.05 V apart around
+its lock point and at the window's ends, at the transistor run's time step, and
+vctl and vint are preset to the point where it crosses 1000 MHz.
 
 The settling run keeps the bias, PFD, pump, filter and pre-charge on
 transistors and replaces the ring and the divider by a stand-in fitted at the
@@ -185,8 +186,17 @@ every corner. At slow the drift of the first loop is gone: the error ends at -45
 ## Ring
 
 Tuning figures from the vco bench (each band at the window's ends) and the
-model bench (five points for each band that the search can leave), on the
-schematic at this revision. s is the ratio of a band's frequency at the
+model bench, on the schematic at this revision. Each point is a transient of
+its own from the operating point at its control, 40 steps a period, measured
+over two adjacent windows of ten periods two settling tails after its start,
+and run again with a longer start when the windows differ by more than 0.05%.
+The model bench measures five points on the slowest, the middle and the fastest
+band that the search can leave, and takes the inner points of the bands between
+them from the shapes of the measured bands on either side, scaled to each
+band's own measured ends. The bands share one tuned current and differ only in
+their load, so the shapes carry over: the middle band's points, predicted from
+the outer two alone, miss by at most 0.5% or the bench fails (0.03 to 0.08% in
+the hand runs at this revision). s is the ratio of a band's frequency at the
 window's slow end to its fast end, r the largest ratio of adjacent bands, k
 (1/f)·df/dvctl.
 
@@ -239,7 +249,7 @@ Longer runs, recorded outside CI:
 | `make loop-whole CORNER=typ` | the whole transistor loop from the phase step | about 75 minutes |
 | `make model-params` | the model bench at each corner, copied to `tests/cases/model_*.txt` for the logic bench | about 15 minutes a corner |
 | `make model-supply` | the model bench at typ at 1.26 and 1.14 V, for the logic bench's supply step | about 30 minutes |
-| `make ring-drift` | the ring's drift over temperature at band 8 with the bias block | a few minutes |
+| `make ring-drift` | the ring's drift over temperature at band 8 with the bias block | about 8 minutes |
 | `make plots` | tuning curves and the lock transient at typ (needs matplotlib) | seconds |
 
 `make loop`, `make vco` and `make bench-NAME` run one bench at `CORNER`
