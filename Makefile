@@ -149,7 +149,7 @@ crossings: meas model
 	    echo $$? > $$folder/status; \
 	  done; \
 	done
-	python3 doc/crossings.py $(CROSSINGS_RUN) doc/crossings.md
+	python3 doc/crossings.py $(CROSSINGS_RUN) doc/crossings.md --revision "$$(git describe --always --dirty)"
 
 .PHONY: crossings-test
 crossings-test:

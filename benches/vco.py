@@ -52,6 +52,10 @@ START_TAUS = 2.0
 GAP_TAUS = 0.0
 RETRY_SCALE = 2.0
 ATTEMPTS = 4
+# Periods beat against a fixed step, and at ss, -40 C and 1.14 V two settled windows of band 2 differed by
+# 0.125% at 40 steps a period against 0.038% at 50. A longer start cannot cure a beat, so a point that
+# retries for its drift also takes a finer step.
+RETRY_STEPS = 10
 
 # Guesses of a point's frequency size its time step and its length. The period is close to linear
 # in the band code and the frequency close to linear in vctl, so three pilot points fix them for
@@ -346,9 +350,9 @@ def settle(header, netlist, folder, points, vdd, environment, label):
             slow = not short and drift > RETRY_LIMIT
             if (coarse or short or slow) and attempt < ATTEMPTS - 1:
                 scale = point.scale * RETRY_SCALE if slow else point.scale
+                steps = point.steps_per_cycle + RETRY_STEPS if slow else point.steps_per_cycle
                 length = freq / RETRY_SCALE if short else freq
-                again.append(Point(point.band, point.vctl, max(freq, fastest), length, low, high, scale,
-                                   point.steps_per_cycle))
+                again.append(Point(point.band, point.vctl, max(freq, fastest), length, low, high, scale, steps))
                 continue
             if coarse:
                 raise BenchError(f"{point.name} ran at {freq / 1e6:.0f} MHz, too fast for its time step")

@@ -909,7 +909,10 @@ void reset_in_lock(Case& c, const Params& params)
     c.rules(bench);
     c.check(bench.time_of("en", 0, reset) == reset, "en did not fall at once with reset");
     c.check(bench.time_of("pre", 1, reset) > reset, "pre rose with the gate open");
-    c.check(bench.outputs().en && bench.outputs().band == run.band, "no lock on band " + std::to_string(run.band));
+    // the search runs afresh, and at a count that can tip by one it may leave the neighbouring band
+    c.check(bench.outputs().en && search_may_leave(params, 20, bench.outputs().band),
+            "no lock on a band that the search can leave (band " + std::to_string(bench.outputs().band) + ", first " +
+                std::to_string(run.band) + ")");
     check_settled(c, bench, params, "");
     c.rules(bench);
 }

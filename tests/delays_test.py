@@ -176,6 +176,22 @@ def pump_bad_input():
     assert fails(delays.pump_halves, *pump_waves(reset, sink=(-0.05, 5 * NS)), VDD, reset)
 
 
+def tail_mean():
+    # tails 30% apart average, in either order; a factor of two between them, or one half alone, fails
+    sink = {"share": 0.095, "delay": 2.21e-9}
+    source = {"share": 0.093, "delay": 2.88e-9}
+    for halves in ({"sink": sink, "source": source}, {"source": source, "sink": sink}):
+        share, delay = delays.mean_tail(halves)
+        assert abs(share - 0.094) < 1e-12 and abs(delay - 2.545e-9) < 1e-21, (share, delay)
+    for halves in ({"sink": sink, "source": {"share": 0.093, "delay": 4.42e-9}},
+                   {"sink": sink, "source": {"share": 0.19, "delay": 2.21e-9}}, {"sink": sink}):
+        try:
+            delays.mean_tail(halves)
+        except delays.DelayError:
+            continue
+        raise AssertionError(f"{halves} gave a tail")
+
+
 def readers():
     assert fails(delays.read_columns, CASES / "garbled.txt", ("time", "v(a)"))
     assert fails(delays.read_columns, CASES / "nan.txt", ("time", "v(a)"))
@@ -213,7 +229,7 @@ def parameter_records():
 
 
 def main():
-    tests = [ring_known_lag, ring_dead_time, ring_both_signs, ring_bad_input, ring_vctl_held, split_known,
+    tests = [ring_known_lag, ring_dead_time, ring_both_signs, ring_bad_input, ring_vctl_held, split_known, tail_mean,
              first_order_share, pump_known, pump_bad_input, readers, decks_match_benches, parameter_records]
     failed = 0
     for test in tests:

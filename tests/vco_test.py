@@ -118,29 +118,33 @@ def fake_settle(sequence):
     """settle with measure replaced by a list of drifts, one per attempt; returns the result and
     the scales that were run."""
     scales = []
+    steps = []
     original = vco.measure
 
     def measure(header, netlist, folder, points, vdd, environment, label):
         drift = sequence[len(scales)]
         scales.append([item.scale for item in points])
-        return {item: (1 / (item.step * vco.GUESS_MARGIN * vco.STEPS_PER_CYCLE), drift) for item in points}, 1.0
+        steps.append([item.steps_per_cycle for item in points])
+        return {item: (1 / (item.step * vco.GUESS_MARGIN * item.steps_per_cycle), drift) for item in points}, 1.0
 
     vco.measure = measure
     try:
-        return vco.settle(None, None, None, [point()], VDD, {}, "test"), scales
+        return vco.settle(None, None, None, [point()], VDD, {}, "test"), scales, steps
     finally:
         vco.measure = original
 
 
 def unsettled_fails():
     # over the retry limit the point runs again with a longer start, and fails over the settle limit
-    (done, _), scales = fake_settle([2e-4])
+    (done, _), scales, _ = fake_settle([2e-4])
     assert scales == [[1.0]] and list(done.values())[0][2] == 1.0, scales
-    (done, _), scales = fake_settle([7e-4, 2e-4])
+    (done, _), scales, steps = fake_settle([7e-4, 2e-4])
     assert scales == [[1.0], [vco.RETRY_SCALE]], scales
-    # each retry lengthens the start again; the last attempt is judged against the settle limit
-    (done, _), scales = fake_settle([7e-4] * vco.ATTEMPTS)
+    assert steps == [[vco.STEPS_PER_CYCLE], [vco.STEPS_PER_CYCLE + vco.RETRY_STEPS]], steps
+    # each retry lengthens the start and refines the step again; the last attempt is judged against the settle limit
+    (done, _), scales, steps = fake_settle([7e-4] * vco.ATTEMPTS)
     assert scales == [[vco.RETRY_SCALE ** index] for index in range(vco.ATTEMPTS)], scales
+    assert steps == [[vco.STEPS_PER_CYCLE + vco.RETRY_STEPS * index] for index in range(vco.ATTEMPTS)], steps
     try:
         fake_settle([2e-3] * vco.ATTEMPTS)
     except vco.BenchError:
