@@ -44,24 +44,24 @@ are listed in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 220.8 | 193.7 | 286.1 | met | vco |
-| range_high (MHz) | ≥ 1000 | 2029 | 1632 | 2598 | met on the schematic | vco |
+| range_low (MHz) | ≤ 500 | 220.7 | 193.5 | 285.9 | met | vco |
+| range_high (MHz) | ≥ 1000 | 2029 | 1632 | 2596 | met on the schematic | vco |
 | band_overlap (%) | ≥ 10 | 85.1 | 77.0 | 90.0 | met | vco |
-| bandwidth_low (MHz) | ≥ 0.5 | 1.32 | 1.45 | 1.19 | met | model |
-| bandwidth_high (MHz) | ≤ 2 | 1.56 | 1.84 | 1.62 | met | model |
-| peaking (dB) | ≤ 1.5 | 0.74 | 0.62 | 0.96 | met | model |
-| jitter (ps, estimate) | ≤ 12 | 13.9 | 17.2 | 11.2 | unmet (listed) | model |
-| lock_time (µs) | ≤ 15 | 7.92 | 7.98 | 7.16 | met | model |
+| bandwidth_low (MHz) | ≥ 0.5 | 1.40 | 1.51 | 1.25 | met | model |
+| bandwidth_high (MHz) | ≤ 2 | 1.70 | 1.95 | 1.73 | met, 2.3% margin at slow | model |
+| peaking (dB) | ≤ 1.5 | 0.78 | 0.63 | 1.01 | met | model |
+| jitter (ps, estimate) | ≤ 12 | 14.4 | 17.5 | 11.5 | unmet (listed) | model |
+| lock_time (µs) | ≤ 15 | 7.54 | 7.98 | 7.30 | met | model |
 | holdover (%, stretch) | ≤ 2 | 0.006 | 0.006 | 0.012 | met | model |
 | area (µm², estimate) | reported | 43 409 | | | | model |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
 | lock | locked = 1 | 1 | 1 | 1 | met, and the recorded whole runs lock too | two-run |
-| model_agreement (%) | ≤ 20 | 1.61 | 2.57 | 0.69 | met | two-run and model |
-| spur (dBc) | ≤ -35 | -60.7 | -60.6 | -70.6 | met | two-run, cycles in lock on transistors |
+| model_agreement (%) | ≤ 20 | 2.83 | 2.96 | 1.55 | met | two-run and model |
+| spur (dBc) | ≤ -35 | -68.0 | -64.7 | -71.6 | met | two-run, cycles in lock on transistors |
 | power (mW) | ≤ 15 | 2.24 | | | met | two-run, cycles in lock on transistors |
-| duty (%) | 48 to 52 | 49.56 to 49.98 | 49.96 to 50.13 | 49.00 to 49.44 | met | dcc, ck from the ring |
+| duty (%) | 48 to 52 | 49.56 to 49.98 | 49.89 to 50.13 | 49.00 to 49.44 | met | dcc, ck from the ring |
 | duty_mismatch (%) | 48 to 52 | 49.20 to 50.35 over 10 samples | | | met | dcc |
-| gate_pulse (%) | ≥ 40 | 50.25 | 50.33 | 50.06 | met (earlier revision of the bench's inputs) | gate |
+| gate_pulse (%) | ≥ 40 | 50.02 | 50.26 | 49.75 | met | gate |
 | logic_bench | 0 failures | 0 | | | met | logic bench around the model |
 | logic_reset | 0 unknown | 0 | | | met | Icarus reset test |
 | refloss_pulse, refloss_flag | | | | | not built | |
@@ -72,34 +72,44 @@ holds:
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| loop_gain_match (%) | ≤ 10 | 9.70 | 20.27 | 5.62 | unmet at slow (listed) | two-run and model |
+| loop_gain_match (%) | ≤ 10 | 3.01 | 3.39 | 3.42 | met | two-run and model |
 | divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | met | divider |
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | met | pump |
 
-The model figures come from the model bench's parameter files in `tests/cases/`,
-run through `enaclk_model figures`: `model_slow.txt` was made by the model bench at
-this revision, `model_typ.txt` and `model_fast.txt` by the same bench one change
-earlier, before C2 carried the loads on vctl (0.23 pF beside the filter's 0.40 pF,
-which raised bw_max at slow from 1.74 to 1.84 MHz). The vco, loop and dcc figures
-come from hand runs of those benches with the commands that sign-off runs, and the
-dcc bench's ten mismatch samples at typ from `signoff sim`. The gate, divider and
-pump figures come from an earlier revision whose circuits of those blocks are
-unchanged. The CI run of a revision prints every figure again
-(`build/signoff/enaclk/`).
+Every figure of the two tables comes from the CI rehearsal of this revision
+(`bash .ci/run` on a clean clone, `build/signoff/enaclk/`), which runs each
+bench at each corner. The model figures are the model bench's, which now carries
+the ring's lag behind vctl (3.3, 4.8 and 2.3 ns at typ, slow and fast) and the
+share of the pump's charge that arrives after its pulse (8.2, 7.1 and 9.4% over
+3.7, 5.8 and 2.6 ns), each measured on its own block at the corner
+(`doc/failures/loop-gain-first-cycle.md`). The lag raised bw_max at slow from
+1.84 to 1.95 MHz, so bandwidth_high keeps only 2.3% of margin there (listed as
+bandwidth_margin). The parameter files in `tests/cases/`, which the logic bench
+and `make typ` read, were made one revision earlier and carry no lag.
 
 The model's jitter shares at the worst lock point (model, estimates from the noise
 bench, ps):
 
 | Source | typ | slow | fast |
 |---|---|---|---|
-| bias and mirrors into the ring | 11.8 | 14.3 | 9.6 |
-| filter resistor R1 | 5.3 | 6.3 | 4.3 |
-| ring's own stages | 3.9 | 5.6 | 3.1 |
-| ring's Rs and control device | 2.7 | 3.5 | 2.0 |
+| bias and mirrors into the ring | 12.2 | 14.5 | 9.9 |
+| filter resistor R1 | 5.3 | 6.4 | 4.3 |
+| ring's own stages | 4.1 | 5.7 | 3.2 |
+| ring's Rs and control device | 2.8 | 3.6 | 2.1 |
 | pump | 2.0 | 2.7 | 1.4 |
 | reference buffer and divider | under 0.1 | under 0.1 | under 0.1 |
-| root-sum-square | 13.9 | 17.2 | 11.2 |
+| root-sum-square | 14.4 | 17.5 | 11.5 |
+
+A second attempt at the jitter row (`doc/failures/vco-noise-attempt-2.md`, a
+filtered and degenerated gate line for the ring's fixed sources and a tuned
+mirror that carries more current on its input side) brought the estimate to 9.5
+ps at typ and 12.0 ps at slow on a copy, before the model carried the ring's lag.
+It is not in the circuits yet: with the lag it would put bw_max at slow at 2.03
+MHz, and the bandwidth must first be brought back.
+
+The plot below is `make plots-noise` on the model bench's parameter file at typ from an
+earlier revision, before the model carried the ring's lag (model, estimate).
 
 ![phase noise by source at typ](doc/plots/phase_noise_typ.png)
 
@@ -133,20 +143,21 @@ the ring's control device, the pre-charge and the route add to vctl
 difference of the per-cycle errors as a share of the step. loop_gain_match
 compares the per-cycle correction factor g, fitted as
 e[k+1] - e[k] = -g·e[k] + c over the 10 cycles, between the model and the
-transistors. At slow the transistors' first correction is 24% weaker than the
-model's, because the ring lags vctl by about 3 ns and the pump delivers part of
-its charge after the pulse, and the model has neither.
+transistors. The transistors' first correction after the step is weaker than a
+model without delays gives, because the ring lags vctl by 2 to 5 ns and the pump
+delivers part of its charge after the pulse. The bench measures both on their
+own blocks at the corner (`benches/delays.py`) and gives them to the model.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | chosen band | 3 | 1 | 7 |
-| preset vctl (V) | 0.4480 | 0.4859 | 0.3978 |
-| Kvco at the lock point (MHz/V) | -1475.8 | -1557.1 | -1218.0 |
-| settling run: largest error, spread (ps) | 14.5, 2.7 | 11.7, 3.5 | 24.3, 7.0 |
-| transistor run: step (ps) | 1015.5 | 1009.9 | 995.0 |
-| correction factor, transistors / model | 0.0897 / 0.0984 | 0.0838 / 0.1008 | 0.0741 / 0.0783 |
-| vctl ripple at 50 MHz in lock (mV) | 0.063 | 0.060 | 0.024 |
-| CPU of the bench (s) | 1045 | 1098 | 1153 |
+| preset vctl (V) | 0.4477 | 0.4857 | 0.3975 |
+| Kvco at the lock point (MHz/V) | -1469.6 | -1554.7 | -1214.1 |
+| settling run: largest error, spread (ps) | 14.9, 3.4 | 10.1, 4.8 | 23.8, 7.5 |
+| transistor run: step (ps) | 985.9 | 990.0 | 982.4 |
+| correction factor, transistors / model | 0.0912 / 0.0884 | 0.0864 / 0.0835 | 0.0772 / 0.0745 |
+| vctl ripple at 50 MHz in lock (mV) | 0.027 | 0.038 | 0.022 |
+| CPU of the bench (s) | 1650 | 1539 | 1772 |
 
 The loop is taken as locked when, over the last 16 reference cycles, the phase
 error between ref and fb at the PFD never exceeds 100 ps, varies by at most
@@ -189,7 +200,8 @@ Tuning figures from the vco bench (each band at the window's ends) and the
 model bench, on the schematic at this revision. Each point is a transient of
 its own from the operating point at its control, 40 steps a period, measured
 over two adjacent windows of ten periods two settling tails after its start,
-and run again with a longer start when the windows differ by more than 0.05%.
+and run again with a longer start and a finer step when the windows differ by
+more than 0.05%.
 The model bench measures five points on the slowest, the middle and the fastest
 band that the search can leave, and takes the inner points of the bands between
 them from the shapes of the measured bands on either side, scaled to each
@@ -202,13 +214,31 @@ window's slow end to its fast end, r the largest ratio of adjacent bands, k
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| band 0 at the fast end (MHz) | 2029 | 1632 | 2598 |
-| band 15 at the slow end (MHz) | 220.8 | 193.7 | 286.1 |
-| s, largest | 0.44 | 0.52 | 0.40 |
+| band 0 at the fast end (MHz) | 2029 | 1632 | 2596 |
+| band 15 at the slow end (MHz) | 220.7 | 193.5 | 285.9 |
+| s, largest | 0.43 | 0.52 | 0.40 |
 | r, largest | 1.20 | 1.22 | 1.17 |
-| k at the fast end (/V) | 1.11 to 1.14 | 1.05 to 1.12 | 1.07 to 1.08 |
-| k at the slow end (/V) | 2.22 to 2.24 | 1.89 to 1.91 | 2.36 to 2.38 |
-| raw duty of ck at 1000 / 500 MHz (%) | 45.2 / 44.0 | 41.3 / 44.8 | 45.3 / 43.7 |
+| k, secant across the window (/V) | 1.67 to 1.68 | 1.48 to 1.52 | 1.63 to 1.65 |
+| raw duty of ck at 1000 / 500 MHz (%) | 45.3 / 44.0 | 41.3 / 45.0 | 45.5 / 43.8 |
+
+These come from the vco and dcc benches in the CI rehearsal of this revision.
+
+At a fixed band and control the ring drifts with temperature (`make
+ring-drift`, band 8 with the bias block, -40 and 125 °C at each process, on the
+schematic at this revision). The half-spread is 2.6 to 4.3% at the window's fast
+end, 6.2 to 9.1% in its middle and 14.9 to 16.4% at its slow end, against the
+plan's 8%. The plan's search inequality, with r = 1.22 and s = 0.52, holds with
+the drift at the end that each condition concerns: 1.077 ≥ 1 with the fast end's
+4.3%, and 0.877 ≤ 1 with the slow end's 16.4%. With the largest drift in both the
+first condition fails (0.941), so the drift at the slow end is listed
+(case_ring_drift) for the ring's second cut.
+
+The vco, dcc and model benches were run once at four crossings of process,
+supply, temperature and passives (`make crossings`, `doc/crossings.md`). Two
+crossings meet every row but jitter. At slow and cold (ss, 1.14 V, -40 °C) the
+corrector stops passing the clock at 1000 MHz, and a diagnostic run of the model
+bench gave bw_max 2.34 MHz. At fast with slow passives the dcc bench found the
+duty unsettled at 500 MHz, inside its row. Each is on the open list.
 
 The corrector now runs on vreg, a regulated copy of vring whose only
 connection to vring is a gate, so its state no longer moves the ring's
@@ -247,9 +277,10 @@ Longer runs, recorded outside CI:
 | Target | What it runs | CPU |
 |---|---|---|
 | `make loop-whole CORNER=typ` | the whole transistor loop from the phase step | about 75 minutes |
-| `make model-params` | the model bench at each corner, copied to `tests/cases/model_*.txt` for the logic bench | about 15 minutes a corner |
+| `make model-params` | the model bench at each corner, copied to `tests/cases/model_*.txt` for the logic bench | about 20 minutes a corner |
 | `make model-supply` | the model bench at typ at 1.26 and 1.14 V, for the logic bench's supply step | about 30 minutes |
 | `make ring-drift` | the ring's drift over temperature at band 8 with the bias block | about 8 minutes |
+| `make crossings` | the vco, dcc and model benches at four crossings, written to `doc/crossings.md` | about 2.5 hours |
 | `make plots` | tuning curves and the lock transient at typ (needs matplotlib) | seconds |
 
 `make loop`, `make vco` and `make bench-NAME` run one bench at `CORNER`
@@ -257,18 +288,29 @@ outside sign-off.
 
 ### CI time
 
-A rehearsal of `.ci/run` on a clean clone of this revision's benches and circuits
-(8 cores, CI=true, an empty HOME) took 44 minutes 44 seconds of wall time and 329
-minutes of user CPU (`time bash .ci/run`), and ended SIGNOFF OPEN for both
-configurations. That is well over the aim of 30 minutes on 8 cores and 90 minutes of
-CPU, and on a machine of 2 cores it would not finish within two hours. The CPU goes
-mostly to the tuning curves, which the vco, model and loop benches each measure for
-themselves: in that run the model bench took 2105 to 2933 s a corner, the loop
-bench 1448 to 1720 s, the vco bench 809 to 905 s, and the dcc bench about 115 s a
-run over 13 runs. The planted fault of the model (`vco_rs_swapped`) runs only with
-`signoff run --release`, since it reruns the model bench at every corner; it has
-not been run at this revision, so whether it is caught is not shown yet. Cutting
-the curve measurement's cost is the next step.
+A rehearsal of `.ci/run` on a clean clone of this revision (8 cores, CI=true, an
+empty HOME) took 46 minutes 3 seconds of wall time and 290 minutes of user CPU
+(`time bash .ci/run`) and ended SIGNOFF OPEN for both configurations. The
+revision before took 44 minutes 44 seconds and 329 minutes. The curve benches now
+take 40 steps a period and measure two adjacent windows two settling tails after
+each point's start, the model bench measures the inner points of three bands,
+and the loop bench measures its band around the lock point, so the model bench
+fell from 2105 to 2933 s a corner to 1577 to 1605 s and the vco bench from 809 to
+905 s to 710 to 752 s. The loop bench took 1539 to 1772 s (1448 to 1720 s before),
+since its shorter curve is offset by the new measurement of the ring's lag and
+the pump's tail, and the dcc bench took 152 s a run on average over 13 runs.
+These CPU figures were taken with up to 16 single-threaded runs sharing the 8
+cores, which makes each run slower than alone: the model bench at typ took
+1000 s alone. CI is still well over the aim of 30 minutes on 8 cores and 90
+minutes of CPU (listed as ci_time), and on a machine of 2 cores its CPU alone
+would take about two and a half hours, over the two hours allowed.
+
+The two planted circuit faults for the model run only with `signoff run
+--release`, since each reruns the model bench at every corner. On patched copies
+by hand, R1 drawn at half its width gave bw_max 3.59 MHz at typ, which
+bandwidth_high catches, while Rs with its width and length swapped stopped the
+ring at band 0's fast end and the model bench with it, which is no catch (listed).
+The logic's planted fault runs in CI and is caught by logic_bench.
 
 ## Layout of the project
 
