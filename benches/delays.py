@@ -3,7 +3,6 @@ measured on its own block with the bias block's currents, for the loop model's r
 import concurrent.futures
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 import run  # noqa: E402
+import vco  # noqa: E402
 
 STDCELL = bench.STDCELL
 BAND_NODES = ("band3", "band2", "band1", "band0")
@@ -184,18 +184,12 @@ def read_columns(path, names):
     return [table[:, header.index(name)] for name in names]
 
 
-def rising_edges(data, signal, level):
-    command = [str(bench.MEAS), "edges", str(data), signal, "--level", f"{level:g}", "--edge", "rise"]
+def rising_edges(data, level):
+    """ck's rising edges, through the vco bench's reader, with its errors as this module's."""
     try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise DelayError(f"meas can't run: {error}") from error
-    if result.returncode != 0:
-        raise DelayError(f"meas failed on {data}: {result.stderr.strip() or result.stdout.strip()}")
-    try:
-        return np.array([float(word) for word in result.stdout.split()])
-    except ValueError as error:
-        raise DelayError(f"meas gave an unreadable edge list for {data}") from error
+        return vco.edge_times(data, level)
+    except vco.BenchError as error:
+        raise DelayError(str(error)) from error
 
 
 def simulate(folder, name, text, environment):
@@ -216,7 +210,7 @@ def measure_ring_lag(folder, header, netlist, vdd, band, vctl, environment=None)
     time, level = read_columns(data, ("time", "v(vctl)"))
     steps = ring_steps(vctl)
     check_vctl(time, level, steps, vctl)
-    lags = step_lags(rising_edges(data, "v(ck)", vdd / 2), [at for at, _ in steps])
+    lags = step_lags(rising_edges(data, vdd / 2), [at for at, _ in steps])
     rise, fall = lags[0][0], lags[1][0]
     mean = (rise + fall) / 2
     if not mean > 0 or abs(rise - fall) > LAG_SPREAD * mean:

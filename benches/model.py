@@ -406,7 +406,8 @@ def transferred(table, band, references):
     low_shape, up_shape = shape(table, lower), shape(table, upper)
     if set(low_shape) != set(up_shape):
         raise BenchError(f"bands {lower} and {upper} were measured at different points")
-    (_, fast), (_, slow) = band_curve(table, band)[0], band_curve(table, band)[-1]
+    own = band_curve(table, band)
+    fast, slow = own[0][1], own[-1][1]
     return [(band, vctl, slow + (fast - slow) * ((1 - share) * low_shape[vctl] + share * up_shape[vctl]))
             for vctl in sorted(low_shape)]
 
