@@ -2,6 +2,7 @@
 """Per-band tuning curves of the banded ring oscillator over the control window."""
 import argparse
 import concurrent.futures
+import math
 import os
 import pathlib
 import resource
@@ -69,6 +70,42 @@ STEP_SHORTFALL = 0.9
 PILOT_BANDS = 3
 
 
+class Plan:
+    """How finely a point is simulated and how strictly its two windows must agree. step_limit, when
+    given, shortens a step that would exceed it, to at most twice the steps a period; window_taus, when
+    not zero, stretches each window to that share of the point's tail, and cycles is then the least
+    count of periods a window. spare periods beyond the two windows absorb the phase of the first edge
+    and an error of the guess. gmin_first starts each operating point with gmin stepping."""
+
+    def __init__(self, cycles=MEASURE_CYCLES, window_taus=0.0, start_taus=START_TAUS, step_limit=None,
+                 retry_limit=RETRY_LIMIT, settle_limit=SETTLE_LIMIT, spare=2.0, gmin_first=False):
+        self.cycles, self.window_taus, self.start_taus, self.spare = cycles, window_taus, start_taus, spare
+        self.gmin_first = gmin_first
+        self.step_limit, self.retry_limit, self.settle_limit = step_limit, retry_limit, settle_limit
+
+
+DEFAULT_PLAN = Plan()
+
+# The bench's own plan. The rows need each band's ends to about 1%, and the bench promises 0.5%: at most
+# 0.3% slow for the time step and 0.46% fast for a tail still running.
+#  - At 20 steps a period band 0 at the window's fast end at fast read 0.27% under 80 steps' and 0.21%
+#    under 40 steps' (60 ns runs by hand). Slower points beat against steps over 30 ps, so those take
+#    up to 40 steps a period (vco-bench-step-beat).
+#  - Windows last half a tail and at least three periods, so on a tail of TAU_FAST to TAU_SLOW the late
+#    window is off by at most 1 / (exp(0.5) - 1) = 1.54 times the windows' difference, 0.39% at the
+#    retry limit and 0.46% at the settle limit. A start of three quarters of a tail left the late window
+#    0.01% to 0.23% fast on band 0 at the slow end at typ, slow and fast and on bands 0, 8 and 15 at
+#    either end at typ (long runs by hand).
+#  - 1.5 spare periods allow a guess up to 12% over the point's frequency before the point runs again
+#    for its length.
+#  - The direct Newton attempt at each operating point always failed into gmin stepping, 100
+#    iterations and 0.25 s a point for nothing, so the bench goes to gmin stepping first (the same
+#    operating point within 1e-7).
+BENCH_STEPS_PER_CYCLE = 20
+BENCH_PLAN = Plan(cycles=3, window_taus=0.5, start_taus=0.75, step_limit=30e-12, retry_limit=2.5e-3,
+                  settle_limit=3e-3, spare=1.5, gmin_first=True)
+
+
 class BenchError(Exception):
     pass
 
@@ -128,18 +165,23 @@ class Guess:
 
 class Point:
     """One (band, vctl) transient: time step from step_hz, a start of start seconds, then at least
-    a window of MEASURE_CYCLES periods at length_hz and another one gap earlier."""
+    a window of cycles periods at length_hz and another one gap earlier."""
 
-    def __init__(self, band, vctl, step_hz, length_hz, low, high, scale=1.0, steps_per_cycle=STEPS_PER_CYCLE):
+    def __init__(self, band, vctl, step_hz, length_hz, low, high, scale=1.0, steps_per_cycle=STEPS_PER_CYCLE,
+                 plan=DEFAULT_PLAN):
         self.band, self.vctl = band, float(vctl)
-        self.steps_per_cycle = steps_per_cycle
+        self.steps_per_cycle, self.step_hz = steps_per_cycle, step_hz
+        self.plan = plan
         self.step = 1 / (step_hz * GUESS_MARGIN * steps_per_cycle)
+        if plan.step_limit is not None and self.step > plan.step_limit:
+            self.step = max(plan.step_limit, self.step / 2)
         tau = TAU_FAST + (TAU_SLOW - TAU_FAST) * window_share(self.vctl, low, high)
-        self.start = scale * START_TAUS * tau
+        self.cycles = max(plan.cycles, math.ceil(plan.window_taus * tau * length_hz))
+        self.start = scale * plan.start_taus * tau
         self.gap = GAP_TAUS * tau
         # the early window must fit between the start and the gap before the late one, whatever the phase
-        # of the last edge, so two windows and two spare periods follow the start and the gap
-        self.stop = self.start + self.gap + GUESS_MARGIN * (2 * MEASURE_CYCLES + 2) / length_hz
+        # of the last edge, so two windows and the spare periods follow the start and the gap
+        self.stop = self.start + self.gap + GUESS_MARGIN * (2 * self.cycles + plan.spare) / length_hz
         self.scale = scale
 
     @property
@@ -221,6 +263,7 @@ def session_deck(header, netlist, points, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
+        *(["option noopiter"] if first.plan.gmin_first else []),
         "save v(ck) v(vctl) " + " ".join(f"v({name})" for name in BAND_NODES),
         *runs,
         "rusage trantime",
@@ -272,14 +315,14 @@ def edge_times(data, level):
         raise BenchError(f"meas gave an unreadable edge list for {data}") from error
 
 
-def windows(edges, start, gap):
-    """Frequencies of the window of MEASURE_CYCLES periods that ends the run and of the one that
+def windows(edges, start, gap, cycles=MEASURE_CYCLES):
+    """Frequencies of the window of cycles periods that ends the run and of the one that
     ends gap before it begins (adjacent for gap 0), or None when the run holds no such pair after start."""
-    late = edges[-MEASURE_CYCLES - 1:]
-    early = edges[(edges >= start) & (edges <= late[0] - gap)][-MEASURE_CYCLES - 1:]
-    if len(edges) < MEASURE_CYCLES + 1 or len(early) < MEASURE_CYCLES + 1 or early[0] < start:
+    late = edges[-cycles - 1:]
+    early = edges[(edges >= start) & (edges <= late[0] - gap)][-cycles - 1:]
+    if len(edges) < cycles + 1 or len(early) < cycles + 1 or early[0] < start:
         return None
-    return MEASURE_CYCLES / (early[-1] - early[0]), MEASURE_CYCLES / (late[-1] - late[0])
+    return cycles / (early[-1] - early[0]), cycles / (late[-1] - late[0])
 
 
 def analyse(data, point, vdd):
@@ -290,7 +333,7 @@ def analyse(data, point, vdd):
     edges = edge_times(data, vdd / 2)
     if len(edges) < 2 or edges[-1] < point.stop - (point.stop - point.start) / 2:
         raise BenchError(f"{point.name}: ck stops or never starts")
-    found = windows(edges, point.start, point.gap)
+    found = windows(edges, point.start, point.gap, point.cycles)
     if found is None:
         inside = edges[edges >= point.start]
         rate = (len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) > 1 else 1 / (point.stop - point.start)
@@ -335,7 +378,7 @@ def measure(header, netlist, folder, points, vdd, environment, label):
 
 def settle(header, netlist, folder, points, vdd, environment, label):
     """Measure points and repeat those whose step was too coarse, whose windows did not fit, or whose
-    windows differ by more than RETRY_LIMIT: {(band, vctl): (freq, drift, scale)} and CPU time."""
+    windows differ by more than their plan's retry limit: {(band, vctl): (freq, drift, scale)} and CPU time."""
     low, high = window(vdd)
     done = {}
     cpu = 0.0
@@ -347,20 +390,21 @@ def settle(header, netlist, folder, points, vdd, environment, label):
             fastest = 1 / (point.step * GUESS_MARGIN * point.steps_per_cycle)
             coarse = freq * STEP_SHORTFALL > fastest
             short = drift is None
-            slow = not short and drift > RETRY_LIMIT
+            slow = not short and drift > point.plan.retry_limit
             if (coarse or short or slow) and attempt < ATTEMPTS - 1:
                 scale = point.scale * RETRY_SCALE if slow else point.scale
                 steps = point.steps_per_cycle + RETRY_STEPS if slow else point.steps_per_cycle
                 length = freq / RETRY_SCALE if short else freq
-                again.append(Point(point.band, point.vctl, max(freq, fastest), length, low, high, scale, steps))
+                again.append(Point(point.band, point.vctl, max(freq, point.step_hz), length, low, high, scale, steps,
+                                   point.plan))
                 continue
             if coarse:
                 raise BenchError(f"{point.name} ran at {freq / 1e6:.0f} MHz, too fast for its time step")
             if short:
-                raise BenchError(f"{point.name} holds fewer than {2 * MEASURE_CYCLES} ck periods after its start")
-            if drift > SETTLE_LIMIT:
+                raise BenchError(f"{point.name} holds fewer than {2 * point.cycles} ck periods after its start")
+            if drift > point.plan.settle_limit:
                 raise BenchError(f"{point.name}: successive windows differ by {100 * drift:.3f}%, "
-                                 f"over {100 * SETTLE_LIMIT:g}%")
+                                 f"over {100 * point.plan.settle_limit:g}%")
             done[(point.band, point.vctl)] = (freq, drift, point.scale)
         if not again:
             break
@@ -369,13 +413,14 @@ def settle(header, netlist, folder, points, vdd, environment, label):
 
 
 def curves(header, netlist, folder, bands=BANDS, vctl_points=None, vdd=None, environment=None, details=None,
-           passes="ends", steps_per_cycle=STEPS_PER_CYCLE, guess=None):
+           passes="ends", steps_per_cycle=STEPS_PER_CYCLE, guess=None, plan=DEFAULT_PLAN):
     """(band, vctl, freq_hz) of every band at every requested point, each from its own settled
     transient. details, when a dict, gets each band's settling error (the largest relative change
     between the last two windows of its points), fast-end frequency, start scale and CPU share.
     passes is accepted and has no effect, since every point is settled on its own. steps_per_cycle sets
     the time step against each point's guessed period; guess, a function of (band, vctl) in Hz from points
-    measured before, replaces the pilots and the default guesses."""
+    measured before, replaces the pilots and the default guesses. plan sets the windows, the start and the
+    limits of the settling check."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if vdd is None:
@@ -398,9 +443,8 @@ def curves(header, netlist, folder, bands=BANDS, vctl_points=None, vdd=None, env
     ends = abs(points[0] - low) < 1e-6 and abs(points[-1] - high) < 1e-6
     if guess is None and len(set(bands)) >= PILOT_BANDS and ends:
         first, last = min(bands), max(bands)
-        pilots = [Point(first, low, fast_guess(first, low), slow_guess(first, low), low, high, 1.0, steps_per_cycle),
-                  Point(first, high, fast_guess(first, high), slow_guess(first, high), low, high, 1.0, steps_per_cycle),
-                  Point(last, low, fast_guess(last, low), slow_guess(last, low), low, high, 1.0, steps_per_cycle)]
+        pilots = [Point(band, vctl, fast_guess(band, vctl), slow_guess(band, vctl), low, high, 1.0, steps_per_cycle, plan)
+                  for band, vctl in ((first, low), (first, high), (last, low))]
         found, used = settle(header, netlist, folder, pilots, vdd, environment, "pilot")
         done.update(found)
         cpu += used
@@ -409,10 +453,10 @@ def curves(header, netlist, folder, bands=BANDS, vctl_points=None, vdd=None, env
     rest = [key for key in wanted if key not in done]
     if rest:
         if guess is None:
-            chosen = [Point(band, vctl, fast_guess(band, vctl), slow_guess(band, vctl), low, high, 1.0, steps_per_cycle)
-                      for band, vctl in rest]
+            chosen = [Point(band, vctl, fast_guess(band, vctl), slow_guess(band, vctl), low, high, 1.0, steps_per_cycle,
+                            plan) for band, vctl in rest]
         else:
-            chosen = [Point(band, vctl, guess(band, vctl), guess(band, vctl), low, high, 1.0, steps_per_cycle)
+            chosen = [Point(band, vctl, guess(band, vctl), guess(band, vctl), low, high, 1.0, steps_per_cycle, plan)
                       for band, vctl in rest]
         found, used = settle(header, netlist, folder, chosen, vdd, environment, "points")
         done.update(found)
@@ -516,7 +560,8 @@ def main():
 
     details = {}
     try:
-        table = curves(header, netlist, folder, args.bands, window_points(vdd, BENCH_POINTS), vdd, environment, details, args.passes)
+        table = curves(header, netlist, folder, args.bands, window_points(vdd, BENCH_POINTS), vdd, environment, details,
+                       args.passes, BENCH_STEPS_PER_CYCLE, plan=BENCH_PLAN)
         write_csv(folder / "curves.csv", table)
         write_settling(folder / "settling.csv", details)
         result = figures(table, vdd)

@@ -24,7 +24,8 @@ def main():
 
     # band 0 has every bank switch off, so it is the fastest band and carries the row alone
     try:
-        table = vco.curves(header, cells, folder, [0], [bench.FAST_END], vdd, dict(os.environ))
+        table = vco.curves(header, cells, folder, [0], [bench.FAST_END], vdd, dict(os.environ),
+                           steps_per_cycle=vco.BENCH_STEPS_PER_CYCLE, plan=vco.BENCH_PLAN)
     except vco.BenchError as error:
         sys.exit(f"vco_ring: {error}")
     fast = [freq for band, vctl, freq in table if band == 0 and abs(vctl - bench.FAST_END) < 1e-6]

@@ -31,8 +31,12 @@ def waveform(path, point, final_hz, tau, excess=0.01, vctl=None, band=None, stop
     np.savetxt(path, np.column_stack(columns), header=names, comments="", fmt="%.10e")
 
 
-def point(band=5, vctl=0.5, freq=1e9, scale=1.0):
-    return vco.Point(band, vctl, freq, freq, LOW, HIGH, scale)
+def point(band=5, vctl=0.5, freq=1e9, scale=1.0, plan=vco.DEFAULT_PLAN):
+    return vco.Point(band, vctl, freq, freq, LOW, HIGH, scale, plan=plan)
+
+
+def bench_point(vctl=0.5, freq=1e9):
+    return vco.Point(5, vctl, freq, freq, LOW, HIGH, 1.0, vco.BENCH_STEPS_PER_CYCLE, vco.BENCH_PLAN)
 
 
 def analysed(target, final_hz, tau, **options):
@@ -59,6 +63,37 @@ def slow_tail():
     assert freq > 1e9 * (1 + 1e-4), f"{freq:.6g} Hz"
 
 
+def bench_tail():
+    # on a tail of the plan's own time constant the late window is off by at most 1.54 times the
+    # windows' difference, and a tail that leaves it 0.7% fast is over the retry limit
+    tau = vco.TAU_FAST + (vco.TAU_SLOW - vco.TAU_FAST) * vco.window_share(0.5, LOW, HIGH)
+    for excess in (0.01, 0.03, 0.05):
+        freq, drift = analysed(bench_point(), 1e9, tau, excess=excess)
+        error = freq / 1e9 - 1
+        assert 0 < error < 1.6 * drift, f"error {error:.2e}, drift {drift:.2e} at excess {excess}"
+    assert drift > vco.BENCH_PLAN.retry_limit and error > 5e-3, (error, drift)
+    # a ring that settles well within the start reads true under the bench's plan too
+    freq, drift = analysed(bench_point(), 1e9, 1.5e-9)
+    assert abs(freq / 1e9 - 1) < 1e-4 and drift < 1e-4, (freq, drift)
+
+
+def bench_plan():
+    # windows of half a tail and at least three periods, 1.5 spare periods, a start of three quarters of a tail
+    fast = bench_point(vctl=LOW, freq=2e9)
+    assert fast.cycles == 5 and abs(fast.start - 0.75 * vco.TAU_FAST) < 1e-15, (fast.cycles, fast.start)
+    assert abs(fast.stop - fast.start - vco.GUESS_MARGIN * 11.5 / 2e9) < 1e-15, fast.stop
+    slow = bench_point(vctl=HIGH, freq=0.25e9)
+    assert slow.cycles == 3 and abs(slow.start - 0.75 * vco.TAU_SLOW) < 1e-15, (slow.cycles, slow.start)
+    # the step is 1/20 of the guessed period, cut to 30 ps but never below 1/40
+    for freq, step in ((2e9, 1 / (2e9 * vco.GUESS_MARGIN * 20)), (1.2e9, 30e-12), (0.5e9, 1 / (0.5e9 * vco.GUESS_MARGIN * 40))):
+        assert abs(bench_point(freq=freq).step / step - 1) < 1e-9, (freq, bench_point(freq=freq).step, step)
+    # the default plan keeps ten periods, two tails and 40 steps a period
+    old = point(vctl=LOW, freq=0.5e9)
+    assert old.cycles == vco.MEASURE_CYCLES and abs(old.start - 2 * vco.TAU_FAST) < 1e-15
+    assert abs(old.stop - old.start - vco.GUESS_MARGIN * 22 / 0.5e9) < 1e-15
+    assert abs(old.step * 0.5e9 * vco.GUESS_MARGIN * vco.STEPS_PER_CYCLE - 1) < 1e-12
+
+
 def adjacent_windows():
     # periods of 1 ns, then of 1.25 ns from the 20th edge on: the late window holds the slow periods
     # alone and the early one ends where it begins, so they read 0.8 and 1 GHz in that order
@@ -67,6 +102,11 @@ def adjacent_windows():
     assert abs(early / 1e9 - 1) < 1e-9 and abs(late / 0.8e9 - 1) < 1e-9, (early, late)
     # a start after the early window's first edge leaves no pair
     assert vco.windows(edges, 9.5e-9, 0.0) is None
+    # four periods a window: the late one within the slow periods, the early one across the change
+    early, late = vco.windows(edges, 0.0, 0.0, 4)
+    assert abs(late / 0.8e9 - 1) < 1e-9 and abs(early / (4 / (4 * 1.25e-9)) - 1) < 1e-9, (early, late)
+    early, late = vco.windows(edges[:20], 0.0, 0.0, 4)
+    assert abs(early / 1e9 - 1) < 1e-9 and abs(late / 1e9 - 1) < 1e-9, (early, late)
 
 
 def swapped_files():
@@ -114,9 +154,10 @@ def still_ring():
     raise AssertionError("a still ck was read")
 
 
-def fake_settle(sequence):
+def fake_settle(sequence, target=None, runs=None, at_guess=False):
     """settle with measure replaced by a list of drifts, one per attempt; returns the result and
-    the scales that were run."""
+    the scales that were run. runs, when a list, gets each attempt's points. The ring runs as fast as
+    the step allows, or at the guess when at_guess is set."""
     scales = []
     steps = []
     original = vco.measure
@@ -125,11 +166,14 @@ def fake_settle(sequence):
         drift = sequence[len(scales)]
         scales.append([item.scale for item in points])
         steps.append([item.steps_per_cycle for item in points])
-        return {item: (1 / (item.step * vco.GUESS_MARGIN * item.steps_per_cycle), drift) for item in points}, 1.0
+        if runs is not None:
+            runs.append(points)
+        return {item: (item.step_hz if at_guess else 1 / (item.step * vco.GUESS_MARGIN * item.steps_per_cycle), drift)
+                for item in points}, 1.0
 
     vco.measure = measure
     try:
-        return vco.settle(None, None, None, [point()], VDD, {}, "test"), scales, steps
+        return vco.settle(None, None, None, [target or point()], VDD, {}, "test"), scales, steps
     finally:
         vco.measure = original
 
@@ -156,6 +200,24 @@ def unsettled_fails():
     except vco.BenchError:
         return
     raise AssertionError("a point without its windows was accepted")
+
+
+def bench_limits():
+    # the bench's plan retries over 0.25% and fails over 0.3%, and keeps its plan on a retry
+    (done, _), scales, _ = fake_settle([2e-3], bench_point())
+    assert scales == [[1.0]], scales
+    runs = []
+    (done, _), scales, _ = fake_settle([3e-3, 2e-3], bench_point(), runs, True)
+    assert scales == [[1.0], [vco.RETRY_SCALE]], scales
+    # the retry sizes its step from the guess, not from the step that the limit shortened
+    assert [items[0].step for items in runs] == [30e-12, 30e-12], [items[0].step for items in runs]
+    (done, _), scales, _ = fake_settle([2.9e-3] * vco.ATTEMPTS, bench_point())
+    assert len(scales) == vco.ATTEMPTS and list(done.values())[0][1] == 2.9e-3, scales
+    try:
+        fake_settle([3.1e-3] * vco.ATTEMPTS, bench_point())
+    except vco.BenchError:
+        return
+    raise AssertionError("a point over the bench's settle limit was accepted")
 
 
 def guess_fit():
@@ -196,6 +258,10 @@ def deck():
     assert "wrdata band09_07500.dat" in text
     for item, freq in zip(points, (2e9, 4e8)):
         assert abs(item.step * freq * vco.GUESS_MARGIN * vco.STEPS_PER_CYCLE - 1) < 1e-12
+    # only the bench's plan skips the direct Newton attempt at the operating point
+    assert "noopiter" not in text
+    text = vco.session_deck("header.spice", "cells.spice", [bench_point(vctl=LOW, freq=2e9)], VDD)
+    assert "option noopiter" in text and "tran 2.381e-11 " in text, text
 
 
 def range_figures():
@@ -216,8 +282,8 @@ def range_figures():
 
 
 def main():
-    tests = [known_answer, slow_tail, adjacent_windows, swapped_files, truncated, bad_files, still_ring, unsettled_fails,
-             guess_fit, measured_guess, deck, range_figures]
+    tests = [known_answer, slow_tail, bench_tail, bench_plan, adjacent_windows, swapped_files, truncated, bad_files,
+             still_ring, unsettled_fails, bench_limits, guess_fit, measured_guess, deck, range_figures]
     failed = 0
     for test in tests:
         try:
