@@ -87,20 +87,22 @@ class Plan:
 DEFAULT_PLAN = Plan()
 
 # The bench's own plan. The rows need each band's ends to about 1%, and the bench promises 0.5%: at most
-# 0.3% slow for the time step and 0.46% fast for a tail still running.
+# 0.3% slow for the time step and 0.46% fast for a tail still running. With it every point of the bench
+# at typ, slow and fast came within 0.21% of the CI rehearsal's at 40 steps a period, ten periods a window
+# and a start of two tails, and fmax moved by 0.15% at most (2596 to 2592 MHz at fast).
 #  - At 20 steps a period band 0 at the window's fast end at fast read 0.27% under 80 steps' and 0.21%
 #    under 40 steps' (60 ns runs by hand). Slower points beat against steps over 30 ps, so those take
-#    up to 40 steps a period (vco-bench-step-beat).
+#    up to 40 steps a period (failure note "Tuning-curve periods that beat against a coarse time step").
 #  - Windows last half a tail and at least three periods, so on a tail of TAU_FAST to TAU_SLOW the late
 #    window is off by at most 1 / (exp(0.5) - 1) = 1.54 times the windows' difference, 0.39% at the
-#    retry limit and 0.46% at the settle limit. A start of three quarters of a tail left the late window
-#    0.01% to 0.23% fast on band 0 at the slow end at typ, slow and fast and on bands 0, 8 and 15 at
-#    either end at typ (long runs by hand).
-#  - 1.5 spare periods allow a guess up to 12% over the point's frequency before the point runs again
+#    retry limit and 0.46% at the settle limit. A start of three quarters of a tail left the late window at
+#    most 0.23% fast on band 0 at both ends at typ, slow and fast, on band 8 at the slow end and on band
+#    15 at both ends at typ (long runs by hand).
+#  - 1.5 spare periods allow a guess about 10% over the point's frequency before the point runs again
 #    for its length.
-#  - The direct Newton attempt at each operating point always failed into gmin stepping, 100
-#    iterations and 0.25 s a point for nothing, so the bench goes to gmin stepping first (the same
-#    operating point within 1e-7).
+#  - The direct Newton attempt at the operating point failed into gmin stepping at every point tried,
+#    after 100 iterations and 0.25 s, so the bench goes to gmin stepping first (the same operating point
+#    within 1e-7).
 BENCH_STEPS_PER_CYCLE = 20
 BENCH_PLAN = Plan(cycles=3, window_taus=0.5, start_taus=0.75, step_limit=30e-12, retry_limit=2.5e-3,
                   settle_limit=3e-3, spare=1.5, gmin_first=True)
