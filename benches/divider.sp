@@ -12,10 +12,12 @@ xbck ck ack vdd 0 sg13g2_buf_2
 cck ck 0 10f $ estimated route 50 um from the ring
 
 * power-up reset and the modulus sequence 5 0 1 2 3 4 5
+* mod changes about 4 cycles after the last fb rise that a segment measures, well away from the
+* next load, so the first rise after it starts the new count
 vrst srst 0 pwl(0 1.2 {4*tck} 1.2 {4*tck+50p} 0)
-vmod2 smod2 0 pwl(0 1.2 {76*tck} 1.2 {76*tck+50p} 0 {328*tck} 0 {328*tck+50p} 1.2)
-vmod1 smod1 0 pwl(0 0 {192*tck} 0 {192*tck+50p} 1.2 {328*tck} 1.2 {328*tck+50p} 0)
-vmod0 smod0 0 pwl(0 1.2 {76*tck} 1.2 {76*tck+50p} 0 {136*tck} 0 {136*tck+50p} 1.2 {192*tck} 1.2 {192*tck+50p} 0 {256*tck} 0 {256*tck+50p} 1.2 {328*tck} 1.2 {328*tck+50p} 0 {408*tck} 0 {408*tck+50p} 1.2)
+vmod2 smod2 0 pwl(0 1.2 {65*tck} 1.2 {65*tck+50p} 0 {225*tck} 0 {225*tck+50p} 1.2)
+vmod1 smod1 0 pwl(0 0 {139*tck} 0 {139*tck+50p} 1.2 {225*tck} 1.2 {225*tck+50p} 0)
+vmod0 smod0 0 pwl(0 1.2 {65*tck} 1.2 {65*tck+50p} 0 {105*tck} 0 {105*tck+50p} 1.2 {139*tck} 1.2 {139*tck+50p} 0 {179*tck} 0 {179*tck+50p} 1.2 {225*tck} 1.2 {225*tck+50p} 0 {277*tck} 0 {277*tck+50p} 1.2)
 xbrst rst srst vdd 0 sg13g2_buf_2
 xbm2 mod2 smod2 vdd 0 sg13g2_buf_2
 xbm1 mod1 smod1 vdd 0 sg13g2_buf_2
@@ -45,14 +47,16 @@ foreach ghz 2 1
   * every modulus at 2 GHz, the first three segments at 1 GHz
   if $ghz eq 2
     let nseg = 7
-    let tstop = 496*tc
+    let tstop = 334*tc
   else
     let nseg = 3
-    let tstop = 192*tc
+    let tstop = 138*tc
   end
-  let tmax = tc/30
+
+  * tc/15 moved no count and the slot's lead and lag by under 0.003 cycle against tc/30 (typ)
+  let tmax = tc/15
   tran $&tmax $&tstop 0 $&tmax
-  compose tdlist values 10 100 150 208 274 348 430
+  compose tdlist values 10 65 105 139 179 225 277
   compose mlist values 10 5 6 7 8 9 10
   let half = 0.5*v(vddd)[0]
   set okf = 1
