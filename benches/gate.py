@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Gate bench: runs benches/gate.sp and measures every pulse that reaches the converter's pin."""
+"""Gate bench: runs benches/gate.sp and benches/gate_start.sp and measures every pulse that reaches the converter's pin."""
 import argparse
 import subprocess
 import sys
 
 import bench
 
-OUTPUTS = ("en", "rs", "pa", "pb", "pc")
+# waveform prefix and the outputs in it, for each deck
+OUTPUTS = {"gate": ("en", "rs"), "start": ("pa", "pb", "pc")}
 FREQUENCIES_MHZ = (1000, 500)
 
 
@@ -25,19 +26,21 @@ def main():
     args = parser.parse_args()
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "gate")
 
-    bench.run_deck("gate", header, netlist, folder)
+    for name in ("gate", "gate_start"):
+        bench.run_deck(name, header, netlist, folder)
 
     shortest_high, lows, count = float("inf"), [], 0
-    for mhz in FREQUENCIES_MHZ:
-        data = folder / f"gate_{mhz}"
-        if not data.exists():
-            sys.exit(f"gate: no waveform {data}")
-        for output in OUTPUTS:
-            figures = pulses(data, f"v(out_{output})", vdd, 1e-6 / mhz)
-            count += int(figures["pulses"])
-            shortest_high = min(shortest_high, figures["min_pulse_pct"])
-            if "min_low_pct" in figures:
-                lows.append(figures["min_low_pct"])
+    for prefix, outputs in OUTPUTS.items():
+        for mhz in FREQUENCIES_MHZ:
+            data = folder / f"{prefix}_{mhz}"
+            if not data.exists():
+                sys.exit(f"gate: no waveform {data}")
+            for output in outputs:
+                figures = pulses(data, f"v(out_{output})", vdd, 1e-6 / mhz)
+                count += int(figures["pulses"])
+                shortest_high = min(shortest_high, figures["min_pulse_pct"])
+                if "min_low_pct" in figures:
+                    lows.append(figures["min_low_pct"])
     print(f"pulses = {count}")
     if lows:
         print(f"min_low_pct = {min(lows):.2f}")
