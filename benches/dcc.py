@@ -55,14 +55,21 @@ START = {
 RELEASE = 10e-9
 SETTLE_PERIODS = {1000: 200, 500: 130}
 
-# short run from START, with the gate open and the corrector running from the first edge
-SHORT_PERIODS = {1000: 88, 500: 64}
+# Short run from START, with the gate open and the corrector running from the first edge. A mismatch
+# sample starts off its own settled point, so its tail sets the length. Sample 4 at typ (vc settles
+# 0.1 V above START at 1000 MHz) reads 50.35% after 80 periods and 50.27% after 160. At 500 MHz the
+# same sample moved by 0.197% between the windows after 56 periods and by 0.03% after 64.
+SHORT_PERIODS = {1000: 80, 500: 64}
 
-# Sense stays low until the ring's first edges have passed the corrector and the gate, which pulls avg
-# down before the loop runs. avg and sf start above their settled values by a share that makes up for
-# it, fitted on short runs at typ (vc moved by -25 and +20 mV with 0 and 6% at 1000 MHz, by -43 mV with
-# 3.3% at 500 MHz).
-SENSE_LEAD = {1000: 0.033, 500: 0.09}
+# Sense stays low until the ring's first edges have passed the corrector, which pulls avg down before
+# the loop runs. avg and sf start above their settled values by a share that makes up for it, fitted on
+# 40-period runs at typ with the gate open (ci moved by -22 and +18 mV with 10 and 20% at 1000 MHz,
+# by -8 and +30 mV with 15 and 30% at 500 MHz).
+SENSE_LEAD = {1000: 0.155, 500: 0.18}
+
+# Flops, latch and idle detectors of an open gate, as levels of vdd. Without them the gate's
+# operating point is closed and passes nothing until its synchroniser has seen two ring edges.
+GATE_OPEN = {"d1": 1, "d2": 0, "d3": 1, "e1": 0, "e3": 0, "q2": 1, "g1": 1, "g2": 0, "g3": 1, "xh": 0, "xl": 0}
 
 WINDOW_PERIODS = 16
 STEPS_PER_PERIOD = 50
@@ -84,10 +91,11 @@ def controls(vdd, period, start):
     return ["vrst rst 0 0", f"ven en 0 {vdd:g}", "vhold hold 0 0"]
 
 
-def initial(vctl, period, start):
+def initial(vdd, vctl, period, start):
     nodes = {"xvco.n1": 0.0, "vctl": vctl, "vint": vctl}
     if start is not None:
         nodes.update({node: value * (1 + SENSE_LEAD[round(1e-6 / period)]) if node in ("xdcc.avg", "xdcc.sf") else value for node, value in start.items()})
+        nodes.update({f"xclkgate.{node}": vdd * level for node, level in GATE_OPEN.items()})
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
 
 
@@ -141,7 +149,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None):
         "cw_idcc idcc 0 20f",
         "",
         "* one ring node starts low so that the ring starts",
-        initial(vctl, period, start),
+        initial(vdd, vctl, period, start),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -89,8 +89,19 @@ def missing_or_garbled(folder):
     expect_failure(dcc.judge, garbled, VDD, 1000, 1e-9)
 
 
+def start_values(folder):
+    # the short run opens the gate at the supply's levels and raises avg by the lead; the full run does neither
+    start = dcc.START["fast"][1000]
+    line = dcc.initial(1.26, 0.469, 1e-9, start)
+    assert "v(xclkgate.q2)=1.2600" in line and "v(xclkgate.e1)=0.0000" in line, line
+    assert f"v(xdcc.avg)={start['xdcc.avg'] * (1 + dcc.SENSE_LEAD[1000]):.4f}" in line, line
+    assert f"v(xdcc.vc)={start['xdcc.vc']:.4f}" in line, line
+    full = dcc.initial(1.26, 0.469, 1e-9, None)
+    assert "xclkgate" not in full and "xdcc" not in full, full
+
+
 def main():
-    tests = [known_clock, swapped_duty, off_target, unsettled, missing_or_garbled]
+    tests = [known_clock, swapped_duty, off_target, unsettled, missing_or_garbled, start_values]
     failed = 0
     for test in tests:
         with tempfile.TemporaryDirectory() as folder:
