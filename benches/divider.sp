@@ -53,7 +53,8 @@ foreach ghz 2 1
     let tstop = 138*tc
   end
 
-  * tc/15 moved no count and the slot's lead and lag by under 0.003 cycle against tc/30 (typ)
+  * against tc/30 and the longer sequence, tc/15 moved every count by under 0.01 cycle, the slot's
+  * lead and lag by under 0.014 cycle and fb's duty by under 0.1% at typ, slow and fast
   let tmax = tc/15
   tran $&tmax $&tstop 0 $&tmax
   compose tdlist values 10 65 105 139 179 225 277
