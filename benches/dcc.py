@@ -56,9 +56,10 @@ RELEASE = 10e-9
 SETTLE_PERIODS = {1000: 200, 500: 130}
 
 # Short run from START, with the gate open and the corrector running from the first edge. A mismatch
-# sample starts off its own settled point, so its tail sets the length. Sample 4 at typ (vc settles
-# 0.1 V above START at 1000 MHz) reads 50.35% after 80 periods and 50.27% after 160. At 500 MHz the
-# same sample moved by 0.197% between the windows after 56 periods and by 0.03% after 64.
+# sample starts off its own settled point, so its tail sets the length. Mismatch sample 4 at typ (vc
+# settles 0.1 V above START at 1000 MHz) read 50.35% after 80 periods, as the former start did after
+# 88, and 50.27% after 160. At 500 MHz the same sample moved by 0.197% between the windows after 56
+# periods and by 0.035% after 64. The three corners read within 0.04% of the former 88 and 64 periods.
 SHORT_PERIODS = {1000: 80, 500: 64}
 
 # Sense stays low until the ring's first edges have passed the corrector, which pulls avg down before
