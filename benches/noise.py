@@ -45,6 +45,10 @@ STEP_CYCLES = 8
 # the clock buffer, the counter flop's output stage and the fb inverter
 DIVIDER_STAGES = 7
 DIVIDER_CK = 1e9
+# The slews take the one fb rise and driver fall after 4 ns, near 8.1 ns (7.95 ns at fast and 8.36 ns at
+# slow in the CI rehearsal's runs to 16 ns), and the next ones come after 18 ns, so a run to 11 ns gives
+# the same slews.
+DIVIDER_STOP = 11e-9
 
 SOURCE_EDGE = 100e-12
 SOURCE_R = 200.0
@@ -441,7 +445,7 @@ def divider_transient(text, header, netlist, vdd):
     lines += logic_inputs(vdd, {"mod2": 0, "mod1": 0, "mod0": 0, "clr": 1, "ref": 0})
     lines += fb_lines(text)
     saved = ["v(fb)", f"v(xdiv.{driver})"]
-    return lines + control(["option method=trap", f"save {' '.join(saved)}", "tran 5p 16n 0 5p",
+    return lines + control(["option method=trap", f"save {' '.join(saved)}", f"tran 5p {DIVIDER_STOP:g} 0 5p",
                             f"wrdata divider.dat {' '.join(saved)}", "quit 0"]), saved
 
 
