@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import pathlib
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -30,6 +31,18 @@ EDGE_SCATTER = 0.1
 STEP_VISIBLE = 1e-4
 LAG_SPREAD = 0.2
 VCTL_TOLERANCE = 1e-4
+
+
+class RingTiming(NamedTuple):
+    """Times of the lag deck: the first step, the hold between steps, and the fit windows."""
+    first: float = RING_FIRST
+    hold: float = RING_HOLD
+    span: float = FIT_SPAN
+    delay: float = FIT_DELAY
+
+    @property
+    def stop(self):
+        return self.first + 2 * self.hold
 
 # pump: a sink pulse (up leading dn by PUMP_LEAD) and then a source pulse (dn leading)
 PUMP_LEAD = 1e-9
@@ -63,19 +76,19 @@ def pwl(points):
 
 # ring lag
 
-def ring_steps(vctl):
+def ring_steps(vctl, timing=RingTiming()):
     """vctl's steps: (time at the middle of the source's edge, level after it)."""
-    up = RING_FIRST + RING_EDGE / 2
-    return [(up, vctl + RING_STEP), (up + RING_HOLD, vctl)]
+    up = timing.first + RING_EDGE / 2
+    return [(up, vctl + RING_STEP), (up + timing.hold, vctl)]
 
 
-def ring_lag_deck(header, netlist, vdd, band, vctl):
+def ring_lag_deck(header, netlist, vdd, band, vctl, timing=RingTiming()):
     """The ring at band and vctl with the loads of the vco bench, vctl stepped by RING_STEP and back."""
     points = [(0.0, vctl)]
-    for time, level in ring_steps(vctl):
+    for time, level in ring_steps(vctl, timing):
         before = points[-1][1]
         points += [(time - RING_EDGE / 2, before), (time + RING_EDGE / 2, level)]
-    stop = RING_FIRST + 2 * RING_HOLD
+    stop = timing.stop
     bits = [(band >> position) & 1 for position in (3, 2, 1, 0)]
     lines = [
         "ring lag behind vctl",
@@ -135,7 +148,7 @@ def phase_line(edges, begin, end):
     return period, offset
 
 
-def step_lags(edges, steps):
+def step_lags(edges, steps, timing=RingTiming()):
     """For each step time, the lag of the ring behind an instant change of frequency: where the phase
     lines fitted before the step and well after it cross, less the step time, which is the phase that
     the edges lose divided by the change of frequency. Returns (lag, f_before, f_after) a step."""
@@ -144,13 +157,13 @@ def step_lags(edges, steps):
         raise DelayError("the ck edge times are not finite and increasing")
     results = []
     for number, step in enumerate(steps):
-        after_end = step + FIT_DELAY + FIT_SPAN
+        after_end = step + timing.delay + timing.span
         if number + 1 < len(steps) and after_end > steps[number + 1]:
             raise DelayError("the steps are too close to fit a line after each")
-        if len(edges) == 0 or edges[-1] < after_end - FIT_SPAN / 2 or edges[0] > step - FIT_SPAN:
+        if len(edges) == 0 or edges[-1] < after_end - timing.span / 2 or edges[0] > step - timing.span:
             raise DelayError(f"the ck edges do not cover the step at {step * 1e9:.1f} ns")
-        period_before, offset_before = phase_line(edges, step - FIT_SPAN, step)
-        period_after, offset_after = phase_line(edges, step + FIT_DELAY, after_end)
+        period_before, offset_before = phase_line(edges, step - timing.span, step)
+        period_after, offset_after = phase_line(edges, step + timing.delay, after_end)
         before, after = 1 / period_before, 1 / period_after
         if abs(after / before - 1) < STEP_VISIBLE:
             raise DelayError(f"the ring's frequency does not move at the step at {step * 1e9:.1f} ns")
@@ -161,10 +174,10 @@ def step_lags(edges, steps):
     return results
 
 
-def check_vctl(time, vctl, steps, start):
+def check_vctl(time, vctl, steps, start, timing=RingTiming()):
     """vctl must hold each level that the deck asks for over the fit windows."""
-    levels = [(start, steps[0][0] - FIT_SPAN, steps[0][0] - RING_EDGE)]
-    levels += [(level, at + FIT_DELAY, at + FIT_DELAY + FIT_SPAN) for at, level in steps]
+    levels = [(start, steps[0][0] - timing.span, steps[0][0] - RING_EDGE)]
+    levels += [(level, at + timing.delay, at + timing.delay + timing.span) for at, level in steps]
     for level, begin, end in levels:
         inside = (time >= begin) & (time < end)
         if not inside.any() or np.max(np.abs(vctl[inside] - level)) > VCTL_TOLERANCE:
@@ -204,13 +217,13 @@ def simulate(folder, name, text, environment):
     return folder / f"{name}.dat"
 
 
-def measure_ring_lag(folder, header, netlist, vdd, band, vctl, environment=None):
+def measure_ring_lag(folder, header, netlist, vdd, band, vctl, environment=None, timing=RingTiming()):
     """The ring's lag at band and vctl, the mean over the rising and the falling step."""
-    data = simulate(folder, "ring", ring_lag_deck(header, netlist, vdd, band, vctl), environment)
+    data = simulate(folder, "ring", ring_lag_deck(header, netlist, vdd, band, vctl, timing), environment)
     time, level = read_columns(data, ("time", "v(vctl)"))
-    steps = ring_steps(vctl)
-    check_vctl(time, level, steps, vctl)
-    lags = step_lags(rising_edges(data, vdd / 2), [at for at, _ in steps])
+    steps = ring_steps(vctl, timing)
+    check_vctl(time, level, steps, vctl, timing)
+    lags = step_lags(rising_edges(data, vdd / 2), [at for at, _ in steps], timing)
     rise, fall = lags[0][0], lags[1][0]
     mean = (rise + fall) / 2
     if not mean > 0 or abs(rise - fall) > LAG_SPREAD * mean:
@@ -388,10 +401,11 @@ def measure_pump_tail(folder, header, netlist, vdd, vctl, reset, environment=Non
 
 # both, and the model's records
 
-def measure(folder, header, netlist, vdd, band, vctl, reset, environment=None):
+def measure(folder, header, netlist, vdd, band, vctl, reset, environment=None, timing=RingTiming()):
     folder = pathlib.Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        lag = pool.submit(measure_ring_lag, folder / "ring_lag", header, netlist, vdd, band, vctl, environment)
+        lag = pool.submit(measure_ring_lag, folder / "ring_lag", header, netlist, vdd, band, vctl, environment,
+                          timing)
         tail = pool.submit(measure_pump_tail, folder / "pump_tail", header, netlist, vdd, vctl, reset, environment)
         return lag.result(), tail.result()
 

@@ -34,7 +34,27 @@ SWEEP_POINTS = 11
 # others' inner points from the two measured bands either side, and fails when the middle band's own
 # prediction from the outer two misses by more than SHAPE_LIMIT.
 SHAPE_LIMIT = 5e-3
+# Only a band that the search can leave needs its whole curve. Every other band runs only at the window's
+# fast end, where a search counts it, and once the fast ends of the choosable bands are measured every
+# search is decided, because a predicted fast end lies between the measured ones either side. The bench
+# measures band 0 at both ends and band 15 at its fast end as pilots, then the fast ends that the pilots'
+# guess puts within EXTRA_BANDS of a choosable band, more until every choosable band's fast end is
+# measured, and then the choosable bands' slow ends. The other ends are predicted: a fast end from the
+# period interpolated in the band code between the measured fast ends either side, and a slow end from its
+# own fast end and the slow-to-fast ratio of the nearest band measured at both ends. Replayed on the CI
+# rehearsal's model bench, which measured every end, this choice measured 29 (typ), 22 (slow) and 23
+# (fast) of the 32 ends, the predicted ones missed by at most 0.48%, 0.46% and 0.57%, and with them in
+# place the model printed exactly the same figures at every corner.
+EXTRA_BANDS = 1
 WORKERS = 2
+
+# The ring's lag needs only a settled line either side of each step. Refitted on the lag runs of this
+# revision's typ model bench and the CI rehearsal's slow and fast ones, 20 ns windows from 25 ns after
+# each step moved the lag by -1.1% (typ), 0.0% (slow) and +1.1% (fast) from the 28 ns windows from 30 ns,
+# about as much as other window choices scatter, and a first-order lag of 4.8 ns still leaves 0.6% of
+# its step after 25 ns. The period before the first step moved by at most 0.004% from 50 ns on
+# at slow, so the first step comes at 80 ns. A 5% longer lag moves bw_max_mhz by 0.3% at slow.
+RING_TIMING = delays.RingTiming(first=80e-9, hold=46e-9, span=20e-9, delay=25e-9)
 
 # filter
 FILTER_STEP = 0.01
@@ -52,6 +72,9 @@ EDGE_AT = 3e-9
 SOURCE_EDGE = 100e-12
 SOURCE_R = 200
 PIN_SKEW_LIMIT = 5e-12
+# at 5 ps the up and dn widths moved by +0.03% from 2 ps (typ), and a reset width 5% longer changes
+# no figure of the model (the CI rehearsal's slow parameters)
+PFD_STEP = 5e-12
 
 # divider: ck at N_CASE * FREF, and a slower ck to tell which ck edge moves fb
 DIVIDER_PERIODS = (1 / (N_CASE * FREF), 1.25 / (N_CASE * FREF))
@@ -197,8 +220,8 @@ def pfd_deck(header, netlist, vdd):
               *bias_block(vdd), *terminations(), *logic("freeze", 0, vdd),
               "xpump vdd vss up upb dn dnb freeze ipump vctl pump",
               f"vctl vctl 0 {(low + high) / 2:g}"]
-    lines += control(["option method=trap", "save v(ref) v(fb) v(up) v(dn)", f"tran 2p {EDGE_AT + 3e-9:g} 0 2p",
-                      "wrdata pfd.dat v(ref) v(fb) v(up) v(dn)"])
+    lines += control(["option method=trap", "save v(ref) v(fb) v(up) v(dn)",
+                      f"tran {PFD_STEP:g} {EDGE_AT + 3e-9:g} 0 {PFD_STEP:g}", "wrdata pfd.dat v(ref) v(fb) v(up) v(dn)"])
     return "\n".join(lines) + "\n"
 
 
@@ -370,6 +393,73 @@ def choosable_bands(table, margin=MARGIN):
     if not bands:
         raise BenchError("no band passes the search at any N")
     return sorted(bands)
+
+
+def predicted_ends(table, low, high):
+    """Both ends of every band, from the measured ends in table and predictions for the others, as
+    (every end, the predicted ones)."""
+    fast = {band: freq for band, vctl, freq in table if abs(vctl - low) < 1e-6}
+    slow = {band: freq for band, vctl, freq in table if abs(vctl - high) < 1e-6}
+    first, last = vco.BANDS[0], vco.BANDS[-1]
+    if first not in fast or last not in fast:
+        raise BenchError(f"bands {first} and {last} need measured fast ends to bracket the others")
+    both = sorted(set(fast) & set(slow))
+    if not both:
+        raise BenchError("no band is measured at both ends")
+    known = sorted(fast)
+    periods = [1 / fast[band] for band in known]
+    predicted = []
+    for band in vco.BANDS:
+        if band not in fast:
+            fast[band] = float(1 / np.interp(band, known, periods))
+            predicted.append((band, low, fast[band]))
+    for band in vco.BANDS:
+        if band not in slow:
+            nearest = min(both, key=lambda other: (abs(other - band), other))
+            slow[band] = fast[band] * slow[nearest] / fast[nearest]
+            predicted.append((band, high, slow[band]))
+    ends = [(band, level, freq) for level, values in ((low, fast), (high, slow)) for band, freq in values.items()]
+    return sorted(ends), sorted(predicted)
+
+
+def measure_ends(header, netlist, folder, vdd, environment, details):
+    """The ends that the search and the lock points need, measured, and the others predicted:
+    (every end, the predicted ones)."""
+    low, high = vco.window(vdd)
+    first, last = vco.BANDS[0], vco.BANDS[-1]
+    measured = []
+
+    def run(label, bands, levels, guess=None):
+        found = {}
+        measured.extend(vco.curves(header, netlist, folder / label, bands, levels, vdd, environment, found,
+                                   guess=guess))
+        vco.write_settling(folder / label / "settling.csv", found)
+        details.update({(label, band): item for band, item in found.items()})
+
+    def measured_at(level):
+        return {band for band, vctl, _ in measured if abs(vctl - level) < 1e-6}
+
+    # pilots at the default guesses, then a guess scaled to each measured fast end
+    run("pilot", [first], [low, high])
+    run("pilot_fast", [last], [low])
+    pilot = vco.Guess.fitted(measured, low, high)
+
+    def guess(band, vctl):
+        fast = {b: freq for b, level, freq in measured if abs(level - low) < 1e-6}
+        return pilot(band, vctl) * (fast[band] / pilot(band, low) if band in fast else 1.0)
+
+    chosen = choosable_bands([(band, low, pilot(band, low)) for band in vco.BANDS])
+    wanted = range(max(first, chosen[0] - EXTRA_BANDS), min(last, chosen[-1] + EXTRA_BANDS) + 1)
+    for attempt in range(len(vco.BANDS)):
+        missing = [band for band in wanted if band not in measured_at(low)]
+        if not missing:
+            break
+        run(f"fast{attempt}", missing, [low], guess)
+        wanted = choosable_bands(predicted_ends(measured, low, high)[0])
+    slow = [band for band in wanted if band not in measured_at(high)]
+    if slow:
+        run("slow", slow, [high], guess)
+    return predicted_ends(measured, low, high)
 
 
 def reference_bands(chosen):
@@ -581,7 +671,7 @@ def measure_divider(folder, header, netlist, vdd, environment):
 
 
 def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values, precharge, noise_lines,
-                    shapes=None, delay_lines=()):
+                    shapes=None, delay_lines=(), predicted=()):
     low, high = vco.window(vdd)
     level, source, sink, leak = pump
     fast, mid, taus = precharge
@@ -592,9 +682,13 @@ def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values
         f"fref {FREF:g}",
         f"window {low:g} {high:g}",
         "",
-        "# ring curves, each point started settled from the operating point at its control: every band at the",
-        f"# window's ends, and {CURVE_POINTS} points for each band that the search can leave at some N",
+        "# ring curves, each point started settled from the operating point at its control: both ends of every",
+        "# band that the search can leave at some N and the fast end of each band that a search count can",
+        f"# decide, and {CURVE_POINTS} points for each band that the search can leave",
     ]
+    if predicted:
+        lines.append("# predicted from the measured ends, for bands that no search can leave: " +
+                     ", ".join(f"{band} {'fast' if abs(vctl - low) < 1e-6 else 'slow'}" for band, vctl, _ in predicted))
     if shapes:
         references, miss = shapes
         lines.append(f"# inner points measured on bands {', '.join(map(str, references))}; every other band's from the shapes "
@@ -664,10 +758,9 @@ def main():
             }
             blocks = {name: job.result() for name, job in jobs.items()}
 
-        # every band at the window's ends, then the inner points of the bands that the search can leave
+        # the ends, then the inner points of the bands that the search can leave
         details, inner_details = {}, {}
-        curves = vco.curves(header, netlist, folder / "curves", vco.BANDS, [low, high], vdd, environment, details)
-        vco.write_settling(folder / "curves" / "settling.csv", details)
+        curves, predicted = measure_ends(header, netlist, folder / "curves", vdd, environment, details)
         chosen = choosable_bands(curves)
         references = reference_bands(chosen)
         curves += vco.curves(header, netlist, folder / "curves_inner", references,
@@ -687,7 +780,7 @@ def main():
         vctl = lock_point(curves, band, N_CASE * FREF)
         pump = measure_pump(folder / "pump", header, netlist, vdd, band, environment)
         lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl,
-                                   sum(blocks["pfd"][:2]) / 2, environment)
+                                   sum(blocks["pfd"][:2]) / 2, environment, RING_TIMING)
 
         # the pump, the ring's control device, the pre-charge and the route load vctl beside C2
         import loop
@@ -707,7 +800,7 @@ def main():
         params = folder / "model_params.txt"
         params.write_text(parameter_lines(corner, vdd, temp, curves, pump, blocks["pfd"], blocks["divider"],
                                           blocks["filter"], blocks["precharge"], noise_lines, (references, miss),
-                                          delays.records(lag, tail)))
+                                          delays.records(lag, tail), predicted))
         area = active_area(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))
                            if path.name != "enaclk.spice")
     except vco.BenchError as error:
@@ -726,6 +819,7 @@ def main():
     print(f"vctl_case_v = {vctl:.4f}")
     print(f"settle_pct = {100 * max(item['settle'] for item in details.values()):.4g}")
     print(f"inner_bands = {' '.join(map(str, references))}")
+    print(f"predicted_ends = {len(predicted)}")
     if miss is not None:
         print(f"shape_miss_pct = {100 * miss:.4g}")
     print(f"pump_source_ua = {source[centre] * 1e6:.4g}")

@@ -37,6 +37,7 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 NOISE_POINTS = 24
+START_FILE = "start.txt"
 STEP_CURRENT = 2e-6
 STEP_SETTLE = 5
 STEP_CYCLES = 8
@@ -457,15 +458,27 @@ def fb_lines(text):
             "cw_fb fb vss 8f", "cw_slot slot vss 8f"]
 
 
-def noise_points_deck(text, header, netlist, vdd, band, vctl, snapshots):
-    lines = deck_head("ring noise at the cycle's bias points", header, netlist, vdd)
+def held_ring_lines(text, header, netlist, vdd, band, vctl, snapshot, title):
+    lines = deck_head(title, header, netlist, vdd)
     lines[4] = f"vdd vdd 0 dc {vdd:g} ac 1"
     lines += ring_lines(text, vdd, band)
     lines.append(f"vctl vctl 0 {vctl:.6f}")
     for node in KICKED:
         target = SUPPLY if node == SUPPLY else f"xvco.{node}"
-        lines += [f"vhold_{node} {target} 0 dc {snapshots[0][node]:.6f}",
+        lines += [f"vhold_{node} {target} 0 dc {snapshot[node]:.6f}",
                   f"fprobe_{node} 0 probe_{node} vhold_{node} 1", f"rprobe_{node} probe_{node} 0 1 noisy=0"]
+    return lines
+
+
+def start_deck(text, header, netlist, vdd, band, vctl, snapshot):
+    lines = held_ring_lines(text, header, netlist, vdd, band, vctl, snapshot, "ring held at the cycle's first bias point")
+    return lines + control(["op", f"print all > {START_FILE}", "quit 0"])
+
+
+def noise_points_deck(text, header, netlist, vdd, band, vctl, snapshots, nodeset=None):
+    lines = held_ring_lines(text, header, netlist, vdd, band, vctl, snapshots[0], "ring noise at the cycle's bias points")
+    held = {"vdd", "vss", SUPPLY, *(f"xvco.{node}" for node in RING_NODES)}
+    lines += [f".nodeset v({node})={value:.10g}" for node, value in (nodeset or {}).items() if node not in held]
     commands = []
     for index, snapshot in enumerate(snapshots):
         commands += [f"alter vhold_{node} dc = {snapshot[node]:.6f}" for node in KICKED]
@@ -473,6 +486,30 @@ def noise_points_deck(text, header, netlist, vdd, band, vctl, snapshots):
             commands += [f"noise v(probe_{node}) vdd dec 3 1e3 1e9 1", "setplot noise1",
                          f"write point{index:02d}_{node}.raw", "destroy all"]
     return lines + control(commands + ["quit 0"])
+
+
+def node_voltages(path):
+    """Node voltages of an ngspice 'print all' after an operating point, leaving out branch currents
+    and the models' internal nodes."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise NoiseError(f"ngspice wrote no {path.name}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 3 or words[1] != "=":
+            raise NoiseError(f"{path.name}: unreadable line {line.strip()!r}")
+        try:
+            value = float(words[2])
+        except ValueError as error:
+            raise NoiseError(f"{path.name}: {error}") from error
+        if "#" not in words[0] and math.isfinite(value):
+            found[words[0]] = value
+    if not found:
+        raise NoiseError(f"{path.name} holds no node voltage")
+    return found
 
 
 def static_ring_deck(text, header, netlist, vdd, band, vctl, vring):
@@ -629,7 +666,12 @@ def divider_edges(folder, text, header, netlist, vdd, environment):
 def ring_points(folder, text, header, netlist, vdd, band, vctl, snapshots, environment):
     """Noise current of each device into each ring node at each bias point: white density at the
     top of the sweep, and flicker density at FREQS, keyed by (device, node)."""
-    simulate(folder, "points", noise_points_deck(text, header, netlist, vdd, band, vctl, snapshots), environment)
+    # Every operating point of the points deck starts from the first point's solution. From zero each one
+    # took dynamic gmin stepping, about 1 s of the 1.3 s that a point's noise run cost at typ.
+    simulate(folder, "start", start_deck(text, header, netlist, vdd, band, vctl, snapshots[0]), environment)
+    nodeset = node_voltages(folder / START_FILE)
+    simulate(folder, "points", noise_points_deck(text, header, netlist, vdd, band, vctl, snapshots, nodeset),
+             environment)
     count = len(snapshots)
     white, flicker = {}, {}
     for index in range(count):

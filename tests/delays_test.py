@@ -95,6 +95,25 @@ def ring_vctl_held():
     assert fails(delays.check_vctl, time, level, delays.ring_steps(0.46), 0.46)
 
 
+def ring_short_timing():
+    # the model bench's shorter run gives the same lag, and its edges are too short for the default windows
+    timing = model.RING_TIMING
+    times = [at for at, _ in delays.ring_steps(0.45, timing)]
+    assert abs(times[0] - 80.05 * NS) < 1e-15 and abs(times[1] - 126.05 * NS) < 1e-15, times
+    for lag in (2.2 * NS, 4.8 * NS):
+        edges = lagged_edges(list(zip(times, (0.992e9, 1e9))), lag, stop=timing.stop)
+        found = delays.step_lags(edges, times, timing)
+        assert all(abs(value / lag - 1) < 0.01 for value, _, _ in found), (lag, found)
+        assert fails(delays.step_lags, edges, times)
+    time = np.arange(0.0, timing.stop, 0.1 * NS)
+    level = np.where((time > times[0]) & (time < times[1]), 0.45 + delays.RING_STEP, 0.45)
+    delays.check_vctl(time, level, delays.ring_steps(0.45, timing), 0.45, timing)
+    assert fails(delays.check_vctl, time, level, delays.ring_steps(0.45), 0.45)
+    stop = [line for line in delays.ring_lag_deck("h.spice", "c.spice", VDD, 5, 0.45, timing).splitlines()
+            if line.startswith("tran")]
+    assert stop and abs(float(stop[0].split()[2]) - 172 * NS) < 1e-15, stop
+
+
 def exponential_tail(time, start, end, current, share, tau, tail_at=None):
     """A rectangular pulse from start to end whose share arrives with tau from tail_at (its end)."""
     tail_at = end if tail_at is None else tail_at
@@ -229,7 +248,7 @@ def parameter_records():
 
 
 def main():
-    tests = [ring_known_lag, ring_dead_time, ring_both_signs, ring_bad_input, ring_vctl_held, split_known, tail_mean,
+    tests = [ring_known_lag, ring_dead_time, ring_both_signs, ring_bad_input, ring_vctl_held, ring_short_timing, split_known, tail_mean,
              first_order_share, pump_known, pump_bad_input, readers, decks_match_benches, parameter_records]
     failed = 0
     for test in tests:

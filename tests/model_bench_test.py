@@ -8,6 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+import vco  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -129,6 +130,62 @@ def shape_transfer():
     assert fails(model.transferred, [row for row in measured if row[0] != 6 or row[1] in (0.25, 0.75)], 5, references)
 
 
+def predicted_ends():
+    # periods linear in the band code come back exactly, and each slow end takes the nearest band's ratio
+    def fast(band):
+        return 2e9 / (1 + 0.1 * band)
+    ratio = {0: 0.4, **{band: 0.5 for band in range(6, 16)}}
+    table = [(band, 0.25, fast(band)) for band in [0, *range(5, 16)]]
+    table += [(band, 0.75, fast(band) * share) for band, share in ratio.items()]
+    for order in (table, table[::-1]):
+        ends, predicted = model.predicted_ends(order, 0.25, 0.75)
+        assert len(ends) == 32 and len(predicted) == 9, (len(ends), len(predicted))
+        found = {(band, vctl): freq for band, vctl, freq in ends}
+        for band in range(16):
+            assert abs(found[(band, 0.25)] / fast(band) - 1) < 1e-12, band
+            share = 0.4 if band <= 3 else 0.5
+            assert abs(found[(band, 0.75)] / (fast(band) * share) - 1) < 1e-12, band
+        assert {(band, vctl) for band, vctl, _ in predicted} == {*((b, 0.25) for b in range(1, 5)),
+                                                                  *((b, 0.75) for b in range(1, 6))}
+    # the outer bands' fast ends bracket every prediction, and a slow end needs a band measured at both
+    assert fails(model.predicted_ends, [row for row in table if row[:2] != (15, 0.25)], 0.25, 0.75)
+    assert fails(model.predicted_ends, [row for row in table if row[:2] != (0, 0.25)], 0.25, 0.75)
+    assert fails(model.predicted_ends, [row for row in table if row[1] == 0.25], 0.25, 0.75)
+
+
+def ends_choice():
+    # a ring whose period bends in the band code, so the pilots' guess misplaces the choosable bands
+    # and the choice has to widen; every choosable band ends up measured at both ends
+    def freq(band, vctl):
+        return 2e9 / (1 + 0.05 * band + 0.03 * band ** 2) * (1 - 0.6 * (vctl - 0.25) / 0.56)
+    truth = [(band, vctl, freq(band, vctl)) for band in range(16) for vctl in (0.25, 0.81)]
+    calls = []
+
+    def curves(header, netlist, folder, bands, levels, vdd, environment, details, guess=None):
+        calls.append((list(bands), list(levels), guess))
+        for band in bands:
+            details[band] = {"settle": 1e-4, "fast_hz": freq(band, 0.25), "scale": 1, "cpu_s": 1.0}
+        return [(band, vctl, freq(band, vctl)) for band in bands for vctl in levels]
+    saved = vco.curves, vco.write_settling
+    vco.curves, vco.write_settling = curves, lambda path, details: None
+    try:
+        details = {}
+        ends, predicted = model.measure_ends("h", "c", pathlib.Path("unused"), 1.26, None, details)
+    finally:
+        vco.curves, vco.write_settling = saved
+    chosen = model.choosable_bands(truth)
+    assert model.choosable_bands(ends) == chosen and model.search_band(ends) == model.search_band(truth)
+    measured = {(band, vctl) for bands, levels, _ in calls for band in bands for vctl in levels}
+    assert len(measured) == sum(len(bands) * len(levels) for bands, levels, _ in calls), "an end measured twice"
+    assert all((band, vctl) in measured for band in chosen for vctl in (0.25, 0.81)), sorted(measured)
+    assert {(0, 0.25), (0, 0.81), (15, 0.25)} <= measured
+    assert not measured & {(band, vctl) for band, vctl, _ in predicted}
+    assert len(measured) + len(predicted) == 32 and len(predicted) > 0
+    assert calls[0][2] is None and calls[1][2] is None and all(guess for _, _, guess in calls[2:])
+    assert len(calls) == 6, [bands for bands, _, _ in calls]
+    assert len(details) == len(calls[0][0]) + sum(len(bands) for bands, _, _ in calls[1:])
+
+
 def crossing():
     table = [(2, 0.25, 1.2e9), (2, 0.5, 1.0e9 - 1e8), (2, 0.75, 0.6e9), (3, 0.25, 0.9e9)]
     assert abs(model.lock_point(table, 2, 1.0e9) - (0.25 + 0.25 * 0.2 / 0.3)) < 1e-12
@@ -170,7 +227,8 @@ def parameter_file():
 
 
 def main():
-    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, choosable, shape_transfer, crossing, readers, parameter_file]
+    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, choosable, shape_transfer, predicted_ends,
+             ends_choice, crossing, readers, parameter_file]
     failed = 0
     for test in tests:
         try:

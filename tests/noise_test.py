@@ -160,9 +160,28 @@ def table_reader():
         assert fails(noise.read_table, pathlib.Path(folder) / "none.dat", ["time"])
 
 
+def operating_point():
+    found = noise.node_voltages(CASES / "noise_op.txt")
+    assert found == {"band0": 1.1999998987, "xvco.n1": 0.801138, "xvco.b00": 9.3139203806e-09}, found
+    assert fails(noise.node_voltages, CASES / "garbled.txt")
+    assert fails(noise.node_voltages, CASES / "empty.txt")
+    assert fails(noise.node_voltages, CASES / "none.txt")
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "start.txt"
+        path.write_text("xvco.n1 = 0.8x\n")
+        assert fails(noise.node_voltages, path)
+    # held nodes take no nodeset, every other node takes its voltage
+    snapshot = {"n1": 0.8, "n2": 0.1, "n3": 0.7, "vring": 0.85}
+    cells = "\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice")))
+    text = "\n".join(noise.noise_points_deck(cells, "h.spice", "c.spice", 1.2, 3, 0.45, [snapshot],
+                                              {"xvco.n1": 0.8, "vring": 0.85, "ck": 1.19, "xvco.b00": 1e-8}))
+    assert ".nodeset v(ck)=1.19" in text and ".nodeset v(xvco.b00)=1e-08" in text, text
+    assert ".nodeset v(xvco.n1)" not in text and ".nodeset v(vring)" not in text
+
+
 def main():
     tests = [isf_known, isf_missing_edges, white_to_frequency, flicker_to_frequency, device_sensitivity, pump_duty, timing_fold,
-             raw_reader, raw_reader_failures, table_reader]
+             raw_reader, raw_reader_failures, table_reader, operating_point]
     failed = 0
     for test in tests:
         try:
