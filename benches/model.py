@@ -42,10 +42,13 @@ SHAPE_LIMIT = 5e-3
 # measured, and then the choosable bands' slow ends. The other ends are predicted: a fast end from the
 # period interpolated in the band code between the measured fast ends either side, and a slow end from its
 # own fast end and the slow-to-fast ratio of the nearest band measured at both ends. Replayed on the CI
-# rehearsal's model bench, which measured every end, this choice measured 29 (typ), 22 (slow) and 23
-# (fast) of the 32 ends, the predicted ones missed by at most 0.48%, 0.46% and 0.57%, and with them in
-# place the model printed exactly the same figures at every corner.
-EXTRA_BANDS = 1
+# rehearsal's model bench, which measured every end, this choice measured 27 (typ), 21 (slow) and 22
+# (fast) of the 32 ends, and the predicted ones missed by at most 0.33%, 0.46% and 0.48%. With them in
+# place the model printed the same figures, except that one N's lock time moved by one reference cycle at
+# slow and at fast (lock_time_us 7.30078 to 7.28078 at fast), since the bands that a search tries set the
+# divider's phase when the loop is released. With EXTRA_BANDS at 1 (29, 22 and 23 ends) every figure came
+# out the same.
+EXTRA_BANDS = 0
 WORKERS = 2
 
 # The ring's lag needs only a settled line either side of each step. Refitted on the lag runs of this
@@ -78,7 +81,9 @@ PFD_STEP = 5e-12
 
 # divider: ck at N_CASE * FREF, and a slower ck to tell which ck edge moves fb
 DIVIDER_PERIODS = (1 / (N_CASE * FREF), 1.25 / (N_CASE * FREF))
-DIVIDER_STOP = 50e-9
+# fb's second rise after the reset came at 38.4 ns at the most with ck at 1 GHz and at 47.7 ns at 800 MHz
+# (slow, the CI rehearsal's model bench; 38.0 and 47.3 ns at fast)
+DIVIDER_STOPS = (41e-9, 50e-9)
 DIVIDER_LOOKBACK = 4e-9
 DIVIDER_MATCH = 30e-12
 
@@ -225,7 +230,7 @@ def pfd_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def divider_deck(header, netlist, vdd, period):
+def divider_deck(header, netlist, vdd, period, stop):
     mod = N_CASE // 2 - 5
     lines = head("model bench: divider delay from ck to fb", header, netlist, vdd)
     lines += ["* the ring's output driver stands in as a kit buffer fed through a source impedance",
@@ -241,7 +246,7 @@ def divider_deck(header, netlist, vdd, period):
               "xpfd vdd vss ref fb clr up upb dn dnb pfd",
               "cw_up up vss 4f", "cw_upb upb vss 4f", "cw_dn dn vss 4f", "cw_dnb dnb vss 4f"]
     step = period / 50
-    lines += control(["option method=trap", "save v(ck) v(fb)", f"tran {step:.4g} {DIVIDER_STOP:g} 0 {step:.4g}",
+    lines += control(["option method=trap", "save v(ck) v(fb)", f"tran {step:.4g} {stop:g} 0 {step:.4g}",
                       "wrdata divider.dat v(ck) v(fb)"])
     return "\n".join(lines) + "\n"
 
@@ -655,9 +660,9 @@ def measure_pfd(folder, header, netlist, vdd, environment):
 
 def measure_divider(folder, header, netlist, vdd, environment):
     runs = []
-    for index, period in enumerate(DIVIDER_PERIODS):
+    for index, (period, stop) in enumerate(zip(DIVIDER_PERIODS, DIVIDER_STOPS)):
         place = folder / f"ck{index}"
-        simulate(place, "divider", divider_deck(header, netlist, vdd, period), environment)
+        simulate(place, "divider", divider_deck(header, netlist, vdd, period, stop), environment)
         time, ck, fb = read_table(place / "divider.dat", ("time", "v(ck)", "v(fb)"))
         fb_rises = crossings(time, fb, vdd / 2)
         if len(fb_rises) < 2:
