@@ -44,6 +44,7 @@ class RingTiming(NamedTuple):
     def stop(self):
         return self.first + 2 * self.hold
 
+
 # pump: a sink pulse (up leading dn by PUMP_LEAD) and then a source pulse (dn leading)
 PUMP_LEAD = 1e-9
 PUMP_FIRST = 5e-9
