@@ -33,23 +33,34 @@ LOCK_MAX_ERROR = 100e-12
 LOCK_SPREAD = 20e-12
 LOCK_FREQ_ERROR = 1e-3
 
-# settling run
+# settling run. Its last 16 cycles spread by 13 ps at fast 2.1 us after the step, against 7 ps after
+# 2.5 us and 18 ps after 1.9 us (settling runs of the CI rehearsal, 20 ps lock limit).
 SETTLING_STEP = 1e-9
+SETTLING_TIME = 2.1e-6
 
-# transistor run: reference cycles in lock before the step, and after it
-LOCK_CYCLES = 4
+# transistor run: reference cycles in lock before the step, and after it. The lock window keeps one
+# whole reference period between the first comparison after the PFD's release and the step.
+LOCK_CYCLES = 2
 CHECK_CYCLES = 10
 WARM = 37e-9
+# 25 ps is 40 steps a period at 1 GHz. At typ the check run of the CI rehearsal gave g = 0.0903
+# against 0.0912 at 20 ps and 0.0860 at 30 ps (whose spur moved from -68 to -59 dBc), on a curve
+# still taken at 20 ps. 40 steps cost 18% less CPU than 50.
+TRANSISTOR_STEP = 25e-12
 
 # model records: the chosen band's curve in 25 mV steps, where a straight segment stays within 0.02%
 # of the ring between its ends, and the pump over the window
 CURVE_POINTS = 11
 # the curve that the settling run's ring follows: LOCAL_POINTS of the grid around the lock point, at
-# the transistor run's step (20 ps is 50 steps a period at 1 GHz)
-LOCAL_POINTS = 5
-CURVE_STEPS_PER_CYCLE = 50
+# the transistor run's step. Two points suffice, because vctl spans under 10 mV in the settling and
+# the check runs of the CI rehearsal at every corner, inside the grid step around the lock point.
+LOCAL_POINTS = 2
+CURVE_STEPS_PER_CYCLE = 40
 SLOW_SHARE = 0.45
 TABLE_POINTS = 9
+# a band step's rise of the period over band 0's, for the search's second trial: 0.18 at fast, 0.20
+# at typ and 0.23 at slow from bands 8 and 4 of the CI rehearsal
+UNIT_LOAD = 0.2
 
 # blocks whose state the settling run hands on, and the nets between them
 CARRIED_BLOCKS = ("xbias", "xpump", "xfilter", "xprecharge")
@@ -186,28 +197,48 @@ def edges(waves, signal, level, start=None, stop=None):
     return [float(x) for x in measure("edges", waves, signal, "--level", level, *window)[1].split()]
 
 
+def period_guess(fast):
+    """Fast-end frequency of any band from the bands measured so far (band: Hz), with the period
+    straight in the band code: fitted through two or more bands, or through one with UNIT_LOAD."""
+    if not fast or not all(freq > 0 and math.isfinite(freq) for freq in fast.values()):
+        raise ValueError("no measured band with a finite positive frequency to guess from")
+    bands = sorted(fast)
+    periods = [1 / fast[band] for band in bands]
+    if len(bands) == 1:
+        base = periods[0] / (1 + UNIT_LOAD * bands[0])
+        slope = UNIT_LOAD * base
+    else:
+        slope, base = np.polyfit(bands, periods, 1)
+    if base <= 0 or base + slope * 15 <= 0:
+        raise ValueError("the measured bands give no positive period for every band")
+    return lambda band, vctl: 1 / (base + slope * band)
+
+
 def search_band(header, netlist, folder, vdd):
     """The band search of the logic: MSB first, a bit stays set if the band still runs at least
-    the margin above N*fref at the window's fast end. Returns the band and its fast-end frequency."""
+    the margin above N*fref at the window's fast end. Returns the band and its fast-end frequency.
+    Every trial after the first sizes its step and length from the bands measured before it."""
     import vco
     threshold = (1 + MARGIN) * N * FREF
     code = 0
     fast = {}
+
+    def trial_point(band, name):
+        guess = period_guess(fast) if fast else None
+        (_, _, freq), = vco.curves(header, netlist, folder / name, [band], [bench.FAST_END], vdd,
+                                   steps_per_cycle=CURVE_STEPS_PER_CYCLE, guess=guess)
+        print(f"search_band{band:02d}_mhz = {freq / 1e6:.1f}")
+        fast[band] = freq
+        return freq
+
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        (_, _, freq), = vco.curves(header, netlist, folder / f"search{bit}", [trial], [bench.FAST_END], vdd)
-        print(f"search_band{trial:02d}_mhz = {freq / 1e6:.1f}")
-        fast[trial] = freq
-        if freq >= threshold:
+        if trial_point(trial, f"search{bit}") >= threshold:
             code = trial
 
     # the search never tries band 0; the logic flags a calibration failure there
-    if code == 0:
-        (_, _, freq), = vco.curves(header, netlist, folder / "search_band0", [0], [bench.FAST_END], vdd)
-        print(f"search_band00_mhz = {freq / 1e6:.1f}")
-        if freq < threshold:
-            sys.exit(f"loop: band 0 runs {freq / 1e6:.0f} MHz at the window's fast end, under the search threshold")
-        fast[0] = freq
+    if code == 0 and trial_point(0, "search_band0") < threshold:
+        sys.exit(f"loop: band 0 runs {fast[0] / 1e6:.0f} MHz at the window's fast end, under the search threshold")
     return code, fast[code]
 
 
@@ -215,8 +246,7 @@ def grid_guess(fast_hz, target, grid, count):
     """Indices of count neighbouring grid points centred where a straight curve from fast_hz at the
     grid's fast end to SLOW_SHARE of it at the slow end crosses target."""
     share = min(max((1 - target / fast_hz) / (1 - SLOW_SHARE), 0.0), 1.0)
-    centre = round(share * (len(grid) - 1))
-    first = min(max(centre - count // 2, 0), len(grid) - count)
+    first = min(max(round(share * (len(grid) - 1) - (count - 1) / 2), 0), len(grid) - count)
     return list(range(first, first + count))
 
 
@@ -236,7 +266,8 @@ def grid_extension(table, target, grid, measured, count=2):
 def local_curve(header, netlist, folder, vdd, band, fast_hz):
     """The band's curve at LOCAL_POINTS neighbouring points of the CURVE_POINTS grid around its lock
     point, guessed from its fast-end frequency, and extended along the grid until the points straddle
-    N * fref, with the window's ends. Each point runs at the step that the transistor run uses."""
+    N * fref, with the window's ends, the fast end's from the search. Each point runs at the step that
+    the transistor run uses."""
     import vco
     target = N * FREF
     grid = bench.window(vdd, CURVE_POINTS)
@@ -255,8 +286,12 @@ def local_curve(header, netlist, folder, vdd, band, fast_hz):
             chosen = more
             continue
 
-        # the model's parameter file holds curves that span the window
-        ends = [index for index in (0, len(grid) - 1) if index not in measured]
+        # the model's parameter file holds curves that span the window. The search has measured the
+        # fast end already, at 40 steps of the guessed period or more, and so far from the lock point
+        # that the difference to the transistor run's step does not matter.
+        if 0 not in measured:
+            table.append((band, grid[0], fast_hz))
+        ends = [index for index in (len(grid) - 1,) if index not in measured]
         if ends:
             table += vco.curves(header, netlist, folder / "curve_ends", [band], [grid[i] for i in ends], vdd,
                                 steps_per_cycle=CURVE_STEPS_PER_CYCLE, guess=guess)
@@ -361,7 +396,7 @@ def initial_conditions(state):
     return lines
 
 
-def deck(title, header, cells, body, saves, stop, max_step, raw=False):
+def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_steps=True):
     lines = [
         title,
         f".include {header}",
@@ -373,7 +408,7 @@ def deck(title, header, cells, body, saves, stop, max_step, raw=False):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap",
+        "option method=trap" + ("" if gmin_steps else " gminsteps=0"),
         "save all" if raw else "save " + " ".join(saves),
         f"tran 20p {stop:.12e} 0 {max_step:.3e}",
         "wrdata waves.txt " + " ".join(saves),
@@ -572,7 +607,10 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     warm_ref = 2e-9
     body = [*controls(vdd, band, warm_ref, 1.0), *initial_conditions(state), ".ic v(xpll.xvco.n1)=0"]
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)"]
-    text = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, 20e-12, raw=True)
+    # the warm start's operating point fails both gmin steppings before source stepping finds it (63 s
+    # of 138 at typ), and source stepping alone finds the same one in 9 s
+    text = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP, raw=True,
+                gmin_steps=False)
     waves, warm_cpu = simulate(folder / "warm", text)
     try:
         warm_state = node_state(read_raw_last(folder / "warm" / "state.raw"), lambda node: node not in DRIVEN)
@@ -600,7 +638,7 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     body = [*controls(vdd, band, 0.0, rises[0] - 1e-9, started=True, reference=reference),
             *initial_conditions(warm_state)]
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)", "v(xpll.vint)", "v(clk_out)", "i(vdd)"]
-    text = deck("enaclk transistor run, lock and phase step", header, netlist, body, saves, stop, 20e-12)
+    text = deck("enaclk transistor run, lock and phase step", header, netlist, body, saves, stop, TRANSISTOR_STEP)
     waves, cpu = simulate(folder / "check", text)
 
     figures = check_figures(waves, vdd, kvco, rises[0], stop)
@@ -944,7 +982,8 @@ def main():
     parser.add_argument("--dir")
     parser.add_argument("--netlist", help="cell netlist in place of circuits/ (development)")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop from the preset instead")
-    parser.add_argument("--settle", type=float, default=SETTLE, help="run time after the phase step, s")
+    parser.add_argument("--settle", type=float, help="run time after the phase step, s (default SETTLING_TIME, "
+                                                  "SETTLE with --whole)")
     parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTL", "KVCO"),
                         help="skip the search and take the curve's lock point as given (development, --whole only)")
     args = parser.parse_args()
@@ -968,7 +1007,7 @@ def main():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
     if args.whole:
-        whole_run(header, netlist, folder, vdd, band, vctl, kvco, args.settle)
+        whole_run(header, netlist, folder, vdd, band, vctl, kvco, args.settle or SETTLE)
         return
 
     delay, buffer_delay = divider_delay(header, netlist, folder, vdd)
@@ -976,7 +1015,8 @@ def main():
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
 
-    settling = settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, buffer_delay, args.settle)
+    settling = settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, buffer_delay,
+                            args.settle or SETTLING_TIME)
     clock.lap("settling")
     print_settled(settling, "settling run: ring and divider fitted to their benches, every other block on transistors",
                   "settling_")

@@ -119,22 +119,27 @@ The loop bench (`benches/loop.py`) runs at each corner in two runs, since the
 whole transistor loop takes over an hour of CPU a corner. It first runs the
 band search of the logic on the ring at that corner: from the most significant
 bit down, a trial bit stays set if the band still runs at least
-(1 + 5/32)·N·f_ref at the control window's fast end (0.25 V). The chosen
-band's curve is then measured at five neighbouring points 0.05 V apart around
-its lock point and at the window's ends, at the transistor run's time step, and
-vctl and vint are preset to the point where it crosses 1000 MHz.
+(1 + 5/32)·N·f_ref at the control window's fast end (0.25 V). Every trial
+after the first sizes its time step and length from the bands measured before
+it, since the period is close to linear in the band code. The chosen band's
+curve is then measured at the two grid points a tenth of the window apart that straddle its lock
+point and at the window's slow end, at the transistor run's time step of 25 ps
+(40 steps a period at 1000 MHz). Its fast end is the search's own point. vctl
+and vint are preset to the point where the curve crosses 1000 MHz. In every run
+vctl stays within a few millivolts of that point.
 
 The settling run keeps the bias, PFD, pump, filter and pre-charge on
 transistors and replaces the ring and the divider by a stand-in fitted at the
 same corner (`benches/behavioural_ring.spice`: the ring's measured curve and
-the divider's measured delay). It runs 2.5 µs after a 1 ns phase step and must
+the divider's measured delay). It runs 2.1 µs after a 1 ns phase step and must
 meet the lock criterion below. The whole transistor loop then starts from the
 settling run's state (every node of the bias, pump, filter and pre-charge),
 runs 37 ns with the PFD held clear so that the ring, divider, corrector and
-gate get going, holds lock for 4 reference cycles, and takes a 1 ns step for 10
+gate get going, holds lock for 2 reference cycles, and takes a 1 ns step for 10
 more cycles. locked is 1 when the settling run locks, every fb cycle of the
 transistor run holds N ck cycles, and its correction has the right sign. The
-spur and power come from the cycles in lock on transistors.
+spur and power come from the reference period in lock on transistors that
+follows the first comparison after the PFD's release.
 
 The loop model is run on the same step from a parameter file that the bench
 writes from its own measurements, including the capacitance that the pump,
