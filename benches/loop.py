@@ -33,10 +33,11 @@ LOCK_MAX_ERROR = 100e-12
 LOCK_SPREAD = 20e-12
 LOCK_FREQ_ERROR = 1e-3
 
-# settling run. Its last 16 cycles spread by 13 ps at fast 2.1 us after the step, against 7 ps after
-# 2.5 us and 18 ps after 1.9 us (settling runs of the CI rehearsal, 20 ps lock limit).
+# settling run. At fast its last 16 cycles spread by 15 ps 2.1 us after the step, against 7 ps
+# after 2.5 us (the CI rehearsal's run), and the tail shrinks by about 2.5 ps in 0.1 us there, so
+# 2.3 us leaves half the 20 ps lock limit. At typ and slow the spread scatters between 2 and 12 ps.
 SETTLING_STEP = 1e-9
-SETTLING_TIME = 2.1e-6
+SETTLING_TIME = 2.3e-6
 
 # transistor run: reference cycles in lock before the step, and after it. The lock window keeps one
 # whole reference period between the first comparison after the PFD's release and the step.

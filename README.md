@@ -122,16 +122,16 @@ bit down, a trial bit stays set if the band still runs at least
 (1 + 5/32)·N·f_ref at the control window's fast end (0.25 V). Every trial
 after the first sizes its time step and length from the bands measured before
 it, since the period is close to linear in the band code. The chosen band's
-curve is then measured at the two grid points a tenth of the window apart that straddle its lock
-point and at the window's slow end, at the transistor run's time step of 25 ps
-(40 steps a period at 1000 MHz). Its fast end is the search's own point. vctl
-and vint are preset to the point where the curve crosses 1000 MHz. In every run
-vctl stays within a few millivolts of that point.
+curve is then measured at the two grid points a tenth of the window apart that
+straddle its lock point and at the window's slow end, at the transistor run's
+time step of 25 ps (40 steps a period at 1000 MHz). Its fast end is the
+search's own point. vctl and vint are preset to the point where the curve
+crosses 1000 MHz. In every run vctl stays within 10 mV of that point.
 
 The settling run keeps the bias, PFD, pump, filter and pre-charge on
 transistors and replaces the ring and the divider by a stand-in fitted at the
 same corner (`benches/behavioural_ring.spice`: the ring's measured curve and
-the divider's measured delay). It runs 2.1 µs after a 1 ns phase step and must
+the divider's measured delay). It runs 2.3 µs after a 1 ns phase step and must
 meet the lock criterion below. The whole transistor loop then starts from the
 settling run's state (every node of the bias, pump, filter and pre-charge),
 runs 37 ns with the PFD held clear so that the ring, divider, corrector and
