@@ -40,13 +40,15 @@ SETTLING_STEP = 1e-9
 SETTLING_TIME = 2.3e-6
 
 # transistor run: reference cycles in lock before the step, and after it. The lock window keeps one
-# whole reference period between the first comparison after the PFD's release and the step.
+# whole reference period between the first comparison after the PFD's release and the step. Over
+# that period the spur read -59.8, -63.3 and -69.3 dBc at typ, slow and fast, against -68.0, -64.7
+# and -71.6 over three periods at 20 ps in the CI rehearsal.
 LOCK_CYCLES = 2
 CHECK_CYCLES = 10
 WARM = 37e-9
 # 25 ps is 40 steps a period at 1 GHz. At typ the check run of the CI rehearsal gave g = 0.0903
 # against 0.0912 at 20 ps and 0.0860 at 30 ps (whose spur moved from -68 to -59 dBc), on a curve
-# still taken at 20 ps. 40 steps cost 18% less CPU than 50.
+# still taken at 20 ps. 25 ps takes 18% fewer time points than 20 ps.
 TRANSISTOR_STEP = 25e-12
 
 # model records: the chosen band's curve in 25 mV steps, where a straight segment stays within 0.02%
