@@ -155,3 +155,12 @@ crossings: meas model
 crossings-test:
 	python3 tests/crossings_test.py
 unit: crossings-test
+
+# the model's bandwidth and peaking rows with the filter measured now on the committed typ parameters
+# (a few seconds; the CI fault on the filter runs it)
+.PHONY: model-filter model-filter-test
+model-filter: meas model
+	python3 benches/model_filter.py tests/cases/model_typ.txt
+model-filter-test:
+	python3 tests/model_filter_test.py
+unit: model-filter-test
