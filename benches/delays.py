@@ -45,6 +45,16 @@ class RingTiming(NamedTuple):
         return self.first + 2 * self.hold
 
 
+# The ring's lag needs only a settled line either side of each step. Refitted on the lag runs of the
+# typ model bench and the CI rehearsal's slow and fast ones, 20 ns windows from 25 ns after
+# each step moved the lag by -1.1% (typ), 0.0% (slow) and +1.1% (fast) from the 28 ns windows from 30 ns,
+# about as much as other window choices scatter, and a first-order lag of 4.8 ns still leaves 0.6% of
+# its step after 25 ns. The period before the first step moved by at most 0.004% from 50 ns on
+# at slow, so the first step comes at 80 ns. A 5% longer lag moves bw_max_mhz by 0.3% at slow.
+# The model and loop benches both take it.
+SHORT_TIMING = RingTiming(first=80e-9, hold=46e-9, span=20e-9, delay=25e-9)
+
+
 # pump: a sink pulse (up leading dn by PUMP_LEAD) and then a source pulse (dn leading)
 PUMP_LEAD = 1e-9
 PUMP_FIRST = 5e-9

@@ -1054,7 +1054,8 @@ def main():
     records = record_values(header, netlist, folder, vdd)
     clock.lap("records")
     try:
-        lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl, records[0]["pfd_reset"])
+        lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl, records[0]["pfd_reset"],
+                                   timing=delays.SHORT_TIMING)
     except delays.DelayError as error:
         sys.exit(f"loop: {error}")
     clock.lap("delays")
