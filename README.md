@@ -44,8 +44,8 @@ are listed in `signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 220.7 | 193.5 | 285.9 | met | vco |
-| range_high (MHz) | ≥ 1000 | 2029 | 1632 | 2596 | met on the schematic | vco |
+| range_low (MHz) | ≤ 500 | 220.7 | 193.4 | 286.0 | met | vco |
+| range_high (MHz) | ≥ 1000 | 2027 | 1633 | 2592 | met on the schematic | vco |
 | band_overlap (%) | ≥ 10 | 85.1 | 77.0 | 90.0 | met | vco |
 | bandwidth_low (MHz) | ≥ 0.5 | 1.40 | 1.51 | 1.25 | met | model |
 | bandwidth_high (MHz) | ≤ 2 | 1.70 | 1.95 | 1.73 | met, 2.3% margin at slow | model |
@@ -56,12 +56,12 @@ are listed in `signoff/pending`.
 | area (µm², estimate) | reported | 43 409 | | | | model |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
 | lock | locked = 1 | 1 | 1 | 1 | met, and the recorded whole runs lock too | two-run |
-| model_agreement (%) | ≤ 20 | 2.83 | 2.96 | 1.55 | met | two-run and model |
-| spur (dBc) | ≤ -35 | -68.0 | -64.7 | -71.6 | met | two-run, cycles in lock on transistors |
+| model_agreement (%) | ≤ 20 | 1.12 | 3.34 | 2.15 | met | two-run and model |
+| spur (dBc) | ≤ -35 | -59.8 | -63.3 | -69.3 | met | two-run, cycles in lock on transistors |
 | power (mW) | ≤ 15 | 2.24 | | | met | two-run, cycles in lock on transistors |
-| duty (%) | 48 to 52 | 49.56 to 49.98 | 49.89 to 50.13 | 49.00 to 49.44 | met | dcc, ck from the ring |
-| duty_mismatch (%) | 48 to 52 | 49.20 to 50.35 over 10 samples | | | met | dcc |
-| gate_pulse (%) | ≥ 40 | 50.02 | 50.26 | 49.75 | met | gate |
+| duty (%) | 48 to 52 | 49.59 to 49.97 | 49.88 to 50.09 | 48.97 to 49.44 | met | dcc, ck from the ring |
+| duty_mismatch (%) | 48 to 52 | 49.23 to 50.35 over 10 samples | | | met | dcc |
+| gate_pulse (%) | ≥ 40 | 50.02 | 50.23 | 49.75 | met | gate |
 | logic_bench | 0 failures | 0 | | | met | logic bench around the model |
 | logic_reset | 0 unknown | 0 | | | met | Icarus reset test |
 | refloss_pulse, refloss_flag | | | | | not built | |
@@ -72,30 +72,32 @@ holds:
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| loop_gain_match (%) | ≤ 10 | 3.01 | 3.39 | 3.42 | met | two-run and model |
+| loop_gain_match (%) | ≤ 10 | 1.01 | 3.50 | 1.32 | met | two-run and model |
 | divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | met | divider |
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | met | pump |
 
 Every figure of the two tables comes from the CI rehearsal of this revision
 (`bash .ci/run` on a clean clone, `build/signoff/enaclk/`), which runs each
-bench at each corner. The model figures are the model bench's, which now carries
-the ring's lag behind vctl (3.3, 4.8 and 2.3 ns at typ, slow and fast) and the
+bench at each corner. The model figures are the model bench's, which carries
+the ring's lag behind vctl (3.3, 4.8 and 2.2 ns at typ, slow and fast) and the
 share of the pump's charge that arrives after its pulse (8.2, 7.1 and 9.4% over
-3.7, 5.8 and 2.6 ns), each measured on its own block at the corner
+3.7, 5.7 and 2.6 ns), each measured on its own block at the corner
 (`doc/failures/loop-gain-first-cycle.md`). The lag raised bw_max at slow from
 1.84 to 1.95 MHz, so bandwidth_high keeps only 2.3% of margin there (listed as
-bandwidth_margin). The parameter files in `tests/cases/`, which the logic bench
-and `make typ` read, were made one revision earlier and carry no lag.
+bandwidth_margin). The parameter files in `tests/cases/model_typ.txt`,
+`model_slow.txt` and `model_fast.txt`, which the logic bench, `make typ` and
+`make model-filter` read, were made at this revision by the model bench
+(`make model-params`) and give the same model figures as the rehearsal.
 
 The model's jitter shares at the worst lock point (model, estimates from the noise
 bench, ps):
 
 | Source | typ | slow | fast |
 |---|---|---|---|
-| bias and mirrors into the ring | 12.2 | 14.5 | 9.9 |
+| bias and mirrors into the ring | 12.2 | 14.6 | 9.9 |
 | filter resistor R1 | 5.3 | 6.4 | 4.3 |
-| ring's own stages | 4.1 | 5.7 | 3.2 |
+| ring's own stages | 4.2 | 5.7 | 3.2 |
 | ring's Rs and control device | 2.8 | 3.6 | 2.1 |
 | pump | 2.0 | 2.7 | 1.4 |
 | reference buffer and divider | under 0.1 | under 0.1 | under 0.1 |
@@ -156,19 +158,27 @@ own blocks at the corner (`benches/delays.py`) and gives them to the model.
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | chosen band | 3 | 1 | 7 |
-| preset vctl (V) | 0.4477 | 0.4857 | 0.3975 |
-| Kvco at the lock point (MHz/V) | -1469.6 | -1554.7 | -1214.1 |
-| settling run: largest error, spread (ps) | 14.9, 3.4 | 10.1, 4.8 | 23.8, 7.5 |
-| transistor run: step (ps) | 985.9 | 990.0 | 982.4 |
-| correction factor, transistors / model | 0.0912 / 0.0884 | 0.0864 / 0.0835 | 0.0772 / 0.0745 |
-| vctl ripple at 50 MHz in lock (mV) | 0.027 | 0.038 | 0.022 |
-| CPU of the bench (s) | 1650 | 1539 | 1772 |
+| preset vctl (V) | 0.4476 | 0.4855 | 0.3973 |
+| Kvco at the lock point (MHz/V) | -1467.1 | -1554.0 | -1215.0 |
+| settling run: largest error, spread (ps) | 17.9, 5.6 | 12.0, 3.7 | 30.1, 7.8 |
+| transistor run: step (ps) | 992.3 | 994.8 | 988.4 |
+| correction factor, transistors / model | 0.0886 / 0.0877 | 0.0864 / 0.0833 | 0.0769 / 0.0759 |
+| vctl ripple at 50 MHz in lock (mV) | 0.070 | 0.044 | 0.028 |
+| CPU of the bench (s) | 1119 | 1097 | 1193 |
 
 The loop is taken as locked when, over the last 16 reference cycles, the phase
 error between ref and fb at the PFD never exceeds 100 ps, varies by at most
 20 ps, and the mean output frequency is within 0.1% of 1000 MHz. The spur is
 20·log10(Kvco·A1/(2·f_ref)) from the amplitude A1 of the 50 MHz component of
 vctl and the band's Kvco at the lock point.
+
+The spur now comes from the one reference period in lock before the step. At
+typ it rose from -68.0 dBc (the revision before, with four lock cycles and a
+20 ps step) to -59.8 dBc, and the 50 MHz ripple from 0.027 to 0.070 mV. In the
+hand runs the pump's pulse dropped vctl by 177 µV over that period against
+55 µV before. The coarser step accounts for part of it (76 µV on the earlier
+deck at 25 ps), and the rest was not traced. Slow and fast moved by 2.4 dB or
+less, and every corner stays 24 dB or more inside the row.
 
 ### Whole transistor runs
 
@@ -201,29 +211,41 @@ every corner. At slow the drift of the first loop is gone: the error ends at -45
 
 ## Ring
 
-Tuning figures from the vco bench (each band at the window's ends) and the
-model bench, on the schematic at this revision. Each point is a transient of
-its own from the operating point at its control, 40 steps a period, measured
-over two adjacent windows of ten periods two settling tails after its start,
-and run again with a longer start and a finer step when the windows differ by
-more than 0.05%.
-The model bench measures five points on the slowest, the middle and the fastest
-band that the search can leave, and takes the inner points of the bands between
-them from the shapes of the measured bands on either side, scaled to each
-band's own measured ends. The bands share one tuned current and differ only in
-their load, so the shapes carry over: the middle band's points, predicted from
-the outer two alone, miss by at most 0.5% or the bench fails (0.03 to 0.08% in
-the hand runs at this revision). s is the ratio of a band's frequency at the
-window's slow end to its fast end, r the largest ratio of adjacent bands, k
+Tuning figures from the vco bench (each band at the window's ends) and the model
+bench, on the schematic at this revision. Each point is a transient of its own
+from the operating point at its control, measured over two adjacent windows
+after a settling start, and run again with a longer start and a finer step when
+the windows differ by more than the bench allows. The vco bench, whose rows have
+55% or more of margin, takes 20 steps a period with no step over 30 ps (up to 40
+a period), windows of half a settling tail and at least three periods three
+quarters of a tail after the start, and runs a point again over 0.25% (it fails
+over 0.3%), which holds each band's end within 0.5%
+(`doc/failures/vco-bench-step-beat.md`). In hand runs at the three corners its
+ends lay within 0.21% of the former bench's at 40 steps a period. The model
+bench keeps 40 steps a period, two windows of ten periods two tails after the
+start and a retry over 0.05%. It measures both ends of every band that the
+search can leave and the fast end of every band that decides a search. The other
+ends are predicted (5, 11 and 10 of 32 at typ, slow and fast): a fast end from
+the periods of its measured neighbours, a slow end from the slow-to-fast ratio
+of the nearest band measured at both ends. Every search is then decided as it
+would be with all ends measured, and on the former bench's full measurements the
+predictions missed by at most 0.48%. It measures five points on the slowest, the
+middle and the fastest band that the search can leave, and takes the inner
+points of the bands between them from the shapes of the measured bands on either
+side, scaled to each band's own measured ends. The bands share one tuned current
+and differ only in their load, so the shapes carry over: the middle band's
+points, predicted from the outer two alone, miss by at most 0.5% or the bench
+fails (0.03 to 0.10% in the rehearsal). s is the ratio of a band's frequency at
+the window's slow end to its fast end, r the largest ratio of adjacent bands, k
 (1/f)·df/dvctl.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| band 0 at the fast end (MHz) | 2029 | 1632 | 2596 |
-| band 15 at the slow end (MHz) | 220.7 | 193.5 | 285.9 |
-| s, largest | 0.43 | 0.52 | 0.40 |
+| band 0 at the fast end (MHz) | 2027 | 1633 | 2592 |
+| band 15 at the slow end (MHz) | 220.7 | 193.4 | 286.0 |
+| s, largest | 0.44 | 0.52 | 0.40 |
 | r, largest | 1.20 | 1.22 | 1.17 |
-| k, secant across the window (/V) | 1.67 to 1.68 | 1.48 to 1.52 | 1.63 to 1.65 |
+| k, secant across the window (/V) | 1.66 to 1.68 | 1.48 to 1.51 | 1.63 to 1.65 |
 | raw duty of ck at 1000 / 500 MHz (%) | 45.3 / 44.0 | 41.3 / 45.0 | 45.5 / 43.8 |
 
 These come from the vco and dcc benches in the CI rehearsal of this revision.
@@ -289,33 +311,57 @@ Longer runs, recorded outside CI:
 | `make plots` | tuning curves and the lock transient at typ (needs matplotlib) | seconds |
 
 `make loop`, `make vco` and `make bench-NAME` run one bench at `CORNER`
-outside sign-off.
+outside sign-off. `make model-filter` runs the model's bandwidth and peaking
+rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
 A rehearsal of `.ci/run` on a clean clone of this revision (8 cores, CI=true, an
-empty HOME) took 46 minutes 3 seconds of wall time and 290 minutes of user CPU
-(`time bash .ci/run`) and ended SIGNOFF OPEN for both configurations. The
-revision before took 44 minutes 44 seconds and 329 minutes. The curve benches now
-take 40 steps a period and measure two adjacent windows two settling tails after
-each point's start, the model bench measures the inner points of three bands,
-and the loop bench measures its band around the lock point, so the model bench
-fell from 2105 to 2933 s a corner to 1577 to 1605 s and the vco bench from 809 to
-905 s to 710 to 752 s. The loop bench took 1539 to 1772 s (1448 to 1720 s before),
-since its shorter curve is offset by the new measurement of the ring's lag and
-the pump's tail, and the dcc bench took 152 s a run on average over 13 runs.
-These CPU figures were taken with up to 16 single-threaded runs sharing the 8
-cores, which makes each run slower than alone: the model bench at typ took
-1000 s alone. CI is still well over the aim of 30 minutes on 8 cores and 90
-minutes of CPU (listed as ci_time), and on a machine of 2 cores its CPU alone
-would take about two and a half hours, over the two hours allowed.
+empty HOME) took 26 minutes 45 seconds of wall time and 184.5 minutes of user
+CPU (`time bash .ci/run`) and ended SIGNOFF OPEN for both configurations, with
+both CI faults caught. The revision before took 46 minutes 3 seconds and 290
+minutes. CPU by bench in the two rehearsals, summed over its runs (s):
 
-The two planted circuit faults for the model run only with `signoff run
---release`, since each reruns the model bench at every corner. On patched copies
-by hand, R1 drawn at half its width gave bw_max 3.59 MHz at typ, which
-bandwidth_high catches, while Rs with its width and length swapped stopped the
-ring at band 0's fast end and the model bench with it, which is no catch (listed).
-The logic's planted fault runs in CI and is caught by logic_bench.
+| Bench | Runs | Before | Now |
+|---|---|---|---|
+| model | 3 corners | 4779 | 3423 |
+| loop | 3 corners | 4961 | 3409 |
+| dcc | 3 corners and 10 mismatch samples | 1977 | 1689 |
+| vco | 3 corners | 2203 | 728 |
+| gate | 3 corners | about 1700 | about 730 |
+| divider | 3 corners | about 1330 | about 700 |
+| pump, logic, the ring's own bench, unit tests, faults | | about 1500 | about 400 |
+
+The gate and divider figures are the wall time of their single ngspice runs.
+The vco bench measures at a coarser step and shorter windows (Ring, above). The
+model bench predicts the ends that no search or lock point needs, measures the
+ring's lag over a shorter run and starts each noise point from the first one's
+operating point. The loop bench holds lock for 2 cycles before the step instead
+of 4, runs its transistor runs at 25 ps instead of 20, settles for 2.3 µs
+instead of 2.5, and measures its curve at the two grid points around the lock
+point. The dcc bench starts its short run with the gate open
+(`doc/failures/dcc-bench-closed-gate.md`), and the gate and divider decks
+simulate fewer cycles. Between the two rehearsals every row's figure moved by
+0.3% of its value or less (the worst lock time at fast by one reference cycle),
+except the spur (Closed loop, above) and agreement and gain_match, which moved
+by up to 2.1 points and stay well inside their rows.
+
+These CPU figures were taken with up to 16 single-threaded runs sharing the 8
+cores. CI meets the aim of 30 minutes on 8 cores but not that of 90 minutes of
+CPU (listed as ci_time). On 2 cores the same CPU would take at least 92 minutes
+of wall time, inside the two hours allowed but with little margin; no rehearsal
+was run on 2 cores.
+
+Two planted faults run in CI and both are caught. logic_bench catches the
+logic's fault. The filter's fault (R1 drawn at half its width) is caught by
+`make model-filter`, which measures the filter on the patched copy, runs the
+model on the committed typ parameters with that filter, and fails on the
+bandwidth rows of the locked limits: bw_max 3.74 MHz against 2. The same patch
+and the ring's Rs with its width and length swapped also run with `signoff run
+--release`, each rerunning the model bench at every corner. On patched copies
+by hand, R1 at half width gave bw_max 3.59 MHz at typ through the whole model
+bench, while Rs swapped stopped the ring at band 0's fast end and the model
+bench with it, which is no catch (listed).
 
 ## Layout of the project
 
