@@ -187,25 +187,30 @@ is the make target `loop-whole` (`make loop-whole CORNER=slow`). It is run once
 at each corner outside CI and recorded here. Row lock at a corner stands only
 while this run locks there too.
 
-| Figure | typ | slow | fast |
+| Figure | typ | slow | fast (earlier run) |
 |---|---|---|---|
 | chosen band | 3 | 1 | 7 |
-| preset vctl (V) | 0.4480 | 0.4859 | 0.3978 |
-| Kvco at the lock point (MHz/V) | -1475.8 | -1557.1 | -1218.0 |
-| phase error at the step (ps) | 1001.4 | 927.4 | 1001.0 |
-| largest error, last 16 cycles (ps) | 30.58 | 45.31 | 47.85 |
-| spread of the error, last 16 cycles (ps) | 0.88 | 4.59 | 7.63 |
-| fout, last 16 cycles (MHz) | 1000.0031 | 1000.0155 | 999.9781 |
-| duty at clk_out (%) | 50.49 | 50.90 | 49.74 |
-| vctl ripple at 50 MHz (mV) | 0.0227 | 0.0265 | 0.0406 |
-| spur (dBc) | -69.49 | -67.67 | -66.12 |
-| power (mW) | 2.241 | 1.805 | 2.899 |
+| preset vctl (V) | 0.4476 | 0.4855 | 0.3978 |
+| Kvco at the lock point (MHz/V) | -1467.1 | -1554.0 | -1218.0 |
+| phase error at the step (ps) | 1000.2 | 1003.6 | 1001.0 |
+| largest error, last 16 cycles (ps) | 34.37 | 57.22 | 47.85 |
+| spread of the error, last 16 cycles (ps) | 1.86 | 1.38 | 7.63 |
+| fout, last 16 cycles (MHz) | 999.9999 | 1000.0047 | 999.9781 |
+| duty at clk_out (%) | 49.97 | 50.40 | 49.74 |
+| vctl ripple at 50 MHz (mV) | 0.0383 | 0.0502 | 0.0406 |
+| spur (dBc) | -65.01 | -62.16 | -66.12 |
+| power (mW) | 2.244 | 1.805 | 2.899 |
 | locked | 1 | 1 | 1 |
-| CPU of the closed run (s) | 4671 | 4331 | 4827 |
+| CPU of the closed run (s) | 5163 | 4779 | 4827 |
 
-These runs were made on the present ring and corrector's supply, before the corrector's duty loop was
-damped (a change inside the corrector, which no longer moves the ring). Every one locks, so row lock stands at
-every corner. At slow the drift of the first loop is gone: the error ends at -45 ps with a spread of 4.6 ps.
+The typ and slow runs were made at this revision (`make loop-whole`, on the
+corrector with its damped duty loop), with three such runs sharing the machine
+with a CI rehearsal. The fast run at this revision had not finished when these
+figures were recorded, so the fast column is the earlier run, made before the
+corrector's duty loop was damped (a change inside the corrector, which no longer
+moves the ring). Every one locks, so row lock stands at every corner. At slow the
+drift of the first loop is gone: the error ends at -57 ps with a spread of 1.4
+ps.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
 
@@ -347,10 +352,13 @@ except the spur (Closed loop, above) and agreement and gain_match, which moved
 by up to 2.1 points and stay well inside their rows.
 
 These CPU figures were taken with up to 16 single-threaded runs sharing the 8
-cores. CI meets the aim of 30 minutes on 8 cores but not that of 90 minutes of
-CPU (listed as ci_time). On 2 cores the same CPU would take at least 92 minutes
-of wall time, inside the two hours allowed but with little margin; no rehearsal
-was run on 2 cores.
+cores. A second rehearsal of the same revision's CI, on a clean clone held to 2
+cores (`taskset -c 0,1`, so that signoff also saw 2), took 91 minutes 58
+seconds of wall time and 180.1 minutes of user CPU, ended SIGNOFF OPEN for both
+configurations and gave the same figures. Three whole transistor runs shared the
+machine's other cores meanwhile. CI meets the aim of 30 minutes on 8 cores and
+lands inside the two hours allowed on 2, but misses the aim of 90 minutes of
+CPU (listed as ci_time).
 
 Two planted faults run in CI and both are caught. logic_bench catches the
 logic's fault. The filter's fault (R1 drawn at half its width) is caught by
