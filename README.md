@@ -187,30 +187,26 @@ is the make target `loop-whole` (`make loop-whole CORNER=slow`). It is run once
 at each corner outside CI and recorded here. Row lock at a corner stands only
 while this run locks there too.
 
-| Figure | typ | slow | fast (earlier run) |
+| Figure | typ | slow | fast |
 |---|---|---|---|
 | chosen band | 3 | 1 | 7 |
-| preset vctl (V) | 0.4476 | 0.4855 | 0.3978 |
-| Kvco at the lock point (MHz/V) | -1467.1 | -1554.0 | -1218.0 |
+| preset vctl (V) | 0.4476 | 0.4855 | 0.3973 |
+| Kvco at the lock point (MHz/V) | -1467.1 | -1554.0 | -1215.0 |
 | phase error at the step (ps) | 1000.2 | 1003.6 | 1001.0 |
-| largest error, last 16 cycles (ps) | 34.37 | 57.22 | 47.85 |
-| spread of the error, last 16 cycles (ps) | 1.86 | 1.38 | 7.63 |
-| fout, last 16 cycles (MHz) | 999.9999 | 1000.0047 | 999.9781 |
-| duty at clk_out (%) | 49.97 | 50.40 | 49.74 |
-| vctl ripple at 50 MHz (mV) | 0.0383 | 0.0502 | 0.0406 |
-| spur (dBc) | -65.01 | -62.16 | -66.12 |
-| power (mW) | 2.244 | 1.805 | 2.899 |
+| largest error, last 16 cycles (ps) | 34.37 | 57.22 | 48.67 |
+| spread of the error, last 16 cycles (ps) | 1.86 | 1.38 | 3.40 |
+| fout, last 16 cycles (MHz) | 999.9999 | 1000.0047 | 999.9917 |
+| duty at clk_out (%) | 49.97 | 50.40 | 49.49 |
+| vctl ripple at 50 MHz (mV) | 0.0383 | 0.0502 | 0.0444 |
+| spur (dBc) | -65.01 | -62.16 | -65.35 |
+| power (mW) | 2.244 | 1.805 | 2.903 |
 | locked | 1 | 1 | 1 |
-| CPU of the closed run (s) | 5163 | 4779 | 4827 |
+| CPU of the closed run (s) | 5163 | 4779 | 5473 |
 
-The typ and slow runs were made at this revision (`make loop-whole`, on the
-corrector with its damped duty loop), with three such runs sharing the machine
-with a CI rehearsal. The fast run at this revision had not finished when these
-figures were recorded, so the fast column is the earlier run, made before the
-corrector's duty loop was damped (a change inside the corrector, which no longer
-moves the ring). Every one locks, so row lock stands at every corner. At slow the
-drift of the first loop is gone: the error ends at -57 ps with a spread of 1.4
-ps.
+These runs were made at this revision (`make loop-whole`, on the corrector with
+its damped duty loop), three at a time beside a CI rehearsal. Every one locks, so
+row lock stands at every corner. At slow the drift of the first loop is gone:
+the error ends at -57 ps with a spread of 1.4 ps.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
 
