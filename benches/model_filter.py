@@ -72,13 +72,9 @@ def limits(path=LIMITS):
     return {name: rows[name] for name in ROWS}
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = model.FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+def figures(text, rows):
+    """The rows' figures as the model printed them, each exactly once (model.printed)."""
+    return model.printed(text, [row["figure"].split(".", 1)[1] for row in rows.values()])
 
 
 def misses(found, rows):
@@ -121,7 +117,7 @@ def main():
         result = subprocess.run([str(model.MODEL), "figures", str(params)], capture_output=True, text=True)
         if result.returncode != 0:
             raise CheckError(f"the model failed: {result.stderr.strip() or 'exit code ' + str(result.returncode)}")
-        found = figures(result.stdout)
+        found = figures(result.stdout, rows)
         missed = misses(found, rows)
     except (OSError, CheckError, model.BenchError) as error:
         sys.exit(f"model_filter: {error}")

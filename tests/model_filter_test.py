@@ -74,7 +74,13 @@ def misses():
 
 def figures():
     text = "# model figures\nbw_min_mhz = 1.402\nbw_max_mhz = 1.698\n# bw_max_mhz at band 5\npeaking_db = 0.7774\n"
-    assert model_filter.figures(text) == {"bw_min_mhz": 1.402, "bw_max_mhz": 1.698, "peaking_db": 0.7774}
+    assert model_filter.figures(text, ROWS) == {"bw_min_mhz": 1.402, "bw_max_mhz": 1.698, "peaking_db": 0.7774}
+    for broken in (text.replace("peaking_db = 0.7774\n", ""), text + "bw_max_mhz = 1.7\n", text.replace("1.698", "nan")):
+        try:
+            model_filter.figures(broken, ROWS)
+        except model_filter.model.BenchError:
+            continue
+        raise AssertionError(broken)
 
 
 def locked_rows():
