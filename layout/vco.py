@@ -17,19 +17,20 @@ PLACEMENT = [
     *[f"xmtp{index}" for index in range(1, 14)],
     "xmt", "xmb", "xmf0", "xmf1", "xmf2",
     "gap",
+    "xmtn0", "xmtn1", "xrs",
+    "xms00", "xms01", "xms02", "xms03", "xms10", "xms11", "xms12", "xms13",
+    "gap",
     "well vring",
     "xmp0", "xmp1", "xmp2", "xmspn1", "xmspn2", "xmspn3", "xmrp",
     "gap",
-    "xmn0", "xmn1", "xmn2", "xmsnn1", "xmsnn2", "xmsnn3", "xmrn",
-    "xms00", "xms01", "xms02", "xms03", "xms10", "xms11", "xms12",
-    "xms13", "xms20", "xms21", "xms22", "xms23",
-    "xmtn0", "xmtn1", "xrs",
-    "xmla1", "xmla2", "xmian", "xmlb1", "xmlb2", "xmibn", "xmxian", "xmxibn", "xmo1n", "xmdbn", "xmo2n",
+    "xmn0", "xmn1", "xmn2", "xmsnn1", "xmsnn2", "xmsnn3", "xmrn", "xms20", "xms21", "xms22", "xms23",
     "gap",
     "well vdd",
     *[f"xmtaila{index}" for index in range(4)], "xmca1", "xmca2", "xmiap",
     *[f"xmtailb{index}" for index in range(4)], "xmcb1", "xmcb2", "xmibp",
     "xmds2a", "xmds2b", "xmds3a", "xmds3b", "xmxiap", "xmxibp", "xmo1p", "xmdbp", "xmo2p",
+    "gap",
+    "xmla1", "xmla2", "xmian", "xmlb1", "xmlb2", "xmibn", "xmxian", "xmxibn", "xmo1n", "xmdbn", "xmo2n",
 ]
 CAPACITORS = ["xc00", "xc01", "xc02", "xc03", "xc10", "xc11", "xc12", "xc13",
               "xc20", "xc21", "xc22", "xc23", "xcmid"]
@@ -54,11 +55,11 @@ WELL_GAP = 3.0
 TRACK_TOP = -2.2
 TRACK_WIDTH = 0.4
 POWER_WIDTH = 1.0
-TRACK_SPACE = 0.4
-CAP_GAP = 3.0
+TRACK_SPACE = 0.8
+CAP_GAP = 1.5
 POWER = ("vdd", "vss")
 TOPMETAL_WIDTH = 1.8
-TAP_EVERY = 8.0
+TAP_EVERY = 12.0
 
 
 def read_subcircuit(path, name):
@@ -273,6 +274,8 @@ class Row:
         self.tap()
 
     def gap(self):
+        if self.last_tap is not None and self.x - self.last_tap > 4.0:
+            self.tap()
         self.end_run()
         if self.well_net:
             top = self.drawing.top.dbbox_per_layer(self.drawing.index["activ"]).top
@@ -316,15 +319,15 @@ def main(output):
         elif entry.startswith("well"):
             row.well(entry.split()[1])
         else:
-            if entry == "xmn0":
-                ring_x = row.x
+            if entry == "xms00":
+                bank_x = row.x
             row.device(devices[entry])
     row.gap()
 
     # bank capacitors below the channel, under the ring's own devices; the channel's depth is known once
     # every column is, and the capacitors' columns depend only on their x
     probe = Drawing()
-    cap_x = ring_x
+    cap_x = bank_x
     for name in CAPACITORS:
         cap_x += capacitor(probe, devices[name], cap_x, 0.0) + CAP_GAP
     columns = {net: list(points) for net, points in drawing.columns.items()}
@@ -334,7 +337,7 @@ def main(output):
              for net, points in columns.items()}
     placed, floor = lanes(spans)
 
-    cap_x = ring_x
+    cap_x = bank_x
     for name in CAPACITORS:
         cap_x += capacitor(drawing, devices[name], cap_x, floor - 1.5) + CAP_GAP
     wire(drawing, ports, spans, placed)
