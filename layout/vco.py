@@ -1,7 +1,8 @@
 # klayout -zz -r layout/vco.py -rd output=build/gds/vco.gds
-# The ring is drawn from circuits/vco.spice: every device takes its size and nets from the subcircuit, so
-# the drawing follows a resized schematic. Devices stand in one row above a channel of Metal4 tracks, one
-# net a track, and the bank capacitors stand in a row below it.
+# Every device takes its size and nets from the vco subcircuit of circuits/vco.spice. PMOS devices stand in
+# an upper row and NMOS devices in a mirrored lower row, in pairs that share their columns: each net of a
+# pair gets one Metal3 column through the channel between the rows, which joins the pair's pins and the
+# net's Metal4 track where it has one. The capacitors lie over the rows and reach their tracks on Metal5.
 import re
 from pathlib import Path
 
@@ -10,33 +11,29 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits" / "vco.spice"
 
-# row order, left to right; a gap starts a new well
+# left to right as (upper, lower) pairs; "well NET" opens an NWell tied to NET in the upper row, "gap" closes it
+MIRROR = [f"xmtp0{letter}" for letter in "abcdefghijklm"] + [f"xmtp{index}" for index in range(1, 14)]
 PLACEMENT = [
     "well vdd",
-    *[f"xmtp0{letter}" for letter in "abcdefghijklm"],
-    *[f"xmtp{index}" for index in range(1, 14)],
-    "xmt", "xmb", "xmf0", "xmf1", "xmf2",
-    "gap",
-    "xmtn0", "xmtn1", "xrs",
-    "xms00", "xms01", "xms02", "xms03", "xms10", "xms11", "xms12", "xms13", "xms20", "xms21", "xms22", "xms23",
+    *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2"], ["xmtn0", "xmtn1", "xrs"] + [None] * 28),
     "gap",
     "well vring",
-    "xmp0", "xmp1", "xmp2", "xmrp",
-    "gap",
-    "xmn0", "xmn1", "xmn2", "xmrn", "xmsnn1", "xmsnn2", "xmsnn3",
-    "gap",
-    "well vring",
-    "xmspn1", "xmspn2", "xmspn3",
+    *[(None, f"xms0{bit}") for bit in range(4)],
+    ("xmp0", "xmn0"), ("xmp1", "xmn1"), ("xmp2", "xmn2"),
+    *[(None, f"xms{node}{bit}") for node in (1, 2) for bit in range(4)],
+    ("xmspn1", "xmsnn1"), ("xmspn2", "xmsnn2"), ("xmspn3", "xmsnn3"), ("xmrp", "xmrn"),
     "gap",
     "well vdd",
-    "xmca1", "xmcb2", "xmds2a", "xmds2b", "xmds3a", "xmds3b", "xmca2", "xmcb1",
-    *[f"xmtaila{index}" for index in range(4)], *[f"xmtailb{index}" for index in range(4)],
-    "xmiap", "xmibp", "xmxiap", "xmxibp", "xmo1p", "xmdbp", "xmo2p",
+    ("xmca1", "xmla1"), ("xmca2", "xmla2"), ("xmcb2", "xmlb2"), ("xmcb1", "xmlb1"),
+    ("xmiap", "xmian"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"),
+    ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmdbp", "xmdbn"),
+    ("xmds2a", None), ("xmds2b", None), ("xmds3a", None), ("xmds3b", None),
+    *[(f"xmtaila{index}", None) for index in range(4)], *[(f"xmtailb{index}", None) for index in range(4)],
     "gap",
-    "xmla1", "xmla2", "xmlb1", "xmlb2", "xmian", "xmibn", "xmxian", "xmxibn", "xmo1n", "xmdbn", "xmo2n",
 ]
-CAPACITORS = ["xc00", "xc01", "xc02", "xc03", "xc10", "xc11", "xc12", "xc13",
-              "xc20", "xc21", "xc22", "xc23", "xcmid"]
+
+# each capacitor over or under the device that it hangs on, alternately
+CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn"}
 
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -45,33 +42,34 @@ LAYERS = {
     "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 
-# rules of the kit's deck that the drawing keeps, in um
+# um
 GRID = 0.005
 VIA = 0.19
 SOURCE_Y = -0.6
 DRAIN_Y = -1.2
 BAR = 0.3
-COLUMN_PITCH = 0.6
-SLOT_MIN = 1.8
+COLUMN_PITCH = 0.9
 SLOT_GAP = 0.6
 WELL_GAP = 3.0
-TRACK_TOP = -2.2
-TRACK_WIDTH = 0.4
+EDGE = 2.2
+TRACK_WIDTH = 0.3
 POWER_WIDTH = 1.0
-TRACK_SPACE = 0.8
+TRACK_SPACE = 0.6
+CAP_Y = -0.9
 CAP_GAP = 1.5
-POWER = ("vdd", "vss")
 TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 12.0
+POWER = ("vdd", "vss")
 
 
 def read_subcircuit(path, name):
-    devices, inside = {}, False
+    ports, devices, inside = [], {}, False
     for line in path.read_text().splitlines():
         line = line.split(";")[0].strip()
         if line.lower().startswith(".subckt"):
             inside = line.split()[1] == name
-            ports = line.split()[2:]
+            if inside:
+                ports = line.split()[2:]
             continue
         if not inside or not line or line.startswith("*"):
             continue
@@ -82,8 +80,12 @@ def read_subcircuit(path, name):
             continue
         params = dict(re.findall(r"(\w+)=(\S+)", line))
         nodes = [word for word in words[1:] if "=" not in word]
-        devices[words[0]] = {"model": nodes[-1], "nets": nodes[:-1], "params": params}
+        devices[words[0]] = {"name": words[0], "model": nodes[-1], "nets": nodes[:-1], "params": params}
     return ports, devices
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 class Drawing:
@@ -93,183 +95,169 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("vco")
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.columns = {}
 
-    def box(self, layer, left, bottom, right, top):
-        left, bottom, right, top = (round(value / GRID) * GRID for value in (left, bottom, right, top))
-        self.top.shapes(self.index[layer]).insert(pya.DBox(left, bottom, right, top))
+    def box(self, cell, layer, left, bottom, right, top):
+        cell.shapes(self.index[layer]).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
 
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
+    def square(self, cell, layer, x, y, half):
+        self.box(cell, layer, x - half, y - half, x + half, y + half)
 
-    def place(self, name, params, x, y):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-        return cell
+    def pcell(self, cell, name, params, x, y):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(snap(x), snap(y))))
+        return device
 
     def shapes(self, cell, layer):
         boxes = set()
-        iterator = cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))
+        iterator = cell.begin_shapes_rec(self.index[layer])
         while not iterator.at_end():
-            if iterator.shape().is_box() or iterator.shape().is_polygon():
-                box = iterator.shape().dbbox().transformed(iterator.dtrans())
-                boxes.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+            box = iterator.shape().dbbox().transformed(iterator.dtrans())
+            boxes.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
             iterator.next()
         return sorted(boxes)
 
-    def pin(self, net, x, y):
-        """A column from a Metal2 bar at (x, y) down to the net's track."""
-        self.square("via2", x, y, VIA / 2)
-        self.columns.setdefault(net, []).append(("metal3", x, y))
 
-    def via12(self, x, y):
-        self.square("metal1", x, y, 0.145)
-        self.square("via1", x, y, VIA / 2)
+class Slot:
+    """One device in its own cell with its pins toward negative y; a pin is a Metal2 bar (net, y) that the
+    pair's width fixes later, or a Metal5 point (net, x, y) of a capacitor."""
+
+    def __init__(self, drawing, name):
+        self.drawing = drawing
+        self.cell = drawing.layout.create_cell(name)
+        self.bars = []
+        self.points = []
+        self.width = 0.0
+        self.pmos = None
+
+    def box(self, layer, *corners):
+        self.drawing.box(self.cell, layer, *corners)
+
+    def square(self, layer, x, y, half):
+        self.drawing.square(self.cell, layer, x, y, half)
 
 
-def mosfet(drawing, device, x):
+def mosfet(drawing, device):
+    slot = Slot(drawing, device["name"])
     params = device["params"]
     drain, gate, source, _ = device["nets"]
     kind = "nmos" if device["model"].endswith("nmos") else "pmos"
-    cell = drawing.place(kind, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))}, x, 0)
-    strips = sorted({(left, right) for left, bottom, right, top in drawing.shapes(cell, "metal1")})
-    fingers = sorted({(left, right) for left, bottom, right, top in drawing.shapes(cell, "poly")})
-    activ_top = max(top for _, _, _, top in drawing.shapes(cell, "activ"))
+    cell = drawing.pcell(slot.cell, kind, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))}, 0, 0)
+    strips = sorted({(left, right) for left, _, right, _ in drawing.shapes(cell, "metal1")})
+    fingers = sorted({(left, right) for left, _, right, _ in drawing.shapes(cell, "poly")})
+    activ = drawing.shapes(cell, "activ")
+    activ_top = max(top for _, _, _, top in activ)
     poly_top = max(top for _, _, _, top in drawing.shapes(cell, "poly"))
-    width = max(right for _, _, right, _ in drawing.shapes(cell, "activ"))
-    slot = max(width, SLOT_MIN)
+    slot.width = max(right for _, _, right, _ in activ)
+    if kind == "pmos":
+        slot.pmos = activ_top
 
     # drain and source strips down to their bars
     for number, (left, right) in enumerate(strips):
-        middle = x + (left + right) / 2
         y = SOURCE_Y if number % 2 == 0 else DRAIN_Y
-        drawing.box("metal1", x + left, y, x + right, 0.1)
-        drawing.via12(middle, y)
+        slot.box("metal1", left, y, right, 0.1)
+        slot.square("metal1", (left + right) / 2, y, 0.145)
+        slot.square("via1", (left + right) / 2, y, VIA / 2)
 
     # gate fingers joined by a poly bar above the channel
     bar = max(poly_top, activ_top + 0.18)
-    first, last = x + fingers[0][0], x + fingers[-1][1]
     if bar > poly_top:
         for left, right in fingers:
-            drawing.box("poly", x + left, poly_top - 0.1, x + right, bar)
-    middle = (first + last) / 2
-    contacts = [x + (left + right) / 2 for left, right in fingers]
-    drawing.box("poly", min(contacts[0], middle) - 0.15, bar, max(contacts[-1], middle) + 0.15, bar + 0.3)
+            slot.box("poly", left, poly_top - 0.1, right, bar)
+    contacts = [(left + right) / 2 for left, right in fingers]
+    middle = (contacts[0] + contacts[-1]) / 2
+    slot.box("poly", min(contacts[0], middle) - 0.15, bar, max(contacts[-1], middle) + 0.15, bar + 0.3)
     for contact in contacts:
-        drawing.square("cont", contact, bar + 0.15, 0.08)
+        slot.square("cont", contact, bar + 0.15, 0.08)
     gate_y = bar + 0.15
-    drawing.box("metal1", min(contacts[0] - 0.13, middle - 0.3), gate_y - 0.13,
-                max(contacts[-1] + 0.13, middle + 0.3), gate_y + 0.13)
-    drawing.square("via1", middle, gate_y, VIA / 2)
+    slot.box("metal1", min(contacts[0] - 0.13, middle - 0.3), gate_y - 0.13,
+             max(contacts[-1] + 0.13, middle + 0.3), gate_y + 0.13)
+    slot.square("via1", middle, gate_y, VIA / 2)
 
-    # bars across the slot, one column each
-    for y, net, column in ((gate_y, gate, 0), (SOURCE_Y, source, 1), (DRAIN_Y, drain, 2)):
-        drawing.box("metal2", x, y - BAR / 2, x + slot, y + BAR / 2)
-        drawing.pin(net, x + 0.3 + column * COLUMN_PITCH, y)
-    return slot, width, activ_top
-
-
-def resistor(drawing, device, x):
-    params = device["params"]
-    first, second, _ = device["nets"]
-    cell = drawing.place("rppd", {"w": params["w"], "l": params["l"], "b": 0}, x + 0.4, 1.0)
-    ends = drawing.shapes(cell, "metal1")
-    slot = SLOT_MIN
-    for (left, bottom, right, top), net, column in zip(ends, (first, second), (0, 1)):
-        y = 1.0 + (bottom + top) / 2
-        drawing.square("via1", x + 0.4 + (left + right) / 2, y, VIA / 2)
-        drawing.box("metal2", x, y - BAR / 2, x + slot, y + BAR / 2)
-        drawing.pin(net, x + 0.3 + column * 1.2, y)
+    slot.bars = [(gate, gate_y), (source, SOURCE_Y), (drain, DRAIN_Y)]
     return slot
 
 
-def tap(drawing, kind, net, x):
-    drawing.place(kind, {"w": "1u", "l": "1u"}, x + 0.4, 0)
-    drawing.square("via1", x + 0.9, 0.5, VIA / 2)
-    drawing.box("metal2", x, 0.5 - BAR / 2, x + SLOT_MIN, 0.5 + BAR / 2)
-    drawing.pin(net, x + 0.3, 0.5)
-    return SLOT_MIN
+def resistor(drawing, device):
+    slot = Slot(drawing, device["name"])
+    params = device["params"]
+    cell = drawing.pcell(slot.cell, "rppd", {"w": params["w"], "l": params["l"], "b": 0}, 0.4, 1.0)
+    for (left, bottom, right, top), net in zip(drawing.shapes(cell, "metal1"), device["nets"][:2]):
+        y = 1.0 + (bottom + top) / 2
+        slot.square("via1", 0.4 + (left + right) / 2, y, VIA / 2)
+        slot.bars.append((net, y))
+    slot.width = 1.8
+    return slot
 
 
-def capacitor(drawing, device, x, top):
-    upper, lower = device["nets"]
+def tap(drawing, kind, net, name):
+    slot = Slot(drawing, name)
+    drawing.pcell(slot.cell, kind, {"w": "1u", "l": "1u"}, 0.4, 0)
+    slot.square("via1", 0.9, 0.5, VIA / 2)
+    slot.bars.append((net, 0.5))
+    slot.width = 1.8
+    return slot
+
+
+def capacitor(drawing, device):
+    slot = Slot(drawing, device["name"])
+    top_plate, bottom_plate = device["nets"]
     side = float(device["params"]["w"].rstrip("u"))
-    left, bottom = x + 0.6, top - 0.6 - side
-    cell = drawing.place("cmim", {"w": device["params"]["w"], "l": device["params"]["l"]}, left, bottom)
+    cell = drawing.pcell(slot.cell, "cmim", {"w": device["params"]["w"], "l": device["params"]["l"]}, 0.6, 0.6)
     plate = drawing.shapes(cell, "topmetal1")[0]
+    slot.width = side + 1.2
 
-    # bottom plate rises on Metal5 from its margin
-    drawing.columns.setdefault(lower, []).append(("metal5", left - 0.3, top - 0.3))
+    # bottom plate: its own Metal5 margin
+    slot.points.append((bottom_plate, 0.3, 0.3))
 
-    # top plate steps down through TopVia1 onto a Metal5 island clear of the plate
-    island = left + plate[2] - TOPMETAL_WIDTH / 2
-    drawing.box("topmetal1", island - TOPMETAL_WIDTH / 2, top - 1.2, island + TOPMETAL_WIDTH / 2, top + 1.24)
-    drawing.square("topvia1", island, top + 0.61, 0.21)
-    drawing.square("metal5", island, top + 0.61, 0.31)
-    drawing.columns.setdefault(upper, []).append(("metal5", island, top + 0.61))
-    return side + 1.2
-
-
-def lanes(spans):
-    """Left-edge packing of the nets' spans into tracks, power first and wider."""
-    order = sorted(spans, key=lambda net: (net not in POWER, spans[net][0]))
-    packed, lane_of = [], {}
-    for net in order:
-        left, right = spans[net]
-        for number, lane in enumerate(packed):
-            if net not in POWER and lane["power"]:
-                continue
-            if all(left > used_right + 1.0 or right < used_left - 1.0 for used_left, used_right in lane["spans"]):
-                lane["spans"].append((left, right))
-                lane_of[net] = number
-                break
-        else:
-            packed.append({"power": net in POWER, "spans": [(left, right)]})
-            lane_of[net] = len(packed) - 1
-    y, heights = TRACK_TOP, []
-    for lane in packed:
-        width = POWER_WIDTH if lane["power"] else TRACK_WIDTH
-        heights.append((y - width / 2, width))
-        y -= width + TRACK_SPACE
-    return {net: heights[number] for net, number in lane_of.items()}, y
+    # top plate: down through TopVia1 onto a Metal5 island clear of the plate
+    island = 0.6 + plate[2] - TOPMETAL_WIDTH / 2
+    slot.box("topmetal1", island - TOPMETAL_WIDTH / 2, -1.24, island + TOPMETAL_WIDTH / 2, 1.2)
+    slot.square("topvia1", island, -0.61, 0.21)
+    slot.square("metal5", island, -0.61, 0.31)
+    slot.points.append((top_plate, island, -0.61))
+    return slot
 
 
-def wire(drawing, ports, spans, placed):
-    for net, (y, width) in placed.items():
-        left, right = spans[net]
-        drawing.box("metal4", left, y - width / 2, right, y + width / 2)
-        for layer, x, start in drawing.columns[net]:
-            if layer == "metal3":
-                drawing.box("metal3", x - 0.15, y - 0.15, x + 0.15, start + 0.15)
-                drawing.square("via3", x, y, VIA / 2)
-            else:
-                drawing.box("metal5", x - 0.2, start - 0.2, x + 0.2, y + 0.2)
-                drawing.square("via4", x, y, VIA / 2)
+class Rows:
+    """Pairs left to right, with a tap pair at least every TAP_EVERY um and one pSD a run of PMOS."""
 
-        # port labels on the track's left end
-        if net in ports:
-            label = min(1.0, right - left)
-            drawing.box("metal4_pin", left, y - width / 2, left + label, y + width / 2)
-            drawing.top.shapes(drawing.index["metal4_pin"]).insert(pya.DText(net, left + label / 2, y))
-
-
-class Row:
-    """Devices left to right, with a tap at least every TAP_EVERY um and one pSD a run of PMOS."""
-
-    def __init__(self, drawing):
+    def __init__(self, drawing, devices):
         self.drawing = drawing
+        self.devices = devices
         self.x = 0.0
+        self.pairs = []
         self.well_net = None
         self.well_left = None
         self.last_tap = None
         self.run = None
+        self.runs = []
+        self.wells = []
+        self.taps = 0
+
+    def slot(self, name):
+        device = self.devices[name]
+        return resistor(self.drawing, device) if device["model"] == "rppd" else mosfet(self.drawing, device)
+
+    def add(self, upper, lower, gap=SLOT_GAP):
+        nets = []
+        for slot in (upper, lower):
+            for net, _ in slot.bars if slot else []:
+                if net not in nets:
+                    nets.append(net)
+        width = max([slot.width for slot in (upper, lower) if slot] + [COLUMN_PITCH * len(nets)])
+        self.pairs.append({"x": self.x, "width": width, "upper": upper, "lower": lower,
+                           "columns": {net: 0.3 + number * COLUMN_PITCH for number, net in enumerate(nets)}})
+        if upper and upper.pmos:
+            left, _, high = self.run or (self.x, 0, 0)
+            self.run = (left, self.x + upper.width, max(high, upper.pmos))
+        self.x += width + gap
 
     def tap(self):
         self.end_run()
-        if self.well_net:
-            self.x += tap(self.drawing, "ntap1", self.well_net, self.x) + 1.0
-        else:
-            self.x += tap(self.drawing, "ptap1", "vss", self.x) + SLOT_GAP
+        self.taps += 1
+        upper = tap(self.drawing, "ntap1", self.well_net, f"ntap{self.taps}") if self.well_net else None
+        lower = tap(self.drawing, "ptap1", "vss", f"ptap{self.taps}")
+        self.add(upper, lower, 1.0)
         self.last_tap = self.x
 
     def well(self, net):
@@ -281,69 +269,166 @@ class Row:
             self.tap()
         self.end_run()
         if self.well_net:
-            top = self.drawing.top.dbbox_per_layer(self.drawing.index["activ"]).top
-            self.drawing.box("nwell", self.well_left - 0.4, -0.4, self.x - SLOT_GAP + 0.4, top + 0.4)
+            self.wells.append((self.well_left, self.x - SLOT_GAP))
         self.well_net = None
         self.x += WELL_GAP
         self.last_tap = None
 
     def end_run(self):
         if self.run:
-            left, right, top = self.run
-            self.drawing.box("psd", left - 0.18, -0.3, right + 0.18, top + 0.3)
+            self.runs.append(self.run)
         self.run = None
 
-    def device(self, device):
-        if self.last_tap is None or self.x - self.last_tap > TAP_EVERY:
-            self.tap()
-        if device["model"] == "rppd":
-            slot, width, top = resistor(self.drawing, device, self.x), 0, 0
+    def build(self, placement):
+        for entry in placement:
+            if entry == "gap":
+                self.gap()
+            elif isinstance(entry, str):
+                self.well(entry.split()[1])
+            else:
+                if self.last_tap is None or self.x - self.last_tap > TAP_EVERY:
+                    self.tap()
+                upper, lower = entry
+                self.add(upper and self.slot(upper), lower and self.slot(lower))
+        self.gap()
+
+    def finish(self, lower_y):
+        """Bars across each pair, its columns' via2, the slots placed, and the pins as
+        (net, x, y, layer) in the top cell."""
+        pins = []
+        top = self.drawing.top
+        for pair in self.pairs:
+            for slot, y0, sign in ((pair["upper"], 0.0, 1), (pair["lower"], lower_y, -1)):
+                if not slot:
+                    continue
+                for net, y in slot.bars:
+                    slot.box("metal2", 0, y - BAR / 2, pair["width"], y + BAR / 2)
+                    slot.square("via2", pair["columns"][net], y, VIA / 2)
+                    pins.append((net, pair["x"] + pair["columns"][net], y0 + sign * y, "metal3"))
+                mirror = pya.DTrans.M0 if sign < 0 else pya.DTrans.R0
+                top.insert(pya.DCellInstArray(slot.cell.cell_index(),
+                                              pya.DTrans(mirror, snap(pair["x"]), snap(y0))))
+        height = max([high for _, _, high in self.runs] + [1.0])
+        for left, right, high in self.runs:
+            self.drawing.box(top, "psd", left - 0.18, -0.3, right + 0.18, high + 0.3)
+        for left, right in self.wells:
+            self.drawing.box(top, "nwell", left - 0.4, -0.4, right + 0.4, height + 0.4)
+        return pins
+
+    def where(self, name):
+        for pair in self.pairs:
+            for slot in (pair["upper"], pair["lower"]):
+                if slot and slot.cell.name == name:
+                    return pair["x"] + pair["width"] / 2
+        raise KeyError(name)
+
+
+def lanes(spans):
+    """Left-edge packing of the nets' spans into tracks, power first and wider; gives each net's centre
+    and width, and the channel's lower edge."""
+    order = sorted(spans, key=lambda net: (net not in POWER, spans[net][0]))
+    packed, lane_of = [], {}
+    for net in order:
+        left, right = spans[net]
+        for number, lane in enumerate(packed):
+            if net not in POWER and not lane["power"] and \
+                    all(left > used_right + 1.0 or right < used_left - 1.0 for used_left, used_right in lane["spans"]):
+                lane["spans"].append((left, right))
+                lane_of[net] = number
+                break
         else:
-            slot, width, top = mosfet(self.drawing, device, self.x)
-        if device["model"].endswith("pmos"):
-            left, right, high = self.run or (self.x, 0, 0)
-            self.run = (left, self.x + width, max(high, top))
-        self.x += slot + SLOT_GAP
+            packed.append({"power": net in POWER, "spans": [(left, right)]})
+            lane_of[net] = len(packed) - 1
+    y, placed = -EDGE, []
+    for lane in packed:
+        width = POWER_WIDTH if lane["power"] else TRACK_WIDTH
+        placed.append((y - width / 2, width))
+        y -= width + TRACK_SPACE
+    return {net: placed[number] for net, number in lane_of.items()}, y + TRACK_SPACE
 
 
 def main(output):
     ports, devices = read_subcircuit(SCHEMATIC, "vco")
-    drawn = [name for name in PLACEMENT if name.startswith("x")] + CAPACITORS
+    drawn = [name for entry in PLACEMENT if isinstance(entry, tuple) for name in entry if name] + list(CAPACITORS)
     missing = sorted(set(devices) - set(drawn))
     unknown = sorted(set(drawn) - set(devices))
-    if missing or unknown:
-        raise SystemExit(f"vco.py: placement and schematic differ: missing {missing}, unknown {unknown}")
+    twice = sorted({name for name in drawn if drawn.count(name) > 1})
+    if missing or unknown or twice:
+        raise SystemExit(f"vco.py: placement and schematic differ: missing {missing}, unknown {unknown}, twice {twice}")
 
     drawing = Drawing()
-    row = Row(drawing)
-    for entry in PLACEMENT:
-        if entry == "gap":
-            row.gap()
-        elif entry.startswith("well"):
-            row.well(entry.split()[1])
-        else:
-            if entry == "xms00":
-                bank_x = row.x
-            row.device(devices[entry])
-    row.gap()
+    rows = Rows(drawing, devices)
+    rows.build(PLACEMENT)
 
-    # bank capacitors below the channel, under the ring's own devices; the channel's depth is known once
-    # every column is, and the capacitors' columns depend only on their x
-    probe = Drawing()
-    cap_x = bank_x
-    for name in CAPACITORS:
-        cap_x += capacitor(probe, devices[name], cap_x, 0.0) + CAP_GAP
-    columns = {net: list(points) for net, points in drawing.columns.items()}
-    for net, points in probe.columns.items():
-        columns.setdefault(net, []).extend(points)
-    spans = {net: (min(x for _, x, _ in points) - 0.4, max(x for _, x, _ in points) + 0.4)
-             for net, points in columns.items()}
+    # capacitors alternately over the upper row and under the lower one, each centred on its device and
+    # pushed right where two would meet or where a Metal5 drop would run into one from the other side
+    order = sorted(CAPACITORS, key=lambda name: rows.where(CAPACITORS[name]))
+    caps, drops = [], []
+    for band in (0, 1):
+        right = None
+        for name in order[band::2]:
+            cap = capacitor(drawing, devices[name])
+            x = rows.where(CAPACITORS[name]) - cap.width / 2
+            if right is not None:
+                x = max(x, right + CAP_GAP)
+            while band and any(abs(x + point_x - drop) < 1.0 for drop in drops for _, point_x, _ in cap.points):
+                x += 0.1
+            if not band:
+                drops += [x + point_x for _, point_x, _ in cap.points]
+            caps.append((cap, x, band))
+            right = x + cap.width
+
+    # a net whose pins share one column needs no track
+    columns = {}
+    for pair in rows.pairs:
+        for net, offset in pair["columns"].items():
+            columns.setdefault(net, set()).add(round(pair["x"] + offset, 3))
+    for cap, x, _ in caps:
+        for net, point_x, _ in cap.points:
+            columns.setdefault(net, set()).add(round(x + point_x, 3))
+    spans = {net: (min(xs) - 0.4, max(xs) + 0.4) for net, xs in columns.items() if len(xs) > 1 or net in ports}
     placed, floor = lanes(spans)
+    lower_y = floor - EDGE
+    pins = rows.finish(lower_y)
 
-    cap_x = bank_x
-    for name in CAPACITORS:
-        cap_x += capacitor(drawing, devices[name], cap_x, floor - 1.5) + CAP_GAP
-    wire(drawing, ports, spans, placed)
+    top = drawing.top
+    points = []
+    for cap, x, band in caps:
+        origin = lower_y - CAP_Y if band else CAP_Y
+        mirror = pya.DTrans.M0 if band else pya.DTrans.R0
+        top.insert(pya.DCellInstArray(cap.cell.cell_index(), pya.DTrans(mirror, snap(x), snap(origin))))
+        points += [(net, x + point_x, origin - point_y if band else origin + point_y) for net, point_x, point_y in cap.points]
+
+    # tracks, with port labels on their left ends
+    for net, (y, width) in placed.items():
+        left, right = spans[net]
+        drawing.box(top, "metal4", left, y - width / 2, right, y + width / 2)
+        if net in ports:
+            label = min(1.0, right - left)
+            drawing.box(top, "metal4_pin", left, y - width / 2, left + label, y + width / 2)
+            top.shapes(drawing.index["metal4_pin"]).insert(pya.DText(net, snap(left + label / 2), snap(y)))
+    missing_ports = [net for net in ports if net not in placed]
+    if missing_ports:
+        raise SystemExit(f"vco.py: ports with no track to label: {missing_ports}")
+
+    # one Metal3 column a net and pair, from its highest to its lowest pin or track
+    reach = {}
+    for net, x, y, _ in pins:
+        key = (net, round(x, 3))
+        low, high = reach.get(key, (y, y))
+        reach[key] = (min(low, y), max(high, y))
+    for (net, x), (low, high) in reach.items():
+        if net in placed:
+            track = placed[net][0]
+            low, high = min(low, track), max(high, track)
+            drawing.square(top, "via3", x, track, VIA / 2)
+        drawing.box(top, "metal3", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+
+    # capacitors reach their tracks on Metal5
+    for net, x, y in points:
+        track = placed[net][0]
+        drawing.box(top, "metal5", x - 0.2, min(track, y) - 0.2, x + 0.2, max(track, y) + 0.2)
+        drawing.square(top, "via4", x, track, VIA / 2)
 
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(output)
