@@ -201,10 +201,14 @@ def band_bits(band):
 
 BAND_NODES = ("band3", "band2", "band1", "band0")
 
+# the node whose rising edges give a point's frequency; the extraction ratio reads a ring node, since it
+# holds even where the output path of an extracted ring fails
+PROBE = "ck"
+
 
 def session_deck(header, netlist, points, vdd):
     """One deck that loads the models once and runs every point in turn, each from its own
-    operating point, writing POINT.dat with ck, vctl and the band code."""
+    operating point, writing POINT.dat with the probe, vctl and the band code."""
     first = points[0]
     band_lines = []
     for name, bit in zip(BAND_NODES, band_bits(first.band)):
@@ -216,7 +220,7 @@ def session_deck(header, netlist, points, vdd):
         runs += [f"alter v{name} dc={vdd * bit:g}" for name, bit in zip(BAND_NODES, band_bits(point.band))]
         runs += [f"alter vctl dc={point.vctl:.6g}",
                  f"tran {point.step:.4g} {point.stop:.6g} 0 {point.step:.4g}",
-                 f"wrdata {point.name}.dat v(ck) v(vctl) {' '.join(f'v({name})' for name in BAND_NODES)}",
+                 f"wrdata {point.name}.dat v({PROBE}) v(vctl) {' '.join(f'v({name})' for name in BAND_NODES)}",
                  f"echo point {point.name} done",
                  "destroy all"]
 
@@ -266,7 +270,7 @@ def session_deck(header, netlist, points, vdd):
         "set wr_vecnames",
         "option method=trap",
         *(["option noopiter"] if first.plan.gmin_first else []),
-        "save v(ck) v(vctl) " + " ".join(f"v({name})" for name in BAND_NODES),
+        f"save v({PROBE}) v(vctl) " + " ".join(f"v({name})" for name in BAND_NODES),
         *runs,
         "rusage trantime",
         "quit 0",
@@ -284,10 +288,10 @@ def read_table(data):
         table = np.array([[float(word) for word in row.split()] for row in rows if row.strip()], ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"can't read {data}: {error}") from error
-    wanted = ["v(ck)", "v(vctl)", *(f"v({name})" for name in BAND_NODES)]
+    wanted = [f"v({PROBE})", "v(vctl)", *(f"v({name})" for name in BAND_NODES)]
     if (any(name not in names for name in wanted) or table.size == 0 or table.shape[1] != len(names)
             or not np.all(np.isfinite(table))):
-        raise BenchError(f"{data} has no clean ck, vctl and band columns")
+        raise BenchError(f"{data} has no clean {PROBE}, vctl and band columns")
     return {name: table[:, names.index(name)] for name in wanted}, table[:, 0]
 
 
@@ -304,7 +308,7 @@ def check_point(columns, time, point, vdd):
 
 
 def edge_times(data, level):
-    command = [str(MEAS), "edges", str(data), "v(ck)", "--level", f"{level:g}", "--edge", "rise"]
+    command = [str(MEAS), "edges", str(data), f"v({PROBE})", "--level", f"{level:g}", "--edge", "rise"]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
@@ -334,7 +338,7 @@ def analyse(data, point, vdd):
     check_point(columns, time, point, vdd)
     edges = edge_times(data, vdd / 2)
     if len(edges) < 2 or edges[-1] < point.stop - (point.stop - point.start) / 2:
-        raise BenchError(f"{point.name}: ck stops or never starts")
+        raise BenchError(f"{point.name}: {PROBE} stops or never starts")
     found = windows(edges, point.start, point.gap, point.cycles)
     if found is None:
         inside = edges[edges >= point.start]
@@ -403,7 +407,7 @@ def settle(header, netlist, folder, points, vdd, environment, label):
             if coarse:
                 raise BenchError(f"{point.name} ran at {freq / 1e6:.0f} MHz, too fast for its time step")
             if short:
-                raise BenchError(f"{point.name} holds fewer than {2 * point.cycles} ck periods after its start")
+                raise BenchError(f"{point.name} holds fewer than {2 * point.cycles} {PROBE} periods after its start")
             if drift > point.plan.settle_limit:
                 raise BenchError(f"{point.name}: successive windows differ by {100 * drift:.3f}%, "
                                  f"over {100 * point.plan.settle_limit:g}%")
