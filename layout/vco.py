@@ -24,10 +24,10 @@ PLACEMENT = [
     ("xmspn1", "xmsnn1"), ("xmspn2", "xmsnn2"), ("xmspn3", "xmsnn3"), ("xmrp", "xmrn"),
     "gap",
     "well vdd",
+    ("xmds2a", None), ("xmds2b", None), ("xmds3a", None), ("xmds3b", None),
     ("xmca1", "xmla1"), ("xmca2", "xmla2"), ("xmcb2", "xmlb2"), ("xmcb1", "xmlb1"),
     ("xmiap", "xmian"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"),
     ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmdbp", "xmdbn"),
-    ("xmds2a", None), ("xmds2b", None), ("xmds3a", None), ("xmds3b", None),
     *[(f"xmtaila{index}", None) for index in range(4)], *[(f"xmtailb{index}", None) for index in range(4)],
     "gap",
 ]
@@ -58,7 +58,7 @@ TRACK_SPACE = 0.6
 CAP_Y = -0.9
 CAP_GAP = 1.5
 TOPMETAL_WIDTH = 1.8
-TAP_EVERY = 12.0
+TAP_EVERY = 16.0
 POWER = ("vdd", "vss")
 
 
@@ -302,7 +302,8 @@ class Rows:
                 if not slot:
                     continue
                 for net, y in slot.bars:
-                    slot.box("metal2", 0, y - BAR / 2, pair["width"], y + BAR / 2)
+                    column = pair["columns"][net]
+                    slot.box("metal2", min(0.0, column - 0.3), y - BAR / 2, max(slot.width, column + 0.3), y + BAR / 2)
                     slot.square("via2", pair["columns"][net], y, VIA / 2)
                     pins.append((net, pair["x"] + pair["columns"][net], y0 + sign * y, "metal3"))
                 mirror = pya.DTrans.M0 if sign < 0 else pya.DTrans.R0
