@@ -2,7 +2,7 @@
 # Every device takes its size and nets from the vco subcircuit of circuits/vco.spice. PMOS devices stand in
 # an upper row and NMOS devices in a mirrored lower row, in pairs that share their columns: each net of a
 # pair gets one Metal3 column through the channel between the rows, which joins the pair's pins and the
-# net's Metal4 track where it has one. The capacitors lie over the rows and reach their tracks on Metal5.
+# net's Metal2 or Metal4 track where it has one. The capacitors lie over the rows and reach their tracks on Metal5.
 import re
 from pathlib import Path
 
@@ -21,13 +21,13 @@ PLACEMENT = [
     *[(None, f"xms0{bit}") for bit in range(4)],
     ("xmp0", "xmn0"), ("xmp1", "xmn1"), ("xmp2", "xmn2"),
     *[(None, f"xms{node}{bit}") for node in (1, 2) for bit in range(4)],
-    ("xmspn1", "xmsnn1"), ("xmspn2", "xmsnn2"), ("xmspn3", "xmsnn3"), ("xmrp", "xmrn"),
+    ("xmrp", "xmrn"), ("xmspn3", "xmsnn3"), ("xmspn2", "xmsnn2"), ("xmspn1", "xmsnn1"),
     "gap",
     "well vdd",
-    ("xmds2a", None), ("xmds2b", None), ("xmds3a", None), ("xmds3b", None),
-    ("xmca1", "xmla1"), ("xmca2", "xmla2"), ("xmcb2", "xmlb2"), ("xmcb1", "xmlb1"),
+    ("xmca1", "xmla1"), ("xmcb2", "xmlb2"), ("xmca2", "xmla2"), ("xmcb1", "xmlb1"),
     ("xmiap", "xmian"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"),
     ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmdbp", "xmdbn"),
+    ("xmds2a", None), ("xmds2b", None), ("xmds3a", None), ("xmds3b", None),
     *[(f"xmtaila{index}", None) for index in range(4)], *[(f"xmtailb{index}", None) for index in range(4)],
     "gap",
 ]
@@ -37,7 +37,7 @@ CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bi
 
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "metal4_pin": (50, 2), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0),
 }
@@ -51,10 +51,10 @@ BAR = 0.3
 COLUMN_PITCH = 0.9
 SLOT_GAP = 0.6
 WELL_GAP = 3.0
-EDGE = 2.2
+EDGE = 1.7
 TRACK_WIDTH = 0.3
-POWER_WIDTH = 1.0
-TRACK_SPACE = 0.6
+POWER_WIDTH = 0.6
+TRACK_SPACE = 0.5
 CAP_Y = -0.9
 CAP_GAP = 1.5
 TOPMETAL_WIDTH = 1.8
@@ -324,28 +324,33 @@ class Rows:
         raise KeyError(name)
 
 
-def lanes(spans):
-    """Left-edge packing of the nets' spans into tracks, power first and wider; gives each net's centre
-    and width, and the channel's lower edge."""
+def lanes(spans, on_metal4):
+    """Left-edge packing of the nets' spans into lanes, power first and wider. Each lane holds a Metal4
+    track and a Metal2 track above one another, and the nets that a capacitor reaches on Metal5 keep to
+    Metal4; gives each net's centre, width and layer, and the channel's lower edge."""
     order = sorted(spans, key=lambda net: (net not in POWER, spans[net][0]))
     packed, lane_of = [], {}
     for net in order:
         left, right = spans[net]
+        layers = ("metal4",) if net in on_metal4 else ("metal2", "metal4")
         for number, lane in enumerate(packed):
-            if net not in POWER and not lane["power"] and \
-                    all(left > used_right + 1.0 or right < used_left - 1.0 for used_left, used_right in lane["spans"]):
-                lane["spans"].append((left, right))
-                lane_of[net] = number
+            if (net in POWER) != lane["power"]:
+                continue
+            free = [layer for layer in layers if all(left > used_right + 1.0 or right < used_left - 1.0
+                                                     for used_left, used_right in lane[layer])]
+            if free:
+                lane[free[0]].append((left, right))
+                lane_of[net] = (number, free[0])
                 break
         else:
-            packed.append({"power": net in POWER, "spans": [(left, right)]})
-            lane_of[net] = len(packed) - 1
+            packed.append({"power": net in POWER, "metal2": [], "metal4": [(left, right)]})
+            lane_of[net] = (len(packed) - 1, "metal4")
     y, placed = -EDGE, []
     for lane in packed:
         width = POWER_WIDTH if lane["power"] else TRACK_WIDTH
         placed.append((y - width / 2, width))
         y -= width + TRACK_SPACE
-    return {net: placed[number] for net, number in lane_of.items()}, y + TRACK_SPACE
+    return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}, y + TRACK_SPACE
 
 
 def main(output):
@@ -388,7 +393,8 @@ def main(output):
         for net, point_x, _ in cap.points:
             columns.setdefault(net, set()).add(round(x + point_x, 3))
     spans = {net: (min(xs) - 0.4, max(xs) + 0.4) for net, xs in columns.items() if len(xs) > 1 or net in ports}
-    placed, floor = lanes(spans)
+    capacitor_nets = {net for name in CAPACITORS for net in devices[name]["nets"]}
+    placed, floor = lanes(spans, capacitor_nets)
     lower_y = floor - EDGE
     pins = rows.finish(lower_y)
 
@@ -401,13 +407,13 @@ def main(output):
         points += [(net, x + point_x, origin - point_y if band else origin + point_y) for net, point_x, point_y in cap.points]
 
     # tracks, with port labels on their left ends
-    for net, (y, width) in placed.items():
+    for net, (y, width, layer) in placed.items():
         left, right = spans[net]
-        drawing.box(top, "metal4", left, y - width / 2, right, y + width / 2)
+        drawing.box(top, layer, left, y - width / 2, right, y + width / 2)
         if net in ports:
             label = min(1.0, right - left)
-            drawing.box(top, "metal4_pin", left, y - width / 2, left + label, y + width / 2)
-            top.shapes(drawing.index["metal4_pin"]).insert(pya.DText(net, snap(left + label / 2), snap(y)))
+            drawing.box(top, f"{layer}_pin", left, y - width / 2, left + label, y + width / 2)
+            top.shapes(drawing.index[f"{layer}_pin"]).insert(pya.DText(net, snap(left + label / 2), snap(y)))
     missing_ports = [net for net in ports if net not in placed]
     if missing_ports:
         raise SystemExit(f"vco.py: ports with no track to label: {missing_ports}")
@@ -420,9 +426,10 @@ def main(output):
         reach[key] = (min(low, y), max(high, y))
     for (net, x), (low, high) in reach.items():
         if net in placed:
-            track = placed[net][0]
+            track, _, layer = placed[net]
             low, high = min(low, track), max(high, track)
-            drawing.square(top, "via3", x, track, VIA / 2)
+            drawing.square(top, "via3" if layer == "metal4" else "via2", x, track, VIA / 2)
+        high = max(high, low + 0.3)
         drawing.box(top, "metal3", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
 
     # capacitors reach their tracks on Metal5
