@@ -192,3 +192,9 @@ extraction-ratio: meas gds
 extraction-ratio-test:
 	python3 tests/extraction_ratio_test.py
 unit: extraction-ratio-test
+
+# picture of the drawn ring, rendered by the klayout module from the GDS of make gds
+PYTHON_EXE ?= python3
+.PHONY: plots-layout
+plots-layout: gds
+	$(PYTHON_EXE) doc/plots/layout.py build/gds/vco.gds doc/plots/vco_layout.png
