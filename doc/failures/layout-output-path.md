@@ -10,8 +10,8 @@ Shorter routes followed in steps. With the slicers beside the comparators the sl
 14.5 fF and swung fully, but the comparator's second stage output ia (19 fF) reached only 0.19 V. PMOS
 and NMOS were then drawn as pairs on both sides of the channel, sharing one column per net, with the
 capacitors over and under the rows, and ia fell to 13 to 19 fF over several placements. ck still did not
-toggle. A copy of that extraction with the route capacitance of the output path's nodes cut to 75% toggled
-at all three corners, and cut to 85% at typ and fast only. Lanes that hold a Metal2 and a Metal4 track
+toggle. Copies of these extractions with the route capacitance of the output path's nodes cut to 75%
+toggled at all three corners, and one cut to 85% at typ and fast only. Lanes that hold a Metal2 and a Metal4 track
 made the channel shallower, and placing the first slicer next to the comparator inputs that it drives
 brought s1 from 14.4 to 8.6 fF. ck now toggles at band 0 at every corner, and the ring's row on the
 extraction reads 1377.1, 1100.1 and 1790.1 MHz at typ, slow and fast.
