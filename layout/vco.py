@@ -1,8 +1,6 @@
 # klayout -zz -r layout/vco.py -rd output=build/gds/vco.gds
-# Every device takes its size and nets from the vco subcircuit of circuits/vco.spice. PMOS devices stand in
-# an upper row and NMOS devices in a mirrored lower row, in pairs that share their columns: each net of a
-# pair gets one Metal3 column through the channel between the rows, which joins the pair's pins and the
-# net's Metal2 or Metal4 track where it has one. The capacitors lie over the rows and reach their tracks on Metal5.
+# Sizes and nets are read from the vco subcircuit of circuits/vco.spice, so a resized schematic is redrawn as
+# it stands; only the placement below is written here.
 import re
 from pathlib import Path
 
@@ -293,7 +291,7 @@ class Rows:
         self.gap()
 
     def finish(self, lower_y):
-        """Bars across each pair, its columns' via2, the slots placed, and the pins as
+        """Each pin's Metal2 bar out to its column and the via2 there, the slots placed, and the pins as
         (net, x, y, layer) in the top cell."""
         pins = []
         top = self.drawing.top

@@ -12,4 +12,4 @@ on a track shorter than that (Pin.f_M4, 1 error).
 The script now draws one pSD over each run of PMOS devices, extends the poly bar 0.15 µm beyond the outer
 contacts, puts a tap in each row at least every 16 µm and at the end of each group, aligns the tab to the
 plate that the PCell reports, and shortens a label box to its track. Later, with the channel moved closer
-to the rows, a Metal3 column of 0.45 µm broke M3.d's 0.144 µm², so every column is now at least 0.6 µm long.
+to the rows, a short Metal3 column broke M3.d's 0.144 µm², so every column is now at least 0.6 µm long.
