@@ -88,14 +88,33 @@ def lock_verdict(errors, freq_hz):
     return locked, max_abs, spread
 
 
-def ck_counts(fb_edges, ck_edges):
-    """Rising ck edges in each fb cycle, from one fb edge up to the next: the divider's count."""
-    if len(fb_edges) < 2:
-        raise ValueError("fewer than two fb edges")
-    if any(b <= a for a, b in zip(fb_edges, fb_edges[1:])) or any(b <= a for a, b in zip(ck_edges, ck_edges[1:])):
+def ck_counts(ref_edges, ck_edges):
+    """Rising ck edges in each reference period, from one ref edge at the PFD up to the next."""
+    if len(ref_edges) < 2:
+        raise ValueError("fewer than two reference edges")
+    if any(b <= a for a, b in zip(ref_edges, ref_edges[1:])) or any(b <= a for a, b in zip(ck_edges, ck_edges[1:])):
         raise ValueError("edge times do not increase")
+    if not all(map(math.isfinite, [*ref_edges, *ck_edges])):
+        raise ValueError("an edge time is not a finite number")
     ck = np.asarray(ck_edges, dtype=float)
-    return [int(np.count_nonzero((ck >= start) & (ck < end))) for start, end in zip(fb_edges, fb_edges[1:])]
+    return [int(np.count_nonzero((ck >= start) & (ck < end))) for start, end in zip(ref_edges, ref_edges[1:])]
+
+
+def count_deviations(counts, ref_edges):
+    """Each period's count less the ck cycles of a ring at exactly N * fref over that period."""
+    if len(counts) != len(ref_edges) - 1:
+        raise ValueError(f"{len(counts)} counts for {len(ref_edges) - 1} reference periods")
+    expected = [round(N * (end - start) / TREF) for start, end in zip(ref_edges, ref_edges[1:])]
+    return [count - want for count, want in zip(counts, expected)]
+
+
+def counts_hold(deviations):
+    """True when no period is more than one ck edge off and the periods together are at most one off.
+    While the loop pulls in the step the ring runs up to 0.5% fast, so an edge can cross a reference
+    edge and one period holds N + 1. A ring 1% off loses or gains an edge every five periods."""
+    if not deviations:
+        raise ValueError("no reference period counted")
+    return max(map(abs, deviations)) <= 1 and abs(sum(deviations)) <= 1
 
 
 def correction_factor(errors):
@@ -116,6 +135,19 @@ def corrects(errors):
     """True when the first cycle moves the error towards zero and the fitted g is positive."""
     g, _ = correction_factor(errors)
     return errors[0] != 0 and (errors[1] - errors[0]) * errors[0] < 0 and g > 0
+
+
+def settled_error(errors):
+    """The fit's settled error c/g and its offset c per reference cycle, and whether both meet the lock
+    criterion: c/g within LOCK_MAX_ERROR and c under LOCK_FREQ_ERROR of the reference period. c is the
+    drift that a frequency error adds each cycle, so a ring 0.5% off gives 100 ps, and its limit is
+    0.1% of the reference period (20 ps)."""
+    g, c = correction_factor(errors)
+    if g == 0:
+        raise ValueError("the fitted correction is zero, so no settled error")
+    settled = c / g
+    holds = g > 0 and abs(settled) <= LOCK_MAX_ERROR and abs(c) < LOCK_FREQ_ERROR * TREF
+    return settled, c, holds
 
 
 def agreement_pct(model_errors, transistor_errors, step):
@@ -621,20 +653,20 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
         sys.exit(f"loop: warm start: {error}")
     (folder / "warm" / "state.raw").unlink()
 
-    # next fb edges from the warm run's last ones, and the reference buffer's delay
+    # the reference's phase from the warm run's last fb edge, and its buffer's delay
     fb = edges(waves, "v(xpll.fb)", vdd / 2, WARM / 2)
-    ck = edges(waves, "v(xpll.ck)", vdd / 2, WARM - 10e-9)
     ref = edges(waves, "v(xpll.ref)", vdd / 2)
-    if not fb or len(ck) < 4 or not ref:
-        sys.exit("loop: the warm start gave no fb, ck or ref edges")
-    fb_period = N * (ck[-1] - ck[0]) / (len(ck) - 1)
+    if not fb or not ref:
+        sys.exit("loop: the warm start gave no fb or ref edges")
     buffer_delay = ref[0] - warm_ref
-    next_fb = fb[-1] - WARM
-    while next_fb < 2.5e-9:
-        next_fb += fb_period
+    first = fb[-1] - WARM + TREF
+    while first < 2.5e-9:
+        first += TREF
 
-    # reference edges on fb's for the lock cycles, then PHASE_STEP early from the step on
-    rises = [next_fb + k * TREF - (PHASE_STEP if k >= LOCK_CYCLES else 0.0)
+    # The reference keeps its own period from that one edge on, with the step PHASE_STEP early, so
+    # that a ring off N * fref shows as a drift of the phase error. Only the first edge's phase is
+    # taken from fb, because the warm start gives the ring a phase of its own.
+    rises = [first + k * TREF - (PHASE_STEP if k >= LOCK_CYCLES else 0.0)
              for k in range(LOCK_CYCLES + CHECK_CYCLES + 1)]
     stop = rises[-1] + 2e-9
     reference = reference_pwl([rise - buffer_delay for rise in rises], vdd)
@@ -662,8 +694,8 @@ def lock_window(ref_edges):
 
 
 def check_figures(waves, vdd, kvco, first_ref, stop):
-    """Phase errors in lock and from the step on, the divider's count in each fb cycle, the
-    correction, and the spur and power over the cycles in lock."""
+    """Phase errors in lock and from the step on, the ck edges in each reference period, the
+    correction and its settled error, and the spur and power over the cycles in lock."""
     span = ("--from", first_ref - 1e-9, "--to", stop)
     _, listing = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, *span, "--list")
     rows = [row.split() for row in listing.splitlines() if "=" not in row and row.strip()]
@@ -672,9 +704,9 @@ def check_figures(waves, vdd, kvco, first_ref, stop):
     if len(errors) != LOCK_CYCLES + CHECK_CYCLES + 1:
         sys.exit(f"loop: {len(errors)} compared reference edges in the transistor run, "
                  f"{LOCK_CYCLES + CHECK_CYCLES + 1} expected")
-    fb_edges = edges(waves, "v(xpll.fb)", vdd / 2, max(ref_edges[0] - TREF / 2, 0.0), stop)
     try:
-        counts = ck_counts(fb_edges, edges(waves, "v(xpll.ck)", vdd / 2, fb_edges[0], fb_edges[-1]))
+        counts = ck_counts(ref_edges, edges(waves, "v(xpll.ck)", vdd / 2, ref_edges[0], ref_edges[-1]))
+        deviations = count_deviations(counts, ref_edges)
         start, end = lock_window(ref_edges)
     except ValueError as error:
         sys.exit(f"loop: transistor run: {error}")
@@ -686,10 +718,13 @@ def check_figures(waves, vdd, kvco, first_ref, stop):
     try:
         g, _ = correction_factor(step)
         right_sign = corrects(step)
+        settled, offset, settles = settled_error(step)
+        counted = counts_hold(deviations)
     except ValueError as error:
         sys.exit(f"loop: transistor run: {error}")
-    return {"lock_errors": errors[:LOCK_CYCLES], "errors": step, "counts": counts, "g": g,
-            "right_sign": right_sign, "spur": spur["spur_dbc"], "ripple": spur["ripple_fund_v"],
+    return {"lock_errors": errors[:LOCK_CYCLES], "errors": step, "counts": counts, "deviations": deviations,
+            "counted": counted, "g": g, "right_sign": right_sign, "settled": settled, "offset": offset,
+            "settles": settles, "spur": spur["spur_dbc"], "ripple": spur["ripple_fund_v"],
             "power": -supply["mean"] * vdd, "vctl": vctl_lock["mean"]}
 
 
@@ -925,6 +960,31 @@ def record_values(header, netlist, folder, vdd):
     return scalars, pump
 
 
+def header_corner(text, vdd):
+    """Name of the one corner of the locked limits or the crossings whose process, passives and
+    temperature the header's text sets, at the supply vdd."""
+    found = {}
+    for key, pattern in (("process", r"cornerMOSlv\.lib\s+mos_(\w+)"), ("res", r"cornerRES\.lib\s+res_(\w+)"),
+                         ("cap", r"cornerCAP\.lib\s+cap_(\w+)"), ("hbt", r"cornerHBT\.lib\s+hbt_(\w+)"),
+                         ("temp", r"^\s*\.temp\s+(\S+)")):
+        values = re.findall(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if len(values) != 1:
+            raise ValueError(f"the header sets {key} {len(values)} times")
+        found[key] = values[0].lower()
+    try:
+        temp = float(found["temp"])
+    except ValueError:
+        raise ValueError(f"unread temperature in the header: {found['temp']}") from None
+    names = [name for name, corner in bench.run.corner_table().items()
+             if corner["process"] == found["process"] and float(corner["temp"]) == temp
+             and abs(float(corner["vdd"]) - vdd) < 1e-6
+             and all(corner.get(key, "typ") == found[key] for key in ("res", "cap", "hbt"))]
+    if len(names) != 1:
+        raise ValueError(f"{len(names)} corners have the header's {found['process']}, {temp:g} C, {vdd:g} V "
+                         f"and passives {found['res']}, {found['cap']}, {found['hbt']}")
+    return names[0]
+
+
 def model_params(corner, vdd, curve, delay, load, records, delay_lines):
     """The model's parameter file from the runs at this corner: the chosen band's curve, the divider
     delay, the records of record_deck's run, c2 with load, the other blocks' capacitance on vctl, and
@@ -993,6 +1053,12 @@ def main():
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "loop", args.netlist)
     clock = Stopwatch()
 
+    # sign-off passes no --corner, so the parameter file's corner is read back from the header
+    try:
+        corner = header_corner(pathlib.Path(header).read_text(), vdd)
+    except ValueError as error:
+        sys.exit(f"loop: {error}")
+
     # band and preset from the ring's curves at this corner
     import vco
     if args.preset:
@@ -1029,22 +1095,26 @@ def main():
     clock.lap("transistor")
     errors = check["errors"]
     print("# transistor run: every block on transistors, from the settling run's state")
-    for cycle, error in enumerate(check["lock_errors"]):
-        print(f"# lock cycle {cycle} error {error * 1e12:.1f} ps")
-    counts = check["counts"][LOCK_CYCLES:] + [None]
-    for cycle, error in enumerate(errors):
-        print(f"# cycle {cycle} error {error * 1e12:.1f} ps, ck edges in the fb cycle that follows {counts[cycle] or '-'}")
+    counts = check["counts"] + [None]
+    for cycle, error in enumerate(check["lock_errors"] + errors):
+        name = f"lock cycle {cycle}" if cycle < LOCK_CYCLES else f"cycle {cycle - LOCK_CYCLES}"
+        count = "-" if counts[cycle] is None else counts[cycle]
+        print(f"# {name} error {error * 1e12:.1f} ps, ck edges in the reference period that follows {count}")
     print(f"lock_phase_max_abs_ps = {max(abs(error) for error in check['lock_errors'][1:]) * 1e12:.1f}")
     print(f"step_ps = {errors[0] * 1e12:.1f}")
     print(f"vctl_lock_v = {check['vctl']:.4f}")
     print(f"ck_per_ref_min = {min(check['counts'])}")
     print(f"ck_per_ref_max = {max(check['counts'])}")
+    print(f"ck_count_deviation_max = {max(map(abs, check['deviations']))}")
+    print(f"ck_count_excess = {sum(check['deviations'])}")
     print(f"correction_transistor = {check['g']:.4f}")
     print(f"correction_sign = {int(check['right_sign'])}")
+    print(f"settled_error_ps = {check['settled'] * 1e12:.1f}")
+    print(f"offset_ps = {check['offset'] * 1e12:.2f}")
     print(f"ripple_fund_mv = {check['ripple'] * 1e3:.4f}")
     print(f"spur_dbc = {check['spur']:.2f}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
-    locked = settling["locked"] and check["right_sign"] and all(count == N for count in check["counts"])
+    locked = settling["locked"] and check["right_sign"] and check["counted"] and check["settles"]
     print(f"locked = {int(locked)}")
 
     # the model on the same step, with the other blocks' load on vctl in c2
@@ -1061,7 +1131,7 @@ def main():
     clock.lap("delays")
     delays.print_figures(lag, tail)
     params = folder / "loop_params.txt"
-    params.write_text(model_params(args.corner, vdd, curve, delay, sum(loads.values()), records,
+    params.write_text(model_params(corner, vdd, curve, delay, sum(loads.values()), records,
                                    delays.records(lag, tail)))
     model_errors, g_model = run_model(params, band, vctl, errors[0], len(errors))
     clock.lap("model")
