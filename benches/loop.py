@@ -137,17 +137,23 @@ def corrects(errors):
     return errors[0] != 0 and (errors[1] - errors[0]) * errors[0] < 0 and g > 0
 
 
-def settled_error(errors):
-    """The fit's settled error c/g and its offset c per reference cycle, and whether both meet the lock
-    criterion: c/g within LOCK_MAX_ERROR and c under LOCK_FREQ_ERROR of the reference period. c is the
-    drift that a frequency error adds each cycle, so a ring 0.5% off gives 100 ps, and its limit is
-    0.1% of the reference period (20 ps)."""
-    g, c = correction_factor(errors)
-    if g == 0:
-        raise ValueError("the fitted correction is zero, so no settled error")
+def settled_error(transistor_errors, model_errors, g):
+    """Offset c and settled error c/g of the transistor run against the model's response to the same
+    step. Their difference d is fitted as d[k+1] - d[k] = -g*d[k] + c with the model's correction
+    factor g. The model starts on the ring's measured curve, so a ring off that curve by 0.5% moves
+    d by about 100 ps a cycle. holds when c/g is within LOCK_MAX_ERROR and c is under LOCK_FREQ_ERROR
+    of the reference period (20 ps)."""
+    if len(transistor_errors) != len(model_errors) or len(transistor_errors) < 3:
+        raise ValueError(f"{len(transistor_errors)} transistor cycles against {len(model_errors)} model cycles, "
+                         "at least 3 of each needed")
+    if not all(map(math.isfinite, [*transistor_errors, *model_errors, g])):
+        raise ValueError("a phase error or the correction factor is not a finite number")
+    if g <= 0:
+        raise ValueError(f"the model's correction factor is {g:.4f}, so no settled error")
+    d = np.asarray(transistor_errors, dtype=float) - np.asarray(model_errors, dtype=float)
+    c = float(np.mean(np.diff(d) + g * d[:-1]))
     settled = c / g
-    holds = g > 0 and abs(settled) <= LOCK_MAX_ERROR and abs(c) < LOCK_FREQ_ERROR * TREF
-    return settled, c, holds
+    return settled, c, abs(settled) <= LOCK_MAX_ERROR and abs(c) < LOCK_FREQ_ERROR * TREF
 
 
 def agreement_pct(model_errors, transistor_errors, step):
@@ -695,7 +701,7 @@ def lock_window(ref_edges):
 
 def check_figures(waves, vdd, kvco, first_ref, stop):
     """Phase errors in lock and from the step on, the ck edges in each reference period, the
-    correction and its settled error, and the spur and power over the cycles in lock."""
+    correction, and the spur and power over the cycles in lock."""
     span = ("--from", first_ref - 1e-9, "--to", stop)
     _, listing = measure("phase", waves, "v(xpll.ref)", "v(xpll.fb)", "--level", vdd / 2, *span, "--list")
     rows = [row.split() for row in listing.splitlines() if "=" not in row and row.strip()]
@@ -718,13 +724,11 @@ def check_figures(waves, vdd, kvco, first_ref, stop):
     try:
         g, _ = correction_factor(step)
         right_sign = corrects(step)
-        settled, offset, settles = settled_error(step)
         counted = counts_hold(deviations)
     except ValueError as error:
         sys.exit(f"loop: transistor run: {error}")
     return {"lock_errors": errors[:LOCK_CYCLES], "errors": step, "counts": counts, "deviations": deviations,
-            "counted": counted, "g": g, "right_sign": right_sign, "settled": settled, "offset": offset,
-            "settles": settles, "spur": spur["spur_dbc"], "ripple": spur["ripple_fund_v"],
+            "counted": counted, "g": g, "right_sign": right_sign, "spur": spur["spur_dbc"], "ripple": spur["ripple_fund_v"],
             "power": -supply["mean"] * vdd, "vctl": vctl_lock["mean"]}
 
 
@@ -1109,13 +1113,9 @@ def main():
     print(f"ck_count_excess = {sum(check['deviations'])}")
     print(f"correction_transistor = {check['g']:.4f}")
     print(f"correction_sign = {int(check['right_sign'])}")
-    print(f"settled_error_ps = {check['settled'] * 1e12:.1f}")
-    print(f"offset_ps = {check['offset'] * 1e12:.2f}")
     print(f"ripple_fund_mv = {check['ripple'] * 1e3:.4f}")
     print(f"spur_dbc = {check['spur']:.2f}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
-    locked = settling["locked"] and check["right_sign"] and check["counted"] and check["settles"]
-    print(f"locked = {int(locked)}")
 
     # the model on the same step, with the other blocks' load on vctl in c2
     loads = vctl_load(header, netlist, folder, vdd, band, vctl)
@@ -1138,9 +1138,21 @@ def main():
     if len(model_errors) != len(errors):
         sys.exit(f"loop: the model printed {len(model_errors)} cycles, the transistor run has {len(errors)}")
     print("# model: the same step from the lock point of the measured curve")
+    for cycle, error in enumerate(model_errors):
+        print(f"# model cycle {cycle} error {error * 1e12:.1f} ps")
     print(f"correction_model = {g_model:.4f}")
     print(f"agreement_pct = {agreement_pct(model_errors, errors, errors[0]):.2f}")
     print(f"gain_match_pct = {100 * abs(g_model / check['g'] - 1):.2f}")
+
+    # lock verdict, with the transistor run's drift from the model's path
+    try:
+        settled, offset, settles = settled_error(errors, model_errors, g_model)
+    except ValueError as error:
+        sys.exit(f"loop: {error}")
+    print(f"settled_error_ps = {settled * 1e12:.1f}")
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    locked = settling["locked"] and check["right_sign"] and check["counted"] and settles
+    print(f"locked = {int(locked)}")
 
     print(f"warm_cpu_s = {check['warm_cpu']:.0f}")
     print(f"check_cpu_s = {check['cpu']:.0f}")

@@ -72,23 +72,50 @@ def decaying(step, g, cycles, offset=0.0):
     return errors
 
 
-def count_per_cycle():
+def count_per_period():
     period = 1e-9
-    fb = [0.3e-9 + k * loop.N * period + 30e-12 for k in range(4)]
-    ck = [0.3e-9 + k * period for k in range(3 * loop.N + 1)]
-    assert loop.ck_counts(fb, ck) == [loop.N] * 3
+    ref = [0.3e-9 + k * loop.TREF for k in range(4)]
+    ck = [0.5e-9 + k * period for k in range(3 * loop.N + 1)]
+    assert loop.ck_counts(ref, ck) == [loop.N] * 3
 
-    # a divider counting to half of N, or a ck edge lost in the second cycle
-    half = [0.3e-9 + k * loop.N // 2 * period + 30e-12 for k in range(7)]
-    assert loop.ck_counts(half, ck) == [loop.N // 2] * 6
+    # a ring 5% slow, or a ck edge lost in the second period
+    slow = [0.5e-9 + k * period * 1.05 for k in range(3 * loop.N + 1)]
+    assert loop.ck_counts(ref, slow) == [loop.N - 1] * 3
     lost = ck[:loop.N + 5] + ck[loop.N + 6:]
-    assert loop.ck_counts(fb, lost) == [loop.N, loop.N - 1, loop.N]
+    assert loop.ck_counts(ref, lost) == [loop.N, loop.N - 1, loop.N]
 
 
 def count_bad_input():
     assert fails(loop.ck_counts, [0.0], [1e-9])
     assert fails(loop.ck_counts, [2e-8, 1e-8, 3e-8], [1e-9])
     assert fails(loop.ck_counts, [0.0, 2e-8], [2e-9, 1e-9])
+    assert fails(loop.ck_counts, [0.0, math.nan], [1e-9])
+    assert fails(loop.count_deviations, [loop.N, loop.N], [0.0, loop.TREF])
+    assert fails(loop.counts_hold, [])
+
+
+def ref_train(step_at=2, count=13):
+    return [3e-9 + k * loop.TREF - (loop.PHASE_STEP if k >= step_at else 0.0) for k in range(count)]
+
+
+def count_step():
+    # the step's period is one ck period short, so it holds N - 1
+    ref = ref_train()
+    counts = [loop.N, loop.N - 1] + [loop.N] * 10
+    deviations = loop.count_deviations(counts, ref)
+    assert deviations == [0] * 12 and loop.counts_hold(deviations)
+
+    # one extra edge while the loop pulls the step in holds, in either order with a short period
+    assert loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1, loop.N + 1] + [loop.N] * 9, ref))
+    assert loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1] + [loop.N] * 9 + [loop.N - 1], ref))
+
+    # a ring 1% slow loses an edge every five periods, two in all; two edges over, or a period two off
+    assert not loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1] + ([loop.N] * 4 + [loop.N - 1]) * 2, ref))
+    assert not loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1, loop.N + 1, loop.N + 1] + [loop.N] * 8, ref))
+    assert not loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1, loop.N + 2, loop.N - 1] + [loop.N] * 8, ref))
+
+    # a divider counting N - 1 keeps the ring 5% fast, an edge over in every period
+    assert not loop.counts_hold(loop.count_deviations([loop.N + 1, loop.N] + [loop.N + 1] * 10, ref))
 
 
 def correction_known():
@@ -115,6 +142,115 @@ def correction_bad_input():
     assert fails(loop.correction_factor, [1e-9, 0.9e-9])
     assert fails(loop.correction_factor, [1e-9] * 11)
     assert fails(loop.correction_factor, decaying(1e-9, 0.15, 10)[:-1] + [math.nan])
+
+
+def settled_known():
+    # a transistor run that drifts from the model's path by 3 ps a cycle less g times its departure
+    # settles 30 ps from it at g = 0.1, and the sign follows the transistors
+    model = decaying(1000 * PS, 0.1, 10)
+    for drift in (3 * PS, -3 * PS):
+        transistor = [m + d for m, d in zip(model, decaying(0.0, 0.1, 10, drift))]
+        settled, offset, holds = loop.settled_error(transistor, model, 0.1)
+        assert abs(settled - 10 * drift) < 1e-15 and abs(offset - drift) < 1e-16 and holds
+        assert abs(loop.settled_error(model, transistor, 0.1)[0] + 10 * drift) < 1e-15
+
+    # the transistors' own type-II curve needs no offset when the model follows it
+    assert loop.settled_error(model, model, 0.1)[:2] == (0.0, 0.0)
+
+
+def departed(drift, g, cycles=10):
+    model = decaying(1000 * PS, g, cycles)
+    return [m + d for m, d in zip(model, decaying(0.0, g, cycles, drift))], model
+
+
+def settled_limits():
+    # 95 ps holds and 105 ps does not, either side; so 9.5 ps a cycle at g = 0.1, not twice that
+    for sign in (1, -1):
+        assert loop.settled_error(*departed(sign * 9.5 * PS, 0.1), 0.1)[2]
+        assert not loop.settled_error(*departed(sign * 10.5 * PS, 0.1), 0.1)[2]
+        assert not loop.settled_error(*departed(sign * 19 * PS, 0.1), 0.1)[2]
+
+        # an offset of 20 ps a cycle is a ring 0.1% off, refused even with a strong correction
+        assert loop.settled_error(*departed(sign * 19 * PS, 0.3), 0.3)[2]
+        assert not loop.settled_error(*departed(sign * 21 * PS, 0.3), 0.3)[2]
+
+
+
+def settled_bad_input():
+    transistor, model = departed(3 * PS, 0.1)
+    assert fails(loop.settled_error, transistor[:2], model[:2], 0.1)
+    assert fails(loop.settled_error, transistor[:-1], model, 0.1)
+    assert fails(loop.settled_error, transistor[:-1] + [math.nan], model, 0.1)
+    assert fails(loop.settled_error, transistor, model[:4] + [math.inf] + model[5:], 0.1)
+    for g in (0.0, -0.1, math.nan):
+        assert fails(loop.settled_error, transistor, model, g), g
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def recorded_run(path):
+    """Transistor and model errors after the step and the model's correction factor, from the loop
+    bench's printed lines."""
+    runs = {"cycle": {}, "model": {}}
+    factor = None
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.replace(",", "").split()
+        if words[:2] == ["#", "cycle"] or words[:3] == ["#", "model", "cycle"]:
+            kind = words[1]
+            fields = words[2:] if kind == "cycle" else words[3:]
+            if len(fields) < 4 or fields[1] != "error" or fields[3] != "ps" or int(fields[0]) in runs[kind]:
+                raise ValueError(f"unread line: {line}")
+            runs[kind][int(fields[0])] = float(fields[2]) * PS
+        elif words[:2] == ["correction_model", "="] and len(words) == 3:
+            factor = float(words[2])
+    errors = []
+    for kind in ("cycle", "model"):
+        if not runs[kind] or sorted(runs[kind]) != list(range(len(runs[kind]))):
+            raise ValueError(f"{path}: no {kind} errors numbered from 0")
+        errors.append([runs[kind][k] for k in range(len(runs[kind]))])
+    if factor is None:
+        raise ValueError(f"{path}: no correction_model")
+    return errors[0], errors[1], factor
+
+
+def recorded_runs():
+    # the transistor run of an unpatched bench locks; the one behind a stand-in 0.5% off does not
+    transistor, model, g = recorded_run(CASES / "loop_errors_typ.txt")
+    assert loop.corrects(transistor) and loop.settled_error(transistor, model, g)[2]
+    transistor, model, g = recorded_run(CASES / "loop_standin_offset_errors.txt")
+    settled, offset, holds = loop.settled_error(transistor, model, g)
+    assert not holds and abs(offset) >= loop.LOCK_FREQ_ERROR * loop.TREF and abs(settled) > loop.LOCK_MAX_ERROR
+    assert len(transistor) == len(model) == loop.CHECK_CYCLES + 1
+    for name in ("garbled.txt", "empty.txt", "missing.txt"):
+        assert fails(recorded_run, CASES / name), name
+
+
+def header_text(process, temp, res="typ", cap="typ", hbt="typ"):
+    models = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+    return (f"* any\n.lib {models}/cornerMOSlv.lib mos_{process}\n.lib {models}/cornerMOShv.lib mos_{process}\n"
+            f".lib {models}/cornerRES.lib res_{res}\n.lib {models}/cornerCAP.lib cap_{cap}\n"
+            f".lib {models}/cornerHBT.lib hbt_{hbt}\n.temp {temp}\n.param vdd=1.2\n")
+
+
+def corner_names():
+    # the header's first line is not read: process, passives, temperature and supply name the corner
+    assert loop.header_corner(header_text("tt", 25), 1.2) == "typ"
+    assert loop.header_corner(header_text("ss", 125, "wcs", "wcs", "wcs"), 1.14) == "slow"
+    assert loop.header_corner(header_text("ss", 125, "bcs", "bcs", "bcs"), 1.14) == "slow_fastrc"
+    assert loop.header_corner(header_text("ss", -40, "wcs", "wcs", "wcs"), 1.14) == "slow_cold"
+    assert loop.header_corner(header_text("ff", -40, "bcs", "bcs", "bcs"), 1.26) == "fast"
+
+    # a supply, process or temperature of no corner, a missing or doubled line, is refused
+    for text, vdd in ((header_text("tt", 25), 1.14), (header_text("xx", 25), 1.2), (header_text("tt", 27), 1.2),
+                      (header_text("tt", 25).replace(".temp 25\n", ""), 1.2),
+                      (header_text("tt", 25) + ".temp 25\n", 1.2), (header_text("tt", "2x5"), 1.2),
+                      (header_text("tt", 25).replace("res_typ", "resistors"), 1.2), ("", 1.2)):
+        assert fails(loop.header_corner, text, vdd), text
 
 
 def agreement():
@@ -294,15 +430,16 @@ def band_guess():
 
 
 def main():
-    tests = [local_grid, settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_cycle, count_bad_input,
-             correction_known, correction_sign, correction_bad_input, agreement, model_output, model_output_garbled,
+    tests = [local_grid, settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_period, count_bad_input, count_step,
+             correction_known, correction_sign, correction_bad_input, settled_known, settled_limits,
+             settled_bad_input, recorded_runs, corner_names, agreement, model_output, model_output_garbled,
              raw_state, raw_garbled, reference_edges, reference_bad_input, lock_span, numbers, wire_loads, printed,
              band_guess]
     failed = 0
     for test in tests:
         try:
             test()
-        except (AssertionError, ValueError) as error:
+        except (AssertionError, ValueError, OSError) as error:
             failed += 1
             print(f"FAIL {test.__name__}: {error}")
     print(f"{len(tests) - failed} passed, {failed} failed")
