@@ -175,7 +175,6 @@ def settled_limits():
         assert not loop.settled_error(*departed(sign * 21 * PS, 0.3), 0.3)[2]
 
 
-
 def settled_bad_input():
     transistor, model = departed(3 * PS, 0.1)
     assert fails(loop.settled_error, transistor[:2], model[:2], 0.1)
