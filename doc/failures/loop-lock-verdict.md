@@ -25,3 +25,11 @@ The fit is therefore taken on the transistor run's departure from the model's re
 | planted fault, stand-in 0.5% above the curve and preset on it (hand run on a patched copy of 1fb0eda) | 1, 17.6, 4.9 | 99.4, 186.1 | 77.88 | 886.2 | 0 |
 
 In the second run the settling run starts 0.5% off its own stand-in and has not settled after 2.3 µs, so the former verdict refused it as well. The planted fault (tests/faults/loop_standin_offset.patch) therefore also presets the settling run where the offset stand-in crosses 1 GHz. Its settling run locks and its correction has the right sign, so of the former verdict only the fb count, which that run did not print, could have refused it. The new verdict refuses it on both c and c/g. Its model agreement (40.8% of the step) and correction factor (0.0432 against the model's 0.0879) miss their rows as well. Every reference period of both patched runs held N ck edges within one, so the count alone does not catch a ring 0.5% off.
+
+The unpatched bench at each corner (signoff sim, schematic, loop bench code of revision 1fb0eda) gives these figures. Every corner had one period of N + 1 ck edges while the step was pulled in, and at typ it was the step's own period.
+
+| Corner | Own fit c, c/g (ps) | c, c/g against the model (ps) | Departure from the model at cycle 10 (ps) | locked |
+|---|---|---|---|---|
+| typ | -45.17, -505.2 | -2.35, -26.8 | -15.8 | 1 |
+| slow | -54.96, -637.6 | -4.97, -59.7 | -33.2 | 1 |
+| fast | -40.75, -531.7 | 1.83, 24.1 | 13.4 | 1 |
