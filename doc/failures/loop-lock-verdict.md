@@ -26,7 +26,7 @@ The fit is therefore taken on the transistor run's departure from the model's re
 
 In the second run the settling run starts 0.5% off its own stand-in and has not settled after 2.3 µs, so the former verdict refused it as well. The planted fault (tests/faults/loop_standin_offset.patch) therefore also presets the settling run where the offset stand-in crosses 1 GHz. Its settling run locks and its correction has the right sign, so of the former verdict only the fb count, which that run did not print, could have refused it. The new verdict refuses it on both c and c/g. Its model agreement (40.8% of the step) and correction factor (0.0432 against the model's 0.0879) miss their rows as well. Every reference period of both patched runs held N ck edges within one, so the count alone does not catch a ring 0.5% off.
 
-The unpatched bench at each corner (signoff sim, schematic, loop bench code of revision 1fb0eda) gives these figures. Every corner had one period of N + 1 ck edges while the step was pulled in, and at typ it was the step's own period.
+The unpatched bench at each corner (signoff sim, schematic, loop bench code of revision 1fb0eda) gives these figures. At every corner one period held one ck edge more than its length gives while the step was pulled in. At typ this was the step's own period, which held N.
 
 | Corner | Own fit c, c/g (ps) | c, c/g against the model (ps) | Departure from the model at cycle 10 (ps) | locked |
 |---|---|---|---|---|
