@@ -140,8 +140,8 @@ def corrects(errors):
 def settled_error(transistor_errors, model_errors, g):
     """Offset c and settled error c/g of the transistor run against the model's response to the same
     step. Their difference d is fitted as d[k+1] - d[k] = -g*d[k] + c with the model's correction
-    factor g. The model starts on the ring's measured curve, so a ring off that curve by 0.5% moves
-    d by about 100 ps a cycle. holds when c/g is within LOCK_MAX_ERROR and c is under LOCK_FREQ_ERROR
+    factor g. The model starts on the ring's measured curve, so a ring 0.5% off that curve adds up to
+    100 ps a cycle to d. holds when c/g is within LOCK_MAX_ERROR and c is under LOCK_FREQ_ERROR
     of the reference period (20 ps)."""
     if len(transistor_errors) != len(model_errors) or len(transistor_errors) < 3:
         raise ValueError(f"{len(transistor_errors)} transistor cycles against {len(model_errors)} model cycles, "

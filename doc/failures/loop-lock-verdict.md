@@ -14,7 +14,7 @@ The reference source of the transistor run now takes one phase from the warm sta
 
 The fit of the transistor run's own errors cannot be held to the lock criterion. In the run at typ (signoff sim of the loop bench, revision 98ee81a, schematic) it gave g = 0.0894, c = -45.16 ps and c/g = -504.9 ps, while the whole transistor run at typ stays within 34.4 ps over its last 16 cycles (Closed loop, Whole transistor runs). The loop model on the same step, which has no frequency offset at all, gives c = -44.5 ps and c/g = -503 ps. The error's decrement grows from 10% to 35% of the error over the ten cycles, because the ring lags vctl and the integrator adds to the proportional kick, so a straight line through the decrements crosses zero far below the error's real end point.
 
-The fit is therefore taken on the transistor run's departure from the model's response to the same step, d[k] = e[k] - e_model[k], as d[k+1] - d[k] = -g·d[k] + c with the model's correction factor g. The model starts on the ring's measured curve and settles to zero, so c is the drift that the model does not explain, and a ring 0.5% off the curve gives about 100 ps a cycle. locked now also requires c/g within 100 ps and c under 20 ps (0.1% of the reference period).
+The fit is therefore taken on the transistor run's departure from the model's response to the same step, d[k] = e[k] - e_model[k], as d[k+1] - d[k] = -g·d[k] + c with the model's correction factor g. The model starts on the ring's measured curve with no frequency offset, so c is the drift that the model does not explain. A ring 0.5% off the curve drifts by 100 ps a cycle before the loop responds, and c read 70 to 78 ps in the patched runs below. locked now also requires c/g within 100 ps and c under 20 ps (0.1% of the reference period).
 
 ## Runs
 
