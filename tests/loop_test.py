@@ -112,7 +112,8 @@ def count_step():
     # a ring 1% slow loses an edge every five periods, two in all; two edges over, or a period two off
     assert not loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1] + ([loop.N] * 4 + [loop.N - 1]) * 2, ref))
     assert not loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1, loop.N + 1, loop.N + 1] + [loop.N] * 8, ref))
-    assert not loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1, loop.N + 2, loop.N - 1] + [loop.N] * 8, ref))
+    for pair in ((loop.N + 2, loop.N - 1), (loop.N - 1, loop.N + 2), (loop.N - 2, loop.N + 1), (loop.N + 1, loop.N - 2)):
+        assert not loop.counts_hold(loop.count_deviations([loop.N, loop.N - 1, *pair] + [loop.N] * 8, ref)), pair
 
     # a divider counting N - 1 keeps the ring 5% fast, an edge over in every period
     assert not loop.counts_hold(loop.count_deviations([loop.N + 1, loop.N] + [loop.N + 1] * 10, ref))
