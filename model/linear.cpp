@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 namespace model {
 
@@ -24,6 +25,7 @@ LinearLoop::LinearLoop(const Params& params, const LockPoint& point)
     ring_lag = params.ring_lag;
     tail_share = params.tail_share;
     tail_tau = params.tail_tau;
+    divider_delay = params.delay(point.n / 2);
 }
 
 complex LinearLoop::impedance(double freq) const
@@ -40,10 +42,12 @@ complex LinearLoop::pump(double freq) const
 
 complex LinearLoop::ring(double freq) const { return 1.0 / (1.0 + laplace(freq) * ring_lag); }
 
+complex LinearLoop::divider(double freq) const { return std::exp(-laplace(freq) * divider_delay); }
+
 complex LinearLoop::open(double freq) const
 {
-    // Icp/(2 pi) * Z * 2 pi Kvco / s / N, with the pump's tail and the ring's lag
-    return icp * pump(freq) * kvco * ring(freq) * impedance(freq) / (laplace(freq) * n);
+    // Icp/(2 pi) * Z * 2 pi Kvco / s / N, with the pump's tail, the ring's lag and the divider's delay
+    return icp * pump(freq) * kvco * ring(freq) * impedance(freq) * divider(freq) / (laplace(freq) * n);
 }
 
 double LinearLoop::bandwidth() const
@@ -157,6 +161,68 @@ SearchResult lock_points(const Params& params, int margin)
                                  std::to_string(lock_curve_points));
             const double kvco = ring.slope(vctl);
             result.points.push_back({candidate, n, vctl, kvco, params.icp(vctl)});
+        }
+    }
+    return result;
+}
+
+SearchTrace logic_search(const std::function<double(int)>& fast, double target, int margin)
+{
+    const auto passes = [&](int band) { return search_window * fast(band) / target >= search_window + margin; };
+    SearchTrace trace{0, false, {}};
+    for (int bit = 3; bit >= 0; --bit) {
+        const int trial = trace.band | (1 << bit);
+        trace.visited.push_back(trial);
+        if (passes(trial))
+            trace.band = trial;
+    }
+    if (std::find(trace.visited.begin(), trace.visited.end(), trace.band) == trace.visited.end())
+        trace.visited.push_back(trace.band);
+    trace.confirmed = passes(trace.band);
+    return trace;
+}
+
+SearchResult cross_lock_points(const Params& params, int margin)
+{
+    SearchResult result;
+    for (const auto& [temp, measured] : params.cross) {
+        char label[48];
+        std::snprintf(label, sizeof label, "calibrated at %g C", temp);
+        const auto fast = [&, &measured = measured](int band) {
+            const auto found = measured.find(band);
+            if (found == measured.end())
+                throw InputError(std::string("the search ") + label + " visits band " + std::to_string(band) +
+                                 ", which has no cross record");
+            return found->second;
+        };
+        for (int n = 10; n <= 20; n += 2) {
+            const double target = n * params.fref;
+            std::vector<int> bands;
+            for (int step : {-1, 0, 1}) {
+                const SearchTrace trace = logic_search(fast, target, margin + step);
+                const std::string where = "N " + std::to_string(n) + " " + label;
+                if (!trace.confirmed) {
+                    result.unreachable.push_back(where + ": no band passes the search");
+                    continue;
+                }
+                if (std::find(bands.begin(), bands.end(), trace.band) != bands.end())
+                    continue;
+                bands.push_back(trace.band);
+                const double vctl = lock_vctl(params, trace.band, target);
+                if (std::isnan(vctl)) {
+                    result.unreachable.push_back(where + ", band " + std::to_string(trace.band) +
+                                                 ": the corner's own curve does not cross N fref inside the window");
+                    continue;
+                }
+                const Curve& ring = params.ring[std::size_t(trace.band)];
+                if (ring.size() < lock_curve_points)
+                    throw InputError("band " + std::to_string(trace.band) + " is left by the search " + label +
+                                     " for N " + std::to_string(n) + " but its curve has " + std::to_string(ring.size()) +
+                                     " points, a lock point needs " + std::to_string(lock_curve_points));
+                LockPoint point{trace.band, n, vctl, ring.slope(vctl), params.icp(vctl)};
+                point.calibrated = temp;
+                result.points.push_back(point);
+            }
         }
     }
     return result;

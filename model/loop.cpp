@@ -120,7 +120,7 @@ bool Loop::slot() const
 {
     if (controls_.div_rst || !controls_.bias_en)
         return false;
-    const double delayed = phase_ - frequency() * params_.divider_delay;
+    const double delayed = phase_ - frequency() * params_.delay(controls_.modulus);
     return std::abs(delayed - last_rise_phase_) <= slot_cycles ||
            std::abs(rise_phase_ - delayed) <= slot_cycles;
 }
@@ -266,6 +266,12 @@ void Loop::align_divider(double cycles_to_rise)
     fb_ = false;
 }
 
+void Loop::restart_divider(double share)
+{
+    pending_.clear();
+    align_divider(share * count_);
+}
+
 void Loop::schedule_gate()
 {
     const bool target = controls_.en && !controls_.div_rst;
@@ -349,13 +355,13 @@ void Loop::run_to(double t, const std::function<void(const FbEdge&)>& on_fb)
             advance(reach);
             time_ += reach;
             if (rise_phase_ <= fall_phase_) {
-                pending_.push_back({time_ + params_.divider_delay, true});
+                pending_.push_back({time_ + params_.delay(count_ / 2), true});
                 last_rise_phase_ = rise_phase_;
                 count_ = 2 * controls_.modulus;
                 fall_phase_ = rise_phase_ + high_count(count_);
                 rise_phase_ += count_;
             } else {
-                pending_.push_back({time_ + params_.divider_delay, false});
+                pending_.push_back({time_ + params_.delay(count_ / 2), false});
                 fall_phase_ = never;
             }
         } else {

@@ -72,6 +72,8 @@ public:
 
     // divider, settings and PFD
     void align_divider(double cycles_to_rise);
+    // the next fb rise a share of the divider's count from now, with fb low and no edge in flight
+    void restart_divider(double share);
     void apply(const Controls& next);
     void ref_rise();
 

@@ -20,6 +20,7 @@ namespace {
 const char* usage =
     "usage:\n"
     "  enaclk_model figures PARAMS [--noise-csv FILE]\n"
+    "  enaclk_model points PARAMS\n"
     "  enaclk_model step PARAMS --band B --n N --vctl V --step S --cycles K";
 
 constexpr double hold_time = 20e-6;
@@ -75,12 +76,52 @@ int integer(const Arguments& arguments, const std::string& option)
 
 void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 
+std::string origin(const LockPoint& point)
+{
+    if (std::isnan(point.calibrated))
+        return "own search";
+    char text[48];
+    std::snprintf(text, sizeof text, "search at %g C", point.calibrated);
+    return text;
+}
+
 std::string where(const LockPoint& point)
 {
-    char text[96];
-    std::snprintf(text, sizeof text, "band %d, N %d, vctl %.4f V, Kvco %.1f MHz/V", point.band, point.n,
-                  point.vctl, point.kvco / 1e6);
+    char text[160];
+    std::snprintf(text, sizeof text, "band %d, N %d, vctl %.4f V, Kvco %.1f MHz/V, %s", point.band, point.n,
+                  point.vctl, point.kvco / 1e6, origin(point).c_str());
     return text;
+}
+
+// one judged lock point with the records of the site nearest it
+struct Judged {
+    LockPoint point;
+    Params local;
+    double bandwidth;
+    double peaking;
+};
+
+struct Judgement {
+    std::vector<Judged> points;
+    std::vector<std::string> unreachable;
+    std::vector<std::string> lost;
+};
+
+Judgement judge(const Params& params)
+{
+    const SearchResult own = lock_points(params);
+    const SearchResult cross = cross_lock_points(params);
+    Judgement result{{}, own.unreachable, cross.unreachable};
+    std::vector<LockPoint> points = own.points;
+    points.insert(points.end(), cross.points.begin(), cross.points.end());
+    if (points.empty())
+        throw ModelError("no lock point: the search leaves no band that crosses N fref in the window");
+    for (const LockPoint& point : points) {
+        Params local = at_point(params, point.band, point.vctl);
+        const LinearLoop loop(local, point);
+        result.points.push_back({point, std::move(local), loop.bandwidth(), loop.peaking_db()});
+    }
+    return result;
 }
 
 void write_noise_csv(const std::string& path, const Params& params, const LockPoint& point)
@@ -114,37 +155,41 @@ void write_noise_csv(const std::string& path, const Params& params, const LockPo
 int figures(const Arguments& arguments)
 {
     const Params params = read_params(arguments.params);
-    if (params.noise.empty())
+    if (std::none_of(params.sites.begin(), params.sites.end(), [](const Site& site) { return !site.noise.empty(); }))
         throw InputError(arguments.params + ": no noise record, so the jitter cannot be estimated");
-    const SearchResult search = lock_points(params);
-    if (search.points.empty())
-        throw ModelError("no lock point: the search leaves no band that crosses N fref in the window");
+    const Judgement judged = judge(params);
     std::printf("# model figures from %s, corner %s\n", arguments.params.c_str(), params.corner.c_str());
 
     // bandwidth and peaking over every lock point
     std::vector<double> bandwidths;
     std::vector<double> peakings;
-    for (const LockPoint& point : search.points) {
-        const LinearLoop loop(params, point);
-        bandwidths.push_back(loop.bandwidth());
-        peakings.push_back(loop.peaking_db());
+    for (const Judged& item : judged.points) {
+        bandwidths.push_back(item.bandwidth);
+        peakings.push_back(item.peaking);
     }
     const std::size_t narrow = smallest(bandwidths);
     const std::size_t wide = largest(bandwidths);
     const std::size_t peaked = largest(peakings);
     figure("bw_min_mhz", bandwidths[narrow] / 1e6);
-    std::printf("# bw_min_mhz at %s\n", where(search.points[narrow]).c_str());
+    std::printf("# bw_min_mhz at %s\n", where(judged.points[narrow].point).c_str());
     figure("bw_max_mhz", bandwidths[wide] / 1e6);
-    std::printf("# bw_max_mhz at %s\n", where(search.points[wide]).c_str());
+    std::printf("# bw_max_mhz at %s\n", where(judged.points[wide].point).c_str());
     figure("peaking_db", peakings[peaked]);
-    std::printf("# peaking_db at %s\n", where(search.points[peaked]).c_str());
-    std::printf("# lock points: %zu\n", search.points.size());
+    std::printf("# peaking_db at %s\n", where(judged.points[peaked].point).c_str());
+    std::size_t crossed = 0;
+    for (const Judged& item : judged.points) {
+        crossed += !std::isnan(item.point.calibrated);
+        std::printf("# lock point: %s, bandwidth %.4f MHz, peaking %.3f dB\n", where(item.point).c_str(),
+                    item.bandwidth / 1e6, item.peaking);
+    }
+    std::printf("# lock points: %zu, %zu of them from a search at the other temperature\n", judged.points.size(),
+                crossed);
 
     // jitter at the worst lock point
     std::vector<Jitter> jitters;
     std::vector<double> totals;
-    for (const LockPoint& point : search.points) {
-        jitters.push_back(jitter(params, point));
+    for (const Judged& item : judged.points) {
+        jitters.push_back(jitter(item.local, item.point));
         totals.push_back(jitters.back().total_s);
     }
     const std::size_t noisy = largest(totals);
@@ -152,20 +197,32 @@ int figures(const Arguments& arguments)
     for (const JitterShare& share : jitters[noisy].shares)
         figure("jitter_" + share.source + "_ps", share.rms_s * 1e12);
     std::printf("# jitter_ps at %s, 10 kHz to 25 MHz, an estimate from the noise records\n",
-                where(search.points[noisy]).c_str());
+                where(judged.points[noisy].point).c_str());
     if (arguments.options.count("--noise-csv"))
-        write_noise_csv(arguments.options.at("--noise-csv"), params, search.points[noisy]);
+        write_noise_csv(arguments.options.at("--noise-csv"), judged.points[noisy].local, judged.points[noisy].point);
 
-    // cold start through the logic
+    // cold start through the logic, the worst over the divider's phase at the pump's release
     bool failed = false;
     double slowest = 0;
     for (int n = 10; n <= 20; n += 2) {
-        const std::unique_ptr<Logic> logic = make_logic();
-        const ColdStart start = cold_start(params, *logic, n);
-        std::printf("# lock_time N = %d: %.4g us, band %d, vctl %.4f V at en%s\n", n, start.time * 1e6, start.band,
-                    start.vctl, start.locked ? "" : (start.cal_fail ? ", cal_fail" : ", no lock"));
-        failed = failed || !start.locked;
-        slowest = std::max(slowest, start.time);
+        const int band = chosen_band(params, n);
+        const double vctl = band < 0 ? std::nan("") : lock_vctl(params, band, n * params.fref);
+        const Params local = std::isnan(vctl) ? params : at_point(params, band, vctl);
+        ColdStart worst{true, false, 0, -1, 0};
+        int worst_phase = 0;
+        for (int phase = 0; phase < release_phases; ++phase) {
+            const std::unique_ptr<Logic> logic = make_logic();
+            const ColdStart start = cold_start(local, *logic, n, cold_start_cycles, {}, double(phase) / release_phases);
+            if (phase == 0 || (!start.locked && worst.locked) || (start.locked == worst.locked && start.time > worst.time)) {
+                worst = start;
+                worst_phase = phase;
+            }
+        }
+        std::printf("# lock_time N = %d: %.4g us, band %d, vctl %.4f V at en, divider released %d/%d of a count "
+                    "before its fb rise%s\n", n, worst.time * 1e6, worst.band, worst.vctl, worst_phase, release_phases,
+                    worst.locked ? "" : (worst.cal_fail ? ", cal_fail" : ", no lock"));
+        failed = failed || !worst.locked;
+        slowest = std::max(slowest, worst.time);
     }
     figure("lock_time_us", slowest * 1e6);
     if (failed)
@@ -173,22 +230,47 @@ int figures(const Arguments& arguments)
 
     // holdover at the worst lock point
     std::vector<double> drifts;
-    for (const LockPoint& point : search.points)
-        drifts.push_back(std::abs(hold_drift(params, point, hold_time)));
+    for (const Judged& item : judged.points)
+        drifts.push_back(std::abs(hold_drift(item.local, item.point, hold_time)));
     const std::size_t drifting = largest(drifts);
     figure("hold_drift_pct", drifts[drifting]);
-    std::printf("# hold_drift_pct at %s, 20 us with the pump frozen\n", where(search.points[drifting]).c_str());
+    std::printf("# hold_drift_pct at %s, 20 us with the pump frozen\n", where(judged.points[drifting].point).c_str());
 
-    for (const std::string& missing : search.unreachable)
+    for (const std::string& missing : judged.unreachable)
         std::printf("# no lock point: %s\n", missing.c_str());
-    if (!search.unreachable.empty())
-        figure("unreachable_lock_points", double(search.unreachable.size()));
-    return failed || !search.unreachable.empty() ? 4 : 0;
+    if (!judged.unreachable.empty())
+        figure("unreachable_lock_points", double(judged.unreachable.size()));
+    if (params.cross.empty()) {
+        std::printf("# no cross record, so no search at the other temperature is judged\n");
+    } else {
+        for (const std::string& lost : judged.lost)
+            std::printf("# lost lock: %s\n", lost.c_str());
+        figure("cross_lock_points", double(crossed));
+        figure("cross_lock_lost", double(judged.lost.size()));
+    }
+    return failed || !judged.unreachable.empty() ? 4 : 0;
+}
+
+// every judged lock point, one line each, for the model bench to find where the rows are decided
+int points(const Arguments& arguments)
+{
+    const Params params = read_params(arguments.params);
+    const Judgement judged = judge(params);
+    for (const Judged& item : judged.points) {
+        const double rms = item.local.noise.empty() ? std::nan("") : jitter(item.local, item.point).total_s;
+        std::printf("point %s %d %d %.6f %.6e %.6e %.6e %.6e\n",
+                    std::isnan(item.point.calibrated) ? "own" : std::to_string(int(item.point.calibrated)).c_str(),
+                    item.point.n, item.point.band, item.point.vctl, item.point.kvco, item.bandwidth, item.peaking, rms);
+    }
+    for (const std::string& lost : judged.lost)
+        std::printf("# lost lock: %s\n", lost.c_str());
+    return 0;
 }
 
 int step(const Arguments& arguments)
 {
-    const Params params = read_params(arguments.params, integer(arguments, "--band"));
+    const Params params = at_point(read_params(arguments.params, integer(arguments, "--band")),
+                                   integer(arguments, "--band"), real(arguments, "--vctl"));
     const StepResponse response =
         step_response(params, integer(arguments, "--band"), integer(arguments, "--n"), real(arguments, "--vctl"),
                       real(arguments, "--step"), integer(arguments, "--cycles"));
@@ -207,16 +289,20 @@ int main(int argc, char** argv)
 {
     const std::map<std::string, std::set<std::string>> allowed = {
         {"figures", {"--noise-csv"}},
+        {"points", {}},
         {"step", {"--band", "--n", "--vctl", "--step", "--cycles"}},
     };
     const std::map<std::string, std::set<std::string>> required = {
         {"figures", {}},
+        {"points", {}},
         {"step", {"--band", "--n", "--vctl", "--step", "--cycles"}},
     };
     try {
         const Arguments arguments = parse_arguments(argc, argv, allowed, required);
         if (arguments.command == "figures")
             return figures(arguments);
+        if (arguments.command == "points")
+            return points(arguments);
         return step(arguments);
     } catch (const InputError& error) {
         std::fprintf(stderr, "enaclk_model: %s\n", error.what());

@@ -8,6 +8,7 @@
 #include <numeric>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace model {
 
@@ -193,21 +194,20 @@ void check_span(const Points& points, const std::string& what, double fast, doub
 
 Params parse_params(const std::string& text, const std::string& name, int only_band)
 {
-    const std::set<std::string> scalars = {"vdd",           "temp",           "fref",
-                                           "pfd_reset",     "divider_delay",  "r1",
-                                           "c1",            "c2",             "precharge_fast",
-                                           "precharge_mid", "precharge_tau"};
+    const std::set<std::string> scalars = {"vdd",       "temp", "fref", "pfd_reset",      "r1",
+                                           "c1",        "c2",   "precharge_fast", "precharge_mid",
+                                           "precharge_tau"};
     std::map<std::string, double> scalar;
     std::string corner;
     bool have_window = false;
-    bool have_lag = false;
-    bool have_tail = false;
+    bool have_delay = false;
     Params params;
     std::array<Points, band_count> curves;
     Points pump;
     Points leak;
-    std::map<std::string, Points> noise;
-    std::map<std::string, NoiseKind> kinds;
+    std::vector<std::map<std::string, Points>> noise(1);
+    std::vector<std::map<std::string, NoiseKind>> kinds(1);
+    params.sites.emplace_back();
 
     std::istringstream in(text);
     std::string raw;
@@ -261,32 +261,76 @@ Params parse_params(const std::string& text, const std::string& name, int only_b
         } else if (record == "leak") {
             arity(line, 2);
             leak.add({number(line, 1), number(line, 2)});
+        } else if (record == "divider_delay") {
+            if (line.fields.size() == 2) {
+                if (have_delay)
+                    throw InputError(line.where + "divider_delay given twice");
+                params.divider_delay = number(line, 1);
+                have_delay = true;
+            } else {
+                arity(line, 2);
+                const double modulus = number(line, 1);
+                if (modulus != std::floor(modulus) || modulus < 5 || modulus > 10)
+                    throw InputError(line.where + "modulus " + line.fields[1] + " is not 5 to 10");
+                if (params.divider_delays.count(int(modulus)))
+                    throw InputError(line.where + "divider_delay of modulus " + line.fields[1] + " given twice");
+                params.divider_delays[int(modulus)] = number(line, 2);
+                if (params.divider_delays[int(modulus)] < 0)
+                    throw InputError(line.where + "divider_delay cannot be negative");
+            }
+        } else if (record == "point") {
+            arity(line, 2);
+            const double band = number(line, 1);
+            if (band != std::floor(band) || band < 0 || band >= band_count)
+                throw InputError(line.where + "band " + line.fields[1] + " is not 0 to 15");
+            Site site;
+            site.placed = true;
+            site.band = int(band);
+            site.vctl = number(line, 2);
+            params.sites.push_back(site);
+            noise.emplace_back();
+            kinds.emplace_back();
+        } else if (record == "cross") {
+            arity(line, 3);
+            const double temp = number(line, 1);
+            const double band = number(line, 2);
+            if (band != std::floor(band) || band < 0 || band >= band_count)
+                throw InputError(line.where + "band " + line.fields[2] + " is not 0 to 15");
+            const double freq = number(line, 3);
+            if (!(freq > 0))
+                throw InputError(line.where + "frequency must be positive");
+            if (params.cross[temp].count(int(band)))
+                throw InputError(line.where + "cross of band " + line.fields[2] + " at " + line.fields[1] + " given twice");
+            params.cross[temp][int(band)] = freq;
         } else if (record == "noise_ring") {
             arity(line, 1);
-            if (params.noise_ring > 0)
+            Site& site = params.sites.back();
+            if (site.noise_ring > 0)
                 throw InputError(line.where + "noise_ring given twice");
-            params.noise_ring = number(line, 1);
-            if (!(params.noise_ring > 0))
+            site.noise_ring = number(line, 1);
+            if (!(site.noise_ring > 0))
                 throw InputError(line.where + "noise_ring must be positive");
         } else if (record == "ring_lag") {
             arity(line, 1);
-            if (have_lag)
+            Site& site = params.sites.back();
+            if (site.has_lag)
                 throw InputError(line.where + "ring_lag given twice");
-            params.ring_lag = number(line, 1);
-            if (params.ring_lag < 0)
+            site.ring_lag = number(line, 1);
+            if (site.ring_lag < 0)
                 throw InputError(line.where + "ring_lag cannot be negative");
-            have_lag = true;
+            site.has_lag = true;
         } else if (record == "pump_tail") {
             arity(line, 2);
-            if (have_tail)
+            Site& site = params.sites.back();
+            if (site.has_tail)
                 throw InputError(line.where + "pump_tail given twice");
-            params.tail_share = number(line, 1);
-            params.tail_tau = number(line, 2);
-            if (params.tail_share < 0 || params.tail_share >= 1)
+            site.tail_share = number(line, 1);
+            site.tail_tau = number(line, 2);
+            if (site.tail_share < 0 || site.tail_share >= 1)
                 throw InputError(line.where + "pump_tail's share must be at least 0 and below 1");
-            if (params.tail_tau < 0 || (params.tail_share > 0 && !(params.tail_tau > 0)))
+            if (site.tail_tau < 0 || (site.tail_share > 0 && !(site.tail_tau > 0)))
                 throw InputError(line.where + "pump_tail needs a positive time constant");
-            have_tail = true;
+            site.has_tail = true;
         } else if (record == "noise") {
             arity(line, 4);
             const std::string& source = line.fields[1];
@@ -304,14 +348,14 @@ Params parse_params(const std::string& text, const std::string& name, int only_b
                 throw InputError(line.where + "noise kind " + kind + " is not timing, current, series or freq");
             if (source.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") != std::string::npos)
                 throw InputError(line.where + "noise source " + source + " is not a lower-case name");
-            if (kinds.count(source) && kinds[source] != parsed)
+            if (kinds.back().count(source) && kinds.back()[source] != parsed)
                 throw InputError(line.where + "noise source " + source + " changes its kind");
-            kinds[source] = parsed;
+            kinds.back()[source] = parsed;
             const double freq = number(line, 3);
             const double psd = number(line, 4);
             if (!(freq > 0) || psd < 0)
                 throw InputError(line.where + "noise needs a positive frequency and a density of at least 0");
-            noise[source].add({freq, psd});
+            noise.back()[source].add({freq, psd});
         } else {
             throw InputError(line.where + "unknown record " + record);
         }
@@ -330,7 +374,16 @@ Params parse_params(const std::string& text, const std::string& name, int only_b
     params.temp = scalar["temp"];
     params.fref = scalar["fref"];
     params.pfd_reset = scalar["pfd_reset"];
-    params.divider_delay = scalar["divider_delay"];
+    if (!params.divider_delays.empty()) {
+        if (have_delay)
+            throw InputError(name + ": divider_delay given both alone and by modulus");
+        for (int modulus = 5; modulus <= 10; ++modulus)
+            if (!params.divider_delays.count(modulus))
+                throw InputError(name + ": no divider_delay of modulus " + std::to_string(modulus));
+        params.divider_delay = params.divider_delays.at(10);
+    } else if (!have_delay) {
+        throw InputError(name + ": no divider_delay record");
+    }
     params.r1 = scalar["r1"];
     params.c1 = scalar["c1"];
     params.c2 = scalar["c2"];
@@ -368,14 +421,59 @@ Params parse_params(const std::string& text, const std::string& name, int only_b
     leak.sort(name + ": leak");
     check_span(leak, name + ": leak", fast, slow);
     params.leak = Table(leak.column(0), leak.column(1));
-    for (const auto& [source, kind] : kinds)
-        if (kind == NoiseKind::freq && !(params.noise_ring > 0))
-            throw InputError(name + ": frequency noise of " + source + " needs the noise_ring record");
-    for (auto& [source, points] : noise) {
-        points.sort(name + ": noise " + source);
-        params.noise.push_back({source, kinds[source], points.column(0), points.column(1)});
+    // sites
+    for (std::size_t index = 0; index < params.sites.size(); ++index) {
+        Site& site = params.sites[index];
+        const std::string what = index ? name + ": point " + std::to_string(index) : name;
+        if (site.placed && !site.has_lag && !site.has_tail && noise[index].empty())
+            throw InputError(what + " holds no record");
+        for (const auto& [source, kind] : kinds[index])
+            if (kind == NoiseKind::freq && !(site.noise_ring > 0))
+                throw InputError(what + ": frequency noise of " + source + " needs the noise_ring record");
+        for (auto& [source, points] : noise[index]) {
+            points.sort(what + ": noise " + source);
+            site.noise.push_back({source, kinds[index][source], points.column(0), points.column(1)});
+        }
     }
-    return params;
+    const auto first = std::find_if(params.sites.begin(), params.sites.end(), [](const Site& site) { return site.placed; });
+    return first == params.sites.end() ? at_point(params, -1, 0) : at_point(params, first->band, first->vctl);
+}
+
+double Params::delay(int modulus) const
+{
+    const auto found = divider_delays.find(modulus);
+    return found == divider_delays.end() ? divider_delay : found->second;
+}
+
+namespace {
+
+template <typename Has>
+const Site* nearest(const std::vector<Site>& sites, int band, double vctl, Has has)
+{
+    const auto key = [&](const Site& site) {
+        return std::make_tuple(!site.placed, site.band != band, std::abs(site.vctl - vctl));
+    };
+    const Site* best = nullptr;
+    for (const Site& site : sites)
+        if (has(site) && (!best || key(site) < key(*best)))
+            best = &site;
+    return best;
+}
+
+}
+
+Params at_point(const Params& params, int band, double vctl)
+{
+    Params result = params;
+    const Site* lag = nearest(params.sites, band, vctl, [](const Site& site) { return site.has_lag; });
+    const Site* tail = nearest(params.sites, band, vctl, [](const Site& site) { return site.has_tail; });
+    const Site* noise = nearest(params.sites, band, vctl, [](const Site& site) { return !site.noise.empty(); });
+    result.ring_lag = lag ? lag->ring_lag : 0;
+    result.tail_share = tail ? tail->tail_share : 0;
+    result.tail_tau = tail ? tail->tail_tau : 0;
+    result.noise = noise ? noise->noise : std::vector<NoiseSource>{};
+    result.noise_ring = noise ? noise->noise_ring : 0;
+    return result;
 }
 
 Params read_params(const std::string& path, int band)

@@ -68,6 +68,21 @@ struct NoiseSource {
     double operator()(double at) const;
 };
 
+// records measured at one lock point (band, vctl). Records given before any point line form a site
+// with no place, which holds wherever no placed site carries that record.
+struct Site {
+    bool placed = false;
+    int band = -1;
+    double vctl = 0;
+    bool has_lag = false;
+    double ring_lag = 0;
+    bool has_tail = false;
+    double tail_share = 0;
+    double tail_tau = 0;
+    std::vector<NoiseSource> noise;
+    double noise_ring = 0;
+};
+
 struct Params {
     std::string corner;
     double vdd = 0;
@@ -81,6 +96,7 @@ struct Params {
     Table leak;
     double pfd_reset = 0;
     double divider_delay = 0;
+    std::map<int, double> divider_delays;
     double r1 = 0;
     double c1 = 0;
     double c2 = 0;
@@ -96,8 +112,21 @@ struct Params {
     double tail_share = 0;
     double tail_tau = 0;
 
+    // every site of the file; the records above are those of the site nearest the point asked for
+    std::vector<Site> sites;
+
+    // each searched band's frequency at the window's fast end, measured at another temperature, by
+    // temperature and band
+    std::map<double, std::map<int, double>> cross;
+
     double icp(double vctl) const { return 0.5 * (source(vctl) + sink(vctl)); }
+    // ck edge to fb edge at modulus M, the single divider_delay record where no modulus is given
+    double delay(int modulus) const;
 };
+
+// params with the lag, tail and noise of the sites nearest band and vctl: a site on the same band
+// first, then the nearest vctl, and a site with no place only where no placed site has the record
+Params at_point(const Params& params, int band, double vctl);
 
 // band >= 0 asks for that band's curve alone, as the step response needs; the others may be absent
 Params read_params(const std::string& path, int band = -1);

@@ -24,8 +24,9 @@ StepResponse step_response(const Params& params, int band, int n, double vctl, d
 
     // first ref edge S ahead of the fb edge that the ring is on course for
     const double period = 1 / params.fref;
-    const double first_ref = 1e-9 + std::abs(step) + params.divider_delay;
-    loop.align_divider(loop.frequency() * (first_ref + step - params.divider_delay));
+    const double delay = params.delay(n / 2);
+    const double first_ref = 1e-9 + std::abs(step) + delay;
+    loop.align_divider(loop.frequency() * (first_ref + step - delay));
 
     std::vector<double> rises;
     const auto record = [&](const FbEdge& edge) {

@@ -25,15 +25,19 @@ Controls controls_of(const LogicOutputs& outputs)
     return controls;
 }
 
-ColdStart cold_start(const Params& params, Logic& logic, int n, int limit_cycles, const StartObserver& observer)
+ColdStart cold_start(const Params& params, Logic& logic, int n, int limit_cycles, const StartObserver& observer,
+                     double release_phase)
 {
     if (n < 10 || n > 20 || n % 2)
         throw InputError("N must be even, 10 to 20");
+    if (release_phase >= 1)
+        throw InputError("the divider's phase at release must be below 1");
     Loop loop(params, params.vdd, params.vdd);
     LogicInputs inputs;
     LogicOutputs outputs;
     double opened = never;
     bool written = n / 2 == reset_modulus;
+    bool released = false;
 
     const auto sense = [&]() {
         inputs.slot = loop.slot();
@@ -43,10 +47,16 @@ ColdStart cold_start(const Params& params, Logic& logic, int n, int limit_cycles
     };
     const auto evaluate = [&]() {
         sense();
+        const bool clear = outputs.clr;
         outputs = logic.eval(inputs);
         if (controls_of(outputs).modulus < 5 || controls_of(outputs).modulus > 10)
             throw ModelError("logic drives mod = " + std::to_string(outputs.mod) + ", outside M = 5 to 10");
         loop.apply(controls_of(outputs));
+        if (inputs.rst_n && clear && !outputs.clr && !released) {
+            released = true;
+            if (release_phase >= 0)
+                loop.restart_divider(release_phase);
+        }
         if (observer)
             observer(loop, outputs);
         if (inputs.rst_n && outputs.en && opened == never)

@@ -56,11 +56,16 @@ struct ColdStart {
 
 constexpr int cold_start_cycles = 5000;
 
-// from reset release with the bias settled and vctl, vint at vdd, to en
+// divider phases at the pump's release that the lock time is taken over, evenly spaced over its count
+constexpr int release_phases = 4;
+
+// from reset release with the bias settled and vctl, vint at vdd, to en. A release_phase from 0 to 1
+// restarts the divider when the logic releases the pump, with its next fb rise that share of its count
+// later; a negative one leaves the divider where the search left it.
 using StartObserver = std::function<void(const Loop& loop, const LogicOutputs& outputs)>;
 
 ColdStart cold_start(const Params& params, Logic& logic, int n, int limit_cycles = cold_start_cycles,
-                     const StartObserver& observer = {});
+                     const StartObserver& observer = {}, double release_phase = -1);
 
 Controls controls_of(const LogicOutputs& outputs);
 

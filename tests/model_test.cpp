@@ -618,6 +618,167 @@ int main()
         t.truth("not locked", !start.locked);
     });
 
+    // divider delay, cross-temperature search and records by lock point
+    run("a divider delay takes 360 fc t degrees of phase margin at the crossover", [&](Test& t) {
+        const LockPoint point = lock_points(linear).points.front();
+        Params params = linear;
+        params.divider_delay = 0;
+        const LinearLoop plain(params, point);
+        params.divider_delay = 1.24e-9;
+        const LinearLoop delayed(params, point);
+        double low = 1e4;
+        double high = 1e8;
+        for (int i = 0; i < 200; ++i) {
+            const double middle = std::sqrt(low * high);
+            (std::abs(plain.open(middle)) > 1 ? low : high) = middle;
+        }
+        const double crossover = std::sqrt(low * high);
+        const double margin = 180 + std::arg(plain.open(crossover)) * 180 / pi;
+        const double lost = margin - (180 + std::arg(delayed.open(crossover)) * 180 / pi);
+        t.relative("gain unchanged at the crossover", std::abs(delayed.open(crossover)), 1, 1e-9);
+        t.relative("phase margin lost", lost, 360 * crossover * 1.24e-9, 1e-6);
+        t.truth("the loss is a fraction of a degree to a few degrees", lost > 0.1 && lost < 5);
+        t.relative("output magnitude is the forward path's", std::abs(delayed.closed(crossover)),
+                   std::abs(delayed.open(crossover) / (1.0 + delayed.open(crossover))), 1e-9);
+        t.truth("the delay raises the bandwidth", delayed.bandwidth() > plain.bandwidth());
+    });
+
+    run("reader takes a divider delay for every modulus", [&](Test& t) {
+        std::string base;
+        std::istringstream lines(file_text(cases + "model_linear.txt"));
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("divider_delay", 0) != 0)
+                base += line + "\n";
+        std::string every;
+        for (int modulus = 5; modulus <= 10; ++modulus)
+            every += "divider_delay " + std::to_string(modulus) + " " + text(1e-9 + 0.1e-9 * modulus) + "\n";
+        const Params params = parse_params(base + every, "memory");
+        t.relative("modulus 5", params.delay(5), 1.5e-9, 1e-12);
+        t.relative("modulus 10", params.delay(10), 2.0e-9, 1e-12);
+        t.relative("the single record is modulus 10's", params.divider_delay, 2.0e-9, 1e-12);
+        LockPoint point = lock_points(params).points.front();
+        point.n = 10;
+        t.relative("the linear loop takes its own modulus", LinearLoop(params, point).divider_delay, 1.5e-9, 1e-12);
+        t.relative("a single record holds for every modulus", linear.delay(7), 300e-12, 1e-12);
+        t.input_error("one modulus missing", [&] { parse_params(base + every.substr(every.find('\n') + 1), "memory"); },
+                      "no divider_delay of modulus 5");
+        t.input_error("modulus 11", [&] { parse_params(base + every + "divider_delay 11 1e-9\n", "memory"); },
+                      "is not 5 to 10");
+        t.input_error("both forms", [&] { parse_params(base + every + "divider_delay 1e-9\n", "memory"); },
+                      "both alone and by modulus");
+        t.input_error("neither", [&] { parse_params(base, "memory"); }, "no divider_delay record");
+    });
+
+    run("each lock point takes the records of the nearest site", [&](Test& t) {
+        const std::string base = file_text(cases + "model_linear.txt");
+        const Params params = parse_params(base + "ring_lag 1e-9\n"
+                                           "point 3 0.40\nring_lag 2e-9\npump_tail 0.1 4e-9\n"
+                                           "point 3 0.60\nring_lag 3e-9\n"
+                                           "point 5 0.45\nring_lag 4e-9\n", "memory");
+        t.near("same band, nearer vctl", at_point(params, 3, 0.55).ring_lag, 3e-9, 0);
+        t.near("same band first", at_point(params, 3, 0.46).ring_lag, 2e-9, 0);
+        t.near("other band, nearest vctl", at_point(params, 7, 0.46).ring_lag, 4e-9, 0);
+        t.near("tail from its only site", at_point(params, 5, 0.45).tail_share, 0.1, 0);
+        t.near("the first site's records by default", params.ring_lag, 2e-9, 0);
+        const Params unplaced = parse_params(base + "ring_lag 1e-9\n", "memory");
+        t.near("a file without sites holds everywhere", at_point(unplaced, 9, 0.7).ring_lag, 1e-9, 0);
+        const Params noise = read_params(cases + "model_dev.txt");
+        t.truth("noise of a file without sites", !at_point(noise, 2, 0.3).noise.empty());
+        t.input_error("a site without records", [&] { parse_params(base + "point 3 0.4\n", "memory"); },
+                      "holds no record");
+        t.input_error("lag twice at one site", [&] { parse_params(base + "point 3 0.4\nring_lag 1e-9\nring_lag 2e-9\n", "memory"); },
+                      "given twice");
+        t.input_error("a site on band 16", [&] { parse_params(base + "point 16 0.4\nring_lag 1e-9\n", "memory"); },
+                      "is not 0 to 15");
+        t.input_error("ring noise at a site without its frequency",
+                      [&] { parse_params(base + "point 3 0.4\nnoise ring freq 1000 1e4\n", "memory"); },
+                      "needs the noise_ring record");
+    });
+
+    run("the logic's search visits one band a bit and confirms its code", [&](Test& t) {
+        const auto fast = [&](int band) { return linear.ring[std::size_t(band)](0.25); };
+        const SearchTrace trace = logic_search(fast, 1e9);
+        t.truth("band 7 at N 20", trace.band == 7 && trace.confirmed);
+        t.truth("visits 8, 4, 6, 7", trace.visited == std::vector<int>({8, 4, 6, 7}));
+        for (int n = 10; n <= 20; n += 2)
+            t.truth("as the scan at N " + std::to_string(n), logic_search(fast, n * 50e6).band == chosen_band(linear, n));
+        const SearchTrace none = logic_search([](int) { return 0.9e9; }, 1e9);
+        t.truth("every band too slow ends unconfirmed on band 0", none.band == 0 && !none.confirmed);
+        t.truth("and counts band 0", none.visited.back() == 0 && none.visited.size() == 5);
+    });
+
+    run("a search at the other temperature is judged on the corner's own curves", [&](Test& t) {
+        const auto with_cross = [&](double factor, const std::vector<int>& bands) {
+            std::string records = file_text(cases + "model_linear.txt");
+            for (int band : bands)
+                records += "cross -40 " + std::to_string(band) + " " + text(factor * (1600e6 - 60e6 * band)) + "\n";
+            return parse_params(records, "memory");
+        };
+        std::vector<int> every(16);
+        for (int band = 0; band < 16; ++band)
+            every[std::size_t(band)] = band;
+
+        // measured 8% slower: 0.92 (1600 - 60 b) against 36, 37 and 38 counts leaves bands 6 and 5 at N 20
+        const SearchResult slower = cross_lock_points(with_cross(0.92, every));
+        t.truth("nothing lost", slower.unreachable.empty());
+        std::vector<int> at_twenty;
+        for (const LockPoint& point : slower.points) {
+            t.truth("tagged with its temperature", point.calibrated == -40);
+            if (point.n == 20) {
+                at_twenty.push_back(point.band);
+                t.near("band " + std::to_string(point.band) + " on its own curve", point.vctl,
+                       0.25 + (600e6 - 60e6 * point.band) / 1e9, 1e-9);
+            }
+        }
+        t.truth("bands 6 and 5 at N 20", at_twenty == std::vector<int>({6, 5}));
+
+        // measured 23% slower: bands 2, 1 and 0 at N 20, and 1 and 0 cannot reach down to 1 GHz
+        const SearchResult lost = cross_lock_points(with_cross(0.77, every));
+        std::size_t lost_at_twenty = 0;
+        for (const std::string& line : lost.unreachable)
+            lost_at_twenty += line.rfind("N 20 ", 0) == 0;
+        t.truth("two lost at N 20", lost_at_twenty == 2);
+        bool band_two = false;
+        for (const LockPoint& point : lost.points)
+            band_two = band_two || (point.n == 20 && point.band == 2);
+        t.truth("band 2 judged at N 20", band_two);
+
+        // the search at N 20 visits 8, 4, 2 and 1: a file without band 1 cannot be judged
+        t.input_error("visited band missing", [&] { cross_lock_points(with_cross(0.77, {8, 4, 2})); }, "visits band");
+        t.truth("no cross record, no point", cross_lock_points(linear).points.empty());
+        t.input_error("a cross record twice", [&] {
+            parse_params(file_text(cases + "model_linear.txt") + "cross 125 3 1e9\ncross 125 3 1e9\n", "memory");
+        }, "given twice");
+    });
+
+    run("cold start restarts the divider at the pump's release", [&](Test& t) {
+        for (double share : {0.0, 0.5}) {
+            const std::unique_ptr<Logic> logic = make_logic();
+            double released = -1;
+            double rise = -1;
+            double frequency = 0;
+            bool clear = true;
+            bool fb = false;
+            bool preset = false;
+            cold_start(linear, *logic, 20, cold_start_cycles,
+                       [&](const Loop& loop, const LogicOutputs& outputs) {
+                           preset = preset || outputs.mid;
+                           if (preset && clear && !outputs.clr && released < 0) {
+                               released = loop.time();
+                               frequency = loop.frequency();
+                           }
+                           if (released >= 0 && rise < 0 && loop.fb() && !fb)
+                               rise = loop.time();
+                           clear = outputs.clr;
+                           fb = loop.fb();
+                       }, share);
+            t.relative("first fb rise after release at share " + text(share), rise - released,
+                       share * 20 / frequency + linear.divider_delay, 0.02);
+        }
+        const std::unique_ptr<Logic> logic = make_logic();
+        t.input_error("a whole count", [&] { cold_start(linear, *logic, 20, cold_start_cycles, {}, 1.0); }, "below 1");
+    });
+
     // command line
     run("figures print every row", [&](Test& t) {
         const Result result = cli("figures " + cases + "model_dev.txt");
@@ -636,6 +797,30 @@ int main()
         t.truth("missing record", cli("figures " + cases + "model_missing.txt").status == 2);
         t.truth("absent file", cli("figures " + cases + "model_absent.txt").status == 2);
         t.truth("no arguments", cli("").status == 2);
+    });
+
+    run("figures judge a search at the other temperature and print its lost locks", [&](Test& t) {
+        std::string records = file_text(cases + "model_dev.txt");
+        for (int band = 0; band < band_count; ++band)
+            records += "cross 125 " + std::to_string(band) + " " + text(0.8 * dev.ring[std::size_t(band)](0.25)) + "\n";
+        const std::string path = "build/model_test_cross.txt";
+        std::ofstream(path) << records;
+        const Result result = cli("figures " + path);
+        t.truth("status 0, stderr: " + result.err, result.status == 0);
+        t.truth("cross points judged", figure(result.out, "cross_lock_points") > 0);
+        t.truth("lost locks printed", !std::isnan(figure(result.out, "cross_lock_lost")));
+        const Result plain = cli("figures " + cases + "model_dev.txt");
+        t.truth("bandwidth over the union", figure(result.out, "bw_max_mhz") >= figure(plain.out, "bw_max_mhz"));
+        t.truth("no cross figure without cross records", std::isnan(figure(plain.out, "cross_lock_lost")));
+        const Result listed = cli("points " + path);
+        std::istringstream lines(listed.out);
+        int own = 0;
+        int cross = 0;
+        for (std::string line; std::getline(lines, line);) {
+            own += line.rfind("point own ", 0) == 0;
+            cross += line.rfind("point 125 ", 0) == 0;
+        }
+        t.truth("points lists both kinds", listed.status == 0 && own > 0 && cross == int(figure(result.out, "cross_lock_points")));
     });
 
     run("step prints one error a cycle and the correction factor", [&](Test& t) {
