@@ -78,14 +78,17 @@ plots-noise:
 	$(BIN)/enaclk_model figures $(NOISE_PARAMS) --noise-csv build/noise/phase_noise_typ.csv
 	python3 doc/plots/phase_noise.py build/noise/phase_noise_typ.csv "output phase noise at typ by source (model, estimate from the noise bench)" doc/plots/phase_noise_typ.png
 
-unit: vco-test model-bench-test
+unit: vco-test model-bench-test ring-test
 
-.PHONY: vco-test model-bench-test model-params
+.PHONY: vco-test model-bench-test ring-test model-params
 vco-test: $(BIN)/meas
 	python3 tests/vco_test.py
 
 model-bench-test:
 	python3 tests/model_bench_test.py
+
+ring-test:
+	python3 tests/ring_test.py
 
 # the model bench by hand at each corner; its parameter files are inputs of the logic bench
 MODEL_CORNERS := typ slow fast

@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 import delays  # noqa: E402
+import ring  # noqa: E402
 
 N = 20
 MOD = N // 2 - 5
@@ -59,11 +60,7 @@ CURVE_POINTS = 11
 # the check runs of the CI rehearsal at every corner, inside the grid step around the lock point.
 LOCAL_POINTS = 2
 CURVE_STEPS_PER_CYCLE = 40
-SLOW_SHARE = 0.45
 TABLE_POINTS = 9
-# a band step's rise of the period over band 0's, for the search's second trial: 0.18 at fast, 0.20
-# at typ and 0.23 at slow from bands 8 and 4 of the CI rehearsal
-UNIT_LOAD = 0.2
 
 # blocks whose state the settling run hands on, and the nets between them
 CARRIED_BLOCKS = ("xbias", "xpump", "xfilter", "xprecharge")
@@ -198,118 +195,6 @@ def measure(*args):
 def edges(waves, signal, level, start=None, stop=None):
     window = (["--from", start] if start is not None else []) + (["--to", stop] if stop is not None else [])
     return [float(x) for x in measure("edges", waves, signal, "--level", level, *window)[1].split()]
-
-
-def period_guess(fast):
-    """Fast-end frequency of any band from the bands measured so far (band: Hz), with the period
-    straight in the band code: fitted through two or more bands, or through one with UNIT_LOAD."""
-    if not fast or not all(freq > 0 and math.isfinite(freq) for freq in fast.values()):
-        raise ValueError("no measured band with a finite positive frequency to guess from")
-    bands = sorted(fast)
-    periods = [1 / fast[band] for band in bands]
-    if len(bands) == 1:
-        base = periods[0] / (1 + UNIT_LOAD * bands[0])
-        slope = UNIT_LOAD * base
-    else:
-        slope, base = np.polyfit(bands, periods, 1)
-    if base <= 0 or base + slope * 15 <= 0:
-        raise ValueError("the measured bands give no positive period for every band")
-    return lambda band, vctl: 1 / (base + slope * band)
-
-
-def search_band(header, netlist, folder, vdd):
-    """The band search of the logic: MSB first, a bit stays set if the band still runs at least
-    the margin above N*fref at the window's fast end. Returns the band and its fast-end frequency.
-    Every trial after the first sizes its step and length from the bands measured before it."""
-    import vco
-    threshold = (1 + MARGIN) * N * FREF
-    code = 0
-    fast = {}
-
-    def trial_point(band, name):
-        guess = period_guess(fast) if fast else None
-        (_, _, freq), = vco.curves(header, netlist, folder / name, [band], [bench.FAST_END], vdd,
-                                   steps_per_cycle=CURVE_STEPS_PER_CYCLE, guess=guess)
-        print(f"search_band{band:02d}_mhz = {freq / 1e6:.1f}")
-        fast[band] = freq
-        return freq
-
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if trial_point(trial, f"search{bit}") >= threshold:
-            code = trial
-
-    # the search never tries band 0; the logic flags a calibration failure there
-    if code == 0 and trial_point(0, "search_band0") < threshold:
-        sys.exit(f"loop: band 0 runs {fast[0] / 1e6:.0f} MHz at the window's fast end, under the search threshold")
-    return code, fast[code]
-
-
-def grid_guess(fast_hz, target, grid, count):
-    """Indices of count neighbouring grid points centred where a straight curve from fast_hz at the
-    grid's fast end to SLOW_SHARE of it at the slow end crosses target."""
-    share = min(max((1 - target / fast_hz) / (1 - SLOW_SHARE), 0.0), 1.0)
-    first = min(max(round(share * (len(grid) - 1) - (count - 1) / 2), 0), len(grid) - count)
-    return list(range(first, first + count))
-
-
-def grid_extension(table, target, grid, measured, count=2):
-    """Grid indices to add when the measured points do not straddle target: count more past the end
-    that the target lies beyond; [] when they straddle it, None when the grid has no more there."""
-    freqs = [freq for _, _, freq in sorted(table, key=lambda row: row[1])]
-    if freqs[0] >= target >= freqs[-1]:
-        return []
-    if freqs[-1] > target:
-        more = [index for index in range(max(measured) + 1, len(grid))][:count]
-    else:
-        more = [index for index in range(min(measured) - 1, -1, -1)][:count]
-    return more or None
-
-
-def local_curve(header, netlist, folder, vdd, band, fast_hz):
-    """The band's curve at LOCAL_POINTS neighbouring points of the CURVE_POINTS grid around its lock
-    point, guessed from its fast-end frequency, and extended along the grid until the points straddle
-    N * fref, with the window's ends, the fast end's from the search. Each point runs at the step that
-    the transistor run uses."""
-    import vco
-    target = N * FREF
-    grid = bench.window(vdd, CURVE_POINTS)
-    chosen = grid_guess(fast_hz, target, grid, LOCAL_POINTS)
-    guess = vco.ends_guess([(band, grid[0], fast_hz), (band, grid[-1], SLOW_SHARE * fast_hz)])
-    measured, table = set(), []
-    for attempt in range(len(grid)):
-        todo = [index for index in chosen if index not in measured]
-        table += vco.curves(header, netlist, folder / f"curve{attempt}", [band], [grid[i] for i in todo], vdd,
-                            steps_per_cycle=CURVE_STEPS_PER_CYCLE, guess=guess)
-        measured |= set(todo)
-        more = grid_extension(table, target, grid, measured)
-        if more is None:
-            break
-        if more:
-            chosen = more
-            continue
-
-        # the model's parameter file holds curves that span the window. The search has measured the
-        # fast end already, at 40 steps of the guessed period or more, and so far from the lock point
-        # that the difference to the transistor run's step does not matter.
-        if 0 not in measured:
-            table.append((band, grid[0], fast_hz))
-        ends = [index for index in (len(grid) - 1,) if index not in measured]
-        if ends:
-            table += vco.curves(header, netlist, folder / "curve_ends", [band], [grid[i] for i in ends], vdd,
-                                steps_per_cycle=CURVE_STEPS_PER_CYCLE, guess=guess)
-        return sorted(table, key=lambda row: row[1])
-    sys.exit(f"loop: band {band} does not reach {target / 1e6:.0f} MHz inside the control window")
-
-
-def lock_point(curve, band, target):
-    """vctl where the band's curve crosses the target, and the gain there (Hz/V)."""
-    points = sorted((vctl, freq) for b, vctl, freq in curve if b == band)
-    for (v0, f0), (v1, f1) in zip(points, points[1:]):
-        if (f0 - target) * (f1 - target) <= 0 and f0 != f1:
-            vctl = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-            return vctl, (f1 - f0) / (v1 - v0)
-    sys.exit(f"loop: band {band} does not reach {target / 1e6:.0f} MHz inside the control window")
 
 
 def subcircuits(text):
@@ -994,17 +879,22 @@ def main():
     clock = Stopwatch()
 
     # band and preset from the ring's curves at this corner
-    import vco
     if args.preset:
         if not args.whole:
             sys.exit("loop: --preset needs --whole, since the settling run needs the measured curve")
         band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
     else:
-        band, fast_hz = search_band(header, netlist, folder, vdd)
-        clock.lap("search")
-        curve = local_curve(header, netlist, folder, vdd, band, fast_hz)
-        clock.lap("curve")
-        vctl, kvco = lock_point(curve, band, N * FREF)
+        try:
+            band, fast = ring.measured_search(header, netlist, folder, vdd, N * FREF, CURVE_STEPS_PER_CYCLE)
+            for trial, freq in fast.items():
+                print(f"search_band{trial:02d}_mhz = {freq / 1e6:.1f}")
+            clock.lap("search")
+            curve = ring.local_curve(header, netlist, folder, vdd, band, fast[band], N * FREF, CURVE_POINTS,
+                                     LOCAL_POINTS, CURVE_STEPS_PER_CYCLE)
+            clock.lap("curve")
+            vctl, kvco = ring.lock_point(curve, band, N * FREF)
+        except ring.RingError as error:
+            sys.exit(f"loop: {error}")
     print(f"band = {band}")
     print(f"vctl_preset_v = {vctl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")

@@ -253,51 +253,10 @@ def printed():
         assert fails(loop.printed_values, text, ("c_pump", "c_ring")), text
 
 
-def local_grid():
-    grid = [0.25 + 0.05 * i for i in range(11)]
-    # 1 GHz on a band of 1.6 GHz at the fast end: a straight curve to 0.45 of it crosses at 0.68 of the
-    # window, so the five points centre on the 7th grid point; near either end they stay inside
-    assert loop.grid_guess(1.6e9, 1e9, grid, 5) == [5, 6, 7, 8, 9]
-    assert loop.grid_guess(1.02e9, 1e9, grid, 5) == [0, 1, 2, 3, 4]
-    assert loop.grid_guess(0.9e9, 1e9, grid, 5) == [0, 1, 2, 3, 4]
-    assert loop.grid_guess(3e9, 1e9, grid, 5) == [6, 7, 8, 9, 10]
-    # two points take the grid step that holds the crossing (at 6.8, 4.0 and 4.1 grid steps)
-    assert loop.grid_guess(1.6e9, 1e9, grid, 2) == [6, 7]
-    assert loop.grid_guess(1.282e9, 1e9, grid, 2) == [3, 4]
-    assert loop.grid_guess(1.29e9, 1e9, grid, 2) == [4, 5]
-    # points that straddle the target need nothing more, in either order
-    table = [(4, grid[i], 1.2e9 - 0.1e9 * i) for i in (2, 3, 4)]
-    for order in (table, table[::-1]):
-        assert loop.grid_extension(order, 0.95e9, grid, {2, 3, 4}) == []
-    # all faster than the target: two more toward the slow end; all slower: two toward the fast end
-    assert loop.grid_extension(table, 0.7e9, grid, {2, 3, 4}) == [5, 6]
-    assert loop.grid_extension(table, 1.5e9, grid, {2, 3, 4}) == [1, 0]
-    # nothing left past the grid's end
-    slow = [(4, grid[i], 1.2e9 - 0.01e9 * i) for i in (8, 9, 10)]
-    assert loop.grid_extension(slow, 0.5e9, grid, {8, 9, 10}) is None
-
-
-def band_guess():
-    # periods of 0.5 ns plus 0.1 ns a band step
-    ring = {band: 1 / (0.5e-9 + 0.1e-9 * band) for band in range(16)}
-    for measured in ((8, 4), (4, 8), (8, 4, 2), (2, 12)):
-        guess = loop.period_guess({band: ring[band] for band in measured})
-        for band in (0, 3, 15):
-            assert abs(guess(band, 0.25) / ring[band] - 1) < 1e-9, (measured, band)
-    # one band alone takes UNIT_LOAD: 0.7 ns at band 8 is 0.7 / 2.6 ns at band 0
-    guess = loop.period_guess({8: 1 / 0.7e-9})
-    assert abs(guess(0, 0.25) * 0.7e-9 / (1 + 8 * loop.UNIT_LOAD) - 1) < 1e-9
-    assert abs(guess(4, 0.25) * 0.7e-9 * (1 + 4 * loop.UNIT_LOAD) / (1 + 8 * loop.UNIT_LOAD) - 1) < 1e-9
-    assert guess(2, 0.25) > guess(3, 0.25)
-    for fast in ({}, {8: math.nan}, {8: -1e9}, {8: 1e9, 4: 0.0}, {8: 2e9, 4: 1e9}):
-        assert fails(loop.period_guess, fast), fast
-
-
 def main():
-    tests = [local_grid, settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_cycle, count_bad_input,
+    tests = [settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_cycle, count_bad_input,
              correction_known, correction_sign, correction_bad_input, agreement, model_output, model_output_garbled,
-             raw_state, raw_garbled, reference_edges, reference_bad_input, lock_span, numbers, wire_loads, printed,
-             band_guess]
+             raw_state, raw_garbled, reference_edges, reference_bad_input, lock_span, numbers, wire_loads, printed]
     failed = 0
     for test in tests:
         try:
