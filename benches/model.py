@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 import delays  # noqa: E402
+import ring  # noqa: E402
 import run  # noqa: E402
 import vco  # noqa: E402
 
@@ -50,6 +51,22 @@ SHAPE_LIMIT = 5e-3
 # out the same.
 EXTRA_BANDS = 0
 WORKERS = 2
+N_VALUES = range(10, 21, 2)
+
+# A part calibrated at one end of the temperature range runs at the other. Its search is run on each
+# visited band's fast end measured at the other end, at the corner's process and supply, at the vco
+# bench's plan, which holds an end within 0.5%, well inside the one count (3%) either way that every
+# search is also run with. Each round measures the bands that the searches visit on the ends measured so
+# far and on the corner's own ends scaled to them.
+OTHER_TEMPS = (-40, 125)
+CROSS_MARGINS = (MARGIN - 1, MARGIN, MARGIN + 1)
+CROSS_ROUNDS = 6
+
+# the lag, tail and noise records are measured at the lock points that decide the rows, found by the model
+# on the records measured so far, until no such point lacks its own
+RECORD_PASSES = 3
+DECIDING = ("bw_max", "bw_min", "peaking", "jitter")
+NOISE_ROWS = ("jitter",)
 
 RING_TIMING = delays.SHORT_TIMING
 
@@ -73,10 +90,12 @@ PIN_SKEW_LIMIT = 5e-12
 # no figure of the model (the CI rehearsal's slow parameters)
 PFD_STEP = 5e-12
 
-# divider: ck at N_CASE * FREF, and a slower ck to tell which ck edge moves fb
-DIVIDER_PERIODS = (1 / (N_CASE * FREF), 1.25 / (N_CASE * FREF))
-# fb's second rise after the reset came at 38.4 ns at the most with ck at 1 GHz and at 47.7 ns at 800 MHz
-# (slow, the CI rehearsal's model bench; 38.0 and 47.3 ns at fast)
+# divider: every modulus with ck at its own 2 M fref, and at M = 10 a slower ck as well to tell which ck
+# edge moves fb. fb's second rise after the reset came at 38.4 ns at the most with ck at 1 GHz and at
+# 47.7 ns at 800 MHz (slow, the CI rehearsal's model bench; 38.0 and 47.3 ns at fast). fb's period is one
+# reference period at every modulus, so every other modulus stops at the first time too.
+MODULI = range(5, 11)
+DIVIDER_SLOWER = 1.25
 DIVIDER_STOPS = (41e-9, 50e-9)
 DIVIDER_LOOKBACK = 4e-9
 DIVIDER_MATCH = 30e-12
@@ -224,8 +243,8 @@ def pfd_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def divider_deck(header, netlist, vdd, period, stop):
-    mod = N_CASE // 2 - 5
+def divider_deck(header, netlist, vdd, period, stop, modulus):
+    mod = modulus - 5
     lines = head("model bench: divider delay from ck to fb", header, netlist, vdd)
     lines += ["* the ring's output driver stands in as a kit buffer fed through a source impedance",
               f"vck ck_src 0 pulse(0 {vdd:g} 0 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})",
@@ -365,28 +384,14 @@ def trigger_delay(runs):
     return edge, delay, trigger - start[-1]
 
 
-def search_band(table, n=N_CASE, margin=MARGIN):
-    """The slowest band whose fast-end frequency reaches (32 + margin)/32 of N * fref, as the
-    logic's search leaves it."""
-    fast = {}
-    for band, vctl, freq in table:
-        if band not in fast or vctl < fast[band][0]:
-            fast[band] = (vctl, freq)
-    threshold = (32 + margin) / 32 * n * FREF
-    passing = [band for band, (_, freq) in fast.items() if freq >= threshold]
-    if not passing:
-        raise BenchError(f"no band reaches {threshold / 1e6:.0f} MHz at the window's fast end")
-    return max(passing)
-
-
 def choosable_bands(table, margin=MARGIN):
     """Every band that the search can leave at some N, with its neighbours, since one count either way
     can tip the choice. An N that no band reaches is left to the model, which reports it."""
     bands = set()
-    for n in range(10, 21, 2):
+    for n in N_VALUES:
         try:
-            band = search_band(table, n, margin)
-        except BenchError:
+            band = ring.table_search(table, n * FREF, margin)
+        except ring.RingError:
             continue
         bands |= {max(0, band - 1), band, min(vco.BANDS[-1], band + 1)}
     if not bands:
@@ -421,9 +426,10 @@ def predicted_ends(table, low, high):
     return sorted(ends), sorted(predicted)
 
 
-def measure_ends(header, netlist, folder, vdd, environment, details):
+def measure_ends(header, netlist, folder, vdd, environment, details, cross=None):
     """The ends that the search and the lock points need, measured, and the others predicted:
-    (every end, the predicted ones)."""
+    (every end, the predicted ones). cross, when given, is called with the ends once the fast ends are
+    known and returns more bands to measure at both ends."""
     low, high = vco.window(vdd)
     first, last = vco.BANDS[0], vco.BANDS[-1]
     measured = []
@@ -455,10 +461,79 @@ def measure_ends(header, netlist, folder, vdd, environment, details):
             break
         run(f"fast{attempt}", missing, [low], guess)
         wanted = choosable_bands(predicted_ends(measured, low, high)[0])
-    slow = [band for band in wanted if band not in measured_at(high)]
+    extra = sorted(set(cross(predicted_ends(measured, low, high)[0])) - set(wanted)) if cross else []
+    missing = [band for band in extra if band not in measured_at(low)]
+    if missing:
+        run("cross_fast", missing, [low], guess)
+    slow = [band for band in sorted({*wanted, *extra}) if band not in measured_at(high)]
     if slow:
         run("slow", slow, [high], guess)
     return predicted_ends(measured, low, high)
+
+
+def header_at(header, temp, folder):
+    """A copy of the corner's header in folder at another temperature, its relative paths made absolute."""
+    header = pathlib.Path(header)
+    text = header.read_text()
+    setting = re.compile(r"^[ \t]*\.temp[ \t]+\S+[ \t]*$", re.MULTILINE | re.IGNORECASE)
+    if len(setting.findall(text)) != 1 or re.search(r"\btemp\s*=", text, re.IGNORECASE):
+        raise BenchError(f"{header} does not set its temperature in exactly one .temp line")
+    text = setting.sub(f".temp {temp:g}", text)
+
+    def absolute(match):
+        path = pathlib.Path(match.group(2))
+        return match.group(1) + str(path if path.is_absolute() else (header.parent / path).resolve())
+    text = re.sub(r"^([ \t]*\.(?:lib|include|inc)[ \t]+)([^\s\"]+)", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"header_{temp:g}.spice"
+    copy.write_text(text)
+    return copy
+
+
+def scaled_fast(known, own_fast, band):
+    """A band's fast end as measured (known), else its own at the corner scaled as the nearest measured band."""
+    if band in known:
+        return known[band]
+    if not known:
+        return own_fast[band]
+    nearest = min(known, key=lambda other: (abs(other - band), other))
+    return own_fast[band] * known[nearest] / own_fast[nearest]
+
+
+def cross_plan(known, own_fast):
+    """The searches of a part calibrated at another temperature, for every N and one count either way, on
+    the fast ends measured there (known) and, for the bands not yet measured, the corner's own fast ends
+    scaled by the nearest measured band's ratio: (bands the searches visit that are not measured yet,
+    bands that the searches leave)."""
+    need, left = set(), set()
+    for n in N_VALUES:
+        for margin in CROSS_MARGINS:
+            band, confirmed, visited = ring.search(lambda trial: scaled_fast(known, own_fast, trial), n * FREF, margin)
+            need |= {trial for trial in visited if trial not in known}
+            if confirmed:
+                left.add(band)
+    return sorted(need), left
+
+
+def cross_fast_ends(header, netlist, folder, vdd, temp, own_fast, environment, details):
+    """The fast ends of every band that the search visits on the ring at temperature temp, with the
+    corner's process and supply: {band: Hz}, and the bands that those searches leave."""
+    low, _ = vco.window(vdd)
+    shifted = header_at(header, temp, folder)
+    known = {}
+    for attempt in range(CROSS_ROUNDS):
+        need, left = cross_plan(known, own_fast)
+        if not need:
+            return known, left
+        guesses = {band: scaled_fast(known, own_fast, band) for band in need}
+        found = {}
+        for band, _, freq in vco.curves(shifted, netlist, folder / f"round{attempt}", need, [low], vdd, environment,
+                                        found, steps_per_cycle=vco.BENCH_STEPS_PER_CYCLE,
+                                        guess=lambda band, vctl: guesses[band], plan=vco.BENCH_PLAN):
+            known[band] = freq
+        vco.write_settling(folder / f"round{attempt}" / "settling.csv", found)
+        details.update({(f"cross{temp:g}", band): item for band, item in found.items()})
+    raise BenchError(f"the searches at {temp:g} C still ask for new bands after {CROSS_ROUNDS} rounds")
 
 
 def reference_bands(chosen):
@@ -510,14 +585,6 @@ def shape_error(table, references):
     predicted = transferred(table, middle, [references[0], references[-1]])
     measured = dict(band_curve(table, middle))
     return max(abs(freq / measured[vctl] - 1) for _, vctl, freq in predicted)
-
-
-def lock_point(table, band, target):
-    points = sorted((vctl, freq) for b, vctl, freq in table if b == band)
-    for (v0, f0), (v1, f1) in zip(points, points[1:]):
-        if (f0 - target) * (f1 - target) <= 0 and f0 != f1:
-            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the control window")
 
 
 def value(text, name):
@@ -652,25 +719,69 @@ def measure_pfd(folder, header, netlist, vdd, environment):
     return up_width, dn_width, skew
 
 
-def measure_divider(folder, header, netlist, vdd, environment):
-    runs = []
-    for index, (period, stop) in enumerate(zip(DIVIDER_PERIODS, DIVIDER_STOPS)):
-        place = folder / f"ck{index}"
-        simulate(place, "divider", divider_deck(header, netlist, vdd, period, stop), environment)
-        time, ck, fb = read_table(place / "divider.dat", ("time", "v(ck)", "v(fb)"))
-        fb_rises = crossings(time, fb, vdd / 2)
-        if len(fb_rises) < 2:
-            raise BenchError(f"fb rose {len(fb_rises)} times with ck at {1e-6 / period:.0f} MHz")
-        rises, falls = crossings(time, ck, vdd / 2), crossings(time, ck, vdd / 2, False)
-        cycles = np.sum((rises > fb_rises[-2]) & (rises <= fb_rises[-1]))
-        if cycles != N_CASE:
-            raise BenchError(f"fb counts {cycles} ck cycles, not {N_CASE}")
-        runs.append((rises, falls, fb_rises[-1]))
-    return trigger_delay(runs)
+def divider_run(folder, header, netlist, vdd, period, stop, modulus, environment):
+    """ck rises, ck falls and fb's last rise of one divider run at one ck period."""
+    simulate(folder, "divider", divider_deck(header, netlist, vdd, period, stop, modulus), environment)
+    time, ck, fb = read_table(folder / "divider.dat", ("time", "v(ck)", "v(fb)"))
+    fb_rises = crossings(time, fb, vdd / 2)
+    if len(fb_rises) < 2:
+        raise BenchError(f"fb rose {len(fb_rises)} times with ck at {1e-6 / period:.0f} MHz at M = {modulus}")
+    rises, falls = crossings(time, ck, vdd / 2), crossings(time, ck, vdd / 2, False)
+    cycles = np.sum((rises > fb_rises[-2]) & (rises <= fb_rises[-1]))
+    if cycles != 2 * modulus:
+        raise BenchError(f"fb counts {cycles} ck cycles at M = {modulus}, not {2 * modulus}")
+    return rises, falls, fb_rises[-1]
 
 
-def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values, precharge, noise_lines,
-                    shapes=None, delay_lines=(), predicted=()):
+def divider_runs(pool, folder, header, netlist, vdd, environment):
+    """The runs of the divider bench as jobs of pool: M = 10 at two ck periods, the other moduli at one."""
+    jobs = {}
+    for modulus in MODULI:
+        period = 1 / (2 * modulus * FREF)
+        slowed = [(period, DIVIDER_STOPS[0])]
+        if modulus == MODULI[-1]:
+            slowed.append((DIVIDER_SLOWER * period, DIVIDER_STOPS[1]))
+        jobs[modulus] = [pool.submit(divider_run, folder / f"m{modulus}_ck{index}", header, netlist, vdd, period, stop,
+                                     modulus, environment) for index, (period, stop) in enumerate(slowed)]
+    return jobs
+
+
+def same_edge_delay(run, edge, reference, period):
+    """Delay of fb from the edge of the given kind whose delay is nearest reference, with the ck high time
+    before a falling one, as trigger_delay returns it. The nearest must lie within a quarter period, so
+    that no neighbouring edge can be taken for it."""
+    rises, falls, fb = run
+    times = rises if edge == "rise" else falls
+    before = times[(times < fb) & (times > fb - DIVIDER_LOOKBACK)]
+    if not len(before):
+        raise BenchError("no ck edge precedes fb")
+    delay = float(min(fb - before, key=lambda value: abs(value - reference)))
+    if abs(delay - reference) > period / 4:
+        raise BenchError(f"no ck {edge} within a quarter period of the delay at M = 10 ({reference * 1e12:.0f} ps)")
+    if edge == "rise":
+        return edge, delay, 0.0
+    start = rises[rises < fb - delay]
+    if not len(start):
+        raise BenchError("no ck rise before the falling edge that moves fb")
+    return edge, delay, fb - delay - start[-1]
+
+
+def divider_delays(runs):
+    """ck edge to fb edge at every modulus from the runs of divider_runs: {M: (edge, delay, high time)}.
+    M = 10's two periods tell which edge moves fb, and the other moduli take that edge."""
+    last = MODULI[-1]
+    found = {last: trigger_delay(runs[last])}
+    edge, delay, _ = found[last]
+    for modulus in MODULI[:-1]:
+        found[modulus] = same_edge_delay(runs[modulus][0], edge, delay, 1 / (2 * modulus * FREF))
+    return found
+
+
+def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values, precharge, sites=(),
+                    shapes=None, predicted=(), cross=None):
+    """The model's parameter file. divider holds (edge, delay, ck high time) by modulus, sites the records
+    measured at lock points, each as (band, vctl, what decides there, lines), and cross the fast ends of
+    the searched bands measured at other temperatures, {temp: {band: Hz}}."""
     low, high = vco.window(vdd)
     level, source, sink, leak = pump
     fast, mid, taus = precharge
@@ -696,15 +807,21 @@ def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values
             lines.append(f"# band {references[1]}'s inner points predicted from bands {references[0]} and "
                          f"{references[-1]} alone miss by at most {100 * miss:.3f}%")
     lines += [f"curve {band} {vctl:.4f} {freq:.6e}" for band, vctl, freq in sorted(curves)]
+    if cross:
+        lines += ["", "# fast ends of the bands that a search visits, measured at the other temperature end at this",
+                  "# corner's process and supply (the vco bench's plan)"]
+        lines += [f"cross {other:g} {band} {freq:.6e}" for other, ends in sorted(cross.items())
+                  for band, freq in sorted(ends.items())]
     lines += ["", "# pump driven from kit buffers, biased by the bias block"]
     lines += [f"pump {v:.4f} {a:.6e} {b:.6e}" for v, a, b in zip(level, source, sink)]
     lines += ["", "# frozen, with the pre-charge idle and the ring's control gate on vctl"]
     lines += [f"leak {v:.4f} {i:.6e}" for v, i in zip(level, leak)]
     lines += ["", f"# mean of the up ({pfd[0] * 1e12:.1f} ps) and dn ({pfd[1] * 1e12:.1f} ps) widths",
-              f"pfd_reset {(pfd[0] + pfd[1]) / 2:.6e}",
-              f"# from the ck rise of the cycle whose {dict(rise='rising', fall='falling')[divider[0]]} edge moves fb",
-              f"divider_delay {divider[1] + divider[2]:.6e}",
-              f"r1 {filter_values['r1']:.6e}",
+              f"pfd_reset {(pfd[0] + pfd[1]) / 2:.6e}"]
+    edge = divider[max(divider)][0]
+    lines.append(f"# from the ck rise of the cycle whose {dict(rise='rising', fall='falling')[edge]} edge moves fb, by modulus")
+    lines += [f"divider_delay {modulus} {item[1] + item[2]:.6e}" for modulus, item in sorted(divider.items())]
+    lines += [f"r1 {filter_values['r1']:.6e}",
               f"c1 {filter_values['c1']:.6e}",
               f"# c2 is the filter's own C2 ({filter_values.get('c2_filter', filter_values['c2']) * 1e12:.3f} pF) and every other load on vctl",
               f"c2 {filter_values['c2']:.6e}",
@@ -712,11 +829,73 @@ def parameter_lines(corner, vdd, temp, curves, pump, pfd, divider, filter_values
               f"precharge_mid {mid:.6f}",
               f"# slower of vint's approach under pre ({taus['pre'] * 1e9:.2f} ns) and mid ({taus['mid'] * 1e9:.2f} ns)",
               f"precharge_tau {max(taus.values()):.6e}"]
-    if delay_lines:
-        lines += ["", *delay_lines]
-    if noise_lines:
-        lines += ["", *noise_lines]
+    for band, vctl, note, records in sites:
+        lines += ["", f"# measured at the lock point of {note}", f"point {band} {vctl:.6f}", *records]
     return "\n".join(lines) + "\n"
+
+
+def model_points(params):
+    """Every lock point that the model judges on params, as the model's points command lists them."""
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL.relative_to(ROOT)} is not built (make model)")
+    result = subprocess.run([str(MODEL), "points", str(params)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the model failed: {result.stderr.strip() or 'exit code ' + str(result.returncode)}")
+    return parse_points(result.stdout)
+
+
+def parse_points(text):
+    points = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 9 or words[0] != "point":
+            raise BenchError(f"unread line from the model: {line}")
+        try:
+            values = [float(word) for word in words[4:]]
+            item = {"origin": words[1], "n": int(words[2]), "band": int(words[3]), "vctl": values[0],
+                    "kvco": values[1], "bandwidth": values[2], "peaking": values[3], "jitter": values[4]}
+        except ValueError as error:
+            raise BenchError(f"unread line from the model: {line}") from error
+        if not all(math.isfinite(item[name]) for name in ("vctl", "kvco", "bandwidth", "peaking")):
+            raise BenchError(f"the model gave a figure that is not finite: {line}")
+        points.append(item)
+    if not points:
+        raise BenchError("the model listed no lock point")
+    return points
+
+
+def deciding_points(points):
+    """The lock point of each row in DECIDING, the first on a tie as the model takes it. Jitter goes
+    with the lowest bandwidth while no point has a jitter figure."""
+    rows = {"bw_max": max(points, key=lambda item: item["bandwidth"]),
+            "bw_min": min(points, key=lambda item: item["bandwidth"]),
+            "peaking": max(points, key=lambda item: item["peaking"])}
+    if all(math.isnan(item["jitter"]) for item in points):
+        rows["jitter"] = rows["bw_min"]
+    elif any(math.isnan(item["jitter"]) for item in points):
+        raise BenchError("the model gave jitter at some lock points and not at others")
+    else:
+        rows["jitter"] = max(points, key=lambda item: item["jitter"])
+    return rows
+
+
+def missing_records(rows, sites, kinds):
+    """(band, vctl, kind) of every record that a row's lock point lacks: kinds maps a row to the records
+    that decide it, sites maps (band, vctl) to the kinds measured there."""
+    missing = []
+    for row, point in rows.items():
+        key = (point["band"], round(point["vctl"], 6))
+        for kind in kinds[row]:
+            if kind not in sites.get(key, {}) and (*key, kind) not in missing:
+                missing.append((*key, kind))
+    return missing
+
+
+def site_note(rows, band, vctl):
+    names = [row for row, point in rows.items() if (point["band"], round(point["vctl"], 6)) == (band, vctl)]
+    return (" and ".join(names) or "an earlier pass") + f", band {band}"
 
 
 def run_model(params):
@@ -745,7 +924,7 @@ def main():
 
     try:
         temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else temperature(header)
-        low, high = vco.window(vdd)
+        others = [other for other in OTHER_TEMPS if abs(other - temp) > 1]
 
         # block benches, two at a time
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -753,14 +932,27 @@ def main():
                 "filter": pool.submit(measure_filter, folder / "filter", header, netlist, vdd, environment),
                 "precharge": pool.submit(measure_precharge, folder / "precharge", header, netlist, vdd, environment),
                 "pfd": pool.submit(measure_pfd, folder / "pfd", header, netlist, vdd, environment),
-                "divider": pool.submit(measure_divider, folder / "divider", header, netlist, vdd, environment),
             }
+            divider_jobs = divider_runs(pool, folder / "divider", header, netlist, vdd, environment)
             blocks = {name: job.result() for name, job in jobs.items()}
+            blocks["divider"] = divider_delays({modulus: [job.result() for job in runs]
+                                                for modulus, runs in divider_jobs.items()})
 
-        # the ends, then the inner points of the bands that the search can leave
-        details, inner_details = {}, {}
-        curves, predicted = measure_ends(header, netlist, folder / "curves", vdd, environment, details)
-        chosen = choosable_bands(curves)
+        # the ends, the searches of a part calibrated at the other temperature end, then the inner points
+        # of the bands that any search can leave
+        details, inner_details, cross_details = {}, {}, {}
+        cross, cross_left = {}, set()
+
+        def cross_searches(ends):
+            own_fast = ring.fast_ends(ends)
+            for other in others:
+                cross[other], left = cross_fast_ends(header, netlist, folder / f"cross_{other:g}", vdd, other, own_fast,
+                                                     environment, cross_details)
+                cross_left.update(left)
+            return cross_left
+
+        curves, predicted = measure_ends(header, netlist, folder / "curves", vdd, environment, details, cross_searches)
+        chosen = sorted(set(choosable_bands(curves)) | cross_left)
         references = reference_bands(chosen)
         curves += vco.curves(header, netlist, folder / "curves_inner", references,
                              vco.window_points(vdd, CURVE_POINTS)[1:-1], vdd, environment, inner_details,
@@ -775,11 +967,9 @@ def main():
         for band in chosen:
             if band not in references:
                 curves += transferred(measured, band, references)
-        band = search_band(curves)
-        vctl = lock_point(curves, band, N_CASE * FREF)
+        band = ring.table_search(curves, N_CASE * FREF)
+        vctl, _ = ring.lock_point(curves, band, N_CASE * FREF)
         pump = measure_pump(folder / "pump", header, netlist, vdd, band, environment)
-        lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl,
-                                   sum(blocks["pfd"][:2]) / 2, environment, RING_TIMING)
 
         # the pump, the ring's control device, the pre-charge and the route load vctl beside C2
         import loop
@@ -787,22 +977,50 @@ def main():
         blocks["filter"]["c2_filter"] = blocks["filter"]["c2"]
         blocks["filter"]["c2"] += sum(loads.values())
 
-        noise_lines = []
+        # lag, tail and noise where the rows are decided
+        noisy = not args.no_noise and (ROOT / "benches" / "noise.py").exists()
         if args.no_noise:
             print("# noise records left out by --no-noise, so the model's jitter cannot run on this file")
-        elif (ROOT / "benches" / "noise.py").exists():
-            import noise
-            noise_lines = noise.records(header, netlist, folder / "noise", vdd, band, vctl)
-        else:
+        elif not noisy:
             print("# benches/noise.py is missing, so the parameters carry no noise records")
-
+        kinds = {row: ("delays", "noise") if noisy and row in NOISE_ROWS else ("delays",) for row in DECIDING}
+        reset = sum(blocks["pfd"][:2]) / 2
         params = folder / "model_params.txt"
-        params.write_text(parameter_lines(corner, vdd, temp, curves, pump, blocks["pfd"], blocks["divider"],
-                                          blocks["filter"], blocks["precharge"], noise_lines, (references, miss),
-                                          delays.records(lag, tail), predicted))
+        sites = {}
+        figures_site = None
+
+        def write():
+            listed = [(site_band, site_vctl, site_note(rows, site_band, site_vctl),
+                       [*(delays.records(*records["delays"]) if "delays" in records else []),
+                        *records.get("noise", [])])
+                      for (site_band, site_vctl), records in sorted(sites.items())] if sites else []
+            params.write_text(parameter_lines(corner, vdd, temp, curves, pump, blocks["pfd"], blocks["divider"],
+                                              blocks["filter"], blocks["precharge"], listed, (references, miss),
+                                              predicted, cross))
+
+        rows = {}
+        for attempt in range(RECORD_PASSES + 1):
+            write()
+            rows = deciding_points(model_points(params))
+            missing = missing_records(rows, sites, kinds)
+            if not missing:
+                break
+            if attempt == RECORD_PASSES:
+                raise BenchError(f"the rows' lock points still lack their own records after {RECORD_PASSES} passes")
+            for site_band, site_vctl, kind in missing:
+                place = folder / "records" / f"band{site_band:02d}_{round(site_vctl * 1e4):05d}"
+                if kind == "delays":
+                    found = delays.measure(place / "delays", header, netlist, vdd, site_band, site_vctl, reset,
+                                           environment, RING_TIMING)
+                else:
+                    import noise
+                    found = noise.records(header, netlist, place / "noise", vdd, site_band, site_vctl)
+                sites.setdefault((site_band, site_vctl), {})[kind] = found
+        write()
+        figures_site = sites[(rows["bw_max"]["band"], round(rows["bw_max"]["vctl"], 6))]
         area = active_area(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))
                            if path.name != "enaclk.spice")
-    except vco.BenchError as error:
+    except (vco.BenchError, ring.RingError) as error:
         sys.exit(f"model: {error}")
     except (BenchError, delays.DelayError) as error:
         sys.exit(f"model: {error}")
@@ -817,6 +1035,11 @@ def main():
     print(f"band_case = {band}")
     print(f"vctl_case_v = {vctl:.4f}")
     print(f"settle_pct = {100 * max(item['settle'] for item in details.values()):.4g}")
+    if cross_details:
+        print(f"cross_settle_pct = {100 * max(item['settle'] for item in cross_details.values()):.4g}")
+        print(f"cross_ends = {len(cross_details)}")
+        print(f"# bands that a search at {' and '.join(f'{other:g}' for other in others)} C leaves: "
+              f"{' '.join(map(str, sorted(cross_left)))}")
     print(f"inner_bands = {' '.join(map(str, references))}")
     print(f"predicted_ends = {len(predicted)}")
     if miss is not None:
@@ -825,7 +1048,8 @@ def main():
     print(f"pump_sink_ua = {sink[centre] * 1e6:.4g}")
     print(f"leak_max_na = {np.max(np.abs(leak)) * 1e9:.4g}")
     print(f"pfd_reset_ps = {(blocks['pfd'][0] + blocks['pfd'][1]) / 2 * 1e12:.4g}")
-    print(f"divider_delay_ps = {(blocks['divider'][1] + blocks['divider'][2]) * 1e12:.4g}")
+    for modulus, (_, delay, high) in sorted(blocks["divider"].items()):
+        print(f"divider_delay_m{modulus}_ps = {(delay + high) * 1e12:.4g}")
     print(f"r1_kohm = {blocks['filter']['r1'] / 1e3:.4g}")
     print(f"c1_pf = {blocks['filter']['c1'] * 1e12:.4g}")
     print(f"c2_pf = {blocks['filter']['c2_filter'] * 1e12:.4g}")
@@ -833,7 +1057,12 @@ def main():
     print(f"precharge_fast_v = {fast:.4g}")
     print(f"precharge_mid_v = {mid:.4g}")
     print(f"precharge_tau_ns = {max(taus.values()) * 1e9:.4g}")
-    delays.print_figures(lag, tail)
+    print(f"record_points = {len(sites)}")
+    for (site_band, site_vctl), records in sorted(sites.items()):
+        print(f"# records of {', '.join(sorted(records))} at band {site_band}, vctl {site_vctl:.4f} V, the lock point of "
+              f"{site_note(rows, site_band, site_vctl)}")
+    print("# the lag and tail figures below are those at the lock point of bw_max")
+    delays.print_figures(*figures_site["delays"])
     print(f"area_um2 = {area:.0f}")
     print("# area_um2 is an estimate from the device sizes of the schematic")
     if args.no_noise:

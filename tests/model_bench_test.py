@@ -2,12 +2,14 @@
 """Tests of the model bench's measurements and its area estimate."""
 import pathlib
 import sys
+import tempfile
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+import ring  # noqa: E402
 import vco  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -16,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 def fails(function, *args):
     try:
         function(*args)
-    except model.BenchError:
+    except (model.BenchError, ring.RingError):
         return True
     return False
 
@@ -72,15 +74,6 @@ def divider_edge():
         assert edge == trigger and abs(delay - 1.3e-9) < 1e-15 and abs(before - high_time) < 1e-15, (edge, delay, before)
     # one period alone cannot tell the edges apart
     assert fails(model.trigger_delay, [edges(1e-9, "rise", 1.3e-9)] * 2)
-
-
-def band_choice():
-    table = [(band, 0.25, 1.4e9 / (1 + 0.1 * band)) for band in range(8)] + [(3, 0.5, 0.9e9)]
-    threshold = 37 / 32 * 20 * 50e6
-    want = max(band for band in range(8) if 1.4e9 / (1 + 0.1 * band) >= threshold)
-    assert model.search_band(table) == want
-    assert model.search_band(list(reversed(table))) == want
-    assert fails(model.search_band, [(0, 0.25, 1.0e9), (1, 0.25, 0.9e9)])
 
 
 def choosable():
@@ -174,7 +167,7 @@ def ends_choice():
     finally:
         vco.curves, vco.write_settling = saved
     chosen = model.choosable_bands(truth)
-    assert model.choosable_bands(ends) == chosen and model.search_band(ends) == model.search_band(truth)
+    assert model.choosable_bands(ends) == chosen and ring.table_search(ends, 1e9) == ring.table_search(truth, 1e9)
     measured = {(band, vctl) for bands, levels, _ in calls for band in bands for vctl in levels}
     assert len(measured) == sum(len(bands) * len(levels) for bands, levels, _ in calls), "an end measured twice"
     assert all((band, vctl) in measured for band in chosen for vctl in (0.25, 0.81)), sorted(measured)
@@ -186,11 +179,31 @@ def ends_choice():
     assert len(details) == len(calls[0][0]) + sum(len(bands) for bands, _, _ in calls[1:])
 
 
-def crossing():
-    table = [(2, 0.25, 1.2e9), (2, 0.5, 1.0e9 - 1e8), (2, 0.75, 0.6e9), (3, 0.25, 0.9e9)]
-    assert abs(model.lock_point(table, 2, 1.0e9) - (0.25 + 0.25 * 0.2 / 0.3)) < 1e-12
-    assert abs(model.lock_point(list(reversed(table)), 2, 1.0e9) - (0.25 + 0.25 * 0.2 / 0.3)) < 1e-12
-    assert fails(model.lock_point, table, 3, 1.0e9)
+def ends_with_cross():
+    # bands that only a search at the other temperature leaves are measured at both ends as well
+    def freq(band, vctl):
+        return 2e9 / (1 + 0.1 * band) * (1 - 0.6 * (vctl - 0.25) / 0.56)
+    calls = []
+
+    def curves(header, netlist, folder, bands, levels, vdd, environment, details, guess=None):
+        calls.append((pathlib.Path(folder).name, list(bands), list(levels)))
+        for band in bands:
+            details[band] = {"settle": 1e-4, "fast_hz": freq(band, 0.25), "scale": 1, "cpu_s": 1.0}
+        return [(band, vctl, freq(band, vctl)) for band in bands for vctl in levels]
+    seen = []
+    saved = vco.curves, vco.write_settling
+    vco.curves, vco.write_settling = curves, lambda path, details: None
+    try:
+        ends, predicted = model.measure_ends("h", "c", pathlib.Path("unused"), 1.26, None, {},
+                                             lambda table: seen.append(len(table)) or {1, 2})
+    finally:
+        vco.curves, vco.write_settling = saved
+    assert seen == [32], seen
+    labels = [label for label, _, _ in calls]
+    assert "cross_fast" in labels and labels.index("cross_fast") < labels.index("slow"), labels
+    slow = next(bands for label, bands, _ in calls if label == "slow")
+    assert {1, 2} <= set(slow), slow
+    assert not {(band, vctl) for band in (1, 2) for vctl in (0.25, 0.81)} & {(b, v) for b, v, _ in predicted}
 
 
 def readers():
@@ -210,25 +223,146 @@ def parameter_file():
     curves = [(band, vctl, 2e9 / (1 + 0.1 * band) * (1 - vctl)) for band in range(16) for vctl in (0.25, 0.5, 0.75)]
     level = np.array([0.25, 0.5, 0.75])
     pump = (level, np.full(3, 3.6e-6), np.full(3, 3.5e-6), np.array([1e-11, 0.0, -1e-11]))
+    divider = {modulus: ("fall", 5e-10 + 1e-11 * modulus, 5e-10) for modulus in range(5, 11)}
+    sites = [(2, 0.41, "bw_max, band 2", ["ring_lag 3e-09"]), (3, 0.37, "jitter, band 3", ["noise r1 series 1000 1e-16"])]
     for taus in ({"pre": 1e-8, "mid": 2e-8}, {"pre": 2e-8, "mid": 1e-8}):
-        text = model.parameter_lines("typ", 1.2, 25, curves, pump, (3.2e-10, 3.4e-10), ("fall", 5e-10, 5e-10),
-                                     {"r1": 3e4, "c1": 4e-11, "c2": 4e-13}, (0.25, 0.5, taus), ["noise r1 series 1000 1e-16"])
+        text = model.parameter_lines("typ", 1.2, 25, curves, pump, (3.2e-10, 3.4e-10), divider,
+                                     {"r1": 3e4, "c1": 4e-11, "c2": 4e-13}, (0.25, 0.5, taus), sites,
+                                     cross={-40: {8: 1.1e9, 4: 1.4e9}})
         records = {}
         for line in text.splitlines():
             words = line.split("#")[0].split()
             if words:
                 records.setdefault(words[0], []).append(words[1:])
         assert records["precharge_tau"] == [["2.000000e-08"]], records["precharge_tau"]
-        assert records["pfd_reset"] == [["3.300000e-10"]] and records["divider_delay"] == [["1.000000e-09"]]
+        assert records["pfd_reset"] == [["3.300000e-10"]]
+        assert records["divider_delay"][0] == ["5", "1.050000e-09"] and records["divider_delay"][-1] == ["10", "1.100000e-09"]
+        assert len(records["divider_delay"]) == 6
         assert len(records["curve"]) == 48 and len(records["pump"]) == 3 and len(records["leak"]) == 3
         assert records["window"] == [["0.25", "0.75"]] and records["noise"] == [["r1", "series", "1000", "1e-16"]]
+        assert records["point"] == [["2", "0.410000"], ["3", "0.370000"]]
+        assert records["cross"] == [["-40", "4", "1.400000e+09"], ["-40", "8", "1.100000e+09"]]
+        # each site's records follow its own point line
+        body = text.split("point 3 ")[1]
+        assert "noise r1" in body and "ring_lag" not in body
         for name in ("corner", "vdd", "temp", "fref", "r1", "c1", "c2", "precharge_fast", "precharge_mid"):
             assert len(records[name]) == 1, name
 
 
+def divider_edge_n(period, trigger, delay, count):
+    rises = np.arange(0, count * period, period)
+    falls = rises + 0.5 * period
+    moving = (falls if trigger == "fall" else rises)[count - 5]
+    return rises, falls, moving + delay
+
+
+def divider_moduli():
+    # fb follows a falling ck edge by 1.2 ns at M = 10 and by 0.1 ns more a modulus below it
+    for trigger in ("fall", "rise"):
+        runs = {10: [divider_edge_n(period, trigger, 1.2e-9, 40) for period in (1e-9, 1.25e-9)]}
+        for modulus in range(5, 10):
+            runs[modulus] = [divider_edge_n(1 / (2 * modulus * 50e6), trigger, 1.2e-9 + 0.1e-9 * (10 - modulus), 40)]
+        for order in (runs, dict(reversed(list(runs.items())))):
+            found = model.divider_delays(order)
+            assert sorted(found) == list(range(5, 11))
+            for modulus, (edge, delay, high) in found.items():
+                period = 1 / (2 * modulus * 50e6)
+                assert edge == trigger and abs(delay - (1.2e-9 + 0.1e-9 * (10 - modulus))) < 1e-15, (modulus, delay)
+                assert abs(high - (0.5 * period if trigger == "fall" else 0)) < 1e-15, (modulus, high)
+    # a modulus whose delay moved by over a quarter period of its ck cannot be told from its neighbour
+    runs[7] = [divider_edge_n(1 / (14 * 50e6), "rise", 1.2e-9 + 0.6e-9, 40)]
+    assert fails(model.divider_delays, runs)
+
+
+def header_copy():
+    folder = pathlib.Path(tempfile.mkdtemp())
+    original = folder / "corner" / "header.spice"
+    original.parent.mkdir()
+    original.write_text("* slow\n.lib models/cornerMOSlv.lib mos_ss\n.lib /abs/cornerRES.lib res_wcs\n.temp 125\n"
+                        ".param vdd=1.14\n")
+    copy = model.header_at(original, -40, folder / "cold")
+    text = copy.read_text()
+    assert ".temp -40\n" in text and ".temp 125" not in text, text
+    assert f".lib {(original.parent / 'models' / 'cornerMOSlv.lib').resolve()} mos_ss" in text, text
+    assert ".lib /abs/cornerRES.lib res_wcs" in text and ".param vdd=1.14" in text
+    for broken in ("* none\n", ".temp 125\n.temp 27\n", ".temp 125\n.option temp=27\n"):
+        original.write_text(broken)
+        assert fails(model.header_at, original, -40, folder / "cold"), broken
+
+
+def linear_fast(band):
+    return 1600e6 - 60e6 * band
+
+
+def cross_search():
+    own = {band: linear_fast(band) for band in range(16)}
+    # every band measured 8% slower at the other end: bands 6 and 5 at N 20, and nothing more to measure
+    slower = {band: 0.92 * freq for band, freq in own.items()}
+    need, left = model.cross_plan(slower, own)
+    assert need == [], need
+    assert {6, 5} <= left
+    want = set()
+    for n in range(10, 21, 2):
+        for margin in (4, 5, 6):
+            want.add(max(band for band in range(16) if 32 * slower[band] / (n * 50e6) >= 32 + margin))
+    assert left == want, (left, want)
+    # nothing measured yet: the searches on the own ends visit band 8 first
+    need, _ = model.cross_plan({}, own)
+    assert 8 in need and all(band in own for band in need)
+    # the bench's rounds on a ring 8% slower measure every band the searches visit, and each once
+    calls = []
+
+    def curves(header, netlist, folder, bands, levels, vdd, environment, details, steps_per_cycle=None, guess=None,
+               plan=None):
+        calls.append(list(bands))
+        assert levels == [0.25] and plan is vco.BENCH_PLAN and steps_per_cycle == vco.BENCH_STEPS_PER_CYCLE
+        for band in bands:
+            assert abs(guess(band, 0.25) / slower[band] - 1) < 0.1, band
+            details[band] = {"settle": 1e-3, "fast_hz": slower[band], "scale": 1, "cpu_s": 1.0}
+        return [(band, 0.25, slower[band]) for band in bands]
+    saved = vco.curves, vco.write_settling, model.header_at
+    vco.curves, vco.write_settling = curves, lambda path, details: None
+    model.header_at = lambda header, temp, folder: "shifted"
+    try:
+        known, found = model.cross_fast_ends("h", "c", pathlib.Path("unused"), 1.2, -40, own, None, {})
+    finally:
+        vco.curves, vco.write_settling, model.header_at = saved
+    assert found == want, found
+    measured = [band for call in calls for band in call]
+    assert len(measured) == len(set(measured)) and set(measured) == set(known), calls
+    for n in range(10, 21, 2):
+        for margin in (4, 5, 6):
+            assert set(ring.search(lambda band: known[band], n * 50e6, margin)[2]) <= set(known)
+
+
+def listed_points():
+    text = ("point own 20 1 0.486700 -1.555e+09 1.984e+06 5.37e-01 nan\n"
+            "point -40 14 4 0.515000 -1.2e+09 2.09e+06 5.0e-01 nan\n"
+            "# lost lock: N 12\n"
+            "point own 20 2 0.366600 -1.24e+09 1.53e+06 6.38e-01 nan\n")
+    points = model.parse_points(text)
+    assert [item["origin"] for item in points] == ["own", "-40", "own"] and points[1]["n"] == 14
+    for order in (points, points[::-1]):
+        rows = model.deciding_points(order)
+        assert rows["bw_max"]["band"] == 4 and rows["bw_min"]["band"] == 2 and rows["peaking"]["band"] == 2
+        assert rows["jitter"] is rows["bw_min"]
+    noisy = [dict(item, jitter=value) for item, value in zip(points, (12e-12, 14e-12, 13e-12))]
+    for order in (noisy, noisy[::-1]):
+        assert model.deciding_points(order)["jitter"]["band"] == 4
+    assert fails(model.deciding_points, [dict(noisy[0], jitter=float("nan")), *noisy[1:]])
+    for broken in ("point own 20 1 0.48\n", "point own 20 1 0.48 x 1 1 nan\n", "pointer own 20 1 0.4 1 1 1 1\n",
+                   "point own 20 1 0.48 -1 inf 1 nan\n", ""):
+        assert fails(model.parse_points, broken), broken
+    rows = model.deciding_points(points)
+    kinds = {"bw_max": ("delays",), "bw_min": ("delays",), "peaking": ("delays",), "jitter": ("delays", "noise")}
+    missing = model.missing_records(rows, {(2, 0.3666): {"delays": 1}}, kinds)
+    assert missing == [(4, 0.515, "delays"), (2, 0.3666, "noise")], missing
+    assert model.missing_records(rows, {(2, 0.3666): {"delays": 1, "noise": 1}, (4, 0.515): {"delays": 1}}, kinds) == []
+
+
 def main():
-    tests = [area, time_constant, settled, pulse, divider_edge, band_choice, choosable, shape_transfer, predicted_ends,
-             ends_choice, crossing, readers, parameter_file]
+    tests = [area, time_constant, settled, pulse, divider_edge, divider_moduli, choosable, shape_transfer, predicted_ends,
+             ends_choice, ends_with_cross, readers, parameter_file, header_copy, cross_search, listed_points]
     failed = 0
     for test in tests:
         try:
