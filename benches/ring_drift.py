@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Drift of the ring at a fixed band and control from -40 to 125 C, with the bias block's current,
-at each process, at both ends and the middle of the control window; and the search inequality with it."""
+at each process, at both ends and the middle of the control window, as the end-to-end ratio
+f(-40 C)/f(125 C); and the search inequality with it."""
 import argparse
 import os
 import pathlib
@@ -16,19 +17,20 @@ RESOLUTION = 1 / 32
 
 
 def drift(table):
-    """Half the relative spread of each point's frequency between the temperature ends, by point."""
-    result = {}
-    for (process, vctl), by_temp in table.items():
-        cold, hot = by_temp[COLD], by_temp[HOT]
-        result[(process, vctl)] = abs(hot - cold) / (hot + cold)
-    return result
+    """The end-to-end ratio f(COLD) / f(HOT) of each point, by point."""
+    return {key: by_temp[COLD] / by_temp[HOT] for key, by_temp in table.items()}
 
 
-def worst_by_point(spread):
-    """The largest drift over the processes at each point of the window."""
+def spread(ratio):
+    """How far a part calibrated at one end runs from its calibration at the other, whichever end is faster."""
+    return max(ratio, 1 / ratio)
+
+
+def worst_by_point(ratios):
+    """The largest spread over the processes at each point of the window."""
     result = {}
-    for (_, point), value in spread.items():
-        result[point] = max(value, result.get(point, 0.0))
+    for (_, point), value in ratios.items():
+        result[point] = max(spread(value), result.get(point, 1.0))
     return result
 
 
@@ -41,9 +43,10 @@ def search_by_end(by_point, r, s):
 
 
 def search_holds(d, r, s, m=MARGIN, q=RESOLUTION):
-    """The plan's two conditions for a band chosen at the window's fast end to hold its lock point at any
-    later temperature: (1 + m - q)(1 - d) >= 1 and (1 + m + q) r s (1 + d) <= 1."""
-    return (1 + m - q) * (1 - d), (1 + m + q) * r * s * (1 + d)
+    """The plan's two conditions for a band chosen at the window's fast end to hold its lock point at the
+    other end of the temperature range, d being the end-to-end drift: (1 + m - q) / d >= 1 (calibrated
+    on the faster side, run on the slower) and (1 + m + q) r s d <= 1 (calibrated on the slower side)."""
+    return (1 + m - q) / d, (1 + m + q) * r * s * d
 
 
 def main():
@@ -64,21 +67,23 @@ def main():
                 table.setdefault((process, points.index(vctl)), {})[temp] = freq
                 print(f"freq_{name}_{temp}c_point{points.index(vctl)}_mhz = {freq / 1e6:.2f}")
 
-    spread = drift(table)
-    for (process, point), value in sorted(spread.items()):
-        print(f"drift_{process}_point{point}_pct = {100 * value:.2f}")
+    ratios = drift(table)
+    for (process, point), value in sorted(ratios.items()):
+        print(f"drift_{process}_point{point} = {value:.4f}")
     # the first condition asks that the chosen band still reach up to N * fref at the window's fast end,
     # so it takes the drift there; the second, that it still reach down to N * fref at the slow end, so it
     # takes the drift at the slow end. The last lines take the largest drift for both.
-    low, high = search_by_end(worst_by_point(spread), args.r, args.s)
+    by_point = worst_by_point(ratios)
+    print(f"drift_fast_end = {by_point[min(by_point)]:.4f}")
+    print(f"drift_slow_end = {by_point[max(by_point)]:.4f}")
+    low, high = search_by_end(by_point, args.r, args.s)
     print(f"search_low_fast_end = {low:.4f}")
     print(f"search_high_slow_end = {high:.4f}")
-    worst = max(spread.values())
+    worst = max(by_point.values())
     low, high = search_holds(worst, args.r, args.s)
-    print(f"drift_max_pct = {100 * worst:.2f}")
+    print(f"drift_max = {worst:.4f}")
     print(f"search_low = {low:.4f}")
     print(f"search_high = {high:.4f}")
-
 
 if __name__ == "__main__":
     main()
