@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`model/`, built by `make model` into `build/bin/enaclk_model`) gives the figures of the specification that are judged on the model: bandwidth, peaking, jitter, lock time and holdover. It has two parts. A linear continuous-time analysis of the locked loop gives bandwidth, peaking and jitter at every lock point that the band search can leave. An event-driven simulation of the ring, divider, PFD, pump, filter, pre-charge and clock gate around the Verilated `enaclk_ctrl` gives the cold start and the phase-step response. Every figure is a model figure and depends only on the parameter file of one corner.
+The loop model (`model/`, built by `make model` into `build/bin/enaclk_model`) gives the figures of the specification that are judged on the model: bandwidth, peaking, jitter, lock time and holdover. It has two parts. A linear continuous-time analysis of the locked loop gives bandwidth, peaking and jitter at every lock point that the band search can leave, at the corner's own temperature and for a part calibrated at the other end of the temperature range. An event-driven simulation of the ring, divider, PFD, pump, filter, pre-charge and clock gate around the Verilated `enaclk_ctrl` gives the cold start and the phase-step response. Every figure is a model figure and depends only on the parameter file of one corner.
 
 ## Parameter file
 
@@ -15,7 +15,7 @@ One record a line, `#` starts a comment, and every value is in SI units. A recor
 | pump | VCTL ISOURCE ISINK | pump current magnitudes (A) with the pump driven |
 | leak | VCTL CURRENT | net current into vctl (A) with the pump frozen |
 | pfd_reset | S | up and dn width at zero phase error |
-| divider_delay | S | ck edge to fb edge |
+| divider_delay | M S | ck edge to fb edge at modulus M (5 to 10), one record for each; an older file may give a single S for every modulus |
 | r1, c1, c2 | value | filter (Ω, F); c2 is every capacitance on vctl, the filter's own C2 with the loads of the pump, the ring's control device, the pre-charge and the route |
 | precharge_fast, precharge_mid | V | levels that pre and mid drive vctl and vint to |
 | precharge_tau | S | time constant of vctl and vint towards those levels |
@@ -23,12 +23,16 @@ One record a line, `#` starts a comment, and every value is in SI units. A recor
 | noise_ring | FREQ | ring frequency (Hz) at the point where the freq sources were taken, needed when one is given |
 | ring_lag | S | time constant of the first-order lag of the ring's frequency behind vctl, 0 when absent |
 | pump_tail | SHARE S | share of the pump's current that reaches vctl through a first-order tail of time constant S, 0 when absent |
+| point | BAND VCTL | the lock point where the ring_lag, pump_tail, noise_ring and noise records that follow were measured |
+| cross | TEMP BAND FREQ | frequency of BAND at the window's fast end measured at temperature TEMP (°C), at the corner's process and supply |
 
 Every band needs at least 2 points that span the window, and its frequency must fall as vctl rises. A band that the search can leave at some N needs at least 5, because its lock point and Kvco follow the curve's bend, and the model refuses to judge a lock point on fewer. The pump and leak tables must span the window too. Between points the ring curve is a monotone cubic (Fritsch and Carlson), so Kvco is continuous, and outside them it continues along the end tangents. The pump and leak tables are interpolated linearly and held at their end values.
 
 Noise densities are interpolated and extended as straight lines on log-log axes.
 
-ring_lag and pump_tail are optional, so that files written before them are still read, and each may be given once. The loop and model benches measure both at the lock point of N = 20 with the bias block's currents. The ring, with the loads of the vco bench, has vctl stepped up by 5 mV and back, and lines are fitted to the ck edges over 28 ns before each step and from 30 ns after it. The lag is the time at which the two phase lines cross less the time of the step, that is the phase that the ring loses against an instant change of frequency divided by that change, and ring_lag is the mean over both steps, which must agree within 20% of it. The pump, with the pre-charge and the filter as in the model bench but without the ring, drives a held vctl from kit buffers, first with up leading dn by 1 ns and then with dn leading up, each pulse ending after the PFD's reset width. The charge after a pulse is counted from 0.2 ns after up and dn fall, when the switches' edges are over, and its mean delay after that time is the tail's time constant. The two halves' delays must agree within 25% and their shares within 25% or 0.01, and the record takes their means. Because a first-order tail already delivers part of its charge during a pulse of width w, SHARE is the share measured after the pulse multiplied by w / (S·(1 − exp(−w/S))).
+ring_lag and pump_tail are optional, so that files written before them are still read. The records ring_lag, pump_tail, noise_ring and noise belong to the site opened by the latest point line, and each may be given once a site. Records before the first point line form a site with no place. At each lock point the model takes each record from the site on the same band with the nearest vctl, else from the site with the nearest vctl on any band, and from the site with no place only where no placed site has that record. The event simulation takes the first placed site's records, and `step` those of the site nearest its own band and vctl. A point line with no record after it is an error.
+
+The model bench measures the lag and tail at the lock points that decide bw_max, bw_min and peaking, and the lag, tail and noise at the lock point of the worst jitter. It finds those points by the model's `points` command on the records measured so far, starting with none and taking the lowest bandwidth's point for the jitter until noise is known, and measures again wherever a deciding point lacks its own records, for at most three passes. A lock point that decides two rows is measured once. The loop bench writes one site with no place, from its own lock point of N = 20. The ring, with the loads of the vco bench, has vctl stepped up by 5 mV and back, and lines are fitted to the ck edges over 28 ns before each step and from 30 ns after it. The lag is the time at which the two phase lines cross less the time of the step, that is the phase that the ring loses against an instant change of frequency divided by that change, and ring_lag is the mean over both steps, which must agree within 20% of it. The pump, with the pre-charge and the filter as in the model bench but without the ring, drives a held vctl from kit buffers, first with up leading dn by 1 ns and then with dn leading up, each pulse ending after the PFD's reset width. The charge after a pulse is counted from 0.2 ns after up and dn fall, when the switches' edges are over, and its mean delay after that time is the tail's time constant. The two halves' delays must agree within 25% and their shares within 25% or 0.01, and the record takes their means. Because a first-order tail already delivers part of its charge during a pulse of width w, SHARE is the share measured after the pulse multiplied by w / (S·(1 − exp(−w/S))).
 
 | Kind | Unit | Source |
 |---|---|---|
@@ -43,13 +47,13 @@ With Icp the mean of the source and sink currents and Kvco the slope of the band
 
     L(s) = Icp · P(s) · |Kvco| · V(s) · Z(s) / (s · N)
     Z(s) = (1 + s·R1·C1) / (s·(C1 + C2)·(1 + s·R1·Cs)),   Cs = C1·C2 / (C1 + C2)
-    P(s) = 1 − a + a / (1 + s·τp),   V(s) = 1 / (1 + s·τr)
+    P(s) = 1 − a + a / (1 + s·τp),   V(s) = 1 / (1 + s·τr),   D(s) = exp(−s·td)
 
-with a and τp the pump_tail record and τr the ring_lag record.
-
-and the jitter transfer is T = L / (1 + L). The bandwidth is the lowest frequency at which |T| falls to 1/√2, and the peaking is the largest |T| in dB (0 dB when |T| never exceeds 1).
+with a and τp the pump_tail record, τr the ring_lag record and td the divider_delay of modulus N/2, and L(s) carries the factor D(s). The delay sits in the feedback path alone, so the transfer from the reference to the output is T = (L / D) / (1 + L), whose magnitude equals that of L / (1 + L). A delay td takes 360·fc·td degrees of phase margin at the crossover fc (1.24 ns at 1 MHz is 0.45°). The bandwidth is the lowest frequency at which |T| falls to 1/√2, and the peaking is the largest |T| in dB (0 dB when |T| never exceeds 1).
 
 The lock points are found as the band search finds them, with the default margin m = 5 counts of 32. For each even N from 10 to 20 the chosen band is the slowest whose frequency at the window's fast end is at least (32 + m)/32 · N · fref. Because the count over a window can be one higher or one lower than 32·f/(N·fref), the next slower band is also taken when its count is within one of the threshold, and the next faster band when the chosen band's count is. The lock point of each band is where its curve crosses N · fref inside the window. A band that the search can leave but whose curve does not cross N · fref inside the window is reported as unreachable and makes `figures` exit with status 4.
+
+A part calibrated at one end of the temperature range runs at the other, where its ring has moved. The cross records hold the frequency at the window's fast end, measured at the other temperature end, of every band that a search visits there. For each temperature in them and each N, the logic's search runs on those frequencies: from the most significant bit down, a trial bit stays set when its count reaches 32 + m, and a final code of 0 must pass once more. It runs with m − 1, m and m + 1 for one count either way. Each band it leaves is taken on the corner's own curve, where the curve crosses N · fref. A search that leaves no band and a band whose own curve does not cross N · fref inside the window are both lost locks, each printed as a `# lost lock` line and counted in cross_lock_lost, which is printed whenever the file has cross records. A search that visits a band with no cross record is an input error. bandwidth, peaking, jitter and holdover are judged over the union of these lock points and the corner's own, and each worst names the search it came from. Lock time is taken on the corner's own search only, since the part calibrated at the other end acquired its lock there.
 
 Each noise source reaches the output time through its own transfer, with s = j2πf and fout = N · fref:
 
@@ -60,7 +64,7 @@ Each noise source reaches the output time through its own transfer, with s = j2�
 | series | \|Kvco · V · H_R / (s · fout · (1 + L))\|² · S, with H_R = (C1 / (C1 + C2)) / (1 + s·R1·Cs) |
 | freq | \|1 / (s · fout · (1 + L))\|² · S · (fout / f_noise)² |
 
-The pump's noise is a current into vctl, so it does not pass through the tail P. The ring's frequency noise follows its current, whose relative noise does not change much between lock points, so a freq source taken at f_noise (the noise_ring record) is scaled by (fout / f_noise)² at every other lock point. The rms jitter of a source is the square root of its density integrated from 10 kHz to 25 MHz, and jitter_ps is the root-sum-square of the sources. The shares and the total are taken at the lock point with the largest total. With `--noise-csv FILE`, the single-sideband phase noise L(f) = (2π·fout)² · S / 2 of each source and their sum are written in dBc/Hz at that point. These are estimates from simulated sensitivities and device noise, never a measured jitter.
+The pump's noise is a current into vctl, so it does not pass through the tail P. The ring's frequency noise follows its current, whose relative noise does not change much between lock points, so a freq source taken at f_noise (the noise_ring record) is scaled by (fout / f_noise)² at every other lock point. The rms jitter of a source is the square root of its density integrated from 10 kHz to 25 MHz, and jitter_ps is the root-sum-square of the sources. The shares and the total are taken at the lock point with the largest total, each lock point with the noise of its nearest site. With `--noise-csv FILE`, the single-sideband phase noise L(f) = (2π·fout)² · S / 2 of each source and their sum are written in dBc/Hz at that point. These are estimates from simulated sensitivities and device noise, never a measured jitter.
 
 ## Event simulation
 
@@ -70,7 +74,7 @@ The simulation advances from event to event. Between events the inputs of the an
 |---|---|
 | ref rising | PFD sets up (unless clr), logic clocked |
 | ref falling | logic clocked |
-| ring phase reaches the divider's count | fb edge queued divider_delay later |
+| ring phase reaches the divider's count | fb edge queued the divider_delay of the modulus later |
 | fb rising | PFD sets dn (unless clr), logic clocked, the next count of 2M loaded |
 | fb falling | logic clocked |
 | up and dn both set, plus pfd_reset | both cleared |
@@ -84,7 +88,7 @@ ready is asserted while vctl is within 50 mV of precharge_fast. slot is high wit
 
 ### Cold start and lock time
 
-The cold start begins with vctl and vint at vdd and the bias settled. rst_n is held low over four reference cycles and released at t = 0, and the reference runs at fref from there. For N other than 20 the modulus register is written with M = N/2 at the first ref edge after div_rst falls, and the write is checked by reading the register back. The lock time is the time at which en rises. lock_time_us is the largest over N = 10 to 20, and each N's time, band and final vctl are printed as `# lock_time N = ...` lines. If cal_fail is set or en has not risen within 5000 reference cycles (100 µs at 50 MHz), the figure is the time reached, `lock_failed = 1` is printed and the command exits with status 4.
+The cold start begins with vctl and vint at vdd and the bias settled. rst_n is held low over four reference cycles and released at t = 0, and the reference runs at fref from there. For N other than 20 the modulus register is written with M = N/2 at the first ref edge after div_rst falls, and the write is checked by reading the register back. The lock time is the time at which en rises. The divider's phase when the logic releases the pump (clr falls with pre, mid and freeze) depends on the bands that the search tried, so each N is run four times, with the divider restarted at the release so that its next fb rise comes 0, 1/4, 1/2 and 3/4 of its count later, and the slowest is kept. lock_time_us is the largest over N = 10 to 20, and each N's time, band, final vctl and divider phase are printed as `# lock_time N = ...` lines. Each N's cold start takes the records of the site nearest its own lock point. If cal_fail is set or en has not risen within 5000 reference cycles (100 µs at 50 MHz), the figure is the time reached, `lock_failed = 1` is printed and the command exits with status 4.
 
 ### Phase step
 
@@ -97,7 +101,10 @@ hold_drift_pct is the largest magnitude, over the lock points, of the frequency 
 ## Commands
 
     build/bin/enaclk_model figures PARAMS [--noise-csv FILE]
+    build/bin/enaclk_model points PARAMS
     build/bin/enaclk_model step PARAMS --band B --n N --vctl V --step S --cycles K
+
+`points` prints one line for each judged lock point, `point ORIGIN N BAND VCTL KVCO BW PEAKING JITTER`, with ORIGIN `own` or the temperature of the search, the bandwidth in Hz, the peaking in dB and the rms jitter in s (nan without noise records), and a `# lost lock` line for each lost lock.
 
 | Status | Meaning |
 |---|---|
@@ -110,4 +117,4 @@ hold_drift_pct is the largest magnitude, over the lock points, of the frequency 
 
 ## Limits of the model
 
-The ring follows vctl through one first-order lag, which stands for the delay of its control path (the tuned mirror and vring), and has no dependence on the supply or temperature during a run. The lag and the pump's tail are measured at one lock point and used at every other. The corrector, the gate's output path and the bias's own settling are not modelled, and the gate's reset is taken to close it at once when ck has stopped. The pump current is held over each segment, a share of it is delayed through one first-order tail, and it has no charge sharing, clock feedthrough or dependence on the phase error beyond the up and dn widths. The PFD has a fixed reset width and no dead zone. The divider delay is fixed and slot carries the same delay as fb. The logic's synchronisers never go metastable, so a count that sits between two values resolves the same way in every run with the same parameters. Noise enters the linear analysis only, and the event simulation is noiseless. Reference loss is not simulated through the logic, and holdover is computed on the filter alone.
+The ring follows vctl through one first-order lag, which stands for the delay of its control path (the tuned mirror and vring), and has no dependence on the supply or temperature during a run. The lag, the pump's tail and the noise are measured at the lock points that decide the rows and taken from the nearest of them at every other. The corrector, the gate's output path and the bias's own settling are not modelled, and the gate's reset is taken to close it at once when ck has stopped. The pump current is held over each segment, a share of it is delayed through one first-order tail, and it has no charge sharing, clock feedthrough or dependence on the phase error beyond the up and dn widths. The PFD has a fixed reset width and no dead zone. The divider delay is fixed for each modulus and slot carries the same delay as fb. The logic's synchronisers never go metastable, so a count that sits between two values resolves the same way in every run with the same parameters. Noise enters the linear analysis only, and the event simulation is noiseless. Reference loss is not simulated through the logic, and holdover is computed on the filter alone.
