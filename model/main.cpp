@@ -105,15 +105,23 @@ struct Judgement {
     std::vector<Judged> points;
     std::vector<std::string> unreachable;
     std::vector<std::string> lost;
+    std::size_t crossed;
 };
 
 Judgement judge(const Params& params)
 {
     const SearchResult own = lock_points(params);
     const SearchResult cross = cross_lock_points(params);
-    Judgement result{{}, own.unreachable, cross.unreachable};
-    std::vector<LockPoint> points = own.points;
-    points.insert(points.end(), cross.points.begin(), cross.points.end());
+    Judgement result{{}, own.unreachable, cross.unreachable, cross.points.size()};
+
+    // a band and N that an earlier search left already is judged once, under that search
+    std::vector<LockPoint> points;
+    for (const auto* found : {&own.points, &cross.points})
+        for (const LockPoint& point : *found)
+            if (std::none_of(points.begin(), points.end(), [&](const LockPoint& other) {
+                    return other.band == point.band && other.n == point.n;
+                }))
+                points.push_back(point);
     if (points.empty())
         throw ModelError("no lock point: the search leaves no band that crosses N fref in the window");
     for (const LockPoint& point : points) {
@@ -176,14 +184,14 @@ int figures(const Arguments& arguments)
     std::printf("# bw_max_mhz at %s\n", where(judged.points[wide].point).c_str());
     figure("peaking_db", peakings[peaked]);
     std::printf("# peaking_db at %s\n", where(judged.points[peaked].point).c_str());
-    std::size_t crossed = 0;
+    std::size_t only_cross = 0;
     for (const Judged& item : judged.points) {
-        crossed += !std::isnan(item.point.calibrated);
+        only_cross += !std::isnan(item.point.calibrated);
         std::printf("# lock point: %s, bandwidth %.4f MHz, peaking %.3f dB\n", where(item.point).c_str(),
                     item.bandwidth / 1e6, item.peaking);
     }
-    std::printf("# lock points: %zu, %zu of them from a search at the other temperature\n", judged.points.size(),
-                crossed);
+    std::printf("# lock points: %zu, %zu of them left only by a search at the other temperature\n",
+                judged.points.size(), only_cross);
 
     // jitter at the worst lock point
     std::vector<Jitter> jitters;
@@ -245,7 +253,7 @@ int figures(const Arguments& arguments)
     } else {
         for (const std::string& lost : judged.lost)
             std::printf("# lost lock: %s\n", lost.c_str());
-        figure("cross_lock_points", double(crossed));
+        figure("cross_lock_points", double(judged.crossed));
         figure("cross_lock_lost", double(judged.lost.size()));
     }
     return failed || !judged.unreachable.empty() ? 4 : 0;

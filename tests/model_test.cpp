@@ -820,7 +820,8 @@ int main()
             own += line.rfind("point own ", 0) == 0;
             cross += line.rfind("point 125 ", 0) == 0;
         }
-        t.truth("points lists both kinds", listed.status == 0 && own > 0 && cross == int(figure(result.out, "cross_lock_points")));
+        t.truth("points lists both kinds", listed.status == 0 && own > 0 && cross > 0);
+        t.truth("a band and N judged once", cross <= int(figure(result.out, "cross_lock_points")));
     });
 
     run("step prints one error a cycle and the correction factor", [&](Test& t) {

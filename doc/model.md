@@ -53,7 +53,7 @@ with a and τp the pump_tail record, τr the ring_lag record and td the divider_
 
 The lock points are found as the band search finds them, with the default margin m = 5 counts of 32. For each even N from 10 to 20 the chosen band is the slowest whose frequency at the window's fast end is at least (32 + m)/32 · N · fref. Because the count over a window can be one higher or one lower than 32·f/(N·fref), the next slower band is also taken when its count is within one of the threshold, and the next faster band when the chosen band's count is. The lock point of each band is where its curve crosses N · fref inside the window. A band that the search can leave but whose curve does not cross N · fref inside the window is reported as unreachable and makes `figures` exit with status 4.
 
-A part calibrated at one end of the temperature range runs at the other, where its ring has moved. The cross records hold the frequency at the window's fast end, measured at the other temperature end, of every band that a search visits there. For each temperature in them and each N, the logic's search runs on those frequencies: from the most significant bit down, a trial bit stays set when its count reaches 32 + m, and a final code of 0 must pass once more. It runs with m − 1, m and m + 1 for one count either way. Each band it leaves is taken on the corner's own curve, where the curve crosses N · fref. A search that leaves no band and a band whose own curve does not cross N · fref inside the window are both lost locks, each printed as a `# lost lock` line and counted in cross_lock_lost, which is printed whenever the file has cross records. A search that visits a band with no cross record is an input error. bandwidth, peaking, jitter and holdover are judged over the union of these lock points and the corner's own, and each worst names the search it came from. Lock time is taken on the corner's own search only, since the part calibrated at the other end acquired its lock there.
+A part calibrated at one end of the temperature range runs at the other, where its ring has moved. The cross records hold the frequency at the window's fast end, measured at the other temperature end, of every band that a search visits there. For each temperature in them and each N, the logic's search runs on those frequencies: from the most significant bit down, a trial bit stays set when its count reaches 32 + m, and a final code of 0 must pass once more. It runs with m − 1, m and m + 1 for one count either way. Each band it leaves is taken on the corner's own curve, where the curve crosses N · fref. A search that leaves no band and a band whose own curve does not cross N · fref inside the window are both lost locks, each printed as a `# lost lock` line and counted in cross_lock_lost, which is printed whenever the file has cross records. A search that visits a band with no cross record is an input error. bandwidth, peaking, jitter and holdover are judged over the union of these lock points and the corner's own, each band and N once, and each worst names the search that first left it. cross_lock_points counts the lock points that the searches at the other temperatures leave, whether or not the corner's own search leaves them too. Lock time is taken on the corner's own search only, since the part calibrated at the other end acquired its lock there.
 
 Each noise source reaches the output time through its own transfer, with s = j2πf and fout = N · fref:
 
