@@ -62,11 +62,14 @@ OTHER_TEMPS = (-40, 125)
 CROSS_MARGINS = (MARGIN - 1, MARGIN, MARGIN + 1)
 CROSS_ROUNDS = 6
 
-# the lag, tail and noise records are measured at the lock points that decide the rows, found by the model
-# on the records measured so far, until no such point lacks its own
+# The lag, tail and noise records are measured at the lock points that decide the rows, found by the model
+# on the records measured so far, until no such point lacks its own. Noise is measured at both ends of the
+# bandwidth as well as at the worst jitter, since the model blends it in vctl between the points where it
+# was measured. At slow, noise taken at band 2, 0.37 V alone gave 15.2 ps, and with band 1, 0.55 V as well
+# 17.0 ps (hand runs of this bench).
 RECORD_PASSES = 3
 DECIDING = ("bw_max", "bw_min", "peaking", "jitter")
-NOISE_ROWS = ("jitter",)
+NOISE_ROWS = ("bw_max", "bw_min", "jitter")
 
 RING_TIMING = delays.SHORT_TIMING
 
@@ -987,7 +990,7 @@ def main():
         reset = sum(blocks["pfd"][:2]) / 2
         params = folder / "model_params.txt"
         sites = {}
-        figures_site = None
+        shared_noise = {}
 
         def write():
             listed = [(site_band, site_vctl, site_note(rows, site_band, site_vctl),
@@ -1014,7 +1017,7 @@ def main():
                                            environment, RING_TIMING)
                 else:
                     import noise
-                    found = noise.records(header, netlist, place / "noise", vdd, site_band, site_vctl)
+                    found = noise.records(header, netlist, place / "noise", vdd, site_band, site_vctl, shared_noise)
                 sites.setdefault((site_band, site_vctl), {})[kind] = found
         write()
         figures_site = sites[(rows["bw_max"]["band"], round(rows["bw_max"]["vctl"], 6))]

@@ -760,9 +760,11 @@ def switching_noise(folder, name, lines, environment):
             data[:, names.index("inoise_spectrum")])
 
 
-def records(header, netlist, folder, vdd, band, vctl):
+def records(header, netlist, folder, vdd, band, vctl, shared=None):
     """noise records (SOURCE KIND FREQ PSD) of every source at the lock point of band and vctl, with
-    the figures behind them written to folder/figures.txt."""
+    the figures behind them written to folder/figures.txt. shared, a dict kept between calls at one
+    corner, carries the divider's runs, which no lock point changes."""
+    shared = {} if shared is None else shared
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = netlist_text(netlist)
@@ -781,18 +783,24 @@ def records(header, netlist, folder, vdd, band, vctl):
         pump = pool.submit(pump_noise, folder / "pump", *common, vctl, environment)
         edges = pool.submit(reset_width, folder / "edges", *common, vctl, environment)
         refbuf = pool.submit(switching_noise, folder / "refbuf", "refbuf", refbuf_deck(*common, vctl), environment)
-        divider = pool.submit(switching_noise, folder / "divider", "divider", divider_deck(*common), environment)
-        divider_slew = pool.submit(divider_edges, folder / "divider_edges", *common, environment)
+        divider = None if "divider" in shared else pool.submit(switching_noise, folder / "divider", "divider",
+                                                               divider_deck(*common), environment)
+        divider_slew = None if "divider_slew" in shared else pool.submit(divider_edges, folder / "divider_edges",
+                                                                         *common, environment)
         period = probe.result()
         kicks = pool.submit(ring_kicks, folder / "kicks", *common, band, vctl, period, environment).result()
         current = pool.submit(ring_current, folder / "current", *common, band, vctl, kicks["vring"], environment)
         points = pool.submit(ring_points, folder / "points", *common, band, vctl, kicks["snapshots"], environment)
         freq_pump, pump_white, pump_flicker, r1 = pump.result()
         width, ref_slew, ref_gain = edges.result()
-        fb_slew, fb_gain = divider_slew.result()
+        if divider_slew is not None:
+            shared["divider_slew"] = divider_slew.result()
+        fb_slew, fb_gain = shared["divider_slew"]
         freq_ring, groups = current.result()
         white, flicker = points.result()
-        refbuf_out, divider_out = refbuf.result(), divider.result()
+        if divider is not None:
+            shared["divider"] = divider.result()
+        refbuf_out, divider_out = refbuf.result(), shared["divider"]
 
     count = len(FREQS)
     sensitivity = {node: on_grid(*kicks["sensitivity"][node], kicks["grid"]) for node in KICKED}

@@ -460,6 +460,58 @@ const Site* nearest(const std::vector<Site>& sites, int band, double vctl, Has h
     return best;
 }
 
+// noise between two sites, linear in vctl; a ring's frequency noise relative to its frequency
+Site blend(const Site& low, const Site& high, double vctl)
+{
+    const double share = (vctl - low.vctl) / (high.vctl - low.vctl);
+    Site result;
+    result.noise_ring = (1 - share) * low.noise_ring + share * high.noise_ring;
+    if (low.noise.size() != high.noise.size())
+        throw InputError("the noise sites at " + std::to_string(low.vctl) + " and " + std::to_string(high.vctl) +
+                         " V hold different sources");
+    for (std::size_t i = 0; i < low.noise.size(); ++i) {
+        const NoiseSource& a = low.noise[i];
+        const NoiseSource& b = high.noise[i];
+        if (a.name != b.name || a.kind != b.kind)
+            throw InputError("the noise sites at " + std::to_string(low.vctl) + " and " + std::to_string(high.vctl) +
+                             " V hold different sources");
+        NoiseSource mixed{a.name, a.kind, a.freq, {}};
+        for (double freq : a.freq) {
+            if (a.kind == NoiseKind::freq) {
+                const double relative = (1 - share) * a(freq) / (low.noise_ring * low.noise_ring) +
+                                        share * b(freq) / (high.noise_ring * high.noise_ring);
+                mixed.psd.push_back(relative * result.noise_ring * result.noise_ring);
+            } else {
+                mixed.psd.push_back((1 - share) * a(freq) + share * b(freq));
+            }
+        }
+        result.noise.push_back(std::move(mixed));
+    }
+    return result;
+}
+
+Site noise_at(const std::vector<Site>& sites, int band, double vctl)
+{
+    const Site* low = nullptr;
+    const Site* high = nullptr;
+    for (const Site& site : sites) {
+        if (!site.placed || site.noise.empty())
+            continue;
+        if (site.band == band && site.vctl == vctl)
+            return site;
+        if (site.vctl <= vctl && (!low || site.vctl > low->vctl))
+            low = &site;
+        if (site.vctl >= vctl && (!high || site.vctl < high->vctl))
+            high = &site;
+    }
+    if (low && high && low->vctl != high->vctl)
+        return blend(*low, *high, vctl);
+    if (low || high)
+        return *(low ? low : high);
+    const Site* unplaced = nearest(sites, band, vctl, [](const Site& site) { return !site.noise.empty(); });
+    return unplaced ? *unplaced : Site{};
+}
+
 }
 
 Params at_point(const Params& params, int band, double vctl)
@@ -467,12 +519,12 @@ Params at_point(const Params& params, int band, double vctl)
     Params result = params;
     const Site* lag = nearest(params.sites, band, vctl, [](const Site& site) { return site.has_lag; });
     const Site* tail = nearest(params.sites, band, vctl, [](const Site& site) { return site.has_tail; });
-    const Site* noise = nearest(params.sites, band, vctl, [](const Site& site) { return !site.noise.empty(); });
+    const Site noise = noise_at(params.sites, band, vctl);
     result.ring_lag = lag ? lag->ring_lag : 0;
     result.tail_share = tail ? tail->tail_share : 0;
     result.tail_tau = tail ? tail->tail_tau : 0;
-    result.noise = noise ? noise->noise : std::vector<NoiseSource>{};
-    result.noise_ring = noise ? noise->noise_ring : 0;
+    result.noise = noise.noise;
+    result.noise_ring = noise.noise_ring;
     return result;
 }
 

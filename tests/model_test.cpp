@@ -695,6 +695,37 @@ int main()
                       "needs the noise_ring record");
     });
 
+    run("noise between two sites is blended in vctl, the ring's relative to its frequency", [&](Test& t) {
+        std::string base;
+        std::istringstream lines(file_text(cases + "model_linear.txt"));
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("noise", 0) != 0)
+                base += line + "\n";
+        const std::string sites = "point 2 0.30\nnoise_ring 1e9\nnoise ring freq 1000 4e4\nnoise ring freq 1e6 4e4\n"
+                                  "noise r1 series 1000 1e-16\nnoise r1 series 1e6 1e-16\n"
+                                  "point 6 0.50\nnoise_ring 5e8\nnoise ring freq 1000 2e4\nnoise ring freq 1e6 2e4\n"
+                                  "noise r1 series 1000 3e-16\nnoise r1 series 1e6 3e-16\n";
+        const Params params = parse_params(base + sites, "memory");
+        const Params middle = at_point(params, 4, 0.40);
+        // relative ring noise 4e-14 and 8e-14 /Hz, so 6e-14 at a ring of 750 MHz
+        t.relative("ring frequency", middle.noise_ring, 750e6, 1e-12);
+        const auto source = [](const Params& at, const std::string& name) {
+            for (const NoiseSource& item : at.noise)
+                if (item.name == name)
+                    return item(1e4);
+            return std::nan("");
+        };
+        t.relative("ring halfway", source(middle, "ring"), 6e-14 * 750e6 * 750e6, 1e-9);
+        t.relative("r1 halfway", source(middle, "r1"), 2e-16, 1e-9);
+        t.relative("a quarter of the way", source(at_point(params, 3, 0.35), "r1"), 1.5e-16, 1e-9);
+        t.relative("held below the lowest site", source(at_point(params, 0, 0.25), "r1"), 1e-16, 1e-9);
+        t.relative("held above the highest site", source(at_point(params, 9, 0.70), "r1"), 3e-16, 1e-9);
+        t.relative("a site's own point", source(at_point(params, 6, 0.50), "ring"), 2e4, 1e-12);
+        t.input_error("sites with other sources", [&] {
+            at_point(parse_params(base + sites + "point 7 0.60\nnoise pump current 1000 1e-25\n", "memory"), 7, 0.55);
+        }, "different sources");
+    });
+
     run("the logic's search visits one band a bit and confirms its code", [&](Test& t) {
         const auto fast = [&](int band) { return linear.ring[std::size_t(band)](0.25); };
         const SearchTrace trace = logic_search(fast, 1e9);
