@@ -70,6 +70,8 @@ CROSS_ROUNDS = 6
 RECORD_PASSES = 3
 DECIDING = ("bw_max", "bw_min", "peaking", "jitter")
 NOISE_ROWS = ("bw_max", "bw_min", "jitter")
+# at slow the jitter rose from 15.2 ps at 0.37 V to 17.0 ps at 0.55 V, about 0.3% in 5 mV (this bench)
+NOISE_SPAN = 5e-3
 
 RING_TIMING = delays.SHORT_TIMING
 
@@ -886,12 +888,18 @@ def deciding_points(points):
 
 def missing_records(rows, sites, kinds):
     """(band, vctl, kind) of every record that a row's lock point lacks: kinds maps a row to the records
-    that decide it, sites maps (band, vctl) to the kinds measured there."""
+    that decide it, sites maps (band, vctl) to the kinds measured there. Noise measured on any band within
+    NOISE_SPAN of the point's vctl serves it, because the model blends noise in vctl alone."""
+    def covered(band, vctl, kind):
+        if kind == "noise":
+            return any("noise" in found and abs(vctl - where[1]) <= NOISE_SPAN for where, found in sites.items())
+        return kind in sites.get((band, vctl), {})
+
     missing = []
     for row, point in rows.items():
         key = (point["band"], round(point["vctl"], 6))
         for kind in kinds[row]:
-            if kind not in sites.get(key, {}) and (*key, kind) not in missing:
+            if not covered(*key, kind) and (*key, kind) not in missing:
                 missing.append((*key, kind))
     return missing
 
