@@ -1,7 +1,17 @@
 # Lag, tail and noise taken at one lock point and used at all
 
-The model bench measured the ring's lag, the pump's tail and the noise records at the lock point of N = 20 alone and the model applied them at every other lock point. The rows are decided elsewhere. On the committed slow parameters the records come from band 1 at 0.4855 V, while bw_min, peaking and jitter are decided at band 2, N = 20, 0.3666 V, where the ring runs on another share of its current and the lag and the noise differ. The jitter of 17.5 ps at slow therefore rested on noise taken at the lock point with the highest bandwidth, the one where the ring's noise is suppressed most.
+The model bench measured the ring's lag, the pump's tail and the noise records at the lock point of N = 20 alone and the model applied them at every other lock point. The rows are decided elsewhere. On the committed slow parameters the records come from band 1 at 0.4855 V, while bw_min, peaking and jitter are decided at band 2, N = 20, 0.3666 V.
+
+The noise in particular changes along the control window. At slow, with noise measured at band 2, 0.3666 V alone, the worst jitter came out 15.2 ps at that point. With noise measured at band 1, 0.5506 V as well and blended in vctl between the two, the jitter rose steadily with vctl from 15.2 ps to 17.0 ps, and the worst moved to the lock point of the highest bandwidth, against the plan's expectation that jitter is worst where the bandwidth is lowest. A single measured point therefore sets the jitter row by where it happens to lie.
 
 ## Fix
 
-The parameter file now holds sites: a `point BAND VCTL` line followed by the records measured there. The model takes at each lock point the records of the nearest site, on the same band first. The model bench asks the model (`points`) which lock points decide bw_max, bw_min, peaking and jitter, measures the lag and the tail at each of them and the noise at the jitter's, and repeats until no deciding point lacks its own records, for at most three passes. Files without sites are read as before, so the logic bench's parameter files still serve.
+The parameter file now holds sites: a `point BAND VCTL` line followed by the records measured there. The model takes the lag and tail of the nearest site, on the same band first, and blends the noise linearly in vctl between the nearest sites below and above each lock point. The model bench asks the model (`points`) which lock points decide bw_max, bw_min, peaking and jitter, measures the lag and tail at each of them and the noise at those of bw_max, bw_min and jitter, and repeats until no deciding point lacks its own records, for at most three passes. Noise measured within 5 mV of a point's vctl serves it. Files without sites are read as before, so the logic bench's parameter files still serve.
+
+| Figure (model bench, schematic) | slow | typ |
+|---|---|---|
+| sites measured | 2 | 3 |
+| jitter (ps, estimate) | 17.0 | 13.4 |
+| its lock point | band 1, N = 18, 0.5506 V, calibrated at -40 °C | band 5, N = 16, 0.4478 V |
+
+At typ the second pass put the worst jitter at band 11, 0.4457 V, which was then measured, and the third pass moved it back to band 5, 0.4478 V. The bench now takes noise within 5 mV as serving a point, which would have saved that site.
