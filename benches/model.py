@@ -62,15 +62,15 @@ OTHER_TEMPS = (-40, 125)
 CROSS_MARGINS = (MARGIN - 1, MARGIN, MARGIN + 1)
 CROSS_ROUNDS = 6
 
-# The lag, tail and noise records are measured at the lock points that decide the rows, found by the model
-# on the records measured so far, until no such point lacks its own. Noise is measured at both ends of the
-# bandwidth as well as at the worst jitter, since the model blends it in vctl between the points where it
-# was measured. At slow, noise taken at band 2, 0.37 V alone gave 15.2 ps, and with band 1, 0.55 V as well
-# 17.0 ps (hand runs of this bench).
+# The lag, tail and noise records are measured at the lock points that decide the rows, as the model finds
+# them on the records measured so far, until no such point lacks its own. Noise is measured at both ends of
+# the bandwidth as well as at the worst jitter, because it changes along the window and the model blends it
+# in vctl between the points where it was measured: at slow the jitter rose from 15.2 ps at 0.37 V to
+# 17.0 ps at 0.55 V (this bench).
 RECORD_PASSES = 3
 DECIDING = ("bw_max", "bw_min", "peaking", "jitter")
 NOISE_ROWS = ("bw_max", "bw_min", "jitter")
-# at slow the jitter rose from 15.2 ps at 0.37 V to 17.0 ps at 0.55 V, about 0.3% in 5 mV (this bench)
+# noise measured within this of a point's vctl serves it, about 0.3% of the jitter at slow
 NOISE_SPAN = 5e-3
 
 RING_TIMING = delays.SHORT_TIMING
