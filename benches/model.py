@@ -1004,7 +1004,7 @@ def main():
             listed = [(site_band, site_vctl, site_note(rows, site_band, site_vctl),
                        [*(delays.records(*records["delays"]) if "delays" in records else []),
                         *records.get("noise", [])])
-                      for (site_band, site_vctl), records in sorted(sites.items())] if sites else []
+                      for (site_band, site_vctl), records in sorted(sites.items())]
             params.write_text(parameter_lines(corner, vdd, temp, curves, pump, blocks["pfd"], blocks["divider"],
                                               blocks["filter"], blocks["precharge"], listed, (references, miss),
                                               predicted, cross))
