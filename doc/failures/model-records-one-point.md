@@ -10,8 +10,9 @@ The parameter file now holds sites: a `point BAND VCTL` line followed by the rec
 
 | Figure (model bench, schematic) | slow | typ |
 |---|---|---|
-| sites measured | 2 | 3 |
+| sites with lag and tail | 2 | 3 |
+| sites with noise | 2 | 2 |
 | jitter (ps, estimate) | 17.0 | 13.4 |
-| its lock point | band 1, N = 18, 0.5506 V, calibrated at -40 °C | band 5, N = 16, 0.4478 V |
+| its lock point | band 1, N = 18, 0.5506 V, calibrated at -40 °C | band 11, N = 10, 0.4457 V, calibrated at -40 °C |
 
-At typ the second pass put the worst jitter at band 11, 0.4457 V, which was then measured, and the third pass moved it back to band 5, 0.4478 V. The bench now takes noise within 5 mV as serving a point, which would have saved that site.
+At typ the worst jitter lies 2.1 mV from the noise measured at band 5, 0.4478 V (bw_max), which serves it, and its own lag and tail were measured.
