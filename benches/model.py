@@ -64,14 +64,16 @@ CROSS_ROUNDS = 6
 
 # The lag, tail and noise records are measured at the lock points that decide the rows, as the model finds
 # them on the records measured so far, until no such point lacks its own. Noise is measured at both ends of
-# the bandwidth as well as at the worst jitter, because it changes along the window and the model blends it
-# in vctl between the points where it was measured: at slow the jitter rose from 15.2 ps at 0.37 V to
-# 17.0 ps at 0.55 V (this bench).
+# the bandwidth as well as at the worst jitter, because it changes along the window and the model blends
+# every record in vctl between the points where it was measured: at slow the jitter rose from 15.2 ps at
+# 0.37 V to 17.0 ps at 0.55 V, and at typ the lag from 2.93 ns at 0.35 V to 3.26 ns at 0.45 V (this bench).
 RECORD_PASSES = 3
 DECIDING = ("bw_max", "bw_min", "peaking", "jitter")
 NOISE_ROWS = ("bw_max", "bw_min", "jitter")
-# noise measured within this of a point's vctl serves it, about 0.3% of the jitter at slow
-NOISE_SPAN = 5e-3
+# Records measured within SITE_SPAN of a point's vctl serve it on any band. The records follow vctl and
+# hardly the band: at typ the lag was 3.268 ns on band 11 at 0.4457 V and 3.256 ns on band 5 at 0.4478 V,
+# and at slow the jitter moved about 0.3% in 5 mV.
+SITE_SPAN = 5e-3
 
 RING_TIMING = delays.SHORT_TIMING
 
@@ -888,12 +890,10 @@ def deciding_points(points):
 
 def missing_records(rows, sites, kinds):
     """(band, vctl, kind) of every record that a row's lock point lacks: kinds maps a row to the records
-    that decide it, sites maps (band, vctl) to the kinds measured there. Noise measured on any band within
-    NOISE_SPAN of the point's vctl serves it, because the model blends noise in vctl alone."""
+    that decide it, sites maps (band, vctl) to the kinds measured there. A record measured on any band
+    within SITE_SPAN of the point's vctl serves it, because the model blends records in vctl alone."""
     def covered(band, vctl, kind):
-        if kind == "noise":
-            return any("noise" in found and abs(vctl - where[1]) <= NOISE_SPAN for where, found in sites.items())
-        return kind in sites.get((band, vctl), {})
+        return any(kind in found and abs(vctl - where[1]) <= SITE_SPAN for where, found in sites.items())
 
     missing = []
     for row, point in rows.items():

@@ -8,7 +8,7 @@
 #include <numeric>
 #include <set>
 #include <sstream>
-#include <tuple>
+#include <utility>
 
 namespace model {
 
@@ -447,25 +447,46 @@ double Params::delay(int modulus) const
 
 namespace {
 
+// the placed sites that hold a record, as the one at the very point, else the nearest in vctl below and above
+struct Bracket {
+    const Site* exact = nullptr;
+    const Site* low = nullptr;
+    const Site* high = nullptr;
+    const Site* unplaced = nullptr;
+};
+
 template <typename Has>
-const Site* nearest(const std::vector<Site>& sites, int band, double vctl, Has has)
+Bracket bracket(const std::vector<Site>& sites, int band, double vctl, Has has)
 {
-    const auto key = [&](const Site& site) {
-        return std::make_tuple(!site.placed, site.band != band, std::abs(site.vctl - vctl));
-    };
-    const Site* best = nullptr;
-    for (const Site& site : sites)
-        if (has(site) && (!best || key(site) < key(*best)))
-            best = &site;
-    return best;
+    Bracket found;
+    for (const Site& site : sites) {
+        if (!has(site))
+            continue;
+        if (!site.placed) {
+            found.unplaced = &site;
+            continue;
+        }
+        if (site.band == band && site.vctl == vctl)
+            found.exact = &site;
+        if (site.vctl <= vctl && (!found.low || site.vctl > found.low->vctl))
+            found.low = &site;
+        if (site.vctl >= vctl && (!found.high || site.vctl < found.high->vctl))
+            found.high = &site;
+    }
+    return found;
+}
+
+// share of the way from low to high at vctl, 0 where the two sites coincide in vctl
+double share_at(const Site& low, const Site& high, double vctl)
+{
+    return high.vctl > low.vctl ? (vctl - low.vctl) / (high.vctl - low.vctl) : 0.0;
 }
 
 // noise between two sites, linear in vctl; a ring's frequency noise relative to its frequency
-Site blend(const Site& low, const Site& high, double vctl)
+void blend_noise(const Site& low, const Site& high, double share, Params& result)
 {
-    const double share = (vctl - low.vctl) / (high.vctl - low.vctl);
-    Site result;
     result.noise_ring = (1 - share) * low.noise_ring + share * high.noise_ring;
+    result.noise.clear();
     if (low.noise.size() != high.noise.size())
         throw InputError("the noise sites at " + std::to_string(low.vctl) + " and " + std::to_string(high.vctl) +
                          " V hold different sources");
@@ -487,29 +508,18 @@ Site blend(const Site& low, const Site& high, double vctl)
         }
         result.noise.push_back(std::move(mixed));
     }
-    return result;
 }
 
-Site noise_at(const std::vector<Site>& sites, int band, double vctl)
+// the two sites to blend for a record: the one at the point twice, else those either side, else the
+// nearer one held beyond the outermost; none when no placed site has it
+std::pair<const Site*, const Site*> ends_of(const Bracket& found)
 {
-    const Site* low = nullptr;
-    const Site* high = nullptr;
-    for (const Site& site : sites) {
-        if (!site.placed || site.noise.empty())
-            continue;
-        if (site.band == band && site.vctl == vctl)
-            return site;
-        if (site.vctl <= vctl && (!low || site.vctl > low->vctl))
-            low = &site;
-        if (site.vctl >= vctl && (!high || site.vctl < high->vctl))
-            high = &site;
-    }
-    if (low && high && low->vctl != high->vctl)
-        return blend(*low, *high, vctl);
-    if (low || high)
-        return *(low ? low : high);
-    const Site* unplaced = nearest(sites, band, vctl, [](const Site& site) { return !site.noise.empty(); });
-    return unplaced ? *unplaced : Site{};
+    if (found.exact)
+        return {found.exact, found.exact};
+    if (found.low && found.high)
+        return {found.low, found.high};
+    const Site* only = found.low ? found.low : found.high;
+    return {only, only};
 }
 
 }
@@ -517,14 +527,35 @@ Site noise_at(const std::vector<Site>& sites, int band, double vctl)
 Params at_point(const Params& params, int band, double vctl)
 {
     Params result = params;
-    const Site* lag = nearest(params.sites, band, vctl, [](const Site& site) { return site.has_lag; });
-    const Site* tail = nearest(params.sites, band, vctl, [](const Site& site) { return site.has_tail; });
-    const Site noise = noise_at(params.sites, band, vctl);
-    result.ring_lag = lag ? lag->ring_lag : 0;
-    result.tail_share = tail ? tail->tail_share : 0;
-    result.tail_tau = tail ? tail->tail_tau : 0;
-    result.noise = noise.noise;
-    result.noise_ring = noise.noise_ring;
+
+    const Bracket lag = bracket(params.sites, band, vctl, [](const Site& site) { return site.has_lag; });
+    const auto [lag_low, lag_high] = ends_of(lag);
+    if (lag_low) {
+        const double share = share_at(*lag_low, *lag_high, vctl);
+        result.ring_lag = (1 - share) * lag_low->ring_lag + share * lag_high->ring_lag;
+    } else {
+        result.ring_lag = lag.unplaced ? lag.unplaced->ring_lag : 0;
+    }
+
+    const Bracket tail = bracket(params.sites, band, vctl, [](const Site& site) { return site.has_tail; });
+    const auto [tail_low, tail_high] = ends_of(tail);
+    if (tail_low) {
+        const double share = share_at(*tail_low, *tail_high, vctl);
+        result.tail_share = (1 - share) * tail_low->tail_share + share * tail_high->tail_share;
+        result.tail_tau = (1 - share) * tail_low->tail_tau + share * tail_high->tail_tau;
+    } else {
+        result.tail_share = tail.unplaced ? tail.unplaced->tail_share : 0;
+        result.tail_tau = tail.unplaced ? tail.unplaced->tail_tau : 0;
+    }
+
+    const Bracket noise = bracket(params.sites, band, vctl, [](const Site& site) { return !site.noise.empty(); });
+    const auto [noise_low, noise_high] = ends_of(noise);
+    if (noise_low) {
+        blend_noise(*noise_low, *noise_high, share_at(*noise_low, *noise_high, vctl), result);
+    } else {
+        result.noise = noise.unplaced ? noise.unplaced->noise : std::vector<NoiseSource>{};
+        result.noise_ring = noise.unplaced ? noise.unplaced->noise_ring : 0;
+    }
     return result;
 }
 

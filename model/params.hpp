@@ -124,10 +124,9 @@ struct Params {
     double delay(int modulus) const;
 };
 
-// params with the lag and tail of the sites nearest band and vctl (a site on the same band first, then
-// the nearest vctl) and the noise of the site at that very point, else blended linearly in vctl between
-// the nearest noise sites below and above it, else held at the nearest; a site with no place serves only
-// where no placed site has the record
+// params with the lag, tail and noise of the site at that very band and vctl, else blended linearly in
+// vctl between the nearest sites below and above it that hold the record, else held at the nearest; a
+// site with no place serves only where no placed site has the record
 Params at_point(const Params& params, int band, double vctl);
 
 // band >= 0 asks for that band's curve alone, as the step response needs; the others may be absent

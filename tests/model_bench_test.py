@@ -358,11 +358,12 @@ def listed_points():
     missing = model.missing_records(rows, {(2, 0.3666): {"delays": 1}}, kinds)
     assert missing == [(4, 0.515, "delays"), (2, 0.3666, "noise")], missing
     assert model.missing_records(rows, {(2, 0.3666): {"delays": 1, "noise": 1}, (4, 0.515): {"delays": 1}}, kinds) == []
-    # noise within NOISE_SPAN of the point's vctl serves it from another band, and no further
-    near = {(2, 0.3666): {"delays": 1}, (4, 0.515): {"delays": 1}, (7, 0.3666 + 0.9 * model.NOISE_SPAN): {"noise": 1}}
+    # a record within SITE_SPAN of the point's vctl serves it from another band, and no further
+    span = model.SITE_SPAN
+    near = {(2, 0.3666): {"delays": 1}, (5, 0.515 - 0.9 * span): {"delays": 1}, (7, 0.3666 + 0.9 * span): {"noise": 1}}
     assert model.missing_records(rows, near, kinds) == []
-    far = {(2, 0.3666): {"delays": 1}, (4, 0.515): {"delays": 1}, (7, 0.3666 + 1.1 * model.NOISE_SPAN): {"noise": 1}}
-    assert model.missing_records(rows, far, kinds) == [(2, 0.3666, "noise")]
+    far = {(2, 0.3666): {"delays": 1}, (5, 0.515 - 1.1 * span): {"delays": 1}, (7, 0.3666 + 1.1 * span): {"noise": 1}}
+    assert model.missing_records(rows, far, kinds) == [(4, 0.515, "delays"), (2, 0.3666, "noise")]
 
 
 def main():

@@ -669,16 +669,18 @@ int main()
         t.input_error("neither", [&] { parse_params(base, "memory"); }, "no divider_delay record");
     });
 
-    run("each lock point takes the records of the nearest site", [&](Test& t) {
+    run("each lock point takes the records of its own site, else blends them in vctl", [&](Test& t) {
         const std::string base = file_text(cases + "model_linear.txt");
         const Params params = parse_params(base + "ring_lag 1e-9\n"
                                            "point 3 0.40\nring_lag 2e-9\npump_tail 0.1 4e-9\n"
                                            "point 3 0.60\nring_lag 3e-9\n"
                                            "point 5 0.45\nring_lag 4e-9\n", "memory");
-        t.near("same band, nearer vctl", at_point(params, 3, 0.55).ring_lag, 3e-9, 0);
-        t.near("same band first", at_point(params, 3, 0.46).ring_lag, 2e-9, 0);
-        t.near("other band, nearest vctl", at_point(params, 7, 0.46).ring_lag, 4e-9, 0);
-        t.near("tail from its only site", at_point(params, 5, 0.45).tail_share, 0.1, 0);
+        t.near("its own site", at_point(params, 3, 0.40).ring_lag, 2e-9, 1e-21);
+        t.near("halfway between sites on two bands", at_point(params, 7, 0.425).ring_lag, 3e-9, 1e-21);
+        t.near("two thirds of the way", at_point(params, 3, 0.55).ring_lag, 3e-9 + 1e-9 / 3, 1e-21);
+        t.near("held below the lowest site", at_point(params, 3, 0.30).ring_lag, 2e-9, 1e-21);
+        t.near("held above the highest site", at_point(params, 9, 0.70).ring_lag, 3e-9, 1e-21);
+        t.near("tail from its only site", at_point(params, 5, 0.55).tail_share, 0.1, 0);
         t.near("the first site's records by default", params.ring_lag, 2e-9, 0);
         const Params unplaced = parse_params(base + "ring_lag 1e-9\n", "memory");
         t.near("a file without sites holds everywhere", at_point(unplaced, 9, 0.7).ring_lag, 1e-9, 0);

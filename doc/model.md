@@ -30,9 +30,9 @@ Every band needs at least 2 points that span the window, and its frequency must 
 
 Noise densities are interpolated and extended as straight lines on log-log axes.
 
-ring_lag and pump_tail are optional, so that files written before them are still read. The records ring_lag, pump_tail, noise_ring and noise belong to the site opened by the latest point line, and each may be given once a site. Records before the first point line form a site with no place. At each lock point the model takes ring_lag and pump_tail from the site on the same band with the nearest vctl, else from the site with the nearest vctl on any band. The noise comes from a site at that very lock point, else it is blended linearly in vctl between the nearest noise sites below and above it, and held at the nearest beyond the outermost. A ring's frequency noise is blended relative to the square of its noise_ring, because the relative noise of the ring's current follows vctl and not the band. Sites to be blended must hold the same sources. A site with no place serves only where no placed site has that record. The event simulation takes the first placed site's records, and `step` those of the site nearest its own band and vctl. A point line with no record after it is an error.
+ring_lag and pump_tail are optional, so that files written before them are still read. The records ring_lag, pump_tail, noise_ring and noise belong to the site opened by the latest point line, and each may be given once a site. Records before the first point line form a site with no place. At each lock point the model takes each of ring_lag, pump_tail and the noise from a site at that very band and vctl, else blends it linearly in vctl between the nearest sites below and above that hold it, and holds it at the nearest beyond the outermost. The records follow the ring's current and the pump's bias, which vctl sets for every band alike, so a site on another band serves. A ring's frequency noise is blended relative to the square of its noise_ring. Sites whose noise is blended must hold the same sources. A site with no place serves only where no placed site has that record. The event simulation takes the first placed site's records, and `step` those of the site nearest its own band and vctl. A point line with no record after it is an error.
 
-The model bench measures the lag and tail at the lock points that decide bw_max, bw_min, peaking and jitter, and the noise at those of bw_max, bw_min and jitter, so that the noise of every other lock point is blended between measured ends. Noise measured on any band within 5 mV of a deciding point's vctl serves that point. It finds those points by the model's `points` command on the records measured so far, starting with none and taking the lowest bandwidth's point for the jitter until noise is known, and measures again wherever a deciding point lacks its own records, for at most three passes. A lock point that decides two rows is measured once. The loop bench writes one site with no place, from its own lock point of N = 20. The ring, with the loads of the vco bench, has vctl stepped up by 5 mV and back, and lines are fitted to the ck edges over 28 ns before each step and from 30 ns after it. The lag is the time at which the two phase lines cross less the time of the step, that is the phase that the ring loses against an instant change of frequency divided by that change, and ring_lag is the mean over both steps, which must agree within 20% of it. The pump, with the pre-charge and the filter as in the model bench but without the ring, drives a held vctl from kit buffers, first with up leading dn by 1 ns and then with dn leading up, each pulse ending after the PFD's reset width. The charge after a pulse is counted from 0.2 ns after up and dn fall, when the switches' edges are over, and its mean delay after that time is the tail's time constant. The two halves' delays must agree within 25% and their shares within 25% or 0.01, and the record takes their means. Because a first-order tail already delivers part of its charge during a pulse of width w, SHARE is the share measured after the pulse multiplied by w / (S·(1 − exp(−w/S))).
+The model bench measures the lag and tail at the lock points that decide bw_max, bw_min, peaking and jitter, and the noise at those of bw_max, bw_min and jitter, so that every other lock point lies between measured ends. A record measured on any band within 5 mV of a deciding point's vctl serves that point. It finds those points by the model's `points` command on the records measured so far, starting with none and taking the lowest bandwidth's point for the jitter until noise is known, and measures again wherever a deciding point lacks its own records, for at most three passes. A lock point that decides two rows is measured once. The loop bench writes one site with no place, from its own lock point of N = 20. The ring, with the loads of the vco bench, has vctl stepped up by 5 mV and back, and lines are fitted to the ck edges over 28 ns before each step and from 30 ns after it. The lag is the time at which the two phase lines cross less the time of the step, that is the phase that the ring loses against an instant change of frequency divided by that change, and ring_lag is the mean over both steps, which must agree within 20% of it. The pump, with the pre-charge and the filter as in the model bench but without the ring, drives a held vctl from kit buffers, first with up leading dn by 1 ns and then with dn leading up, each pulse ending after the PFD's reset width. The charge after a pulse is counted from 0.2 ns after up and dn fall, when the switches' edges are over, and its mean delay after that time is the tail's time constant. The two halves' delays must agree within 25% and their shares within 25% or 0.01, and the record takes their means. Because a first-order tail already delivers part of its charge during a pulse of width w, SHARE is the share measured after the pulse multiplied by w / (S·(1 − exp(−w/S))).
 
 | Kind | Unit | Source |
 |---|---|---|
@@ -117,4 +117,4 @@ hold_drift_pct is the largest magnitude, over the lock points, of the frequency 
 
 ## Limits of the model
 
-The ring follows vctl through one first-order lag, which stands for the delay of its control path (the tuned mirror and vring), and has no dependence on the supply or temperature during a run. The lag, the pump's tail and the noise are measured at the lock points that decide the rows. Elsewhere the lag and tail are those of the nearest of them, and the noise is blended in vctl, which leaves out any change of the noise with the band. The corrector, the gate's output path and the bias's own settling are not modelled, and the gate's reset is taken to close it at once when ck has stopped. The pump current is held over each segment, a share of it is delayed through one first-order tail, and it has no charge sharing, clock feedthrough or dependence on the phase error beyond the up and dn widths. The PFD has a fixed reset width and no dead zone. The divider delay is fixed for each modulus and slot carries the same delay as fb. The logic's synchronisers never go metastable, so a count that sits between two values resolves the same way in every run with the same parameters. Noise enters the linear analysis only, and the event simulation is noiseless. Reference loss is not simulated through the logic, and holdover is computed on the filter alone.
+The ring follows vctl through one first-order lag, which stands for the delay of its control path (the tuned mirror and vring), and has no dependence on the supply or temperature during a run. The lag, the pump's tail and the noise are measured at the lock points that decide the rows and blended in vctl elsewhere, which leaves out any change with the band. The corrector, the gate's output path and the bias's own settling are not modelled, and the gate's reset is taken to close it at once when ck has stopped. The pump current is held over each segment, a share of it is delayed through one first-order tail, and it has no charge sharing, clock feedthrough or dependence on the phase error beyond the up and dn widths. The PFD has a fixed reset width and no dead zone. The divider delay is fixed for each modulus and slot carries the same delay as fb. The logic's synchronisers never go metastable, so a count that sits between two values resolves the same way in every run with the same parameters. Noise enters the linear analysis only, and the event simulation is noiseless. Reference loss is not simulated through the logic, and holdover is computed on the filter alone.

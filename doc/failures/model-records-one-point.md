@@ -6,7 +6,7 @@ The noise in particular changes along the control window. At slow, with noise me
 
 ## Fix
 
-The parameter file now holds sites: a `point BAND VCTL` line followed by the records measured there. The model takes the lag and tail of the nearest site, on the same band first, and blends the noise linearly in vctl between the nearest sites below and above each lock point. The model bench asks the model (`points`) which lock points decide bw_max, bw_min, peaking and jitter, measures the lag and tail at each of them and the noise at those of bw_max, bw_min and jitter, and repeats until no deciding point lacks its own records, for at most three passes. Noise measured within 5 mV of a point's vctl serves it. Files without sites are read as before, so the logic bench's parameter files still serve.
+The parameter file now holds sites: a `point BAND VCTL` line followed by the records measured there. The model blends each record linearly in vctl between the nearest sites below and above each lock point, since the records follow vctl and hardly the band (at typ the lag was 3.268 ns on band 11 at 0.4457 V and 3.256 ns on band 5 at 0.4478 V). The model bench asks the model (`points`) which lock points decide bw_max, bw_min, peaking and jitter, measures the lag and tail at each of them and the noise at those of bw_max, bw_min and jitter, and repeats until no deciding point lacks its own records, for at most three passes. A record measured within 5 mV of a point's vctl serves it. Files without sites are read as before, so the logic bench's parameter files still serve.
 
 | Figure (model bench, schematic) | slow | typ |
 |---|---|---|
