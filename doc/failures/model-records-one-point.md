@@ -10,9 +10,8 @@ The parameter file now holds sites: a `point BAND VCTL` line followed by the rec
 
 | Figure (model bench, schematic) | slow | typ |
 |---|---|---|
-| sites with lag and tail | 2 | 3 |
-| sites with noise | 2 | 2 |
+| sites | 2 | 2 |
 | jitter (ps, estimate) | 17.0 | 13.4 |
 | its lock point | band 1, N = 18, 0.5506 V, calibrated at -40 °C | band 11, N = 10, 0.4457 V, calibrated at -40 °C |
 
-At typ the worst jitter lies 2.1 mV from the noise measured at band 5, 0.4478 V (bw_max), which serves it, and its own lag and tail were measured.
+At typ the worst jitter lies 2.1 mV from the site at band 5, 0.4478 V (bw_max), which serves it. A run that still asked for the lag on the jitter's own band measured it there as well, which moved the jitter by 0.001 ps.
