@@ -9,7 +9,7 @@ xm0 ibias ibias vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08
 * 7/15 of their sum, so icp is about 0.013 of the ring's total current.
 xmfr nsum ibias vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 1.875 ua, the ring's 75 ua fixed current over 40
 xrt vdd rt vss rppd w=1u l=190.7u $ 40 times the ring's rs, same width as rs and r1
-xmtr nsum vctl rt vdd sg13_lv_pmos w=1.3u l=0.5u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ a tenth of one finger of the ring's xmt, 10 ff on vctl
+xmtr nsum vctl rt vdd sg13_lv_pmos w=1.3u l=0.5u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ a tenth of one finger of the ring's xmt, under 1 ff on vctl since its source follows
 xmsum nsum nsum vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds xmtr's drain near the ring's tn
 xmsumo pb nsum vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:1
 xmpb pb pb vdd vdd sg13_lv_pmos w=30u l=2u ng=15 ad=5.64p as=5.64p pd=35.64u ps=35.64u $ 15 fingers against 7 in xmsrc and xmrep

@@ -1,0 +1,41 @@
+# Pump: current as a share of the ring's, and the filter resistor's jitter line
+
+The pump took its 3.6 µA from the bias block alone, so Icp·k followed the ring's k, which runs from about 1.1 /V at the window's fast end to 2.2 /V at its slow end. The model bench gave a bandwidth of 1.40 to 1.70 MHz at typ and 1.51 to 1.95 MHz at slow, 2.3% inside bandwidth_high.
+
+## Change
+
+The pump now holds replicas of the ring's two sources at 1/40 of their size. xmfr copies the fixed current from ibias, which is one unit of the bias block's mirror that gives the ring its icore. xmtr and xrt copy the tuned current from vctl, with 40 times the ring's Rs on the same rppd width. Their sum, mirrored by 7/15 to the sourcing half and to the replica leg, is the pump current, so Icp·k ≈ α/Rs with α near 0.013. Across the window and the corners the pump runs from 1.4 to 5.3 µA. The sink's degeneration went from 20 kΩ to 14 kΩ to keep about 80 mV across it at the largest current, and the amplifier tails keep their currents on ibias.
+
+The replica's gate adds less than 1 fF to vctl, because its source follows the gate through 49 kΩ. The model bench measured 0.6308 pF on vctl at typ with the filter's C2, against 0.6303 pF before.
+
+The first ratio, 7/12, put the bandwidth at 1.65 to 1.84 MHz over the whole window at fast (model on the committed fast parameters with the pump table of a hand run), over the 1.6 MHz that bandwidth_high keeps with 20% margin. The NMOS mirror from nsum to pb copies 8 to 17% high, because its output sits at about 0.8 V and its diode at 0.35 V, and the error is larger at fast. Since the ring's own tuned mirror has the same kind of error, it was kept and the ratio was cut to 7/15.
+
+## Figures
+
+The model bench runs at typ and slow (`python3 benches/model.py --corner typ` and `--corner slow`, 442 s and 420 s of CPU) are on the schematic. Jitter is an estimate from simulated sensitivities and device noise. The before columns are the README's figures and, for the window, the model on the committed parameter files. The fast after column is the model on the committed fast parameter file with its pump table replaced by a hand run of the pump with the bias block at fast. The window range is every band with five measured points at eleven controls across the window, which covers the lock points of a part calibrated at the other end of the temperature range.
+
+| Figure | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 1.40 | 1.307 | 1.51 | 1.156 | 1.25 | 1.414 |
+| bw_max_mhz | 1.70 | 1.335 | 1.95 | 1.177 | 1.73 | 1.440 |
+| bandwidth over the window (MHz) | 1.211 to 3.241 | 1.143 to 1.369 | 1.202 to 2.839 | 0.988 to 1.178 | 1.098 to 3.286 | 1.316 to 1.461 |
+| peaking_db | 0.78 | 0.819 | 0.63 | 0.768 | 1.01 | 0.96 |
+| jitter_ps | 14.4 | 15.28 | 17.5 | 21.05 | 11.5 | |
+| lock_time_us | 7.54 | 7.72 | 7.98 | 8.28 | 7.30 | |
+
+The shares of the jitter at slow are 16.9 ps from the bias and mirrors, 9.1 ps from R1, 6.8 ps from the ring's stages, 4.2 ps from Rs and 3.2 ps from the pump. At typ they are 12.6, 6.5, 4.3, 2.9 and 2.2 ps.
+
+## Filter resistor line
+
+The bandwidth no longer moves with k, but it settles near 1.16 MHz at slow, where the worst lock point had 1.51 MHz before, so every share grew there. R1's share is kT·k/(Icp·f_ref), and at a fixed bandwidth it falls only with R1. The same slow parameter file with R1 scaled by s, C1 and Icp by 1/s (model, estimate) gives:
+
+| s | R1 (kΩ, typ) | C1 (pF) | jitter_r1_ps at slow | jitter_ps at slow |
+|---|---|---|---|---|
+| 1 | 30 | 40 | 9.06 | 21.05 |
+| 0.5 | 15 | 80 | 6.39 | 19.42 |
+| 0.4 | 12 | 100 | 5.71 | 19.08 |
+| 0.25 | 7.5 | 160 | 4.51 | 18.56 |
+
+The 4.5 ps line needs s near 0.25, which adds about 80,000 µm² of cap_cmim and four times the pump current, and the pre-charge would need a divider four times stronger to settle vint within its 4 cycles. R1 and C1 were left unchanged. The line needs a smaller k at the lock points from the ring, or a filter that is not all cap_cmim.
+
+The bandwidth is 1.23 times higher at fast than at slow, because α is 13% higher there and I·k·Rs 15% higher. A pump trimmed by corner could lift slow toward 1.5 MHz, which would cut the bias share as about 1/bw², but no such trim was tried.
