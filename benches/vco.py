@@ -108,6 +108,13 @@ BENCH_PLAN = Plan(cycles=3, window_taus=0.5, start_taus=0.75, step_limit=30e-12,
                   settle_limit=3e-3, spare=1.5, gmin_first=True)
 
 
+# x and the raw duty of ck come from the fastest and the slowest band measured, each at both ends of the
+# window, on runs of their own at a fine step
+RING_NODES = ("xvco.n1", "xvco.n2", "xvco.n3")
+SHAPE_STEPS_PER_CYCLE = 100
+SHAPE_PLAN = Plan(cycles=4, start_taus=2.0, spare=2.0, gmin_first=True)
+
+
 class BenchError(Exception):
     pass
 
@@ -206,21 +213,22 @@ BAND_NODES = ("band3", "band2", "band1", "band0")
 PROBE = "ck"
 
 
-def session_deck(header, netlist, points, vdd):
+def session_deck(header, netlist, points, vdd, probes=()):
     """One deck that loads the models once and runs every point in turn, each from its own
-    operating point, writing POINT.dat with the probe, vctl and the band code."""
+    operating point, writing POINT.dat with the probe, vctl, the band code and any other probes."""
     first = points[0]
     band_lines = []
     for name, bit in zip(BAND_NODES, band_bits(first.band)):
         band_lines.append(f"v{name} {name}_in 0 {vdd * bit:g}")
         band_lines.append(f"x{name} {name} {name}_in vdd vss sg13g2_buf_2")
 
+    columns = " ".join([f"v({PROBE})", "v(vctl)", *(f"v({name})" for name in (*BAND_NODES, *probes))])
     runs = []
     for point in points:
         runs += [f"alter v{name} dc={vdd * bit:g}" for name, bit in zip(BAND_NODES, band_bits(point.band))]
         runs += [f"alter vctl dc={point.vctl:.6g}",
                  f"tran {point.step:.4g} {point.stop:.6g} 0 {point.step:.4g}",
-                 f"wrdata {point.name}.dat v({PROBE}) v(vctl) {' '.join(f'v({name})' for name in BAND_NODES)}",
+                 f"wrdata {point.name}.dat {columns}",
                  f"echo point {point.name} done",
                  "destroy all"]
 
@@ -270,7 +278,7 @@ def session_deck(header, netlist, points, vdd):
         "set wr_vecnames",
         "option method=trap",
         *(["option noopiter"] if first.plan.gmin_first else []),
-        f"save v({PROBE}) v(vctl) " + " ".join(f"v({name})" for name in BAND_NODES),
+        f"save {columns}",
         *runs,
         "rusage trantime",
         "quit 0",
@@ -280,7 +288,7 @@ def session_deck(header, netlist, points, vdd):
     return "\n".join(lines) + "\n"
 
 
-def read_table(data):
+def read_table(data, extra=()):
     try:
         with open(data) as handle:
             names = handle.readline().split()
@@ -288,10 +296,10 @@ def read_table(data):
         table = np.array([[float(word) for word in row.split()] for row in rows if row.strip()], ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"can't read {data}: {error}") from error
-    wanted = [f"v({PROBE})", "v(vctl)", *(f"v({name})" for name in BAND_NODES)]
+    wanted = [f"v({PROBE})", "v(vctl)", *(f"v({name})" for name in (*BAND_NODES, *extra))]
     if (any(name not in names for name in wanted) or table.size == 0 or table.shape[1] != len(names)
             or not np.all(np.isfinite(table))):
-        raise BenchError(f"{data} has no clean {PROBE}, vctl and band columns")
+        raise BenchError(f"{data} has no clean {PROBE}, vctl, band and probe columns")
     return {name: table[:, names.index(name)] for name in wanted}, table[:, 0]
 
 
@@ -348,12 +356,81 @@ def analyse(data, point, vdd):
     return late, abs(late - early) / late
 
 
-def run_session(header, netlist, folder, points, vdd, environment):
+def crossing_times(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated between samples."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def ring_shape(time, ck, nodes, start, vdd):
+    """(x, duty_pct) after start: x is the ratio of the stages' rising delay to their falling delay, each
+    from the stage input's crossing of its mid-swing to the output's next crossing of its own, and
+    duty_pct the share of each ck period spent above vdd/2."""
+    late = time >= start
+    time, ck = time[late], ck[late]
+    nodes = [node[late] for node in nodes]
+    delays = {True: [], False: []}
+    for index, node in enumerate(nodes):
+        following = nodes[(index + 1) % len(nodes)]
+        level_in = 0.5 * (node.max() + node.min())
+        level_out = 0.5 * (following.max() + following.min())
+        for rising in (True, False):
+            inputs = crossing_times(time, node, level_in, not rising)
+            outputs = crossing_times(time, following, level_out, rising)
+            if len(inputs) < 3 or len(outputs) < 3:
+                raise BenchError(f"ring node {index + 1} holds fewer than three swings after the start")
+            period = float(np.median(np.diff(inputs)))
+            for moment in inputs:
+                later = outputs[outputs > moment]
+                if later.size == 0:
+                    continue
+                delay = later[0] - moment
+                if delay > period / 2:
+                    raise BenchError(f"a stage delay of {delay * 1e12:.0f} ps exceeds half the period")
+                delays[rising].append(delay)
+    rises = crossing_times(time, ck, vdd / 2, True)
+    falls = crossing_times(time, ck, vdd / 2, False)
+    if len(rises) < 3:
+        raise BenchError("ck holds fewer than three periods after the start")
+    shares = []
+    for first, second in zip(rises, rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise BenchError("ck does not fall exactly once in a period")
+        shares.append((fall[0] - first) / (second - first))
+    return float(np.mean(delays[True]) / np.mean(delays[False])), 100.0 * float(np.mean(shares))
+
+
+def shapes(header, netlist, folder, table, vdd, environment):
+    """x and raw duty of ck at both ends of the fastest and slowest bands of table, each point rerun at
+    SHAPE_STEPS_PER_CYCLE from its measured frequency: {(band, vctl): (x, duty_pct)} and the CPU time."""
+    low, high = window(vdd)
+    bands = sorted({band for band, _, _ in table})
+    points = [Point(band, vctl, freq, freq, low, high, 1.0, SHAPE_STEPS_PER_CYCLE, SHAPE_PLAN)
+              for band, vctl, freq in sorted(table) if band in (bands[0], bands[-1])
+              and (abs(vctl - low) < 1e-6 or abs(vctl - high) < 1e-6)]
+    if not points:
+        raise BenchError("no window end to measure x at")
+    folder = pathlib.Path(folder)
+    cpu = run_session(header, netlist, folder, points, vdd, environment, RING_NODES)
+    found = {}
+    for point in points:
+        columns, time = read_table(folder / f"{point.name}.dat", RING_NODES)
+        check_point(columns, time, point, vdd)
+        nodes = [columns[f"v({name})"] for name in RING_NODES]
+        found[(point.band, point.vctl)] = ring_shape(time, columns["v(ck)"], nodes, point.start, vdd)
+    return found, cpu
+
+
+def run_session(header, netlist, folder, points, vdd, environment, probes=()):
     """All points in one ngspice run in folder; returns the run's CPU time from its log."""
     folder.mkdir(parents=True, exist_ok=True)
     for point in points:
         (folder / f"{point.name}.dat").unlink(missing_ok=True)
-    (folder / "session.sp").write_text(session_deck(header, netlist, points, vdd))
+    (folder / "session.sp").write_text(session_deck(header, netlist, points, vdd, probes))
     try:
         run.ngspice(folder, "session.sp", "session.log", environment)
     except run.SimulationError as error:
@@ -571,9 +648,16 @@ def main():
         write_csv(folder / "curves.csv", table)
         write_settling(folder / "settling.csv", details)
         result = figures(table, vdd)
+        found, _ = shapes(header, netlist, folder / "shape", table, vdd, environment)
     except BenchError as error:
         sys.exit(f"vco: {error}")
     result["settle_pct"] = 100 * max(item["settle"] for item in details.values())
+    result["x_min"] = min(x for x, _ in found.values())
+    result["x_max"] = max(x for x, _ in found.values())
+    result["duty_raw_min_pct"] = min(duty for _, duty in found.values())
+    result["duty_raw_max_pct"] = max(duty for _, duty in found.values())
+    for (band, vctl), (x, duty) in sorted(found.items()):
+        print(f"# band {band} at {vctl:.4f} V: x {x:.3f}, raw duty of ck {duty:.2f}%")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in result.items():

@@ -281,9 +281,62 @@ def range_figures():
     raise AssertionError("a band short of the window passed")
 
 
+def ring_nodes(rise, fall, cycles=8, edge=20e-12, swing=0.9):
+    """Three ring nodes whose stages rise after rise and fall after fall, on a fine time grid, with a ck
+    that follows the first node; returns time, ck and the nodes."""
+    events = [[], [], []]
+    moment, node, level = 50e-12, 0, 0.0
+    for _ in range(6 * cycles):
+        events[node].append((moment, level))
+        delay = rise if level == 0.0 else fall
+        node, level, moment = (node + 1) % 3, swing - level, moment + delay
+    time = np.arange(0.0, moment + 2 * edge, 1e-12)
+    nodes = []
+    for index, items in enumerate(events):
+        values = np.full_like(time, swing if items[0][1] == 0.0 else 0.0)
+        for at, target in items:
+            ramp = np.clip((time - at + edge / 2) / edge, 0.0, 1.0)
+            values = np.where(time >= at - edge / 2, (1 - ramp) * (swing - target) + ramp * target, values)
+        nodes.append(values)
+    return time, VDD * (nodes[0] > swing / 2), nodes
+
+
+def ring_shape():
+    # stages that rise twice as slowly as they fall give x = 2, the swapped ring x = 0.5
+    for rise, fall, want in ((60e-12, 30e-12, 2.0), (30e-12, 60e-12, 0.5), (45e-12, 45e-12, 1.0)):
+        time, ck, nodes = ring_nodes(rise, fall)
+        x, duty = vco.ring_shape(time, ck, nodes, 0.0, VDD)
+        assert abs(x / want - 1) < 0.02, f"x {x:.3f}, want {want}"
+        # a ck cut from one node of a three-stage ring is high for (2 + x) / (3 (1 + x)) of the period
+        expected = 100 * (2 + want) / (3 * (1 + want))
+        assert abs(duty - expected) < 0.5, f"duty {duty:.2f}%, want {expected:.2f}%"
+    # a ring that stops swinging after the start fails
+    time, ck, nodes = ring_nodes(60e-12, 30e-12)
+    try:
+        vco.ring_shape(time, ck, nodes, time[-1] - 100e-12, VDD)
+    except vco.BenchError:
+        return
+    raise AssertionError("a still ring gave x")
+
+
+def shape_deck():
+    # the probes are saved and written beside ck, and the plan's own file holds them
+    text = vco.session_deck("header.spice", "cells.spice", [point()], VDD, vco.RING_NODES)
+    assert "v(xvco.n1) v(xvco.n2) v(xvco.n3)" in text.split("wrdata")[1].split("\n")[0], text
+    with tempfile.TemporaryDirectory() as folder:
+        data = pathlib.Path(folder) / "point.dat"
+        waveform(data, point(), 1e9, 1e-9)
+        try:
+            vco.read_table(data, vco.RING_NODES)
+        except vco.BenchError:
+            return
+    raise AssertionError("a file without the ring nodes was read for x")
+
+
 def main():
     tests = [known_answer, slow_tail, bench_tail, bench_plan, adjacent_windows, swapped_files, truncated, bad_files,
-             still_ring, unsettled_fails, bench_limits, guess_fit, measured_guess, deck, range_figures]
+             still_ring, unsettled_fails, bench_limits, guess_fit, measured_guess, deck, range_figures, ring_shape,
+             shape_deck]
     failed = 0
     for test in tests:
         try:
