@@ -32,9 +32,11 @@ built around the Verilated logic, fitted at each corner from block benches.
 
 ## Results
 
-No block is drawn yet, so every transistor figure comes from the schematic
-(transistors with junction areas and estimated wire loads) and none from an
-extracted layout. The run column names the bench that made each figure:
+The ring is drawn, and its extraction is judged in the ring's own
+configuration (row range_high on the extracted ring, Ring below). Every other
+transistor figure comes from the schematic (transistors with junction areas and
+estimated wire loads), since the loop's benches do not simulate the extraction
+yet. The run column names the bench that made each figure:
 *model* is the model bench (the loop model fitted from block benches at that
 corner), *two-run* the loop bench's substitute for the whole transistor loop
 (below), *whole* the whole transistor loop recorded outside CI, and the others
@@ -138,10 +140,27 @@ meet the lock criterion below. The whole transistor loop then starts from the
 settling run's state (every node of the bias, pump, filter and pre-charge),
 runs 37 ns with the PFD held clear so that the ring, divider, corrector and
 gate get going, holds lock for 2 reference cycles, and takes a 1 ns step for 10
-more cycles. locked is 1 when the settling run locks, every fb cycle of the
-transistor run holds N ck cycles, and its correction has the right sign. The
-spur and power come from the reference period in lock on transistors that
-follows the first comparison after the PFD's release.
+more cycles. The reference of the transistor run takes its phase from one fb
+edge of the warm start and then keeps the source's own 20 ns period, so a ring
+that runs off N·f_ref shows as a drift of the error. The spur and power come
+from the reference period in lock on transistors that follows the first
+comparison after the PFD's release.
+
+locked is 1 when the settling run locks, the transistor run's correction has
+the right sign, its ck edges agree with N times the length of every reference
+period within one edge (and over the whole run within one), and the run's
+departure from the model's response to the same step,
+d[k] = e[k] - e_model[k], fitted as d[k+1] - d[k] = -g·d[k] + c with the
+model's g, predicts a settled error c/g within 100 ps with an offset c under
+20 ps (0.1% of the reference period). The transistor errors alone cannot be
+held to this, since the ring's lag and the integral path bend the decrement
+over ten cycles, and a fit of them gives c/g near -500 ps at every corner for
+a loop that locks (`doc/failures/loop-lock-verdict.md`). A planted fault
+(`tests/faults/loop_standin_offset.patch`, run with `signoff run --release`)
+fits the settling run's stand-in 0.5% above the ring's curve. On a patched copy
+at typ its settling run locked, and the transistor run gave c = 77.9 ps and
+c/g = 886 ps, so locked = 0. A unit test holds the verdict on that run's
+recorded errors and on those of an unpatched run.
 
 The loop model is run on the same step from a parameter file that the bench
 writes from its own measurements, including the capacitance that the pump,
@@ -192,21 +211,25 @@ while this run locks there too.
 | chosen band | 3 | 1 | 7 |
 | preset vctl (V) | 0.4476 | 0.4855 | 0.3973 |
 | Kvco at the lock point (MHz/V) | -1467.1 | -1554.0 | -1215.0 |
-| phase error at the step (ps) | 1000.2 | 1003.6 | 1001.0 |
-| largest error, last 16 cycles (ps) | 34.37 | 57.22 | 48.67 |
-| spread of the error, last 16 cycles (ps) | 1.86 | 1.38 | 3.40 |
-| fout, last 16 cycles (MHz) | 999.9999 | 1000.0047 | 999.9917 |
-| duty at clk_out (%) | 49.97 | 50.40 | 49.49 |
-| vctl ripple at 50 MHz (mV) | 0.0383 | 0.0502 | 0.0444 |
-| spur (dBc) | -65.01 | -62.16 | -65.35 |
-| power (mW) | 2.244 | 1.805 | 2.903 |
+| phase error at the step (ps) | 1000.6 | 1010.0 | 1001.4 |
+| largest error, last 16 cycles (ps) | 42.01 | 89.56 | 46.86 |
+| spread of the error, last 16 cycles (ps) | 1.70 | 2.66 | 10.02 |
+| fout, last 16 cycles (MHz) | 999.9979 | 1000.0103 | 999.9722 |
+| duty at clk_out (%) | 49.97 | 50.40 | 49.50 |
+| vctl ripple at 50 MHz (mV) | 0.0401 | 0.0536 | 0.0512 |
+| spur (dBc) | -64.60 | -61.59 | -64.13 |
+| power (mW) | 2.256 | 1.812 | 2.926 |
 | locked | 1 | 1 | 1 |
-| CPU of the closed run (s) | 5163 | 4779 | 5473 |
+| CPU of the closed run (s) | 2654 | 2453 | 2856 |
 
-These runs were made at this revision (`make loop-whole`, on the corrector with
-its damped duty loop), three at a time beside a CI rehearsal. Every one locks, so
-row lock stands at every corner. At slow the drift of the first loop is gone:
-the error ends at -57 ps with a spread of 1.4 ps.
+These runs were made on the circuits of this revision, with the pump's current
+taken from the ring's (Ring, below), three at a time beside the other work of
+the session (`make loop-whole`, schematic). Every one locks, so row lock stands
+at every corner. At slow the error over the last 16 cycles lies at -89 ps with
+a spread of 2.7 ps, 11% inside the lock criterion's 100 ps, where the run with
+the pump on the bias alone ended at -57 ps. Whether this is a static offset or
+the tail of the slower loop (1.13 to 1.19 MHz at slow, against 1.5 to 2.0 MHz
+before) was not traced.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
 
@@ -253,13 +276,17 @@ These come from the vco and dcc benches in the CI rehearsal of this revision.
 
 At a fixed band and control the ring drifts with temperature (`make
 ring-drift`, band 8 with the bias block, -40 and 125 °C at each process, on the
-schematic at this revision). The half-spread is 2.6 to 4.3% at the window's fast
-end, 6.2 to 9.1% in its middle and 14.9 to 16.4% at its slow end, against the
-plan's 8%. The plan's search inequality, with r = 1.22 and s = 0.52, holds with
-the drift at the end that each condition concerns: 1.077 ≥ 1 with the fast end's
-4.3%, and 0.877 ≤ 1 with the slow end's 16.4%. With the largest drift in both the
-first condition fails (0.941), so the drift at the slow end is listed
-(case_ring_drift) for the ring's second cut.
+schematic, run on the ring of this revision). The drift D is the end-to-end
+ratio f(-40 °C)/f(125 °C). It is 0.918 to 0.949 at the window's fast end and
+0.719 to 0.741 at its slow end, since the ring runs faster hot, so a part
+calibrated at one end of the range runs up to 1.089 times away at the fast end
+and 1.391 times at the slow end at the other. The search condition for a part
+calibrated cold and run hot, (1 + m - q)/D_fast ≥ 1, holds at 1.033. The one
+for a part calibrated hot and run cold, (1 + m + q)·r·s·D_slow ≤ 1 with
+r = 1.22 and s = 0.52, fails at 1.048, so the drift stays listed
+(case_ring_drift) for the ring's second cut. The model bench judges the lock
+points that such a part reaches on the corner's own curves (Results, above),
+and none was lost at the three corners.
 
 The vco, dcc and model benches were run once at four crossings of process,
 supply, temperature and passives (`make crossings`, `doc/crossings.md`). Two
@@ -278,11 +305,63 @@ the ring's second cut (open list).
 
 ![tuning curves at typ](doc/plots/vco_curves_typ.png)
 
+### Pump current
+
+The pump's current is a fixed share of the ring's. The pump holds replicas of
+the ring's fixed source (from the bias block's unit that feeds icore) and of
+its tuned source (a PMOS on vctl over 40 times the ring's Rs, on the same rppd
+width), each at 1/40, and mirrors 7/15 of their sum into both halves, so Icp
+is about 0.013 of the ring's total current. Since the ring's k is close to
+1/(Rs·I_ring), Icp·k is then close to α/Rs, and the loop's bandwidth no longer
+follows k across the window, the bands, temperature and process
+(`doc/failures/pump-ring-share.md`). On the model bench the bandwidth over every
+lock point, those of a part calibrated at the other temperature included, now
+spans 1.32 to 1.35 MHz at typ and 1.13 to 1.19 MHz at slow, where the pump on
+the bias alone gave 1.40 to 1.72 and 1.52 to 2.27 MHz (hand runs of the model
+bench at this revision and at the revision before, schematic). The lower
+bandwidth at slow raised the jitter estimate there, since the ring's bias and
+mirror noise grows as the bandwidth falls (open list).
+
+### Layout
+
+The ring is drawn by `layout/vco.py`, a KLayout script that places the kit's
+PCells (SG13_dev) for the devices of `circuits/vco.spice` in a row of PMOS
+over a mirrored row of NMOS, with the bank capacitors beside their switches and
+every port labelled on metal (`make gds`, build/gds/vco.gds). LVS compares it
+with `circuits/vco.spice` less its estimated wire loads (build/lvs/vco.spice,
+written by `make gds`), since those loads are no drawn devices. In its own
+configuration (`signoff/vco.toml`, kind analog) it passes DRC and LVS (107
+devices and 10 ports), extraction gives 607 fF of wiring, and the ring's own
+bench on the extraction meets range_high at every corner. A planted fault,
+a gate contact left out of the last finger
+(`tests/faults/vco_layout_missing_contact.patch`), is caught by LVS. The loop's
+benches still simulate the schematic with its estimated wire loads.
+
+The extraction ratio, the extracted ring's frequency over the schematic's at
+bands 0, 8 and 15 at both ends of the control window, is measured on a ring
+node (`make extraction-ratio`, on the layout of this revision's script):
+
+| Corner | band 0, fast / slow end | band 8, fast / slow end | band 15, fast / slow end |
+|---|---|---|---|
+| typ | 0.679 / 0.673 | 0.831 / 0.825 | 0.895 / 0.888 |
+| slow | 0.673 / 0.667 | 0.840 / 0.831 | 0.904 / 0.894 |
+| fast | 0.691 / 0.682 | 0.828 / 0.820 | 0.889 / 0.881 |
+
+Band 0 on the extraction reaches 1377, 1100 and 1790 MHz at the window's fast
+end at typ, slow and fast (vco_ring bench on the extraction), so it meets
+range_high but not the 1190 MHz at slow that the plan keeps for the search's
+margin (vco_headroom in the open list). On the first extractions ck stopped at
+band 0 at every corner, because the output path's nets carry no estimated load
+in the schematic; a compact placement mended it, with little margin
+(`doc/failures/layout-output-path.md`).
+
+![the drawn ring](doc/plots/vco_layout.png)
+
 ## Use
 
 The project needs these tools on the machine: ngspice (45), the IHP SG13G2
 PDK under `PDK_ROOT`, g++ with C++17, python3 with numpy, Verilator, Icarus
-Verilog, Yosys, and `signoff`, the sign-off command that runs every bench at
+Verilog, Yosys, KLayout (with the kit's PCells for the ring's layout), and `signoff`, the sign-off command that runs every bench at
 the corners of the locked limits and holds each figure to the specification.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failed item is on the open list, `signoff/pending`. `.ci/run`
@@ -304,12 +383,14 @@ Longer runs, recorded outside CI:
 
 | Target | What it runs | CPU |
 |---|---|---|
-| `make loop-whole CORNER=typ` | the whole transistor loop from the phase step | about 75 minutes |
+| `make loop-whole CORNER=typ` | the whole transistor loop from the phase step | 45 to 52 minutes |
+| `make extraction-ratio` | the extracted ring against the schematic at bands 0, 8 and 15 at each corner | about 2.5 minutes |
+| `make ring-drift` | the ring's end-to-end drift over temperature at band 8 with the bias block | about 5 minutes |
 | `make model-params` | the model bench at each corner, copied to `tests/cases/model_*.txt` for the logic bench | about 20 minutes a corner |
 | `make model-supply` | the model bench at typ at 1.26 and 1.14 V, for the logic bench's supply step | about 30 minutes |
-| `make ring-drift` | the ring's drift over temperature at band 8 with the bias block | about 8 minutes |
 | `make crossings` | the vco, dcc and model benches at four crossings, written to `doc/crossings.md` | about 2.5 hours |
 | `make plots` | tuning curves and the lock transient at typ (needs matplotlib) | seconds |
+| `make gds`, `make plots-layout` | the drawn ring and its LVS view, and its picture | seconds |
 
 `make loop`, `make vco` and `make bench-NAME` run one bench at `CORNER`
 outside sign-off. `make model-filter` runs the model's bandwidth and peaking
@@ -372,6 +453,7 @@ bench with it, which is no catch (listed).
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit per block, and the top `enaclk.spice` |
+| `layout/` | the ring's layout script |
 | `rtl/` | the control logic, `enaclk_ctrl` |
 | `model/` | the loop model and the logic bench around it |
 | `benches/` | block benches (plain ngspice decks) and the command benches of sign-off |

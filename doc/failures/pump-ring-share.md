@@ -8,20 +8,20 @@ The pump now holds replicas of the ring's two sources at 1/40 of their size. xmf
 
 The replica's gate adds less than 1 fF to vctl, because its source follows the gate through 49 kΩ. The model bench measured 0.6308 pF on vctl at typ with the filter's C2, against 0.6303 pF before.
 
-The first ratio, 7/12, put the bandwidth at 1.65 to 1.84 MHz over the whole window at fast (model on the committed fast parameters with the pump table of a hand run), over the 1.6 MHz that bandwidth_high keeps with 20% margin. The NMOS mirror from nsum to pb copies 8 to 17% high, because its output sits at about 0.8 V and its diode at 0.35 V, and the error is larger at fast. Since the ring's own tuned mirror has the same kind of error, it was kept and the ratio was cut to 7/15.
+The first ratio, 7/12, put the bandwidth at 1.65 to 1.84 MHz over the whole window at fast (model on the committed fast parameters with the pump table of a hand run of the pump and the bias block), over the 1.6 MHz that bandwidth_high keeps with 20% margin. The NMOS mirror from nsum to pb copies 8 to 17% high, because its output sits at about 0.8 V and its diode at 0.35 V, and the error is larger at fast. Since the ring's own tuned mirror has the same kind of error, it was kept and the ratio was cut to 7/15.
 
 ## Figures
 
-The model bench runs at typ and slow (`python3 benches/model.py --corner typ` and `--corner slow`, 442 s and 420 s of CPU) are on the schematic. Jitter is an estimate from simulated sensitivities and device noise. The before columns are the README's figures and, for the window, the model on the committed parameter files. The fast after column is the model on the committed fast parameter file with its pump table replaced by a hand run of the pump with the bias block at fast. The window range is every band with five measured points at eleven controls across the window, which covers the lock points of a part calibrated at the other end of the temperature range.
+The model bench runs at typ, slow and fast (`python3 benches/model.py --corner NAME`, 442 s, 420 s and 436 s of CPU) are on the schematic. Jitter is an estimate from simulated sensitivities and device noise. The before columns are the README's figures and, for the window, the model on the committed parameter files. The window range is every band with five measured points at eleven controls across the window, which covers the lock points of a part calibrated at the other end of the temperature range.
 
 | Figure | typ before | typ after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| bw_min_mhz | 1.40 | 1.307 | 1.51 | 1.156 | 1.25 | 1.414 |
-| bw_max_mhz | 1.70 | 1.335 | 1.95 | 1.177 | 1.73 | 1.440 |
-| bandwidth over the window (MHz) | 1.211 to 3.241 | 1.143 to 1.369 | 1.202 to 2.839 | 0.988 to 1.178 | 1.098 to 3.286 | 1.316 to 1.461 |
-| peaking_db | 0.78 | 0.819 | 0.63 | 0.768 | 1.01 | 0.96 |
-| jitter_ps | 14.4 | 15.28 | 17.5 | 21.05 | 11.5 | |
-| lock_time_us | 7.54 | 7.72 | 7.98 | 8.28 | 7.30 | |
+| bw_min_mhz | 1.40 | 1.307 | 1.51 | 1.156 | 1.25 | 1.418 |
+| bw_max_mhz | 1.70 | 1.335 | 1.95 | 1.177 | 1.73 | 1.444 |
+| bandwidth over the window (MHz) | 1.211 to 3.241 | 1.143 to 1.369 | 1.202 to 2.839 | 0.988 to 1.178 | 1.098 to 3.286 | 1.317 to 1.466 |
+| peaking_db | 0.78 | 0.819 | 0.63 | 0.768 | 1.01 | 0.908 |
+| jitter_ps | 14.4 | 15.28 | 17.5 | 21.05 | 11.5 | 11.29 |
+| lock_time_us | 7.54 | 7.72 | 7.98 | 8.28 | 7.30 | 7.06 |
 
 The shares of the jitter at slow are 16.9 ps from the bias and mirrors, 9.1 ps from R1, 6.8 ps from the ring's stages, 4.2 ps from Rs and 3.2 ps from the pump. At typ they are 12.6, 6.5, 4.3, 2.9 and 2.2 ps.
 
@@ -39,3 +39,17 @@ The bandwidth no longer moves with k, but it settles near 1.16 MHz at slow, wher
 The 4.5 ps line needs s near 0.25, which adds about 80,000 µm² of cap_cmim and four times the pump current, and the pre-charge would need a divider four times stronger to settle vint within its 4 cycles. R1 and C1 were left unchanged. The line needs a smaller k at the lock points from the ring, or a filter that is not all cap_cmim.
 
 The bandwidth is 1.23 times higher at fast than at slow, because α is 13% higher there and I·k·Rs 15% higher. A pump trimmed by corner could lift slow toward 1.5 MHz, which would cut the bias share as about 1/bw², but no such trim was tried.
+
+## With the model's search at the other temperature end
+
+The model bench that also judges the lock points of a part calibrated at the other end of the temperature range, and measures the ring's lag, the pump's tail and the noise at the lock points that decide the rows, gave these figures with the pump's share (hand runs at typ, slow and fast, schematic, estimates for jitter). Its parameter files are the committed `tests/cases/model_*.txt`.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| bandwidth over every lock point (MHz) | 1.321 to 1.347 | 1.134 to 1.186 | 1.425 to 1.458 |
+| peaking (dB) | 0.82 | 0.79 | 0.92 |
+| jitter (ps) | 15.2 | 23.9 | 13.1 |
+| bias and mirrors, R1, ring, Rs, pump (ps) | 12.6, 6.5, 3.9, 2.9, 2.2 | 19.5, 10.3, 7.1, 4.8, 3.5 | 11.1, 5.6, 2.8, 2.4, 1.7 |
+| lock time (µs) | 7.68 | 8.56 | 7.30 |
+
+The worst jitter at slow lies at band 1, N = 18, 0.5506 V, a lock point of a part calibrated at -40 °C, where the noise measured at that point is larger than at the lock point of the corner's own search.
