@@ -31,6 +31,7 @@ EDGE_SCATTER = 0.1
 STEP_VISIBLE = 1e-4
 LAG_SPREAD = 0.2
 VCTL_TOLERANCE = 1e-4
+SPAN_MARGIN = 0.02
 
 
 class RingTiming(NamedTuple):
@@ -54,6 +55,17 @@ class RingTiming(NamedTuple):
 # The model and loop benches both take it.
 SHORT_TIMING = RingTiming(first=80e-9, hold=46e-9, span=20e-9, delay=25e-9)
 
+
+
+def timing_for(freq, timing=RingTiming()):
+    """timing with fit windows that hold FIT_EDGES edges and two more at freq, with room for the step's
+    own change, and a hold that keeps each window after a step clear of the next. At 500 MHz the
+    20 ns windows of SHORT_TIMING hold only 9 or 10 edges."""
+    if not (math.isfinite(freq) and freq > 0):
+        raise DelayError(f"the lock point's frequency {freq!r} is not a finite positive number")
+    span = max(timing.span, (FIT_EDGES + 2) / (freq * (1 - SPAN_MARGIN)))
+    hold = max(timing.hold, timing.delay + span + RING_EDGE * 10)
+    return timing._replace(span=span, hold=hold)
 
 # pump: a sink pulse (up leading dn by PUMP_LEAD) and then a source pulse (dn leading)
 PUMP_LEAD = 1e-9

@@ -1021,8 +1021,10 @@ def main():
             for site_band, site_vctl, kind in missing:
                 place = folder / "records" / f"band{site_band:02d}_{round(site_vctl * 1e4):05d}"
                 if kind == "delays":
+                    freq = FREF * min(point["n"] for point in rows.values()
+                                      if (point["band"], round(point["vctl"], 6)) == (site_band, site_vctl))
                     found = delays.measure(place / "delays", header, netlist, vdd, site_band, site_vctl, reset,
-                                           environment, RING_TIMING)
+                                           environment, delays.timing_for(freq, RING_TIMING))
                 else:
                     import noise
                     found = noise.records(header, netlist, place / "noise", vdd, site_band, site_vctl, shared_noise)

@@ -114,6 +114,24 @@ def ring_short_timing():
     assert stop and abs(float(stop[0].split()[2]) - 172 * NS) < 1e-15, stop
 
 
+def ring_slow_site():
+    # under 500 MHz the short windows hold too few edges, and the widened timing gives the lag again
+    timing = model.RING_TIMING
+    assert delays.timing_for(1e9, timing) == timing
+    wide = delays.timing_for(450e6, timing)
+    assert wide.span > timing.span and wide.hold >= wide.delay + wide.span and wide.first == timing.first
+    times = [at for at, _ in delays.ring_steps(0.45, wide)]
+    short = [at for at, _ in delays.ring_steps(0.45, timing)]
+    for lag in (2.2 * NS, 4.8 * NS):
+        edges = lagged_edges(list(zip(times, (0.4464e9, 0.45e9))), lag, f0=0.45e9, stop=wide.stop)
+        found = delays.step_lags(edges, times, wide)
+        assert all(abs(value / lag - 1) < 0.01 for value, _, _ in found), (lag, found)
+        edges = lagged_edges(list(zip(short, (0.4464e9, 0.45e9))), lag, f0=0.45e9, stop=timing.stop)
+        assert fails(delays.step_lags, edges, short, timing)
+    assert delays.timing_for(250e6, timing).span > 1.98 * delays.timing_for(500e6, timing).span
+    for freq in (0.0, -1e9, math.nan, math.inf):
+        assert fails(delays.timing_for, freq, timing), freq
+
 def exponential_tail(time, start, end, current, share, tau, tail_at=None):
     """A rectangular pulse from start to end whose share arrives with tau from tail_at (its end)."""
     tail_at = end if tail_at is None else tail_at
@@ -248,7 +266,7 @@ def parameter_records():
 
 
 def main():
-    tests = [ring_known_lag, ring_dead_time, ring_both_signs, ring_bad_input, ring_vctl_held, ring_short_timing, split_known, tail_mean,
+    tests = [ring_known_lag, ring_dead_time, ring_both_signs, ring_bad_input, ring_vctl_held, ring_short_timing, ring_slow_site, split_known, tail_mean,
              first_order_share, pump_known, pump_bad_input, readers, decks_match_benches, parameter_records]
     failed = 0
     for test in tests:
