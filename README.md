@@ -211,25 +211,22 @@ while this run locks there too.
 | chosen band | 3 | 1 | 7 |
 | preset vctl (V) | 0.4476 | 0.4855 | 0.3973 |
 | Kvco at the lock point (MHz/V) | -1467.1 | -1554.0 | -1215.0 |
-| phase error at the step (ps) | 1000.6 | 1010.0 | 1001.4 |
-| largest error, last 16 cycles (ps) | 42.01 | 89.56 | 46.86 |
-| spread of the error, last 16 cycles (ps) | 1.70 | 2.66 | 10.02 |
-| fout, last 16 cycles (MHz) | 999.9979 | 1000.0103 | 999.9722 |
-| duty at clk_out (%) | 49.97 | 50.40 | 49.50 |
-| vctl ripple at 50 MHz (mV) | 0.0401 | 0.0536 | 0.0512 |
-| spur (dBc) | -64.60 | -61.59 | -64.13 |
-| power (mW) | 2.256 | 1.812 | 2.926 |
+| phase error at the step (ps) | 1000.2 | 1003.6 | 1001.0 |
+| largest error, last 16 cycles (ps) | 34.37 | 57.22 | 48.67 |
+| spread of the error, last 16 cycles (ps) | 1.86 | 1.38 | 3.40 |
+| fout, last 16 cycles (MHz) | 999.9999 | 1000.0047 | 999.9917 |
+| duty at clk_out (%) | 49.97 | 50.40 | 49.49 |
+| vctl ripple at 50 MHz (mV) | 0.0383 | 0.0502 | 0.0444 |
+| spur (dBc) | -65.01 | -62.16 | -65.35 |
+| power (mW) | 2.244 | 1.805 | 2.903 |
 | locked | 1 | 1 | 1 |
-| CPU of the closed run (s) | 2654 | 2453 | 2856 |
+| CPU of the closed run (s) | 5163 | 4779 | 5473 |
 
-These runs were made on the circuits of this revision, with the pump's current
-taken from the ring's (Ring, below), three at a time beside the other work of
-the session (`make loop-whole`, schematic). Every one locks, so row lock stands
-at every corner. At slow the error over the last 16 cycles lies at -89 ps with
-a spread of 2.7 ps, 11% inside the lock criterion's 100 ps, where the run with
-the pump on the bias alone ended at -57 ps. Whether this is a static offset or
-the tail of the slower loop (1.13 to 1.19 MHz at slow, against 1.5 to 2.0 MHz
-before) was not traced.
+These runs were made on the circuits of this revision (`make loop-whole` at
+revision 5dae7e8, whose circuits are the same, on the corrector with its damped
+duty loop), three at a time beside a CI rehearsal. Every one locks, so
+row lock stands at every corner. At slow the drift of the first loop is gone:
+the error ends at -57 ps with a spread of 1.4 ps.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
 
@@ -307,20 +304,19 @@ the ring's second cut (open list).
 
 ### Pump current
 
-The pump's current is a fixed share of the ring's. The pump holds replicas of
-the ring's fixed source (from the bias block's unit that feeds icore) and of
-its tuned source (a PMOS on vctl over 40 times the ring's Rs, on the same rppd
-width), each at 1/40, and mirrors 7/15 of their sum into both halves, so Icp
-is about 0.013 of the ring's total current. Since the ring's k is close to
-1/(Rs·I_ring), Icp·k is then close to α/Rs, and the loop's bandwidth no longer
-follows k across the window, the bands, temperature and process
-(`doc/failures/pump-ring-share.md`). On the model bench the bandwidth over every
-lock point, those of a part calibrated at the other temperature included, now
-spans 1.32 to 1.35 MHz at typ and 1.13 to 1.19 MHz at slow, where the pump on
-the bias alone gave 1.40 to 1.72 and 1.52 to 2.27 MHz (hand runs of the model
-bench at this revision and at the revision before, schematic). The lower
-bandwidth at slow raised the jitter estimate there, since the ring's bias and
-mirror noise grows as the bandwidth falls (open list).
+The plan takes the pump's current as a fixed share of the ring's, so that
+Icp·k stays near α/Rs and the bandwidth no longer follows the ring's k. A
+first cut of it (a pump holding 1/40 replicas of the ring's fixed and tuned
+sources and mirroring 7/15 of their sum, `doc/failures/pump-ring-share.md`) held
+the bandwidth over every lock point to 1.32 to 1.35 MHz at typ, 1.13 to
+1.19 MHz at slow and 1.43 to 1.46 MHz at fast (hand runs of the model bench,
+schematic). It is not in the pump. At slow its smaller current moved the
+loop's static phase error from -57 to -89 ps in the whole transistor run,
+which still locked, and the two-run lock check predicted a settled error of
+-138 ps, outside the lock criterion's 100 ps. The jitter estimate at slow also
+rose from 17.0 to 23.9 ps with the lower bandwidth. The pump therefore still
+takes 3.6 µA from the bias block, and bandwidth_high misses at slow for a part
+calibrated at the other temperature end (open list).
 
 ### Layout
 
