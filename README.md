@@ -48,25 +48,26 @@ are listed in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | range_low (MHz) | ≤ 500 | 220.7 | 193.4 | 286.0 | met | vco |
 | range_high (MHz) | ≥ 1000 | 2027 | 1633 | 2592 | met on the schematic | vco |
+| range_high, extracted ring (MHz) | ≥ 1000 | 1377 | 1100 | 1790 | met on the extraction | vco_ring, ring's own configuration |
 | band_overlap (%) | ≥ 10 | 85.1 | 77.0 | 90.0 | met | vco |
-| bandwidth_low (MHz) | ≥ 0.5 | 1.40 | 1.51 | 1.25 | met | model |
-| bandwidth_high (MHz) | ≤ 2 | 1.70 | 1.95 | 1.73 | met, 2.3% margin at slow | model |
-| peaking (dB) | ≤ 1.5 | 0.78 | 0.63 | 1.01 | met | model |
-| jitter (ps, estimate) | ≤ 12 | 14.4 | 17.5 | 11.5 | unmet (listed) | model |
-| lock_time (µs) | ≤ 15 | 7.54 | 7.98 | 7.30 | met | model |
+| bandwidth_low (MHz) | ≥ 0.5 | 1.40 | 1.52 | 1.18 | met | model |
+| bandwidth_high (MHz) | ≤ 2 | 1.72 | 2.27 | 1.77 | unmet at slow (listed) | model |
+| peaking (dB) | ≤ 1.5 | 0.78 | 0.64 | 1.06 | met | model |
+| jitter (ps, estimate) | ≤ 12 | 13.4 | 17.0 | 11.8 | unmet (listed) | model |
+| lock_time (µs) | ≤ 15 | 7.44 | 8.06 | 7.34 | met | model |
 | holdover (%, stretch) | ≤ 2 | 0.006 | 0.006 | 0.012 | met | model |
-| area (µm², estimate) | reported | 43 409 | | | | model |
+| area (µm², estimate) | reported | 43 409 | | | | model, from device sizes |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
 | lock | locked = 1 | 1 | 1 | 1 | met, and the recorded whole runs lock too | two-run |
-| model_agreement (%) | ≤ 20 | 1.12 | 3.34 | 2.15 | met | two-run and model |
-| spur (dBc) | ≤ -35 | -59.8 | -63.3 | -69.3 | met | two-run, cycles in lock on transistors |
-| power (mW) | ≤ 15 | 2.24 | | | met | two-run, cycles in lock on transistors |
+| model_agreement (%) | ≤ 20 | 1.58 | 3.34 | 1.35 | met | two-run and model |
+| spur (dBc) | ≤ -35 | -60.1 | -64.4 | -67.5 | met | two-run, cycles in lock on transistors |
+| power (mW) | ≤ 15 | 2.25 | | | met | two-run, cycles in lock on transistors |
 | duty (%) | 48 to 52 | 49.59 to 49.97 | 49.88 to 50.09 | 48.97 to 49.44 | met | dcc, ck from the ring |
 | duty_mismatch (%) | 48 to 52 | 49.23 to 50.35 over 10 samples | | | met | dcc |
 | gate_pulse (%) | ≥ 40 | 50.02 | 50.23 | 49.75 | met | gate |
 | logic_bench | 0 failures | 0 | | | met | logic bench around the model |
 | logic_reset | 0 unknown | 0 | | | met | Icarus reset test |
-| refloss_pulse, refloss_flag | | | | | not built | |
+| refloss_pulse, refloss_flag | | | | | not built | the loop bench's transistor run |
 | slack_setup, slack_hold, route_violations, logic_power | | | | | not built | the logic's flow |
 
 The project's own rows, for findings of the design review that no locked row
@@ -74,36 +75,55 @@ holds:
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| loop_gain_match (%) | ≤ 10 | 1.01 | 3.50 | 1.32 | met | two-run and model |
+| loop_gain_match (%) | ≤ 10 | 1.91 | 3.32 | 0.92 | met | two-run and model |
+| cross_lock_lost | = 0 | 0 | 0 | 0 | met | model |
 | divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | met | divider |
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | met | pump |
 
 Every figure of the two tables comes from the CI rehearsal of this revision
-(`bash .ci/run` on a clean clone, `build/signoff/enaclk/`), which runs each
-bench at each corner. The model figures are the model bench's, which carries
-the ring's lag behind vctl (3.3, 4.8 and 2.2 ns at typ, slow and fast) and the
-share of the pump's charge that arrives after its pulse (8.2, 7.1 and 9.4% over
-3.7, 5.7 and 2.6 ns), each measured on its own block at the corner
-(`doc/failures/loop-gain-first-cycle.md`). The lag raised bw_max at slow from
-1.84 to 1.95 MHz, so bandwidth_high keeps only 2.3% of margin there (listed as
-bandwidth_margin). The parameter files in `tests/cases/model_typ.txt`,
-`model_slow.txt` and `model_fast.txt`, which the logic bench, `make typ` and
-`make model-filter` read, were made at this revision by the model bench
-(`make model-params`) and give the same model figures as the rehearsal.
+(`bash .ci/run` on a clean clone, `build/signoff/enaclk/`, and
+`build/signoff/vco/` for the extracted ring), which runs each bench at each
+corner. The model judges every lock point that a search can leave, including
+those of a part calibrated at the other end of the temperature range and run
+at this corner: the model bench measures the fast ends of the bands that a
+search visits at the other temperature end (both ends at typ), runs the logic's
+search on them for every N, and takes each lock point on the corner's own
+curves (`doc/model.md`). cross_lock_lost counts the bands that such a search
+leaves but whose curve at the corner cannot reach N·f_ref inside the window.
+At slow five lock points of a part calibrated at -40 °C lie further along the
+window, at 0.51 to 0.55 V, where k and so the bandwidth are larger (2.13 to
+2.27 MHz at N = 10 to 18), so bandwidth_high misses there
+(`doc/failures/model-cross-temperature-lock-points.md`). The open loop carries
+the divider's delay at each modulus. The ring's lag behind vctl, the pump's
+charge tail and the noise are measured at the lock points that decide bw_max,
+bw_min, peaking and jitter, and blended in vctl between them
+(`doc/failures/model-records-one-point.md`). Lock time is the worst over four
+phases of the divider at the pump's release.
+
+The parameter files in `tests/cases/model_typ.txt`, `model_slow.txt` and
+`model_fast.txt`, which the logic bench, `make typ` and `make model-filter`
+read, were made on these circuits by the model bench before it searched at the
+other temperature end and measured its records by lock point (`make
+model-params`); the model reads them as before, with their one record site.
 
 The model's jitter shares at the worst lock point (model, estimates from the noise
 bench, ps):
 
 | Source | typ | slow | fast |
 |---|---|---|---|
-| bias and mirrors into the ring | 12.2 | 14.6 | 9.9 |
-| filter resistor R1 | 5.3 | 6.4 | 4.3 |
-| ring's own stages | 4.2 | 5.7 | 3.2 |
-| ring's Rs and control device | 2.8 | 3.6 | 2.1 |
-| pump | 2.0 | 2.7 | 1.4 |
+| bias and mirrors into the ring | 11.1 | 13.6 | 9.9 |
+| filter resistor R1 | 5.9 | 7.7 | 5.1 |
+| ring's own stages | 3.6 | 4.7 | 2.4 |
+| ring's Rs and control device | 2.5 | 3.4 | 2.1 |
+| pump | 2.2 | 3.3 | 1.7 |
 | reference buffer and divider | under 0.1 | under 0.1 | under 0.1 |
-| root-sum-square | 14.4 | 17.5 | 11.5 |
+| root-sum-square | 13.4 | 17.0 | 11.8 |
+
+The worst jitter now lies at the lock point with the highest bandwidth at
+slow (band 1, N = 18, 0.5506 V, a part calibrated cold), since the noise
+measured there is larger than at the lowest bandwidth, where the single noise
+point of the revision before lay.
 
 A second attempt at the jitter row (`doc/failures/vco-noise-attempt-2.md`, a
 filtered and degenerated gate line for the ring's fixed sources and a tuned
@@ -112,8 +132,8 @@ ps at typ and 12.0 ps at slow on a copy, before the model carried the ring's lag
 It is not in the circuits yet: with the lag it would put bw_max at slow at 2.03
 MHz, and the bandwidth must first be brought back.
 
-The plot below is `make plots-noise` on the model bench's parameter file at typ from an
-earlier revision, before the model carried the ring's lag (model, estimate).
+The plot below is `make plots-noise` on the model bench's parameter file at typ
+from the CI rehearsal of this revision (model, estimate).
 
 ![phase noise by source at typ](doc/plots/phase_noise_typ.png)
 
@@ -180,10 +200,11 @@ own blocks at the corner (`benches/delays.py`) and gives them to the model.
 | preset vctl (V) | 0.4476 | 0.4855 | 0.3973 |
 | Kvco at the lock point (MHz/V) | -1467.1 | -1554.0 | -1215.0 |
 | settling run: largest error, spread (ps) | 17.9, 5.6 | 12.0, 3.7 | 30.1, 7.8 |
-| transistor run: step (ps) | 992.3 | 994.8 | 988.4 |
-| correction factor, transistors / model | 0.0886 / 0.0877 | 0.0864 / 0.0833 | 0.0769 / 0.0759 |
-| vctl ripple at 50 MHz in lock (mV) | 0.070 | 0.044 | 0.028 |
-| CPU of the bench (s) | 1119 | 1097 | 1193 |
+| transistor run: step (ps) | 992.4 | 992.6 | 987.5 |
+| correction factor, transistors / model | 0.0894 / 0.0877 | 0.0862 / 0.0833 | 0.0766 / 0.0759 |
+| settled error c/g and offset c against the model (ps) | -26.8, -2.35 | -59.7, -4.97 | 24.1, 1.83 |
+| vctl ripple at 50 MHz in lock (mV) | 0.067 | 0.039 | 0.035 |
+| CPU of the bench, summed over its runs (s) | 506 | 494 | 549 |
 
 The loop is taken as locked when, over the last 16 reference cycles, the phase
 error between ref and fb at the PFD never exceeds 100 ps, varies by at most
@@ -191,13 +212,10 @@ error between ref and fb at the PFD never exceeds 100 ps, varies by at most
 20·log10(Kvco·A1/(2·f_ref)) from the amplitude A1 of the 50 MHz component of
 vctl and the band's Kvco at the lock point.
 
-The spur now comes from the one reference period in lock before the step. At
-typ it rose from -68.0 dBc (the revision before, with four lock cycles and a
-20 ps step) to -59.8 dBc, and the 50 MHz ripple from 0.027 to 0.070 mV. In the
-hand runs the pump's pulse dropped vctl by 177 µV over that period against
-55 µV before. The coarser step accounts for part of it (76 µV on the earlier
-deck at 25 ps), and the rest was not traced. Slow and fast moved by 2.4 dB or
-less, and every corner stays 24 dB or more inside the row.
+The spur comes from the one reference period in lock before the step, at the
+transistor run's 25 ps step. It reads 2 to 5 dB higher than in the whole runs
+below, which measure it over 16 cycles, and every corner stays 24 dB or more
+inside the row.
 
 ### Whole transistor runs
 
@@ -268,8 +286,13 @@ the window's slow end to its fast end, r the largest ratio of adjacent bands, k
 | r, largest | 1.20 | 1.22 | 1.17 |
 | k, secant across the window (/V) | 1.66 to 1.68 | 1.48 to 1.51 | 1.63 to 1.65 |
 | raw duty of ck at 1000 / 500 MHz (%) | 45.3 / 44.0 | 41.3 / 45.0 | 45.5 / 43.8 |
+| x, a stage's rising over falling delay | 0.81 to 0.94 | 0.85 to 0.97 | 0.78 to 0.92 |
+| raw duty of ck at the window's ends, bands 0 and 15 (%) | 37.6 to 50.8 | 38.9 to 53.7 | 37.9 to 49.9 |
 
 These come from the vco and dcc benches in the CI rehearsal of this revision.
+x stays within the plan's 0.61 to 1.63, yet the raw duty at the lock points
+misses 50 ±4%, so on this ring the slicers and comparators, and not the
+stages' delays, set the duty's offset (`doc/failures/vco-pulldown-starve.md`).
 
 At a fixed band and control the ring drifts with temperature (`make
 ring-drift`, band 8 with the bias block, -40 and 125 °C at each process, on the
