@@ -394,7 +394,8 @@ bench.
 
 The project's own tests, then the whole sign-off of both configurations
 (`signoff/enaclk.toml`, kind models, and `signoff/vco.toml`, the ring's own
-configuration of kind analog, whose row waits for the drawn ring):
+configuration of kind analog, which judges the drawn ring's DRC, LVS and
+extraction):
 
     make test
 
