@@ -418,47 +418,42 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-A rehearsal of `.ci/run` on a clean clone of this revision (8 cores, CI=true, an
-empty HOME) took 26 minutes 45 seconds of wall time and 184.5 minutes of user
-CPU (`time bash .ci/run`) and ended SIGNOFF OPEN for both configurations, with
-both CI faults caught. The revision before took 46 minutes 3 seconds and 290
-minutes. CPU by bench in the two rehearsals, summed over its runs (s):
+Two rehearsals of `.ci/run` ran at once on clean clones of this revision
+(CI=true, an empty HOME, `time bash .ci/run`), one held to 2 cores
+(`taskset -c 0,1`, so that signoff also saw 2) and one to the other 6
+(`taskset -c 2-7`). Both ended SIGNOFF OPEN for `signoff/enaclk.toml` and
+SIGNOFF PASS for `signoff/vco.toml`, with every planted fault of CI caught, and
+gave the same figures.
 
-| Bench | Runs | Before | Now |
-|---|---|---|---|
-| model | 3 corners | 4779 | 3423 |
-| loop | 3 corners | 4961 | 3409 |
-| dcc | 3 corners and 10 mismatch samples | 1977 | 1689 |
-| vco | 3 corners | 2203 | 728 |
-| gate | 3 corners | about 1700 | about 730 |
-| divider | 3 corners | about 1330 | about 700 |
-| pump, logic, the ring's own bench, unit tests, faults | | about 1500 | about 400 |
+| Rehearsal | Wall time | User CPU |
+|---|---|---|
+| 2 cores | 57 min 6 s | 111.6 min |
+| 6 cores | 18 min 4 s | 98.7 min |
 
-The gate and divider figures are the wall time of their single ngspice runs.
-The vco bench measures at a coarser step and shorter windows (Ring, above). The
-model bench predicts the ends that no search or lock point needs, measures the
-ring's lag over a shorter run and starts each noise point from the first one's
-operating point. The loop bench holds lock for 2 cycles before the step instead
-of 4, runs its transistor runs at 25 ps instead of 20, settles for 2.3 µs
-instead of 2.5, and measures its curve at the two grid points around the lock
-point. The dcc bench starts its short run with the gate open
-(`doc/failures/dcc-bench-closed-gate.md`), and the gate and divider decks
-simulate fewer cycles. Between the two rehearsals every row's figure moved by
-0.3% of its value or less (the worst lock time at fast by one reference cycle),
-except the spur (Closed loop, above) and agreement and gain_match, which moved
-by up to 2.1 points and stay well inside their rows.
+CPU by bench, summed over its runs (s). The column before is the rehearsal of
+the revision before, with up to 16 runs sharing 8 cores and whole transistor
+runs beside them.
 
-These CPU figures were taken with up to 16 single-threaded runs sharing the 8
-cores. A second rehearsal of the same revision's CI, on a clean clone held to 2
-cores (`taskset -c 0,1`, so that signoff also saw 2), took 91 minutes 58
-seconds of wall time and 180.1 minutes of user CPU, ended SIGNOFF OPEN for both
-configurations and gave the same figures. Three whole transistor runs shared the
-machine's other cores meanwhile. CI meets the aim of 30 minutes on 8 cores and
-lands inside the two hours allowed on 2, but misses the aim of 90 minutes of
-CPU (listed as ci_time).
+| Bench | Runs | Before | 6 cores | 2 cores |
+|---|---|---|---|---|
+| model | 3 corners | 3423 | 2310 | 2479 |
+| loop | 3 corners | 3409 | 1549 | 1922 |
+| dcc | 3 corners and 10 mismatch samples | 1689 | 706 | 879 |
+| vco | 3 corners | 728 | 424 | 427 |
 
-Two planted faults run in CI and both are caught. logic_bench catches the
-logic's fault. The filter's fault (R1 drawn at half its width) is caught by
+The same bench took much less CPU than in the rehearsal before, also where it
+does more work: the model bench now searches at the other temperature end and
+measures its records at up to three lock points, and a hand run of it at the
+revision before took 440 to 476 s a corner on a lightly loaded machine against
+about 1140 s in that rehearsal. Most of the drop is therefore the load, not the
+benches, and CI's CPU on a fully loaded 8-core machine was not measured at this
+revision. The vco bench now adds the runs for x and the raw duty (about 35 s a
+corner), and the ring's own configuration its DRC, LVS, extraction and bench
+(about 40 s).
+
+Three planted faults run in CI and each is caught. The layout's fault (a gate
+contact left out of the ring's last finger) is caught by LVS in the ring's own
+configuration. logic_bench catches the logic's fault. The filter's fault (R1 drawn at half its width) is caught by
 `make model-filter`, which measures the filter on the patched copy, runs the
 model on the committed typ parameters with that filter, and fails on the
 bandwidth rows of the locked limits: bw_max 3.74 MHz against 2. The same patch
@@ -466,7 +461,9 @@ and the ring's Rs with its width and length swapped also run with `signoff run
 --release`, each rerunning the model bench at every corner. On patched copies
 by hand, R1 at half width gave bw_max 3.59 MHz at typ through the whole model
 bench, while Rs swapped stopped the ring at band 0's fast end and the model
-bench with it, which is no catch (listed).
+bench with it, which is no catch (listed). The stand-in's offset
+(`loop_standin_offset`) runs with `--release` too, since it reruns the loop
+bench at every corner.
 
 ## Layout of the project
 
