@@ -418,8 +418,9 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-Two rehearsals of `.ci/run` ran at once on clean clones of this revision
-(CI=true, an empty HOME, `time bash .ci/run`), one held to 2 cores
+Two rehearsals of `.ci/run` ran at once on clean clones of revision d87b907,
+after which only this README, the review table, a plot and the open list's
+texts changed (CI=true, an empty HOME, `time bash .ci/run`), one held to 2 cores
 (`taskset -c 0,1`, so that signoff also saw 2) and one to the other 6
 (`taskset -c 2-7`). Both ended SIGNOFF OPEN for `signoff/enaclk.toml` and
 SIGNOFF PASS for `signoff/vco.toml`, with every planted fault of CI caught, and
