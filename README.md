@@ -339,7 +339,12 @@ which still locked, and the two-run lock check predicted a settled error of
 -138 ps, outside the lock criterion's 100 ps. The jitter estimate at slow also
 rose from 17.0 to 23.9 ps with the lower bandwidth. The pump therefore still
 takes 3.6 µA from the bias block, and bandwidth_high misses at slow for a part
-calibrated at the other temperature end (open list).
+calibrated at the other temperature end (open list). Block benches of the PFD
+and that pump put the balance at -32 ps at slow, and the rest of the error was
+the filter still following a ring that speeds up at a held control, as the off
+banks' floating plates settle (`doc/failures/pump-static-offset.md`). With the
+smaller current the loop follows that creep with a larger error, so the plates
+must be held before the pump's share can go in.
 
 ### Layout
 

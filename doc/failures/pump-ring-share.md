@@ -56,8 +56,8 @@ The worst jitter at slow lies at band 1, N = 18, 0.5506 V, a lock point of a par
 
 ## Static phase error at slow
 
-With this pump the whole transistor run at slow (`make loop-whole CORNER=slow`, schematic) locked, but its error over the last 16 cycles lay at -89.6 ps with a spread of 2.7 ps, against -57.2 ps with the pump on the bias block. At typ and fast it lay at -42.0 and -46.9 ps (-34.4 and -48.7 before). The loop bench at slow then gave a settled error c/g of -137.7 ps with an offset c of -4.62 ps (signoff sim of the loop bench), so its lock check refused the corner. The error grew about as 1/Icp, which points at a fixed charge of about 0.2 fC a cycle that the smaller pump current at slow must cancel; its source was not traced. The model bench at slow and cold (ss, 1.14 V, -40 °C, hand run) gave 1.36 to 1.39 MHz and 19.5 ps with this pump.
+With this pump the whole transistor run at slow (`make loop-whole CORNER=slow`, schematic) locked, but its error over the last 16 cycles lay at -89.6 ps with a spread of 2.7 ps, against -57.2 ps with the pump on the bias block. At typ and fast it lay at -42.0 and -46.9 ps (-34.4 and -48.7 before). The loop bench at slow then gave a settled error c/g of -137.7 ps with an offset c of -4.62 ps (signoff sim of the loop bench), so its lock check refused the corner. The error grew about as 1/Icp, which points at a fixed charge of about 0.2 fC a cycle that the smaller pump current at slow must cancel. The note on the static phase error at slow (Pump: static phase error at slow with the pump on the ring's share) traces it to the filter following a ring that still speeds up at the end of the run. The model bench at slow and cold (ss, 1.14 V, -40 °C, hand run) gave 1.36 to 1.39 MHz and 19.5 ps with this pump.
 
 ## Status
 
-The pump was put back on the bias block's 3.6 µA, and this cut waits for the source of that charge to be found, since the plan's loop gain needs it.
+The pump was put back on the bias block's 3.6 µA. The ring's creep at a held control, from the off banks' floating plates, must go first (case_bank_float), since with the smaller current the loop follows it with a larger error.
