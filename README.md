@@ -213,7 +213,7 @@ error between ref and fb at the PFD never exceeds 100 ps, varies by at most
 vctl and the band's Kvco at the lock point.
 
 The spur comes from the one reference period in lock before the step, at the
-transistor run's 25 ps step. It reads 2 to 5 dB higher than in the whole runs
+transistor run's 25 ps step. It differs by up to 5 dB from the whole runs
 below, which measure it over 16 cycles, and every corner stays 24 dB or more
 inside the row.
 
@@ -334,7 +334,7 @@ sources and mirroring 7/15 of their sum, `doc/failures/pump-ring-share.md`) held
 the bandwidth over every lock point to 1.32 to 1.35 MHz at typ, 1.13 to
 1.19 MHz at slow and 1.43 to 1.46 MHz at fast (hand runs of the model bench,
 schematic). It is not in the pump. At slow its smaller current moved the
-loop's static phase error from -57 to -89 ps in the whole transistor run,
+loop's phase error at the end of the whole transistor run from -57 to -89 ps,
 which still locked, and the two-run lock check predicted a settled error of
 -138 ps, outside the lock criterion's 100 ps. The jitter estimate at slow also
 rose from 17.0 to 23.9 ps with the lower bandwidth. The pump therefore still
