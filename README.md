@@ -81,7 +81,7 @@ holds:
 | pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | met | pump |
 
-Every figure of the two tables comes from the CI rehearsal of this revision
+Every figure of the two tables comes from the CI rehearsals of this revision
 (`bash .ci/run` on a clean clone, `build/signoff/enaclk/`, and
 `build/signoff/vco/` for the extracted ring), which runs each bench at each
 corner. The model judges every lock point that a search can leave, including
@@ -423,39 +423,42 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-Two rehearsals of `.ci/run` ran at once on clean clones of revision d87b907,
-after which only this README, the review table, a plot and the open list's
-texts changed (CI=true, an empty HOME, `time bash .ci/run`), one held to 2 cores
-(`taskset -c 0,1`, so that signoff also saw 2) and one to the other 6
-(`taskset -c 2-7`). Both ended SIGNOFF OPEN for `signoff/enaclk.toml` and
-SIGNOFF PASS for `signoff/vco.toml`, with every planted fault of CI caught, and
+A rehearsal of `.ci/run` on a clean clone of the final revision (revision
+a2fa15b, 8 cores with nothing else running, CI=true, an empty HOME,
+`time bash .ci/run`) took 17 minutes 1 second of wall time and 119.7 minutes
+of user CPU. It ended SIGNOFF OPEN for `signoff/enaclk.toml` and SIGNOFF PASS
+for `signoff/vco.toml`, with every planted fault of CI caught. Two rehearsals
+before it ran at once on clean clones of revision d87b907, whose circuits,
+benches and tests are the same, one held to 2 cores (`taskset -c 0,1`, so
+that signoff also saw 2) and one to the other 6 (`taskset -c 2-7`). All three
 gave the same figures.
 
 | Rehearsal | Wall time | User CPU |
 |---|---|---|
-| 2 cores | 57 min 6 s | 111.6 min |
-| 6 cores | 18 min 4 s | 98.7 min |
+| 8 cores, final revision | 17 min 1 s | 119.7 min |
+| 2 cores, d87b907 | 57 min 6 s | 111.6 min |
+| 6 cores, d87b907 | 18 min 4 s | 98.7 min |
 
 CPU by bench, summed over its runs (s). The column before is the rehearsal of
 the revision before, with up to 16 runs sharing 8 cores and whole transistor
 runs beside them.
 
-| Bench | Runs | Before | 6 cores | 2 cores |
-|---|---|---|---|---|
-| model | 3 corners | 3423 | 2310 | 2479 |
-| loop | 3 corners | 3409 | 1549 | 1922 |
-| dcc | 3 corners and 10 mismatch samples | 1689 | 706 | 879 |
-| vco | 3 corners | 728 | 424 | 427 |
+| Bench | Runs | Before | 8 cores | 6 cores | 2 cores |
+|---|---|---|---|---|---|
+| model | 3 corners | 3423 | 2679 | 2310 | 2479 |
+| loop | 3 corners | 3409 | 1888 | 1549 | 1922 |
+| dcc | 3 corners and 10 mismatch samples | 1689 | 865 | 706 | 879 |
+| vco | 3 corners | 728 | 500 | 424 | 427 |
 
 The same bench took much less CPU than in the rehearsal before, also where it
 does more work: the model bench now searches at the other temperature end and
 measures its records at up to three lock points, and a hand run of it at the
 revision before took 440 to 476 s a corner on a lightly loaded machine against
 about 1140 s in that rehearsal. Most of the drop is therefore the load, not the
-benches, and CI's CPU on a fully loaded 8-core machine was not measured at this
-revision. The vco bench now adds the runs for x and the raw duty (about 35 s a
+benches. The vco bench now adds the runs for x and the raw duty (about 35 s a
 corner), and the ring's own configuration its DRC, LVS, extraction and bench
-(about 40 s).
+(about 40 s). CI lands well inside two hours on 2 cores, but its CPU is 112 to
+120 minutes against the aim of 100 (listed as ci_time).
 
 Three planted faults run in CI and each is caught. The layout's fault (a gate
 contact left out of the ring's last finger) is caught by LVS in the ring's own
