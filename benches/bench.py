@@ -20,7 +20,8 @@ def window(vdd, points=5):
 
 def setup(corner, folder, name, netlist=None, vdd=None, temp=None):
     """Header, cell netlist, work folder and supply: from sign-off's environment, else from the named corner
-    or crossing, whose supply vdd and temperature temp may replace by hand."""
+    or crossing, whose supply vdd and temperature temp may replace by hand. By hand the cells are
+    circuits/, or the netlist that ENACLK_CELLS names (make's runs on the extracted ring)."""
     if os.environ.get("SIGNOFF_HEADER"):
         for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
             if not os.environ.get(key):
@@ -39,6 +40,10 @@ def setup(corner, folder, name, netlist=None, vdd=None, temp=None):
     work = pathlib.Path(folder).resolve() if folder else ROOT / "build" / "run" / name / corner
     work.mkdir(parents=True, exist_ok=True)
     (work / "header.spice").write_text(run.header(chosen, 1))
+    if netlist is None and os.environ.get("ENACLK_CELLS"):
+        netlist = pathlib.Path(os.environ["ENACLK_CELLS"])
+        if not netlist.is_file():
+            sys.exit(f"{name}: ENACLK_CELLS names {netlist}, which does not exist")
     if netlist is None:
         netlist = work / "cells.spice"
         netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "circuits").glob("*.spice"))
