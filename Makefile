@@ -32,6 +32,11 @@ loop: meas
 vco: meas
 	signoff sim signoff/enaclk.toml vco --corner $(CORNER)
 
+# x and the raw duty of ck at the ends of the fastest and slowest band, outside CI (about 40 s of CPU)
+.PHONY: vco-shape
+vco-shape: meas
+	python3 benches/vco.py --corner $(CORNER) --shape
+
 bench-%:
 	python3 benches/run.py benches/$*.sp --corner $(CORNER)
 

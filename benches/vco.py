@@ -636,6 +636,8 @@ def main():
     parser.add_argument("--bands", type=int, nargs="+", default=BANDS, help="bands to run (development)")
     parser.add_argument("--passes", choices=("ends", "full"), default="ends",
                         help="back up over every point, or to the slowest only (default)")
+    parser.add_argument("--shape", action="store_true",
+                        help="also x and the raw duty of ck at both ends of the fastest and slowest band (make vco-shape)")
     args = parser.parse_args()
 
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "vco")
@@ -648,14 +650,17 @@ def main():
         write_csv(folder / "curves.csv", table)
         write_settling(folder / "settling.csv", details)
         result = figures(table, vdd)
-        found, _ = shapes(header, netlist, folder / "shape", table, vdd, environment)
+        found = shapes(header, netlist, folder / "shape", table, vdd, environment)[0] if args.shape else {}
     except BenchError as error:
         sys.exit(f"vco: {error}")
     result["settle_pct"] = 100 * max(item["settle"] for item in details.values())
-    result["x_min"] = min(x for x, _ in found.values())
-    result["x_max"] = max(x for x, _ in found.values())
-    result["duty_raw_min_pct"] = min(duty for _, duty in found.values())
-    result["duty_raw_max_pct"] = max(duty for _, duty in found.values())
+
+    # no row reads x or the raw duty, so they run only when asked for, outside CI
+    if found:
+        result["x_min"] = min(x for x, _ in found.values())
+        result["x_max"] = max(x for x, _ in found.values())
+        result["duty_raw_min_pct"] = min(duty for _, duty in found.values())
+        result["duty_raw_max_pct"] = max(duty for _, duty in found.values())
     for (band, vctl), (x, duty) in sorted(found.items()):
         print(f"# band {band} at {vctl:.4f} V: x {x:.3f}, raw duty of ck {duty:.2f}%")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
