@@ -266,7 +266,9 @@ def divider_deck(header, netlist, vdd, period, stop, modulus):
               "xpfd vdd vss ref fb clr up upb dn dnb pfd",
               "cw_up up vss 4f", "cw_upb upb vss 4f", "cw_dn dn vss 4f", "cw_dnb dnb vss 4f"]
     step = period / 50
-    lines += control(["option method=trap", "save v(ck) v(fb)", f"tran {step:.4g} {stop:g} 0 {step:.4g}",
+    # the divider's operating point often fails both gmin steppings before source stepping finds it, and
+    # source stepping alone finds the same one
+    lines += control(["option method=trap gminsteps=0", "save v(ck) v(fb)", f"tran {step:.4g} {stop:g} 0 {step:.4g}",
                       "wrdata divider.dat v(ck) v(fb)"])
     return "\n".join(lines) + "\n"
 

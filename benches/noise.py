@@ -446,7 +446,8 @@ def divider_transient(text, header, netlist, vdd):
     lines += logic_inputs(vdd, {"mod2": 0, "mod1": 0, "mod0": 0, "clr": 1, "ref": 0})
     lines += fb_lines(text)
     saved = ["v(fb)", f"v(xdiv.{driver})"]
-    return lines + control(["option method=trap", f"save {' '.join(saved)}", f"tran 5p {DIVIDER_STOP:g} 0 5p",
+    # straight to source stepping, as in divider_deck
+    return lines + control(["option method=trap gminsteps=0", f"save {' '.join(saved)}", f"tran 5p {DIVIDER_STOP:g} 0 5p",
                             f"wrdata divider.dat {' '.join(saved)}", "quit 0"]), saved
 
 
@@ -569,9 +570,10 @@ def edges_deck(text, header, netlist, vdd, vctl):
                             f"tran 5p {EDGE_CYCLES * period:.6e} 0 5p", f"wrdata edges.dat {' '.join(saved)}", "quit 0"])
 
 
-def switching_deck(lines, source, output, vdd, raw):
+def switching_deck(lines, source, output, vdd, raw, gmin_steps=True):
     """Sweep source until output crosses vdd/2, then .noise there (output and input-referred)."""
-    return lines + control([f"dc {source} 0 {vdd:g} 5m", f"let crossing = v({output}) - {vdd / 2:g}",
+    options = [] if gmin_steps else ["option gminsteps=0"]
+    return lines + control([*options, f"dc {source} 0 {vdd:g} 5m", f"let crossing = v({output}) - {vdd / 2:g}",
                             "meas dc level when crossing=0 cross=1", "print level",
                             f"alter {source} dc = $&level", "op", f"print v({output})",
                             f"noise v({output}) {source} dec 10 1e3 2e10", "setplot noise1", f"write {raw}", "quit 0"])
@@ -590,7 +592,9 @@ def divider_deck(text, header, netlist, vdd):
     lines += logic_inputs(vdd, {**mods, "rst": 1, "ck": 0, "clr": 1, "ref": 0})
     lines += fb_lines(text)
     lines.append(f"vdrive xdiv.{fb_driver(text)} 0 dc 0 ac 1")
-    return switching_deck(lines, "vdrive", "fb", vdd, "divider.raw")
+    # the divider's operating points fail both gmin steppings before source stepping finds them (7 s of
+    # 11 at typ), and source stepping alone finds the same ones
+    return switching_deck(lines, "vdrive", "fb", vdd, "divider.raw", gmin_steps=False)
 
 
 # runs
