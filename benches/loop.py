@@ -436,6 +436,10 @@ def carried(node):
     return parts[0] == "xpll" and len(parts) > 1 and (parts[1] in CARRIED_BLOCKS or (len(parts) == 2 and parts[1] in CARRIED_NETS))
 
 
+# fb first rises 15.6 ck periods after the reset (66.4 to 66.9 ns at the three corners), so the run stops at 17
+RESET_PERIODS = 17
+
+
 def divider_delay(header, netlist, folder, vdd):
     """Delay from the ck edge that launches fb to fb, for the transistor divider at M = 10 with ck from a
     source with 40 ps edges through a kit buffer, and the reference's delay from its source to the PFD.
@@ -467,6 +471,8 @@ def divider_delay(header, netlist, folder, vdd):
         "cfb fb 0 8f",
         "cslot slot 0 8f",
     ]
+    # the operating point fails both gmin steppings before source stepping finds it, and source stepping
+    # alone finds the same one
     lines = [
         "divider delay from ck to fb",
         f".include {header}",
@@ -477,9 +483,9 @@ def divider_delay(header, netlist, folder, vdd):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap",
+        "option method=trap gminsteps=0",
         "save v(ck) v(fb) v(ref)",
-        f"tran 10p {4e-9 + N * period:.6e} 0 20p",
+        f"tran 10p {4e-9 + RESET_PERIODS * period:.6e} 0 20p",
         "wrdata waves.txt v(ck) v(fb) v(ref)",
         ".endc",
         ".end",
