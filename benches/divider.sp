@@ -1,6 +1,8 @@
 divider count, slot window and supply current
 .param fck=2e9 tck={1/fck}
-.option method=trap
+* the operating point fails both gmin steppings before source stepping finds it, and source stepping
+* alone finds the same one
+.option method=trap gminsteps=0
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
