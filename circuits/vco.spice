@@ -3,46 +3,68 @@
 * icore termination
 xmb icore icore vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; two 25 ua units
 
+* fixed source gate filter
+xrf icore icf vss rppd w=0.5u l=1540u  ; about 0.8 megohm
+xcf0 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
+xcf1 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
+xcf2 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
+xcf3 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
+xmbp icf byp icore vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; bypass while icore settles
+
+* bypass pulse from icore
+xmdp on icore vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; senses icore, about 3 ua
+xmdn on vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; weak pull-down, under 1 ua
+xmip onb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmin onb on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmdc dly icore vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; tens of na
+xcdly dly vss cap_cmim w=16.3u l=16.3u
+xmdr dly onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmq1 q1 onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmq2 byp dly q1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmq3 byp onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmq4 byp dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * fixed ring current, 75 ua
-xmf0 vring icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit, low vdsat for vring headroom
-xmf1 vring icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit, low vdsat for vring headroom
-xmf2 vring icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit, low vdsat for vring headroom
+xrsf vdd fsrc vss rppd w=4u l=17.5u
+xmf0 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u
+xmf1 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u
+xmf2 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u
 
 * tuned ring current
-* The control PMOS works into an NMOS diode at about 0.4 V rather than into vring,
-* which sits at 0.8 to 1.0 V and would push it into triode at the fast end.
-* Both mirrors are 1:1, with rs short to match, because the noise of rs and of
-* each diode reaches vring multiplied by the mirror gain.
-xrs vdd tsrc vss rppd w=1u l=4.5u  ; rs, r1's width, sets di/dvctl through the unity mirrors
-xmt tn vctl tsrc vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=13.26p pd=53.36u ps=80.04u  ; gm times rs near 4, so di/dvctl is near 1/rs
-xmtn0 tn tn vss vss sg13_lv_nmos w=52u l=2u ng=4 ad=8.84p as=13.26p pd=53.36u ps=80.04u  ; long for flicker, tn below 0.45 v at the fast end
-xmtn1 tp tn vss vss sg13_lv_nmos w=52u l=2u ng=4 ad=8.84p as=13.26p pd=53.36u ps=80.04u  ; x1
-xmtp0a tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0b tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0c tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0d tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0e tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0f tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0g tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0h tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0i tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0j tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0k tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0l tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp0m tp tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; one diode unit for each unit into vring
-xmtp1 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp2 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp3 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp4 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp5 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp6 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp7 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp8 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp9 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp10 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp11 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp12 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
-xmtp13 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
+xrs vdd tsrc vss rppd w=2u l=4.5u
+xmt tn vctl tsrc vdd sg13_lv_pmos w=104u l=0.5u ng=8 ad=17.68p as=22.1p pd=106.7u ps=133.4u
+xrsn0 tns0 vss vss rppd w=8u l=10u
+xrsn1 tns1 vss vss rppd w=24u l=10u
+xmtn0 tn tn tns0 vss sg13_lv_nmos w=104u l=2u ng=8 ad=17.68p as=22.1p pd=106.7u ps=133.4u
+xmtn1 tp tn tns1 vss sg13_lv_nmos w=312u l=2u ng=24 ad=53.04p as=57.46p pd=320.2u ps=346.8u
+xrsp0 vdd tpd vss rppd w=24u l=10u
+xmtp0a tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0b tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0c tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0d tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0e tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0f tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0g tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0h tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0i tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0j tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0k tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0l tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xmtp0m tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
+xrsp vdd tps vss rppd w=4u l=10u
+xmtp1 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp2 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp3 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp4 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp5 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp6 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp7 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp8 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp9 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp10 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp11 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp12 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+xmtp13 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
 
 * ring
 xmp0 n2 n1 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
