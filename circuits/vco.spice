@@ -1,70 +1,81 @@
 .subckt vco vdd vss vctl band3 band2 band1 band0 icore ck vring
 
 * icore termination
-xmb icore icore vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; two 25 ua units
+xmb icore icore vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; two 25 ua units, also the diode of the comparator tails
 
 * fixed source gate filter
-xrf icore icf vss rppd w=0.5u l=1540u  ; about 0.8 megohm
-xcf0 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
-xcf1 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
-xcf2 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
-xcf3 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, referred to vdd like the gate
-xmbp icf byp icore vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; bypass while icore settles
+* the gate of the fixed sources sits behind a pole near 10 khz, so the noise of xmb and of the bias
+* block stays off vring inside the loop's band. cmim is used because a mos capacitor's gate leakage
+* through xrf would offset icf by millivolts.
+xrf icore icf vss rppd w=0.5u l=1540u  ; 0.8 megohm
+xcf0 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, to vdd so that icf follows the supply as icore does
+xcf1 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, to vdd so that icf follows the supply as icore does
+xcf2 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, to vdd so that icf follows the supply as icore does
+xcf3 icf vdd cap_cmim w=58u l=58u  ; 5 pf each, to vdd so that icf follows the supply as icore does
+xmbp icf byp icore vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; shorts xrf while icore settles
 
-* bypass pulse from icore
-xmdp on icore vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; senses icore, about 3 ua
-xmdn on vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; weak pull-down, under 1 ua
-xmip onb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmin onb on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmdc dly icore vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; tens of na
-xcdly dly vss cap_cmim w=16.3u l=16.3u
-xmdr dly onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmq1 q1 onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmq2 byp dly q1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmq3 byp onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmq4 byp dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* bypass pulse
+* the vco has no enable, so the pulse is timed from icore itself. on rises once the bias sinks current,
+* and byp stays high until xcdly has charged, 4 us (fast) to 8 us (slow, cold) later, which outlasts
+* the bias block's own settling.
+xmdp on icore vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; about 3 ua once icore conducts
+xmdn on vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; pull-down under 1 ua, holds on low while the bias is off
+xmip onb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; logic only
+xmin onb on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; logic only
+xmdc dly icore vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; tens of na, sets the pulse with xcdly
+xcdly dly vss cap_cmim w=16.3u l=16.3u  ; 0.4 pf
+xmdr dly onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears dly while the bias is off
+xmq1 q1 onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; nor of onb and dly, logic only
+xmq2 byp dly q1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; nor of onb and dly, logic only
+xmq3 byp onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; nor of onb and dly, logic only
+xmq4 byp dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; nor of onb and dly, logic only
 
 * fixed ring current, 75 ua
-xrsf vdd fsrc vss rppd w=4u l=17.5u
-xmf0 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u
-xmf1 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u
-xmf2 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u
+xrsf vdd fsrc vss rppd w=4u l=17.5u  ; 1.15 kohm, about 85 mv at 75 ua
+xmf0 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u  ; 25 ua unit, long for flicker, wide so that vdsat and the drop fit above vring
+xmf1 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u  ; 25 ua unit, long for flicker, wide so that vdsat and the drop fit above vring
+xmf2 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81.54u ps=108.7u  ; 25 ua unit, long for flicker, wide so that vdsat and the drop fit above vring
 
 * tuned ring current
-xrs vdd tsrc vss rppd w=2u l=4.5u
-xmt tn vctl tsrc vdd sg13_lv_pmos w=104u l=0.5u ng=8 ad=17.68p as=22.1p pd=106.7u ps=133.4u
-xrsn0 tns0 vss vss rppd w=8u l=10u
-xrsn1 tns1 vss vss rppd w=24u l=10u
-xmtn0 tn tn tns0 vss sg13_lv_nmos w=104u l=2u ng=8 ad=17.68p as=22.1p pd=106.7u ps=133.4u
-xmtn1 tp tn tns1 vss sg13_lv_nmos w=312u l=2u ng=24 ad=53.04p as=57.46p pd=320.2u ps=346.8u
-xrsp0 vdd tpd vss rppd w=24u l=10u
-xmtp0a tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0b tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0c tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0d tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0e tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0f tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0g tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0h tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0i tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0j tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0k tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0l tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xmtp0m tp tp tpd vdd sg13_lv_pmos w=384u l=0.75u ng=48 ad=65.28p as=68p pd=400.3u ps=417u
-xrsp vdd tps vss rppd w=4u l=10u
-xmtp1 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp2 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp3 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp4 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp5 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp6 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp7 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp8 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp9 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp10 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp11 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp12 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xmtp13 vring tp tps vdd sg13_lv_pmos w=64u l=0.75u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+* the control pmos works into an nmos diode at about 0.4 v rather than into vring, which sits at
+* 0.8 to 1.0 v and would push it into triode at the fast end. the path carries 2, 6 and 1 times the
+* tuned current through xmt, the pmos diode and the outputs, which divides the noise power of rs and of
+* the diodes at vring by those factors. the mirrors are kept short enough that the current into vring
+* lags vctl no more than with the unity mirrors.
+xrs vdd tsrc vss rppd w=1u l=2.0u  ; rs, r1's width, half the resistance for twice the current
+xmt tn vctl tsrc vdd sg13_lv_pmos w=104u l=0.5u ng=8 ad=17.68p as=22.1p pd=106.7u ps=133.4u  ; twice the current, gm times rs still near 4
+xrsn0 tns0 vss vss rppd w=8u l=10u  ; about 100 mv at the fast end
+xrsn1 tns1 vss vss rppd w=24u l=10u  ; a third of xrsn0 for three times the current
+xmtn0 tn tn tns0 vss sg13_lv_nmos w=78u l=1.5u ng=8 ad=13.26p as=16.58p pd=80.72u ps=100.9u  ; long for flicker
+xmtn1 tp tn tns1 vss sg13_lv_nmos w=234u l=1.5u ng=24 ad=39.78p as=43.1p pd=242.2u ps=262.3u  ; x3, so each pmos diode unit carries six times its output's current
+xrsp0 vdd tpd vss rppd w=24u l=10u  ; a sixth of xrsp
+xmtp0a tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0b tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0c tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0d tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0e tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0f tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0g tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0h tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0i tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0j tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0k tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0l tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xmtp0m tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
+xrsp vdd tps vss rppd w=4u l=10u  ; 667 ohm
+xmtp1 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp2 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp3 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp4 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp5 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp6 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp7 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp8 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp9 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp10 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp11 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp12 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
+xmtp13 vring tp tps vdd sg13_lv_pmos w=43u l=0.5u ng=4 ad=7.31p as=10.97p pd=44.36u ps=66.54u  ; low vdsat under the degeneration, short for a small load on tp
 
 * ring
 xmp0 n2 n1 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
