@@ -4,7 +4,7 @@ The ring's end-to-end drift f(-40 °C)/f(125 °C) at band 8 (`make ring-drift`, 
 
 ## Cause
 
-Most of the slow end's drift comes from the tuned current, not from icore. At the slow corner (1.14 V) the window's slow end is vctl = 0.69 V, where the control PMOS xmt is close to its threshold. With vring held at 0.80 V on the noise bench's static deck, the current into vring there was 91 µA at 125 °C and 78 µA at -40 °C, and with the tuned path turned off (vctl at vdd) it was 55 µA and 69 µA. The tuned current at the slow end is therefore about 36 µA hot and 9 µA cold, while the fixed current already rises by a quarter from hot to cold.
+Most of the slow end's drift comes from the tuned current, not from icore. On the circuits of revision a5bf7c0 at the slow corner (1.14 V), the window's slow end is vctl = 0.69 V, where the control PMOS xmt is close to its threshold. With vring held at 0.80 V on the noise bench's static deck, the current into vring there was 91 µA at 125 °C and 78 µA at -40 °C, and with the tuned path turned off (vctl at vdd) it was 55 µA and 69 µA. The tuned current at the slow end is therefore about 36 µA hot and 9 µA cold, while the fixed current already rises by a quarter from hot to cold.
 
 The third jitter attempt made this worse. Its fixed sources are degenerated and 2 µm long, and a degenerated mirror passes only part of a change in icore to vring. `make ring-drift` on revision f488960 gave 0.925 to 0.940 at the fast end and 0.674 to 0.714 at the slow end (D_fast 1.081, D_slow 1.483, the search condition for a part calibrated hot 1.118 against 1). The run took 339 s of CPU.
 
