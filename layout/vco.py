@@ -13,7 +13,9 @@ SCHEMATIC = ROOT / "circuits" / "vco.spice"
 MIRROR = [f"xmtp0{letter}" for letter in "abcdefghijklm"] + [f"xmtp{index}" for index in range(1, 14)]
 PLACEMENT = [
     "well vdd",
-    *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2"], ["xmtn0", "xmtn1", "xrs"] + [None] * 28),
+    *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2", "xmdp", "xmip", "xmdc", "xmq1", "xmq2"],
+         ["xmtn0", "xmtn1", "xrs", "xrsn0", "xrsn1", "xrsp0", "xrsp", "xrsf", "xrf", "xmbp", "xmdn", "xmin", "xmdr",
+          "xmq3", "xmq4"] + [None] * 21),
     "gap",
     "well vring",
     *[(None, f"xms0{bit}") for bit in range(4)],
@@ -31,7 +33,8 @@ PLACEMENT = [
 ]
 
 # each capacitor over or under the device that it hangs on, alternately
-CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn"}
+CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn",
+              **{f"xcf{index}": device for index, device in enumerate(["xmf0", "xmf1", "xmf2", "xmt"])}, "xcdly": "xmdr"}
 
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
