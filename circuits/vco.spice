@@ -45,10 +45,10 @@ xmf2 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81
 xrs vdd tsrc vss rppd w=1u l=2.0u  ; rs, r1's width, half the resistance for twice the current
 xmt tn vctl tsrc vdd sg13_lv_pmos w=104u l=0.5u ng=8 ad=17.68p as=22.1p pd=106.7u ps=133.4u  ; twice the current, gm times rs still near 4
 xrsn0 tns0 vss vss rppd w=8u l=10u  ; about 100 mv at the fast end
-xrsn1 tns1 vss vss rppd w=24u l=10u  ; a third of xrsn0 for three times the current
+xrsn1 tns1 vss vss rppd w=12u l=5u  ; a third of xrsn0 for three times the current
 xmtn0 tn tn tns0 vss sg13_lv_nmos w=78u l=1.5u ng=8 ad=13.26p as=16.58p pd=80.72u ps=100.9u  ; long for flicker
 xmtn1 tp tn tns1 vss sg13_lv_nmos w=234u l=1.5u ng=24 ad=39.78p as=43.1p pd=242.2u ps=262.3u  ; x3, so each pmos diode unit carries six times its output's current
-xrsp0 vdd tpd vss rppd w=24u l=10u  ; a sixth of xrsp
+xrsp0 vdd tpd vss rppd w=12u l=5u  ; a sixth of xrsp
 xmtp0a tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
 xmtp0b tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
 xmtp0c tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each

@@ -25,10 +25,10 @@ The gate of the fixed sources is filtered from icore by 0.8 MΩ and 20 pF of cap
 | xmf0 to xmf2 | 8 µm / 0.5 µm on icore | 79.5 µm / 2 µm, 6 fingers, on icf from fsrc | long for flicker, wide so that vdsat and the drop fit above vring |
 | xrs | rppd 1 µm x 4.5 µm | rppd 1 µm x 2 µm | R1's width, half the resistance for twice the current |
 | xmt | 52 µm / 0.5 µm, 4 fingers | 104 µm / 0.5 µm, 8 fingers | twice the current, gm·Rs still near 4 |
-| xrsn0, xrsn1 (new) | | rppd 8 µm and 24 µm x 10 µm under xmtn0 and xmtn1 | about 100 mV at the fast end |
+| xrsn0, xrsn1 (new) | | rppd 8 µm x 10 µm and 12 µm x 5 µm under xmtn0 and xmtn1 | about 100 mV at the fast end |
 | xmtn0 | 52 µm / 2 µm, 4 fingers | 78 µm / 1.5 µm, 8 fingers | shorter for a smaller load on tn |
 | xmtn1 | 52 µm / 2 µm, 4 fingers | 234 µm / 1.5 µm, 24 fingers | x3, so the PMOS diode carries six times the output current |
-| xrsp0 (new) | | rppd 24 µm x 10 µm, vdd to tpd | a sixth of xrsp |
+| xrsp0 (new) | | rppd 12 µm x 5 µm, vdd to tpd | a sixth of xrsp |
 | xmtp0a to xmtp0m | 16 µm / 1 µm, 2 fingers | 258 µm / 0.5 µm, 24 fingers, from tpd | six output units each |
 | xrsp (new) | | rppd 4 µm x 10 µm, vdd to tps | 667 Ω |
 | xmtp1 to xmtp13 | 16 µm / 1 µm, 2 fingers | 43 µm / 0.5 µm, 4 fingers, from tps | low vdsat under the degeneration, small load on tp |
@@ -53,7 +53,7 @@ The figures after the change come from the model bench run by hand at typ and sl
 | lock_time_us | 7.44 | 7.62 | 8.06 | 7.94 |
 | area_um2 | 43 409 | 65 930 | | |
 
-The model bench took 1095 s of CPU at typ and 988 s at slow.
+The model bench took 1095 s of CPU at typ and 988 s at slow. After these runs xrsn1 and xrsp0 were redrawn from 24 µm x 10 µm to 12 µm x 5 µm, because the ring's layout could not place a substrate tap beside the wider shape. Their resistance rises by 3%, and the static deck's estimate of the bias line at slow by 0.2%.
 
 The load on vctl beside the filter's C2 rose from 0.23 pF to 0.37 pF at slow (c2 0.668 pF against 0.809 pF in the model's parameter files), because xmt is twice as wide. With the old load and the old lag in the same parameter file, bw_max at slow is 2.29 MHz instead of 2.37 MHz. The transfer from vctl to the current into vring, taken by `.ac` on the noise bench's static deck at the slow lock point (band 1, vctl 0.549 V), is given below.
 
@@ -66,7 +66,7 @@ The load on vctl beside the filter's C2 rose from 0.23 pF to 0.37 pF at slow (c2
 
 After the change the bias source at slow (5.9 ps) splits as follows: xrsp 3.0 ps, the PMOS outputs 2.8 ps, xmf0 to xmf2 2.2 ps, xrsf 2.1 ps, the NMOS mirror 1.8 ps, the PMOS diode 1.6 ps, xrsn0 and xrsn1 1.5 ps, the gate filter 0.7 ps, and xmb and the bias block 0.3 ps together. Most of it is the thermal noise of the devices and resistors that deliver the ring current within the 0.22 V between vdd and vring at the slow corner's fast end.
 
-The bypass was checked in a transient of the bias and vco blocks with vring held at vdd - 0.3 V and vctl at 0.45 V, en rising at 1 µs. The current into vring settles within 1% 2.9 µs after en at fast, 2.9 µs at slow, 4.4 µs at slow and -40 °C and 4.2 µs at fast and 125 °C (5.2 µs before the change, where the bias block itself creeps). byp falls 4.0 µs (fast) to 10.7 µs (slow) after en.
+The bypass was checked in a transient of the bias and vco blocks with vring held at vdd - 0.3 V and vctl at 0.45 V, en rising at 1 µs. The current into vring settles within 1% 2.7 µs after en at typ, 2.9 µs at slow and at fast, 4.4 µs at slow and -40 °C and 3.4 µs at fast and 125 °C (5.2 µs before the change, where the bias block itself creeps). byp falls 4.0 µs (fast), 6.9 µs (typ) and 10.7 µs (slow) after en.
 
 ## Status
 
