@@ -18,11 +18,11 @@ xmbp icf byp icore vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u
 * the vco has no enable, so the pulse is timed from icore itself. on rises once the bias sinks current,
 * and byp stays high until xcdly has charged, 4 us (fast) to 8 us (slow, cold) later, which outlasts
 * the bias block's own settling.
-xmdp on icore vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; about 3 ua once icore conducts
-xmdn on vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; pull-down under 1 ua, holds on low while the bias is off
+xmdp on icore vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; copy of icore, marks the bias as on
+xmdn on vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; weak pull-down, holds on low while the bias is off
 xmip onb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; logic only
 xmin onb on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; logic only
-xmdc dly icore vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; tens of na, sets the pulse with xcdly
+xmdc dly icore vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; small copy of icore, times the pulse with xcdly
 xcdly dly vss cap_cmim w=16.3u l=16.3u  ; 0.4 pf
 xmdr dly onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears dly while the bias is off
 xmq1 q1 onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; nor of onb and dly, logic only
