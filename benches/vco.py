@@ -248,7 +248,7 @@ def session_deck(header, netlist, points, vdd, probes=()):
         "cw_ipump ipump vss 20f",
         "cw_idcc idcc vss 20f",
         "* the pump's bias input terminates ipump",
-        "xmipump ipump ipump vdd vdd sg13_lv_pmos w=50u l=2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u",
+        "xmipump ipump ipump vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u",
         "",
         "* control",
         f"vctl vctl 0 {first.vctl:.6g}",

@@ -1,30 +1,47 @@
 .subckt pump vdd vss up upb dn dnb freeze ibias vctl
 
 * bias input
-xm0 ibias ibias vdd vdd sg13_lv_pmos w=50u l=2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u $ 10 ua in, 0.4 ua a finger
+xm0 ibias ibias vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u $ 10 ua in, 0.625 ua a finger
+
+* ring replica
+* ibias is one unit of the bias block's mirror that gives the ring its icore, so xmfr copies the
+* ring's fixed current and xmtr with xrt its tuned current, both at 1/40. the pump current is
+* 8/15 of their sum, so icp is about 0.013 of the ring's total current.
+xmfr ntop ibias vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 1.875 ua, the ring's 75 ua fixed current over 40
+xrt vdd rt vss rppd w=1u l=190.7u $ 40 times the ring's rs, same width as rs and r1
+xmtr ntop vctl rt vdd sg13_lv_pmos w=1.3u l=0.5u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ a tenth of one finger of the ring's xmt, 10 ff on vctl
+xmsum nsum ntop vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds xmtr's drain near the ring's tn
+* the nsum mirror is cascoded so that its output, with pb near 0.8 v, sees the drain voltage of its
+* diode. uncascoded it copied 5 to 20% high, most at fast and at the window's slow end.
+xmsumc ntop vcn nsum vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ wide, little of ntop's headroom
+xmsumo so ntop vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:1
+xmsumoc pb vcn so vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ copy of xmsumc
+xmcnp vcn ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one finger, 0.625 ua
+xmcn vcn vcn vss vss sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ vcn 0.46 to 0.55 v keeps nsum 0.14 to 0.28 v
+xmpb pb pb vdd vdd sg13_lv_pmos w=30u l=2u ng=15 ad=5.64p as=5.64p pd=35.64u ps=35.64u $ 15 fingers against 8 in xmsrc and xmrep
 
 * sourcing half
-* the pump current is 0.4 ua for every finger of xmsrc and xmrep. change ng and w of
-* both together (w = ng * 2u, junctions after the kit's finger rule) to set it.
-xmsrc ps ibias vdd vdd sg13_lv_pmos w=18u l=2u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u $ 3.6 ua, area for matching
+* the pump current is 8/15 of the replica's sum. change ng and w of xmsrc and xmrep
+* together (w = ng * 2u, junctions after the kit's finger rule) to set it.
+xmsrc ps pb vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ 1.4 to 5.7 ua over the window and corners, area for matching
 xmsv vctl gsv ps vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, low feedthrough
 xmsd dump gsd ps vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xmsv
 
 * sinking half
 xmsnk ns vbn sn vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ wide for headroom at 0.25 v, area for matching
-xrsn sn vss vss rppd w=1u l=77.6u $ 20 kohm degeneration, 72 mv
+xrsn sn vss vss rppd w=1u l=54.2u $ 14 kohm degeneration, 80 mv at the largest current
 xmkv vctl gkv ns vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xmsv overlap
 xmkd dump gkd ns vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xmkv
 
 * replica leg
-xmrep xp ibias vdd vdd sg13_lv_pmos w=18u l=2u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u $ copy of xmsrc
+xmrep xp pb vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ copy of xmsrc
 xmrs rep vss xp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copy of closed xmsv
 xmrk rep vdd xn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copy of closed xmkv
 xmrn xn vbn rn vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ copy of xmsnk
-xrrn rn vss vss rppd w=1u l=77.6u $ copy of xrsn
+xrrn rn vss vss rppd w=1u l=54.2u $ copy of xrsn
 
 * replica amplifier, sets vbn so that rep follows vctl
-xmta ta ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ 4 ua tail
+xmta ta ibias vdd vdd sg13_lv_pmos w=12u l=2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3.75 ua tail
 xma1 ma rep ta ta sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ weak inversion, bulk at source for cm range
 xma2 vbn vctl ta ta sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ pair with xma1
 xma3 ma ma vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ mirror load
@@ -33,7 +50,7 @@ xcc vbn zc cap_cmim w=18.2u l=18.2u $ miller, 0.5 pf
 xrz zc rep vss rppd w=1u l=136u $ 35 kohm, moves the right-half-plane zero out
 
 * dump buffer
-xmtb tb ibias vdd vdd sg13_lv_pmos w=40u l=2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u $ 8 ua tail, covers one half
+xmtb tb ibias vdd vdd sg13_lv_pmos w=26u l=2u ng=13 ad=5.24p as=5.24p pd=33.24u ps=33.24u $ 8.1 ua tail, covers one half at the fast corner
 xmb1 mb vctl tb tb sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ low offset, bulk at source
 xmb2 dump dump tb tb sg13_lv_pmos w=20u l=0.5u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ pair with xmb1
 xmb3 mb mb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load

@@ -25,7 +25,8 @@ apu one pullup1
 .ends pfd
 
 .subckt pump vdd vss up upb dn dnb freeze ibias vctl
-bp 0 vctl i=3.6u*((v(dn)>0.6)-(v(up)>0.6))*(v(freeze)<0.6)
+* the current follows the ring's, as the pump's replica does at typ
+bp 0 vctl i=(4.05u-5.6u*(v(vctl)-0.25))*((v(dn)>0.6)-(v(up)>0.6))*(v(freeze)<0.6)
 .ends pump
 
 .subckt filter vctl vint vss
