@@ -26,7 +26,7 @@ apu one pullup1
 
 .subckt pump vdd vss up upb dn dnb freeze ibias vctl
 * the current follows the ring's, as the pump's replica does at typ
-bp 0 vctl i=(4.05u-5.6u*(v(vctl)-0.25))*((v(dn)>0.6)-(v(up)>0.6))*(v(freeze)<0.6)
+bp 0 vctl i=(4.39u-6.2u*(v(vctl)-0.25))*((v(dn)>0.6)-(v(up)>0.6))*(v(freeze)<0.6)
 .ends pump
 
 .subckt filter vctl vint vss
