@@ -203,8 +203,8 @@ xmn_sl_q sl_q sl_qd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 xmp_sl_q sl_q sl_qd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static copy of qd
 
 * outputs
-xmn_fb fb j2_q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ pfd input, logic buffer and route
-xmp_fb fb j2_q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ balanced edges
+xmn_fb fb j2_q vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ twice the width, so fb's edge at the pfd is near ref's
+xmp_fb fb j2_q vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ balanced edges
 xmn_slot slot sl_q vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ logic buffer and route
 xmp_slot slot sl_q vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ balanced edges
 .ends divider

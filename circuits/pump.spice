@@ -74,9 +74,11 @@ xmg7 gsd dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xmg8 gsd freeze vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ nor pull-down
 
 * gkv = nor(upb, freeze)
+* the sink switch is kept on about 20 ps less than the source switch, which offsets their unequal
+* switching charge (-0.04 fc a cycle at slow with equal edges on up and dn).
 xmg9 gkv upb g3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pull-up
 xmg10 g3 freeze vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pull-up
-xmg11 gkv upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ nor pull-down
+xmg11 gkv upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice xmg12, so gkv rises late and falls early
 xmg12 gkv freeze vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ nor pull-down
 
 * gkd = nand(up, nfz)
