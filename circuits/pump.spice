@@ -11,8 +11,8 @@ xmfr ntop ibias vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u p
 xrt vdd rt vss rppd w=1u l=190.7u $ 40 times the ring's rs, same width as rs and r1
 xmtr ntop vctl rt vdd sg13_lv_pmos w=1.3u l=0.5u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ a tenth of one finger of the ring's xmt, 10 ff on vctl
 xmsum nsum ntop vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds xmtr's drain near the ring's tn
-* the nsum mirror is cascoded so that its output, with pb near 0.8 v, sees the drain voltage of its
-* diode. uncascoded it copied 5 to 20% high, most at fast and at the window's slow end.
+* cascodes hold xmsumo's drain at xmsum's, since pb sits near 0.8 v. without them the mirror
+* copied 5 to 20% high, most at fast and at the window's slow end.
 xmsumc ntop vcn nsum vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ wide, little of ntop's headroom
 xmsumo so ntop vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:1
 xmsumoc pb vcn so vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ copy of xmsumc
@@ -74,7 +74,7 @@ xmg7 gsd dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xmg8 gsd freeze vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ nor pull-down
 
 * gkv = nor(upb, freeze)
-* the sink switch is kept on about 20 ps less than the source switch, which offsets their unequal
+* the sink switch is kept on about 18 ps less than the source switch at slow, which offsets their unequal
 * switching charge (-0.04 fc a cycle at slow with equal edges on up and dn).
 xmg9 gkv upb g3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pull-up
 xmg10 g3 freeze vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pull-up

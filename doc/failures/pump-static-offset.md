@@ -42,8 +42,18 @@ The rate falls from 0.11% a microsecond at first to 0.028% at the end, which is 
 
 ## Fix
 
-No change was made to the circuits. Once the ring stops creeping, the error settles at the zero of the PFD and pump, which is within 33 ps at every corner. While the ring creeps at 0.021% a microsecond, the filter needs about 0.12 fC a cycle to follow it, which adds about 55 ps at slow with this pump (2.2 µA) and about 33 ps with the pump on the bias block (3.6 µA).
+Once the ring stops creeping, the error settles at the zero of the PFD and pump. While the ring creeps at 0.021% a microsecond, the filter needs about 0.12 fC a cycle to follow it, which adds about 55 ps at slow with a pump of 2.2 µA and about 33 ps with the pump on the bias block (3.6 µA). A defined level on the plates of the off banks would remove the creep, since the plates and the frequency move together as they did in band 0. The loop bench's two-run check, which predicted -137.7 ps at slow, has neither the zero of the PFD and pump nor the creep in its model, and its figure was not traced further.
 
-The fb output inverter of the divider at 1.2/2.4 µm (twice its width) brings fb's edge to 101 ps and dn's delay to within 3.4 ps of up's. In the same deck at slow this moves the zero to -19.8 ps. The divider and loop benches were not run with it, so it is not in the circuits.
+The zero itself was then brought in with two changes. The divider's fb output inverter is now 1.2/2.4 µm (twice its width), which brings fb's edge to 111 ps at slow and dn's delay after fb to within 4 ps of up's delay after ref. In the pump, the sink switch's NOR has its upb pull-down (xmg11) at 1 µm instead of 0.5 µm. Its drain load delays gkv's rise and its strength hastens gkv's fall, so with equal edges on up and dn the sink switch is on for 439 ps against the source switch's 457 ps at slow (462 ps before), and the net charge of the pump alone goes from -0.040 to -0.007 fC a cycle. The pump is the share pump of the note on the pump current as a share of the ring's, with its cascoded mirror.
 
-A defined level on the plates of the off banks would remove the creep, since the plates and the frequency move together as they did in band 0. No such change was tried here. The loop bench's two-run check, which predicted -137.7 ps at slow, has neither the zero of the PFD and pump nor the creep in its model, and its figure was not traced further.
+The block deck is the one above with three changes: the copy of the divider carries the new inverter, the charge is integrated from the simulator's own time points over the last three of six cycles (ngspice's integ measure on its interpolated vector gave -18 to -38 ps for the same runs), and the time step is 5 ps with a relative tolerance of 1e-4. A 20 ps step moved the zero by 1.5 ps at slow, and the charge of each of the six cycles agreed within 0.001 fC.
+
+| Corner, held vctl | Icp, slope of the charge (µA) | Zero, before (ps) | Zero, fb inverter alone (ps) | Zero, both changes (ps) |
+|---|---|---|---|---|
+| slow, 0.4855 V | 2.51 | -32.9 | -20.9 | -8.7 |
+| typ, 0.4476 V | 3.44 | | | -1.1 |
+| fast, 0.3973 V | 5.20 | | | -1.4 |
+
+The before and fb inverter columns at slow come from the 20 ps step. Sweeps of the NOR's sizes at slow with equal inputs gave these net charges of the pump alone: -0.040 fC as drawn, -0.013 fC with the series pull-up (xmg9, xmg10) at 1 µm, -0.007 fC with the pull-down at 1 µm, +0.010 fC with the pull-up at 0.6 µm, and +0.017 fC with both the 1 µm pull-up and the 1 µm pull-down. With the 1 µm pull-up the zero was -10.8, -6.7 and -6.7 ps at slow, typ and fast, so the pull-down was kept for its smaller spread.
+
+After the change, the pump bench gave pump_match 0.061, 0.096 and 0.037% and pump_leak 0.013, 0.088 and 0.026 nA at typ, slow and fast, and the divider bench counted every modulus at 1 and 2 GHz at the three corners (signoff sim, schematic).
