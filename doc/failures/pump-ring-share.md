@@ -58,6 +58,46 @@ The worst jitter at slow lies at band 1, N = 18, 0.5506 V, a lock point of a par
 
 With this pump the whole transistor run at slow (`make loop-whole CORNER=slow`, schematic) locked, but its error over the last 16 cycles lay at -89.6 ps with a spread of 2.7 ps, against -57.2 ps with the pump on the bias block. At typ and fast it lay at -42.0 and -46.9 ps (-34.4 and -48.7 before). The loop bench at slow then gave a settled error c/g of -137.7 ps with an offset c of -4.62 ps (signoff sim of the loop bench), so its lock check refused the corner. The error grew about as 1/Icp, which points at a fixed charge of about 0.2 fC a cycle that the smaller pump current at slow must cancel. The note on the static phase error at slow (Pump: static phase error at slow with the pump on the ring's share) traces it to the filter following a ring that still speeds up at the end of the run. The model bench at slow and cold (ss, 1.14 V, -40 °C, hand run) gave 1.36 to 1.39 MHz and 19.5 ps with this pump.
 
+## Second attempt: cascoded mirror and 8/15
+
+The first attempt was taken back out of the pump because of its phase error at slow (section Static phase error at slow). The NMOS mirror from nsum to pb now has cascodes (xmsumc, xmsumoc, 8/2 µm) biased by a weak diode (xmcn, 0.5/12 µm on one finger of ibias), with the diode taken at the cascode's drain, so xmsumo works at the drain voltage of xmsum while pb sits near 0.8 V. xmtr's drain (ntop) stays at 0.35 to 0.47 V, near the ring's tn. In a hand run of the bias block and the pump (DC sweep of vctl over the window, schematic) the mirror's copy of the replica's sum went from 5 to 13% high at slow, 7 to 15% at typ and 9 to 20% at fast to within 0.5 to 2.1% at every corner. The ratio then went from 7/15 to 8/15. The pump runs from 1.39 to 3.53 µA at slow and from 1.80 to 5.73 µA at fast, and the sink's 14 kΩ keeps 80 mV at the largest current.
+
+The mirror's fix moves fast and slow closer by only 2 to 5% (ratio of the pump currents in the DC sweeps), because most of the spread comes from the ring itself (I·k·Rs is about 15% higher at fast). The model bench at slow and typ (`python3 benches/model.py --corner NAME`, 915 s and 1437 s of CPU, schematic, the circuits of this revision with the PFD and pump balance of the note on the static phase error at slow) gave these figures. Jitter is an estimate from simulated sensitivities and device noise. The first attempt's figures are those of the search at the other temperature end above.
+
+| Figure | typ, 7/15 | typ, 8/15 cascoded | slow, 7/15 | slow, 8/15 cascoded |
+|---|---|---|---|---|
+| bandwidth over every lock point (MHz) | 1.321 to 1.347 | 1.411 to 1.427 | 1.134 to 1.186 | 1.191 to 1.272 |
+| peaking (dB) | 0.82 | 0.78 | 0.79 | 0.76 |
+| jitter (ps) | 15.2 | 14.75 | 23.9 | 23.23 |
+| bias and mirrors (ps) | 12.6 | 12.24 | 19.5 | 18.91 |
+| R1 (ps) | 6.5 | 6.38 | 10.3 | 10.04 |
+| ring's stages (ps) | 3.9 | 3.79 | 7.1 | 6.86 |
+| Rs and control (ps) | 2.9 | 2.79 | 4.8 | 4.65 |
+| pump (ps) | 2.2 | 2.23 | 3.5 | 3.55 |
+| lock time (µs) | 7.68 | 7.62 | 8.56 | 8.28 |
+
+The worst jitter at slow lies at band 1, N = 18, 0.5506 V, a lock point of a part calibrated at -40 °C, which also sets bw_min. No lock point was lost at either corner.
+
+The model bench at fast (971 s of CPU, schematic, same revision) gave 1.481 to 1.515 MHz over its 13 lock points, peaking 0.90 dB, jitter 12.98 ps (bias and mirrors 11.02, R1 5.56, ring 2.73, Rs 2.37 and pump 1.75 ps, estimate) and a lock time of 7.10 µs. Over the three corners the bandwidth runs from 1.191 to 1.515 MHz, 5% inside the 1.6 MHz at fast and 1.27 times its lowest value. A ratio of 9/15 would put fast at about 1.70 MHz.
+
+## Filter resistor line with this pump
+
+The slow parameter file of the run above, with R1 and its noise density scaled by s and C1, the filter's 0.44 pF of C2, the pump's currents and the pump's noise density scaled by 1/s (model, estimate), gives the table below. The pre-charge's time constant is scaled by 1/s as well, since the divider of circuits/precharge.spice is left as drawn. The added area counts cap_cmim alone (26,900 µm² for each 40 pF of C1 and 0.4 pF of C2).
+
+| s | R1 at slow (kΩ) | C1 (pF) | Added area (µm²) | jitter_r1_ps | jitter_pump_ps | jitter_ps | lock time (µs) |
+|---|---|---|---|---|---|---|---|
+| 1 | 33.7 | 40 | 0 | 10.04 | 3.55 | 23.23 | 8.28 |
+| 0.75 | 25.2 | 53 | 9,000 | 8.70 | 3.09 | 22.52 | 8.14 |
+| 0.5 | 16.8 | 80 | 26,900 | 7.10 | 2.54 | 21.78 | 7.76 |
+| 0.4 | 13.5 | 100 | 40,300 | 6.35 | 2.28 | 21.48 | 7.42 |
+| 0.25 | 8.4 | 160 | 80,700 | 5.02 | 1.81 | 21.02 | 9.54 |
+
+R1's share falls only as the square root of s, so the plan's 4.5 ps at slow lies beyond s = 0.25, and at that point the pre-charge's time constant (99 ns) no longer fits the 4 cycles of the mid preset, which lengthens the lock time. The trade is poor while the bias and mirrors give 18.9 ps, because the total moves by at most 2.2 ps for up to 80,700 µm² more cap_cmim, against 43,650 µm² for the whole IP today. R1 and C1 were left unchanged.
+
+## Loop at slow
+
+The loop bench at slow (`signoff sim signoff/enaclk.toml loop --corner slow`, schematic, 614 s of bench CPU) ran on the ring of this revision, whose off banks' plates still float, with the cascoded pump at 8/15 and the PFD and pump balance. It locked, with a settled error c/g of -59.4 ps and an offset c of -2.28 ps, against -137.7 and -4.62 ps with the first attempt and -59.7 and -4.97 ps with the pump on the bias block. The settling run ended at -9.4 ps, the model agreed within 1.91% and its correction factor within 2.35%, and the spur was -76.3 dBc.
+
 ## Status
 
-The pump was put back on the bias block's 3.6 µA. The ring's creep at a held control, from the off banks' floating plates, must go first (case_bank_float), since with the smaller current the loop follows it with a larger error.
+The pump holds the ring's share with the cascoded mirror at 8/15. The bandwidth at slow and typ sits inside the 0.6 to 1.6 MHz that the bandwidth rows keep with 20% margin, but the jitter estimate at slow is 23.2 ps, because at 1.2 MHz the bias and mirrors give 18.9 ps. The ring's creep from the floating plates of the off banks still adds to the phase error at slow, so the whole transistor runs must be repeated once the plates are held.

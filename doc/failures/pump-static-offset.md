@@ -54,6 +54,6 @@ The block deck is the one above with three changes: the copy of the divider carr
 | typ, 0.4476 V | 3.44 | | | -1.1 |
 | fast, 0.3973 V | 5.20 | | | -1.4 |
 
-The before and fb inverter columns at slow come from the 20 ps step. Sweeps of the NOR's sizes at slow with equal inputs gave these net charges of the pump alone: -0.040 fC as drawn, -0.013 fC with the series pull-up (xmg9, xmg10) at 1 µm, -0.007 fC with the pull-down at 1 µm, +0.010 fC with the pull-up at 0.6 µm, and +0.017 fC with both the 1 µm pull-up and the 1 µm pull-down. With the 1 µm pull-up the zero was -10.8, -6.7 and -6.7 ps at slow, typ and fast, so the pull-down was kept for its smaller spread.
+The before and fb inverter columns at slow come from the 20 ps step. Sweeps of the NOR's sizes at slow with equal inputs gave these net charges of the pump alone: -0.040 fC as drawn, -0.013 fC with the series pull-up (xmg9, xmg10) at 1 µm, -0.007 fC with the pull-down at 1 µm, +0.010 fC with the pull-up at 0.6 µm, and +0.017 fC with both the 1 µm pull-up and the 1 µm pull-down. With the 1 µm pull-up the zero was -10.8, -6.7 and -6.7 ps at slow, typ and fast (20 ps step, against -9.0, -1.7 and +1.3 ps for the pull-down), so the pull-down was kept for its smaller spread.
 
 After the change, the pump bench gave pump_match 0.061, 0.096 and 0.037% and pump_leak 0.013, 0.088 and 0.026 nA at typ, slow and fast, and the divider bench counted every modulus at 1 and 2 GHz at the three corners (signoff sim, schematic).
