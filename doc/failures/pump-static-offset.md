@@ -46,7 +46,7 @@ Once the ring stops creeping, the error settles at the zero of the PFD and pump.
 
 The zero itself was then brought in with two changes. The divider's fb output inverter is now 1.2/2.4 µm (twice its width), which brings fb's edge to 111 ps at slow and dn's delay after fb to within 4 ps of up's delay after ref. In the pump, the sink switch's NOR has its upb pull-down (xmg11) at 1 µm instead of 0.5 µm. Its drain load delays gkv's rise and its strength hastens gkv's fall, so with equal edges on up and dn the sink switch is on for 439 ps against the source switch's 457 ps at slow (462 ps before), and the net charge of the pump alone goes from -0.040 to -0.007 fC a cycle. The pump is the share pump of the note on the pump current as a share of the ring's, with its cascoded mirror.
 
-The block deck is the one above with three changes: the copy of the divider carries the new inverter, the charge is integrated from the simulator's own time points over the last three of six cycles (ngspice's integ measure on its interpolated vector gave -18 to -38 ps for the same runs), and the time step is 5 ps with a relative tolerance of 1e-4. A 20 ps step moved the zero by 1.5 ps at slow, and the charge of each of the six cycles agreed within 0.001 fC.
+The block deck is the one above with three changes: the copy of the divider carries the new inverter, the charge is integrated from the simulator's own time points over the last three of six cycles (with ngspice's integ measure the zero moved between -18 and -38 ps as the time step went from 20 to 2 ps), and the time step is 5 ps with a relative tolerance of 1e-4. A 20 ps step moved the zero by 1.5 ps at slow, and the charge of each of the six cycles agreed within 0.001 fC.
 
 | Corner, held vctl | Icp, slope of the charge (µA) | Zero, before (ps) | Zero, fb inverter alone (ps) | Zero, both changes (ps) |
 |---|---|---|---|---|
