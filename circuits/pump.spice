@@ -8,7 +8,7 @@ xm0 ibias ibias vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08
 * ring's fixed current and xmtr with xrt its tuned current, both at 1/40. the pump current is
 * 8/15 of their sum, so icp is about 0.013 of the ring's total current.
 xmfr ntop ibias vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u $ 1.875 ua, the ring's 75 ua fixed current over 40
-xrt vdd rt vss rppd w=1u l=190.7u $ 40 times the ring's rs, same width as rs and r1
+xrt vdd rt vss rppd w=1u l=181.3u $ 80 times the ring's rs, since half of xmt's current reaches vring
 xmtr ntop vctl rt vdd sg13_lv_pmos w=1.3u l=0.5u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ a tenth of one finger of the ring's xmt, 10 ff on vctl
 xmsum nsum ntop vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds xmtr's drain near the ring's tn
 * cascodes hold xmsumo's drain at xmsum's, since pb sits near 0.8 v. without them the mirror
