@@ -13,12 +13,13 @@ import bench  # noqa: E402
 import vco  # noqa: E402
 
 # Band and preset control for each output, read from tuning curves taken with the regulated corrector.
-# The full run on the ring of this revision put them at 996.7 and 495.7 MHz (typ), 992.2 and 497.9 MHz
-# (slow) and 989.7 and 490.0 MHz (fast).
+# Each is the band that the logic's search leaves, with the control read off that band's curve. The full
+# run on the ring of this revision put them at 1001.2 and 500.2 MHz (typ), 1000.2 and 500.8 MHz (slow) and
+# 1001.5 and 500.3 MHz (fast).
 SETTINGS = {
-    "typ": {1000: (3, 0.450), 500: (9, 0.536)},
-    "slow": {1000: (0, 0.605), 500: (6, 0.515)},
-    "fast": {1000: (6, 0.469), 500: (11, 0.675)},
+    "typ": {1000: (3, 0.4305), 500: (12, 0.3818)},
+    "slow": {1000: (1, 0.4690), 500: (7, 0.4307)},
+    "fast": {1000: (6, 0.4431), 500: (15, 0.5272)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -32,22 +33,22 @@ CURVE_POINTS = 5
 # `python3 benches/dcc.py --corner NAME --full` on the schematic at each corner.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.5840, "xdcc.ci": 0.5840, "xdcc.avg": 0.5956, "xdcc.sf": 0.5976,
-               "xdcc.vreg": 0.8751, "xdcc.g": 0.6531, "vring": 0.8614},
-        500: {"xdcc.vc": 0.4911, "xdcc.ci": 0.4914, "xdcc.avg": 0.5913, "xdcc.sf": 0.5930,
-              "xdcc.vreg": 0.8496, "xdcc.g": 0.6875, "vring": 0.8342},
+        1000: {"xdcc.vc": 0.6633, "xdcc.ci": 0.6633, "xdcc.avg": 0.5986, "xdcc.sf": 0.6006,
+               "xdcc.vreg": 0.9009, "xdcc.g": 0.6487, "vring": 0.8874},
+        500: {"xdcc.vc": 0.6054, "xdcc.ci": 0.6054, "xdcc.avg": 0.5962, "xdcc.sf": 0.5979,
+              "xdcc.vreg": 0.9336, "xdcc.g": 0.6734, "vring": 0.9190},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.4843, "xdcc.ci": 0.4843, "xdcc.avg": 0.5626, "xdcc.sf": 0.5660,
-               "xdcc.vreg": 0.7966, "xdcc.g": 0.6043, "vring": 0.7822},
-        500: {"xdcc.vc": 0.5677, "xdcc.ci": 0.5678, "xdcc.avg": 0.5664, "xdcc.sf": 0.5697,
-              "xdcc.vreg": 0.8544, "xdcc.g": 0.6222, "vring": 0.8391},
+        1000: {"xdcc.vc": 0.7649, "xdcc.ci": 0.7641, "xdcc.avg": 0.5762, "xdcc.sf": 0.5794,
+               "xdcc.vreg": 0.8778, "xdcc.g": 0.5833, "vring": 0.8645},
+        500: {"xdcc.vc": 0.6876, "xdcc.ci": 0.6873, "xdcc.avg": 0.5722, "xdcc.sf": 0.5754,
+              "xdcc.vreg": 0.9106, "xdcc.g": 0.6120, "vring": 0.8959},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.5380, "xdcc.ci": 0.5380, "xdcc.avg": 0.6216, "xdcc.sf": 0.6222,
-               "xdcc.vreg": 0.8820, "xdcc.g": 0.7433, "vring": 0.8658},
-        500: {"xdcc.vc": 0.4275, "xdcc.ci": 0.4268, "xdcc.avg": 0.6166, "xdcc.sf": 0.6171,
-              "xdcc.vreg": 0.8021, "xdcc.g": 0.7824, "vring": 0.7838},
+        1000: {"xdcc.vc": 0.5974, "xdcc.ci": 0.5971, "xdcc.avg": 0.6240, "xdcc.sf": 0.6246,
+               "xdcc.vreg": 0.9093, "xdcc.g": 0.7388, "vring": 0.8934},
+        500: {"xdcc.vc": 0.5209, "xdcc.ci": 0.5217, "xdcc.avg": 0.6195, "xdcc.sf": 0.6200,
+              "xdcc.vreg": 0.8853, "xdcc.g": 0.7696, "vring": 0.8678},
     },
 }
 

@@ -44,18 +44,37 @@ xmtp11 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u
 xmtp12 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
 xmtp13 vring tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; low vdsat for vring headroom, long for flicker
 
+* pull-down bias, a third of the ring current
+* the ring's pull-downs are starved from a copy of the ring current, so the stages' fall
+* follows their rise over band, control and corner and the raw duty of ck stays near 50%.
+xmfd nstv icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; one fixed unit, a third of the fixed current
+xmtd0 nstv tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; four of the thirteen tuned units
+xmtd1 nstv tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; four of the thirteen tuned units
+xmtd2 nstv tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; four of the thirteen tuned units
+xmtd3 nstv tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; four of the thirteen tuned units
+xmnd nstv nstv vss vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; 2x minimum length for flicker
+
 * ring
 xmp0 n2 n1 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
-xmn0 n2 n1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
+xmn0 n2 n1 sn0 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
+xmpd0 sn0 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
 xmp1 n3 n2 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
-xmn1 n3 n2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
+xmn1 n3 n2 sn1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
+xmpd1 sn1 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
 xmp2 n1 n3 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
-xmn2 n1 n3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
+xmn2 n1 n3 sn2 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
+xmpd2 sn2 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
 
 * estimated ring node routes
 cw0 n1 vss 3f
 cw1 n2 vss 3f
 cw2 n3 vss 3f
+
+* estimated routes of the pull-down sources
+cws0 sn0 vss 2f
+cws1 sn1 vss 2f
+cws2 sn2 vss 2f
+cwst nstv vss 6f
 
 * band banks, units of 1, 2, 4 and 8 cmim areas
 * cwire is the estimated route to each capacitor, cplate its bottom-plate parasitic

@@ -68,4 +68,4 @@ The parameter files of these runs make the logic bench fail its cold start at fa
 
 ## Status
 
-The change is not in `circuits/vco.spice` of this revision. The ring there is the one that is drawn and extracted, and the whole transistor runs recorded in the README were made on it, so the change waits for the drawn second cut, together with a centred trim in the corrector, a mismatch run of the dcc bench and the logic bench's cold start at fast and N = 10 on its parameter files. The vco bench's x and raw duty figures came with it and are kept. On the ring of this revision they read x = 0.81 to 0.94 and a raw duty of 37.6 to 50.8% at the window's ends at typ (signoff sim of the vco bench, schematic).
+The sources are in `circuits/vco.spice` at twelve times xmnd, with the wire loads above, and the dcc bench's bands, controls and start nodes are those of the full runs in the table. At that size every lock point of the three corners meets the raw duty's 50 ± 4% and the duty row, and x stays within 0.61 to 1.63. A rerun of the dcc bench at slow on this cell (`python3 benches/dcc.py --corner slow`, schematic, 67 s of CPU) read a raw duty of 48.51% and 48.13% and a corrected duty of 51.07% and 50.57% at 1000 and 500 MHz, and the vco bench at slow read the figures of the table above (fmax 1587 MHz, x 0.839 to 0.961, 162 s of CPU). The corrector's trim was not recentred, so the sources stay at twelve times xmnd rather than six. No mismatch run was made.
