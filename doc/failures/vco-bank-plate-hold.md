@@ -40,14 +40,14 @@ A 40 ns run of the same point without holders ran at 1253.6 MHz, so the minimum 
 
 A weak PMOS was placed from each bottom plate to vdd (xmh00 to xmh23, W = 0.15 µm), with its gate on the band bit that drives the bank's own switch. While the bank is off the holder is on and keeps the plate at vdd, where the off switch's drain junction has its smallest capacitance, and the bank's capacitor stands between its channel and the ring node. While the bank is on the holder is off. Its resistance at 50 mV across it is 109 kΩ per µm of length at slow and 50 kΩ per µm at fast. The lengths (11, 5, 2.4 and 1 µm for bits 0 to 3) put R·C·2πf near 10 or more at fast, where R is lowest, at the lowest frequency at which each bit is off, estimated from band 15's 279 MHz at the window's slow end.
 
-The runs are those of the attempts above (slow, band 0, vctl held at 0.4484 V, 10 ps step, schematic), on the ring with the starved pull-downs of this branch. The floating column is attempt 1's.
+The runs are those of the attempts above (slow, band 0, vctl held at 0.4484 V, 10 ps step, schematic), on the ring with the starved pull-downs of this branch. The floating column is attempt 1's, whose plate means are over the last 50 ns of each window.
 
 | Figure | plates floating | every plate held | bit 3's plates held |
 |---|---|---|---|
 | ck from 0.2 to 0.3 µs (MHz) | 1253.657 | 1103.415 | 1251.904 |
 | ck from 1.0 to 1.1 µs (MHz) | 1254.112 | 1103.416 | 1252.125 |
 | change between the windows | +0.036% | +0.0001% | +0.018% |
-| plate of bit 0 on n2, 0.2 to 0.3 µs and 1.0 to 1.1 µs (V) | 0.198 to 0.248 | 1.103 to 1.104 | 0.192 to 0.243 |
+| plate of bit 0 on n2, mean over each window (V) | 0.198 to 0.248 | 1.103 to 1.104 | 0.192 to 0.243 |
 | plate of bit 3 on n2 (V) | 0.206 to 0.256 | 1.052 to 1.053 | 1.052 to 1.052 |
 | CPU of the run (s) | 439 | 495 | 456 |
 
@@ -55,10 +55,10 @@ Holding every plate stops the creep, but band 0 runs 12% slower. 40 ns runs of t
 
 The plate also swings with the node through its capacitor. With every plate held, the plate of bit 3 on n2 ran from 0.59 to 1.46 V at slow with vdd at 1.14 V, so the holder's drain junction conducts at the peaks (the plates' means sit 40 to 90 mV below vdd) and the off switch sees up to 1.46 V across it, above the supply.
 
-A band change from 15 to 0 at 100 ns (same deck, 600 ns, 252 s of CPU) settled as below. The final frequency is 1103.418 MHz, and bit 0's plate is the last to settle, with a time constant of about 25 ns.
+A band change from 15 to 0 at 100 ns (same deck, 600 ns, 252 s of CPU) settled as below. The final frequency is 1103.418 MHz, and bit 0's plate is the last to settle, with a time constant of about 30 ns.
 
-| Time after the change (ns) | 100 | 120 | 140 | 160 | 200 |
-|---|---|---|---|---|---|
-| ck over the next 20 ns, above its final value (%) | 0.12 | 0.048 | 0.019 | 0.008 | 0.002 |
+| Time after the change (ns) | 0 | 20 | 40 | 60 | 80 | 100 | 120 | 140 | 160 | 200 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ck over the next 20 ns, above its final value (%) | 14.0 | 7.6 | 2.8 | 0.89 | 0.32 | 0.12 | 0.048 | 0.020 | 0.008 | 0.002 |
 
-The holders settle within a third of a search window, but neither set was kept. Every holder costs band 0 the 12% that the headroom lacks, and bit 3's alone halve the creep at a cost of 0.14%, which leaves case_bank_float open with the overstress of the plate above vdd added.
+The ring comes within 0.01% of its final frequency about 160 ns after the change, a quarter of a search window. Neither set of holders was kept. The full set costs band 0 12%, which the headroom cannot spare, and bit 3's holders alone halve the creep at a cost of 0.14% while adding the plate's swing above vdd. case_bank_float stays open.
