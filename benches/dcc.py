@@ -14,12 +14,12 @@ import vco  # noqa: E402
 
 # Band and preset control for each output, read from tuning curves taken with the regulated corrector.
 # Each is the band that the logic's search leaves, with the control read off that band's curve. The full
-# run on the ring of this revision put them at 1000.2 and 500.5 MHz (typ), 1000.0 and 500.5 MHz (slow) and
-# 1000.5 and 500.3 MHz (fast).
+# run on the ring of this revision put them at 1001.2 and 500.2 MHz (typ), 1000.2 and 500.8 MHz (slow) and
+# 1001.5 and 500.3 MHz (fast).
 SETTINGS = {
-    "typ": {1000: (3, 0.4558), 500: (12, 0.3882)},
-    "slow": {1000: (1, 0.5057), 500: (7, 0.4437)},
-    "fast": {1000: (7, 0.3949), 500: (15, 0.5322)},
+    "typ": {1000: (3, 0.4305), 500: (12, 0.3818)},
+    "slow": {1000: (1, 0.4690), 500: (7, 0.4307)},
+    "fast": {1000: (6, 0.4431), 500: (15, 0.5272)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -33,22 +33,22 @@ CURVE_POINTS = 5
 # `python3 benches/dcc.py --corner NAME --full` on the schematic at each corner.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.6845, "xdcc.ci": 0.6843, "xdcc.avg": 0.5995, "xdcc.sf": 0.6015,
-               "xdcc.vreg": 0.8981, "xdcc.g": 0.6493, "vring": 0.8845},
-        500: {"xdcc.vc": 0.6331, "xdcc.ci": 0.6331, "xdcc.avg": 0.5972, "xdcc.sf": 0.5988,
-              "xdcc.vreg": 0.9390, "xdcc.g": 0.6727, "vring": 0.9244},
+        1000: {"xdcc.vc": 0.6633, "xdcc.ci": 0.6633, "xdcc.avg": 0.5986, "xdcc.sf": 0.6006,
+               "xdcc.vreg": 0.9009, "xdcc.g": 0.6487, "vring": 0.8874},
+        500: {"xdcc.vc": 0.6054, "xdcc.ci": 0.6054, "xdcc.avg": 0.5962, "xdcc.sf": 0.5979,
+              "xdcc.vreg": 0.9336, "xdcc.g": 0.6734, "vring": 0.9190},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.7707, "xdcc.ci": 0.7699, "xdcc.avg": 0.5765, "xdcc.sf": 0.5797,
-               "xdcc.vreg": 0.8689, "xdcc.g": 0.5851, "vring": 0.8555},
-        500: {"xdcc.vc": 0.7235, "xdcc.ci": 0.7228, "xdcc.avg": 0.5742, "xdcc.sf": 0.5773,
-              "xdcc.vreg": 0.9129, "xdcc.g": 0.6117, "vring": 0.8982},
+        1000: {"xdcc.vc": 0.7649, "xdcc.ci": 0.7641, "xdcc.avg": 0.5762, "xdcc.sf": 0.5794,
+               "xdcc.vreg": 0.8778, "xdcc.g": 0.5833, "vring": 0.8645},
+        500: {"xdcc.vc": 0.6876, "xdcc.ci": 0.6873, "xdcc.avg": 0.5722, "xdcc.sf": 0.5754,
+              "xdcc.vreg": 0.9106, "xdcc.g": 0.6120, "vring": 0.8959},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.6482, "xdcc.ci": 0.6483, "xdcc.avg": 0.6254, "xdcc.sf": 0.6260,
-               "xdcc.vreg": 0.9361, "xdcc.g": 0.7339, "vring": 0.9204},
-        500: {"xdcc.vc": 0.5492, "xdcc.ci": 0.5485, "xdcc.avg": 0.6223, "xdcc.sf": 0.6228,
-              "xdcc.vreg": 0.8909, "xdcc.g": 0.7690, "vring": 0.8734},
+        1000: {"xdcc.vc": 0.5974, "xdcc.ci": 0.5971, "xdcc.avg": 0.6240, "xdcc.sf": 0.6246,
+               "xdcc.vreg": 0.9093, "xdcc.g": 0.7388, "vring": 0.8934},
+        500: {"xdcc.vc": 0.5209, "xdcc.ci": 0.5217, "xdcc.avg": 0.6195, "xdcc.sf": 0.6200,
+              "xdcc.vreg": 0.8853, "xdcc.g": 0.7696, "vring": 0.8678},
     },
 }
 

@@ -4,7 +4,7 @@ Band 0 must reach 1190 MHz at the window's fast end on the extracted ring at slo
 
 ## Ring stages
 
-Every ring device was drawn as one finger, so its whole drain sat on the ring node. At two fingers the drain on the node is halved, and band 0 gained about 7% at every corner. This change is kept. The figures are from the vco bench on the schematic (`signoff sim signoff/enaclk.toml vco --corner NAME`, and `python3 benches/vco.py --corner slow_cold` by hand).
+Every ring device was drawn as one finger, so its whole drain sat on the ring node. At two fingers the drain on the node is halved, and band 0 gained about 7% at every corner. The figures are from the vco bench on the schematic (`signoff sim signoff/enaclk.toml vco --corner NAME`, and `python3 benches/vco.py --corner slow_cold` by hand).
 
 | Figure | typ | slow | fast | slow_cold |
 |---|---|---|---|---|
@@ -41,6 +41,10 @@ The output path carries no estimated wire load. Estimates below the first drawin
 
 At slow_cold the comparators' PMOS pairs take their inputs at 0.42 to 0.5 V, and their common source sits within 30 to 70 mV of vdd, so the tail units run in triode and the pair's own Vsg sets the current. Wider pairs give more current but load s1, whose swing then shrinks (0.20 to 0.88 V with 4 µm pairs), and the ring slows through the slicers. The mean of oa moves with the ratio of pair to mirror load in opposite directions at slow and at slow_cold (0.77 V at slow and 0.60 V at slow_cold with 4 µm pairs and 2 µm loads), so no sizing tried toggled ck at slow, slow_cold and fast together.
 
+## Numerical trap
+
+The model bench at fast on the two-finger ring (`python3 benches/model.py --corner fast`, 462 s of CPU) stopped on band 12 at the window's slow end (0.81 V), where the transient aborted 20 ns in with "timestep too small" at a node of the bias enable's buffer. The dcc bench's search at typ stopped the same way on band 12 at 0.625 V. The fast point alone failed again, passed with the one-finger ring, and passed with two fingers on the PMOS alone or on the NMOS alone, so the failure is numerical and moves with the ring's nodes, as the one the pull-down sources' wire loads removed.
+
 ## Status
 
-The ring keeps its output path as drawn and has no wire loads on it, and its fixed current stays at three units. On the schematic, band 0 reaches 1705 MHz at slow and 1574 MHz at slow_cold, short of about 1780 MHz at both. Further ring speed needs an output path that toggles at about 1.8 GHz at slow_cold with its wiring, and the comparators' PMOS pairs at the ring's low common mode are its limit.
+The two-finger ring is not kept in this revision, since the model bench does not run through on it, and the ring keeps one finger on every stage device. Its output path is as drawn, with no wire loads, and its fixed current stays at three units. With two fingers band 0 reached 1705 MHz at slow and 1574 MHz at slow_cold on the schematic, short of about 1780 MHz at both. Further ring speed needs an output path that toggles at about 1.8 GHz at slow_cold with its wiring, and the comparators' PMOS pairs at the ring's low common mode are its limit.

@@ -70,7 +70,7 @@ The parameter files of these runs make the logic bench fail its cold start at fa
 
 The sources are in `circuits/vco.spice` at twelve times xmnd, with the wire loads above, and the dcc bench's bands, controls and start nodes are those of the full runs in the table. At that size every lock point of the three corners meets the raw duty's 50 ± 4% and the duty row, and x stays within 0.61 to 1.63. A rerun of the dcc bench at slow on this cell (`python3 benches/dcc.py --corner slow`, schematic, 67 s of CPU) read a raw duty of 48.51% and 48.13% and a corrected duty of 51.07% and 50.57% at 1000 and 500 MHz, and the vco bench at slow read the figures of the table above (fmax 1587 MHz, x 0.839 to 0.961, 162 s of CPU). The corrector's trim was not recentred, so the sources stay at twelve times xmnd rather than six. No mismatch run was made.
 
-On the ring with two fingers on every stage device (output-path speed failure note), the dcc bench's search and full run from the preset at each corner gave the figures below (schematic). Its settled nodes are the short run's new start.
+On a ring with two fingers on every stage device (output-path speed failure note, not kept), the dcc bench's search and full run from the preset at each corner gave the figures below (schematic).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -81,6 +81,6 @@ On the ring with two fingers on every stage device (output-path speed failure no
 | vc at 1000 / 500 MHz (V) | 0.684 / 0.633 | 0.771 / 0.723 | 0.648 / 0.549 |
 | CPU of the search and both full runs (s) | 499 | 513 | 710 |
 
-The short runs from these nodes (`python3 benches/dcc.py --corner NAME`, 72, 70 and 84 s of CPU) read a corrected duty of 50.30 and 50.07% at typ, 51.09 and 50.66% at slow and 49.72 and 49.40% at fast, at 1000 and 500 MHz. The raw duty stays within 46 to 54% at every lock point, at fast and 500 MHz by 0.78%, and x stays within 0.75 to 0.94 (vco bench at typ, slow and fast).
+Short runs from these nodes (`python3 benches/dcc.py --corner NAME` with the settings of that ring, 72, 70 and 84 s of CPU) read a corrected duty of 50.30 and 50.07% at typ, 51.09 and 50.66% at slow and 49.72 and 49.40% at fast, at 1000 and 500 MHz. The raw duty stays within 46 to 54% at every lock point, at fast and 500 MHz by 0.78%, and x stays within 0.75 to 0.94 (vco bench at typ, slow and fast).
 
 At typ the search's curve of band 12 on five points stopped at 0.625 V after 42 ns with "timestep too small" at a node of the bias enable's buffer, as the model bench's point did before the sources' wire loads. The curve was read on six points instead, and the point was not traced further.
