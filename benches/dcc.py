@@ -14,12 +14,12 @@ import vco  # noqa: E402
 
 # Band and preset control for each output, read from tuning curves taken with the regulated corrector.
 # Each is the band that the logic's search leaves, with the control read off that band's curve. The full
-# run on the ring of this revision put them at 1001.2 and 500.2 MHz (typ), 1000.2 and 500.8 MHz (slow) and
-# 1001.5 and 500.3 MHz (fast).
+# run on the ring of this revision put them at 1001.1 and 500.5 MHz (typ), 1000.1 and 500.6 MHz (slow) and
+# 1000.5 and 500.3 MHz (fast).
 SETTINGS = {
-    "typ": {1000: (3, 0.4305), 500: (12, 0.3818)},
-    "slow": {1000: (1, 0.4690), 500: (7, 0.4307)},
-    "fast": {1000: (6, 0.4431), 500: (15, 0.5272)},
+    "typ": {1000: (3, 0.4497), 500: (12, 0.3915)},
+    "slow": {1000: (1, 0.4953), 500: (7, 0.4446)},
+    "fast": {1000: (7, 0.3935), 500: (15, 0.5347)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -33,22 +33,22 @@ CURVE_POINTS = 5
 # `python3 benches/dcc.py --corner NAME --full` on the schematic at each corner.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.6633, "xdcc.ci": 0.6633, "xdcc.avg": 0.5986, "xdcc.sf": 0.6006,
-               "xdcc.vreg": 0.9009, "xdcc.g": 0.6487, "vring": 0.8874},
-        500: {"xdcc.vc": 0.6054, "xdcc.ci": 0.6054, "xdcc.avg": 0.5962, "xdcc.sf": 0.5979,
-              "xdcc.vreg": 0.9336, "xdcc.g": 0.6734, "vring": 0.9190},
+        1000: {"xdcc.vc": 0.6473, "xdcc.ci": 0.6473, "xdcc.avg": 0.5980, "xdcc.sf": 0.6000,
+               "xdcc.vreg": 0.8916, "xdcc.g": 0.6502, "vring": 0.8780},
+        500: {"xdcc.vc": 0.6030, "xdcc.ci": 0.6032, "xdcc.avg": 0.5958, "xdcc.sf": 0.5975,
+              "xdcc.vreg": 0.9286, "xdcc.g": 0.6741, "vring": 0.9139},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.7649, "xdcc.ci": 0.7641, "xdcc.avg": 0.5762, "xdcc.sf": 0.5794,
-               "xdcc.vreg": 0.8778, "xdcc.g": 0.5833, "vring": 0.8645},
-        500: {"xdcc.vc": 0.6876, "xdcc.ci": 0.6873, "xdcc.avg": 0.5722, "xdcc.sf": 0.5754,
-              "xdcc.vreg": 0.9106, "xdcc.g": 0.6120, "vring": 0.8959},
+        1000: {"xdcc.vc": 0.7038, "xdcc.ci": 0.7036, "xdcc.avg": 0.5729, "xdcc.sf": 0.5762,
+               "xdcc.vreg": 0.8644, "xdcc.g": 0.5863, "vring": 0.8510},
+        500: {"xdcc.vc": 0.6760, "xdcc.ci": 0.6758, "xdcc.avg": 0.5715, "xdcc.sf": 0.5747,
+              "xdcc.vreg": 0.9032, "xdcc.g": 0.6132, "vring": 0.8885},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.5974, "xdcc.ci": 0.5971, "xdcc.avg": 0.6240, "xdcc.sf": 0.6246,
-               "xdcc.vreg": 0.9093, "xdcc.g": 0.7388, "vring": 0.8934},
-        500: {"xdcc.vc": 0.5209, "xdcc.ci": 0.5217, "xdcc.avg": 0.6195, "xdcc.sf": 0.6200,
-              "xdcc.vreg": 0.8853, "xdcc.g": 0.7696, "vring": 0.8678},
+        1000: {"xdcc.vc": 0.6159, "xdcc.ci": 0.6159, "xdcc.avg": 0.6243, "xdcc.sf": 0.6249,
+               "xdcc.vreg": 0.9276, "xdcc.g": 0.7351, "vring": 0.9118},
+        500: {"xdcc.vc": 0.5291, "xdcc.ci": 0.5288, "xdcc.avg": 0.6202, "xdcc.sf": 0.6207,
+              "xdcc.vreg": 0.8811, "xdcc.g": 0.7702, "vring": 0.8636},
     },
 }
 

@@ -55,13 +55,13 @@ xmtd3 nstv tp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u p
 xmnd nstv nstv vss vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; 2x minimum length for flicker
 
 * ring
-xmp0 n2 n1 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
+xmp0 n2 n1 vring vring sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  ; minimum length for band 0 at the slow corner, two fingers share the drain on the ring node
 xmn0 n2 n1 sn0 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
 xmpd0 sn0 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
-xmp1 n3 n2 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
+xmp1 n3 n2 vring vring sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  ; minimum length for band 0 at the slow corner, two fingers share the drain on the ring node
 xmn1 n3 n2 sn1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
 xmpd1 sn1 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
-xmp2 n1 n3 vring vring sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; minimum length for band 0 at the slow corner
+xmp2 n1 n3 vring vring sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  ; minimum length for band 0 at the slow corner, two fingers share the drain on the ring node
 xmn2 n1 n3 sn2 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
 xmpd2 sn2 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
 

@@ -45,6 +45,19 @@ At slow_cold the comparators' PMOS pairs take their inputs at 0.42 to 0.5 V, and
 
 The model bench at fast on the two-finger ring (`python3 benches/model.py --corner fast`, 462 s of CPU) stopped on band 12 at the window's slow end (0.81 V), where the transient aborted 20 ns in with "timestep too small" at a node of the bias enable's buffer. The dcc bench's search at typ stopped the same way on band 12 at 0.625 V. The fast point alone failed again, passed with the one-finger ring, and passed with two fingers on the PMOS alone or on the NMOS alone, so the failure is numerical and moves with the ring's nodes, as the one the pull-down sources' wire loads removed.
 
+Two fingers on the PMOS alone keep most of the gain. Band 0 at slow reached 1669 MHz on the vco bench, and both points above ran through. The model bench at fast ran through on that ring (1002 s of CPU) with bw_min_mhz 1.187, bw_max_mhz 1.734, peaking_db 1.055, jitter_ps 11.52 (an estimate from simulated sensitivities and device noise) and cross_lock_lost 0. It was not run at typ or slow.
+
+| Figure (PMOS at two fingers) | typ | slow | fast | slow_cold |
+|---|---|---|---|---|
+| fmax_mhz | 2075 | 1669 | 2649 | 1534 (hand run) |
+| fmin_mhz | 216.6 | 189.6 | 282.1 | |
+| overlap_pct | 84.23 | 75.53 | 89.53 | |
+| x_min to x_max | 0.800 to 0.937 | 0.837 to 0.964 | 0.770 to 0.913 | |
+| raw duty at the window's ends (%) | 40.4 to 53.79 | 42.04 to 57.36 | 40.32 to 52.41 | |
+| CPU of the bench (s) | 179 | 155 | 171 | |
+
+The vco bench ran here by hand with one ngspice process (`python3 benches/vco.py --corner NAME` with its workers set to one), and slow_cold is a 30 ns hand run of band 0 at the window's fast end.
+
 ## Status
 
-The two-finger ring is not kept in this revision, since the model bench does not run through on it, and the ring keeps one finger on every stage device. Its output path is as drawn, with no wire loads, and its fixed current stays at three units. With two fingers band 0 reached 1705 MHz at slow and 1574 MHz at slow_cold on the schematic, short of about 1780 MHz at both. Further ring speed needs an output path that toggles at about 1.8 GHz at slow_cold with its wiring, and the comparators' PMOS pairs at the ring's low common mode are its limit.
+The ring keeps two fingers on its PMOS and one on its NMOS. Its output path is as drawn, with no wire loads, and its fixed current stays at three units. Band 0 reaches 1669 MHz at slow and about 1534 MHz at slow_cold on the schematic, short of about 1780 MHz at both. Further ring speed needs an output path that toggles at about 1.8 GHz at slow_cold with its wiring, and the comparators' PMOS pairs at the ring's low common mode are its limit.

@@ -84,3 +84,16 @@ On a ring with two fingers on every stage device (output-path speed failure note
 Short runs from these nodes (`python3 benches/dcc.py --corner NAME` with the settings of that ring, 72, 70 and 84 s of CPU) read a corrected duty of 50.30 and 50.07% at typ, 51.09 and 50.66% at slow and 49.72 and 49.40% at fast, at 1000 and 500 MHz. The raw duty stays within 46 to 54% at every lock point, at fast and 500 MHz by 0.78%, and x stays within 0.75 to 0.94 (vco bench at typ, slow and fast).
 
 At typ the search's curve of band 12 on five points stopped at 0.625 V after 42 ns with "timestep too small" at a node of the bias enable's buffer, as the model bench's point did before the sources' wire loads. The curve was read on six points instead, and the point was not traced further.
+
+The ring of this revision has two fingers on the PMOS of each stage and one on its NMOS. The same search and full runs gave:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band and vctl at 1000 MHz | 3, 0.4497 V | 1, 0.4953 V | 7, 0.3935 V |
+| band and vctl at 500 MHz | 12, 0.3915 V | 7, 0.4446 V | 15, 0.5347 V |
+| raw duty of ck at 1000 / 500 MHz (%) | 47.40 / 47.20 | 47.73 / 47.92 | 47.81 / 46.14 |
+| duty at clk_out at 1000 / 500 MHz (%) | 50.18 / 49.91 | 50.78 / 50.53 | 49.66 / 49.23 |
+| vc at 1000 / 500 MHz (V) | 0.647 / 0.603 | 0.704 / 0.676 | 0.616 / 0.529 |
+| CPU of the search and both full runs (s) | 467 | 468 | 669 |
+
+Its settled nodes are the dcc bench's short-run start. The short runs (68, 62 and 77 s of CPU) read a raw duty of 47.38 and 47.20% at typ, 47.74 and 47.91% at slow and 47.81 and 46.24% at fast, and a corrected duty of 50.20 and 49.94%, 50.81 and 50.52%, and 49.68 and 49.32%, at 1000 and 500 MHz. The raw duty at fast and 500 MHz is 0.14% inside its limit in the full run. x stays within 0.77 to 0.96 on the vco bench at typ, slow and fast. No mismatch run was made.
