@@ -13,12 +13,13 @@ import bench  # noqa: E402
 import vco  # noqa: E402
 
 # Band and preset control for each output, read from tuning curves taken with the regulated corrector.
-# The full run on the ring of this revision put them at 996.7 and 495.7 MHz (typ), 992.2 and 497.9 MHz
-# (slow) and 989.7 and 490.0 MHz (fast).
+# Each is the band that the logic's search leaves, with the control read off that band's curve. The full
+# run on the ring of this revision put them at 1001.1 and 500.5 MHz (typ), 1000.1 and 500.6 MHz (slow) and
+# 1000.5 and 500.3 MHz (fast).
 SETTINGS = {
-    "typ": {1000: (3, 0.450), 500: (9, 0.536)},
-    "slow": {1000: (0, 0.605), 500: (6, 0.515)},
-    "fast": {1000: (6, 0.469), 500: (11, 0.675)},
+    "typ": {1000: (3, 0.4497), 500: (12, 0.3915)},
+    "slow": {1000: (1, 0.4953), 500: (7, 0.4446)},
+    "fast": {1000: (7, 0.3935), 500: (15, 0.5347)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -32,22 +33,22 @@ CURVE_POINTS = 5
 # `python3 benches/dcc.py --corner NAME --full` on the schematic at each corner.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.5840, "xdcc.ci": 0.5840, "xdcc.avg": 0.5956, "xdcc.sf": 0.5976,
-               "xdcc.vreg": 0.8751, "xdcc.g": 0.6531, "vring": 0.8614},
-        500: {"xdcc.vc": 0.4911, "xdcc.ci": 0.4914, "xdcc.avg": 0.5913, "xdcc.sf": 0.5930,
-              "xdcc.vreg": 0.8496, "xdcc.g": 0.6875, "vring": 0.8342},
+        1000: {"xdcc.vc": 0.6473, "xdcc.ci": 0.6473, "xdcc.avg": 0.5980, "xdcc.sf": 0.6000,
+               "xdcc.vreg": 0.8916, "xdcc.g": 0.6502, "vring": 0.8780},
+        500: {"xdcc.vc": 0.6030, "xdcc.ci": 0.6032, "xdcc.avg": 0.5958, "xdcc.sf": 0.5975,
+              "xdcc.vreg": 0.9286, "xdcc.g": 0.6741, "vring": 0.9139},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.4843, "xdcc.ci": 0.4843, "xdcc.avg": 0.5626, "xdcc.sf": 0.5660,
-               "xdcc.vreg": 0.7966, "xdcc.g": 0.6043, "vring": 0.7822},
-        500: {"xdcc.vc": 0.5677, "xdcc.ci": 0.5678, "xdcc.avg": 0.5664, "xdcc.sf": 0.5697,
-              "xdcc.vreg": 0.8544, "xdcc.g": 0.6222, "vring": 0.8391},
+        1000: {"xdcc.vc": 0.7038, "xdcc.ci": 0.7036, "xdcc.avg": 0.5729, "xdcc.sf": 0.5762,
+               "xdcc.vreg": 0.8644, "xdcc.g": 0.5863, "vring": 0.8510},
+        500: {"xdcc.vc": 0.6760, "xdcc.ci": 0.6758, "xdcc.avg": 0.5715, "xdcc.sf": 0.5747,
+              "xdcc.vreg": 0.9032, "xdcc.g": 0.6132, "vring": 0.8885},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.5380, "xdcc.ci": 0.5380, "xdcc.avg": 0.6216, "xdcc.sf": 0.6222,
-               "xdcc.vreg": 0.8820, "xdcc.g": 0.7433, "vring": 0.8658},
-        500: {"xdcc.vc": 0.4275, "xdcc.ci": 0.4268, "xdcc.avg": 0.6166, "xdcc.sf": 0.6171,
-              "xdcc.vreg": 0.8021, "xdcc.g": 0.7824, "vring": 0.7838},
+        1000: {"xdcc.vc": 0.6159, "xdcc.ci": 0.6159, "xdcc.avg": 0.6243, "xdcc.sf": 0.6249,
+               "xdcc.vreg": 0.9276, "xdcc.g": 0.7351, "vring": 0.9118},
+        500: {"xdcc.vc": 0.5291, "xdcc.ci": 0.5288, "xdcc.avg": 0.6202, "xdcc.sf": 0.6207,
+              "xdcc.vreg": 0.8811, "xdcc.g": 0.7702, "vring": 0.8636},
     },
 }
 

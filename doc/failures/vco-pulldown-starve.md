@@ -68,4 +68,32 @@ The parameter files of these runs make the logic bench fail its cold start at fa
 
 ## Status
 
-The change is not in `circuits/vco.spice` of this revision. The ring there is the one that is drawn and extracted, and the whole transistor runs recorded in the README were made on it, so the change waits for the drawn second cut, together with a centred trim in the corrector, a mismatch run of the dcc bench and the logic bench's cold start at fast and N = 10 on its parameter files. The vco bench's x and raw duty figures came with it and are kept. On the ring of this revision they read x = 0.81 to 0.94 and a raw duty of 37.6 to 50.8% at the window's ends at typ (signoff sim of the vco bench, schematic).
+The sources are in `circuits/vco.spice` at twelve times xmnd, with the wire loads above, and the dcc bench's bands, controls and start nodes are those of the full runs in the table. At that size every lock point of the three corners meets the raw duty's 50 ± 4% and the duty row, and x stays within 0.61 to 1.63. A rerun of the dcc bench at slow on this cell (`python3 benches/dcc.py --corner slow`, schematic, 67 s of CPU) read a raw duty of 48.51% and 48.13% and a corrected duty of 51.07% and 50.57% at 1000 and 500 MHz, and the vco bench at slow read the figures of the table above (fmax 1587 MHz, x 0.839 to 0.961, 162 s of CPU). The corrector's trim was not recentred, so the sources stay at twelve times xmnd rather than six. No mismatch run was made.
+
+On a ring with two fingers on every stage device (output-path speed failure note, not kept), the dcc bench's search and full run from the preset at each corner gave the figures below (schematic).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band and vctl at 1000 MHz | 3, 0.4558 V | 1, 0.5057 V | 7, 0.3949 V |
+| band and vctl at 500 MHz | 12, 0.3882 V | 7, 0.4437 V | 15, 0.5322 V |
+| raw duty of ck at 1000 / 500 MHz (%) | 48.31 / 48.12 | 48.83 / 48.87 | 48.56 / 46.78 |
+| duty at clk_out at 1000 / 500 MHz (%) | 50.30 / 50.02 | 51.08 / 50.75 | 49.76 / 49.50 |
+| vc at 1000 / 500 MHz (V) | 0.684 / 0.633 | 0.771 / 0.723 | 0.648 / 0.549 |
+| CPU of the search and both full runs (s) | 499 | 513 | 710 |
+
+Short runs from these nodes (`python3 benches/dcc.py --corner NAME` with the settings of that ring, 72, 70 and 84 s of CPU) read a corrected duty of 50.30 and 50.07% at typ, 51.09 and 50.66% at slow and 49.72 and 49.40% at fast, at 1000 and 500 MHz. The raw duty stays within 46 to 54% at every lock point, at fast and 500 MHz by 0.78%, and x stays within 0.75 to 0.94 (vco bench at typ, slow and fast).
+
+At typ the search's curve of band 12 on five points stopped at 0.625 V after 42 ns with "timestep too small" at a node of the bias enable's buffer, as the model bench's point did before the sources' wire loads. The curve was read on six points instead, and the point was not traced further.
+
+The ring of this revision has two fingers on the PMOS of each stage and one on its NMOS. The same search and full runs gave:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| band and vctl at 1000 MHz | 3, 0.4497 V | 1, 0.4953 V | 7, 0.3935 V |
+| band and vctl at 500 MHz | 12, 0.3915 V | 7, 0.4446 V | 15, 0.5347 V |
+| raw duty of ck at 1000 / 500 MHz (%) | 47.40 / 47.20 | 47.73 / 47.92 | 47.81 / 46.14 |
+| duty at clk_out at 1000 / 500 MHz (%) | 50.18 / 49.91 | 50.78 / 50.53 | 49.66 / 49.23 |
+| vc at 1000 / 500 MHz (V) | 0.647 / 0.603 | 0.704 / 0.676 | 0.616 / 0.529 |
+| CPU of the search and both full runs (s) | 467 | 468 | 669 |
+
+Its settled nodes are the dcc bench's short-run start. The short runs (68, 62 and 77 s of CPU) read a raw duty of 47.38 and 47.20% at typ, 47.74 and 47.91% at slow and 47.81 and 46.24% at fast, and a corrected duty of 50.20 and 49.94%, 50.81 and 50.52%, and 49.68 and 49.32%, at 1000 and 500 MHz. The raw duty at fast and 500 MHz is 0.14% inside its limit in the full run. x stays within 0.77 to 0.96 on the vco bench at typ, slow and fast. No mismatch run was made.
