@@ -16,10 +16,13 @@ PLACEMENT = [
     *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2"], ["xmtn0", "xmtn1", "xrs"] + [None] * 28),
     "gap",
     "well vring",
+    ("xmrp", "xmrn"), ("xmspn3", "xmsnn3"),
+    *[(None, f"xms2{bit}") for bit in range(4)],
+    ("xmp1", "xmn1"),
+    *[(None, f"xms1{bit}") for bit in range(4)],
+    ("xmp2", "xmn2"), ("xmp0", "xmn0"), ("xmspn2", "xmsnn2"),
     *[(None, f"xms0{bit}") for bit in range(4)],
-    ("xmp0", "xmn0"), ("xmp1", "xmn1"), ("xmp2", "xmn2"),
-    *[(None, f"xms{node}{bit}") for node in (1, 2) for bit in range(4)],
-    ("xmrp", "xmrn"), ("xmspn3", "xmsnn3"), ("xmspn2", "xmsnn2"), ("xmspn1", "xmsnn1"),
+    ("xmspn1", "xmsnn1"),
     "gap",
     "well vdd",
     ("xmca1", "xmla1"), ("xmcb2", "xmlb2"), ("xmca2", "xmla2"), ("xmcb1", "xmlb1"),
@@ -32,6 +35,7 @@ PLACEMENT = [
 
 # each capacitor over or under the device that it hangs on, alternately
 CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn"}
+UPPER_BAND = {"xcmid", *[f"xc{node}{bit}" for node in range(3) for bit in (0, 3)]}
 
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -58,6 +62,8 @@ CAP_GAP = 1.5
 TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
 POWER = ("vdd", "vss")
+QUIET = ("n1", "n2", "n3")
+QUIET_SPACE = 1.0
 
 
 def read_subcircuit(path, name):
@@ -326,13 +332,14 @@ def lanes(spans, on_metal4):
     """Left-edge packing of the nets' spans into lanes, power first and wider. Each lane holds a Metal4
     track and a Metal2 track above one another, and the nets that a capacitor reaches on Metal5 keep to
     Metal4; gives each net's centre, width and layer, and the channel's lower edge."""
-    order = sorted(spans, key=lambda net: (net not in POWER, spans[net][0]))
+    order = sorted(spans, key=lambda net: (net not in POWER, net not in QUIET, spans[net][0]))
     packed, lane_of = [], {}
     for net in order:
         left, right = spans[net]
+        kind = "power" if net in POWER else "quiet" if net in QUIET else "signal"
         layers = ("metal4",) if net in on_metal4 else ("metal2", "metal4")
         for number, lane in enumerate(packed):
-            if (net in POWER) != lane["power"]:
+            if kind != lane["kind"]:
                 continue
             free = [layer for layer in layers if all(left > used_right + 1.0 or right < used_left - 1.0
                                                      for used_left, used_right in lane[layer])]
@@ -341,14 +348,19 @@ def lanes(spans, on_metal4):
                 lane_of[net] = (number, free[0])
                 break
         else:
-            packed.append({"power": net in POWER, "metal2": [], "metal4": [(left, right)]})
+            packed.append({"kind": kind, "metal2": [], "metal4": [(left, right)]})
             lane_of[net] = (len(packed) - 1, "metal4")
-    y, placed = -EDGE, []
+
+    # ring nodes keep a wider space on both sides
+    y, placed, previous = -EDGE, [], None
     for lane in packed:
-        width = POWER_WIDTH if lane["power"] else TRACK_WIDTH
+        width = POWER_WIDTH if lane["kind"] == "power" else TRACK_WIDTH
+        if previous is not None:
+            y -= QUIET_SPACE if "quiet" in (lane["kind"], previous) else TRACK_SPACE
         placed.append((y - width / 2, width))
-        y -= width + TRACK_SPACE
-    return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}, y + TRACK_SPACE
+        y -= width
+        previous = lane["kind"]
+    return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}, y
 
 
 def main(output):
@@ -364,20 +376,23 @@ def main(output):
     rows = Rows(drawing, devices)
     rows.build(PLACEMENT)
 
-    # capacitors alternately over the upper row and under the lower one, each centred on its device and
-    # pushed right where two would meet or where a Metal5 drop would run into one from the other side
-    order = sorted(CAPACITORS, key=lambda name: rows.where(CAPACITORS[name]))
+    # capacitors over the upper row or under the lower one, each centred on its device and pushed right where
+    # two would meet; a lower one then moves the shortest way clear of the upper ones' Metal5 drops
     caps, drops = [], []
     for band in (0, 1):
         right = None
-        for name in order[band::2]:
+        names = [name for name in CAPACITORS if (name in UPPER_BAND) != bool(band)]
+        for name in sorted(names, key=lambda name: rows.where(CAPACITORS[name])):
             cap = capacitor(drawing, devices[name])
             x = rows.where(CAPACITORS[name]) - cap.width / 2
             if right is not None:
                 x = max(x, right + CAP_GAP)
-            while band and any(abs(x + point_x - drop) < 1.0 for drop in drops for _, point_x, _ in cap.points):
-                x += 0.1
-            if not band:
+            if band:
+                low = x if right is None else right + CAP_GAP
+                shifts = sorted({round(step * 0.1, 1) for step in range(-200, 201)}, key=abs)
+                x = next(x + shift for shift in shifts if x + shift >= low and
+                         all(abs(x + shift + point_x - drop) >= 1.0 for drop in drops for _, point_x, _ in cap.points))
+            else:
                 drops += [x + point_x for _, point_x, _ in cap.points]
             caps.append((cap, x, band))
             right = x + cap.width
