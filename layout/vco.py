@@ -16,13 +16,13 @@ PLACEMENT = [
     *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2"], ["xmtn0", "xmtn1", "xrs"] + [None] * 28),
     "gap",
     "well vring",
-    ("xmrp", "xmrn"), ("xmspn3", "xmsnn3"),
+    ("xmspn3", "xmsnn3"),
     *[(None, f"xms2{bit}") for bit in range(4)],
     ("xmp1", "xmn1"),
     *[(None, f"xms1{bit}") for bit in range(4)],
     ("xmp2", "xmn2"), ("xmp0", "xmn0"), ("xmspn2", "xmsnn2"),
     *[(None, f"xms0{bit}") for bit in range(4)],
-    ("xmspn1", "xmsnn1"),
+    ("xmrp", "xmrn"), ("xmspn1", "xmsnn1"),
     "gap",
     "well vdd",
     ("xmca1", "xmla1"), ("xmcb2", "xmlb2"), ("xmca2", "xmla2"), ("xmcb1", "xmlb1"),
@@ -49,11 +49,12 @@ GRID = 0.005
 VIA = 0.19
 SOURCE_Y = -0.6
 DRAIN_Y = -1.2
+GATE_Y = -1.8
 BAR = 0.3
 COLUMN_PITCH = 0.9
 SLOT_GAP = 0.6
 WELL_GAP = 3.0
-EDGE = 1.7
+EDGE = 2.2
 TRACK_WIDTH = 0.3
 POWER_WIDTH = 0.6
 TRACK_SPACE = 0.5
@@ -150,7 +151,6 @@ def mosfet(drawing, device):
     fingers = sorted({(left, right) for left, _, right, _ in drawing.shapes(cell, "poly")})
     activ = drawing.shapes(cell, "activ")
     activ_top = max(top for _, _, _, top in activ)
-    poly_top = max(top for _, _, _, top in drawing.shapes(cell, "poly"))
     slot.width = max(right for _, _, right, _ in activ)
     if kind == "pmos":
         slot.pmos = activ_top
@@ -162,22 +162,21 @@ def mosfet(drawing, device):
         slot.square("metal1", (left + right) / 2, y, 0.145)
         slot.square("via1", (left + right) / 2, y, VIA / 2)
 
-    # gate fingers joined by a poly bar above the channel
-    bar = max(poly_top, activ_top + 0.18)
-    if bar > poly_top:
-        for left, right in fingers:
-            slot.box("poly", left, poly_top - 0.1, right, bar)
+    # gate fingers joined by a poly bar under the source and drain bars, so a gate column ends at the channel
+    # instead of running over the device
+    poly_bottom = min(bottom for _, bottom, _, _ in drawing.shapes(cell, "poly"))
+    for left, right in fingers:
+        slot.box("poly", left, GATE_Y, right, poly_bottom + 0.1)
     contacts = [(left + right) / 2 for left, right in fingers]
     middle = (contacts[0] + contacts[-1]) / 2
-    slot.box("poly", min(contacts[0], middle) - 0.15, bar, max(contacts[-1], middle) + 0.15, bar + 0.3)
+    slot.box("poly", min(contacts[0], middle) - 0.15, GATE_Y - 0.15, max(contacts[-1], middle) + 0.15, GATE_Y + 0.15)
     for contact in contacts:
-        slot.square("cont", contact, bar + 0.15, 0.08)
-    gate_y = bar + 0.15
-    slot.box("metal1", min(contacts[0] - 0.13, middle - 0.3), gate_y - 0.13,
-             max(contacts[-1] + 0.13, middle + 0.3), gate_y + 0.13)
-    slot.square("via1", middle, gate_y, VIA / 2)
+        slot.square("cont", contact, GATE_Y, 0.08)
+    slot.box("metal1", min(contacts[0] - 0.13, middle - 0.3), GATE_Y - 0.13,
+             max(contacts[-1] + 0.13, middle + 0.3), GATE_Y + 0.13)
+    slot.square("via1", middle, GATE_Y, VIA / 2)
 
-    slot.bars = [(gate, gate_y), (source, SOURCE_Y), (drain, DRAIN_Y)]
+    slot.bars = [(gate, GATE_Y), (source, SOURCE_Y), (drain, DRAIN_Y)]
     return slot
 
 
@@ -328,10 +327,12 @@ class Rows:
         raise KeyError(name)
 
 
-def lanes(spans, on_metal4):
+def lanes(spans, on_metal4, lowness):
     """Left-edge packing of the nets' spans into lanes, power first and wider. Each lane holds a Metal4
     track and a Metal2 track above one another, and the nets that a capacitor reaches on Metal5 keep to
-    Metal4; gives each net's centre, width and layer, and the channel's lower edge."""
+    Metal4. Lanes are stacked by the share of their nets' pins in the lower row, so that a net drawn
+    mostly in one row keeps its columns short; gives each net's centre, width and layer, and the
+    channel's lower edge."""
     order = sorted(spans, key=lambda net: (net not in POWER, net not in QUIET, spans[net][0]))
     packed, lane_of = [], {}
     for net in order:
@@ -351,13 +352,19 @@ def lanes(spans, on_metal4):
             packed.append({"kind": kind, "metal2": [], "metal4": [(left, right)]})
             lane_of[net] = (len(packed) - 1, "metal4")
 
-    # ring nodes keep a wider space on both sides
-    y, placed, previous = -EDGE, [], None
     for lane in packed:
+        nets = [net for net, (number, _) in lane_of.items() if packed[number] is lane]
+        lane["lowness"] = sum(lowness[net] for net in nets) / len(nets)
+    stacked = sorted(range(len(packed)), key=lambda number: packed[number]["lowness"])
+
+    # ring nodes keep a wider space on both sides
+    y, placed, previous = -EDGE, {}, None
+    for number in stacked:
+        lane = packed[number]
         width = POWER_WIDTH if lane["kind"] == "power" else TRACK_WIDTH
         if previous is not None:
             y -= QUIET_SPACE if "quiet" in (lane["kind"], previous) else TRACK_SPACE
-        placed.append((y - width / 2, width))
+        placed[number] = (y - width / 2, width)
         y -= width
         previous = lane["kind"]
     return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}, y
@@ -407,7 +414,16 @@ def main(output):
             columns.setdefault(net, set()).add(round(x + point_x, 3))
     spans = {net: (min(xs) - 0.4, max(xs) + 0.4) for net, xs in columns.items() if len(xs) > 1 or net in ports}
     capacitor_nets = {net for name in CAPACITORS for net in devices[name]["nets"]}
-    placed, floor = lanes(spans, capacitor_nets)
+    rows_of = {}
+    for pair in rows.pairs:
+        for slot, row in ((pair["upper"], 0), (pair["lower"], 1)):
+            for net, _ in slot.bars if slot else []:
+                rows_of.setdefault(net, []).append(row)
+    for cap, _, band in caps:
+        for net, _, _ in cap.points:
+            rows_of.setdefault(net, []).append(band)
+    lowness = {net: sum(rows_of[net]) / len(rows_of[net]) for net in spans}
+    placed, floor = lanes(spans, capacitor_nets, lowness)
     lower_y = floor - EDGE
     pins = rows.finish(lower_y)
 
