@@ -47,8 +47,8 @@ LAYERS = {
 # um
 GRID = 0.005
 VIA = 0.19
-SOURCE_Y = -0.6
-DRAIN_Y = -1.2
+SOURCE_Y = -1.2
+DRAIN_Y = -0.6
 GATE_Y = -1.8
 BAR = 0.3
 COLUMN_PITCH = 0.9
