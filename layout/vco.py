@@ -17,11 +17,11 @@ PLACEMENT = [
     "gap",
     "well vring",
     ("xmspn3", "xmsnn3"),
-    *[(None, f"xms2{bit}") for bit in range(4)],
+    *[(None, f"xms2{bit}") for bit in (3, 0, 2, 1)],
     ("xmp1", "xmn1"),
-    *[(None, f"xms1{bit}") for bit in range(4)],
+    *[(None, f"xms1{bit}") for bit in (3, 0, 2, 1)],
     ("xmp2", "xmn2"), ("xmp0", "xmn0"), ("xmspn2", "xmsnn2"),
-    *[(None, f"xms0{bit}") for bit in range(4)],
+    *[(None, f"xms0{bit}") for bit in (3, 0, 2, 1)],
     ("xmrp", "xmrn"), ("xmspn1", "xmsnn1"),
     "gap",
     "well vdd",
@@ -33,9 +33,10 @@ PLACEMENT = [
     "gap",
 ]
 
-# each capacitor over or under the device that it hangs on, alternately
+# each capacitor over the upper row or under the lower one near the device that it hangs on; the two large
+# bits of each bank sit right over their switches, bottom plate on the drain
 CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn"}
-UPPER_BAND = {"xcmid", *[f"xc{node}{bit}" for node in range(3) for bit in (0, 3)]}
+LOWER_BAND = {f"xc{node}{bit}" for node in range(3) for bit in (2, 3)}
 
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -60,6 +61,7 @@ POWER_WIDTH = 0.6
 TRACK_SPACE = 0.5
 CAP_Y = -0.9
 CAP_GAP = 1.5
+CORNER = 0.3
 TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
 POWER = ("vdd", "vss")
@@ -210,7 +212,7 @@ def capacitor(drawing, device):
     slot.width = side + 1.2
 
     # bottom plate: its own Metal5 margin
-    slot.points.append((bottom_plate, 0.3, 0.3))
+    slot.points.append((bottom_plate, CORNER, CORNER))
 
     # top plate: down through TopVia1 onto a Metal5 island clear of the plate
     island = 0.6 + plate[2] - TOPMETAL_WIDTH / 2
@@ -227,6 +229,8 @@ class Rows:
     def __init__(self, drawing, devices):
         self.drawing = drawing
         self.devices = devices
+        self.aligned = {CAPACITORS[name]: name for name in LOWER_BAND}
+        self.band_free = None
         self.x = 0.0
         self.pairs = []
         self.well_net = None
@@ -248,8 +252,19 @@ class Rows:
                 if net not in nets:
                     nets.append(net)
         width = max([slot.width for slot in (upper, lower) if slot] + [COLUMN_PITCH * len(nets)])
-        self.pairs.append({"x": self.x, "width": width, "upper": upper, "lower": lower,
-                           "columns": {net: 0.3 + number * COLUMN_PITCH for number, net in enumerate(nets)}})
+        columns = {net: 0.3 + number * COLUMN_PITCH for number, net in enumerate(nets)}
+
+        # a switch under the lower band waits until its capacitor's bottom plate clears the last one
+        if lower and lower.cell.name in self.aligned:
+            capacitor_device = self.devices[self.aligned[lower.cell.name]]
+            drain = lower.bars[2][0]
+            offset = columns[drain] - CORNER
+            if self.band_free is not None:
+                self.x = max(self.x, self.band_free - offset)
+            side = float(capacitor_device["params"]["w"].rstrip("u"))
+            self.band_free = self.x + offset + side + 1.2 + CAP_GAP
+
+        self.pairs.append({"x": self.x, "width": width, "upper": upper, "lower": lower, "columns": columns})
         if upper and upper.pmos:
             left, _, high = self.run or (self.x, 0, 0)
             self.run = (left, self.x + upper.width, max(high, upper.pmos))
@@ -319,6 +334,13 @@ class Rows:
             self.drawing.box(top, "nwell", left - 0.4, -0.4, right + 0.4, height + 0.4)
         return pins
 
+    def column(self, name, net):
+        for pair in self.pairs:
+            for slot in (pair["upper"], pair["lower"]):
+                if slot and slot.cell.name == name:
+                    return pair["x"] + pair["columns"][net]
+        raise KeyError(name)
+
     def where(self, name):
         for pair in self.pairs:
             for slot in (pair["upper"], pair["lower"]):
@@ -383,24 +405,25 @@ def main(output):
     rows = Rows(drawing, devices)
     rows.build(PLACEMENT)
 
-    # capacitors over the upper row or under the lower one, each centred on its device and pushed right where
-    # two would meet; a lower one then moves the shortest way clear of the upper ones' Metal5 drops
+    # lower band first, each bottom plate corner on its switch's drain column; then the upper band, each
+    # capacitor centred on its device, pushed right where two would meet and then moved the shortest way
+    # clear of the lower band's Metal5 drops
     caps, drops = [], []
-    for band in (0, 1):
+    for band in (1, 0):
         right = None
-        names = [name for name in CAPACITORS if (name in UPPER_BAND) != bool(band)]
+        names = [name for name in CAPACITORS if (name in LOWER_BAND) == bool(band)]
         for name in sorted(names, key=lambda name: rows.where(CAPACITORS[name])):
             cap = capacitor(drawing, devices[name])
-            x = rows.where(CAPACITORS[name]) - cap.width / 2
-            if right is not None:
-                x = max(x, right + CAP_GAP)
             if band:
-                low = x if right is None else right + CAP_GAP
-                shifts = sorted({round(step * 0.1, 1) for step in range(-200, 201)}, key=abs)
-                x = next(x + shift for shift in shifts if x + shift >= low and
-                         all(abs(x + shift + point_x - drop) >= 1.0 for drop in drops for _, point_x, _ in cap.points))
+                switch = devices[CAPACITORS[name]]
+                x = rows.column(switch["name"], switch["nets"][0]) - CORNER
+                drops += [x + point_x for net, point_x, _ in cap.points if net != switch["nets"][0]]
             else:
-                drops += [x + point_x for _, point_x, _ in cap.points]
+                bound = -1e9 if right is None else right + CAP_GAP
+                x = max(rows.where(CAPACITORS[name]) - cap.width / 2, bound)
+                shifts = sorted({round(step * 0.1, 1) for step in range(-200, 201)}, key=abs)
+                x = next(x + shift for shift in shifts if x + shift >= bound and
+                         all(abs(x + shift + point_x - drop) >= 1.0 for drop in drops for _, point_x, _ in cap.points))
             caps.append((cap, x, band))
             right = x + cap.width
 
@@ -463,6 +486,13 @@ def main(output):
 
     # capacitors reach their tracks on Metal5
     for net, x, y in points:
+        if net not in placed:
+            if (net, round(x, 3)) not in reach:
+                raise SystemExit(f"vco.py: capacitor plate on {net} at x = {x:.3f} has neither track nor column")
+            drawing.square(top, "via3", x, y, VIA / 2)
+            drawing.box(top, "metal4", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+            drawing.square(top, "via4", x, y, VIA / 2)
+            continue
         track = placed[net][0]
         drawing.box(top, "metal5", x - 0.2, min(track, y) - 0.2, x + 0.2, max(track, y) + 0.2)
         drawing.square(top, "via4", x, track, VIA / 2)
