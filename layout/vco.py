@@ -13,7 +13,7 @@ SCHEMATIC = ROOT / "circuits" / "vco.spice"
 MIRROR = [f"xmtp0{letter}" for letter in "abcdefghijklm"] + [f"xmtp{index}" for index in range(1, 14)]
 PLACEMENT = [
     "well vdd",
-    *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2"], ["xmtn0", "xmtn1", "xrs"] + [None] * 28),
+    *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2", "xmds3a", "xmds3b"], ["xmtn0", "xmtn1", "xrs"] + [None] * 30),
     "gap",
     "well vring",
     ("xmspn3", "xmsnn3"),
@@ -28,7 +28,7 @@ PLACEMENT = [
     ("xmca1", "xmla1"), ("xmcb2", "xmlb2"), ("xmca2", "xmla2"), ("xmcb1", "xmlb1"),
     ("xmiap", "xmian"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"),
     ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmdbp", "xmdbn"),
-    ("xmds2a", None), ("xmds2b", None), ("xmds3a", None), ("xmds3b", None),
+    ("xmds2a", None), ("xmds2b", None),
     *[(f"xmtaila{index}", None) for index in range(4)], *[(f"xmtailb{index}", None) for index in range(4)],
     "gap",
 ]
@@ -392,6 +392,17 @@ def lanes(spans, on_metal4, lowness):
     return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}, y
 
 
+def clear(cap, x, drops):
+    """True where none of the capacitor's Metal5 drops at x runs within 1 um of another net's drop; drops of
+    one net either overlap or keep the Metal5 spacing."""
+    for net, point_x, _ in cap.points:
+        for other, drop in drops:
+            distance = abs(x + point_x - drop)
+            if distance < 1.0 and (net != other or 0.35 <= distance < 0.65):
+                return False
+    return True
+
+
 def main(output):
     ports, devices = read_subcircuit(SCHEMATIC, "vco")
     drawn = [name for entry in PLACEMENT if isinstance(entry, tuple) for name in entry if name] + list(CAPACITORS)
@@ -405,9 +416,9 @@ def main(output):
     rows = Rows(drawing, devices)
     rows.build(PLACEMENT)
 
-    # lower band first, each bottom plate corner on its switch's drain column; then the upper band, each
-    # capacitor centred on its device, pushed right where two would meet and then moved the shortest way
-    # clear of the lower band's Metal5 drops
+    # lower band first, each bottom plate corner on its switch's drain column; then the upper band, with the
+    # corner on the drain column too where that clears the lower band's Metal5 drops, else centred on its
+    # device, pushed right where two would meet and moved the shortest way clear of those drops
     caps, drops = [], []
     for band in (1, 0):
         right = None
@@ -417,13 +428,19 @@ def main(output):
             if band:
                 switch = devices[CAPACITORS[name]]
                 x = rows.column(switch["name"], switch["nets"][0]) - CORNER
-                drops += [x + point_x for net, point_x, _ in cap.points if net != switch["nets"][0]]
+                drops += [(net, x + point_x) for net, point_x, _ in cap.points if net != switch["nets"][0]]
             else:
                 bound = -1e9 if right is None else right + CAP_GAP
+                switch = devices[CAPACITORS[name]]
+                if devices[name]["nets"][1] == switch["nets"][0]:
+                    x = rows.column(switch["name"], switch["nets"][0]) - CORNER
+                    if x >= bound and clear(cap, x, drops):
+                        caps.append((cap, x, band))
+                        right = x + cap.width
+                        continue
                 x = max(rows.where(CAPACITORS[name]) - cap.width / 2, bound)
                 shifts = sorted({round(step * 0.1, 1) for step in range(-200, 201)}, key=abs)
-                x = next(x + shift for shift in shifts if x + shift >= bound and
-                         all(abs(x + shift + point_x - drop) >= 1.0 for drop in drops for _, point_x, _ in cap.points))
+                x = next(x + shift for shift in shifts if x + shift >= bound and clear(cap, x + shift, drops))
             caps.append((cap, x, band))
             right = x + cap.width
 
@@ -470,12 +487,23 @@ def main(output):
     if missing_ports:
         raise SystemExit(f"vco.py: ports with no track to label: {missing_ports}")
 
-    # one Metal3 column a net and pair, from its highest to its lowest pin or track
+    # one Metal3 column a net and pair, from its highest to its lowest pin or track; a plate on a column
+    # of its own net joins it at the foot of the channel
     reach = {}
     for net, x, y, _ in pins:
         key = (net, round(x, 3))
         low, high = reach.get(key, (y, y))
         reach[key] = (min(low, y), max(high, y))
+    joins = []
+    for net, x, y in points:
+        if net not in placed:
+            key = (net, round(x, 3))
+            if key not in reach:
+                raise SystemExit(f"vco.py: capacitor plate on {net} at x = {x:.3f} has neither track nor column")
+            low, high = reach[key]
+            join = y if low <= y <= high else floor - 0.5
+            reach[key] = (min(low, join), max(high, join))
+            joins.append((net, x, y, join))
     for (net, x), (low, high) in reach.items():
         if net in placed:
             track, _, layer = placed[net]
@@ -485,17 +513,22 @@ def main(output):
         drawing.box(top, "metal3", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
 
     # capacitors reach their tracks on Metal5
+    for net, x, y, join in joins:
+        drawing.box(top, "metal5", x - 0.2, min(join, y) - 0.2, x + 0.2, max(join, y) + 0.2)
+        drawing.square(top, "via3", x, join, VIA / 2)
+        drawing.box(top, "metal4", x - 0.15, join - 0.25, x + 0.15, join + 0.25)
+        drawing.square(top, "via4", x, join, VIA / 2)
+    landed = []
     for net, x, y in points:
         if net not in placed:
-            if (net, round(x, 3)) not in reach:
-                raise SystemExit(f"vco.py: capacitor plate on {net} at x = {x:.3f} has neither track nor column")
-            drawing.square(top, "via3", x, y, VIA / 2)
-            drawing.box(top, "metal4", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-            drawing.square(top, "via4", x, y, VIA / 2)
             continue
         track = placed[net][0]
         drawing.box(top, "metal5", x - 0.2, min(track, y) - 0.2, x + 0.2, max(track, y) + 0.2)
-        drawing.square(top, "via4", x, track, VIA / 2)
+
+        # two drops of one net that overlap share the first one's via
+        if all(abs(x - other) >= 0.65 for other_net, other in landed if other_net == net):
+            drawing.square(top, "via4", x, track, VIA / 2)
+            landed.append((net, x))
 
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(output)
