@@ -65,7 +65,7 @@ CORNER = 0.3
 TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
 POWER = ("vdd", "vss")
-QUIET = ("n1", "n2", "n3")
+QUIET = ("n1", "n2", "n3", "s1", "da", "oa", "db", "ob", "ia", "ib", "ckb")
 QUIET_SPACE = 1.0
 
 
