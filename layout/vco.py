@@ -2,6 +2,8 @@
 # Sizes and nets are read from the vco subcircuit of circuits/vco.spice, so a resized schematic is redrawn as
 # it stands; only the placement below is written here.
 import re
+import sys
+from itertools import zip_longest
 from pathlib import Path
 
 import pya
@@ -9,13 +11,20 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits" / "vco.spice"
 
-# left to right as (upper, lower) pairs; "well NET" opens an NWell tied to NET in the upper row, "gap" closes it
-MIRROR = [f"xmtp0{letter}" for letter in "abcdefghijklm"] + [f"xmtp{index}" for index in range(1, 14)]
+# left to right as (upper, lower) pairs, or as two lists that fill the rows side by side; "well NET" opens an
+# NWell tied to NET in the upper row, "gap" closes it. A wide PMOS is drawn as parallel units and a long
+# resistor as segments in series, each unit or segment a pair of its own. A PMOS must not share a pair with
+# a much wider device, which would hold the next well tap beyond LU.a's 20 um.
 PLACEMENT = [
     "well vdd",
-    *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2", "xmds3a", "xmds3b"], ["xmtn0", "xmtn1", "xrs"] + [None] * 30),
+    ("xmt", "xrs"), (None, "xmtn0"), (None, "xrsn0"), (None, "xmtn1"), (None, "xrsn1"), (None, "xrsp0"),
+    ([f"xmtp0{letter}" for letter in "abcdefghijklm"], None),
+    (["xmtd0", "xmtd1", "xmtd2", "xmtd3", "xmfd", *[f"xmtp{index}" for index in range(1, 14)]], ["xmnd", "xrsp"]),
+    (["xmb", "xmdp", "xmdc", "xmip", "xmq1", "xmq2"], ["xrf", "xmbp", "xmdn", "xmin", "xmdr", "xmq3", "xmq4"]),
+    (["xmf0", "xmf1", "xmf2", "xmds3a", "xmds3b"], ["xrsf"]),
     "gap",
     "well vring",
+    (None, "xmpd0"), (None, "xmpd1"), (None, "xmpd2"),
     ("xmspn3", "xmsnn3"),
     *[(None, f"xms2{bit}") for bit in (3, 0, 2, 1)],
     ("xmp1", "xmn1"),
@@ -35,7 +44,8 @@ PLACEMENT = [
 
 # each capacitor over the upper row or under the lower one near the device that it hangs on; the two large
 # bits of each bank sit right over their switches, bottom plate on the drain
-CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn"}
+CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn",
+              "xcf0": "xmtp1", "xcf1": "xmtp5", "xcf2": "xmtp9", "xcf3": "xmtp13", "xcdly": "xmdc"}
 LOWER_BAND = {f"xc{node}{bit}" for node in range(3) for bit in (2, 3)}
 
 LAYERS = {
@@ -64,6 +74,8 @@ CAP_GAP = 1.5
 CORNER = 0.3
 TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
+UNIT_WIDTH = 12.0
+SEGMENT = 60.0
 POWER = ("vdd", "vss")
 QUIET = ("n1", "n2", "n3", "s1", "da", "oa", "db", "ob", "ia", "ib", "ckb")
 QUIET_SPACE = 1.0
@@ -89,6 +101,49 @@ def read_subcircuit(path, name):
         nodes = [word for word in words[1:] if "=" not in word]
         devices[words[0]] = {"name": words[0], "model": nodes[-1], "nets": nodes[:-1], "params": params}
     return ports, devices
+
+
+def fail(message):
+    # klayout -zz exits 0 on a SystemExit that carries a message, so write it and exit with a code
+    sys.stderr.write(f"vco.py: {message}\n")
+    sys.exit(1)
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+def units(devices):
+    """Each device as the parallel units or series segments that are drawn: a PMOS wider than UNIT_WIDTH
+    splits into equal units so that every part lies near a well tap, and an rppd longer than SEGMENT into
+    equal segments joined by nets of its own. Gives the drawn devices and each device's parts."""
+    scratch = pya.Layout()
+    scratch.technology_name = "sg13g2"
+    drawn, parts = {}, {}
+    for name, device in devices.items():
+        params = device["params"]
+        pieces = [device]
+        if device["model"].endswith("pmos"):
+            fingers = int(params.get("ng", 1))
+            cell = scratch.create_cell("pmos", "SG13_dev", {"w": params["w"], "l": params["l"], "ng": fingers})
+            width = cell.dbbox().width()
+            count = min((count for count in range(1, fingers + 1) if fingers % count == 0
+                         and width / count <= UNIT_WIDTH), default=fingers)
+            if count > 1:
+                unit = {**params, "w": f"{microns(params['w']) / count:g}u", "ng": str(fingers // count)}
+                pieces = [{**device, "name": f"{name}_{index}", "params": unit} for index in range(count)]
+        elif device["model"] == "rppd" and microns(params["l"]) > SEGMENT:
+            length = microns(params["l"])
+            count = next(count for count in range(int(length // SEGMENT) + 1, 10 * int(length // SEGMENT) + 2)
+                         if abs(round(length / count, 2) * count - length) < 1e-6)
+            ends, bulk = device["nets"][:2], device["nets"][2]
+            nets = [ends[0], *[f"{name}_{index}" for index in range(1, count)], ends[1]]
+            segment = {**params, "l": f"{length / count:g}u"}
+            pieces = [{**device, "name": f"{name}_{index}", "nets": [nets[index], nets[index + 1], bulk],
+                       "params": segment} for index in range(count)]
+        parts[name] = [piece["name"] for piece in pieces]
+        drawn.update({piece["name"]: piece for piece in pieces})
+    return drawn, parts
 
 
 def snap(value):
@@ -190,7 +245,7 @@ def resistor(drawing, device):
         y = 1.0 + (bottom + top) / 2
         slot.square("via1", 0.4 + (left + right) / 2, y, VIA / 2)
         slot.bars.append((net, y))
-    slot.width = 1.8
+    slot.width = max(1.8, 0.4 + max(right for _, _, right, _ in drawing.shapes(cell, "metal1")) + 0.6)
     return slot
 
 
@@ -226,9 +281,10 @@ def capacitor(drawing, device):
 class Rows:
     """Pairs left to right, with a tap pair at least every TAP_EVERY um and one pSD a run of PMOS."""
 
-    def __init__(self, drawing, devices):
+    def __init__(self, drawing, devices, parts):
         self.drawing = drawing
         self.devices = devices
+        self.parts = parts
         self.aligned = {CAPACITORS[name]: name for name in LOWER_BAND}
         self.band_free = None
         self.x = 0.0
@@ -304,10 +360,12 @@ class Rows:
             elif isinstance(entry, str):
                 self.well(entry.split()[1])
             else:
-                if self.last_tap is None or self.x - self.last_tap > TAP_EVERY:
-                    self.tap()
-                upper, lower = entry
-                self.add(upper and self.slot(upper), lower and self.slot(lower))
+                uppers, lowers = ([] if names is None else self.parts[names] if isinstance(names, str)
+                                  else [part for name in names for part in self.parts[name]] for names in entry)
+                for upper, lower in zip_longest(uppers, lowers):
+                    if self.last_tap is None or self.x - self.last_tap > TAP_EVERY:
+                        self.tap()
+                    self.add(upper and self.slot(upper), lower and self.slot(lower))
         self.gap()
 
     def finish(self, lower_y):
@@ -335,6 +393,7 @@ class Rows:
         return pins
 
     def column(self, name, net):
+        name = self.parts[name][0]
         for pair in self.pairs:
             for slot in (pair["upper"], pair["lower"]):
                 if slot and slot.cell.name == name:
@@ -342,6 +401,7 @@ class Rows:
         raise KeyError(name)
 
     def where(self, name):
+        name = self.parts[name][0]
         for pair in self.pairs:
             for slot in (pair["upper"], pair["lower"]):
                 if slot and slot.cell.name == name:
@@ -352,14 +412,15 @@ class Rows:
 def lanes(spans, on_metal4, lowness):
     """Left-edge packing of the nets' spans into lanes, power first and wider. Each lane holds a Metal4
     track and a Metal2 track above one another, and the nets that a capacitor reaches on Metal5 keep to
-    Metal4. Lanes are stacked by the share of their nets' pins in the lower row, so that a net drawn
-    mostly in one row keeps its columns short; gives each net's centre, width and layer, and the
+    Metal4. Nets share a lane only with nets drawn mostly in the same row, or in both, and lanes are stacked
+    by the share of their nets' pins in the lower row, so that columns stay short, with the quiet lanes
+    kept together; gives each net's centre, width and layer, and the
     channel's lower edge."""
     order = sorted(spans, key=lambda net: (net not in POWER, net not in QUIET, spans[net][0]))
     packed, lane_of = [], {}
     for net in order:
         left, right = spans[net]
-        kind = "power" if net in POWER else "quiet" if net in QUIET else "signal"
+        kind = "power" if net in POWER else "quiet" if net in QUIET else f"signal {round(2 * lowness[net])}"
         layers = ("metal4",) if net in on_metal4 else ("metal2", "metal4")
         for number, lane in enumerate(packed):
             if kind != lane["kind"]:
@@ -377,7 +438,10 @@ def lanes(spans, on_metal4, lowness):
     for lane in packed:
         nets = [net for net, (number, _) in lane_of.items() if packed[number] is lane]
         lane["lowness"] = sum(lowness[net] for net in nets) / len(nets)
-    stacked = sorted(range(len(packed)), key=lambda number: packed[number]["lowness"])
+    quiet = [lane["lowness"] for lane in packed if lane["kind"] == "quiet"]
+    block = sum(quiet) / len(quiet) if quiet else 0.0
+    stacked = sorted(range(len(packed)), key=lambda number: (block, packed[number]["lowness"])
+                     if packed[number]["kind"] == "quiet" else (packed[number]["lowness"], -1.0))
 
     # ring nodes keep a wider space on both sides
     y, placed, previous = -EDGE, {}, None
@@ -405,15 +469,19 @@ def clear(cap, x, drops):
 
 def main(output):
     ports, devices = read_subcircuit(SCHEMATIC, "vco")
-    drawn = [name for entry in PLACEMENT if isinstance(entry, tuple) for name in entry if name] + list(CAPACITORS)
+    drawn = list(CAPACITORS)
+    for entry in PLACEMENT:
+        if isinstance(entry, tuple):
+            drawn += [name for names in entry if names for name in ([names] if isinstance(names, str) else names)]
     missing = sorted(set(devices) - set(drawn))
     unknown = sorted(set(drawn) - set(devices))
     twice = sorted({name for name in drawn if drawn.count(name) > 1})
     if missing or unknown or twice:
-        raise SystemExit(f"vco.py: placement and schematic differ: missing {missing}, unknown {unknown}, twice {twice}")
+        fail(f"placement and schematic differ: missing {missing}, unknown {unknown}, twice {twice}")
 
     drawing = Drawing()
-    rows = Rows(drawing, devices)
+    devices, parts = units(devices)
+    rows = Rows(drawing, devices, parts)
     rows.build(PLACEMENT)
 
     # lower band first, each bottom plate corner on its switch's drain column; then the upper band, with the
@@ -485,7 +553,7 @@ def main(output):
             top.shapes(drawing.index[f"{layer}_pin"]).insert(pya.DText(net, snap(left + label / 2), snap(y)))
     missing_ports = [net for net in ports if net not in placed]
     if missing_ports:
-        raise SystemExit(f"vco.py: ports with no track to label: {missing_ports}")
+        fail(f"ports with no track to label: {missing_ports}")
 
     # one Metal3 column a net and pair, from its highest to its lowest pin or track; a plate on a column
     # of its own net joins it at the foot of the channel
@@ -499,7 +567,7 @@ def main(output):
         if net not in placed:
             key = (net, round(x, 3))
             if key not in reach:
-                raise SystemExit(f"vco.py: capacitor plate on {net} at x = {x:.3f} has neither track nor column")
+                fail(f"capacitor plate on {net} at x = {x:.3f} has neither track nor column")
             low, high = reach[key]
             join = y if low <= y <= high else floor - 0.5
             reach[key] = (min(low, join), max(high, join))
