@@ -25,9 +25,8 @@ PLACEMENT = [
     "gap",
     "well vring",
     (None, "xmpd0"), (None, "xmpd1"), (None, "xmpd2"),
-    ("xmspn3", "xmsnn3"),
     *[(None, f"xms2{bit}") for bit in (3, 0, 2, 1)],
-    ("xmp1", "xmn1"),
+    ("xmspn3", "xmsnn3"), ("xmp1", "xmn1"),
     *[(None, f"xms1{bit}") for bit in (3, 0, 2, 1)],
     ("xmp2", "xmn2"), ("xmp0", "xmn0"), ("xmspn2", "xmsnn2"),
     *[(None, f"xms0{bit}") for bit in (3, 0, 2, 1)],
@@ -420,7 +419,7 @@ def lanes(spans, on_metal4, lowness):
     packed, lane_of = [], {}
     for net in order:
         left, right = spans[net]
-        kind = "power" if net in POWER else "quiet" if net in QUIET else f"signal {round(2 * lowness[net])}"
+        kind = "power" if net in POWER else "quiet" if net in QUIET else f"signal {lowness[net] > 0.5}"
         layers = ("metal4",) if net in on_metal4 else ("metal2", "metal4")
         for number, lane in enumerate(packed):
             if kind != lane["kind"]:
