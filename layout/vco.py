@@ -63,7 +63,7 @@ GATE_Y = -1.8
 BAR = 0.3
 COLUMN_PITCH = 0.9
 SLOT_GAP = 0.6
-WELL_GAP = 3.0
+WELL_GAP = 2.1
 EDGE = 2.2
 TRACK_WIDTH = 0.3
 POWER_WIDTH = 0.6
@@ -73,6 +73,7 @@ CAP_GAP = 1.5
 CORNER = 0.3
 TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
+FIRST_TAP = 8.0
 UNIT_WIDTH = 12.0
 SEGMENT = 60.0
 POWER = ("vdd", "vss")
@@ -334,11 +335,13 @@ class Rows:
         self.last_tap = self.x
 
     def well(self, net):
+        # a well's first tap waits until its devices would reach 2 * FIRST_TAP, and a well ends with a tap
+        # only where its last devices would be too far from the one before, so that the first slicer and
+        # the comparator on either side of the well gap sit close together
         self.well_net, self.well_left = net, self.x
-        self.tap()
 
     def gap(self):
-        if self.last_tap is not None and self.x - self.last_tap > 4.0:
+        if self.well_net and (self.last_tap is None or self.x - self.last_tap > TAP_EVERY):
             self.tap()
         self.end_run()
         if self.well_net:
@@ -362,9 +365,14 @@ class Rows:
                 uppers, lowers = ([] if names is None else self.parts[names] if isinstance(names, str)
                                   else [part for name in names for part in self.parts[name]] for names in entry)
                 for upper, lower in zip_longest(uppers, lowers):
-                    if self.last_tap is None or self.x - self.last_tap > TAP_EVERY:
+                    upper, lower = upper and self.slot(upper), lower and self.slot(lower)
+                    width = max(slot.width for slot in (upper, lower) if slot)
+                    if self.last_tap is None:
+                        if self.x + width - self.well_left > 2 * FIRST_TAP:
+                            self.tap()
+                    elif self.x - self.last_tap > TAP_EVERY:
                         self.tap()
-                    self.add(upper and self.slot(upper), lower and self.slot(lower))
+                    self.add(upper, lower)
         self.gap()
 
     def finish(self, lower_y):
