@@ -77,6 +77,8 @@ FIRST_TAP = 8.0
 UNIT_WIDTH = 12.0
 SEGMENT = 60.0
 POWER = ("vdd", "vss")
+
+# ring nodes and the output path, on lanes of their own
 QUIET = ("n1", "n2", "n3", "s1", "da", "oa", "db", "ob", "ia", "ib", "ckb")
 QUIET_SPACE = 1.0
 
@@ -419,10 +421,9 @@ class Rows:
 def lanes(spans, on_metal4, lowness):
     """Left-edge packing of the nets' spans into lanes, power first and wider. Each lane holds a Metal4
     track and a Metal2 track above one another, and the nets that a capacitor reaches on Metal5 keep to
-    Metal4. Nets share a lane only with nets drawn mostly in the same row, or in both, and lanes are stacked
+    Metal4. Nets share a lane only with nets whose pins lie mostly in the same row, and lanes are stacked
     by the share of their nets' pins in the lower row, so that columns stay short, with the quiet lanes
-    kept together; gives each net's centre, width and layer, and the
-    channel's lower edge."""
+    kept together; gives each net's centre, width and layer, and the channel's lower edge."""
     order = sorted(spans, key=lambda net: (net not in POWER, net not in QUIET, spans[net][0]))
     packed, lane_of = [], {}
     for net in order:
@@ -450,7 +451,7 @@ def lanes(spans, on_metal4, lowness):
     stacked = sorted(range(len(packed)), key=lambda number: (block, packed[number]["lowness"])
                      if packed[number]["kind"] == "quiet" else (packed[number]["lowness"], -1.0))
 
-    # ring nodes keep a wider space on both sides
+    # quiet lanes keep a wider space on both sides
     y, placed, previous = -EDGE, {}, None
     for number in stacked:
         lane = packed[number]
