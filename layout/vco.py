@@ -34,8 +34,8 @@ PLACEMENT = [
     "gap",
     "well vdd",
     ("xmca1", "xmla1"), ("xmcb2", "xmlb2"), ("xmca2", "xmla2"), ("xmcb1", "xmlb1"),
-    ("xmiap", "xmian"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"),
-    ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmdbp", "xmdbn"),
+    ("xmdbp", "xmdbn"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"), ("xmiap", "xmian"),
+    ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"),
     ("xmds2a", None), ("xmds2b", None),
     *[(f"xmtaila{index}", None) for index in range(4)], *[(f"xmtailb{index}", None) for index in range(4)],
     "gap",
@@ -298,6 +298,7 @@ class Rows:
         self.runs = []
         self.wells = []
         self.taps = 0
+        self.group = 0
 
     def slot(self, name):
         device = self.devices[name]
@@ -322,7 +323,8 @@ class Rows:
             side = float(capacitor_device["params"]["w"].rstrip("u"))
             self.band_free = self.x + offset + side + 1.2 + CAP_GAP
 
-        self.pairs.append({"x": self.x, "width": width, "upper": upper, "lower": lower, "columns": columns})
+        self.pairs.append({"x": self.x, "width": width, "upper": upper, "lower": lower, "columns": columns,
+                           "group": self.group})
         if upper and upper.pmos:
             left, _, high = self.run or (self.x, 0, 0)
             self.run = (left, self.x + upper.width, max(high, upper.pmos))
@@ -351,6 +353,7 @@ class Rows:
         self.well_net = None
         self.x += WELL_GAP
         self.last_tap = None
+        self.group += 1
 
     def end_run(self):
         if self.run:
@@ -377,13 +380,13 @@ class Rows:
                     self.add(upper, lower)
         self.gap()
 
-    def finish(self, lower_y):
-        """Each pin's Metal2 bar out to its column and the via2 there, the slots placed, and the pins as
-        (net, x, y, layer) in the top cell."""
+    def finish(self, lower_ys):
+        """Each pin's Metal2 bar out to its column and the via2 there, the slots placed with each group's
+        lower row at its own height, and the pins as (net, x, y, layer) in the top cell."""
         pins = []
         top = self.drawing.top
         for pair in self.pairs:
-            for slot, y0, sign in ((pair["upper"], 0.0, 1), (pair["lower"], lower_y, -1)):
+            for slot, y0, sign in ((pair["upper"], 0.0, 1), (pair["lower"], lower_ys[pair["group"]], -1)):
                 if not slot:
                     continue
                 for net, y in slot.bars:
@@ -400,6 +403,11 @@ class Rows:
         for left, right in self.wells:
             self.drawing.box(top, "nwell", left - 0.4, -0.4, right + 0.4, height + 0.4)
         return pins
+
+    def group_of(self, name):
+        name = self.parts[name][0]
+        return next(pair["group"] for pair in self.pairs
+                    if any(slot and slot.cell.name == name for slot in (pair["upper"], pair["lower"])))
 
     def column(self, name, net):
         name = self.parts[name][0]
@@ -540,13 +548,22 @@ def main(output):
             rows_of.setdefault(net, []).append(band)
     lowness = {net: sum(rows_of[net]) / len(rows_of[net]) for net in spans}
     placed, floor = lanes(spans, capacitor_nets, lowness)
-    lower_y = floor - EDGE
-    pins = rows.finish(lower_y)
+
+    # each well group's lower row sits just under the deepest track that crosses the group
+    extents = {}
+    for pair in rows.pairs:
+        left, right = extents.get(pair["group"], (pair["x"], pair["x"] + pair["width"]))
+        extents[pair["group"]] = (min(left, pair["x"]), max(right, pair["x"] + pair["width"]))
+    floors = {group: min([y - width / 2 for net, (y, width, _) in placed.items()
+                          if spans[net][0] <= right and spans[net][1] >= left] + [-EDGE])
+              for group, (left, right) in extents.items()}
+    lower_ys = {group: group_floor - EDGE for group, group_floor in floors.items()}
+    pins = rows.finish(lower_ys)
 
     top = drawing.top
     points = []
     for cap, x, band in caps:
-        origin = lower_y - CAP_Y if band else CAP_Y
+        origin = lower_ys[rows.group_of(CAPACITORS[cap.cell.name])] - CAP_Y if band else CAP_Y
         mirror = pya.DTrans.M0 if band else pya.DTrans.R0
         top.insert(pya.DCellInstArray(cap.cell.cell_index(), pya.DTrans(mirror, snap(x), snap(origin))))
         points += [(net, x + point_x, origin - point_y if band else origin + point_y) for net, point_x, point_y in cap.points]
@@ -577,7 +594,8 @@ def main(output):
             if key not in reach:
                 fail(f"capacitor plate on {net} at x = {x:.3f} has neither track nor column")
             low, high = reach[key]
-            join = y if low <= y <= high else floor - 0.5
+            group = next(group for group, (left, right) in extents.items() if left <= x <= right)
+            join = y if low <= y <= high else floors[group] - 0.5
             reach[key] = (min(low, join), max(high, join))
             joins.append((net, x, y, join))
     for (net, x), (low, high) in reach.items():
