@@ -25,6 +25,12 @@ output path's nets (s1, da, oa, db, ob, ia, ib and ckb) were moved onto the quie
 toggled again. `make extraction-ratio` at revision 6f597cd then gave 0.83 to 0.86 at band 0 on the
 netlist of that revision. Later the well gap between the ring and the comparator was cut to the 1.8 µm
 that NW.b1 allows and the taps between the first slicer and the comparator were moved, which brought s1
-from 7.3 to 6.6 fF. The margin stays small. At revision dba0bca, slow, band 0 and the window's fast end,
-a copy of the extraction with 10% more capacitance on the output path's nets still toggles, and one with
-20% more does not.
+from 7.3 to 6.6 fF.
+
+With the ring's stages at two fingers, ck stopped again on the extraction at slow after about 12 ns of
+the vco_ring bench's band 0 run. The lower row of each well group now sits just under the deepest track
+that crosses that group, so the output path's columns no longer reach down to the band bits' lanes, and
+the second stage is ordered so that ia and ib each span four pairs. ia fell from 12.4 to 11.0 fF and ck
+toggled again. The margin stays small. At revision 46a2083 (one-finger stages), slow, band 0 and the
+window's fast end, a copy of the extraction with 10% more capacitance on the output path's nets misses ck
+edges, and one with 20% more stops ck.
