@@ -431,7 +431,7 @@ def lanes(spans, on_metal4, lowness):
     track and a Metal2 track above one another, and the nets that a capacitor reaches on Metal5 keep to
     Metal4. Nets share a lane only with nets whose pins lie mostly in the same row, and lanes are stacked
     by the share of their nets' pins in the lower row, so that columns stay short, with the quiet lanes
-    kept together; gives each net's centre, width and layer, and the channel's lower edge."""
+    kept together; gives each net's centre, width and layer."""
     order = sorted(spans, key=lambda net: (net not in POWER, net not in QUIET, spans[net][0]))
     packed, lane_of = [], {}
     for net in order:
@@ -469,7 +469,7 @@ def lanes(spans, on_metal4, lowness):
         placed[number] = (y - width / 2, width)
         y -= width
         previous = lane["kind"]
-    return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}, y
+    return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}
 
 
 def clear(cap, x, drops):
@@ -547,7 +547,7 @@ def main(output):
         for net, _, _ in cap.points:
             rows_of.setdefault(net, []).append(band)
     lowness = {net: sum(rows_of[net]) / len(rows_of[net]) for net in spans}
-    placed, floor = lanes(spans, capacitor_nets, lowness)
+    placed = lanes(spans, capacitor_nets, lowness)
 
     # each well group's lower row sits just under the deepest track that crosses the group
     extents = {}
