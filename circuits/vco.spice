@@ -18,11 +18,11 @@ xmbp icf byp icore vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u
 * the vco has no enable, so the pulse is timed from icore itself. on rises once the bias sinks current,
 * and byp stays high until xcdly has charged, 4 us (fast) to 8 us (slow, cold) later, which outlasts
 * the bias block's own settling.
-xmdp on icore vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; about 3 ua once icore conducts
-xmdn on vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; pull-down under 1 ua, holds on low while the bias is off
+xmdp on icore vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; copy of icore, marks the bias as on
+xmdn on vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; weak pull-down, holds on low while the bias is off
 xmip onb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; logic only
 xmin onb on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; logic only
-xmdc dly icore vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; tens of na, sets the pulse with xcdly
+xmdc dly icore vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; small copy of icore, times the pulse with xcdly
 xcdly dly vss cap_cmim w=16.3u l=16.3u  ; 0.4 pf
 xmdr dly onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears dly while the bias is off
 xmq1 q1 onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; nor of onb and dly, logic only
@@ -45,10 +45,10 @@ xmf2 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u ng=6 ad=13.52p as=18.02p pd=81
 xrs vdd tsrc vss rppd w=1u l=2.0u  ; rs, r1's width, half the resistance for twice the current
 xmt tn vctl tsrc vdd sg13_lv_pmos w=104u l=0.5u ng=8 ad=17.68p as=22.1p pd=106.7u ps=133.4u  ; twice the current, gm times rs still near 4
 xrsn0 tns0 vss vss rppd w=8u l=10u  ; about 100 mv at the fast end
-xrsn1 tns1 vss vss rppd w=24u l=10u  ; a third of xrsn0 for three times the current
+xrsn1 tns1 vss vss rppd w=12u l=5u  ; a third of xrsn0 for three times the current
 xmtn0 tn tn tns0 vss sg13_lv_nmos w=78u l=1.5u ng=8 ad=13.26p as=16.58p pd=80.72u ps=100.9u  ; long for flicker
 xmtn1 tp tn tns1 vss sg13_lv_nmos w=234u l=1.5u ng=24 ad=39.78p as=43.1p pd=242.2u ps=262.3u  ; x3, so each pmos diode unit carries six times its output's current
-xrsp0 vdd tpd vss rppd w=24u l=10u  ; a sixth of xrsp
+xrsp0 vdd tpd vss rppd w=12u l=5u  ; a sixth of xrsp
 xmtp0a tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
 xmtp0b tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
 xmtp0c tp tp tpd vdd sg13_lv_pmos w=258u l=0.5u ng=24 ad=43.86p as=47.52p pd=266.2u ps=288.3u  ; six output units each
