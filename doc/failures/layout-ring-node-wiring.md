@@ -31,6 +31,6 @@ With the ring's stages at two fingers, ck stopped again on the extraction at slo
 the vco_ring bench's band 0 run. The lower row of each well group now sits just under the deepest track
 that crosses that group, so the output path's columns no longer reach down to the band bits' lanes, and
 the second stage is ordered so that ia and ib each span four pairs. ia fell from 12.4 to 11.0 fF and ck
-toggled again. The margin stays small. At revision 343c902 (one-finger stages), slow, band 0 and the
+toggled again. The margin stays small. At revision b75733c (two-finger stage PMOS), slow, band 0 and the
 window's fast end, a copy of the extraction with 10% more capacitance on the output path's nets misses ck
 edges, and one with 20% more stops ck.
