@@ -2,6 +2,8 @@
 # Sizes and nets are read from the vco subcircuit of circuits/vco.spice, so a resized schematic is redrawn as
 # it stands; only the placement below is written here.
 import re
+import sys
+from itertools import zip_longest
 from pathlib import Path
 
 import pya
@@ -9,32 +11,41 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits" / "vco.spice"
 
-# left to right as (upper, lower) pairs; "well NET" opens an NWell tied to NET in the upper row, "gap" closes it
-MIRROR = [f"xmtp0{letter}" for letter in "abcdefghijklm"] + [f"xmtp{index}" for index in range(1, 14)]
+# left to right as (upper, lower) pairs, or as two lists that fill the rows side by side; "well NET" opens an
+# NWell tied to NET in the upper row, "gap" closes it. A wide PMOS is drawn as parallel units and a long
+# resistor as segments in series, each unit or segment a pair of its own. A PMOS must not share a pair with
+# a much wider device, which would hold the next well tap beyond LU.a's 20 um.
 PLACEMENT = [
     "well vdd",
-    *zip(MIRROR + ["xmt", "xmb", "xmf0", "xmf1", "xmf2", "xmdp", "xmip", "xmdc", "xmq1", "xmq2"],
-         ["xmtn0", "xmtn1", "xrs", "xrsn0", "xrsn1", "xrsp0", "xrsp", "xrsf", "xrf", "xmbp", "xmdn", "xmin", "xmdr",
-          "xmq3", "xmq4"] + [None] * 21),
+    ("xmt", "xrs"), (None, "xmtn0"), (None, "xrsn0"), (None, "xmtn1"), (None, "xrsn1"), (None, "xrsp0"),
+    ([f"xmtp0{letter}" for letter in "abcdefghijklm"], None),
+    (["xmtd0", "xmtd1", "xmtd2", "xmtd3", "xmfd", *[f"xmtp{index}" for index in range(1, 14)]], ["xmnd", "xrsp"]),
+    (["xmb", "xmdp", "xmdc", "xmip", "xmq1", "xmq2"], ["xrf", "xmbp", "xmdn", "xmin", "xmdr", "xmq3", "xmq4"]),
+    (["xmf0", "xmf1", "xmf2", "xmds3a", "xmds3b"], ["xrsf"]),
     "gap",
     "well vring",
-    *[(None, f"xms0{bit}") for bit in range(4)],
-    ("xmp0", "xmn0"), ("xmp1", "xmn1"), ("xmp2", "xmn2"),
-    *[(None, f"xms{node}{bit}") for node in (1, 2) for bit in range(4)],
-    ("xmrp", "xmrn"), ("xmspn3", "xmsnn3"), ("xmspn2", "xmsnn2"), ("xmspn1", "xmsnn1"),
+    (None, "xmpd0"), (None, "xmpd1"), (None, "xmpd2"),
+    *[(None, f"xms2{bit}") for bit in (3, 0, 2, 1)],
+    ("xmspn3", "xmsnn3"), ("xmp1", "xmn1"),
+    *[(None, f"xms1{bit}") for bit in (3, 0, 2, 1)],
+    ("xmp2", "xmn2"), ("xmp0", "xmn0"), ("xmspn2", "xmsnn2"),
+    *[(None, f"xms0{bit}") for bit in (3, 0, 2, 1)],
+    ("xmrp", "xmrn"), ("xmspn1", "xmsnn1"),
     "gap",
     "well vdd",
     ("xmca1", "xmla1"), ("xmcb2", "xmlb2"), ("xmca2", "xmla2"), ("xmcb1", "xmlb1"),
-    ("xmiap", "xmian"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"),
-    ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmdbp", "xmdbn"),
-    ("xmds2a", None), ("xmds2b", None), ("xmds3a", None), ("xmds3b", None),
+    ("xmdbp", "xmdbn"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"), ("xmiap", "xmian"),
+    ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"),
+    ("xmds2a", None), ("xmds2b", None),
     *[(f"xmtaila{index}", None) for index in range(4)], *[(f"xmtailb{index}", None) for index in range(4)],
     "gap",
 ]
 
-# each capacitor over or under the device that it hangs on, alternately
+# each capacitor over the upper row or under the lower one near the device that it hangs on; the two large
+# bits of each bank sit right over their switches, bottom plate on the drain
 CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn",
-              **{f"xcf{index}": device for index, device in enumerate(["xmf0", "xmf1", "xmf2", "xmt"])}, "xcdly": "xmdr"}
+              "xcf0": "xmtp1", "xcf1": "xmtp5", "xcf2": "xmtp9", "xcf3": "xmtp13", "xcdly": "xmdc"}
+LOWER_BAND = {f"xc{node}{bit}" for node in range(3) for bit in (2, 3)}
 
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -46,21 +57,30 @@ LAYERS = {
 # um
 GRID = 0.005
 VIA = 0.19
-SOURCE_Y = -0.6
-DRAIN_Y = -1.2
+SOURCE_Y = -1.2
+DRAIN_Y = -0.6
+GATE_Y = -1.8
 BAR = 0.3
 COLUMN_PITCH = 0.9
 SLOT_GAP = 0.6
-WELL_GAP = 3.0
-EDGE = 1.7
+WELL_GAP = 2.1
+EDGE = 2.2
 TRACK_WIDTH = 0.3
 POWER_WIDTH = 0.6
 TRACK_SPACE = 0.5
 CAP_Y = -0.9
 CAP_GAP = 1.5
+CORNER = 0.3
 TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
+FIRST_TAP = 8.0
+UNIT_WIDTH = 12.0
+SEGMENT = 60.0
 POWER = ("vdd", "vss")
+
+# ring nodes and the output path, on lanes of their own
+QUIET = ("n1", "n2", "n3", "s1", "da", "oa", "db", "ob", "ia", "ib", "ckb")
+QUIET_SPACE = 1.0
 
 
 def read_subcircuit(path, name):
@@ -83,6 +103,49 @@ def read_subcircuit(path, name):
         nodes = [word for word in words[1:] if "=" not in word]
         devices[words[0]] = {"name": words[0], "model": nodes[-1], "nets": nodes[:-1], "params": params}
     return ports, devices
+
+
+def fail(message):
+    # klayout -zz exits 0 on a SystemExit that carries a message, so write it and exit with a code
+    sys.stderr.write(f"vco.py: {message}\n")
+    sys.exit(1)
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+def units(devices):
+    """Each device as the parallel units or series segments that are drawn: a PMOS wider than UNIT_WIDTH
+    splits into equal units so that every part lies near a well tap, and an rppd longer than SEGMENT into
+    equal segments joined by nets of its own. Gives the drawn devices and each device's parts."""
+    scratch = pya.Layout()
+    scratch.technology_name = "sg13g2"
+    drawn, parts = {}, {}
+    for name, device in devices.items():
+        params = device["params"]
+        pieces = [device]
+        if device["model"].endswith("pmos"):
+            fingers = int(params.get("ng", 1))
+            cell = scratch.create_cell("pmos", "SG13_dev", {"w": params["w"], "l": params["l"], "ng": fingers})
+            width = cell.dbbox().width()
+            count = min((count for count in range(1, fingers + 1) if fingers % count == 0
+                         and width / count <= UNIT_WIDTH), default=fingers)
+            if count > 1:
+                unit = {**params, "w": f"{microns(params['w']) / count:g}u", "ng": str(fingers // count)}
+                pieces = [{**device, "name": f"{name}_{index}", "params": unit} for index in range(count)]
+        elif device["model"] == "rppd" and microns(params["l"]) > SEGMENT:
+            length = microns(params["l"])
+            count = next(count for count in range(int(length // SEGMENT) + 1, 10 * int(length // SEGMENT) + 2)
+                         if abs(round(length / count, 2) * count - length) < 1e-6)
+            ends, bulk = device["nets"][:2], device["nets"][2]
+            nets = [ends[0], *[f"{name}_{index}" for index in range(1, count)], ends[1]]
+            segment = {**params, "l": f"{length / count:g}u"}
+            pieces = [{**device, "name": f"{name}_{index}", "nets": [nets[index], nets[index + 1], bulk],
+                       "params": segment} for index in range(count)]
+        parts[name] = [piece["name"] for piece in pieces]
+        drawn.update({piece["name"]: piece for piece in pieces})
+    return drawn, parts
 
 
 def snap(value):
@@ -147,7 +210,6 @@ def mosfet(drawing, device):
     fingers = sorted({(left, right) for left, _, right, _ in drawing.shapes(cell, "poly")})
     activ = drawing.shapes(cell, "activ")
     activ_top = max(top for _, _, _, top in activ)
-    poly_top = max(top for _, _, _, top in drawing.shapes(cell, "poly"))
     slot.width = max(right for _, _, right, _ in activ)
     if kind == "pmos":
         slot.pmos = activ_top
@@ -159,22 +221,21 @@ def mosfet(drawing, device):
         slot.square("metal1", (left + right) / 2, y, 0.145)
         slot.square("via1", (left + right) / 2, y, VIA / 2)
 
-    # gate fingers joined by a poly bar above the channel
-    bar = max(poly_top, activ_top + 0.18)
-    if bar > poly_top:
-        for left, right in fingers:
-            slot.box("poly", left, poly_top - 0.1, right, bar)
+    # gate fingers joined by a poly bar under the source and drain bars, so a gate column ends at the channel
+    # instead of running over the device
+    poly_bottom = min(bottom for _, bottom, _, _ in drawing.shapes(cell, "poly"))
+    for left, right in fingers:
+        slot.box("poly", left, GATE_Y, right, poly_bottom + 0.1)
     contacts = [(left + right) / 2 for left, right in fingers]
     middle = (contacts[0] + contacts[-1]) / 2
-    slot.box("poly", min(contacts[0], middle) - 0.15, bar, max(contacts[-1], middle) + 0.15, bar + 0.3)
+    slot.box("poly", min(contacts[0], middle) - 0.15, GATE_Y - 0.15, max(contacts[-1], middle) + 0.15, GATE_Y + 0.15)
     for contact in contacts:
-        slot.square("cont", contact, bar + 0.15, 0.08)
-    gate_y = bar + 0.15
-    slot.box("metal1", min(contacts[0] - 0.13, middle - 0.3), gate_y - 0.13,
-             max(contacts[-1] + 0.13, middle + 0.3), gate_y + 0.13)
-    slot.square("via1", middle, gate_y, VIA / 2)
+        slot.square("cont", contact, GATE_Y, 0.08)
+    slot.box("metal1", min(contacts[0] - 0.13, middle - 0.3), GATE_Y - 0.13,
+             max(contacts[-1] + 0.13, middle + 0.3), GATE_Y + 0.13)
+    slot.square("via1", middle, GATE_Y, VIA / 2)
 
-    slot.bars = [(gate, gate_y), (source, SOURCE_Y), (drain, DRAIN_Y)]
+    slot.bars = [(gate, GATE_Y), (source, SOURCE_Y), (drain, DRAIN_Y)]
     return slot
 
 
@@ -186,7 +247,7 @@ def resistor(drawing, device):
         y = 1.0 + (bottom + top) / 2
         slot.square("via1", 0.4 + (left + right) / 2, y, VIA / 2)
         slot.bars.append((net, y))
-    slot.width = 1.8
+    slot.width = max(1.8, 0.4 + max(right for _, _, right, _ in drawing.shapes(cell, "metal1")) + 0.6)
     return slot
 
 
@@ -208,7 +269,7 @@ def capacitor(drawing, device):
     slot.width = side + 1.2
 
     # bottom plate: its own Metal5 margin
-    slot.points.append((bottom_plate, 0.3, 0.3))
+    slot.points.append((bottom_plate, CORNER, CORNER))
 
     # top plate: down through TopVia1 onto a Metal5 island clear of the plate
     island = 0.6 + plate[2] - TOPMETAL_WIDTH / 2
@@ -222,9 +283,12 @@ def capacitor(drawing, device):
 class Rows:
     """Pairs left to right, with a tap pair at least every TAP_EVERY um and one pSD a run of PMOS."""
 
-    def __init__(self, drawing, devices):
+    def __init__(self, drawing, devices, parts):
         self.drawing = drawing
         self.devices = devices
+        self.parts = parts
+        self.aligned = {CAPACITORS[name]: name for name in LOWER_BAND}
+        self.band_free = None
         self.x = 0.0
         self.pairs = []
         self.well_net = None
@@ -234,6 +298,7 @@ class Rows:
         self.runs = []
         self.wells = []
         self.taps = 0
+        self.group = 0
 
     def slot(self, name):
         device = self.devices[name]
@@ -246,8 +311,20 @@ class Rows:
                 if net not in nets:
                     nets.append(net)
         width = max([slot.width for slot in (upper, lower) if slot] + [COLUMN_PITCH * len(nets)])
-        self.pairs.append({"x": self.x, "width": width, "upper": upper, "lower": lower,
-                           "columns": {net: 0.3 + number * COLUMN_PITCH for number, net in enumerate(nets)}})
+        columns = {net: 0.3 + number * COLUMN_PITCH for number, net in enumerate(nets)}
+
+        # a switch under the lower band waits until its capacitor's bottom plate clears the last one
+        if lower and lower.cell.name in self.aligned:
+            capacitor_device = self.devices[self.aligned[lower.cell.name]]
+            drain = lower.bars[2][0]
+            offset = columns[drain] - CORNER
+            if self.band_free is not None:
+                self.x = max(self.x, self.band_free - offset)
+            side = float(capacitor_device["params"]["w"].rstrip("u"))
+            self.band_free = self.x + offset + side + 1.2 + CAP_GAP
+
+        self.pairs.append({"x": self.x, "width": width, "upper": upper, "lower": lower, "columns": columns,
+                           "group": self.group})
         if upper and upper.pmos:
             left, _, high = self.run or (self.x, 0, 0)
             self.run = (left, self.x + upper.width, max(high, upper.pmos))
@@ -262,11 +339,13 @@ class Rows:
         self.last_tap = self.x
 
     def well(self, net):
+        # a well's first tap waits until its devices would reach 2 * FIRST_TAP, and a well ends with a tap
+        # only where its last devices would be too far from the one before, so that the first slicer and
+        # the comparator on either side of the well gap sit close together
         self.well_net, self.well_left = net, self.x
-        self.tap()
 
     def gap(self):
-        if self.last_tap is not None and self.x - self.last_tap > 4.0:
+        if self.well_net and (self.last_tap is None or self.x - self.last_tap > TAP_EVERY):
             self.tap()
         self.end_run()
         if self.well_net:
@@ -274,6 +353,7 @@ class Rows:
         self.well_net = None
         self.x += WELL_GAP
         self.last_tap = None
+        self.group += 1
 
     def end_run(self):
         if self.run:
@@ -287,19 +367,26 @@ class Rows:
             elif isinstance(entry, str):
                 self.well(entry.split()[1])
             else:
-                if self.last_tap is None or self.x - self.last_tap > TAP_EVERY:
-                    self.tap()
-                upper, lower = entry
-                self.add(upper and self.slot(upper), lower and self.slot(lower))
+                uppers, lowers = ([] if names is None else self.parts[names] if isinstance(names, str)
+                                  else [part for name in names for part in self.parts[name]] for names in entry)
+                for upper, lower in zip_longest(uppers, lowers):
+                    upper, lower = upper and self.slot(upper), lower and self.slot(lower)
+                    width = max(slot.width for slot in (upper, lower) if slot)
+                    if self.last_tap is None:
+                        if self.x + width - self.well_left > 2 * FIRST_TAP:
+                            self.tap()
+                    elif self.x - self.last_tap > TAP_EVERY:
+                        self.tap()
+                    self.add(upper, lower)
         self.gap()
 
-    def finish(self, lower_y):
-        """Each pin's Metal2 bar out to its column and the via2 there, the slots placed, and the pins as
-        (net, x, y, layer) in the top cell."""
+    def finish(self, lower_ys):
+        """Each pin's Metal2 bar out to its column and the via2 there, the slots placed with each group's
+        lower row at its own height, and the pins as (net, x, y, layer) in the top cell."""
         pins = []
         top = self.drawing.top
         for pair in self.pairs:
-            for slot, y0, sign in ((pair["upper"], 0.0, 1), (pair["lower"], lower_y, -1)):
+            for slot, y0, sign in ((pair["upper"], 0.0, 1), (pair["lower"], lower_ys[pair["group"]], -1)):
                 if not slot:
                     continue
                 for net, y in slot.bars:
@@ -317,7 +404,21 @@ class Rows:
             self.drawing.box(top, "nwell", left - 0.4, -0.4, right + 0.4, height + 0.4)
         return pins
 
+    def group_of(self, name):
+        name = self.parts[name][0]
+        return next(pair["group"] for pair in self.pairs
+                    if any(slot and slot.cell.name == name for slot in (pair["upper"], pair["lower"])))
+
+    def column(self, name, net):
+        name = self.parts[name][0]
+        for pair in self.pairs:
+            for slot in (pair["upper"], pair["lower"]):
+                if slot and slot.cell.name == name:
+                    return pair["x"] + pair["columns"][net]
+        raise KeyError(name)
+
     def where(self, name):
+        name = self.parts[name][0]
         for pair in self.pairs:
             for slot in (pair["upper"], pair["lower"]):
                 if slot and slot.cell.name == name:
@@ -325,17 +426,20 @@ class Rows:
         raise KeyError(name)
 
 
-def lanes(spans, on_metal4):
+def lanes(spans, on_metal4, lowness):
     """Left-edge packing of the nets' spans into lanes, power first and wider. Each lane holds a Metal4
     track and a Metal2 track above one another, and the nets that a capacitor reaches on Metal5 keep to
-    Metal4; gives each net's centre, width and layer, and the channel's lower edge."""
-    order = sorted(spans, key=lambda net: (net not in POWER, spans[net][0]))
+    Metal4. Nets share a lane only with nets whose pins lie mostly in the same row, and lanes are stacked
+    by the share of their nets' pins in the lower row, so that columns stay short, with the quiet lanes
+    kept together; gives each net's centre, width and layer."""
+    order = sorted(spans, key=lambda net: (net not in POWER, net not in QUIET, spans[net][0]))
     packed, lane_of = [], {}
     for net in order:
         left, right = spans[net]
+        kind = "power" if net in POWER else "quiet" if net in QUIET else f"signal {lowness[net] > 0.5}"
         layers = ("metal4",) if net in on_metal4 else ("metal2", "metal4")
         for number, lane in enumerate(packed):
-            if (net in POWER) != lane["power"]:
+            if kind != lane["kind"]:
                 continue
             free = [layer for layer in layers if all(left > used_right + 1.0 or right < used_left - 1.0
                                                      for used_left, used_right in lane[layer])]
@@ -344,44 +448,83 @@ def lanes(spans, on_metal4):
                 lane_of[net] = (number, free[0])
                 break
         else:
-            packed.append({"power": net in POWER, "metal2": [], "metal4": [(left, right)]})
+            packed.append({"kind": kind, "metal2": [], "metal4": [(left, right)]})
             lane_of[net] = (len(packed) - 1, "metal4")
-    y, placed = -EDGE, []
+
     for lane in packed:
-        width = POWER_WIDTH if lane["power"] else TRACK_WIDTH
-        placed.append((y - width / 2, width))
-        y -= width + TRACK_SPACE
-    return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}, y + TRACK_SPACE
+        nets = [net for net, (number, _) in lane_of.items() if packed[number] is lane]
+        lane["lowness"] = sum(lowness[net] for net in nets) / len(nets)
+    quiet = [lane["lowness"] for lane in packed if lane["kind"] == "quiet"]
+    block = sum(quiet) / len(quiet) if quiet else 0.0
+    stacked = sorted(range(len(packed)), key=lambda number: (block, packed[number]["lowness"])
+                     if packed[number]["kind"] == "quiet" else (packed[number]["lowness"], -1.0))
+
+    # quiet lanes keep a wider space on both sides
+    y, placed, previous = -EDGE, {}, None
+    for number in stacked:
+        lane = packed[number]
+        width = POWER_WIDTH if lane["kind"] == "power" else TRACK_WIDTH
+        if previous is not None:
+            y -= QUIET_SPACE if "quiet" in (lane["kind"], previous) else TRACK_SPACE
+        placed[number] = (y - width / 2, width)
+        y -= width
+        previous = lane["kind"]
+    return {net: (*placed[number], layer) for net, (number, layer) in lane_of.items()}
+
+
+def clear(cap, x, drops):
+    """True where none of the capacitor's Metal5 drops at x runs within 1 um of another net's drop; drops of
+    one net either overlap or keep the Metal5 spacing."""
+    for net, point_x, _ in cap.points:
+        for other, drop in drops:
+            distance = abs(x + point_x - drop)
+            if distance < 1.0 and (net != other or 0.35 <= distance < 0.65):
+                return False
+    return True
 
 
 def main(output):
     ports, devices = read_subcircuit(SCHEMATIC, "vco")
-    drawn = [name for entry in PLACEMENT if isinstance(entry, tuple) for name in entry if name] + list(CAPACITORS)
+    drawn = list(CAPACITORS)
+    for entry in PLACEMENT:
+        if isinstance(entry, tuple):
+            drawn += [name for names in entry if names for name in ([names] if isinstance(names, str) else names)]
     missing = sorted(set(devices) - set(drawn))
     unknown = sorted(set(drawn) - set(devices))
     twice = sorted({name for name in drawn if drawn.count(name) > 1})
     if missing or unknown or twice:
-        raise SystemExit(f"vco.py: placement and schematic differ: missing {missing}, unknown {unknown}, twice {twice}")
+        fail(f"placement and schematic differ: missing {missing}, unknown {unknown}, twice {twice}")
 
     drawing = Drawing()
-    rows = Rows(drawing, devices)
+    devices, parts = units(devices)
+    rows = Rows(drawing, devices, parts)
     rows.build(PLACEMENT)
 
-    # capacitors alternately over the upper row and under the lower one, each centred on its device and
-    # pushed right where two would meet or where a Metal5 drop would run into one from the other side
-    order = sorted(CAPACITORS, key=lambda name: rows.where(CAPACITORS[name]))
+    # lower band first, each bottom plate corner on its switch's drain column; then the upper band, with the
+    # corner on the drain column too where that clears the lower band's Metal5 drops, else centred on its
+    # device, pushed right where two would meet and moved the shortest way clear of those drops
     caps, drops = [], []
-    for band in (0, 1):
+    for band in (1, 0):
         right = None
-        for name in order[band::2]:
+        names = [name for name in CAPACITORS if (name in LOWER_BAND) == bool(band)]
+        for name in sorted(names, key=lambda name: rows.where(CAPACITORS[name])):
             cap = capacitor(drawing, devices[name])
-            x = rows.where(CAPACITORS[name]) - cap.width / 2
-            if right is not None:
-                x = max(x, right + CAP_GAP)
-            while band and any(abs(x + point_x - drop) < 1.0 for drop in drops for _, point_x, _ in cap.points):
-                x += 0.1
-            if not band:
-                drops += [x + point_x for _, point_x, _ in cap.points]
+            if band:
+                switch = devices[CAPACITORS[name]]
+                x = rows.column(switch["name"], switch["nets"][0]) - CORNER
+                drops += [(net, x + point_x) for net, point_x, _ in cap.points if net != switch["nets"][0]]
+            else:
+                bound = -1e9 if right is None else right + CAP_GAP
+                switch = devices[CAPACITORS[name]]
+                if devices[name]["nets"][1] == switch["nets"][0]:
+                    x = rows.column(switch["name"], switch["nets"][0]) - CORNER
+                    if x >= bound and clear(cap, x, drops):
+                        caps.append((cap, x, band))
+                        right = x + cap.width
+                        continue
+                x = max(rows.where(CAPACITORS[name]) - cap.width / 2, bound)
+                shifts = sorted({round(step * 0.1, 1) for step in range(-200, 201)}, key=abs)
+                x = next(x + shift for shift in shifts if x + shift >= bound and clear(cap, x + shift, drops))
             caps.append((cap, x, band))
             right = x + cap.width
 
@@ -395,14 +538,32 @@ def main(output):
             columns.setdefault(net, set()).add(round(x + point_x, 3))
     spans = {net: (min(xs) - 0.4, max(xs) + 0.4) for net, xs in columns.items() if len(xs) > 1 or net in ports}
     capacitor_nets = {net for name in CAPACITORS for net in devices[name]["nets"]}
-    placed, floor = lanes(spans, capacitor_nets)
-    lower_y = floor - EDGE
-    pins = rows.finish(lower_y)
+    rows_of = {}
+    for pair in rows.pairs:
+        for slot, row in ((pair["upper"], 0), (pair["lower"], 1)):
+            for net, _ in slot.bars if slot else []:
+                rows_of.setdefault(net, []).append(row)
+    for cap, _, band in caps:
+        for net, _, _ in cap.points:
+            rows_of.setdefault(net, []).append(band)
+    lowness = {net: sum(rows_of[net]) / len(rows_of[net]) for net in spans}
+    placed = lanes(spans, capacitor_nets, lowness)
+
+    # each well group's lower row sits just under the deepest track that crosses the group
+    extents = {}
+    for pair in rows.pairs:
+        left, right = extents.get(pair["group"], (pair["x"], pair["x"] + pair["width"]))
+        extents[pair["group"]] = (min(left, pair["x"]), max(right, pair["x"] + pair["width"]))
+    floors = {group: min([y - width / 2 for net, (y, width, _) in placed.items()
+                          if spans[net][0] <= right and spans[net][1] >= left] + [-EDGE])
+              for group, (left, right) in extents.items()}
+    lower_ys = {group: group_floor - EDGE for group, group_floor in floors.items()}
+    pins = rows.finish(lower_ys)
 
     top = drawing.top
     points = []
     for cap, x, band in caps:
-        origin = lower_y - CAP_Y if band else CAP_Y
+        origin = lower_ys[rows.group_of(CAPACITORS[cap.cell.name])] - CAP_Y if band else CAP_Y
         mirror = pya.DTrans.M0 if band else pya.DTrans.R0
         top.insert(pya.DCellInstArray(cap.cell.cell_index(), pya.DTrans(mirror, snap(x), snap(origin))))
         points += [(net, x + point_x, origin - point_y if band else origin + point_y) for net, point_x, point_y in cap.points]
@@ -417,14 +578,26 @@ def main(output):
             top.shapes(drawing.index[f"{layer}_pin"]).insert(pya.DText(net, snap(left + label / 2), snap(y)))
     missing_ports = [net for net in ports if net not in placed]
     if missing_ports:
-        raise SystemExit(f"vco.py: ports with no track to label: {missing_ports}")
+        fail(f"ports with no track to label: {missing_ports}")
 
-    # one Metal3 column a net and pair, from its highest to its lowest pin or track
+    # one Metal3 column a net and pair, from its highest to its lowest pin or track; a plate on a column
+    # of its own net joins it at the foot of the channel
     reach = {}
     for net, x, y, _ in pins:
         key = (net, round(x, 3))
         low, high = reach.get(key, (y, y))
         reach[key] = (min(low, y), max(high, y))
+    joins = []
+    for net, x, y in points:
+        if net not in placed:
+            key = (net, round(x, 3))
+            if key not in reach:
+                fail(f"capacitor plate on {net} at x = {x:.3f} has neither track nor column")
+            low, high = reach[key]
+            group = next(group for group, (left, right) in extents.items() if left <= x <= right)
+            join = y if low <= y <= high else floors[group] - 0.5
+            reach[key] = (min(low, join), max(high, join))
+            joins.append((net, x, y, join))
     for (net, x), (low, high) in reach.items():
         if net in placed:
             track, _, layer = placed[net]
@@ -434,10 +607,22 @@ def main(output):
         drawing.box(top, "metal3", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
 
     # capacitors reach their tracks on Metal5
+    for net, x, y, join in joins:
+        drawing.box(top, "metal5", x - 0.2, min(join, y) - 0.2, x + 0.2, max(join, y) + 0.2)
+        drawing.square(top, "via3", x, join, VIA / 2)
+        drawing.box(top, "metal4", x - 0.15, join - 0.25, x + 0.15, join + 0.25)
+        drawing.square(top, "via4", x, join, VIA / 2)
+    landed = []
     for net, x, y in points:
+        if net not in placed:
+            continue
         track = placed[net][0]
         drawing.box(top, "metal5", x - 0.2, min(track, y) - 0.2, x + 0.2, max(track, y) + 0.2)
-        drawing.square(top, "via4", x, track, VIA / 2)
+
+        # two drops of one net that overlap share the first one's via
+        if all(abs(x - other) >= 0.65 for other_net, other in landed if other_net == net):
+            drawing.square(top, "via4", x, track, VIA / 2)
+            landed.append((net, x))
 
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(output)
