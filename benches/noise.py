@@ -25,7 +25,8 @@ FREQS = [10 ** (3 + k / 3) for k in range(16)]
 RING_NODES = ("n1", "n2", "n3")
 SUPPLY = "vring"
 KICKED = (*RING_NODES, SUPPLY)
-RS_DEVICES = ("xrs", "xmt")
+# Rs and the control PMOS are the devices on Rs's node, as named in the schematic and in the extraction
+RS_NODE = "tsrc"
 
 # ring transient
 PROBE_CYCLES = 25
@@ -109,14 +110,15 @@ def subckt(text, name):
 
 
 def devices(text, name):
-    """Device label and node list of every instance line of a subcircuit (kit devices have four nodes)."""
+    """Device label, in lower case as ngspice names it, and node list of every instance line of a
+    subcircuit (kit devices have four nodes)."""
     _, body = subckt(text, name)
     found = {}
     for line in body:
         words = line.split(";")[0].split("$")[0].split()
         if not words or words[0][0] in "*.+":
             continue
-        found[words[0]] = words[1:]
+        found[words[0].lower()] = words[1:]
     return found
 
 
@@ -712,11 +714,19 @@ def ring_current(folder, text, header, netlist, vdd, band, vctl, vring, environm
     """Noise of the current into vring, split into the rs path, the bias and mirrors, and the rest."""
     simulate(folder, "current", static_ring_deck(text, header, netlist, vdd, band, vctl, vring), environment)
     freq, whole, _ = contributions(*read_raw(folder / "ring_current.raw"))
-    ring_devices = {f"xvco.{label}" for label, nodes in devices(text, "vco").items() if set(nodes) & set(RING_NODES)}
+    return freq, grouped(devices(text, "vco"), whole)
+
+
+def grouped(labels, whole):
+    """Densities of the current into vring summed by group: the rs path (the devices on Rs's node),
+    the ring's stages (on a ring node), the bias and mirrors (the rest of the vco and the bias block)
+    and the rest of the bench."""
+    ring_devices = {f"xvco.{label}" for label, nodes in labels.items() if set(nodes) & set(RING_NODES)}
+    rs_devices = {f"xvco.{label}" for label, nodes in labels.items() if RS_NODE in nodes}
     groups = {"rs": 0, "bias": 0, "ring": 0, "other": 0}
     for key, density in whole.items():
         path = key.split(".")
-        if path[0] == "xvco" and len(path) > 1 and path[1] in RS_DEVICES:
+        if ".".join(path[:2]) in rs_devices:
             groups["rs"] = groups["rs"] + density
         elif key in ring_devices:
             groups["ring"] = groups["ring"] + density
@@ -724,7 +734,7 @@ def ring_current(folder, text, header, netlist, vdd, band, vctl, vring, environm
             groups["bias"] = groups["bias"] + density
         else:
             groups["other"] = groups["other"] + density
-    return freq, groups
+    return groups
 
 
 def pump_noise(folder, text, header, netlist, vdd, vctl, environment):
@@ -773,7 +783,7 @@ def records(header, netlist, folder, vdd, band, vctl, shared=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = netlist_text(netlist)
     labels = devices(text, "vco")
-    missing = [name for name in RS_DEVICES if name not in labels]
+    missing = [] if any(RS_NODE in nodes for nodes in labels.values()) else [f"device on {RS_NODE}"]
     missing += [name for name in RING_NODES if not any(name in nodes for nodes in labels.values())]
     if missing:
         raise NoiseError(f"the vco has no {' '.join(missing)}")

@@ -179,9 +179,32 @@ def operating_point():
     assert ".nodeset v(xvco.n1)" not in text and ".nodeset v(vring)" not in text
 
 
+def groups_by_node():
+    # extraction-style labels: upper case, no schematic names, one device split in two
+    text = """.subckt vco vdd vss vctl n1
+X6 tn vctl tsrc vdd sg13_lv_pmos w=13u l=0.5u
+X9 tsrc vctl tn vdd sg13_lv_pmos w=13u l=0.5u
+X141 vdd tsrc vss rppd l=2u w=1u b=0
+X3 n2 n1 vring vring sg13_lv_pmos w=6u l=0.13u
+X7 vring icf fsrc vdd sg13_lv_pmos w=79.5u l=2u
+.ends vco
+"""
+    labels = noise.devices(text, "vco")
+    assert set(labels) == {"x6", "x9", "x141", "x3", "x7"}, labels
+    whole = {"xvco.x6": 1.0, "xvco.x9": 2.0, "xvco.x141": 4.0, "xvco.x3": 8.0, "xvco.x7": 16.0, "xbias.xmo3": 32.0,
+             "xpump.xmsrc": 64.0}
+    groups = noise.grouped(labels, whole)
+    assert groups == {"rs": 7.0, "ring": 8.0, "bias": 48.0, "other": 64.0}, groups
+    # a vco with nothing on Rs's node is refused before any run
+    with tempfile.TemporaryDirectory() as folder:
+        cells = pathlib.Path(folder) / "cells.spice"
+        cells.write_text(text.replace("tsrc", "tsource"))
+        assert fails(noise.records, "h.spice", cells, pathlib.Path(folder) / "run", 1.2, 3, 0.45)
+
+
 def main():
     tests = [isf_known, isf_missing_edges, white_to_frequency, flicker_to_frequency, device_sensitivity, pump_duty, timing_fold,
-             raw_reader, raw_reader_failures, table_reader, operating_point]
+             raw_reader, raw_reader_failures, table_reader, operating_point, groups_by_node]
     failed = 0
     for test in tests:
         try:
