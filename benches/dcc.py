@@ -12,14 +12,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 import vco  # noqa: E402
 
-# Band and preset control for each output, read from tuning curves taken with the regulated corrector.
-# Each is the band that the logic's search leaves, with the control read off that band's curve. The full
-# run on the ring of this revision put them at 1001.1 and 500.5 MHz (typ), 1000.1 and 500.6 MHz (slow) and
-# 1000.5 and 500.3 MHz (fast).
+# Band and preset control for each output, from the band search and curves of the extracted ring with
+# the regulated corrector. The full runs put them at 1000.8 and 500.2 MHz (typ), 999.6 and 500.9 MHz
+# (slow) and 1000.8 and 500.8 MHz (fast).
 SETTINGS = {
-    "typ": {1000: (3, 0.4497), 500: (12, 0.3915)},
-    "slow": {1000: (1, 0.4953), 500: (7, 0.4446)},
-    "fast": {1000: (7, 0.3935), 500: (15, 0.5347)},
+    "typ": {1000: (2, 0.4176), 500: (11, 0.3817)},
+    "slow": {1000: (0, 0.4812), 500: (6, 0.4388)},
+    "fast": {1000: (5, 0.4130), 500: (15, 0.4768)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -29,26 +28,26 @@ FREQ_TOLERANCE = 0.03
 SEARCH_MARGIN = 5 / 32
 CURVE_POINTS = 5
 
-# Settled corrector and supply nodes, the means over the last 16 periods of
-# `python3 benches/dcc.py --corner NAME --full` on the schematic at each corner.
+# Settled corrector and supply nodes, the means over the last 16 periods of the full run from the
+# preset (`python3 benches/dcc.py --corner NAME --full`) on the extracted ring at each corner.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.6473, "xdcc.ci": 0.6473, "xdcc.avg": 0.5980, "xdcc.sf": 0.6000,
-               "xdcc.vreg": 0.8916, "xdcc.g": 0.6502, "vring": 0.8780},
-        500: {"xdcc.vc": 0.6030, "xdcc.ci": 0.6032, "xdcc.avg": 0.5958, "xdcc.sf": 0.5975,
-              "xdcc.vreg": 0.9286, "xdcc.g": 0.6741, "vring": 0.9139},
+        1000: {"xdcc.vc": 0.6651, "xdcc.ci": 0.6650, "xdcc.avg": 0.5987, "xdcc.sf": 0.6007,
+               "xdcc.vreg": 0.8773, "xdcc.g": 0.6541, "vring": 0.8637},
+        500: {"xdcc.vc": 0.6778, "xdcc.ci": 0.6777, "xdcc.avg": 0.5988, "xdcc.sf": 0.6005,
+              "xdcc.vreg": 0.9130, "xdcc.g": 0.6772, "vring": 0.8986},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.7038, "xdcc.ci": 0.7036, "xdcc.avg": 0.5729, "xdcc.sf": 0.5762,
-               "xdcc.vreg": 0.8644, "xdcc.g": 0.5863, "vring": 0.8510},
-        500: {"xdcc.vc": 0.6760, "xdcc.ci": 0.6758, "xdcc.avg": 0.5715, "xdcc.sf": 0.5747,
-              "xdcc.vreg": 0.9032, "xdcc.g": 0.6132, "vring": 0.8885},
+        1000: {"xdcc.vc": 0.6411, "xdcc.ci": 0.6412, "xdcc.avg": 0.5700, "xdcc.sf": 0.5733,
+               "xdcc.vreg": 0.8552, "xdcc.g": 0.5906, "vring": 0.8416},
+        500: {"xdcc.vc": 0.8139, "xdcc.ci": 0.8118, "xdcc.avg": 0.5797, "xdcc.sf": 0.5827,
+              "xdcc.vreg": 0.8940, "xdcc.g": 0.6162, "vring": 0.8793},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.6159, "xdcc.ci": 0.6159, "xdcc.avg": 0.6243, "xdcc.sf": 0.6249,
-               "xdcc.vreg": 0.9276, "xdcc.g": 0.7351, "vring": 0.9118},
-        500: {"xdcc.vc": 0.5291, "xdcc.ci": 0.5288, "xdcc.avg": 0.6202, "xdcc.sf": 0.6207,
-              "xdcc.vreg": 0.8811, "xdcc.g": 0.7702, "vring": 0.8636},
+        1000: {"xdcc.vc": 0.6240, "xdcc.ci": 0.6240, "xdcc.avg": 0.6246, "xdcc.sf": 0.6252,
+               "xdcc.vreg": 0.8854, "xdcc.g": 0.7435, "vring": 0.8695},
+        500: {"xdcc.vc": 0.5964, "xdcc.ci": 0.5960, "xdcc.avg": 0.6233, "xdcc.sf": 0.6238,
+              "xdcc.vreg": 0.8794, "xdcc.g": 0.7703, "vring": 0.8625},
     },
 }
 
