@@ -202,6 +202,11 @@ extracted: gds
 	  done; \
 	  echo ".include $(CURDIR)/build/extracted/vco.spice"; } > build/extracted/cells.spice
 
+# the whole sign-off of signoff/enaclk.toml with the ring extracted from its drawing, recorded outside CI
+.PHONY: sign-off-extracted
+sign-off-extracted: meas model gds
+	signoff run signoff/enaclk.toml -D ring_layout=build/gds/vco.gds --out build/signoff/enaclk_extracted
+
 # the extracted ring against the schematic: bands 0, 8 and 15 at both ends of the control window at each
 # corner, read on a ring node, recorded outside CI (two ngspice runs at a time)
 .PHONY: extraction-ratio extraction-ratio-test

@@ -12,13 +12,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 import vco  # noqa: E402
 
-# Band and preset control for each output, from the band search and curves of the extracted ring with
-# the regulated corrector. The full runs put them at 1000.8 and 500.2 MHz (typ), 999.6 and 500.9 MHz
-# (slow) and 1000.8 and 500.8 MHz (fast).
+# Band and preset control for each output, from the band search and curves of the ring with the
+# regulated corrector, on the schematic. The full runs put them at 1001.1 and 500.4 MHz (typ), 999.7
+# and 500.5 MHz (slow) and 1001.5 and 500.3 MHz (fast).
 SETTINGS = {
-    "typ": {1000: (2, 0.4176), 500: (11, 0.3817)},
-    "slow": {1000: (0, 0.4812), 500: (6, 0.4388)},
-    "fast": {1000: (5, 0.4130), 500: (15, 0.4768)},
+    "typ": {1000: (3, 0.4492), 500: (12, 0.3969)},
+    "slow": {1000: (1, 0.5033), 500: (7, 0.4591)},
+    "fast": {1000: (6, 0.4444), 500: (15, 0.5210)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -29,25 +29,25 @@ SEARCH_MARGIN = 5 / 32
 CURVE_POINTS = 5
 
 # Settled corrector and supply nodes, the means over the last 16 periods of the full run from the
-# preset (`python3 benches/dcc.py --corner NAME --full`) on the extracted ring at each corner.
+# preset (`python3 benches/dcc.py --corner NAME --full`) on the schematic at each corner.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.6651, "xdcc.ci": 0.6650, "xdcc.avg": 0.5987, "xdcc.sf": 0.6007,
-               "xdcc.vreg": 0.8773, "xdcc.g": 0.6541, "vring": 0.8637},
-        500: {"xdcc.vc": 0.6778, "xdcc.ci": 0.6777, "xdcc.avg": 0.5988, "xdcc.sf": 0.6005,
-              "xdcc.vreg": 0.9130, "xdcc.g": 0.6772, "vring": 0.8986},
+        1000: {"xdcc.vc": 0.6523, "xdcc.ci": 0.6524, "xdcc.avg": 0.5982, "xdcc.sf": 0.6001,
+               "xdcc.vreg": 0.8855, "xdcc.g": 0.6512, "vring": 0.8721},
+        500: {"xdcc.vc": 0.6484, "xdcc.ci": 0.6485, "xdcc.avg": 0.5975, "xdcc.sf": 0.5992,
+              "xdcc.vreg": 0.9195, "xdcc.g": 0.6754, "vring": 0.9051},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.6411, "xdcc.ci": 0.6412, "xdcc.avg": 0.5700, "xdcc.sf": 0.5733,
-               "xdcc.vreg": 0.8552, "xdcc.g": 0.5906, "vring": 0.8416},
-        500: {"xdcc.vc": 0.8139, "xdcc.ci": 0.8118, "xdcc.avg": 0.5797, "xdcc.sf": 0.5827,
-              "xdcc.vreg": 0.8940, "xdcc.g": 0.6162, "vring": 0.8793},
+        1000: {"xdcc.vc": 0.7396, "xdcc.ci": 0.7392, "xdcc.avg": 0.5747, "xdcc.sf": 0.5779,
+               "xdcc.vreg": 0.8661, "xdcc.g": 0.5858, "vring": 0.8528},
+        500: {"xdcc.vc": 0.7493, "xdcc.ci": 0.7483, "xdcc.avg": 0.5758, "xdcc.sf": 0.5789,
+              "xdcc.vreg": 0.9024, "xdcc.g": 0.6134, "vring": 0.8878},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.6240, "xdcc.ci": 0.6240, "xdcc.avg": 0.6246, "xdcc.sf": 0.6252,
-               "xdcc.vreg": 0.8854, "xdcc.g": 0.7435, "vring": 0.8695},
-        500: {"xdcc.vc": 0.5964, "xdcc.ci": 0.5960, "xdcc.avg": 0.6233, "xdcc.sf": 0.6238,
-              "xdcc.vreg": 0.8794, "xdcc.g": 0.7703, "vring": 0.8625},
+        1000: {"xdcc.vc": 0.5970, "xdcc.ci": 0.5970, "xdcc.avg": 0.6238, "xdcc.sf": 0.6244,
+               "xdcc.vreg": 0.8915, "xdcc.g": 0.7413, "vring": 0.8758},
+        500: {"xdcc.vc": 0.5704, "xdcc.ci": 0.5699, "xdcc.avg": 0.6223, "xdcc.sf": 0.6227,
+              "xdcc.vreg": 0.8718, "xdcc.g": 0.7711, "vring": 0.8548},
     },
 }
 
