@@ -248,6 +248,25 @@ the error ends at -57 ps with a spread of 1.4 ps.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
 
+### Second cut (revision c33ddf4)
+
+The ring's second cut is in: pull-downs starved from a copy of a third of the
+ring current, stage PMOS at two fingers, fixed sources behind a 10 kHz gate
+filter and degenerated tuned mirrors (jitter attempt 3), and the pump's
+current as a share of the ring's with a cascoded mirror and the PFD and pump
+balanced to -8.7 to -1.4 ps. The clean-clone CI rehearsal of c33ddf4
+(schematic) gave bandwidth 1.50 to 1.58 MHz (typ), 1.24 to 1.38 (slow) and
+1.61 to 1.67 (fast), so bandwidth_high is met at every lock point; peaking
+0.79, 0.77 and 0.88 dB; jitter 9.6, 15.4 and 7.5 ps (model, estimate; slow
+misses); lock time 7.58, 8.04 and 6.96 µs; lock 1 at every corner; duty 49.48
+to 50.96%; power 3.44 mW at typ. The drawn second cut (DRC and LVS clean,
+2367 fF of wiring) meets range_high on its extraction (1669.9, 1346.9 and
+2118.3 MHz). The loop's benches simulate the schematic in CI because on the
+extraction they take several times their CPU; `make sign-off-extracted` runs
+them on the extraction. On the extraction at slow and cold the output path
+stops ck in bands 0 and 1 (open list, vco_headroom). The tables above this
+section are those of the revision before and were not rewritten.
+
 ## Ring
 
 Tuning figures from the vco bench (each band at the window's ends) and the model
