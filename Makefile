@@ -66,7 +66,7 @@ logic:
 # whole transistor loop from the phase step at one corner, recorded outside CI (about an hour of CPU)
 .PHONY: loop-whole
 loop-whole: meas extracted
-	python3 benches/loop.py --whole --corner $(CORNER) --netlist build/extracted/cells.spice
+	ENACLK_CELLS=$(EXTRACTED_CELLS) python3 benches/loop.py --whole --corner $(CORNER)
 
 loop: model
 
@@ -154,8 +154,7 @@ crossings: meas model extracted
 	  for name in vco dcc model; do \
 	    folder=$(CROSSINGS_RUN)/$$crossing/$$name; \
 	    rm -rf $$folder; mkdir -p $$folder; \
-	    /usr/bin/time -f "%U %S" -o $$folder/cpu.txt \
-	      ENACLK_CELLS=$(EXTRACTED_CELLS) \
+	    ENACLK_CELLS=$(EXTRACTED_CELLS) /usr/bin/time -f "%U %S" -o $$folder/cpu.txt \
 	      python3 benches/$$name.py --corner $$crossing --dir $$folder > $$folder/out.txt 2> $$folder/err.txt; \
 	    echo $$? > $$folder/status; \
 	  done; \
@@ -192,7 +191,7 @@ build/lvs/vco.spice: circuits/vco.spice
 	  awk 'tolower(substr($$1, 1, 1)) != "c"' $<; } > $@
 
 # the cells with the ring extracted from its drawing, as the models configuration simulates them, for the
-# runs by hand (make loop-whole, make crossings)
+# runs by hand (make loop-whole, model-params, model-supply and crossings)
 .PHONY: extracted
 extracted: gds
 	signoff extract signoff/vco.toml vco

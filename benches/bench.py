@@ -10,6 +10,8 @@ MEAS = ROOT / "build" / "bin" / "meas"
 STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FAST_END = 0.25
 SLOW_HEADROOM = 0.45
+# the pump's bias input, as the load on ipump where a bench has no pump
+PUMP_BIAS_LOAD = "xmipump ipump ipump vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u"
 
 
 def window(vdd, points=5):

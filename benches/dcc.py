@@ -123,7 +123,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None):
         "",
         "* bias, with the pump's bias input as the load on ipump",
         "xbias vdd 0 en_bias ipump icore idcc bias",
-        "xmipump ipump ipump vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u",
+        bench.PUMP_BIAS_LOAD,
         "",
         "* the control sits on the loop filter, preset as in the loop bench, with the pump absent",
         "xfilter vctl vint 0 filter",

@@ -125,7 +125,7 @@ def ring_lag_deck(header, netlist, vdd, band, vctl, timing=RingTiming()):
         "cw_icore icore vss 20f",
         "cw_ipump ipump vss 20f",
         "cw_idcc idcc vss 20f",
-        "xmipump ipump ipump vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u",
+        bench.PUMP_BIAS_LOAD,
         f"vctl vctl 0 {pwl(points)}",
     ]
     for name, bit in zip(BAND_NODES, bits):

@@ -173,7 +173,7 @@ def ring_lines(text, vdd, band):
     a kit buffer for the divider's input, and a diode for the pump's bias input."""
     lines = logic_inputs(vdd, {"bias_en": 1, **band_values(band), "hold": 1})
     lines += bias_lines(text)
-    lines.append("xmipump ipump ipump vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u")
+    lines.append(bench.PUMP_BIAS_LOAD)
     lines.append(instance(text, "vco", "vco", {}, {"vdd", "vss", "vctl", "band3", "band2", "band1", "band0",
                                                     "icore", "ck", "vring"}))
     lines.append(instance(text, "dcc", "dcc", {"out": "ckc"}, {"vdd", "vss", "ck", "sense", "hold", "vring", "band3",

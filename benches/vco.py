@@ -248,7 +248,7 @@ def session_deck(header, netlist, points, vdd, probes=()):
         "cw_ipump ipump vss 20f",
         "cw_idcc idcc vss 20f",
         "* the pump's bias input terminates ipump",
-        "xmipump ipump ipump vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u",
+        bench.PUMP_BIAS_LOAD,
         "",
         "* control",
         f"vctl vctl 0 {first.vctl:.6g}",
@@ -656,7 +656,7 @@ def main():
     result["settle_pct"] = 100 * max(item["settle"] for item in details.values())
 
     # no row reads x or the raw duty, so they run only when asked for, outside CI
-    if found:
+    if args.shape:
         result["x_min"] = min(x for x, _ in found.values())
         result["x_max"] = max(x for x, _ in found.values())
         result["duty_raw_min_pct"] = min(duty for _, duty in found.values())
