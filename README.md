@@ -315,15 +315,17 @@ stages' delays, set the duty's offset (`doc/failures/vco-pulldown-starve.md`).
 
 At a fixed band and control the ring drifts with temperature (`make
 ring-drift`, band 8 with the bias block, -40 and 125 °C at each process, on the
-schematic, run on the ring of this revision). The drift D is the end-to-end
-ratio f(-40 °C)/f(125 °C). It is 0.918 to 0.949 at the window's fast end and
-0.719 to 0.741 at its slow end, since the ring runs faster hot, so a part
-calibrated at one end of the range runs up to 1.089 times away at the fast end
-and 1.391 times at the slow end at the other. The search condition for a part
-calibrated cold and run hot, (1 + m - q)/D_fast ≥ 1, holds at 1.033. The one
-for a part calibrated hot and run cold, (1 + m + q)·r·s·D_slow ≤ 1 with
-r = 1.22 and s = 0.52, fails at 1.048, so the drift stays listed
-(case_ring_drift) for the ring's second cut. The model bench judges the lock
+schematic of revision 8d8c4e7, 264 s of CPU). The drift D is the end-to-end
+ratio f(-40 °C)/f(125 °C). It is 0.934 to 0.945 at the window's fast end and
+0.680 to 0.718 at its slow end, since the ring runs faster hot, so a part
+calibrated at one end of the range runs up to 1.071 times away at the fast end
+and 1.470 times at the slow end at the other. The second cut's sources moved
+the fast end inside the plan's 1.08 but left the slow end, where the control
+PMOS sits near its threshold, further out than before (1.391). The search
+condition for a part calibrated cold and run hot, (1 + m - q)/D_fast ≥ 1,
+holds at 1.051. The one for a part calibrated hot and run cold,
+(1 + m + q)·r·s·D_slow ≤ 1 with r = 1.22 and s = 0.52, fails at 1.108, so
+the drift stays listed (case_ring_drift). The model bench judges the lock
 points that such a part reaches on the corner's own curves (Results, above),
 and none was lost at the three corners.
 
