@@ -35,35 +35,44 @@ built around the Verilated logic, fitted at each corner from block benches.
 The ring is drawn, and its extraction is judged in the ring's own
 configuration (row range_high on the extracted ring, Ring below). Every other
 transistor figure comes from the schematic (transistors with junction areas and
-estimated wire loads), since the loop's benches do not simulate the extraction
-yet. The run column names the bench that made each figure:
-*model* is the model bench (the loop model fitted from block benches at that
-corner), *two-run* the loop bench's substitute for the whole transistor loop
-(below), *whole* the whole transistor loop recorded outside CI, and the others
-are the block benches on the schematic. Jitter is always an estimate from
-simulated sensitivities and device noise. Rows that are not met or not built
-are listed in `signoff/pending`.
+estimated wire loads): the loop's benches cost several times their CPU on the
+extraction as drawn today, so CI simulates the schematic (open list,
+ring_layout). The run column names the bench that made each figure: *model* is
+the model bench (the loop model fitted from block benches at that corner),
+*two-run* the loop bench's substitute for the whole transistor loop (below),
+*whole* the whole transistor loop recorded outside CI, and the others are the
+block benches. Jitter is always an estimate from simulated sensitivities and
+device noise. Rows that are not met or not built are listed in
+`signoff/pending`.
+
+Every figure of the two tables below comes from the clean-clone CI rehearsal
+of revision 8d8c4e7 on 2 cores (`bash .ci/run`, `build/signoff/enaclk/` and
+`build/signoff/vco/`), which runs each bench at each corner. The circuits are
+the ring's second cut: pull-downs starved from a copy of a third of the ring
+current, stage PMOS at two fingers, fixed sources behind a 10 kHz gate filter
+and degenerated tuned mirrors, and the pump's current as a share of the
+ring's with a cascoded mirror.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 220.7 | 193.4 | 286.0 | met | vco |
-| range_high (MHz) | ≥ 1000 | 2027 | 1633 | 2592 | met on the schematic | vco |
-| range_high, extracted ring (MHz) | ≥ 1000 | 1377 | 1100 | 1790 | met on the extraction | vco_ring, ring's own configuration |
-| band_overlap (%) | ≥ 10 | 85.1 | 77.0 | 90.0 | met | vco |
-| bandwidth_low (MHz) | ≥ 0.5 | 1.40 | 1.52 | 1.18 | met | model |
-| bandwidth_high (MHz) | ≤ 2 | 1.72 | 2.27 | 1.77 | unmet at slow (listed) | model |
-| peaking (dB) | ≤ 1.5 | 0.78 | 0.64 | 1.06 | met | model |
-| jitter (ps, estimate) | ≤ 12 | 13.4 | 17.0 | 11.8 | unmet (listed) | model |
-| lock_time (µs) | ≤ 15 | 7.44 | 8.06 | 7.34 | met | model |
-| holdover (%, stretch) | ≤ 2 | 0.006 | 0.006 | 0.012 | met | model |
-| area (µm², estimate) | reported | 43 409 | | | | model, from device sizes |
+| range_low (MHz) | ≤ 500 | 214.8 | 192.6 | 272.5 | met | vco |
+| range_high (MHz) | ≥ 1000 | 2072 | 1666 | 2590 | met on the schematic | vco |
+| range_high, extracted ring (MHz) | ≥ 1000 | 1669.9 | 1346.9 | 2118.3 | met on the extraction | vco_ring, ring's own configuration |
+| band_overlap (%) | ≥ 10 | 84.86 | 75.12 | 90.01 | met | vco |
+| bandwidth_low (MHz) | ≥ 0.5 | 1.50 | 1.24 | 1.61 | met | model |
+| bandwidth_high (MHz) | ≤ 2 | 1.58 | 1.38 | 1.67 | met | model |
+| peaking (dB) | ≤ 1.5 | 0.79 | 0.77 | 0.88 | met | model |
+| jitter (ps, estimate) | ≤ 12 | 9.65 | 15.45 | 7.53 | unmet at slow (listed) | model |
+| lock_time (µs) | ≤ 15 | 7.58 | 8.04 | 6.96 | met | model |
+| holdover (%, stretch) | ≤ 2 | 0.012 | 0.008 | 0.027 | met | model |
+| area (µm², estimate) | reported | 66 399 | | | | model, from device sizes |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
-| lock | locked = 1 | 1 | 1 | 1 | met, and the recorded whole runs lock too | two-run |
-| model_agreement (%) | ≤ 20 | 1.58 | 3.34 | 1.35 | met | two-run and model |
-| spur (dBc) | ≤ -35 | -60.1 | -64.4 | -67.5 | met | two-run, cycles in lock on transistors |
-| power (mW) | ≤ 15 | 2.25 | | | met | two-run, cycles in lock on transistors |
-| duty (%) | 48 to 52 | 49.59 to 49.97 | 49.88 to 50.09 | 48.97 to 49.44 | met | dcc, ck from the ring |
-| duty_mismatch (%) | 48 to 52 | 49.23 to 50.35 over 10 samples | | | met | dcc |
+| lock | locked = 1 | 1 | 1 | 1 | met | two-run |
+| model_agreement (%) | ≤ 20 | 1.16 | 0.55 | 1.42 | met | two-run and model |
+| spur (dBc) | ≤ -35 | -67.96 | -73.73 | -69.62 | met | two-run, cycles in lock on transistors |
+| power (mW) | ≤ 15 | 3.437 | | | met | two-run, cycles in lock on transistors |
+| duty (%) | 48 to 52 | 49.48 to 50.96 over the three corners | | | met | dcc, ck from the ring |
+| duty_mismatch (%) | 48 to 52 | 49.67 to 51.16 over 10 samples | | | met | dcc |
 | gate_pulse (%) | ≥ 40 | 50.02 | 50.23 | 49.75 | met | gate |
 | logic_bench | 0 failures | 0 | | | met | logic bench around the model |
 | logic_reset | 0 unknown | 0 | | | met | Icarus reset test |
@@ -75,65 +84,57 @@ holds:
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| loop_gain_match (%) | ≤ 10 | 1.91 | 3.32 | 0.92 | met | two-run and model |
+| loop_gain_match (%) | ≤ 10 | 1.43 | 3.12 | 4.7 | met | two-run and model |
 | cross_lock_lost | = 0 | 0 | 0 | 0 | met | model |
 | divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | met | divider |
-| pump_match (%) | ≤ 5 | 0.004 | 0.011 | 0.011 | met | pump |
-| pump_leak (nA) | ≤ 40 | 0.010 | 0.087 | 0.021 | met | pump |
+| pump_match (%) | ≤ 5 | 0.059 | 0.094 | 0.040 | met | pump |
+| pump_leak (nA) | ≤ 40 | 0.013 | 0.088 | 0.027 | met | pump |
 
-Every figure of the two tables comes from the CI rehearsals of this revision
-(`bash .ci/run` on a clean clone, `build/signoff/enaclk/`, and
-`build/signoff/vco/` for the extracted ring), which runs each bench at each
-corner. The model judges every lock point that a search can leave, including
-those of a part calibrated at the other end of the temperature range and run
-at this corner: the model bench measures the fast ends of the bands that a
-search visits at the other temperature end (both ends at typ), runs the logic's
+The model judges every lock point that a search can leave, including those of
+a part calibrated at the other end of the temperature range and run at this
+corner: the model bench measures the fast ends of the bands that a search
+visits at the other temperature end (both ends at typ), runs the logic's
 search on them for every N, and takes each lock point on the corner's own
 curves (`doc/model.md`). cross_lock_lost counts the bands that such a search
 leaves but whose curve at the corner cannot reach N·f_ref inside the window.
-At slow five lock points of a part calibrated at -40 °C lie further along the
-window, at 0.51 to 0.55 V, where k and so the bandwidth are larger (2.13 to
-2.27 MHz at N = 10 to 18), so bandwidth_high misses there
-(`doc/failures/model-cross-temperature-lock-points.md`). The open loop carries
-the divider's delay at each modulus. The ring's lag behind vctl, the pump's
-charge tail and the noise are measured at the lock points that decide bw_max,
-bw_min, peaking and jitter, and blended in vctl between them
+With the pump's current a share of the ring's, the bandwidth stays within
+1.24 to 1.67 MHz over every such lock point at the three corners. The open
+loop carries the divider's delay at each modulus. The ring's lag behind vctl,
+the pump's charge tail and the noise are measured at the lock points that
+decide bw_max, bw_min, peaking and jitter, and blended in vctl between them
 (`doc/failures/model-records-one-point.md`). Lock time is the worst over four
 phases of the divider at the pump's release.
 
 The parameter files in `tests/cases/model_typ.txt`, `model_slow.txt` and
 `model_fast.txt`, which the logic bench, `make typ` and `make model-filter`
-read, were made on these circuits by the model bench before it searched at the
-other temperature end and measured its records by lock point (`make
-model-params`); the model reads them as before, with their one record site.
+read, were made by the model bench on the circuits before the second cut
+(`make model-params`) and were not made again; the model reads them as before.
 
-The model's jitter shares at the worst lock point (model, estimates from the noise
-bench, ps):
+The model's jitter shares at the worst lock point (model bench in the same
+rehearsal, estimates from the noise bench, ps):
 
 | Source | typ | slow | fast |
 |---|---|---|---|
-| bias and mirrors into the ring | 11.1 | 13.6 | 9.9 |
-| filter resistor R1 | 5.9 | 7.7 | 5.1 |
-| ring's own stages | 3.6 | 4.7 | 2.4 |
-| ring's Rs and control device | 2.5 | 3.4 | 2.1 |
-| pump | 2.2 | 3.3 | 1.7 |
+| filter resistor R1 | 5.36 | 10.33 | 6.77 |
+| bias and mirrors into the ring | 3.69 | 7.41 | 4.63 |
+| ring's own stages | 2.96 | 7.33 | 4.03 |
+| ring's Rs and control device | 1.63 | 3.25 | 2.04 |
+| pump | 1.71 | 3.58 | 2.33 |
 | reference buffer and divider | under 0.1 | under 0.1 | under 0.1 |
-| root-sum-square | 13.4 | 17.0 | 11.8 |
+| root-sum-square | 9.65 | 15.45 | 7.53 |
 
-The worst jitter now lies at the lock point with the highest bandwidth at
-slow (band 1, N = 18, 0.5506 V, a part calibrated cold), since the noise
-measured there is larger than at the lowest bandwidth, where the single noise
-point of the revision before lay.
-
-A second attempt at the jitter row (`doc/failures/vco-noise-attempt-2.md`, a
-filtered and degenerated gate line for the ring's fixed sources and a tuned
-mirror that carries more current on its input side) brought the estimate to 9.5
-ps at typ and 12.0 ps at slow on a copy, before the model carried the ring's lag.
-It is not in the circuits yet: with the lag it would put bw_max at slow at 2.03
-MHz, and the bandwidth must first be brought back.
+The third attempt at the jitter row (`doc/failures/vco-noise-attempt-3.md`)
+cut the bias and mirrors' share at slow from 13.6 to 7.4 ps. At slow the
+bandwidth now sits near 1.2 to 1.4 MHz, where the filter resistor is the
+largest share, and R1 at a quarter with C1 four times larger gave 5.0 ps for
+about 80 000 µm² more cap_cmim in a hand run, still above the plan's 4.5 ps
+(`doc/failures/pump-ring-share.md`). The kick sensitivities behind the ring's
+share move by a few percent with the time step of the noise bench's kick run,
+which bounds how finely that share is resolved.
 
 The plot below is `make plots-noise` on the model bench's parameter file at typ
-from the CI rehearsal of this revision (model, estimate).
+from a CI rehearsal before the ring's second cut (model, estimate); it was not
+made again on the second cut.
 
 ![phase noise by source at typ](doc/plots/phase_noise_typ.png)
 
@@ -240,32 +241,14 @@ while this run locks there too.
 | locked | 1 | 1 | 1 |
 | CPU of the closed run (s) | 5163 | 4779 | 5473 |
 
-These runs were made on the circuits of this revision (`make loop-whole` at
-revision 5dae7e8, whose circuits are the same, on the corrector with its damped
-duty loop), three at a time beside a CI rehearsal. Every one locks, so
+These runs were made on the schematic before the ring's second cut (`make
+loop-whole` at revision 5dae7e8, on the corrector with its damped duty loop),
+three at a time beside a CI rehearsal, and were not made again on the second
+cut; row lock on the second cut rests on the two-run check. Every one locks, so
 row lock stands at every corner. At slow the drift of the first loop is gone:
 the error ends at -57 ps with a spread of 1.4 ps.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
-
-### Second cut (revision c33ddf4)
-
-The ring's second cut is in: pull-downs starved from a copy of a third of the
-ring current, stage PMOS at two fingers, fixed sources behind a 10 kHz gate
-filter and degenerated tuned mirrors (jitter attempt 3), and the pump's
-current as a share of the ring's with a cascoded mirror and the PFD and pump
-balanced to -8.7 to -1.4 ps. The clean-clone CI rehearsal of c33ddf4
-(schematic) gave bandwidth 1.50 to 1.58 MHz (typ), 1.24 to 1.38 (slow) and
-1.61 to 1.67 (fast), so bandwidth_high is met at every lock point; peaking
-0.79, 0.77 and 0.88 dB; jitter 9.6, 15.4 and 7.5 ps (model, estimate; slow
-misses); lock time 7.58, 8.04 and 6.96 µs; lock 1 at every corner; duty 49.48
-to 50.96%; power 3.44 mW at typ. The drawn second cut (DRC and LVS clean,
-2367 fF of wiring) meets range_high on its extraction (1669.9, 1346.9 and
-2118.3 MHz). The loop's benches simulate the schematic in CI because on the
-extraction they take several times their CPU; `make sign-off-extracted` runs
-them on the extraction. On the extraction at slow and cold the output path
-stops ck in bands 0 and 1 (open list, vco_headroom). The tables above this
-section are those of the revision before and were not rewritten.
 
 ## Ring
 
@@ -299,19 +282,19 @@ the window's slow end to its fast end, r the largest ratio of adjacent bands, k
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| band 0 at the fast end (MHz) | 2027 | 1633 | 2592 |
-| band 15 at the slow end (MHz) | 220.7 | 193.4 | 286.0 |
-| s, largest | 0.44 | 0.52 | 0.40 |
-| r, largest | 1.20 | 1.22 | 1.17 |
-| k, secant across the window (/V) | 1.66 to 1.68 | 1.48 to 1.51 | 1.63 to 1.65 |
-| raw duty of ck at 1000 / 500 MHz (%) | 45.3 / 44.0 | 41.3 / 45.0 | 45.5 / 43.8 |
-| x, a stage's rising over falling delay | 0.81 to 0.94 | 0.85 to 0.97 | 0.78 to 0.92 |
-| raw duty of ck at the window's ends, bands 0 and 15 (%) | 37.6 to 50.8 | 38.9 to 53.7 | 37.9 to 49.9 |
+| band 0 at the fast end (MHz) | 2072 | 1666 | 2590 |
+| band 15 at the slow end (MHz) | 214.8 | 192.6 | 272.5 |
+| s, largest | 0.43 | 0.53 | 0.39 |
+| r, largest | 1.20 | 1.23 | 1.18 |
+| k, secant across the window (/V) | 1.69 to 1.71 | 1.44 to 1.47 | 1.66 to 1.68 |
+| raw duty of ck at 1000 / 500 MHz (%) | 47.68 / 48.38 | 48.42 / 49.39 | 47.59 / 47.73 |
 
-These come from the vco and dcc benches in the CI rehearsal of this revision.
-x stays within the plan's 0.61 to 1.63, yet the raw duty at the lock points
-misses 50 ±4%, so on this ring the slicers and comparators, and not the
-stages' delays, set the duty's offset (`doc/failures/vco-pulldown-starve.md`).
+These come from the vco and dcc benches in the CI rehearsal of revision
+8d8c4e7 (schematic). With the pull-downs starved, the raw duty at the lock
+points lies within the plan's 50 ±4% at every corner. x and the raw duty at
+the window's ends are measured by `make vco-shape`, outside CI, and were not
+run at this revision (`doc/failures/vco-pulldown-starve.md` has the figures of
+the revision before).
 
 At a fixed band and control the ring drifts with temperature (`make
 ring-drift`, band 8 with the bias block, -40 and 125 °C at each process, on the
@@ -444,42 +427,33 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-A rehearsal of `.ci/run` on a clean clone of the final revision (revision
-a2fa15b, 8 cores with nothing else running, CI=true, an empty HOME,
-`time bash .ci/run`) took 17 minutes 1 second of wall time and 119.7 minutes
-of user CPU. It ended SIGNOFF OPEN for `signoff/enaclk.toml` and SIGNOFF PASS
-for `signoff/vco.toml`, with every planted fault of CI caught. Two rehearsals
-before it ran at once on clean clones of revision d87b907, whose circuits,
-benches and tests are the same, one held to 2 cores (`taskset -c 0,1`, so
-that signoff also saw 2) and one to the other 6 (`taskset -c 2-7`). All three
-gave the same figures.
+Two rehearsals of `.ci/run` ran on clean clones with CI=true and an empty
+HOME (`time bash .ci/run`). The first, of revision 8d8c4e7, was held to 2
+cores (`taskset -c 0,1`, so that signoff also saw 2). The second, of revision
+bc29fa0, which changes only this manual and the open list, was held to the
+other 6 cores while the first finished and while a layout job ran beside it.
+Both exited 0, ended SIGNOFF OPEN for `signoff/enaclk.toml` and SIGNOFF PASS
+for `signoff/vco.toml`, caught every planted fault of CI, and gave the same
+figures.
 
 | Rehearsal | Wall time | User CPU |
 |---|---|---|
-| 8 cores, final revision | 17 min 1 s | 119.7 min |
-| 2 cores, d87b907 | 57 min 6 s | 111.6 min |
-| 6 cores, d87b907 | 18 min 4 s | 98.7 min |
+| 2 cores, 8d8c4e7 | 54 min 34 s | 107.5 min |
+| 6 cores, bc29fa0 | 20 min 16 s | 111.1 min |
 
-CPU by bench, summed over its runs (s). The column before is the rehearsal of
-the revision before, with up to 16 runs sharing 8 cores and whole transistor
-runs beside them.
+CPU by bench, summed over its runs (s):
 
-| Bench | Runs | Before | 8 cores | 6 cores | 2 cores |
-|---|---|---|---|---|---|
-| model | 3 corners | 3423 | 2679 | 2310 | 2479 |
-| loop | 3 corners | 3409 | 1888 | 1549 | 1922 |
-| dcc | 3 corners and 10 mismatch samples | 1689 | 865 | 706 | 879 |
-| vco | 3 corners | 728 | 500 | 424 | 427 |
+| Bench | Runs | 2 cores | 6 cores |
+|---|---|---|---|
+| model | 3 corners | 2815 | 2955 |
+| loop | 3 corners | 1663 | 1661 |
+| dcc | 3 corners and 10 mismatch samples | 740 | 758 |
+| vco | 3 corners | 325 | 388 |
 
-The same bench took much less CPU than in the rehearsal before, also where it
-does more work: the model bench now searches at the other temperature end and
-measures its records at up to three lock points, and a hand run of it at the
-revision before took 440 to 476 s a corner on a lightly loaded machine against
-about 1140 s in that rehearsal. Most of the drop is therefore the load, not the
-benches. The vco bench now adds the runs for x and the raw duty (about 35 s a
-corner), and the ring's own configuration its DRC, LVS, extraction and bench
-(about 40 s). CI lands well inside two hours on 2 cores, but its CPU is 112 to
-120 minutes against the aim of 100 (listed as ci_time).
+CI lands well inside two hours on 2 cores, but its CPU is 107 to 111 minutes
+against the aim of 100 (listed as ci_time). A search of the model bench for
+repeated work found none; a shorter free run before the noise bench's kicks
+saved 1.3% of the bench and moved jitter by 1.7%, so it was not kept.
 
 Three planted faults run in CI and each is caught. The layout's fault (a gate
 contact left out of the ring's last finger) is caught by LVS in the ring's own
