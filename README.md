@@ -244,8 +244,8 @@ while this run locks there too.
 These runs were made on the schematic before the ring's second cut (`make
 loop-whole` at revision 5dae7e8, on the corrector with its damped duty loop),
 three at a time beside a CI rehearsal, and were not made again on the second
-cut; row lock on the second cut rests on the two-run check. Every one locks, so
-row lock stands at every corner. At slow the drift of the first loop is gone:
+cut; row lock on the second cut rests on the two-run check. Every one locked
+at its corner. At slow the drift of the first loop is gone:
 the error ends at -57 ps with a spread of 1.4 ps.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
