@@ -21,7 +21,7 @@ PLACEMENT = [
     ([f"xmtp0{letter}" for letter in "abcdefghijklm"], None),
     (["xmtd0", "xmtd1", "xmtd2", "xmtd3", "xmfd", *[f"xmtp{index}" for index in range(1, 14)]], ["xmnd", "xrsp"]),
     (["xmb", "xmdp", "xmdc", "xmip", "xmq1", "xmq2"], ["xrf", "xmbp", "xmdn", "xmin", "xmdr", "xmq3", "xmq4"]),
-    (["xmf0", "xmf1", "xmf2", "xmds3a", "xmds3b"], ["xrsf"]),
+    (["xmf0", "xmf1", "xmf2", "xmds3p"], ["xrsf", "xmds3n"]),
     "gap",
     "well vring",
     (None, "xmpd0"), (None, "xmpd1"), (None, "xmpd2"),
@@ -30,20 +30,16 @@ PLACEMENT = [
     *[(None, f"xms1{bit}") for bit in (3, 0, 2, 1)],
     ("xmp2", "xmn2"), ("xmp0", "xmn0"), ("xmspn2", "xmsnn2"),
     *[(None, f"xms0{bit}") for bit in (3, 0, 2, 1)],
-    ("xmrp", "xmrn"), ("xmspn1", "xmsnn1"),
+    ("xmspn1", "xmsnn1"),
     "gap",
     "well vdd",
-    ("xmca1", "xmla1"), ("xmcb2", "xmlb2"), ("xmca2", "xmla2"), ("xmcb1", "xmlb1"),
-    ("xmdbp", "xmdbn"), ("xmibp", "xmibn"), ("xmxiap", "xmxian"), ("xmxibp", "xmxibn"), ("xmiap", "xmian"),
-    ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"),
-    ("xmds2a", None), ("xmds2b", None),
-    *[(f"xmtaila{index}", None) for index in range(4)], *[(f"xmtailb{index}", None) for index in range(4)],
+    ("xmrap", "xmran"), ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmds2p", "xmds2n"),
     "gap",
 ]
 
 # each capacitor over the upper row or under the lower one near the device that it hangs on; the two large
 # bits of each bank sit right over their switches, bottom plate on the drain
-CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)}, "xcmid": "xmrn",
+CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)},
               "xcf0": "xmtp1", "xcf1": "xmtp5", "xcf2": "xmtp9", "xcf3": "xmtp13", "xcdly": "xmdc"}
 LOWER_BAND = {f"xc{node}{bit}" for node in range(3) for bit in (2, 3)}
 
@@ -79,7 +75,7 @@ SEGMENT = 60.0
 POWER = ("vdd", "vss")
 
 # ring nodes and the output path, on lanes of their own
-QUIET = ("n1", "n2", "n3", "s1", "da", "oa", "db", "ob", "ia", "ib", "ckb")
+QUIET = ("n1", "n2", "n3", "s1", "ia", "ckb")
 QUIET_SPACE = 1.0
 
 
