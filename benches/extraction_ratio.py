@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The extracted ring's frequency against the schematic's: bands 0, 8 and 15 at both ends of the control
-window, at each corner, read on ring node n1 with the vco bench's curve machinery."""
+"""The extracted ring's frequency against the schematic's, or against another netlist of the ring: bands 0,
+8 and 15 at both ends of the control window, at each corner, read on ring node n1 with the vco bench's curve
+machinery."""
 import argparse
 import math
 import pathlib
@@ -32,11 +33,11 @@ def ratio_table(schematic, extracted):
     return rows
 
 
-def markdown(rows):
-    lines = ["| Corner | Band | vctl (V) | Schematic (MHz) | Extracted (MHz) | Ratio |",
+def markdown(rows, reference_name="Schematic", extracted_name="Extracted", digits=3):
+    lines = [f"| Corner | Band | vctl (V) | {reference_name} (MHz) | {extracted_name} (MHz) | Ratio |",
              "|---|---|---|---|---|---|"]
     for corner, band, vctl, reference, drawn, ratio in rows:
-        lines.append(f"| {corner} | {band} | {vctl:.2f} | {reference / 1e6:.1f} | {drawn / 1e6:.1f} | {ratio:.3f} |")
+        lines.append(f"| {corner} | {band} | {vctl:.2f} | {reference / 1e6:.1f} | {drawn / 1e6:.1f} | {ratio:.{digits}f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -53,22 +54,27 @@ def measure(corner, netlist, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--extracted", default=str(bench.ROOT / "build" / "extracted" / "vco.spice"))
+    parser.add_argument("--extracted", default=str(bench.ROOT / "build" / "pex" / "vco.spice"))
+    parser.add_argument("--reference", default=str(bench.ROOT / "circuits" / "vco.spice"),
+                        help="the ring's netlist to compare with, by default the schematic")
+    parser.add_argument("--names", nargs=2, default=["Schematic", "Extracted"], metavar=("REFERENCE", "EXTRACTED"))
+    parser.add_argument("--digits", type=int, default=3, help="decimals of the ratio")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--dir", default=str(bench.ROOT / "build" / "run" / "extraction_ratio"))
     args = parser.parse_args()
 
-    extracted_netlist = pathlib.Path(args.extracted)
-    if not extracted_netlist.is_file():
-        sys.exit(f"extraction_ratio: no extracted netlist {extracted_netlist} (signoff extract signoff/vco.toml vco)")
+    extracted_netlist, reference_netlist = pathlib.Path(args.extracted), pathlib.Path(args.reference)
+    for netlist in (extracted_netlist, reference_netlist):
+        if not netlist.is_file():
+            sys.exit(f"extraction_ratio: no netlist {netlist} (make pex)")
     vco.PROBE = "xvco.n1"
     schematic, extracted = {}, {}
     try:
         for corner in args.corners:
             folder = pathlib.Path(args.dir) / corner
-            schematic.update(measure(corner, bench.ROOT / "circuits" / "vco.spice", folder / "schematic"))
+            schematic.update(measure(corner, reference_netlist.resolve(), folder / "schematic"))
             extracted.update(measure(corner, extracted_netlist, folder / "extracted"))
-        print(markdown(ratio_table(schematic, extracted)), end="")
+        print(markdown(ratio_table(schematic, extracted), *args.names, args.digits), end="")
     except (vco.BenchError, ValueError) as error:
         sys.exit(f"extraction_ratio: {error}")
 

@@ -98,69 +98,33 @@ xmp2 n1 n3 vring vring sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u
 xmn2 n1 n3 sn2 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
 xmpd2 sn2 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
 
-* estimated ring node routes
-cw0 n1 vss 3f
-cw1 n2 vss 3f
-cw2 n3 vss 3f
-
-* estimated routes of the pull-down sources
-cws0 sn0 vss 2f
-cws1 sn1 vss 2f
-cws2 sn2 vss 2f
-cwst nstv vss 6f
-
 * band banks, units of 1, 2, 4 and 8 cmim areas
-* cwire is the estimated route to each capacitor, cplate its bottom-plate parasitic
 xc00 n1 b00 cap_cmim w=2.7u l=2.7u
 xms00 b00 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; 0.6 um a unit, ron*c near 20 ps
-cwire00 n1 vss 0.94f
-cplate00 b00 vss 0.435f
 xc01 n1 b01 cap_cmim w=3.82u l=3.82u
 xms01 b01 band1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u  ; 0.6 um a unit, ron*c near 20 ps
-cwire01 n1 vss 1.16f
-cplate01 b01 vss 0.743f
 xc02 n1 b02 cap_cmim w=5.4u l=5.4u
 xms02 b02 band2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 ad=0.408p as=0.612p pd=3.76u ps=5.64u  ; 0.6 um a unit, ron*c near 20 ps
-cwire02 n1 vss 1.48f
-cplate02 b02 vss 1.31f
 xc03 n1 b03 cap_cmim w=7.64u l=7.64u
 xms03 b03 band3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 ad=0.816p as=1.02p pd=7.52u ps=9.4u  ; 0.6 um a unit, ron*c near 20 ps
-cwire03 n1 vss 1.93f
-cplate03 b03 vss 2.36f
 
 xc10 n2 b10 cap_cmim w=2.7u l=2.7u
 xms10 b10 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; 0.6 um a unit, ron*c near 20 ps
-cwire10 n2 vss 0.94f
-cplate10 b10 vss 0.435f
 xc11 n2 b11 cap_cmim w=3.82u l=3.82u
 xms11 b11 band1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u  ; 0.6 um a unit, ron*c near 20 ps
-cwire11 n2 vss 1.16f
-cplate11 b11 vss 0.743f
 xc12 n2 b12 cap_cmim w=5.4u l=5.4u
 xms12 b12 band2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 ad=0.408p as=0.612p pd=3.76u ps=5.64u  ; 0.6 um a unit, ron*c near 20 ps
-cwire12 n2 vss 1.48f
-cplate12 b12 vss 1.31f
 xc13 n2 b13 cap_cmim w=7.64u l=7.64u
 xms13 b13 band3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 ad=0.816p as=1.02p pd=7.52u ps=9.4u  ; 0.6 um a unit, ron*c near 20 ps
-cwire13 n2 vss 1.93f
-cplate13 b13 vss 2.36f
 
 xc20 n3 b20 cap_cmim w=2.7u l=2.7u
 xms20 b20 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; 0.6 um a unit, ron*c near 20 ps
-cwire20 n3 vss 0.94f
-cplate20 b20 vss 0.435f
 xc21 n3 b21 cap_cmim w=3.82u l=3.82u
 xms21 b21 band1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u  ; 0.6 um a unit, ron*c near 20 ps
-cwire21 n3 vss 1.16f
-cplate21 b21 vss 0.743f
 xc22 n3 b22 cap_cmim w=5.4u l=5.4u
 xms22 b22 band2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 ad=0.408p as=0.612p pd=3.76u ps=5.64u  ; 0.6 um a unit, ron*c near 20 ps
-cwire22 n3 vss 1.48f
-cplate22 b22 vss 1.31f
 xc23 n3 b23 cap_cmim w=7.64u l=7.64u
 xms23 b23 band3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 ad=0.816p as=1.02p pd=7.52u ps=9.4u  ; 0.6 um a unit, ron*c near 20 ps
-cwire23 n3 vss 1.93f
-cplate23 b23 vss 2.36f
 
 * mid-swing reference
 xmrp mid mid vring vring sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; replica of a ring stage, kept tiny to spare ring current

@@ -9,3 +9,6 @@ simulates that file as the ring's schematic.
 element dropped, and `signoff/vco.toml` matches the layout against it. The LVS view holds exactly the
 devices that are simulated, since it is generated from the same file. The estimated loads stay in
 `circuits/vco.spice` until the extraction replaces the schematic in the models configuration.
+
+Both configurations now simulate the merged extraction of the drawing (`make pex`), so the estimated loads
+have left `circuits/vco.spice` and LVS reads that file itself. The LVS view is gone.
