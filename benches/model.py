@@ -110,6 +110,8 @@ DIVIDER_MATCH = 30e-12
 # area: a MOSFET's gate and junctions are doubled for contacts, wells and spacing
 MOS_OVERHEAD = 2.0
 AREA_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+# blocks whose area is their drawing's bounding box (make gds)
+DRAWN = {"vco": ROOT / "build" / "gds" / "vco.gds"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -651,6 +653,29 @@ def active_area(texts):
     return total
 
 
+def drawn_area(gds):
+    """Area in um2 of the bounding box of a GDS file's one top cell."""
+    gds = pathlib.Path(gds)
+    if not gds.is_file():
+        raise BenchError(f"no drawing {gds} for the area (make gds)")
+    try:
+        import klayout.db
+    except ImportError:
+        raise BenchError("the drawn area needs python3's klayout module") from None
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise BenchError(f"{gds} is no readable layout: {error}") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise BenchError(f"{gds} has {len(tops)} top cells, not one")
+    box = tops[0].dbbox()
+    if box.empty() or box.area() <= 0:
+        raise BenchError(f"{gds} is empty")
+    return box.area()
+
+
 def temperature(header):
     match = re.search(r"^\.temp\s+(\S+)", pathlib.Path(header).read_text(), re.MULTILINE)
     if not match:
@@ -1033,8 +1058,9 @@ def main():
                 sites.setdefault((site_band, site_vctl), {})[kind] = found
         write()
         figures_site = sites[(rows["bw_max"]["band"], round(rows["bw_max"]["vctl"], 6))]
-        area = active_area(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))
-                           if path.name != "enaclk.spice")
+        drawn = sum(drawn_area(gds) for gds in DRAWN.values())
+        area = drawn + active_area(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))
+                                   if path.name != "enaclk.spice" and path.stem not in DRAWN)
     except (vco.BenchError, ring.RingError) as error:
         sys.exit(f"model: {error}")
     except (BenchError, delays.DelayError) as error:
@@ -1079,7 +1105,8 @@ def main():
     print("# the lag and tail figures below are those at the lock point of bw_max")
     delays.print_figures(*figures_site["delays"])
     print(f"area_um2 = {area:.0f}")
-    print("# area_um2 is an estimate from the device sizes of the schematic")
+    print(f"# area_um2 holds the drawn {', '.join(DRAWN)} by its layout's bounding box ({drawn:.0f} um2) and "
+          "every other block as an estimate from its device sizes in the schematic")
     if args.no_noise:
         print("# the model was not run, since the file has no noise records")
         return

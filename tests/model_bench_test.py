@@ -33,6 +33,31 @@ def area():
         assert fails(model.active_area, [f".subckt s a b\n{broken}\n.ends\n"]), broken
 
 
+def drawn():
+    # a 10 x 20 um box and a 4 x 5 um cell placed twice, one rotated, out to x = 30 um: 30 x 20 um in all
+    import klayout.db
+    with tempfile.TemporaryDirectory() as folder:
+        layout = klayout.db.Layout()
+        layout.dbu = 0.001
+        top, unit = layout.create_cell("top"), layout.create_cell("unit")
+        layer = layout.layer(8, 0)
+        top.shapes(layer).insert(klayout.db.DBox(0, 0, 10, 20))
+        unit.shapes(layer).insert(klayout.db.DBox(0, 0, 4, 5))
+        top.insert(klayout.db.DCellInstArray(unit.cell_index(), klayout.db.DTrans(klayout.db.DVector(20, 0))))
+        top.insert(klayout.db.DCellInstArray(unit.cell_index(), klayout.db.DTrans(klayout.db.DTrans.R90, klayout.db.DVector(30, 10))))
+        gds = pathlib.Path(folder) / "top.gds"
+        layout.write(str(gds))
+        assert abs(model.drawn_area(gds) - 600.0) < 1e-6, model.drawn_area(gds)
+
+        garbled = pathlib.Path(folder) / "garbled.gds"
+        garbled.write_text("not a layout\n")
+        empty = klayout.db.Layout()
+        empty.create_cell("top")
+        empty.write(str(pathlib.Path(folder) / "empty.gds"))
+        for path in (pathlib.Path(folder) / "missing.gds", garbled, pathlib.Path(folder) / "empty.gds"):
+            assert fails(model.drawn_area, path), path
+
+
 def time_constant():
     time = np.linspace(0, 200e-9, 2001)
     for tau in (12e-9, 24e-9):
@@ -367,7 +392,7 @@ def listed_points():
 
 
 def main():
-    tests = [area, time_constant, settled, pulse, divider_edge, divider_moduli, choosable, shape_transfer, predicted_ends,
+    tests = [area, drawn, time_constant, settled, pulse, divider_edge, divider_moduli, choosable, shape_transfer, predicted_ends,
              ends_choice, ends_with_cross, readers, parameter_file, header_copy, cross_search, listed_points]
     failed = 0
     for test in tests:
