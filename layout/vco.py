@@ -21,25 +21,33 @@ PLACEMENT = [
     ([f"xmtp0{letter}" for letter in "abcdefghijklm"], None),
     (["xmtd0", "xmtd1", "xmtd2", "xmtd3", "xmfd", *[f"xmtp{index}" for index in range(1, 14)]], ["xmnd", "xrsp"]),
     (["xmb", "xmdp", "xmdc", "xmip", "xmq1", "xmq2"], ["xrf", "xmbp", "xmdn", "xmin", "xmdr", "xmq3", "xmq4"]),
-    (["xmf0", "xmf1", "xmf2", "xmds3p"], ["xrsf", "xmds3n"]),
+    (["xmf0", "xmf1", "xmf2"], ["xrsf"]),
     "gap",
     "well vring",
     (None, "xmpd0"), (None, "xmpd1"), (None, "xmpd2"),
+    "gap",
+    "well vdd",
+    ("xmv3p", "xmv3n"), ("xmd3p", "xmd3n"), ("xmr3p", "xmr3n"), ("xmr3fp", "xmr3fn"),
+    "gap",
+    "well vring",
+    ("xmspn3", "xmsnn3"),
     *[(None, f"xms2{bit}") for bit in (3, 0, 2, 1)],
-    ("xmspn3", "xmsnn3"), ("xmp1", "xmn1"),
+    ("xmp1", "xmn1"),
     *[(None, f"xms1{bit}") for bit in (3, 0, 2, 1)],
     ("xmp2", "xmn2"), ("xmp0", "xmn0"), ("xmspn2", "xmsnn2"),
     *[(None, f"xms0{bit}") for bit in (3, 0, 2, 1)],
     ("xmspn1", "xmsnn1"),
     "gap",
     "well vdd",
-    ("xmrap", "xmran"), ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"), ("xmds2p", "xmds2n"),
+    ("xmvp", "xmvn"), ("xmrfp", "xmrfn"), ("xmrap", "xmran"), ("xmo1p", "xmo1n"), ("xmo2p", "xmo2n"),
+    ("xmr2p", "xmr2n"), ("xmr2fp", "xmr2fn"), ("xmd2p", "xmd2n"),
     "gap",
 ]
 
 # each capacitor over the upper row or under the lower one near the device that it hangs on; the two large
 # bits of each bank sit right over their switches, bottom plate on the drain
 CAPACITORS = {**{f"xc{node}{bit}": f"xms{node}{bit}" for node in range(3) for bit in range(4)},
+              "xcc1": "xmspn1", "xcc2": "xmspn2", "xcc3": "xmspn3",
               "xcf0": "xmtp1", "xcf1": "xmtp5", "xcf2": "xmtp9", "xcf3": "xmtp13", "xcdly": "xmdc"}
 LOWER_BAND = {f"xc{node}{bit}" for node in range(3) for bit in (2, 3)}
 
@@ -75,7 +83,7 @@ SEGMENT = 60.0
 POWER = ("vdd", "vss")
 
 # ring nodes and the output path, on lanes of their own
-QUIET = ("n1", "n2", "n3", "s1", "ia", "ckb")
+QUIET = ("n1", "n2", "n3", "s1", "ra", "ia", "ckb")
 QUIET_SPACE = 1.0
 
 
