@@ -139,40 +139,40 @@ xmsnn3 s3 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 * held at its own trip point. the restore inverter therefore switches at the middle of whatever swing
 * vring leaves the slicer, with no fixed headroom. the feedback pair across ra and vm carries only the
 * swing, so ra settles back towards vm between edges but never crosses it.
-xcc1 ra s1 cap_cmim w=4u l=4u  ; about 25 ff, top plate on ra, several times the load on ra so that most of the swing reaches it
-xmrap ia ra vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; twice the nmos, threshold near mid-supply
-xmran ia ra vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmrfn ra vdd vm vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; feedback pair, 75 to 130 kohm over the corners, 3 to 5 ns on ra, about half the slowest ck period
-xmrfp ra vss vm vdd sg13_lv_pmos w=0.6u l=2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; four times the nmos, so that both halves of the swing see the same resistance and ra centres on vm
+xcc1 ra s1 cap_cmim w=5u l=5u  ; about 38 ff, top plate on ra, twice the rest of ra's load so that two thirds of the swing reach it
+xmrap ia ra vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the nmos, threshold near mid-supply, wide enough to swing ia fully at band 0's fast end at slow_cold
+xmran ia ra vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrfn ra vdd vm vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; feedback pair, 40 to 75 kohm over the corners, 2 to 4 ns on ra, so ck settles within 10 ns of the ring's start and ra still swings at the slowest ck
+xmrfp ra vss vm vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; four times the nmos, so that both halves of the swing see the same resistance and ra centres on vm
 
 * replica of the restore inverter
-xmvp vm vm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as xmrap
-xmvn vm vm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; same as xmran
+xmvp vm vm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; same as xmrap
+xmvn vm vm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as xmran
 
 * slicer loads
 * s2 and s3 each drive a copy of the restore stage, loaded as ia is, so the three ring nodes stay equal.
 * the copy on s3 sits beside its slicer at the far end of the ring and has a replica of its own, so that
 * neither ra3 nor vm runs along the ring nodes.
-xcc2 ra2 s2 cap_cmim w=4u l=4u
-xmr2p ia2 ra2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmr2n ia2 ra2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmr2fn ra2 vdd vm vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmr2fp ra2 vss vm vdd sg13_lv_pmos w=0.6u l=2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmd2p vdd ia2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate of xmo1p
-xmd2n vss ia2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; gate of xmo1n
-xcc3 ra3 s3 cap_cmim w=4u l=4u
-xmr3p ia3 ra3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmr3n ia3 ra3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmr3fn ra3 vdd vm3 vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmr3fp ra3 vss vm3 vdd sg13_lv_pmos w=0.6u l=2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmd3p vdd ia3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate of xmo1p
-xmd3n vss ia3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; gate of xmo1n
-xmv3p vm3 vm3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmv3n vm3 vm3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcc2 ra2 s2 cap_cmim w=5u l=5u
+xmr2p ia2 ra2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmr2n ia2 ra2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr2fn ra2 vdd vm vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmr2fp ra2 vss vm vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmd2p vdd ia2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; gate of xmo1p
+xmd2n vss ia2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate of xmo1n
+xcc3 ra3 s3 cap_cmim w=5u l=5u
+xmr3p ia3 ra3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmr3n ia3 ra3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr3fn ra3 vdd vm3 vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmr3fp ra3 vss vm3 vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmd3p vdd ia3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; gate of xmo1p
+xmd3n vss ia3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate of xmo1n
+xmv3p vm3 vm3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmv3n vm3 vm3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ck driver
-xmo1p ckb ia vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; second inverter, restores full swing
-xmo1n ckb ia vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmo1p ckb ia vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; second inverter, sized as the restore inverter so that neither edge of ck narrows
+xmo1n ckb ia vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmo2p ck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives tspc input, dcc and route
 xmo2n ck ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends vco
