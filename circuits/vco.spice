@@ -151,8 +151,8 @@ xmvn vm vm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 
 * slicer loads
 * s2 and s3 each drive a copy of the restore stage, loaded as ia is, so the three ring nodes stay equal.
-* the copy on s3 sits beside its slicer at the far end of the ring and has a replica of its own, so that
-* neither ra3 nor vm runs along the ring nodes.
+* the copy on s3 is drawn at the far end of the ring, before the third node's bank, and has a replica of
+* its own, so that vm does not run along the ring nodes.
 xcc2 ra2 s2 cap_cmim w=5u l=5u
 xmr2p ia2 ra2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmr2n ia2 ra2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
