@@ -1,7 +1,7 @@
 .subckt vco vdd vss vctl band3 band2 band1 band0 icore ck vring
 
 * icore termination
-xmb icore icore vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; two 25 ua units, also the diode of the comparator tails
+xmb icore icore vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; two 25 ua units
 
 * fixed source gate filter
 * the gate of the fixed sources sits behind a pole near 10 khz, so the noise of xmb and of the bias
@@ -98,74 +98,33 @@ xmp2 n1 n3 vring vring sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u
 xmn2 n1 n3 sn2 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; half the pull-up
 xmpd2 sn2 nstv vss vss sg13_lv_nmos w=96u l=0.26u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  ; twelve times xmnd, about four times the ring current
 
-* estimated ring node routes
-cw0 n1 vss 3f
-cw1 n2 vss 3f
-cw2 n3 vss 3f
-
-* estimated routes of the pull-down sources
-cws0 sn0 vss 2f
-cws1 sn1 vss 2f
-cws2 sn2 vss 2f
-cwst nstv vss 6f
-
 * band banks, units of 1, 2, 4 and 8 cmim areas
-* cwire is the estimated route to each capacitor, cplate its bottom-plate parasitic
 xc00 n1 b00 cap_cmim w=2.7u l=2.7u
 xms00 b00 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; 0.6 um a unit, ron*c near 20 ps
-cwire00 n1 vss 0.94f
-cplate00 b00 vss 0.435f
 xc01 n1 b01 cap_cmim w=3.82u l=3.82u
 xms01 b01 band1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u  ; 0.6 um a unit, ron*c near 20 ps
-cwire01 n1 vss 1.16f
-cplate01 b01 vss 0.743f
 xc02 n1 b02 cap_cmim w=5.4u l=5.4u
 xms02 b02 band2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 ad=0.408p as=0.612p pd=3.76u ps=5.64u  ; 0.6 um a unit, ron*c near 20 ps
-cwire02 n1 vss 1.48f
-cplate02 b02 vss 1.31f
 xc03 n1 b03 cap_cmim w=7.64u l=7.64u
 xms03 b03 band3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 ad=0.816p as=1.02p pd=7.52u ps=9.4u  ; 0.6 um a unit, ron*c near 20 ps
-cwire03 n1 vss 1.93f
-cplate03 b03 vss 2.36f
 
 xc10 n2 b10 cap_cmim w=2.7u l=2.7u
 xms10 b10 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; 0.6 um a unit, ron*c near 20 ps
-cwire10 n2 vss 0.94f
-cplate10 b10 vss 0.435f
 xc11 n2 b11 cap_cmim w=3.82u l=3.82u
 xms11 b11 band1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u  ; 0.6 um a unit, ron*c near 20 ps
-cwire11 n2 vss 1.16f
-cplate11 b11 vss 0.743f
 xc12 n2 b12 cap_cmim w=5.4u l=5.4u
 xms12 b12 band2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 ad=0.408p as=0.612p pd=3.76u ps=5.64u  ; 0.6 um a unit, ron*c near 20 ps
-cwire12 n2 vss 1.48f
-cplate12 b12 vss 1.31f
 xc13 n2 b13 cap_cmim w=7.64u l=7.64u
 xms13 b13 band3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 ad=0.816p as=1.02p pd=7.52u ps=9.4u  ; 0.6 um a unit, ron*c near 20 ps
-cwire13 n2 vss 1.93f
-cplate13 b13 vss 2.36f
 
 xc20 n3 b20 cap_cmim w=2.7u l=2.7u
 xms20 b20 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; 0.6 um a unit, ron*c near 20 ps
-cwire20 n3 vss 0.94f
-cplate20 b20 vss 0.435f
 xc21 n3 b21 cap_cmim w=3.82u l=3.82u
 xms21 b21 band1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u  ; 0.6 um a unit, ron*c near 20 ps
-cwire21 n3 vss 1.16f
-cplate21 b21 vss 0.743f
 xc22 n3 b22 cap_cmim w=5.4u l=5.4u
 xms22 b22 band2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 ad=0.408p as=0.612p pd=3.76u ps=5.64u  ; 0.6 um a unit, ron*c near 20 ps
-cwire22 n3 vss 1.48f
-cplate22 b22 vss 1.31f
 xc23 n3 b23 cap_cmim w=7.64u l=7.64u
 xms23 b23 band3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 ad=0.816p as=1.02p pd=7.52u ps=9.4u  ; 0.6 um a unit, ron*c near 20 ps
-cwire23 n3 vss 1.93f
-cplate23 b23 vss 2.36f
-
-* mid-swing reference
-xmrp mid mid vring vring sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; replica of a ring stage, kept tiny to spare ring current
-xmrn mid mid vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; same ratio as the ring
-xcmid mid vss cap_cmim w=3.6u l=3.6u  ; holds mid against comparator kickback
 
 * slicers on vring, one a node for equal loading
 xmspn1 s1 n1 vring vring sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small load on the ring
@@ -175,43 +134,45 @@ xmsnn2 s2 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xmspn3 s3 n3 vring vring sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small load on the ring
 xmsnn3 s3 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; same ratio as the ring
 
-* output comparators, inputs swapped on side b
-xmtaila0 taila icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmtaila1 taila icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmtaila2 taila icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmtaila3 taila icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmca1 da s1 taila vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; pmos pair for a low common mode
-xmca2 oa mid taila vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmla1 da da vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmla2 oa da vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmiap ia oa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmian ia oa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmtailb0 tailb icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmtailb1 tailb icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmtailb2 tailb icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmtailb3 tailb icore vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 25 ua unit
-xmcb1 db mid tailb vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; pmos pair for a low common mode
-xmcb2 ob s1 tailb vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmlb1 db db vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmlb2 ob db vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmibp ib ob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmibn ib ob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmds2a vdd s2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; comparator input load
-xmds2b vdd s2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; comparator input load
-xmds3a vdd s3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; comparator input load
-xmds3b vdd s3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; comparator input load
+* restore stage
+* s1 reaches the restore inverter through xcc1, and ra rests at vm, the threshold of a replica inverter
+* held at its own trip point. the restore inverter therefore switches at the middle of whatever swing
+* vring leaves the slicer, with no fixed headroom. the feedback pair across ra and vm carries only the
+* swing, so ra settles back towards vm between edges but never crosses it.
+xcc1 ra s1 cap_cmim w=5u l=5u  ; about 38 ff, top plate on ra, twice the rest of ra's load so that two thirds of the swing reach it
+xmrap ia ra vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the nmos, threshold near mid-supply, wide enough to swing ia fully at band 0's fast end at slow_cold
+xmran ia ra vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrfn ra vdd vm vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; feedback pair, 40 to 75 kohm over the corners, 2 to 4 ns on ra, so ck settles within 10 ns of the ring's start and ra still swings at the slowest ck
+xmrfp ra vss vm vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; four times the nmos, so that both halves of the swing see the same resistance and ra centres on vm
 
-* edge alignment and ck driver
-* The weak cross-coupled pair pulls ia and ib into step, so both edges of ck
-* see the average of the two comparators' rising and falling delays.
-xmxiap ib ia vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; weak
-xmxian ib ia vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; weak
-xmxibp ia ib vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; weak
-xmxibn ia ib vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; weak
-xmo1p ckb ia vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmo1n ckb ia vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmdbp ibl ib vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; matches the load on ia
-xmdbn ibl ib vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* replica of the restore inverter
+xmvp vm vm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; same as xmrap
+xmvn vm vm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same as xmran
+
+* slicer loads
+* s2 and s3 each drive a copy of the restore stage, loaded as ia is, so the three ring nodes stay equal.
+* the copy on s3 is drawn at the far end of the ring, before the third node's bank, and has a replica of
+* its own, so that vm does not run along the ring nodes.
+xcc2 ra2 s2 cap_cmim w=5u l=5u
+xmr2p ia2 ra2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmr2n ia2 ra2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr2fn ra2 vdd vm vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmr2fp ra2 vss vm vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmd2p vdd ia2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; gate of xmo1p
+xmd2n vss ia2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate of xmo1n
+xcc3 ra3 s3 cap_cmim w=5u l=5u
+xmr3p ia3 ra3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmr3n ia3 ra3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr3fn ra3 vdd vm3 vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmr3fp ra3 vss vm3 vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmd3p vdd ia3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; gate of xmo1p
+xmd3n vss ia3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; gate of xmo1n
+xmv3p vm3 vm3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmv3n vm3 vm3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ck driver
+xmo1p ckb ia vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; second inverter, sized as the restore inverter so that neither edge of ck narrows
+xmo1n ckb ia vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmo2p ck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives tspc input, dcc and route
 xmo2n ck ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends vco
