@@ -358,9 +358,23 @@ def simulate(folder, text):
 
 
 def whole_deck(header, netlist, vdd, band, vctl, ref_delay, clr_release, stop):
-    body = [*controls(vdd, band, ref_delay, clr_release), f".ic v(xpll.vctl)={vctl:.6f} v(xpll.vint)={vctl:.6f}"]
+    # One ring node starts low, as in the vco bench and the warm start, so that the ring runs from the
+    # operating point. A still ring there leaves vring 0.2 V high with the fixed sources in triode, and
+    # its fall when the ring starts pulls icf 11 mV low, which the gate filter holds for 16 us.
+    body = [*controls(vdd, band, ref_delay, clr_release),
+            f".ic v(xpll.vctl)={vctl:.6f} v(xpll.vint)={vctl:.6f} v(xpll.xvco.n1)=0"]
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctl)", "v(clk_out)", "i(vdd)"]
     return deck("enaclk closed loop", header, netlist, body, saves, stop, 20e-12)
+
+
+def preset_offset(fb_edges):
+    """The ring's frequency against N * fref from fb's rising edges while the PFD is held clear."""
+    if len(fb_edges) < 3 or not all(map(math.isfinite, fb_edges)):
+        raise ValueError(f"{len(fb_edges)} fb edges, at least three finite ones needed")
+    if any(b <= a for a, b in zip(fb_edges, fb_edges[1:])):
+        raise ValueError("fb edges out of order")
+    freq = N * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0])
+    return freq / (N * FREF) - 1
 
 
 def whole_run(header, netlist, folder, vdd, band, vctl, kvco, settle):
@@ -369,6 +383,11 @@ def whole_run(header, netlist, folder, vdd, band, vctl, kvco, settle):
     waves, _ = simulate(folder / "probe", whole_deck(header, netlist, vdd, band, vctl, probe_ref, 1e-6, 160e-9))
     fb_edges = edges(waves, "v(xpll.fb)", vdd / 2, 100e-9)
     ref_edges = edges(waves, "v(xpll.ref)", vdd / 2)
+    try:
+        offset = preset_offset(fb_edges)
+    except ValueError as error:
+        sys.exit(f"loop: probe run: {error}")
+    print(f"ring_preset_offset_pct = {offset * 100:.3f}")
     buffer_delay = ref_edges[0] - probe_ref
     target_ref = fb_edges[0] - PHASE_STEP
     ref_delay = (target_ref - buffer_delay) % TREF

@@ -389,11 +389,30 @@ def printed():
         assert fails(loop.printed_values, text, ("c_pump", "c_ring")), text
 
 
+def whole_start():
+    # the whole run starts from the preset with the ring already running, as the warm start does
+    text = loop.whole_deck("header.spice", "cells.spice", 1.2, 3, 0.4499, 5e-9, 1e-6, 160e-9)
+    starts = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert starts == [".ic v(xpll.vctl)=0.449900 v(xpll.vint)=0.449900 v(xpll.xvco.n1)=0"], starts
+    assert "vb3 band3 0 0\n" in text and "vb1 band1 0 1.2\n" in text and "vb0 band0 0 1.2\n" in text
+
+
+def preset_offsets():
+    # fb edges 1% apart from the reference period read as the ring 1% slow or fast
+    slow = [100e-9 + k * loop.TREF * 1.01 for k in range(3)]
+    fast = [100e-9 + k * loop.TREF / 1.01 for k in range(4)]
+    assert abs(loop.preset_offset(slow) + 0.01 / 1.01) < 1e-9
+    assert abs(loop.preset_offset(fast) - 0.01) < 1e-9
+    for bad in ([], slow[:2], [slow[0], slow[2], slow[1]], [*slow[:2], float("nan")]):
+        assert fails(loop.preset_offset, bad), bad
+
+
 def main():
     tests = [settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_period, count_bad_input,
              count_step, correction_known, correction_sign, correction_bad_input, settled_known, settled_limits,
              settled_bad_input, recorded_runs, corner_names, agreement, model_output, model_output_garbled,
-             raw_state, raw_garbled, reference_edges, reference_bad_input, lock_span, numbers, wire_loads, printed]
+             raw_state, raw_garbled, reference_edges, reference_bad_input, lock_span, numbers, wire_loads, printed,
+             whole_start, preset_offsets]
     failed = 0
     for test in tests:
         try:
