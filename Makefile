@@ -202,7 +202,8 @@ build/pex/cells.spice: build/pex/vco.spice
 	  done; \
 	  echo ".include $(CURDIR)/$<"; } > $@
 
-fingers-test:
+# the tests merge the ring's own extraction too, so it is made first
+fingers-test: build/extracted/vco.spice
 	python3 tests/fingers_test.py
 unit: fingers-test
 

@@ -32,25 +32,25 @@ def number(text, where=None):
     return value
 
 
-def lines(text):
+def joined_lines(text):
     joined = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for where, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+"):
             if not joined:
-                raise NetlistError(f"line {number_}: continuation with nothing to continue")
+                raise NetlistError(f"line {where}: continuation with nothing to continue")
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
         else:
-            joined.append((number_, line))
+            joined.append((where, line))
     return joined
 
 
 def parse(text):
-    """Items in order: ("mos", Mos) for a kit transistor, ("keep", line) for every other line, ("cap", nets,
-    farads) for a capacitor line. Anything else is refused."""
+    """Items in order: ("mos", Mos) for a kit transistor, ("cap", line, nets, farads) for a capacitor,
+    ("comment", line) and ("keep", line) for the rest. A line of any other kind is refused."""
     items = []
     opened = closed = 0
-    for where, line in lines(text):
+    for where, line in joined_lines(text):
         tokens = line.split()
         if not tokens or line.startswith("*"):
             items.append(("comment", line))
@@ -163,7 +163,7 @@ def merge(items):
     return out
 
 
-def line(device):
+def instance_line(device):
     params = " ".join(f"{key}={value}" for key, value in device.params.items())
     return f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} {params}"
 
@@ -171,7 +171,7 @@ def line(device):
 def write(items):
     text = []
     for kind, *rest in items:
-        text.append(line(rest[0]) if kind == "mos" else rest[0])
+        text.append(instance_line(rest[0]) if kind == "mos" else rest[0])
     return "\n".join(text) + "\n"
 
 
@@ -229,7 +229,8 @@ def check(magic, merged):
 
 def describe(key):
     model, gate, bulk, nets, params = key
-    return f"{model} gate {gate} bulk {bulk} nets {'/'.join(sorted(nets))} " + " ".join(f"{k}={v:g}" if isinstance(v, float) else f"{k}={v}" for k, v in params)
+    values = " ".join(f"{name}={value:g}" if isinstance(value, float) else f"{name}={value}" for name, value in params)
+    return f"{model} gate {gate} bulk {bulk} nets {'/'.join(sorted(nets))} {values}"
 
 
 def main():

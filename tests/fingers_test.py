@@ -12,7 +12,7 @@ SCRIPT = ROOT / "layout" / "fingers.py"
 CASES = ROOT / "tests" / "cases"
 CASE = CASES / "fingers_magic.spice"
 REAL = ROOT / "build" / "extracted" / "vco.spice"
-PLANTED = ("fingers_drop", "fingers_twice", "fingers_keyword")
+PLANTED = ("fingers_drop", "fingers_twice", "fingers_keyword", "fingers_swapped")
 
 sys.path.insert(0, str(ROOT / "layout"))
 import fingers  # noqa: E402
@@ -133,10 +133,8 @@ def bad_inputs():
 
 
 def real():
-    """The ring's own extraction, once make pex has built it."""
-    if not REAL.is_file():
-        print(f"      no {REAL.relative_to(ROOT)}: the real netlist is checked by make pex")
-        return
+    """The ring's own extraction, which make fingers-test builds first."""
+    assert REAL.is_file(), f"no {REAL.relative_to(ROOT)}: run make fingers-test, which extracts the ring first"
     with tempfile.TemporaryDirectory() as folder:
         result, output = run(SCRIPT, REAL, folder)
         assert result.returncode == 0, result.stderr
