@@ -57,6 +57,10 @@ ATTEMPTS = 4
 # 0.125% at 40 steps a period against 0.038% at 50. A longer start cannot cure a beat, so a point that
 # retries for its drift also takes a finer step.
 RETRY_STEPS = 10
+# ngspice can abort a point's transient on a time step too small, at one step size and not at another: on
+# the merged extraction at typ, band 11 at the window's slow end stopped at 94 ns of 112 at a 96.42 ps step
+# and ran through at 96.0 ps. Such a point runs again with RETRY_STEPS more steps a period, and fails
+# when its last attempt stops too.
 
 # Guesses of a point's frequency size its time step and its length. The period is close to linear
 # in the band code and the frequency close to linear in vctl, so three pilot points fix them for
@@ -116,6 +120,10 @@ SHAPE_PLAN = Plan(cycles=4, start_taus=2.0, spare=2.0, gmin_first=True)
 
 
 class BenchError(Exception):
+    pass
+
+
+class Aborted(BenchError):
     pass
 
 
@@ -179,7 +187,7 @@ class Point:
     def __init__(self, band, vctl, step_hz, length_hz, low, high, scale=1.0, steps_per_cycle=STEPS_PER_CYCLE,
                  plan=DEFAULT_PLAN):
         self.band, self.vctl = band, float(vctl)
-        self.steps_per_cycle, self.step_hz = steps_per_cycle, step_hz
+        self.steps_per_cycle, self.step_hz, self.length_hz = steps_per_cycle, step_hz, length_hz
         self.plan = plan
         self.step = 1 / (step_hz * GUESS_MARGIN * steps_per_cycle)
         if plan.step_limit is not None and self.step > plan.step_limit:
@@ -306,7 +314,7 @@ def read_table(data, extra=()):
 def check_point(columns, time, point, vdd):
     """The file must hold the point's vctl and band code over its whole run."""
     if time[-1] < point.stop - point.step:
-        raise BenchError(f"{point.name} stops at {time[-1]:.4g} s, before {point.stop:.4g} s")
+        raise Aborted(f"{point.name} stops at {time[-1]:.4g} s, before {point.stop:.4g} s")
     vctl = columns["v(vctl)"]
     if np.max(np.abs(vctl - point.vctl)) > LEVEL_TOLERANCE:
         raise BenchError(f"{point.name} holds vctl at {np.mean(vctl):.4f} V, not {point.vctl:.4f} V")
@@ -455,13 +463,17 @@ def measure(header, netlist, folder, points, vdd, environment, label):
             data = folder / f"{label}{index}" / f"{point.name}.dat"
             if not data.exists():
                 raise BenchError(f"ngspice wrote no {data.name}")
-            results[point] = analyse(data, point, vdd)
+            try:
+                results[point] = analyse(data, point, vdd)
+            except Aborted as error:
+                results[point] = error
     return results, cpu
 
 
 def settle(header, netlist, folder, points, vdd, environment, label):
-    """Measure points and repeat those whose step was too coarse, whose windows did not fit, or whose
-    windows differ by more than their plan's retry limit: {(band, vctl): (freq, drift, scale)} and CPU time."""
+    """Measure points and repeat those whose step was too coarse, whose windows did not fit, whose
+    windows differ by more than their plan's retry limit, or whose run stopped early: {(band, vctl): (freq,
+    drift, scale)} and CPU time."""
     low, high = window(vdd)
     done = {}
     cpu = 0.0
@@ -469,7 +481,14 @@ def settle(header, netlist, folder, points, vdd, environment, label):
         results, used = measure(header, netlist, folder, points, vdd, environment, f"{label}{attempt}_")
         cpu += used
         again = []
-        for point, (freq, drift) in results.items():
+        for point, outcome in results.items():
+            if isinstance(outcome, Aborted):
+                if attempt == ATTEMPTS - 1:
+                    raise outcome
+                again.append(Point(point.band, point.vctl, point.step_hz, point.length_hz, low, high, point.scale,
+                                   point.steps_per_cycle + RETRY_STEPS, point.plan))
+                continue
+            freq, drift = outcome
             fastest = 1 / (point.step * GUESS_MARGIN * point.steps_per_cycle)
             coarse = freq * STEP_SHORTFALL > fastest
             short = drift is None

@@ -155,8 +155,8 @@ def still_ring():
 
 
 def fake_settle(sequence, target=None, runs=None, at_guess=False):
-    """settle with measure replaced by a list of drifts, one per attempt; returns the result and
-    the scales that were run. runs, when a list, gets each attempt's points. The ring runs as fast as
+    """settle with measure replaced by a list of drifts, one per attempt ("abort" for a run that ngspice
+    stopped early); returns the result and the scales that were run. runs, when a list, gets each attempt's points. The ring runs as fast as
     the step allows, or at the guess when at_guess is set."""
     scales = []
     steps = []
@@ -168,6 +168,8 @@ def fake_settle(sequence, target=None, runs=None, at_guess=False):
         steps.append([item.steps_per_cycle for item in points])
         if runs is not None:
             runs.append(points)
+        if drift == "abort":
+            return {item: vco.Aborted(f"{item.name} stops early") for item in points}, 1.0
         return {item: (item.step_hz if at_guess else 1 / (item.step * vco.GUESS_MARGIN * item.steps_per_cycle), drift)
                 for item in points}, 1.0
 
@@ -200,6 +202,30 @@ def unsettled_fails():
     except vco.BenchError:
         return
     raise AssertionError("a point without its windows was accepted")
+
+
+def aborted_run():
+    # a run that stops early is read as such, runs again at a finer step with the same start, and fails
+    # when its last attempt stops too
+    try:
+        analysed(point(), 1e9, 1.5e-9, stop_share=0.7)
+    except vco.Aborted:
+        pass
+    else:
+        raise AssertionError("a run that stopped early was not taken for an aborted one")
+    runs = []
+    (done, _), scales, steps = fake_settle(["abort", 2e-4], runs=runs)
+    assert scales == [[1.0], [1.0]], scales
+    assert steps == [[vco.STEPS_PER_CYCLE], [vco.STEPS_PER_CYCLE + vco.RETRY_STEPS]], steps
+    assert runs[1][0].stop == runs[0][0].stop and runs[1][0].step < runs[0][0].step, runs
+    assert list(done.values())[0][1] == 2e-4, done
+    (done, _), scales, steps = fake_settle(["abort", 7e-4, 2e-4])
+    assert scales == [[1.0], [1.0], [vco.RETRY_SCALE]], scales
+    try:
+        fake_settle(["abort"] * vco.ATTEMPTS)
+    except vco.Aborted:
+        return
+    raise AssertionError("a point that stopped early on every attempt was accepted")
 
 
 def bench_limits():
@@ -335,7 +361,7 @@ def shape_deck():
 
 def main():
     tests = [known_answer, slow_tail, bench_tail, bench_plan, adjacent_windows, swapped_files, truncated, bad_files,
-             still_ring, unsettled_fails, bench_limits, guess_fit, measured_guess, deck, range_figures, ring_shape,
+             still_ring, unsettled_fails, aborted_run, bench_limits, guess_fit, measured_guess, deck, range_figures, ring_shape,
              shape_deck]
     failed = 0
     for test in tests:
