@@ -13,10 +13,11 @@ import bench  # noqa: E402
 import vco  # noqa: E402
 
 # Band and preset control for each output, from the band search and curves of the ring with the
-# regulated corrector, on the schematic. The full runs put them at 1001.1 and 500.4 MHz (typ), 999.7
-# and 500.5 MHz (slow) and 1001.5 and 500.3 MHz (fast).
+# regulated corrector. typ is from the merged extraction, whose full runs put them at 1000.8 and 500.2
+# MHz. slow and fast are still from the schematic with its estimated wire loads (999.7 and 500.5 MHz at
+# slow, 1001.5 and 500.3 MHz at fast).
 SETTINGS = {
-    "typ": {1000: (3, 0.4492), 500: (12, 0.3969)},
+    "typ": {1000: (2, 0.4176), 500: (11, 0.3817)},
     "slow": {1000: (1, 0.5033), 500: (7, 0.4591)},
     "fast": {1000: (6, 0.4444), 500: (15, 0.5210)},
 }
@@ -29,13 +30,13 @@ SEARCH_MARGIN = 5 / 32
 CURVE_POINTS = 5
 
 # Settled corrector and supply nodes, the means over the last 16 periods of the full run from the
-# preset (`python3 benches/dcc.py --corner NAME --full`) on the schematic at each corner.
+# preset, on the same netlists as the settings above.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.6523, "xdcc.ci": 0.6524, "xdcc.avg": 0.5982, "xdcc.sf": 0.6001,
-               "xdcc.vreg": 0.8855, "xdcc.g": 0.6512, "vring": 0.8721},
-        500: {"xdcc.vc": 0.6484, "xdcc.ci": 0.6485, "xdcc.avg": 0.5975, "xdcc.sf": 0.5992,
-              "xdcc.vreg": 0.9195, "xdcc.g": 0.6754, "vring": 0.9051},
+        1000: {"xdcc.vc": 0.6651, "xdcc.ci": 0.6650, "xdcc.avg": 0.5987, "xdcc.sf": 0.6007,
+               "xdcc.vreg": 0.8773, "xdcc.g": 0.6541, "vring": 0.8637},
+        500: {"xdcc.vc": 0.6782, "xdcc.ci": 0.6782, "xdcc.avg": 0.5987, "xdcc.sf": 0.6004,
+              "xdcc.vreg": 0.9130, "xdcc.g": 0.6772, "vring": 0.8986},
     },
     "slow": {
         1000: {"xdcc.vc": 0.7396, "xdcc.ci": 0.7392, "xdcc.avg": 0.5747, "xdcc.sf": 0.5779,
