@@ -13,13 +13,12 @@ import bench  # noqa: E402
 import vco  # noqa: E402
 
 # Band and preset control for each output, from the band search and curves of the ring with the
-# regulated corrector. typ is from the merged extraction, whose full runs put them at 1000.8 and 500.2
-# MHz. slow and fast are still from the schematic with its estimated wire loads (999.7 and 500.5 MHz at
-# slow, 1001.5 and 500.3 MHz at fast).
+# regulated corrector, on the merged extraction. The full runs put them at 1000.8 and 500.2 MHz (typ),
+# 999.5 and 500.9 MHz (slow) and 1000.8 and 500.8 MHz (fast).
 SETTINGS = {
     "typ": {1000: (2, 0.4176), 500: (11, 0.3817)},
-    "slow": {1000: (1, 0.5033), 500: (7, 0.4591)},
-    "fast": {1000: (6, 0.4444), 500: (15, 0.5210)},
+    "slow": {1000: (0, 0.4812), 500: (6, 0.4388)},
+    "fast": {1000: (5, 0.4130), 500: (15, 0.4768)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -30,7 +29,8 @@ SEARCH_MARGIN = 5 / 32
 CURVE_POINTS = 5
 
 # Settled corrector and supply nodes, the means over the last 16 periods of the full run from the
-# preset, on the same netlists as the settings above.
+# preset, on the same netlists as the settings above (`python3 benches/dcc.py --corner NAME --search`,
+# with ENACLK_CELLS=build/pex/cells.spice for the extraction).
 START = {
     "typ": {
         1000: {"xdcc.vc": 0.6651, "xdcc.ci": 0.6650, "xdcc.avg": 0.5987, "xdcc.sf": 0.6007,
@@ -39,16 +39,16 @@ START = {
               "xdcc.vreg": 0.9130, "xdcc.g": 0.6772, "vring": 0.8986},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.7396, "xdcc.ci": 0.7392, "xdcc.avg": 0.5747, "xdcc.sf": 0.5779,
-               "xdcc.vreg": 0.8661, "xdcc.g": 0.5858, "vring": 0.8528},
-        500: {"xdcc.vc": 0.7493, "xdcc.ci": 0.7483, "xdcc.avg": 0.5758, "xdcc.sf": 0.5789,
-              "xdcc.vreg": 0.9024, "xdcc.g": 0.6134, "vring": 0.8878},
+        1000: {"xdcc.vc": 0.6412, "xdcc.ci": 0.6412, "xdcc.avg": 0.5700, "xdcc.sf": 0.5733,
+               "xdcc.vreg": 0.8552, "xdcc.g": 0.5906, "vring": 0.8416},
+        500: {"xdcc.vc": 0.8139, "xdcc.ci": 0.8119, "xdcc.avg": 0.5797, "xdcc.sf": 0.5827,
+              "xdcc.vreg": 0.8940, "xdcc.g": 0.6162, "vring": 0.8793},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.5970, "xdcc.ci": 0.5970, "xdcc.avg": 0.6238, "xdcc.sf": 0.6244,
-               "xdcc.vreg": 0.8915, "xdcc.g": 0.7413, "vring": 0.8758},
-        500: {"xdcc.vc": 0.5704, "xdcc.ci": 0.5699, "xdcc.avg": 0.6223, "xdcc.sf": 0.6227,
-              "xdcc.vreg": 0.8718, "xdcc.g": 0.7711, "vring": 0.8548},
+        1000: {"xdcc.vc": 0.6239, "xdcc.ci": 0.6238, "xdcc.avg": 0.6248, "xdcc.sf": 0.6253,
+               "xdcc.vreg": 0.8854, "xdcc.g": 0.7435, "vring": 0.8695},
+        500: {"xdcc.vc": 0.5930, "xdcc.ci": 0.5927, "xdcc.avg": 0.6227, "xdcc.sf": 0.6232,
+              "xdcc.vreg": 0.8794, "xdcc.g": 0.7702, "vring": 0.8625},
     },
 }
 
@@ -268,13 +268,15 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir")
     parser.add_argument("--full", action="store_true", help="release the corrector from its preset and print the settled nodes")
+    parser.add_argument("--search", action="store_true",
+                        help="choose band and control from the ring's curves, as at a crossing, and run in full")
     args = parser.parse_args()
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "dcc")
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    if corner in SETTINGS:
+    if corner in SETTINGS and not args.search:
         settings, full = SETTINGS[corner], args.full
-    elif os.environ.get("SIGNOFF_HEADER"):
+    elif os.environ.get("SIGNOFF_HEADER") and not args.search:
         sys.exit(f"dcc: no band and control chosen for corner {corner}")
     else:
         # a crossing has no settled nodes to start from, so it runs from the corrector's preset
@@ -294,7 +296,7 @@ def main():
         try:
             freq, raw, duty, settled = run_case(header, netlist, folder / f"f{target_mhz}", vdd, target_mhz, band, vctl, start)
         except BenchError as error:
-            if corner in SETTINGS:
+            if corner in SETTINGS and not args.search:
                 sys.exit(f"dcc: {error}")
             # a crossing goes on to its other output, so that a failure at both is seen
             print(f"dcc: {error}", file=sys.stderr)
