@@ -32,12 +32,13 @@ built around the Verilated logic, fitted at each corner from block benches.
 
 ## Results
 
-The ring is drawn, and its extraction is judged in the ring's own
-configuration (row range_high on the extracted ring, Ring below). Every other
-transistor figure comes from the schematic (transistors with junction areas and
-estimated wire loads): the loop's benches cost several times their CPU on the
-extraction as drawn today, so CI simulates the schematic (open list,
-ring_layout). The run column names the bench that made each figure: *model* is
+The ring is drawn, and both configurations now simulate its extraction with
+the parallel fingers merged (Layout below). The tables below were recorded
+before that change: apart from the rows marked extracted, their transistor
+figures come from the schematic (transistors with junction areas and
+estimated wire loads), whose ring runs up to 1.5 times faster than the drawn
+one (Layout below). Single runs of each bench at typ on the merged
+extraction are recorded under Layout, where the loop bench missed lock. The run column names the bench that made each figure: *model* is
 the model bench (the loop model fitted from block benches at that corner),
 *two-run* the loop bench's substitute for the whole transistor loop (below),
 *whole* the whole transistor loop recorded outside CI, and the others are the
@@ -356,18 +357,99 @@ The ring is drawn by `layout/vco.py`, a KLayout script that places the kit's
 PCells (SG13_dev) for the devices of `circuits/vco.spice` in a row of PMOS
 over a mirrored row of NMOS, with the bank capacitors beside their switches and
 every port labelled on metal (`make gds`, build/gds/vco.gds). LVS compares it
-with `circuits/vco.spice` less its estimated wire loads (build/lvs/vco.spice,
-written by `make gds`), since those loads are no drawn devices. In its own
-configuration (`signoff/vco.toml`, kind analog) it passes DRC and LVS (107
-devices and 10 ports), extraction gives 607 fF of wiring, and the ring's own
-bench on the extraction meets range_high at every corner. A planted fault,
-a gate contact left out of the last finger
-(`tests/faults/vco_layout_missing_contact.patch`), is caught by LVS. The loop's
-benches still simulate the schematic with its estimated wire loads.
+with `circuits/vco.spice`, which carries no estimated wire loads. In its own
+configuration (`signoff/vco.toml`, kind analog) it passes DRC and LVS (138
+devices and 10 ports), and the extraction holds 2367 fF of wiring capacitance
+(`signoff run signoff/vco.toml --only drc,lvs,pex` at revision 654a2b3). Its
+bounding box is 128 338 µm², which the area row takes as the ring's area.
+A planted fault, a gate contact left out of the last finger
+(`tests/faults/vco_layout_missing_contact.patch`), is caught by LVS.
+
+Magic's extraction gives every finger of a PCell its own device, 614
+transistors for the ring, on which each bench takes several times its CPU.
+`make pex` therefore merges them (`layout/fingers.py`) into the netlist that
+both configurations sign off on, `build/pex/vco.spice`, with 76 transistors.
+Fingers with the same model, gate, bulk, w and l on the same two diffusion nets,
+in either order, become one device with that w and l, ng=1 and the kit's m set
+to the finger count. Every other instance parameter is kept (the kit's models
+read pre_layout=0 on an extracted device), and capacitors and resistors are
+copied as they are. The kit's m scales a device's junctions as well, so a
+merged device carries its fingers' junction totals on each net divided by m,
+with each finger's drain and source read in its own order. Before it writes,
+the script checks the result against Magic's netlist: every net's
+capacitance and every set of fingers' count, junction areas and perimeters
+within 0.1%, and every other line unchanged. Its tests plant a dropped
+parameter, a finger counted twice, junctions summed by keyword and a merged
+device written with its drain and source swapped, and the check refuses each,
+on a small case and on the ring's extraction.
+
+The merged ring runs at Magic's frequencies to four digits
+(`python3 benches/extraction_ratio.py --reference build/extracted/vco.spice
+--extracted build/pex/vco.spice --corners typ`, revision 654a2b3), on 17.5 s
+of transient CPU against 82.5 s:
+
+| Band, vctl | Magic's netlist (MHz) | Merged (MHz) | Ratio |
+|---|---|---|---|
+| 0, 0.25 V | 1666.6 | 1666.6 | 1.00000 |
+| 0, 0.75 V | 705.4 | 705.4 | 1.00000 |
+| 8, 0.25 V | 707.5 | 707.5 | 1.00000 |
+| 8, 0.75 V | 299.8 | 299.8 | 0.99999 |
+| 15, 0.25 V | 474.2 | 474.2 | 1.00000 |
+| 15, 0.75 V | 201.4 | 201.4 | 0.99987 |
+
+Each bench of `signoff/enaclk.toml` that simulates the ring was run once at
+typ on the merged extraction and on the schematic, one bench a run
+(`signoff sim signoff/enaclk.toml BENCH --corner typ -j 1`, with `--schematic`
+for the schematic). The gate bench simulates the gate alone. Two schematics
+are compared: `circuits/vco.spice` as it now stands, without wiring, and the
+same file at revision e1f9006 with its estimated wire loads, which CI
+simulated before the change. CPU is the user and system time of the whole
+command (`/usr/bin/time`), each bench's two ngspice workers included:
+
+| Bench | Schematic with wire loads (s) | Schematic without (s) | Merged extraction (s) | Revisions |
+|---|---|---|---|---|
+| vco | 125.3 | 141.5 | 110.6 | 1cb9fc6 with wire loads and extracted, 29d90e4 without wiring |
+| loop | 543.9 | 478.8 | 490.8 | 1cb9fc6 with wire loads, 29d90e4 without wiring and extracted |
+| model | not run | 1042.1 | 1012.6 | 29d90e4 without wiring, 1cb9fc6 extracted |
+| dcc | 632.9 | stopped at 313.5 | 658.1 | 1cb9fc6 with wire loads, 29d90e4 without wiring, ff8e95e extracted |
+
+On the extraction at typ the vco bench gave range_low 201.5 MHz, range_high
+1670 MHz and a band overlap of 87.32%, and the model bench a bandwidth of 1.51
+to 1.59 MHz, peaking of 0.78 dB, jitter of 10.67 ps (an estimate from simulated
+sensitivities and device noise) and a lock time of 7.38 µs.
+
+The dcc bench's band, control and start nodes came from the schematic with
+its wire loads. On the extraction they put the ring at 850.2 MHz for the
+1000 MHz output, more than the bench's 3% from it, so the bench stopped
+(revision 1cb9fc6), and on the schematic without wiring at 1176.3 MHz. They
+now come from the bench's band search, curves and full runs from the
+corrector's preset on the merged extraction at each corner (the bench's
+crossing path, now `--search`), and the row above is the bench at typ on them.
+The duty was 50.26% at 1000 MHz and 50.15% at 500 MHz, but mismatch samples 1,
+5 and 7 of 10 did not settle at 1000 MHz in the short run, at 51.69 to 52.72%
+and still falling (open list). The dcc bench is the one bench that costs more
+CPU on the extraction than on the schematic with its wire loads, 4% more, although three
+samples stopped after their first output (52 to 63 s a run on the schematic,
+60 to 81 s on the extraction). Its step is fixed at 20 ps, as the loop bench's
+transistor run is at 25 ps, so neither gains from the extracted ring's lower
+speed, while each step carries its 716 wiring capacitors. The runs were not
+profiled, and the excess is not mended (open list).
+
+On the extraction the loop bench chose band 2 at 0.418 V, and its two-run
+check missed lock at typ: the transistor run's departure from the model fitted
+an offset c of 6.48 ps a cycle and a settled error c/g of 102.0 ps, just over
+the criterion's 100 ps, where the schematic with its wire loads gave 1.51 ps
+and 26.3 ps in band 3 (open list). The loop bench costs 2.5% more on the
+extraction than on the schematic without wiring, which chose band 5. Its
+stages took the same CPU within 8 s each, the most in the curve around the
+lock point (34 s against 26 s) and the transistor run (233 s against 226 s).
+Against the schematic with its wire loads, which CI simulated before, the
+extraction costs 10% less.
 
 The extraction ratio, the extracted ring's frequency over the schematic's at
 bands 0, 8 and 15 at both ends of the control window, is measured on a ring
-node (`make extraction-ratio`, on the layout of this revision's script):
+node (`make extraction-ratio` on Magic's netlist of the second cut, against the
+schematic with its estimated wire loads, before the merge):
 
 | Corner | band 0, fast / slow end | band 8, fast / slow end | band 15, fast / slow end |
 |---|---|---|---|
@@ -375,10 +457,11 @@ node (`make extraction-ratio`, on the layout of this revision's script):
 | slow | 0.673 / 0.667 | 0.840 / 0.831 | 0.904 / 0.894 |
 | fast | 0.691 / 0.682 | 0.828 / 0.820 | 0.889 / 0.881 |
 
-Band 0 on the extraction reaches 1377, 1100 and 1790 MHz at the window's fast
-end at typ, slow and fast (vco_ring bench on the extraction), so it meets
-range_high but not the 1190 MHz at slow that the plan keeps for the search's
-margin (vco_headroom in the open list). On the first extractions ck stopped at
+Band 0 on the extraction reaches 1669.9, 1346.9 and 2118.3 MHz at the
+window's fast end at typ, slow and fast (vco_ring bench in the ring's own
+configuration, results above), above the 1190 MHz at slow that the plan keeps
+for the search's margin, but at slow and cold the output path stops ck in
+bands 0 and 1 (vco_headroom in the open list). On the first extractions ck stopped at
 band 0 at every corner, because the output path's nets carry no estimated load
 in the schematic; a compact placement mended it, with little margin
 (`doc/failures/layout-output-path.md`).
@@ -413,13 +496,13 @@ Longer runs, recorded outside CI:
 | Target | What it runs | CPU |
 |---|---|---|
 | `make loop-whole CORNER=typ` | the whole transistor loop from the phase step | 45 to 52 minutes |
-| `make extraction-ratio` | the extracted ring against the schematic at bands 0, 8 and 15 at each corner | about 2.5 minutes |
+| `make extraction-ratio` | the merged extraction against the schematic at bands 0, 8 and 15 at each corner | about 2.5 minutes |
 | `make ring-drift` | the ring's end-to-end drift over temperature at band 8 with the bias block | about 5 minutes |
 | `make model-params` | the model bench at each corner, copied to `tests/cases/model_*.txt` for the logic bench | about 20 minutes a corner |
 | `make model-supply` | the model bench at typ at 1.26 and 1.14 V, for the logic bench's supply step | about 30 minutes |
 | `make crossings` | the vco, dcc and model benches at four crossings, written to `doc/crossings.md` | about 2.5 hours |
 | `make plots` | tuning curves and the lock transient at typ (needs matplotlib) | seconds |
-| `make gds`, `make plots-layout` | the drawn ring and its LVS view, and its picture | seconds |
+| `make gds`, `make pex`, `make plots-layout` | the drawn ring, its merged extraction and its picture | seconds |
 
 `make loop`, `make vco` and `make bench-NAME` run one bench at `CORNER`
 outside sign-off. `make model-filter` runs the model's bandwidth and peaking
