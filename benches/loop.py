@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner, N = 20, from a preset band and vctl with a 1 ns phase error."""
+"""Closed loop at one corner, N = 20 (and N = 10 at slow and fast), from a preset band and vctl with a 1 ns
+phase error."""
 import argparse
 import math
 import os
@@ -19,6 +20,8 @@ import ring  # noqa: E402
 
 N = 20
 MOD = N // 2 - 5
+# N = 10 as well where the ring's lag, the pump's current and the divider's delay differ most from N = 20
+MODULI = {"slow": (20, 10), "fast": (20, 10)}
 FREF = 50e6
 TREF = 1 / FREF
 PHASE_STEP = 1e-9
@@ -60,6 +63,15 @@ CURVE_POINTS = 11
 LOCAL_POINTS = 2
 CURVE_STEPS_PER_CYCLE = 40
 TABLE_POINTS = 9
+
+# lock verdict: the ring's offset against the stand-in's curve over the warm start's later half, the
+# step's errors fitted by the model with a gain scale and a constant charge a cycle, and the model run on
+OFFSET_FROM = 0.5
+OFFSET_EDGES = 8
+RUN_ON_CYCLES = 125
+FIT_ITERATIONS = 30
+FIT_GAIN_LIMITS = (0.25, 4.0)
+CHARGE_UNIT = 1e-15
 
 # blocks whose state the settling run hands on, and the nets between them
 CARRIED_BLOCKS = ("xbias", "xpump", "xfilter", "xprecharge")
@@ -133,23 +145,97 @@ def corrects(errors):
     return errors[0] != 0 and (errors[1] - errors[0]) * errors[0] < 0 and g > 0
 
 
-def settled_error(transistor_errors, model_errors, g):
-    """Offset c and settled error c/g of the transistor run against the model's response to the same
-    step. Their difference d is fitted as d[k+1] - d[k] = -g*d[k] + c with the model's correction
-    factor g. The model starts on the ring's measured curve, so a ring 0.5% off that curve adds up to
-    100 ps a cycle to d. holds when c/g is within LOCK_MAX_ERROR and c is under LOCK_FREQ_ERROR
-    of the reference period (20 ps)."""
-    if len(transistor_errors) != len(model_errors) or len(transistor_errors) < 3:
-        raise ValueError(f"{len(transistor_errors)} transistor cycles against {len(model_errors)} model cycles, "
-                         "at least 3 of each needed")
-    if not all(map(math.isfinite, [*transistor_errors, *model_errors, g])):
-        raise ValueError("a phase error or the correction factor is not a finite number")
-    if g <= 0:
-        raise ValueError(f"the model's correction factor is {g:.4f}, so no settled error")
-    d = np.asarray(transistor_errors, dtype=float) - np.asarray(model_errors, dtype=float)
-    c = float(np.mean(np.diff(d) + g * d[:-1]))
-    settled = c / g
-    return settled, c, abs(settled) <= LOCK_MAX_ERROR and abs(c) < LOCK_FREQ_ERROR * TREF
+def use_modulus(n):
+    """Sets the modulus of every later run, with the transistor run's step at CURVE_STEPS_PER_CYCLE a
+    period, the steps of the curve that the stand-in follows."""
+    global N, MOD, TRANSISTOR_STEP
+    if n not in range(10, 21, 2):
+        raise ValueError(f"N = {n} is not an even modulus from 10 to 20")
+    N = n
+    MOD = n // 2 - 5
+    TRANSISTOR_STEP = 1 / (CURVE_STEPS_PER_CYCLE * n * FREF)
+
+
+def ring_offset(ck_edges, vctl, points):
+    """The ring's frequency from a line through its ck edges, and its offset from the curve through
+    points (vctl, Hz) at vctl, as a share of the curve."""
+    if len(ck_edges) < OFFSET_EDGES:
+        raise ValueError(f"{len(ck_edges)} ck edges, at least {OFFSET_EDGES} needed for the ring's frequency")
+    if not all(map(math.isfinite, [*ck_edges, vctl])) or any(b <= a for a, b in zip(ck_edges, ck_edges[1:])):
+        raise ValueError("the ck edges or vctl are not finite, or the edges do not increase")
+    points = sorted(points)
+    if len(points) < 2 or not all(map(math.isfinite, [value for point in points for value in point])):
+        raise ValueError("the curve needs two finite points or more")
+    if not points[0][0] <= vctl <= points[-1][0]:
+        raise ValueError(f"vctl {vctl:.4f} V lies outside the curve's points")
+    period = np.polyfit(np.arange(len(ck_edges)), np.asarray(ck_edges, dtype=float), 1)[0]
+    freq = 1 / period
+    curve = float(np.interp(vctl, [v for v, _ in points], [f for _, f in points]))
+    return float(freq), float(freq / curve - 1)
+
+
+def fit_terms(errors, respond):
+    """Gain scale and charge a cycle with which respond(gain, charge) follows errors in least squares,
+    by Gauss-Newton on the gain's logarithm and the charge. Returns both and the rms left over."""
+    target = np.asarray(errors, dtype=float)
+    if len(target) < 3 or not np.all(np.isfinite(target)):
+        raise ValueError("the fit needs three finite phase errors or more")
+    bound = math.log(16)
+
+    def left(terms):
+        if abs(terms[0]) > bound:
+            raise ValueError(f"the fit leaves a gain scale of {math.exp(terms[0]):.3g}, beyond 1/16 to 16")
+        model = np.asarray(respond(math.exp(terms[0]), terms[1] * CHARGE_UNIT), dtype=float)
+        if model.shape != target.shape or not np.all(np.isfinite(model)):
+            raise ValueError(f"the model gave {model.size} finite errors for {target.size} cycles")
+        return model - target
+
+    terms = np.zeros(2)
+    rest = left(terms)
+    for _ in range(FIT_ITERATIONS):
+        jacobian = np.column_stack([(left(terms + shift) - rest) / size
+                                    for shift, size in ((np.array([0.01, 0.0]), 0.01), (np.array([0.0, 0.05]), 0.05))])
+        step = np.linalg.lstsq(jacobian, -rest, rcond=None)[0]
+
+        # halve a step that does not reduce what is left; none at all means the least is reached
+        for _ in range(12):
+            trial = left(terms + step)
+            if np.sum(trial ** 2) <= np.sum(rest ** 2):
+                break
+            step = step / 2
+        else:
+            break
+        terms, rest = terms + step, trial
+        if abs(step[0]) < 1e-5 and abs(step[1]) < 1e-4:
+            break
+    else:
+        raise ValueError(f"the fit did not settle in {FIT_ITERATIONS} iterations")
+    return math.exp(terms[0]), float(terms[1] * CHARGE_UNIT), float(np.sqrt(np.mean(rest ** 2)))
+
+
+def run_on_verdict(errors):
+    """The lock criterion over the last WINDOW_CYCLES errors of a run, with fout from the mean fb period
+    over them. Returns (locked, max_abs, spread, fout)."""
+    if len(errors) < WINDOW_CYCLES:
+        raise ValueError(f"{len(errors)} cycles, at least {WINDOW_CYCLES} needed")
+    window = list(errors[-WINDOW_CYCLES:])
+    if not all(map(math.isfinite, window)):
+        raise ValueError("a phase error is not a finite number")
+    freq = N * (WINDOW_CYCLES - 1) / ((WINDOW_CYCLES - 1) * TREF + window[-1] - window[0])
+    return (*lock_verdict(window, freq), freq)
+
+
+def lock_judgement(errors, offset, respond):
+    """The step's errors fitted by respond(gain, charge, cycles), the model's errors after the same step
+    with the ring's measured offset, and the model run on with both terms for RUN_ON_CYCLES. Locked
+    when the run on meets the lock criterion and the ring's offset is under LOCK_FREQ_ERROR."""
+    if not math.isfinite(offset):
+        raise ValueError("the ring's offset is not a finite number")
+    gain, charge, residual = fit_terms(errors, lambda g, q: respond(g, q, len(errors)))
+    settles, max_abs, spread, freq = run_on_verdict(respond(gain, charge, RUN_ON_CYCLES))
+    on_curve = abs(offset) < LOCK_FREQ_ERROR
+    return {"gain": gain, "charge": charge, "residual": residual, "max_abs": max_abs, "spread": spread,
+            "freq": freq, "settles": settles, "on_curve": on_curve, "locked": settles and on_curve}
 
 
 def agreement_pct(model_errors, transistor_errors, step):
@@ -900,19 +986,22 @@ def model_params(corner, vdd, curve, delay, load, records, delay_lines):
     return "\n".join(lines) + "\n"
 
 
-def run_model(params, band, vctl, step, cycles):
-    """The model's response to the same step from the same vctl, and its correction factor."""
+def model_step(params, band, vctl, step, cycles, n=None, gain=1.0, charge=0.0, offset=0.0):
+    """The model's errors after the same step from the same vctl and its correction factor, with the
+    pump's current scaled by gain, charge coulombs into vctl each reference cycle and the ring offset
+    from its curve by a share."""
     if not MODEL.exists():
-        sys.exit(f"loop: the loop model {MODEL.relative_to(ROOT)} is missing (make model), so no agreement figure")
-    command = [str(MODEL), "step", str(params), "--band", str(band), "--n", str(N), "--vctl", f"{vctl:.6f}",
-               "--step", f"{step:.6e}", "--cycles", str(cycles)]
+        raise ValueError(f"the loop model {MODEL.relative_to(ROOT)} is missing (make model)")
+    command = [str(MODEL), "step", str(params), "--band", str(band), "--n", str(n or N), "--vctl", f"{vctl:.6f}",
+               "--step", f"{step:.6e}", "--cycles", str(cycles), "--gain", f"{gain:.9g}", "--charge", f"{charge:.9g}",
+               "--offset", f"{offset:.9g}"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        sys.exit(f"loop: the model failed: {result.stderr.strip() or result.stdout.strip()}")
-    try:
-        return parse_model_step(result.stdout)
-    except ValueError as error:
-        sys.exit(f"loop: {error}")
+        raise ValueError(f"the model failed: {result.stderr.strip() or result.stdout.strip()}")
+    errors, factor = parse_model_step(result.stdout)
+    if len(errors) != cycles:
+        raise ValueError(f"the model printed {len(errors)} cycles, {cycles} asked for")
+    return errors, factor
 
 
 def child_cpu():
@@ -933,6 +1022,163 @@ class Stopwatch:
         self.mark = now
 
 
+class Printer:
+    """Figures of one modulus: at N = 20 by their own names, at any other with the modulus in the name
+    ahead of its unit (gain_match_n10_pct)."""
+
+    UNITS = ("_pct", "_ps", "_ns", "_mhz_per_v", "_mhz", "_per_v", "_v", "_mv", "_dbc", "_mw", "_ff", "_fc", "_s")
+
+    def __init__(self, n):
+        self.tag = "" if n == 20 else f"_n{n}"
+        self.lead = "" if n == 20 else f"N = {n}: "
+
+    def name(self, name):
+        for unit in self.UNITS:
+            if name.endswith(unit):
+                return name[:-len(unit)] + self.tag + unit
+        return name + self.tag
+
+    def figure(self, name, text):
+        print(f"{self.name(name)} = {text}")
+
+    def note(self, text):
+        print(f"# {self.lead}{text}")
+
+
+def warm_offset(waves, vdd, band, curve):
+    """vctl and the ring's frequency and offset from the stand-in's curve over the warm start's later
+    part, where the PFD is held clear and the ring runs on its own."""
+    span = ("--from", WARM * OFFSET_FROM, "--to", WARM)
+    ck = edges(waves, "v(xpll.ck)", vdd / 2, *span[1::2])
+    vctl = measure("mean", waves, "v(xpll.vctl)", *span)[0]["mean"]
+    freq, offset = ring_offset(ck, vctl, [(v, f) for b, v, f in curve if b == band])
+    return vctl, freq, offset
+
+
+def closed_loop(header, netlist, folder, vdd, corner, settle, say):
+    """Search, settling run, transistor run, the model on the same step and the lock verdict at the
+    modulus that use_modulus set."""
+    folder.mkdir(parents=True, exist_ok=True)
+    clock = Stopwatch()
+
+    # band and preset from the ring's curves at this corner
+    try:
+        band, fast = ring.measured_search(header, netlist, folder, vdd, N * FREF, CURVE_STEPS_PER_CYCLE)
+        for trial, freq in fast.items():
+            say.figure(f"search_band{trial:02d}_mhz", f"{freq / 1e6:.1f}")
+        clock.lap("search")
+        curve = ring.local_curve(header, netlist, folder, vdd, band, fast[band], N * FREF, CURVE_POINTS,
+                                 LOCAL_POINTS, CURVE_STEPS_PER_CYCLE)
+        clock.lap("curve")
+        vctl, kvco = ring.lock_point(curve, band, N * FREF)
+    except ring.RingError as error:
+        sys.exit(f"loop: N = {N}: {error}")
+    say.figure("band", band)
+    say.figure("vctl_preset_v", f"{vctl:.4f}")
+    say.figure("kvco_mhz_per_v", f"{kvco / 1e6:.1f}")
+
+    delay, buffer_delay = divider_delay(header, netlist, folder, vdd)
+    clock.lap("divider")
+    say.figure("divider_delay_ps", f"{delay * 1e12:.1f}")
+    say.figure("ref_buffer_delay_ps", f"{buffer_delay * 1e12:.1f}")
+
+    settling = settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, buffer_delay, settle)
+    clock.lap("settling")
+    say.note("settling run: ring and divider fitted to their benches, every other block on transistors")
+    for name in ("first", "last", "max_abs", "spread"):
+        say.figure(f"settling_phase_{name}_ps", f"{settling[name] * 1e12:.2f}")
+    say.figure("settling_fout_mhz", f"{settling['freq'] / 1e6:.4f}")
+    say.figure("settling_ripple_fund_mv", f"{settling['ripple'] * 1e3:.4f}")
+    say.figure("settling_spur_dbc", f"{settling['spur']:.2f}")
+    say.figure("settling_locked", int(settling["locked"]))
+
+    check = transistor_run(header, netlist, folder, vdd, band, kvco, settling["state"])
+    clock.lap("transistor")
+    errors = check["errors"]
+    say.note("transistor run: every block on transistors, from the settling run's state")
+    counts = check["counts"] + [None]
+    for cycle, error in enumerate(check["lock_errors"] + errors):
+        name = f"lock cycle {cycle}" if cycle < LOCK_CYCLES else f"cycle {cycle - LOCK_CYCLES}"
+        count = "-" if counts[cycle] is None else counts[cycle]
+        say.note(f"{name} error {error * 1e12:.1f} ps, ck edges in the reference period that follows {count}")
+    say.figure("lock_phase_max_abs_ps", f"{max(abs(error) for error in check['lock_errors'][1:]) * 1e12:.1f}")
+    say.figure("step_ps", f"{errors[0] * 1e12:.1f}")
+    say.figure("vctl_lock_v", f"{check['vctl']:.4f}")
+    say.figure("ck_per_ref_min", min(check["counts"]))
+    say.figure("ck_per_ref_max", max(check["counts"]))
+    say.figure("ck_count_deviation_max", max(map(abs, check["deviations"])))
+    say.figure("ck_count_excess", sum(check["deviations"]))
+    say.figure("correction_transistor", f"{check['g']:.4f}")
+    say.figure("correction_sign", int(check["right_sign"]))
+    say.figure("ripple_fund_mv", f"{check['ripple'] * 1e3:.4f}")
+    say.figure("spur_dbc", f"{check['spur']:.2f}")
+    say.figure("power_mw", f"{check['power'] * 1e3:.3f}")
+
+    # the ring against the stand-in's curve while the PFD is held clear
+    try:
+        warm_vctl, warm_freq, offset = warm_offset(folder / "warm" / "waves.txt", vdd, band, curve)
+    except ValueError as error:
+        sys.exit(f"loop: N = {N}: warm start: {error}")
+    say.figure("warm_vctl_v", f"{warm_vctl:.5f}")
+    say.figure("warm_ring_mhz", f"{warm_freq / 1e6:.4f}")
+    say.figure("ring_offset_pct", f"{100 * offset:.4f}")
+
+    # the model's records at this modulus' lock point, with the other blocks' load on vctl in c2
+    loads = vctl_load(header, netlist, folder, vdd, band, vctl)
+    for name, value in loads.items():
+        say.figure(f"vctl_load_{name[2:]}_ff", f"{value * 1e15:.1f}")
+    records = record_values(header, netlist, folder, vdd)
+    clock.lap("records")
+    try:
+        lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl, records[0]["pfd_reset"],
+                                   timing=delays.timing_for(N * FREF, delays.SHORT_TIMING))
+    except delays.DelayError as error:
+        sys.exit(f"loop: N = {N}: {error}")
+    clock.lap("delays")
+    say.figure("ring_lag_ns", f"{lag['lag'] * 1e9:.4g}")
+    say.figure("ring_lag_rise_ns", f"{lag['rise'] * 1e9:.4g}")
+    say.figure("ring_lag_fall_ns", f"{lag['fall'] * 1e9:.4g}")
+    for name, item in tail["halves"].items():
+        say.figure(f"pump_{name}_pulse_fc", f"{abs(item['pulse']) * 1e15:.4g}")
+        say.figure(f"pump_{name}_tail_fc", f"{abs(item['tail']) * 1e15:.4g}")
+    say.figure("pump_tail_share", f"{tail['share']:.4g}")
+    say.figure("pump_tail_ns", f"{tail['delay'] * 1e9:.4g}")
+    params = folder / "loop_params.txt"
+    params.write_text(model_params(corner, vdd, curve, delay, sum(loads.values()), records,
+                                   delays.records(lag, tail)))
+
+    # the model on the same step, then fitted with a gain scale and a charge and run on
+    def respond(gain, charge, cycles):
+        return model_step(params, band, vctl, errors[0], cycles, gain=gain, charge=charge, offset=offset)[0]
+
+    try:
+        model_errors, g_model = model_step(params, band, vctl, errors[0], len(errors))
+        verdict = lock_judgement(errors, offset, respond)
+    except ValueError as error:
+        sys.exit(f"loop: N = {N}: {error}")
+    clock.lap("model")
+    say.note("model: the same step from the lock point of the measured curve")
+    for cycle, error in enumerate(model_errors):
+        say.note(f"model cycle {cycle} error {error * 1e12:.1f} ps")
+    say.figure("correction_model", f"{g_model:.4f}")
+    say.figure("agreement_pct", f"{agreement_pct(model_errors, errors, errors[0]):.2f}")
+    say.figure("fit_gain", f"{verdict['gain']:.4f}")
+    say.figure("fit_charge_fc", f"{verdict['charge'] * 1e15:.4f}")
+    say.figure("fit_residual_ps", f"{verdict['residual'] * 1e12:.2f}")
+    say.figure("gain_match_pct", f"{100 * abs(verdict['gain'] - 1):.2f}")
+    say.figure("run_on_max_abs_ps", f"{verdict['max_abs'] * 1e12:.2f}")
+    say.figure("run_on_spread_ps", f"{verdict['spread'] * 1e12:.2f}")
+    say.figure("run_on_fout_mhz", f"{verdict['freq'] / 1e6:.5f}")
+    locked = settling["locked"] and check["right_sign"] and check["counted"] and verdict["locked"]
+    say.figure("locked", int(locked))
+
+    say.figure("warm_cpu_s", f"{check['warm_cpu']:.0f}")
+    say.figure("check_cpu_s", f"{check['cpu']:.0f}")
+    for name, seconds in clock.parts.items():
+        say.figure(f"cpu_{name}_s", f"{seconds:.0f}")
+    say.figure("modulus_cpu_s", f"{sum(clock.parts.values()):.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
@@ -943,9 +1189,10 @@ def main():
                                                   "SETTLE with --whole)")
     parser.add_argument("--preset", nargs=3, type=float, metavar=("BAND", "VCTL", "KVCO"),
                         help="skip the search and take the curve's lock point as given (development, --whole only)")
+    parser.add_argument("--modulus", type=int, action="append",
+                        help="run this N alone, again for more (development; default N = 20, and 10 at slow and fast)")
     args = parser.parse_args()
     header, netlist, folder, vdd = bench.setup(args.corner, args.dir, "loop", args.netlist)
-    clock = Stopwatch()
 
     # sign-off passes no --corner, so the parameter file's corner is read back from the header
     try:
@@ -953,108 +1200,35 @@ def main():
     except ValueError as error:
         sys.exit(f"loop: {error}")
 
-    # band and preset from the ring's curves at this corner
-    if args.preset:
-        if not args.whole:
-            sys.exit("loop: --preset needs --whole, since the settling run needs the measured curve")
-        band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
-    else:
-        try:
-            band, fast = ring.measured_search(header, netlist, folder, vdd, N * FREF, CURVE_STEPS_PER_CYCLE)
-            for trial, freq in fast.items():
-                print(f"search_band{trial:02d}_mhz = {freq / 1e6:.1f}")
-            clock.lap("search")
-            curve = ring.local_curve(header, netlist, folder, vdd, band, fast[band], N * FREF, CURVE_POINTS,
-                                     LOCAL_POINTS, CURVE_STEPS_PER_CYCLE)
-            clock.lap("curve")
-            vctl, kvco = ring.lock_point(curve, band, N * FREF)
-        except ring.RingError as error:
-            sys.exit(f"loop: {error}")
-    print(f"band = {band}")
-    print(f"vctl_preset_v = {vctl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-
     if args.whole:
+        if args.preset:
+            band, vctl, kvco = int(args.preset[0]), args.preset[1], args.preset[2]
+        else:
+            try:
+                band, fast = ring.measured_search(header, netlist, folder, vdd, N * FREF, CURVE_STEPS_PER_CYCLE)
+                curve = ring.local_curve(header, netlist, folder, vdd, band, fast[band], N * FREF, CURVE_POINTS,
+                                         LOCAL_POINTS, CURVE_STEPS_PER_CYCLE)
+                vctl, kvco = ring.lock_point(curve, band, N * FREF)
+            except ring.RingError as error:
+                sys.exit(f"loop: {error}")
+        print(f"band = {band}")
+        print(f"vctl_preset_v = {vctl:.4f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
         whole_run(header, netlist, folder, vdd, band, vctl, kvco, args.settle or SETTLE)
         return
+    if args.preset:
+        sys.exit("loop: --preset needs --whole, since the settling run needs the measured curve")
 
-    delay, buffer_delay = divider_delay(header, netlist, folder, vdd)
-    clock.lap("divider")
-    print(f"divider_delay_ps = {delay * 1e12:.1f}")
-    print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
+    for n in args.modulus or MODULI.get(corner, (20,)):
+        try:
+            use_modulus(n)
+        except ValueError as error:
+            sys.exit(f"loop: {error}")
+        closed_loop(header, netlist, folder if n == 20 else folder / f"n{n}", vdd, corner, args.settle or SETTLING_TIME,
+                    Printer(n))
 
-    settling = settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, buffer_delay,
-                            args.settle or SETTLING_TIME)
-    clock.lap("settling")
-    print_settled(settling, "settling run: ring and divider fitted to their benches, every other block on transistors",
-                  "settling_")
-    print(f"settling_locked = {int(settling['locked'])}")
-
-    check = transistor_run(header, netlist, folder, vdd, band, kvco, settling["state"])
-    clock.lap("transistor")
-    errors = check["errors"]
-    print("# transistor run: every block on transistors, from the settling run's state")
-    counts = check["counts"] + [None]
-    for cycle, error in enumerate(check["lock_errors"] + errors):
-        name = f"lock cycle {cycle}" if cycle < LOCK_CYCLES else f"cycle {cycle - LOCK_CYCLES}"
-        count = "-" if counts[cycle] is None else counts[cycle]
-        print(f"# {name} error {error * 1e12:.1f} ps, ck edges in the reference period that follows {count}")
-    print(f"lock_phase_max_abs_ps = {max(abs(error) for error in check['lock_errors'][1:]) * 1e12:.1f}")
-    print(f"step_ps = {errors[0] * 1e12:.1f}")
-    print(f"vctl_lock_v = {check['vctl']:.4f}")
-    print(f"ck_per_ref_min = {min(check['counts'])}")
-    print(f"ck_per_ref_max = {max(check['counts'])}")
-    print(f"ck_count_deviation_max = {max(map(abs, check['deviations']))}")
-    print(f"ck_count_excess = {sum(check['deviations'])}")
-    print(f"correction_transistor = {check['g']:.4f}")
-    print(f"correction_sign = {int(check['right_sign'])}")
-    print(f"ripple_fund_mv = {check['ripple'] * 1e3:.4f}")
-    print(f"spur_dbc = {check['spur']:.2f}")
-    print(f"power_mw = {check['power'] * 1e3:.3f}")
-
-    # the model on the same step, with the other blocks' load on vctl in c2
-    loads = vctl_load(header, netlist, folder, vdd, band, vctl)
-    for name, value in loads.items():
-        print(f"vctl_load_{name[2:]}_ff = {value * 1e15:.1f}")
-    records = record_values(header, netlist, folder, vdd)
-    clock.lap("records")
-    try:
-        lag, tail = delays.measure(folder / "delays", header, netlist, vdd, band, vctl, records[0]["pfd_reset"],
-                                   timing=delays.SHORT_TIMING)
-    except delays.DelayError as error:
-        sys.exit(f"loop: {error}")
-    clock.lap("delays")
-    delays.print_figures(lag, tail)
-    params = folder / "loop_params.txt"
-    params.write_text(model_params(corner, vdd, curve, delay, sum(loads.values()), records,
-                                   delays.records(lag, tail)))
-    model_errors, g_model = run_model(params, band, vctl, errors[0], len(errors))
-    clock.lap("model")
-    if len(model_errors) != len(errors):
-        sys.exit(f"loop: the model printed {len(model_errors)} cycles, the transistor run has {len(errors)}")
-    print("# model: the same step from the lock point of the measured curve")
-    for cycle, error in enumerate(model_errors):
-        print(f"# model cycle {cycle} error {error * 1e12:.1f} ps")
-    print(f"correction_model = {g_model:.4f}")
-    print(f"agreement_pct = {agreement_pct(model_errors, errors, errors[0]):.2f}")
-    print(f"gain_match_pct = {100 * abs(g_model / check['g'] - 1):.2f}")
-
-    # lock verdict, with the transistor run's drift from the model's path
-    try:
-        settled, offset, settles = settled_error(errors, model_errors, g_model)
-    except ValueError as error:
-        sys.exit(f"loop: {error}")
-    print(f"settled_error_ps = {settled * 1e12:.1f}")
-    print(f"offset_ps = {offset * 1e12:.2f}")
-    locked = settling["locked"] and check["right_sign"] and check["counted"] and settles
-    print(f"locked = {int(locked)}")
-
-    print(f"warm_cpu_s = {check['warm_cpu']:.0f}")
-    print(f"check_cpu_s = {check['cpu']:.0f}")
-    for name, seconds in clock.parts.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"bench_cpu_s = {sum(clock.parts.values()) + own.ru_utime + own.ru_stime:.0f}")
+    print(f"bench_cpu_s = {child_cpu() + own.ru_utime + own.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -109,7 +109,7 @@ double Loop::ring_at(double vctl) const
 {
     if (!controls_.bias_en)
         return 0;
-    return std::max(slowest_ring, params_.ring[std::size_t(controls_.band)](vctl));
+    return std::max(slowest_ring, (1 + ring_offset) * params_.ring[std::size_t(controls_.band)](vctl));
 }
 
 double Loop::frequency() const { return ring_at(control(state())); }
@@ -125,7 +125,7 @@ bool Loop::slot() const
            std::abs(rise_phase_ - delayed) <= slot_cycles;
 }
 
-double Loop::leak() const { return params_.leak(filter_.vctl); }
+double Loop::leak() const { return params_.leak(filter_.vctl) + extra_current; }
 
 double Loop::pump_current() const
 {
@@ -136,7 +136,7 @@ double Loop::pump_current() const
         pump += params_.source(filter_.vctl);
     if (up_)
         pump -= params_.sink(filter_.vctl);
-    return pump_polarity * pump;
+    return pump_polarity * pump_scale * pump;
 }
 
 Generator Loop::generator() const

@@ -82,6 +82,11 @@ public:
 
     // a mis-wired pump drives vctl away from lock
     double pump_polarity = 1;
+    // the step's fitted terms: the pump's current scaled, a constant current into vctl, and the ring's
+    // frequency off its curve by a share
+    double pump_scale = 1;
+    double extra_current = 0;
+    double ring_offset = 0;
 
 private:
     double ring_at(double vctl) const;

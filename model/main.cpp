@@ -21,7 +21,7 @@ const char* usage =
     "usage:\n"
     "  enaclk_model figures PARAMS [--noise-csv FILE]\n"
     "  enaclk_model points PARAMS\n"
-    "  enaclk_model step PARAMS --band B --n N --vctl V --step S --cycles K";
+    "  enaclk_model step PARAMS --band B --n N --vctl V --step S --cycles K [--gain G] [--charge Q] [--offset X]";
 
 constexpr double hold_time = 20e-6;
 
@@ -279,9 +279,16 @@ int step(const Arguments& arguments)
 {
     const Params params = at_point(read_params(arguments.params, integer(arguments, "--band")),
                                    integer(arguments, "--band"), real(arguments, "--vctl"));
+    StepTerms terms;
+    if (arguments.options.count("--gain"))
+        terms.gain = real(arguments, "--gain");
+    if (arguments.options.count("--charge"))
+        terms.charge = real(arguments, "--charge");
+    if (arguments.options.count("--offset"))
+        terms.offset = real(arguments, "--offset");
     const StepResponse response =
         step_response(params, integer(arguments, "--band"), integer(arguments, "--n"), real(arguments, "--vctl"),
-                      real(arguments, "--step"), integer(arguments, "--cycles"));
+                      real(arguments, "--step"), integer(arguments, "--cycles"), 1, terms);
     if (response.errors.size() < std::size_t(integer(arguments, "--cycles")))
         throw ModelError("fb gave " + std::to_string(response.fb_edges) + " edges in " +
                          arguments.options.at("--cycles") + " reference cycles");
@@ -298,7 +305,7 @@ int main(int argc, char** argv)
     const std::map<std::string, std::set<std::string>> allowed = {
         {"figures", {"--noise-csv"}},
         {"points", {}},
-        {"step", {"--band", "--n", "--vctl", "--step", "--cycles"}},
+        {"step", {"--band", "--n", "--vctl", "--step", "--cycles", "--gain", "--charge", "--offset"}},
     };
     const std::map<std::string, std::set<std::string>> required = {
         {"figures", {}},

@@ -6,7 +6,7 @@
 namespace model {
 
 StepResponse step_response(const Params& params, int band, int n, double vctl, double step, int cycles,
-                           double pump_polarity)
+                           double pump_polarity, const StepTerms& terms)
 {
     if (band < 0 || band >= band_count)
         throw InputError("band must be 0 to 15");
@@ -14,9 +14,15 @@ StepResponse step_response(const Params& params, int band, int n, double vctl, d
         throw InputError("N must be even, 10 to 20");
     if (cycles < 3)
         throw InputError("at least 3 cycles are needed to fit a correction factor");
+    if (!(terms.gain > 0) || !std::isfinite(terms.gain) || !std::isfinite(terms.charge) ||
+        !(std::abs(terms.offset) < 1))
+        throw InputError("the gain scale must be positive and the charge and ring offset finite");
 
     Loop loop(params, vctl, vctl);
     loop.pump_polarity = pump_polarity;
+    loop.pump_scale = terms.gain;
+    loop.extra_current = terms.charge * params.fref;
+    loop.ring_offset = terms.offset;
     Controls controls;
     controls.band = band;
     controls.modulus = n / 2;

@@ -145,89 +145,166 @@ def correction_bad_input():
     assert fails(loop.correction_factor, decaying(1e-9, 0.15, 10)[:-1] + [math.nan])
 
 
-def settled_known():
-    # a transistor run that drifts from the model's path by 3 ps a cycle less g times its departure
-    # settles 30 ps from it at g = 0.1, and the sign follows the transistors
-    model = decaying(1000 * PS, 0.1, 10)
-    for drift in (3 * PS, -3 * PS):
-        transistor = [m + d for m, d in zip(model, decaying(0.0, 0.1, 10, drift))]
-        settled, offset, holds = loop.settled_error(transistor, model, 0.1)
-        assert abs(settled - 10 * drift) < 1e-15 and abs(offset - drift) < 1e-16 and holds
-        assert abs(loop.settled_error(model, transistor, 0.1)[0] + 10 * drift) < 1e-15
-
-    # the transistors' own type-II curve needs no offset when the model follows it
-    assert loop.settled_error(model, model, 0.1)[:2] == (0.0, 0.0)
+# a discrete type-II loop: the PFD's charge a cycle as a phase, a proportional kick and an integrator
+TOY_ICP = 5e-6
+TOY_KICK = 0.15
+TOY_INTEGRAL = 0.01
 
 
-def departed(drift, g, cycles=10):
-    model = decaying(1000 * PS, g, cycles)
-    return [m + d for m, d in zip(model, decaying(0.0, g, cycles, drift))], model
+def toy_loop(gain, charge, cycles, step=1000 * PS, offset=0.0):
+    """Errors of a loop whose settled error is charge / (gain * TOY_ICP) and which removes a ring offset."""
+    error, integral, errors = step, 0.0, []
+    for _ in range(cycles):
+        errors.append(error)
+        kick = gain * error - charge / TOY_ICP
+        integral += TOY_INTEGRAL * kick
+        error = error - TOY_KICK * kick - integral + offset * loop.TREF
+    return errors
 
 
-def settled_limits():
-    # 95 ps holds and 105 ps does not, either side; so 9.5 ps a cycle at g = 0.1, not twice that
-    for sign in (1, -1):
-        assert loop.settled_error(*departed(sign * 9.5 * PS, 0.1), 0.1)[2]
-        assert not loop.settled_error(*departed(sign * 10.5 * PS, 0.1), 0.1)[2]
-        assert not loop.settled_error(*departed(sign * 19 * PS, 0.1), 0.1)[2]
-
-        # an offset of 20 ps a cycle is a ring 0.1% off, refused even with a strong correction
-        assert loop.settled_error(*departed(sign * 19 * PS, 0.3), 0.3)[2]
-        assert not loop.settled_error(*departed(sign * 21 * PS, 0.3), 0.3)[2]
+def toy_response(offset=0.0, step=1000 * PS):
+    return lambda gain, charge, cycles: toy_loop(gain, charge, cycles, step, offset)
 
 
-def settled_bad_input():
-    transistor, model = departed(3 * PS, 0.1)
-    assert fails(loop.settled_error, transistor[:2], model[:2], 0.1)
-    assert fails(loop.settled_error, transistor[:-1], model, 0.1)
-    assert fails(loop.settled_error, transistor[:-1] + [math.nan], model, 0.1)
-    assert fails(loop.settled_error, transistor, model[:4] + [math.inf] + model[5:], 0.1)
-    for g in (0.0, -0.1, math.nan):
-        assert fails(loop.settled_error, transistor, model, g), g
+def fit_known():
+    # a gain and a charge are found again, the gain whether it is above or below the model's
+    for gain, charge in ((1.25, 0.3e-15), (0.8, -0.2e-15), (2.0, 0.0), (1.0, 0.5e-15)):
+        found, fitted, left = loop.fit_terms(toy_loop(gain, charge, 11), lambda g, q: toy_loop(g, q, 11))
+        assert abs(found - gain) < 1e-3 * gain and abs(fitted - charge) < 2e-18 and left < 0.01 * PS, (gain, charge)
+
+
+def fit_bad_input():
+    errors = toy_loop(1.0, 0.0, 11)
+    respond = lambda g, q: toy_loop(g, q, 11)
+    assert fails(loop.fit_terms, errors[:2], respond)
+    assert fails(loop.fit_terms, errors[:-1] + [math.nan], respond)
+    assert fails(loop.fit_terms, errors, lambda g, q: toy_loop(g, q, 10))
+    assert fails(loop.fit_terms, errors, lambda g, q: toy_loop(g, q, 10) + [math.inf])
+
+
+def run_on():
+    # settled at 50 ps is lock, at 120 ps either side is not, and neither is a run still moving
+    period = lambda errors: loop.N * (loop.WINDOW_CYCLES - 1) / ((loop.WINDOW_CYCLES - 1) * loop.TREF + errors[-1] - errors[-16])
+    settled = [2000 * PS] * 100 + [50 * PS] * 25
+    locked, max_abs, spread, freq = loop.run_on_verdict(settled)
+    assert locked and abs(max_abs - 50 * PS) < 1e-18 and spread == 0 and abs(freq - TARGET) < 1e-3
+    for level in (120 * PS, -120 * PS):
+        assert not loop.run_on_verdict([level] * 125)[0]
+    moving = [-1.5 * PS * k for k in range(125)]
+    locked, _, spread, freq = loop.run_on_verdict(moving)
+    assert not locked and abs(spread - 22.5 * PS) < 1e-18
+    assert abs(freq - period(moving)) < 1e-6 and freq > TARGET
+    assert fails(loop.run_on_verdict, [0.0] * 15)
+    assert fails(loop.run_on_verdict, [0.0] * 124 + [math.nan])
+
+
+def judgement_toy():
+    # converging from a 1 ns step with the gain 25% off and a small charge: locked, with the gain found
+    verdict = loop.lock_judgement(toy_loop(1.25, 0.2e-15, 11, offset=0.0002), 0.0002, toy_response(0.0002))
+    assert verdict["locked"] and abs(verdict["gain"] - 1.25) < 2e-3 and abs(verdict["charge"] - 0.2e-15) < 5e-18
+
+    # a charge that settles 120 ps off, either side, is refused by the run on
+    for charge in (0.6e-15, -0.6e-15):
+        verdict = loop.lock_judgement(toy_loop(1.0, charge, 11), 0.0, toy_response())
+        assert not verdict["settles"] and not verdict["locked"] and verdict["on_curve"], charge
+        assert abs(verdict["max_abs"] - 120 * PS) < 2 * PS
+
+    # a ring 0.5% off, either side, is refused by its offset even though the loop removes it
+    for offset in (0.005, -0.005):
+        verdict = loop.lock_judgement(toy_loop(1.0, 0.0, 11, offset=offset), offset, toy_response(offset))
+        assert verdict["settles"] and not verdict["on_curve"] and not verdict["locked"], offset
+    assert loop.lock_judgement(toy_loop(1.0, 0.0, 11, offset=0.0009), 0.0009, toy_response(0.0009))["locked"]
+    assert fails(loop.lock_judgement, toy_loop(1.0, 0.0, 11), math.nan, toy_response())
+
+
+def offset_known():
+    # a ring 0.05% above a straight curve, in either direction of slope, and 0.5% below
+    points = [(0.40, 1.05e9), (0.45, 0.98e9)]
+    vctl = 0.43
+    curve = 1.05e9 - (1.05e9 - 0.98e9) * 0.6
+    for share in (0.0005, -0.005):
+        ck = [1e-9 + k / (curve * (1 + share)) for k in range(20)]
+        freq, offset = loop.ring_offset(ck, vctl, points)
+        assert abs(offset - share) < 1e-9 and abs(freq - curve * (1 + share)) < 1e-3
+        freq, offset = loop.ring_offset(ck, vctl, [(v, f) for v, f in reversed(points)])
+        assert abs(offset - share) < 1e-9
+
+
+def offset_bad_input():
+    points = [(0.40, 1.05e9), (0.45, 0.98e9)]
+    ck = [1e-9 + k * 1e-9 for k in range(20)]
+    assert fails(loop.ring_offset, ck[:loop.OFFSET_EDGES - 1], 0.43, points)
+    assert fails(loop.ring_offset, ck[:-1] + [math.nan], 0.43, points)
+    assert fails(loop.ring_offset, list(reversed(ck)), 0.43, points)
+    assert fails(loop.ring_offset, ck, 0.46, points)
+    assert fails(loop.ring_offset, ck, 0.43, points[:1])
+    assert fails(loop.ring_offset, ck, math.nan, points)
+
+
+def modulus_names():
+    ten, twenty = loop.Printer(10), loop.Printer(20)
+    for name, tagged in (("gain_match_pct", "gain_match_n10_pct"), ("locked", "locked_n10"),
+                         ("agreement_pct", "agreement_n10_pct"), ("kvco_mhz_per_v", "kvco_n10_mhz_per_v"),
+                         ("ring_lag_ns", "ring_lag_n10_ns"), ("cpu_search_s", "cpu_search_n10_s")):
+        assert ten.name(name) == tagged and twenty.name(name) == name, name
+    try:
+        loop.use_modulus(10)
+        assert loop.N == 10 and loop.MOD == 0 and abs(loop.TRANSISTOR_STEP - 50e-12) < 1e-24
+        loop.use_modulus(20)
+        assert loop.N == 20 and loop.MOD == 5 and abs(loop.TRANSISTOR_STEP - 25e-12) < 1e-24
+        for n in (9, 11, 22, 8):
+            assert fails(loop.use_modulus, n), n
+    finally:
+        loop.use_modulus(20)
 
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def recorded_run(path):
-    """Transistor and model errors after the step and the model's correction factor, from the loop
-    bench's printed lines."""
-    runs = {"cycle": {}, "model": {}}
-    factor = None
+    """The step's transistor errors, band, preset vctl and ring offset from the loop bench's printed lines."""
+    errors, figures = {}, {}
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise ValueError(f"{path}: {error.strerror}") from None
     for line in text.splitlines():
         words = line.replace(",", "").split()
-        if words[:2] == ["#", "cycle"] or words[:3] == ["#", "model", "cycle"]:
-            kind = words[1]
-            fields = words[2:] if kind == "cycle" else words[3:]
-            if len(fields) < 4 or fields[1] != "error" or fields[3] != "ps" or int(fields[0]) in runs[kind]:
+        if words[:2] == ["#", "cycle"]:
+            if len(words) < 6 or words[3] != "error" or words[5] != "ps" or int(words[2]) in errors:
                 raise ValueError(f"unread line: {line}")
-            runs[kind][int(fields[0])] = float(fields[2]) * PS
-        elif words[:2] == ["correction_model", "="] and len(words) == 3:
-            factor = float(words[2])
-    errors = []
-    for kind in ("cycle", "model"):
-        if not runs[kind] or sorted(runs[kind]) != list(range(len(runs[kind]))):
-            raise ValueError(f"{path}: no {kind} errors numbered from 0")
-        errors.append([runs[kind][k] for k in range(len(runs[kind]))])
-    if factor is None:
-        raise ValueError(f"{path}: no correction_model")
-    return errors[0], errors[1], factor
+            errors[int(words[2])] = float(words[4]) * PS
+        elif len(words) == 3 and words[1] == "=" and words[0] in ("band", "vctl_preset_v", "ring_offset_pct"):
+            figures[words[0]] = float(words[2])
+    if not errors or sorted(errors) != list(range(len(errors))):
+        raise ValueError(f"{path}: no transistor errors numbered from 0")
+    missing = {"band", "vctl_preset_v", "ring_offset_pct"} - set(figures)
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(sorted(missing))}")
+    return [errors[k] for k in range(len(errors))], int(figures["band"]), figures["vctl_preset_v"], \
+        figures["ring_offset_pct"] / 100
+
+
+def recorded_verdict(name, params=None):
+    errors, band, vctl, offset = recorded_run(CASES / f"{name}.txt")
+    params = params or CASES / f"{name}_params.txt"
+
+    def respond(gain, charge, cycles):
+        return loop.model_step(params, band, vctl, errors[0], cycles, 20, gain, charge, offset)[0]
+
+    return loop.lock_judgement(errors, offset, respond)
 
 
 def recorded_runs():
-    # the transistor run of an unpatched bench locks; the one behind a stand-in 0.5% off does not
-    transistor, model, g = recorded_run(CASES / "loop_errors_typ.txt")
-    assert loop.corrects(transistor) and loop.settled_error(transistor, model, g)[2]
-    transistor, model, g = recorded_run(CASES / "loop_standin_offset_errors.txt")
-    settled, offset, holds = loop.settled_error(transistor, model, g)
-    assert not holds and abs(offset) >= loop.LOCK_FREQ_ERROR * loop.TREF and abs(settled) > loop.LOCK_MAX_ERROR
-    assert len(transistor) == len(model) == loop.CHECK_CYCLES + 1
+    # the leak into vctl settles outside the lock criterion
+    leak = recorded_verdict("loop_run_vctl_leak")
+    assert leak["on_curve"] and not leak["settles"] and not leak["locked"], leak
+    assert leak["max_abs"] > loop.LOCK_MAX_ERROR
+
     for name in ("garbled.txt", "empty.txt", "missing.txt"):
         assert fails(recorded_run, CASES / name), name
+    assert fails(recorded_verdict, "loop_run_vctl_leak", CASES / "model_missing.txt")
+    assert fails(recorded_verdict, "loop_run_vctl_leak", CASES / "absent_params.txt")
 
 
 def header_text(process, temp, res="typ", cap="typ", hbt="typ"):
@@ -391,8 +468,8 @@ def printed():
 
 def main():
     tests = [settled, error_outside, still_moving, wrong_frequency, missing_input, count_per_period, count_bad_input,
-             count_step, correction_known, correction_sign, correction_bad_input, settled_known, settled_limits,
-             settled_bad_input, recorded_runs, corner_names, agreement, model_output, model_output_garbled,
+             count_step, correction_known, correction_sign, correction_bad_input, fit_known, fit_bad_input, run_on,
+             judgement_toy, offset_known, offset_bad_input, modulus_names, recorded_runs, corner_names, agreement, model_output, model_output_garbled,
              raw_state, raw_garbled, reference_edges, reference_bad_input, lock_span, numbers, wire_loads, printed]
     failed = 0
     for test in tests:

@@ -568,6 +568,36 @@ int main()
         }
     });
 
+    run("a step's fitted terms: gain, charge and ring offset", [&](Test& t) {
+        const double vctl = lock_vctl(dev, 2, 1e9);
+        const StepResponse plain = step_response(dev, 2, 20, vctl, 1e-9, 12);
+
+        // twice the pump's current corrects the first cycle about twice as hard
+        const StepResponse strong = step_response(dev, 2, 20, vctl, 1e-9, 12, 1, {2, 0, 0});
+        const double ratio = (strong.errors[0] - strong.errors[1]) / (plain.errors[0] - plain.errors[1]);
+        t.truth("first correction ratio " + text(ratio), ratio > 1.8 && ratio < 2.2);
+
+        // a charge q a cycle settles where the pump returns it, e = q / Icp, with the gain's Icp
+        const double icp = dev.icp(vctl);
+        for (double gain : {1.0, 2.0})
+            for (double charge : {-1e-15, 1e-15}) {
+                const StepResponse held = step_response(dev, 2, 20, vctl, 0, 400, 1, {gain, charge, 0});
+                t.relative("settled error, gain " + text(gain) + ", charge " + text(charge), held.final_error,
+                           charge / (gain * icp), 0.05);
+            }
+
+        // a ring 0.5% off its curve drifts 100 ps a cycle at first, and the integral path removes it
+        for (double offset : {-0.005, 0.005}) {
+            const StepResponse off = step_response(dev, 2, 20, vctl, 0, 400, 1, {1, 0, offset});
+            t.near("first drift from " + text(offset), off.errors[1] - off.errors[0], -offset * 20e-9, 15e-12);
+            t.near("settled error from " + text(offset), off.final_error, 0, 5e-12);
+            t.relative("frequency from " + text(offset), off.final_frequency, 1e9, 1e-4);
+        }
+        t.input_error("a zero gain", [&] { step_response(dev, 2, 20, vctl, 0, 12, 1, {0, 0, 0}); }, "gain scale");
+        t.input_error("a ring offset of one", [&] { step_response(dev, 2, 20, vctl, 0, 12, 1, {1, 0, 1}); },
+                      "gain scale");
+    });
+
     run("hold drift from a constant leak", [&](Test& t) {
         const Params leaky = with_leak(linear, 40e-9);
         const LockPoint point = lock_points(leaky).points.front();

@@ -32,7 +32,7 @@ Noise densities are interpolated and extended as straight lines on log-log axes.
 
 ring_lag and pump_tail are optional, so that files written before them are still read. The records ring_lag, pump_tail, noise_ring and noise belong to the site opened by the latest point line, and each may be given once a site. Records before the first point line form a site with no place. At each lock point the model takes each of ring_lag, pump_tail and the noise from a site at that very band and vctl, else blends it linearly in vctl between the nearest sites below and above that hold it, and holds it at the nearest beyond the outermost. The records follow the ring's current and the pump's bias, which vctl sets for every band alike, so a site on another band serves. A ring's frequency noise is blended relative to the square of its noise_ring. Sites whose noise is blended must hold the same sources. A site with no place serves only where no placed site has that record. The event simulation takes the first placed site's records, and `step` those of the site nearest its own band and vctl. A point line with no record after it is an error.
 
-The model bench measures the lag and tail at the lock points that decide bw_max, bw_min, peaking and jitter, and the noise at those of bw_max, bw_min and jitter, so that every other lock point lies between measured ends. A record measured on any band within 5 mV of a deciding point's vctl serves that point. It finds those points by the model's `points` command on the records measured so far, starting with none and taking the lowest bandwidth's point for the jitter until noise is known, and measures again wherever a deciding point lacks its own records, for at most three passes. A lock point that decides two rows is measured once. The loop bench writes one site with no place, from its own lock point of N = 20. The ring, with the loads of the vco bench, has vctl stepped up by 5 mV and back, and lines are fitted to the ck edges over 28 ns before each step and from 30 ns after it. The lag is the time at which the two phase lines cross less the time of the step, that is the phase that the ring loses against an instant change of frequency divided by that change, and ring_lag is the mean over both steps, which must agree within 20% of it. The pump, with the pre-charge and the filter as in the model bench but without the ring, drives a held vctl from kit buffers, first with up leading dn by 1 ns and then with dn leading up, each pulse ending after the PFD's reset width. The charge after a pulse is counted from 0.2 ns after up and dn fall, when the switches' edges are over, and its mean delay after that time is the tail's time constant. The two halves' delays must agree within 25% and their shares within 25% or 0.01, and the record takes their means. Because a first-order tail already delivers part of its charge during a pulse of width w, SHARE is the share measured after the pulse multiplied by w / (S·(1 − exp(−w/S))).
+The model bench measures the lag and tail at the lock points that decide bw_max, bw_min, peaking and jitter, and the noise at those of bw_max, bw_min and jitter, so that every other lock point lies between measured ends. A record measured on any band within 5 mV of a deciding point's vctl serves that point. It finds those points by the model's `points` command on the records measured so far, starting with none and taking the lowest bandwidth's point for the jitter until noise is known, and measures again wherever a deciding point lacks its own records, for at most three passes. A lock point that decides two rows is measured once. The loop bench writes one parameter file for each modulus that it runs, each with one site with no place from that modulus' own lock point, and the divider's delay measured at that modulus. The ring, with the loads of the vco bench, has vctl stepped up by 5 mV and back, and lines are fitted to the ck edges over 28 ns before each step and from 30 ns after it. The lag is the time at which the two phase lines cross less the time of the step, that is the phase that the ring loses against an instant change of frequency divided by that change, and ring_lag is the mean over both steps, which must agree within 20% of it. The pump, with the pre-charge and the filter as in the model bench but without the ring, drives a held vctl from kit buffers, first with up leading dn by 1 ns and then with dn leading up, each pulse ending after the PFD's reset width. The charge after a pulse is counted from 0.2 ns after up and dn fall, when the switches' edges are over, and its mean delay after that time is the tail's time constant. The two halves' delays must agree within 25% and their shares within 25% or 0.01, and the record takes their means. Because a first-order tail already delivers part of its charge during a pulse of width w, SHARE is the share measured after the pulse multiplied by w / (S·(1 − exp(−w/S))).
 
 | Kind | Unit | Source |
 |---|---|---|
@@ -94,6 +94,8 @@ The cold start begins with vctl and vint at vdd and the bias settled. rst_n is h
 
 `step` starts in lock at vctl = vint = V on band B at N, with the logic bypassed (pump live, PFD live, no pre-charge). The divider is aligned so that the ring, left alone, would put its next fb edge S after the first ref edge. Errors are printed for K reference cycles as `cycle k error_s E`, with E the k-th fb rising edge minus the k-th ref rising edge. The correction factor g is the least-squares slope of e[k+1] − e[k] = −g·e[k] + c over the printed cycles.
 
+Three options take the terms that the loop bench fits to a transistor run. `--gain G` multiplies the pump's source and sink currents, and with them the loop gain, by G (default 1). `--charge Q` adds a constant current Q·fref into vctl, a charge Q every reference cycle (C, default 0), which the loop settles against with a static phase error of Q/(G·Icp). `--offset X` runs the ring at (1 + X) times its curve (default 0), which the loop's integral path removes. G must be positive and X within ±1.
+
 ### Holdover
 
 hold_drift_pct is the largest magnitude, over the lock points, of the frequency change after 20 µs with the pump frozen and the leak table's current integrated on the filter (through R1), the leak taken afresh every 100 ns.
@@ -102,7 +104,7 @@ hold_drift_pct is the largest magnitude, over the lock points, of the frequency 
 
     build/bin/enaclk_model figures PARAMS [--noise-csv FILE]
     build/bin/enaclk_model points PARAMS
-    build/bin/enaclk_model step PARAMS --band B --n N --vctl V --step S --cycles K
+    build/bin/enaclk_model step PARAMS --band B --n N --vctl V --step S --cycles K [--gain G] [--charge Q] [--offset X]
 
 `points` prints one line for each judged lock point, `point ORIGIN N BAND VCTL KVCO BW PEAKING JITTER`, with ORIGIN `own` or the temperature of the search, the bandwidth in Hz, the peaking in dB and the rms jitter in s (nan without noise records), and a `# lost lock` line for each lost lock.
 
