@@ -614,6 +614,7 @@ def settling_run(header, netlist, folder, vdd, band, curve, vctl, kvco, delay, b
     except ValueError as error:
         sys.exit(f"loop: settling run: {error}")
     (folder / "settling" / "state.raw").unlink()
+    figures["points"] = points
     return figures
 
 
@@ -1045,13 +1046,14 @@ class Printer:
         print(f"# {self.lead}{text}")
 
 
-def warm_offset(waves, vdd, band, curve):
-    """vctl and the ring's frequency and offset from the stand-in's curve over the warm start's later
-    part, where the PFD is held clear and the ring runs on its own."""
+def warm_offset(waves, vdd, points):
+    """vctl and the ring's frequency and offset from the stand-in's curve, the points (vctl, Hz) that the
+    settling run followed, over the warm start's later part, where the PFD is held clear and the ring
+    runs on its own."""
     span = ("--from", WARM * OFFSET_FROM, "--to", WARM)
     ck = edges(waves, "v(xpll.ck)", vdd / 2, *span[1::2])
     vctl = measure("mean", waves, "v(xpll.vctl)", *span)[0]["mean"]
-    freq, offset = ring_offset(ck, vctl, [(v, f) for b, v, f in curve if b == band])
+    freq, offset = ring_offset(ck, vctl, points)
     return vctl, freq, offset
 
 
@@ -1116,7 +1118,7 @@ def closed_loop(header, netlist, folder, vdd, corner, settle, say):
 
     # the ring against the stand-in's curve while the PFD is held clear
     try:
-        warm_vctl, warm_freq, offset = warm_offset(folder / "warm" / "waves.txt", vdd, band, curve)
+        warm_vctl, warm_freq, offset = warm_offset(folder / "warm" / "waves.txt", vdd, settling["points"])
     except ValueError as error:
         sys.exit(f"loop: N = {N}: warm start: {error}")
     say.figure("warm_vctl_v", f"{warm_vctl:.5f}")
