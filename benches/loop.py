@@ -636,8 +636,9 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
         sys.exit(f"loop: warm start: {error}")
     (folder / "warm" / "state.raw").unlink()
 
-    # the reference's phase from the warm run's last fb edge, and its buffer's delay
-    fb = edges(waves, "v(xpll.fb)", vdd / 2, WARM / 2)
+    # the reference's phase from the warm run's last fb edge, and its buffer's delay. The window is
+    # longer than an fb period, since at N = 10 the last fb edge can fall before the warm start's midpoint.
+    fb = edges(waves, "v(xpll.fb)", vdd / 2, WARM - 1.25 * TREF)
     ref = edges(waves, "v(xpll.ref)", vdd / 2)
     if not fb or not ref:
         sys.exit("loop: the warm start gave no fb or ref edges")
