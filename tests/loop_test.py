@@ -285,17 +285,81 @@ def recorded_run(path):
         figures["ring_offset_pct"] / 100
 
 
+def model_response(params, band, vctl, step, offset):
+    return lambda gain, charge, cycles: loop.model_step(params, band, vctl, step, cycles, 20, gain, charge, offset)[0]
+
+
+def lock_vctl(params, band):
+    """The lock point of band on the curve of a parameter file, as the bench gave it to the model; the
+    printed preset has too few digits for the model's first cycles."""
+    try:
+        text = pathlib.Path(params).read_text()
+    except OSError as error:
+        raise ValueError(f"{params}: {error.strerror}") from None
+    curve = [(int(words[1]), float(words[2]), float(words[3])) for words in map(str.split, text.splitlines())
+             if words[:1] == ["curve"] and len(words) == 4]
+    try:
+        return loop.ring.lock_point(curve, band, 20 * loop.FREF)[0]
+    except loop.ring.RingError as error:
+        raise ValueError(f"{params}: {error}") from None
+
+
 def recorded_verdict(name, params=None):
-    errors, band, vctl, offset = recorded_run(CASES / f"{name}.txt")
     params = params or CASES / f"{name}_params.txt"
-
-    def respond(gain, charge, cycles):
-        return loop.model_step(params, band, vctl, errors[0], cycles, 20, gain, charge, offset)[0]
-
+    errors, band, vctl, offset = recorded_run(CASES / f"{name}.txt")
+    vctl = lock_vctl(params, band)
+    respond = model_response(params, band, vctl, errors[0], offset)
     return loop.lock_judgement(errors, offset, respond)
 
 
+def scaled_pump(path, scale):
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["pump"]:
+            line = f"pump {words[1]} {float(words[2]) * scale:.6e} {float(words[3]) * scale:.6e}"
+        lines.append(line)
+    with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+        handle.write("\n".join(lines) + "\n")
+    return pathlib.Path(handle.name)
+
+
 def recorded_runs():
+    # the unpatched run converges and reads locked, with the model's gain within 10%
+    converging = recorded_verdict("loop_run_slow")
+    assert converging["locked"] and abs(converging["gain"] - 1) < 0.1, converging
+
+    # the model's pump, and with it its loop gain, 25% low or high: still locked, with the scale found
+    for scale in (0.75, 1.25):
+        params = scaled_pump(CASES / "loop_run_slow_params.txt", scale)
+        try:
+            verdict = recorded_verdict("loop_run_slow", params)
+        finally:
+            params.unlink()
+        assert verdict["locked"] and abs(verdict["gain"] * scale / converging["gain"] - 1) < 0.02, (scale, verdict)
+
+    # A constant charge a cycle is added to the converging run through the model's response to it, sized
+    # so that the run settles 120 ps off. The run is made here from the recording, not simulated.
+    errors, band, _, offset = recorded_run(CASES / "loop_run_slow.txt")
+    params = CASES / "loop_run_slow_params.txt"
+    respond = model_response(params, band, lock_vctl(params, band), errors[0], offset)
+    gain, charge = converging["gain"], converging["charge"]
+    settles = lambda extra: respond(gain, charge + extra, loop.RUN_ON_CYCLES)[-1]
+    per_charge = (settles(1e-15) - settles(0.0)) / 1e-15
+    plain = respond(gain, charge, len(errors))
+    for target, held in ((120 * PS, False), (-120 * PS, False), (80 * PS, True)):
+        extra = (target - settles(0.0)) / per_charge
+        charged = [e + a - b for e, a, b in zip(errors, respond(gain, charge + extra, len(errors)), plain)]
+        verdict = loop.lock_judgement(charged, offset, respond)
+        assert verdict["locked"] == held and verdict["on_curve"], (target, verdict)
+        assert abs(verdict["max_abs"] - abs(target)) < 10 * PS and abs(verdict["charge"] - charge - extra) < 0.02e-15, \
+            (target, verdict)
+
+    # the stand-in 0.5% above the ring's curve is refused by the ring's own offset
+    standin = recorded_verdict("loop_run_standin_offset")
+    assert not standin["on_curve"] and not standin["locked"], standin
+    assert abs(recorded_run(CASES / "loop_run_standin_offset.txt")[3] + 0.005) < 0.001
+
     # the leak into vctl settles outside the lock criterion
     leak = recorded_verdict("loop_run_vctl_leak")
     assert leak["on_curve"] and not leak["settles"] and not leak["locked"], leak
@@ -303,8 +367,8 @@ def recorded_runs():
 
     for name in ("garbled.txt", "empty.txt", "missing.txt"):
         assert fails(recorded_run, CASES / name), name
-    assert fails(recorded_verdict, "loop_run_vctl_leak", CASES / "model_missing.txt")
-    assert fails(recorded_verdict, "loop_run_vctl_leak", CASES / "absent_params.txt")
+    assert fails(recorded_verdict, "loop_run_slow", CASES / "model_missing.txt")
+    assert fails(recorded_verdict, "loop_run_slow", CASES / "absent_params.txt")
 
 
 def header_text(process, temp, res="typ", cap="typ", hbt="typ"):
