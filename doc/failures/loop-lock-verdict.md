@@ -33,3 +33,22 @@ The unpatched bench at each corner (signoff sim, schematic, loop bench code of r
 | typ | -45.17, -505.2 | -2.35, -26.8 | -15.8 | 1 |
 | slow | -54.96, -637.6 | -4.97, -59.7 | -33.2 | 1 |
 | fast | -40.75, -531.7 | 1.83, 24.1 | 13.4 | 1 |
+
+## Type-II fit
+
+The fit against the model above still treated the loop as type I. It took the model's g for the departure d and read c/g as a settled error, but the integral path removes a drift of d that comes from a gain or a frequency error, so a run that converges can read as settling far off. It also could not tell a frequency offset from a settled phase error. A constant current out of vctl settles the loop off by the charge it takes each cycle over the pump's current, yet over ten cycles it drifts d much like a small frequency offset, which the loop removes. A gain scale and an offset are nearly collinear over ten cycles, so a fit with both leaves either one poorly known.
+
+The offset is therefore no longer fitted. The ring's frequency is taken from a line through its ck edges over the warm start's later half, where the PFD is held clear, and compared with the stand-in's curve at the mean vctl of that span. It must be within 0.1%. The step's errors are then fitted by the model's own response to the same step, carrying that offset, with two free terms: a scale of the pump's current, and so of the loop gain, and a constant charge into vctl each reference cycle. The model is then run on with both terms for 125 reference cycles and must meet the lock criterion over the last 16. A constant charge settles the model at Q/(G·Icp), as it does the transistors. loop_gain_match is the distance of the gain scale from 1.
+
+## Runs on the merged extraction
+
+| Run (slow unless named) | N | Ring offset (%) | Gain scale | Charge (fC a cycle) | Run on: largest error, spread (ps) | locked |
+|---|---|---|---|---|---|---|
+| unpatched (signoff sim, revision e8c4124) | 20 | 0.0165 | 0.919 | 0.031 | 24.8, 8.3 | 1 |
+| unpatched (same run) | 10 | 0.0560 | 0.929 | 0.052 | 38.5, 12.6 | 1 |
+| unpatched at fast (hand run with the merged extraction, revision 9283389) | 20 | -0.0002 | 0.971 | -0.063 | 31.0, 5.2 | 1 |
+| unpatched at fast (same run) | 10 | -0.0403 | 1.003 | -0.055 | 26.6, 4.0 | 1 |
+| stand-in 0.5% above the curve (tests/faults/loop_standin_offset.patch, hand run on a patched copy of e8c4124) | 20 | -0.482 | 1.067 | 0.345 | 281.3, 29.3 | 0 |
+| leak of about 35 nA from vctl (tests/faults/loop_vctl_leak.patch, hand run on a patched copy of e8c4124) | 20 | -0.0016 | 1.029 | -0.693 | 322.3, 7.0 | 0 |
+
+The fast run predates two later changes to the bench, the curve that the offset is taken against and the window for the warm start's last fb edge, and neither changes an unpatched run. The unit tests hold the verdict on the recorded slow runs, on the same unpatched run with the model's pump 25% low and high (locked, with the scale found within 2%), and on that run with a constant charge added through the model's response to it, which is refused when it settles 120 ps off either side and passes at 80 ps.
