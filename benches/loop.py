@@ -527,7 +527,7 @@ RESET_PERIODS = 17
 
 
 def divider_delay(header, netlist, folder, vdd):
-    """Delay from the ck edge that launches fb to fb, for the transistor divider at M = 10 with ck from a
+    """Delay from the ck edge that launches fb to fb, for the transistor divider at M = N/2 with ck from a
     source with 40 ps edges through a kit buffer, and the reference's delay from its source to the PFD.
     ck runs at a quarter of N*fref, so that a delay longer than a ck period at speed is not taken for a
     short one. The first fb rise after the reset comes from the same gates as every later one, so one
