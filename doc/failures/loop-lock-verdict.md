@@ -46,9 +46,9 @@ The offset is therefore no longer fitted. The ring's frequency is taken from a l
 |---|---|---|---|---|---|---|
 | unpatched (signoff sim, revision e8c4124) | 20 | 0.0165 | 0.919 | 0.031 | 24.8, 8.3 | 1 |
 | unpatched (same run) | 10 | 0.0560 | 0.929 | 0.052 | 38.5, 12.6 | 1 |
-| unpatched at fast (hand run with the merged extraction, revision 9283389) | 20 | -0.0002 | 0.971 | -0.063 | 31.0, 5.2 | 1 |
+| unpatched at fast (signoff sim, revision 1272f3a) | 20 | -0.0002 | 0.971 | -0.063 | 31.0, 5.2 | 1 |
 | unpatched at fast (same run) | 10 | -0.0403 | 1.003 | -0.055 | 26.6, 4.0 | 1 |
 | stand-in 0.5% above the curve (tests/faults/loop_standin_offset.patch, hand run on a patched copy of e8c4124) | 20 | -0.482 | 1.067 | 0.345 | 281.3, 29.3 | 0 |
 | leak of about 35 nA from vctl (tests/faults/loop_vctl_leak.patch, hand run on a patched copy of e8c4124) | 20 | -0.0016 | 1.029 | -0.693 | 322.3, 7.0 | 0 |
 
-The fast run predates two later changes to the bench, the curve that the offset is taken against and the window for the warm start's last fb edge, and neither changes an unpatched run. The unit tests hold the verdict on the recorded slow runs, on the same unpatched run with the model's pump 25% low and high (locked, with the scale found within 2%), and on that run with a constant charge added through the model's response to it, which is refused when it settles 120 ps off either side and passes at 80 ps.
+The unit tests hold the verdict on the recorded slow runs, on the same unpatched run with the model's pump 25% low and high (locked, with the scale found within 2%), and on that run with a constant charge added through the model's response to it, which is refused when it settles 120 ps off either side and passes at 80 ps.
