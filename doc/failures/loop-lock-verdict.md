@@ -46,6 +46,7 @@ The offset is therefore no longer fitted. The ring's frequency is taken from a l
 |---|---|---|---|---|---|---|
 | unpatched (signoff sim, revision e8c4124) | 20 | 0.0165 | 0.919 | 0.031 | 24.8, 8.3 | 1 |
 | unpatched (same run) | 10 | 0.0560 | 0.929 | 0.052 | 38.5, 12.6 | 1 |
+| unpatched at typ (signoff sim, revision c8f989d) | 20 | 0.0031 | 0.950 | 0.104 | 12.3, 6.9 | 1 |
 | unpatched at fast (signoff sim, revision 1272f3a) | 20 | -0.0002 | 0.971 | -0.063 | 31.0, 5.2 | 1 |
 | unpatched at fast (same run) | 10 | -0.0403 | 1.003 | -0.055 | 26.6, 4.0 | 1 |
 | stand-in 0.5% above the curve (tests/faults/loop_standin_offset.patch, hand run on a patched copy of e8c4124) | 20 | -0.482 | 1.067 | 0.345 | 281.3, 29.3 | 0 |
