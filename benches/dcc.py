@@ -13,12 +13,14 @@ import bench  # noqa: E402
 import vco  # noqa: E402
 
 # Band and preset control for each output, from the band search and curves of the ring with the
-# regulated corrector, on the merged extraction. The full runs put them at 1000.8 and 500.2 MHz (typ),
-# 999.5 and 500.9 MHz (slow) and 1000.8 and 500.8 MHz (fast).
+# regulated corrector, on the merged extraction. The full runs put them at 1000.7 and 500.5 MHz (typ),
+# 500.9 MHz (slow) and 1000.6 and 500.9 MHz (fast). At slow the full run at 1000 MHz stops: the
+# corrector's hold falls with en before its restore stage passes the clock, and the integrator then
+# drives vc to 0 V (open list), so its start nodes are those of the ring before its restore stage.
 SETTINGS = {
-    "typ": {1000: (2, 0.4176), 500: (11, 0.3817)},
-    "slow": {1000: (0, 0.4812), 500: (6, 0.4388)},
-    "fast": {1000: (5, 0.4130), 500: (15, 0.4768)},
+    "typ": {1000: (2, 0.4085), 500: (10, 0.4095)},
+    "slow": {1000: (0, 0.4751), 500: (6, 0.4274)},
+    "fast": {1000: (5, 0.4004), 500: (15, 0.4625)},
 }
 FREQ_TOLERANCE = 0.03
 
@@ -33,22 +35,22 @@ CURVE_POINTS = 5
 # with ENACLK_CELLS=build/pex/cells.spice for the extraction).
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.6651, "xdcc.ci": 0.6650, "xdcc.avg": 0.5987, "xdcc.sf": 0.6007,
-               "xdcc.vreg": 0.8773, "xdcc.g": 0.6541, "vring": 0.8637},
-        500: {"xdcc.vc": 0.6782, "xdcc.ci": 0.6782, "xdcc.avg": 0.5987, "xdcc.sf": 0.6004,
-              "xdcc.vreg": 0.9130, "xdcc.g": 0.6772, "vring": 0.8986},
+        1000: {"xdcc.vc": 0.6754, "xdcc.ci": 0.6754, "xdcc.avg": 0.5991, "xdcc.sf": 0.6011,
+               "xdcc.vreg": 0.8780, "xdcc.g": 0.6538, "vring": 0.8644},
+        500: {"xdcc.vc": 0.6248, "xdcc.ci": 0.6248, "xdcc.avg": 0.5968, "xdcc.sf": 0.5985,
+              "xdcc.vreg": 0.8974, "xdcc.g": 0.6801, "vring": 0.8829},
     },
     "slow": {
         1000: {"xdcc.vc": 0.6412, "xdcc.ci": 0.6412, "xdcc.avg": 0.5700, "xdcc.sf": 0.5733,
                "xdcc.vreg": 0.8552, "xdcc.g": 0.5906, "vring": 0.8416},
-        500: {"xdcc.vc": 0.8139, "xdcc.ci": 0.8119, "xdcc.avg": 0.5797, "xdcc.sf": 0.5827,
-              "xdcc.vreg": 0.8940, "xdcc.g": 0.6162, "vring": 0.8793},
+        500: {"xdcc.vc": 0.7391, "xdcc.ci": 0.7382, "xdcc.avg": 0.5750, "xdcc.sf": 0.5782,
+              "xdcc.vreg": 0.8944, "xdcc.g": 0.6159, "vring": 0.8798},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.6239, "xdcc.ci": 0.6238, "xdcc.avg": 0.6248, "xdcc.sf": 0.6253,
-               "xdcc.vreg": 0.8854, "xdcc.g": 0.7435, "vring": 0.8695},
-        500: {"xdcc.vc": 0.5930, "xdcc.ci": 0.5927, "xdcc.avg": 0.6227, "xdcc.sf": 0.6232,
-              "xdcc.vreg": 0.8794, "xdcc.g": 0.7702, "vring": 0.8625},
+        1000: {"xdcc.vc": 0.6048, "xdcc.ci": 0.6049, "xdcc.avg": 0.6239, "xdcc.sf": 0.6245,
+               "xdcc.vreg": 0.8863, "xdcc.g": 0.7431, "vring": 0.8705},
+        500: {"xdcc.vc": 0.6050, "xdcc.ci": 0.6052, "xdcc.avg": 0.6226, "xdcc.sf": 0.6231,
+              "xdcc.vreg": 0.8798, "xdcc.g": 0.7702, "vring": 0.8630},
     },
 }
 
