@@ -36,14 +36,20 @@ The other slow nodes were read at the whole run's operating point in the first i
 
 The chip cannot start as the old whole run did. The ring has no enable, so it runs whenever the bias block sinks icore, and a three-stage ring is held at its metastable point only by the exact symmetry of a simulator's operating point. The only way the logic stops the ring is the bias block's enable. While it is low, icore carries no current, on is held low, onb clears dly and byp is low. When the enable rises again, byp rises as soon as icore conducts and stays high until dly has charged, so the filter resistor is shorted through the ring's start exactly as at power-up. This was read from the ring's netlist and the sequencer in the plan, and a disable and enable of the bias was not simulated.
 
-After the bypass pulse, vring still steps with the ring running. The search runs at the window's fast end, where the pre-charge holds vctl, and the middle tap is then connected for 4 cycles before the release. That order was run at typ on the schematic of revision da947e8 (band 2, ring node n1 held low at the operating point, pre and freeze high from 0 to 380 ns, mid from 300 to 380 ns, PFD held clear, 700 ns, 841 s of CPU).
+After the bypass pulse, vring still steps with the ring running. The search runs at the window's fast end, where the pre-charge holds vctl, and the middle tap is then connected for 4 cycles before the release. That order was run by hand at revision da947e8: at typ on the schematic (band 2, 841 s of CPU) and at slow on the merged extraction (band 0, 575 s), each from the whole run's deck with ring node n1 held low at the operating point, pre and freeze high from 0 to 380 ns, mid from 300 to 380 ns and the PFD held clear, 700 ns long. Every figure is a mean over the window.
 
-| Window | vctl (V) | vring (V) | fsrc less vring (V) | icf (V) | ck (MHz) |
+| Corner, window | vctl (V) | vring (V) | fsrc less vring (V) | icf (V) | ck (MHz) |
 |---|---|---|---|---|---|
-| 200 to 300 ns, pre-charged to the fast end | 0.2495 | 0.9313 | 0.185 | 0.64513 | 1798.73 |
-| 600 to 700 ns, after the middle tap | 0.4953 | 0.8448 | 0.271 | 0.64460 | 1290.67 |
+| typ, 200 to 300 ns, pre-charged to the fast end | 0.2495 | 0.9313 | 0.185 | 0.64513 | 1798.73 |
+| typ, 600 to 700 ns, after the middle tap | 0.4953 | 0.8448 | 0.271 | 0.64460 | 1290.67 |
+| slow, 200 to 300 ns, pre-charged to the fast end | 0.2382 | 0.9216 | 0.131 | 0.58292 | none |
+| slow, 600 to 700 ns, after the middle tap | 0.4653 | 0.8480 | 0.201 | 0.58156 | 1025.9 (from fb) |
 
-With the sources in saturation, the 86 mV fall of vring moved icf by 0.53 mV, against 11.5 mV for the 0.24 V fall from a still ring. Taking the 1.40 MHz per mV of icf from the first table (band 3 near 1 GHz), this is an offset of about 0.07% of the ring's frequency at the release (an estimate, not measured at band 2), which decays with icf's 16 µs and which the loop follows through vctl. That is of the same order as the off banks' creep after a band change, so the circuit needs no change for it at typ. The slow corner, the low supply and the cold end, where vring sits closer to fsrc at the window's fast end, were not run. Should the sources leave saturation there, the mend belongs in the ring: the bypass switch (xmbp) closed again for a short time after the release of pre, for example from a pulse on the release of pre itself, so that icf settles on icore after the last step of vring.
+With the sources in saturation, the 86 mV fall of vring at typ moved icf by 0.53 mV, and the 74 mV fall at slow by 1.36 mV, against 11.5 mV for the 0.24 V fall from a still ring. Taking the 1.40 MHz per mV of icf from the first table (typ, band 3 near 1 GHz), these are offsets of about 0.07% (typ) and 0.2% (slow) of the ring's frequency at the release. Both are estimates, since the sensitivity was not measured at these bands or at slow. The offset decays with icf's 16 µs, and it is a tenth or less of the still start's, from which the extracted loop at typ still locked by 6 µs in the review's run. No closed run was made from this start order, and slow_cold was not run.
+
+At slow, fb had no edge from 18 ns to 321 ns, that is while the pre-charge held vctl at its fast-end tap (0.2375 V at 1.14 V) in band 0, and clk_out stayed low to the end of the run although fb ran again from 321 ns on. The ring's nodes were not saved, so whether the ring or only its output path stopped was not seen. This is the output path's lack of speed at band 0's fast end in the open list (vco_headroom and vco_output_wiring), met here at slow without the cold end.
+
+The ring's circuit was not changed here. The mend for the step of vring at the release would be in the ring: the bypass switch (xmbp) closed again for a short time after pre falls, for example from a pulse on the release of pre, so that icf settles on icore after the last step of vring. The sources' headroom at the window's fast end (131 mV at slow on the extraction) is the other lever.
 
 ## Fix
 
