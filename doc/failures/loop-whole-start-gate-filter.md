@@ -57,25 +57,25 @@ The whole run now starts the ring as the vco bench and the warm start do, with o
 
 ## Whole runs after the fix
 
-`make loop-whole CORNER=typ` and `CORNER=slow` at revision da947e8, on the merged extraction, were run at the same time on two cores.
+`make loop-whole CORNER=typ` and `CORNER=slow` at revision da947e8 were run at the same time on two cores, and `CORNER=fast` afterwards at 6e57279, whose code is the same, all on the merged extraction.
 
-| Figure | typ | slow |
-|---|---|---|
-| chosen band | 2 | 0 |
-| preset vctl (V) | 0.4181 | 0.4810 |
-| Kvco at the lock point (MHz/V) | -1479.7 | -1594.9 |
-| ring_preset_offset_pct | 0.008 | -0.027 |
-| phase error at the step (ps) | 999.8 | 1000.6 |
-| vctl's highest point above the preset (mV) | 0.86 | 0.75 |
-| phase error at the last reference edge (ps) | -28.33 | -56.12 |
-| largest error, last 16 cycles (ps) | 35.61 | 63.33 |
-| spread of the error, last 16 cycles (ps) | 7.28 | 7.21 |
-| fout, last 16 cycles (MHz) | 999.9794 | 999.9792 |
-| spur (dBc) | -63.42 | -62.56 |
-| locked | 1 | 1 |
-| CPU of the closed run (s) | 2340 | 2301 |
-| user CPU of the make target (s) | 2572 | 2672 |
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| chosen band | 2 | 0 | 5 |
+| preset vctl (V) | 0.4181 | 0.4810 | 0.4135 |
+| Kvco at the lock point (MHz/V) | -1479.7 | -1594.9 | -1286.5 |
+| ring_preset_offset_pct | 0.008 | -0.027 | 0.019 |
+| phase error at the step (ps) | 999.8 | 1000.6 | 1000.0 |
+| vctl's highest point above the preset (mV) | 0.86 | 0.75 | 1.25 |
+| phase error at the last reference edge (ps) | -28.33 | -56.12 | -23.65 |
+| largest error, last 16 cycles (ps) | 35.61 | 63.33 | 25.05 |
+| spread of the error, last 16 cycles (ps) | 7.28 | 7.21 | 1.40 |
+| fout, last 16 cycles (MHz) | 999.9794 | 999.9792 | 999.9965 |
+| spur (dBc) | -63.42 | -62.56 | -66.20 |
+| locked | 1 | 1 | 1 |
+| CPU of the closed run (s) | 2340 | 2301 | 2776 |
+| user CPU of the make target (s) | 2572 | 2672 | 3072 |
 
-Both lock. At typ the error was 87 ps at 0.32 µs, undershot to -109 ps at 0.70 µs and decayed to -28 ps at the last reference edge. At slow it undershot to -98 ps at 0.90 µs and ended at -57 ps. vctl no longer rises 9 to 13 mV above the preset.
+All three lock. At typ the error was 87 ps at 0.32 µs, undershot to -109 ps at 0.70 µs and decayed to -28 ps at the last reference edge. At slow it undershot to -98 ps at 0.90 µs and ended at -57 ps. vctl no longer rises 9 to 13 mV above the preset.
 
 The two-run (`python3 benches/loop.py --corner typ` and `--corner slow` with the merged extraction as ENACLK_CELLS, same revision) gives the ring's frequency in its warm start, from the settling run's state, with the PFD held clear. Over the warm start's last 12 ns (25 to 37 ns), ck read 999.972 MHz (-0.003%) at typ and 1000.055 MHz (+0.006%) at slow, at vctl within 0.07 mV of the preset. Against ring_preset_offset_pct the whole run and the two-run agree within 0.011% at typ and 0.033% at slow. Over the same 25 to 37 ns of the whole run's probe, where the ring is still settling from its start, clk_out read +0.037% at typ and +0.054% at slow, still within 0.05% of the warm start. The same two-runs gave locked = 0 at both corners, because their transistor runs' departure from the model predicts settled errors of 102.0 ps (typ) and 142.4 ps (slow) against the 100 ps limit.
