@@ -15,6 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
+import run  # noqa: E402
 import delays  # noqa: E402
 import ring  # noqa: E402
 
@@ -430,13 +431,22 @@ def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_step
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
+def simulate(folder, text, fallback=None):
+    """Run text in folder. fallback, when given, is a deck run in its place if text fails."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     for name in ("waves.txt", "state.raw"):
         (folder / name).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    bench.ngspice(folder, "deck.sp", "ngspice.log")
+    if fallback is None:
+        bench.ngspice(folder, "deck.sp", "ngspice.log")
+    else:
+        try:
+            run.ngspice(folder, "deck.sp", "ngspice.log")
+        except run.SimulationError as error:
+            print(f"loop: {folder.name}: {error}; run again with gmin stepping", file=sys.stderr)
+            (folder / "deck.sp").write_text(fallback)
+            bench.ngspice(folder, "deck.sp", "ngspice.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     if not (folder / "waves.txt").exists():
         sys.exit(f"loop: no waveform from {folder}")
@@ -645,10 +655,13 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     body = [*controls(vdd, band, warm_ref, 1.0), *initial_conditions(state), ".ic v(xpll.xvco.n1)=0"]
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)"]
     # the warm start's operating point fails both gmin steppings before source stepping finds it (63 s
-    # of 138 at typ), and source stepping alone finds the same one in 9 s
+    # of 138 at typ), and source stepping alone finds the same one in 9 s. On the ring with its restore
+    # stage source stepping alone failed at typ, so the deck with gmin stepping stands behind it.
     text = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP, raw=True,
                 gmin_steps=False)
-    waves, warm_cpu = simulate(folder / "warm", text)
+    fallback = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP,
+                    raw=True)
+    waves, warm_cpu = simulate(folder / "warm", text, fallback)
     try:
         warm_state = node_state(read_raw_last(folder / "warm" / "state.raw"), lambda node: node not in DRIVEN)
     except ValueError as error:
