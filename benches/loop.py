@@ -408,7 +408,7 @@ def initial_conditions(state):
     return lines
 
 
-def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_steps=True):
+def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_steps=True, rshunt=None):
     lines = [
         title,
         f".include {header}",
@@ -420,7 +420,7 @@ def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_step
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap" + ("" if gmin_steps else " gminsteps=0"),
+        "option method=trap" + ("" if gmin_steps else " gminsteps=0") + (f" rshunt={rshunt:g}" if rshunt else ""),
         "save all" if raw else "save " + " ".join(saves),
         f"tran 20p {stop:.12e} 0 {max_step:.3e}",
         "wrdata waves.txt " + " ".join(saves),
@@ -444,7 +444,7 @@ def simulate(folder, text, fallback=None):
         try:
             run.ngspice(folder, "deck.sp", "ngspice.log")
         except run.SimulationError as error:
-            print(f"loop: {folder.name}: {error}; run again with gmin stepping", file=sys.stderr)
+            print(f"loop: {folder.name}: {error}; run again with the fallback deck", file=sys.stderr)
             (folder / "deck.sp").write_text(fallback)
             bench.ngspice(folder, "deck.sp", "ngspice.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -656,11 +656,14 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.ck)", "v(xpll.vctl)"]
     # the warm start's operating point fails both gmin steppings before source stepping finds it (63 s
     # of 138 at typ), and source stepping alone finds the same one in 9 s. On the ring with its restore
-    # stage source stepping alone failed at typ, so the deck with gmin stepping stands behind it.
+    # stage all three failed at typ on the merged extraction (a NaN solution, trouble at ref_pad), while
+    # the same deck with 1 Tohm from every node to ground found its operating point directly (43.5 s of
+    # CPU in a hand run of the deck of revision fd005b2). That shunt draws about a picoampere a node
+    # over the warm start's 37 ns, so the deck with it stands behind the first.
     text = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP, raw=True,
                 gmin_steps=False)
     fallback = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP,
-                    raw=True)
+                    raw=True, rshunt=1e12)
     waves, warm_cpu = simulate(folder / "warm", text, fallback)
     try:
         warm_state = node_state(read_raw_last(folder / "warm" / "state.raw"), lambda node: node not in DRIVEN)
