@@ -47,8 +47,8 @@ WAVES ?= build/run/loop/typ/closed/waves.txt
 plots: meas
 	mkdir -p build/plots
 	{ echo band,vctl_v,freq_mhz; awk '$$1 == "curve" {printf "%d,%s,%.3f\n", $$2, $$3, $$4 / 1e6}' $(PARAMS_TYP); } > build/plots/curves_typ.csv
-	python3 doc/plots/curves.py build/plots/curves_typ.csv "ring tuning curves at typ (model bench, schematic)" doc/plots/vco_curves_typ.png
-	python3 doc/plots/lock.py $(WAVES) "phase step of 1 ns at typ, N = 20, whole transistor loop (loop-whole, schematic)" doc/plots/lock_typ.png
+	python3 doc/plots/curves.py build/plots/curves_typ.csv "ring tuning curves at typ (model bench, merged extraction)" doc/plots/vco_curves_typ.png
+	python3 doc/plots/lock.py $(WAVES) "phase step of 1 ns at typ, N = 20, whole transistor loop (loop-whole, merged extraction)" doc/plots/lock_typ.png
 
 include model/model.mk
 unit: model-test
@@ -81,7 +81,7 @@ NOISE_PARAMS ?= build/run/model/typ/model_params.txt
 plots-noise:
 	mkdir -p build/noise
 	$(BIN)/enaclk_model figures $(NOISE_PARAMS) --noise-csv build/noise/phase_noise_typ.csv
-	python3 doc/plots/phase_noise.py build/noise/phase_noise_typ.csv "output phase noise at typ by source (model, estimate from the noise bench)" doc/plots/phase_noise_typ.png
+	python3 doc/plots/phase_noise.py build/noise/phase_noise_typ.csv "output phase noise at typ by source (model on the merged extraction, estimate from the noise bench)" doc/plots/phase_noise_typ.png
 
 unit: vco-test model-bench-test ring-test
 
