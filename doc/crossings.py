@@ -217,7 +217,8 @@ def render(runs, corners, specs, revision=None):
                      ", ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))] for corner in corners])
     lines += [
         "",
-        "Every figure comes from the schematic (transistors with junction areas and estimated wire loads). "
+        "The ring is its merged extraction (make pex) and the other blocks their schematics, as make "
+        "crossings runs them. "
         "fmin, fmax and overlap are the vco bench's tuning curves at the control window's ends, and the duty "
         "is clk_out after the corrector and the gate with ck from the ring itself. At each output the dcc "
         "bench takes the band that the logic's search leaves there and the control where that band's curve "

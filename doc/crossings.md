@@ -11,68 +11,60 @@ The vco, dcc and model benches are run once, outside CI, at each crossing of the
 | slow_fastrc | ss | 1.14 | 125 | bcs, bcs, bcs |
 | fast_slowrc | ff | 1.26 | -40 | wcs, wcs, wcs |
 
-Every figure comes from the schematic (transistors with junction areas and estimated wire loads). fmin, fmax and overlap are the vco bench's tuning curves at the control window's ends, and the duty is clk_out after the corrector and the gate with ck from the ring itself. At each output the dcc bench takes the band that the logic's search leaves there and the control where that band's curve crosses the output, and runs from the corrector's preset. The other rows come from the loop model fitted by the model bench at that crossing, and the jitter is an estimate from simulated sensitivities and device noise. Each bench's run is kept in build/run/crossings/CROSSING/BENCH.
+The ring is its merged extraction (make pex) and the other blocks their schematics, as make crossings runs them. fmin, fmax and overlap are the vco bench's tuning curves at the control window's ends, and the duty is clk_out after the corrector and the gate with ck from the ring itself. At each output the dcc bench takes the band that the logic's search leaves there and the control where that band's curve crosses the output, and runs from the corrector's preset. The other rows come from the loop model fitted by the model bench at that crossing, and the jitter is an estimate from simulated sensitivities and device noise. Each bench's run is kept in build/run/crossings/CROSSING/BENCH.
 
-The runs were made at revision 759ae05 (circuits, vco and model benches and the loop model), with the crossings and the dcc bench's crossing path of af29e2e.
+The runs were made at revision fd005b2.
 
 ## Results
 
 | Row | Limit | slow_cold | fast_hot | slow_fastrc | fast_slowrc |
 |---|---|---|---|---|---|
-| fmin (MHz) | ≤ 500 | failed | 370.9 | 261.6 | 213.4 |
-| fmax (MHz) | ≥ 1000 | failed | 2399 | 1786 | 2328 |
-| overlap (%) | ≥ 10 | failed | 85.22 | 78.84 | 86.54 |
-| duty at 1000 MHz (%) | 48 to 52 | failed | 48.91 | 51.22 | 49.47 |
-| duty at 500 MHz (%) | 48 to 52 | 51.95 | 48.53 | 50.51 | failed |
-| bw_min (MHz) | ≥ 0.5 | failed | 1.214 | 1.459 | 1.207 |
-| bw_max (MHz) | ≤ 2 | failed | 1.441 | 1.78 | 1.443 |
-| peaking (dB) | ≤ 1.5 | failed | 0.9794 | 0.8464 | 0.726 |
-| jitter (ps, estimate) | ≤ 12 | failed | 13.68 (missed) | 13.07 (missed) | 13.82 (missed) |
-| lock time (µs) | ≤ 15 | failed | 6.781 | 6.761 | 8.201 |
-| holdover (%) | ≤ 2 (stretch) | failed | 0.02362 | 0.00668 | 0.009181 |
+| fmin (MHz) | ≤ 500 | 118.5 | 340.6 | 242.9 | 178.4 |
+| fmax (MHz) | ≥ 1000 | 1202 | 1993 | 1444 | 1860 |
+| overlap (%) | ≥ 10 | 88.17 | 81.64 | 80.51 | 88.64 |
+| duty at 1000 MHz (%) | 48 to 52 | 52.02 (missed) | 50.31 | 51.86 | 49.56 |
+| duty at 500 MHz (%) | 48 to 52 | 51.78 | 50.06 | 50.87 | 49.38 |
+| bw_min (MHz) | ≥ 0.5 | 1.719 | 1.296 | 1.126 | 1.819 |
+| bw_max (MHz) | ≤ 2 | 1.778 | 1.375 | 1.219 | 1.888 |
+| peaking (dB) | ≤ 1.5 | 0.6229 | 1.024 | 1.144 | 0.591 |
+| jitter (ps, estimate) | ≤ 12 | 12.06 (missed) | 12.39 (missed) | 15.63 (missed) | 8.572 |
+| lock time (µs) | ≤ 15 | 9.381 | 6.881 | 6.721 | 8.041 |
+| holdover (%) | ≤ 2 (stretch) | 0.003585 | 0.0406 | 0.008347 | 0.01957 |
 
 ## Misses and failures
 
 Rows missed:
 
-- fast_hot: jitter (ps, estimate) is 13.68 against ≤ 12
-- slow_fastrc: jitter (ps, estimate) is 13.07 against ≤ 12
-- fast_slowrc: jitter (ps, estimate) is 13.82 against ≤ 12
-
-Benches that failed, with their error lines, and the model's notes on cold starts that did not lock:
-
-- slow_cold, vco bench: `vco: band02_06900: successive windows differ by 0.125%, over 0.1%`
-- slow_cold, dcc bench: `dcc: meas duty /work/cross/build/run/crossings/slow_cold/dcc/f1000/waves.txt v(clk_out) --level 0.57 --from 1.940062103502958e-07 --to 2.0999999999999997e-07 failed: meas: /work/cross/build/run/crossings/slow_cold/dcc/f1000/waves.txt v(clk_out): no whole cycle (rise, fall, rise) in the window`
-- slow_cold, dcc bench: `dcc: failed at 1000 MHz`
-- slow_cold, model bench: `model: band02_06900: successive windows differ by 0.125%, over 0.1%`
-- fast_slowrc, dcc bench: `dcc: 500 MHz: duty moved from 49.55% to 49.24% over the last two windows, not settled`
-- fast_slowrc, dcc bench: `dcc: failed at 500 MHz`
+- slow_cold: duty at 1000 MHz (%) is 52.02 against 48 to 52
+- slow_cold: jitter (ps, estimate) is 12.06 against ≤ 12
+- fast_hot: jitter (ps, estimate) is 12.39 against ≤ 12
+- slow_fastrc: jitter (ps, estimate) is 15.63 against ≤ 12
 
 ## Operating points
 
 | Figure | slow_cold | fast_hot | slow_fastrc | fast_slowrc |
 |---|---|---|---|---|
-| s, largest |  | 0.5663 | 0.5547 | 0.3891 |
-| r, largest |  | 1.173 | 1.177 | 1.213 |
-| band 0 at the fast end (MHz) |  | 2399 | 1786 | 2328 |
-| band 15 at the slow end (MHz) |  | 370.9 | 261.6 | 213.4 |
-| dcc band at 1000 MHz | 1 | 6 | 3 | 4 |
-| dcc control at 1000 MHz (V) | 0.3859 | 0.407 | 0.3967 | 0.4494 |
-| ring at 1000 MHz (MHz) |  | 1001 | 1002 | 1001 |
-| raw duty at 1000 MHz (%) |  | 42.62 | 48.5 | 46.66 |
-| corrector's vc at 1000 MHz (V) |  | 0.478 | 0.78 | 0.563 |
-| dcc band at 500 MHz | 7 | 15 | 11 |  |
-| dcc control at 500 MHz (V) | 0.3571 | 0.4993 | 0.4144 | 0.3876 |
-| ring at 500 MHz (MHz) | 500.2 | 500.5 | 501.1 |  |
-| raw duty at 500 MHz (%) | 51.14 | 43.76 | 47.14 |  |
-| corrector's vc at 500 MHz (V) | 0.685 | 0.448 | 0.643 |  |
-| model's band at N = 20 |  | 6 | 3 | 4 |
-| model's lock point at N = 20 (V) |  | 0.4071 | 0.3967 | 0.4495 |
-| jitter from bias and mirrors (ps) |  | 10.36 | 10.13 | 12.04 |
-| jitter from R1 (ps) |  | 5.632 | 5.474 | 4.85 |
-| jitter from the ring's stages (ps) |  | 6.15 | 5.148 | 3.734 |
-| jitter from Rs (ps) |  | 2.639 | 2.593 | 2.426 |
-| jitter from the pump (ps) |  | 1.841 | 2.249 | 1.625 |
+| s, largest | 0.3779 | 0.5654 | 0.5693 | 0.3712 |
+| r, largest | 1.196 | 1.155 | 1.158 | 1.194 |
+| band 0 at the fast end (MHz) | 1202 | 1993 | 1444 | 1860 |
+| band 15 at the slow end (MHz) | 118.5 | 340.6 | 242.9 | 178.4 |
+| dcc band at 1000 MHz | 0 | 4 | 1 | 3 |
+| dcc control at 1000 MHz (V) | 0.3645 | 0.4443 | 0.4643 | 0.3979 |
+| ring at 1000 MHz (MHz) | 999.8 | 1001 | 1001 | 1000 |
+| raw duty at 1000 MHz (%) | 49.87 | 49.47 | 50.23 | 47.71 |
+| corrector's vc at 1000 MHz (V) | 0.586 | 0.754 | 0.91 | 0.589 |
+| dcc band at 500 MHz | 5 | 15 | 9 | 11 |
+| dcc control at 500 MHz (V) | 0.3774 | 0.4372 | 0.4355 | 0.4201 |
+| ring at 500 MHz (MHz) | 500.1 | 500.8 | 501.5 | 500.6 |
+| raw duty at 500 MHz (%) | 47.87 | 49.57 | 49.39 | 48.01 |
+| corrector's vc at 500 MHz (V) | 0.577 | 0.704 | 0.752 | 0.572 |
+| model's band at N = 20 | 0 | 4 | 1 | 3 |
+| model's lock point at N = 20 (V) | 0.3645 | 0.4443 | 0.4655 | 0.398 |
+| jitter from bias and mirrors (ps) | 5.123 | 5.273 | 6.699 | 3.591 |
+| jitter from R1 (ps) | 7.679 | 7.607 | 8.937 | 5.571 |
+| jitter from the ring's stages (ps) | 6.734 | 7.577 | 10.1 | 4.838 |
+| jitter from Rs (ps) | 2.182 | 2.299 | 2.918 | 1.613 |
+| jitter from the pump (ps) | 3.166 | 2.252 | 2.997 | 1.883 |
 
 ## CPU
 
@@ -80,7 +72,7 @@ User and system CPU of each bench's run (s), ngspice included.
 
 | Bench | slow_cold | fast_hot | slow_fastrc | fast_slowrc |
 |---|---|---|---|---|
-| vco | 621 | 504 | 420 | 476 |
-| dcc | 1014 | 962 | 682 | 695 |
-| model | 745 | 750 | 947 | 1056 |
-| all three | 2380 | 2215 | 2049 | 2228 |
+| vco | 114 | 100 | 136 | 88 |
+| dcc | 502 | 493 | 431 | 453 |
+| model | 940 | 758 | 882 | 1151 |
+| all three | 1556 | 1351 | 1449 | 1692 |
