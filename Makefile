@@ -48,7 +48,7 @@ plots: meas
 	mkdir -p build/plots
 	{ echo band,vctl_v,freq_mhz; awk '$$1 == "curve" {printf "%d,%s,%.3f\n", $$2, $$3, $$4 / 1e6}' $(PARAMS_TYP); } > build/plots/curves_typ.csv
 	python3 doc/plots/curves.py build/plots/curves_typ.csv "ring tuning curves at typ (model bench, merged extraction)" doc/plots/vco_curves_typ.png
-	python3 doc/plots/lock.py $(WAVES) "phase step of 1 ns at typ, N = 20, whole transistor loop (loop-whole, merged extraction)" doc/plots/lock_typ.png
+	python3 doc/plots/lock.py $(WAVES) "1 ns step at typ, N = 20, whole loop (loop-whole, merged extraction)" doc/plots/lock_typ.png
 
 include model/model.mk
 unit: model-test
