@@ -266,8 +266,9 @@ the merged extraction, starts the ring with one ring node held low as the vco
 bench and the warm start do, and prints the ring's frequency against N·f_ref
 from fb's edges while the PFD is still held clear (ring_preset_offset_pct,
 `doc/failures/loop-whole-start-gate-filter.md`). It is run once at each
-corner outside CI and recorded here. Row lock at a corner stands only while
-this run locks there too.
+corner outside CI and recorded here. Row lock at a corner stands only with a
+whole run that locks there, so at slow it is held open by the open list's
+whole_lock_slow until this run locks.
 
 These runs were made by hand (`ENACLK_CELLS=build/pex/cells.spice python3
 benches/loop.py --whole --corner C`, as `make loop-whole` runs it) on the
@@ -300,9 +301,7 @@ bench releases hold with en at 10 ns as the logic drives it today, and the
 integrator then drives vc to 0 V, where the corrector stays dead
 (`doc/failures/loop-whole-slow-corrector-start.md`). A run that held hold
 until the gate had opened passed the clock. The fix belongs to the logic's
-hold sequencing and the corrector's repairs, which are not built yet, so the
-whole run at slow is on the open list (whole_lock_slow) and row lock at slow
-rests on the two-run alone.
+hold sequencing and the corrector's repairs, which are not built yet.
 
 The lock transient below is the typ run of this table (`make plots WAVES=...`
 on its waves, revision fd005b2).
