@@ -136,11 +136,11 @@ foreach mhz 1000 500
   alterparam per=$&p
   reset
   save v(vdd_en) v(ck_en) v(en_en) v(rst_rs) i(vdd_en) i(vdd_rs)
-  save v(out_en) v(out_rs) v(closed_en) v(closed_rs)
+  save v(out_en) v(out_rs) v(closed_en) v(closed_rs) v(sense_en)
   let step = p/50
   let stop = 134*p
   tran $&step $&stop
-  wrdata gate_$mhz v(ck_en) v(out_en) v(out_rs) v(closed_en) v(closed_rs)
+  wrdata gate_$mhz v(ck_en) v(out_en) v(out_rs) v(closed_en) v(closed_rs) v(en_en) v(sense_en)
 
   meas tran supply find v(vdd_en) at=1e-10
   let half = supply/2

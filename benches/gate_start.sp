@@ -235,10 +235,11 @@ foreach mhz 1000 500
   save v(vdd_pa) i(vdd_pa)
   save v(out_pa) v(out_pb) v(out_pc) v(closed_pa) v(closed_pb) v(closed_pc)
   save v(xpa.clr) v(xpb.clr) v(xpc.clr)
+  save v(rst_pa) v(rst_pb) v(rst_pc) v(sense_pa) v(sense_pb) v(sense_pc)
   let step = p/50
-  let stop = 60*p
+  let stop = 70*p
   tran $&step $&stop
-  wrdata start_$mhz v(out_pa) v(out_pb) v(out_pc) v(closed_pa) v(closed_pb) v(closed_pc)
+  wrdata start_$mhz v(out_pa) v(out_pb) v(out_pc) v(closed_pa) v(closed_pb) v(closed_pc) v(rst_pa) v(rst_pb) v(rst_pc) v(sense_pa) v(sense_pb) v(sense_pc)
 
   meas tran supply find v(vdd_pa) at=1e-10
   let half = supply/2

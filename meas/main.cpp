@@ -21,7 +21,8 @@ const char* usage =
     "  meas spur FILE SIG --fref F --kvco K [--from T] [--to T]\n"
     "  meas duty FILE SIG --level V [--from T] [--to T]\n"
     "  meas pulses FILE SIG --level V --period T [--from T] [--to T]\n"
-    "  meas mean FILE SIG [--from T] [--to T]";
+    "  meas mean FILE SIG [--from T] [--to T]\n"
+    "  meas follows FILE FLAG CONTROL --level V --settle T [--inverse]";
 
 struct Command {
     std::size_t signals;
@@ -38,6 +39,7 @@ const std::map<std::string, Command> commands = {
     {"duty", {1, {"--level", "--from", "--to"}, {"--level"}}},
     {"pulses", {1, {"--level", "--period", "--from", "--to"}, {"--level", "--period"}}},
     {"mean", {1, {"--from", "--to"}, {}}},
+    {"follows", {2, {"--level", "--settle", "--inverse"}, {"--level", "--settle"}}},
 };
 
 struct Arguments {
@@ -69,7 +71,7 @@ Arguments parse_arguments(int argc, char** argv)
             throw InputError(arguments.command + " takes no option " + word);
         if (arguments.options.count(word))
             throw InputError("option " + word + " given twice");
-        if (word == "--list") {
+        if (word == "--list" || word == "--inverse") {
             arguments.options[word] = "";
             continue;
         }
@@ -199,6 +201,12 @@ void run(const Arguments& arguments)
             print("min_low_pct", *result.min_low_pct);
     } else if (command == "mean") {
         print("mean", mean(trace, span));
+    } else if (command == "follows") {
+        const Follows result = follows(trace, read_trace(arguments.file, arguments.signals[1]), *level,
+                                       positive(arguments, "--settle"), arguments.options.count("--inverse") > 0);
+        print("intervals", result.intervals);
+        print("misses", result.misses);
+        print("short_intervals", result.short_intervals);
     }
 }
 

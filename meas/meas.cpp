@@ -373,4 +373,34 @@ Pulses pulses(const std::vector<double>& rises, const std::vector<double>& falls
     return result;
 }
 
+Follows follows(const Trace& flag, const Trace& control, double level, double settle, bool inverse)
+{
+    const auto edges = merge(crossings(control, level, Edge::rise), crossings(control, level, Edge::fall));
+    std::vector<double> bounds{control.time.front()};
+    for (const auto& edge : edges)
+        bounds.push_back(edge.time);
+    bounds.push_back(control.time.back());
+    bool high = edges.empty() ? value_at(control, bounds.front()) > level : !edges.front().rising;
+
+    Follows result{0, 0, 0};
+    for (std::size_t i = 0; i + 1 < bounds.size(); ++i, high = !high) {
+        const double from = bounds[i] + settle;
+        const double to = bounds[i + 1];
+        if (from >= to) {
+            ++result.short_intervals;
+            continue;
+        }
+        const bool want = high != inverse;
+        const auto wrong = [&](double v) { return want ? !(v > level) : !(v < level); };
+        bool missed = wrong(value_at(flag, from));
+        for (std::size_t k = 0; k < flag.time.size() && !missed; ++k)
+            missed = flag.time[k] > from && flag.time[k] < to && wrong(flag.value[k]);
+        ++result.intervals;
+        result.misses += missed;
+    }
+    if (result.intervals == 0)
+        throw MeasureError("no interval of the control is longer than the settling time " + text(settle) + " s");
+    return result;
+}
+
 }  // namespace meas

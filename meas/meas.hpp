@@ -98,4 +98,13 @@ struct Pulses {
 };
 Pulses pulses(const std::vector<double>& rises, const std::vector<double>& falls, double period);
 
+// a status flag against the control it reports on, judged from settle after each control edge up to
+// the next edge, where the flag may still show the level before it
+struct Follows {
+    std::size_t intervals;
+    std::size_t misses;
+    std::size_t short_intervals;
+};
+Follows follows(const Trace& flag, const Trace& control, double level, double settle, bool inverse);
+
 }  // namespace meas

@@ -402,6 +402,63 @@ int main()
         t.throws<MeasureError>("low pulse only", [] { pulses({5}, {0}, 10); });
     });
 
+    // a flag that reports the control's inverse 2 ns late
+    const auto flag_test = [](const std::vector<double>& edges, bool start_high, double span) {
+        std::vector<std::pair<double, double>> corners{{0, start_high ? 1.2 : 0.0}};
+        bool high = start_high;
+        for (double edge : edges) {
+            corners.push_back({(edge - 0.05) * ns, high ? 1.2 : 0.0});
+            high = !high;
+            corners.push_back({(edge + 0.05) * ns, high ? 1.2 : 0.0});
+        }
+        corners.push_back({span * ns, high ? 1.2 : 0.0});
+        return points(corners);
+    };
+    const Trace enable = flag_test({10, 20, 30}, false, 40);
+    const Trace closed = flag_test({12, 22, 32}, true, 40);
+
+    run("follows, inverse flag settled inside the window", [&](Test& t) {
+        const Follows f = follows(closed, enable, 0.6, 3 * ns, true);
+        t.equal("intervals", f.intervals, 4);
+        t.equal("misses", f.misses, 0);
+        t.equal("short_intervals", f.short_intervals, 0);
+    });
+
+    run("follows, flag later than the settling time", [&](Test& t) {
+        t.equal("misses", follows(closed, enable, 0.6, 1 * ns, true).misses, 3);
+    });
+
+    run("follows, flag of the wrong sense", [&](Test& t) {
+        t.equal("misses", follows(closed, enable, 0.6, 3 * ns, false).misses, 4);
+        t.equal("same sense", follows(enable, enable, 0.6, 3 * ns, false).misses, 0);
+    });
+
+    run("follows, flag stuck low and stuck high", [&](Test& t) {
+        const Trace low = points({{0, 0.0}, {40 * ns, 0.0}});
+        const Trace high = points({{0, 1.2}, {40 * ns, 1.2}});
+        t.equal("low misses", follows(low, enable, 0.6, 3 * ns, true).misses, 2);
+        t.equal("high misses", follows(high, enable, 0.6, 3 * ns, true).misses, 2);
+    });
+
+    run("follows, one wrong sample inside a window", [&](Test& t) {
+        Trace spike = closed;
+        const auto k = std::upper_bound(spike.time.begin(), spike.time.end(), 16 * ns) - spike.time.begin();
+        spike.time.insert(spike.time.begin() + k, 16 * ns);
+        spike.value.insert(spike.value.begin() + k, 1.2);
+        t.equal("misses", follows(spike, enable, 0.6, 3 * ns, true).misses, 1);
+    });
+
+    run("follows, short intervals are counted and not judged", [&](Test& t) {
+        const Follows f = follows(closed, enable, 0.6, 9.5 * ns, true);
+        t.equal("intervals", f.intervals, 4);
+        const Trace blip = flag_test({10, 20, 21, 30}, false, 40);
+        const Follows b = follows(closed, blip, 0.6, 3 * ns, false);
+        t.equal("blip intervals", b.intervals, 4);
+        t.equal("blip short", b.short_intervals, 1);
+        t.throws<MeasureError>("settling longer than every interval",
+                               [&] { follows(closed, enable, 0.6, 11 * ns, true); });
+    });
+
     // command line on tests/cases/clock.txt
     const std::string clock = cases + "clock.txt";
 
@@ -476,6 +533,20 @@ int main()
 
     run("cli mean", [&](Test& t) {
         t.near("mean", value(t, cli("mean " + clock + " 'v(out)'"), "mean"), 0.564, 1e-9);
+    });
+
+    run("cli follows", [&](Test& t) {
+        const std::string gate = cases + "closed_flag.txt";
+        const Result r = cli("follows " + gate + " 'v(closed)' 'v(en)' --level 0.6 --settle 3e-9 --inverse");
+        t.near("intervals", value(t, r, "intervals"), 4, 0);
+        t.near("misses", value(t, r, "misses"), 1, 0);
+        t.near("short_intervals", value(t, r, "short_intervals"), 0, 0);
+        const Result same = cli("follows " + gate + " 'v(closed)' 'v(en)' --level 0.6 --settle 3e-9");
+        t.near("same sense misses", value(t, same, "misses"), 3, 0);
+        status(t, "follows " + gate + " 'v(closed)' 'v(en)' --level 0.6 --settle 2e-8", 3, "settling time");
+        status(t, "follows " + gate + " 'v(closed)' 'v(gate)' --level 0.6 --settle 3e-9", 2, "no column v(gate)");
+        status(t, "follows " + gate + " 'v(closed)' --level 0.6 --settle 3e-9", 2, "signal name");
+        status(t, "follows " + gate + " 'v(closed)' 'v(en)' --level 0.6", 2, "--settle");
     });
 
     // inputs that must fail
