@@ -37,5 +37,5 @@ rout out vss 10k
 
 .subckt clkgate vdd vss ck en rst out closed
 rout out vss 10k
-rclosed closed vss 10k
+rclosed closed vdd 10k
 .ends clkgate

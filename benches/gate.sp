@@ -126,7 +126,7 @@ set wr_singlescale
 set wr_vecnames
 set minimum = 100
 set runts = 0
-set lowflag = 0
+set openflag = 0
 set slowest = 0
 set stray = 0
 set lowest = 100
@@ -148,7 +148,7 @@ foreach mhz 1000 500
   let high = supply*0.9
   let shortest = 100
 
-  * every high and low pulse against the period, and the closed flag at each rising edge
+  * every high and low pulse against the period, and the closed report at each rising edge
   foreach name en rs
     let s = v(out_$name) gt half
     let n = length(s)
@@ -186,9 +186,9 @@ foreach mhz 1000 500
         end
       end
       meas tran level find v(closed_$name) at=$&edge
-      if level < half
-        let lowflag = $lowflag + 1
-        set lowflag = "$&lowflag"
+      if level > half
+        let openflag = $openflag + 1
+        set openflag = "$&openflag"
       end
       let k = k + 1
     end
@@ -206,7 +206,7 @@ foreach mhz 1000 500
   let stray = $stray + count
   set stray = "$&stray"
 
-  * closed flag latency after en falls and after rst rises
+  * closed report latency after en falls and after rst rises
   let s = v(en_en) gt half
   let n = length(s)
   let d = s[1,n-1] - s[0,n-2]
@@ -214,7 +214,7 @@ foreach mhz 1000 500
   let k = 1
   while k <= falls
     meas tran edge when v(en_en)=$&half fall=$&k
-    meas tran shut when v(closed_en)=$&half fall=1 td=$&edge
+    meas tran shut when v(closed_en)=$&half rise=1 td=$&edge
     let cycles = (shut - edge)/p
     if cycles > $slowest
       set slowest = "$&cycles"
@@ -227,7 +227,7 @@ foreach mhz 1000 500
   let k = 1
   while k <= asserts
     meas tran edge when v(rst_rs)=$&half rise=$&k
-    meas tran shut when v(closed_rs)=$&half fall=1 td=$&edge
+    meas tran shut when v(closed_rs)=$&half rise=1 td=$&edge
     let cycles = (shut - edge)/p
     if cycles > $slowest
       set slowest = "$&cycles"
@@ -254,7 +254,7 @@ end
 
 let min_pulse_pct = $minimum
 let runt_count = $runts
-let closed_low_pulses = $lowflag
+let closed_pulses = $openflag
 let stray_pulses = $stray
 let min_low_pct = $lowest
 let close_latency_cycles = $slowest
@@ -262,7 +262,7 @@ let out_rise_ps = $keep_rise
 let out_fall_ps = $keep_fall
 let supply_ua = $keep_open
 let closed_supply_ua = $keep_shut
-print min_pulse_pct min_low_pct runt_count closed_low_pulses stray_pulses close_latency_cycles
+print min_pulse_pct min_low_pct runt_count closed_pulses stray_pulses close_latency_cycles
 print out_rise_ps out_fall_ps supply_ua closed_supply_ua
 .endc
 

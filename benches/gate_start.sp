@@ -225,7 +225,7 @@ set wr_vecnames
 set minimum = 100
 set startup = 0
 set runts = 0
-set lowflag = 0
+set openflag = 0
 set lowest = 100
 
 foreach mhz 1000 500
@@ -247,7 +247,7 @@ foreach mhz 1000 500
   let high = supply*0.9
   let shortest = 100
 
-  * every high and low pulse against the period, and the closed flag at each rising edge
+  * every high and low pulse against the period, and the closed report at each rising edge
   foreach name pa pb pc
     let s = v(out_$name) gt half
     let n = length(s)
@@ -285,9 +285,9 @@ foreach mhz 1000 500
         end
       end
       meas tran level find v(closed_$name) at=$&edge
-      if level < half
-        let lowflag = $lowflag + 1
-        set lowflag = "$&lowflag"
+      if level > half
+        let openflag = $openflag + 1
+        set openflag = "$&openflag"
       end
       let k = k + 1
     end
@@ -322,12 +322,12 @@ end
 
 let min_pulse_pct = $minimum
 let runt_count = $runts
-let closed_low_pulses = $lowflag
+let closed_pulses = $openflag
 let startup_pulses = $startup
 let min_low_pct = $lowest
 let reset_supply_ua = $keep_held
 let idle_clear_ns = $keep_idle
-print min_pulse_pct min_low_pct runt_count closed_low_pulses startup_pulses
+print min_pulse_pct min_low_pct runt_count closed_pulses startup_pulses
 print reset_supply_ua idle_clear_ns
 .endc
 

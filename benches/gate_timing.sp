@@ -61,7 +61,7 @@ let last_pct = (last_fall - last_rise)*100/1e-9
 
 * idle time before the clear reaches the second flop and the latch
 meas tran cleared when v(xi.clr)=$&half rise=1
-meas tran reported when v(closedi)=$&half fall=1
+meas tran reported when v(closedi)=$&half rise=1
 let idle_ns = cleared*1e9
 let closed_ns = reported*1e9
 print settle_ps setup_ps hold_ps first_pct last_pct idle_ns closed_ns
