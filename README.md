@@ -45,11 +45,8 @@ device noise. Rows that are not met or not built are listed in
 `signoff/pending`.
 
 Every figure of the two tables below comes from the clean-clone CI run of
-revision 6364edd on 2 cores (`bash .ci/run`, CI time below), on the ring
-with its restore stage. The same figures came from `signoff run
-signoff/enaclk.toml` at revision fd005b2, whose circuits are the same, except
-the loop bench at typ, which stopped there in its warm start
-(`doc/failures/loop-warm-op-restore.md`).
+revision 5dd3456 on 2 cores (`bash .ci/run`, CI time below), on the ring
+with its restore stage.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
@@ -66,11 +63,11 @@ the loop bench at typ, which stopped there in its warm start
 | lock_typical | locked = 1 | 1 | | | met | two-run |
 | lock | locked = 1 | 1 | 1 | 1 | met on the two-run; the whole run at slow stopped (listed) | two-run, whole |
 | lock_n10 | locked = 1 | | 1 | 1 | met | two-run at N = 10 |
-| model_agreement (%) | ≤ 20 | 2.03 | 0.81 | 1.77 | met | two-run and model |
-| spur (dBc) | ≤ -35 | -65.77 | -73.46 | -65.52 | met | two-run, cycles in lock on transistors |
+| model_agreement (%) | ≤ 20 | 1.99 | 0.81 | 1.15 | met | two-run and model |
+| spur (dBc) | ≤ -35 | -64.81 | -73.46 | -65.38 | met | two-run, cycles in lock on transistors |
 | power (mW) | ≤ 15 | 3.572 | | | met | two-run, cycles in lock on transistors |
-| duty (%) | 48 to 52 | not settled at 1000 MHz | 51.71, 50.49 | 49.62, 49.52 | unmet at typ (listed) | dcc, at 1000 and 500 MHz |
-| duty_mismatch (%) | 48 to 52 | 4 of 10 samples settled, 49.83 to 50.46; 6 not settled | | | unmet (listed) | dcc |
+| duty (%) | 48 to 52 | not settled at 1000 MHz | 51.71, 50.49 | 49.60, 49.48 | unmet at typ (listed) | dcc, at 1000 and 500 MHz |
+| duty_mismatch (%) | 48 to 52 | 4 of 10 samples settled, 49.80 to 50.46; 6 not settled | | | unmet (listed) | dcc |
 | gate_pulse (%) | ≥ 40 | 50.02 | 50.23 | 49.75 | met | gate |
 | logic_bench | 0 failures | 0 | | | met | logic bench around the model |
 | logic_reset | 0 unknown | 0 | | | met | Icarus reset test |
@@ -90,12 +87,13 @@ holds, from the same run:
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| loop_gain_match, N = 20 (%) | ≤ 10 | 0.81 | 2.51 | 7.78 | met | two-run and model |
-| loop_gain_match_n10, N = 10 (%) | ≤ 10 | | 1.06 | 3.12 | met | two-run and model |
+| loop_gain_match, N = 20 (%) | ≤ 10 | 0.84 | 2.51 | 3.38 | met | two-run and model |
+| loop_gain_match_n10, N = 10 (%) | ≤ 10 | | 0.61 | 5.00 | met | two-run and model |
 | cross_lock_lost | = 0 | 0 | 0 | 0 | met | model |
 | divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | met | divider |
 | pump_match (%) | ≤ 5 | 0.059 | 0.094 | 0.040 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.013 | 0.088 | 0.027 | met | pump |
+| gate_closed_sense | = 0 | 0 | 0 | 0 | met | gate |
 
 The model judges every lock point that a search can leave, including those of
 a part calibrated at the other end of the temperature range and run at this
@@ -231,7 +229,7 @@ runs N = 20 at every corner and N = 10 as well at slow and fast, where the
 ring's lag, the pump's current and the divider's delay differ most from N = 20
 and bw_max has the least room; each figure of N = 10 carries n10 in its name.
 
-Figures of the loop bench in the CI run of revision 6364edd (merged
+Figures of the loop bench in the CI run of revision 5dd3456 (merged
 extraction of the ring):
 
 | Figure | typ, N = 20 | slow, N = 20 | fast, N = 20 | slow, N = 10 | fast, N = 10 |
@@ -239,16 +237,16 @@ extraction of the ring):
 | chosen band | 2 | 0 | 5 | 6 | 15 |
 | preset vctl (V) | 0.4089 | 0.4750 | 0.4006 | 0.4285 | 0.4635 |
 | Kvco at the lock point (MHz/V) | -1465.8 | -1586.8 | -1278.0 | -736.6 | -712.6 |
-| settling run: largest error, spread (ps) | 12.11, 3.10 | 13.22, 5.28 | 13.01, 5.77 | | |
-| transistor run: step (ps) | 997.7 | 1004.1 | 989.6 | 997.6 | 979.3 |
-| ring against the stand-in's curve in the warm start (%) | -0.0073 | 0.0070 | 0.0274 | 0.0440 | -0.0079 |
-| correction factor, transistors / model | 0.0625 / 0.0634 | 0.0269 / 0.0280 | 0.0791 / 0.0869 | 0.0351 / 0.0300 | 0.0843 / 0.0830 |
-| gain scale, charge a cycle (fC) | 0.992, 0.030 | 0.975, 0.010 | 0.922, 0.027 | 1.011, 0.174 | 1.031, -0.059 |
-| model run on: largest error, spread (ps) | 14.79, 5.90 | 28.87, 6.91 | 17.35, 7.42 | 30.33, 9.26 | 29.36, 4.72 |
-| agreement (% of the step) | 2.03 | 0.81 | 1.77 | 2.07 | 2.08 |
-| spur (dBc) | -65.77 | -73.46 | -65.52 | -79.43 | -74.00 |
+| settling run: largest error, spread (ps) | 13.27, 4.37 | 14.49, 6.55 | 12.51, 4.67 | | |
+| transistor run: step (ps) | 998.7 | 1004.1 | 988.7 | 998.7 | 978.9 |
+| ring against the stand-in's curve in the warm start (%) | -0.0081 | 0.0070 | 0.0302 | 0.0438 | -0.0022 |
+| correction factor, transistors / model | 0.0625 / 0.0634 | 0.0269 / 0.0280 | 0.0862 / 0.0869 | 0.0352 / 0.0300 | 0.0929 / 0.0830 |
+| gain scale, charge a cycle (fC) | 0.992, 0.024 | 0.975, 0.010 | 0.966, 0.131 | 1.006, 0.155 | 1.050, 0.040 |
+| model run on: largest error, spread (ps) | 16.40, 5.87 | 28.86, 6.91 | 13.77, 6.98 | 23.05, 9.35 | 6.12, 4.71 |
+| agreement (% of the step) | 1.99 | 0.81 | 1.15 | 2.14 | 3.30 |
+| spur (dBc) | -64.81 | -73.46 | -65.38 | -84.63 | -69.47 |
 | locked | 1 | 1 | 1 | 1 | 1 |
-| CPU of the bench, both moduli (s) | 580 | 970 | 1053 | | |
+| CPU of the bench, both moduli (s) | 501 | 822 | 991 | | |
 
 The loop is taken as locked when, over the last 16 reference cycles, the phase
 error between ref and fb at the PFD never exceeds 100 ps, varies by at most
@@ -256,7 +254,7 @@ error between ref and fb at the PFD never exceeds 100 ps, varies by at most
 at N = 10). The spur is 20·log10(Kvco·A1/(2·f_ref)) from the amplitude A1 of
 the 50 MHz component of vctl and the band's Kvco at the lock point. It comes
 from the one reference period in lock before the step, at the transistor
-run's 25 ps step, and every corner stays 30 dB or more inside the row.
+run's 25 ps step, and every corner stays 29.8 dB or more inside the row.
 
 ### Whole transistor runs
 
@@ -272,8 +270,11 @@ whole_lock_slow until this run locks.
 
 These runs were made by hand (`ENACLK_CELLS=build/pex/cells.spice python3
 benches/loop.py --whole --corner C`, as `make loop-whole` runs it) on the
-merged extraction of the ring with its restore stage, whose circuits are those
-of this revision: slow and fast at revision de0781c, typ at de0781c and again
+merged extraction of the ring with its restore stage, whose circuits differ
+from this revision's only in the input of the gate's closed report (g2 then,
+g3 now), which feeds nothing in these runs but puts one inverter's gate on
+g3; they were not made again. Slow
+and fast ran at revision de0781c, typ at de0781c and again
 at fd005b2, which gave the same figures to the last digit printed (the
 column below):
 
@@ -326,7 +327,7 @@ swing the slicer gives, with no fixed headroom
 follow. Each device's reason is beside it in `circuits/vco.spice`.
 
 Tuning figures from the vco bench (each band at the window's ends) and the
-model bench, on the merged extraction (the CI run of revision 6364edd). Each point is a
+model bench, on the merged extraction (the CI run of revision 5dd3456). Each point is a
 transient of its own from the operating point at its control, measured over
 two adjacent windows after a settling start, and run again with a longer start
 and a finer step when the windows differ by more than the bench allows. The
@@ -355,7 +356,7 @@ fast end, r the largest ratio of adjacent bands, k (1/f)·df/dvctl.
 | s, largest | 0.42 | 0.52 | 0.39 |
 | r, largest | 1.18 | 1.19 | 1.16 |
 | k, secant across the window (/V) | 1.72 to 1.74 | 1.48 to 1.53 | 1.69 to 1.72 |
-| raw duty of ck at 1000 / 500 MHz (%) | not printed (the dcc run stopped) | 50.55 / 49.19 | 47.78 / 48.17 |
+| raw duty of ck at 1000 / 500 MHz (%) | not printed (the dcc run stopped) | 50.55 / 49.19 | 47.75 / 48.18 |
 
 x (the stages' rise to fall delay) and the raw duty of ck at the ends of the
 fastest and slowest band are measured by `make vco-shape`, outside CI. On the
@@ -438,7 +439,7 @@ it) is not drawn yet (ring_compact in the open list). LVS compares the drawing
 with `circuits/vco.spice`, which carries no estimated wire loads. In its own
 configuration (`signoff/vco.toml`, kind analog) the drawn ring passes DRC, LVS
 and its extraction, and its own bench runs on that extraction: `signoff run
-signoff/vco.toml` ended SIGNOFF PASS in the CI run of revision 6364edd (DRC, LVS, the extraction, range_high on it at the three corners, and the layout fault). The area row takes the
+signoff/vco.toml` ended SIGNOFF PASS in the CI run of revision 5dd3456 (DRC, LVS, the extraction, range_high on it at the three corners, and the layout fault). The area row takes the
 ring's bounding box, 121 655 µm², from the drawing and the rest of the IP
 from device sizes (Results above). A planted fault, a gate contact left out of
 the last finger (`tests/faults/vco_layout_missing_contact.patch`), is caught
@@ -556,32 +557,33 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-A run of `.ci/run` on a clean clone of revision 6364edd, with CI=true and an
+A run of `.ci/run` on a clean clone of revision 5dd3456, with CI=true and an
 empty HOME (`time bash .ci/run`), held to 2 cores (`taskset -c 0,1`, so that
-signoff also saw 2) while a whole transistor run used other cores, exited
-0. It ended SIGNOFF OPEN (23 of 31 spec items passed, every failure on the open list) for `signoff/enaclk.toml` and
-SIGNOFF PASS for `signoff/vco.toml`, and caught every planted fault of CI.
-No run on 8 cores was made at this revision; the last one, of revision
-bc29fa0 on 6 cores before the extraction, took 20 min 16 s.
+signoff also saw 2) on an otherwise idle machine, exited 0. It ended SIGNOFF
+OPEN (24 of 32 spec items passed, every failure on the open list) for
+`signoff/enaclk.toml` and SIGNOFF PASS for `signoff/vco.toml`, and caught
+every planted fault of CI. No run on 8 cores was made at this revision; the
+last one, of revision bc29fa0 on 6 cores before the extraction, took 20 min
+16 s.
 
 | Run | Wall time | User CPU |
 |---|---|---|
-| 2 cores, 6364edd | 62 min 7 s | 122.2 min |
+| 2 cores, 5dd3456 | 54 min 50 s | 107.7 min |
 
 CPU by bench, summed over its runs (s):
 
 | Bench | Runs | 2 cores |
 |---|---|---|
-| model | 3 corners | 2935 (typ 1270, slow 708, fast 957) |
-| loop | 3 corners, N = 10 at slow and fast | 2603 (typ 580, slow 970, fast 1053) |
-| vco | 3 corners | 326 |
-| dcc | 3 corners and 10 mismatch samples | 338 over the six runs that printed it; the seven that stopped unsettled print no CPU |
+| model | 3 corners | 2444 (typ 1067, slow 617, fast 760) |
+| loop | 3 corners, N = 10 at slow and fast | 2314 (typ 501, slow 822, fast 991) |
+| vco | 3 corners | 317 |
+| dcc | 3 corners and 10 mismatch samples | 331 over the six runs that printed it; the seven that stopped unsettled print no CPU |
 
 The plan budgets 150 minutes of CPU for the whole specification: about 110 for
 the benches of the loop, model, ring, corrector, gate, divider and pump, 20
 for the loop bench at N = 10 at slow and fast, and 20 for the drawn ring's
 checks, the logic's flow and the reference loss in the loop bench's
-transistor run. This run's 122.2 min leaves 27.8 minutes for the flow and the
+transistor run. This run's 107.7 min leaves 42.3 minutes for the flow and the
 reference loss, which are not built yet.
 
 Three planted faults run in CI and each is caught. The layout's fault (a gate
@@ -610,7 +612,7 @@ on the merged extraction before the restore stage (Closed loop, above).
 | `rtl/` | the control logic, `enaclk_ctrl` |
 | `model/` | the loop model and the logic bench around it |
 | `benches/` | block benches (plain ngspice decks) and the command benches of sign-off |
-| `meas/` | the measurement tool (C++): edges, frequency, phase error, ripple and spur, duty, pulse widths |
+| `meas/` | the measurement tool (C++): edges, frequency, phase error, ripple and spur, duty, pulse widths, a status flag against its control |
 | `tests/` | unit tests of the measurements, the model and the benches, the logic's reset test, planted faults (`tests/faults/`), and test inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `doc/` | the logic, model and noise manuals, the design review table, notes on design failures (`doc/failures/`) and plots with their scripts (`doc/plots/`) |
