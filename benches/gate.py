@@ -17,22 +17,23 @@ FREQUENCIES_MHZ = (1000, 500)
 SENSE = {"gate": [("en", "en", True, 3)], "start": [(name, "rst", False, 12) for name in ("pa", "pb", "pc")]}
 
 
-def pulses(data, column, vdd, period):
-    result = subprocess.run([str(bench.MEAS), "pulses", str(data), column, "--level", f"{vdd / 2:g}", "--period", f"{period:g}"],
-                            capture_output=True, text=True)
+def measure(arguments, what):
+    result = subprocess.run([str(bench.MEAS), *arguments], capture_output=True, text=True)
     if result.returncode != 0:
-        sys.exit(f"gate: meas pulses {data.name} {column} failed: {result.stderr.strip()}")
+        sys.exit(f"gate: meas {what} failed: {result.stderr.strip()}")
     return {name.strip(): float(value) for name, value in (line.split("=", 1) for line in result.stdout.splitlines() if "=" in line)}
 
 
+def pulses(data, column, vdd, period):
+    return measure(["pulses", str(data), column, "--level", f"{vdd / 2:g}", "--period", f"{period:g}"],
+                   f"pulses {data.name} {column}")
+
+
 def sense(data, name, control, inverse, settle, vdd):
-    command = [str(bench.MEAS), "follows", str(data), f"v(sense_{name})", f"v({control}_{name})",
-               "--level", f"{vdd / 2:g}", "--settle", f"{settle:g}"] + (["--inverse"] if inverse else [])
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"gate: meas follows {data.name} sense_{name} failed: {result.stderr.strip()}")
-    figures = {key.strip(): int(value) for key, value in (line.split("=", 1) for line in result.stdout.splitlines() if "=" in line)}
-    return figures["intervals"], figures["misses"]
+    arguments = ["follows", str(data), f"v(sense_{name})", f"v({control}_{name})", "--level", f"{vdd / 2:g}",
+                 "--settle", f"{settle:g}"] + (["--inverse"] if inverse else [])
+    figures = measure(arguments, f"follows {data.name} sense_{name}")
+    return int(figures["intervals"]), int(figures["misses"])
 
 
 def main():

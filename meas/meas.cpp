@@ -393,8 +393,9 @@ Follows follows(const Trace& flag, const Trace& control, double level, double se
         const bool want = high != inverse;
         const auto wrong = [&](double v) { return want ? !(v > level) : !(v < level); };
         bool missed = wrong(value_at(flag, from));
-        for (std::size_t k = 0; k < flag.time.size() && !missed; ++k)
-            missed = flag.time[k] > from && flag.time[k] < to && wrong(flag.value[k]);
+        for (auto k = std::upper_bound(flag.time.begin(), flag.time.end(), from) - flag.time.begin();
+             k < std::ptrdiff_t(flag.time.size()) && flag.time[k] < to && !missed; ++k)
+            missed = wrong(flag.value[k]);
         ++result.intervals;
         result.misses += missed;
     }
