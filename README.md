@@ -45,7 +45,7 @@ device noise. Rows that are not met or not built are listed in
 `signoff/pending`.
 
 Every figure of the two tables below comes from the clean-clone CI run of
-revision 5dd3456 on 2 cores (`bash .ci/run`, CI time below), on the ring
+revision 4278a2c on 2 cores (`bash .ci/run`, CI time below), on the ring
 with its restore stage.
 
 | Row | Limit | typ | slow | fast | Status | Run |
@@ -229,7 +229,7 @@ runs N = 20 at every corner and N = 10 as well at slow and fast, where the
 ring's lag, the pump's current and the divider's delay differ most from N = 20
 and bw_max has the least room; each figure of N = 10 carries n10 in its name.
 
-Figures of the loop bench in the CI run of revision 5dd3456 (merged
+Figures of the loop bench in the CI run of revision 4278a2c (merged
 extraction of the ring):
 
 | Figure | typ, N = 20 | slow, N = 20 | fast, N = 20 | slow, N = 10 | fast, N = 10 |
@@ -327,7 +327,7 @@ swing the slicer gives, with no fixed headroom
 follow. Each device's reason is beside it in `circuits/vco.spice`.
 
 Tuning figures from the vco bench (each band at the window's ends) and the
-model bench, on the merged extraction (the CI run of revision 5dd3456). Each point is a
+model bench, on the merged extraction (the CI run of revision 4278a2c). Each point is a
 transient of its own from the operating point at its control, measured over
 two adjacent windows after a settling start, and run again with a longer start
 and a finer step when the windows differ by more than the bench allows. The
@@ -439,7 +439,7 @@ it) is not drawn yet (ring_compact in the open list). LVS compares the drawing
 with `circuits/vco.spice`, which carries no estimated wire loads. In its own
 configuration (`signoff/vco.toml`, kind analog) the drawn ring passes DRC, LVS
 and its extraction, and its own bench runs on that extraction: `signoff run
-signoff/vco.toml` ended SIGNOFF PASS in the CI run of revision 5dd3456 (DRC, LVS, the extraction, range_high on it at the three corners, and the layout fault). The area row takes the
+signoff/vco.toml` ended SIGNOFF PASS in the CI run of revision 4278a2c (DRC, LVS, the extraction, range_high on it at the three corners, and the layout fault). The area row takes the
 ring's bounding box, 121 655 µm², from the drawing and the rest of the IP
 from device sizes (Results above). A planted fault, a gate contact left out of
 the last finger (`tests/faults/vco_layout_missing_contact.patch`), is caught
@@ -557,34 +557,41 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-A run of `.ci/run` on a clean clone of revision 5dd3456, with CI=true and an
-empty HOME (`time bash .ci/run`), held to 2 cores (`taskset -c 0,1`, so that
-signoff also saw 2) on an otherwise idle machine, exited 0. It ended SIGNOFF
-OPEN (24 of 32 spec items passed, every failure on the open list) for
-`signoff/enaclk.toml` and SIGNOFF PASS for `signoff/vco.toml`, and caught
-every planted fault of CI. No run on 8 cores was made at this revision; the
-last one, of revision bc29fa0 on 6 cores before the extraction, took 20 min
-16 s.
+Runs of `.ci/run` on clean clones of revisions 5dd3456 and 4278a2c, with
+CI=true and an empty HOME (`time bash .ci/run`), held to 2 cores (`taskset
+-c 0,1`, so that signoff also saw 2) with no other job of the project on the
+machine, exited 0. Each ended SIGNOFF OPEN (24 of 32 spec items passed,
+every failure on the open list) for `signoff/enaclk.toml` and SIGNOFF PASS
+for `signoff/vco.toml`, and caught every planted fault of CI. The two
+revisions differ only in how the gate bench calls the measurement tool, and
+every figure of the two runs is the same, but the second took a quarter more
+CPU in every bench, for a reason that was not looked into. No run on 8 cores was made at
+these revisions; the last one, of revision bc29fa0 on 6 cores before the
+extraction, took 20 min 16 s.
 
 | Run | Wall time | User CPU |
 |---|---|---|
 | 2 cores, 5dd3456 | 54 min 50 s | 107.7 min |
+| 2 cores, 4278a2c | 68 min 10 s | 134.1 min |
 
 CPU by bench, summed over its runs (s):
 
-| Bench | Runs | 2 cores |
-|---|---|---|
-| model | 3 corners | 2444 (typ 1067, slow 617, fast 760) |
-| loop | 3 corners, N = 10 at slow and fast | 2314 (typ 501, slow 822, fast 991) |
-| vco | 3 corners | 317 |
-| dcc | 3 corners and 10 mismatch samples | 331 over the six runs that printed it; the seven that stopped unsettled print no CPU |
+| Bench | Runs | 5dd3456 | 4278a2c |
+|---|---|---|---|
+| model | 3 corners | 2444 (typ 1067, slow 617, fast 760) | 3260 (typ 1388, slow 785, fast 1087) |
+| loop | 3 corners, N = 10 at slow and fast | 2314 (typ 501, slow 822, fast 991) | 3031 (typ 699, slow 1089, fast 1243) |
+| vco | 3 corners | 317 | 356 |
+| dcc | 3 corners and 10 mismatch samples | 331 | 356 |
+
+The dcc bench's CPU counts the six runs that printed it; the seven that
+stopped unsettled print none.
 
 The plan budgets 150 minutes of CPU for the whole specification: about 110 for
 the benches of the loop, model, ring, corrector, gate, divider and pump, 20
 for the loop bench at N = 10 at slow and fast, and 20 for the drawn ring's
 checks, the logic's flow and the reference loss in the loop bench's
-transistor run. This run's 107.7 min leaves 42.3 minutes for the flow and the
-reference loss, which are not built yet.
+transistor run. The slower run's 134.1 min leaves 15.9 minutes for the flow
+and the reference loss, which are not built yet.
 
 Three planted faults run in CI and each is caught. The layout's fault (a gate
 contact left out of the ring's last finger) is caught by LVS in the ring's own
