@@ -402,8 +402,8 @@ int main()
         t.throws<MeasureError>("low pulse only", [] { pulses({5}, {0}, 10); });
     });
 
-    // a flag that reports the control's inverse 2 ns late
-    const auto flag_test = [](const std::vector<double>& edges, bool start_high, double span) {
+    // square steps from 0 to span ns; closed reports the inverse of enable 2 ns late
+    const auto steps = [](const std::vector<double>& edges, bool start_high, double span) {
         std::vector<std::pair<double, double>> corners{{0, start_high ? 1.2 : 0.0}};
         bool high = start_high;
         for (double edge : edges) {
@@ -414,8 +414,8 @@ int main()
         corners.push_back({span * ns, high ? 1.2 : 0.0});
         return points(corners);
     };
-    const Trace enable = flag_test({10, 20, 30}, false, 40);
-    const Trace closed = flag_test({12, 22, 32}, true, 40);
+    const Trace enable = steps({10, 20, 30}, false, 40);
+    const Trace closed = steps({12, 22, 32}, true, 40);
 
     run("follows, inverse flag settled inside the window", [&](Test& t) {
         const Follows f = follows(closed, enable, 0.6, 3 * ns, true);
@@ -451,7 +451,7 @@ int main()
     run("follows, short intervals are counted and not judged", [&](Test& t) {
         const Follows f = follows(closed, enable, 0.6, 9.5 * ns, true);
         t.equal("intervals", f.intervals, 4);
-        const Trace blip = flag_test({10, 20, 21, 30}, false, 40);
+        const Trace blip = steps({10, 20, 21, 30}, false, 40);
         const Follows b = follows(closed, blip, 0.6, 3 * ns, false);
         t.equal("blip intervals", b.intervals, 4);
         t.equal("blip short", b.short_intervals, 1);
