@@ -75,6 +75,18 @@ SENSE_LEAD = {1000: 0.155, 500: 0.18}
 # operating point is closed and passes nothing until its synchroniser has seen two ring edges.
 GATE_OPEN = {"d1": 1, "d2": 0, "d3": 1, "e1": 0, "e3": 0, "q2": 1, "g1": 1, "g2": 0, "g3": 1, "xh": 0, "xl": 0}
 
+# opening of the gate from the corrector's preset, with en and hold as the logic drives them: en and
+# hold leave the logic through 500 ohm with 60 ps edges, and hold falls on the fb edge at which en rises
+OPEN_AT = 200e-9
+HOLD_LAG = 0.0
+EDGE = 60e-12
+LOGIC_OHMS = 500
+OPEN_PERIODS = {1000: 100, 500: 60}
+# A high pulse is judged where it crosses 10% and 50% of the supply, a low pulse where it crosses 50%
+# and 90%, so that a runt that never reaches half the supply is counted and a whole pulse is judged at
+# half the supply.
+PULSE_LEVELS = {0.1: ("min_pulse_pct",), 0.5: ("min_pulse_pct", "min_low_pct"), 0.9: ("min_low_pct",)}
+
 WINDOW_PERIODS = 16
 STEPS_PER_PERIOD = 50
 SETTLED_PCT = 0.2
@@ -84,8 +96,14 @@ class BenchError(Exception):
     pass
 
 
-def controls(vdd, period, start):
+def controls(vdd, period, start, opening=False):
     """Sources for rst, en and hold: the power-up sequence for the full run, an open gate from START."""
+    if opening:
+        return [
+            f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
+            *[f"v{name} {name}_s 0 pwl(0 {low:g} {a:g} {low:g} {a + EDGE:g} {high:g})\nr{name} {name}_s {name} {LOGIC_OHMS:g}"
+              for name, a, low, high in (("en", OPEN_AT, 0, vdd), ("hold", OPEN_AT + HOLD_LAG, vdd, 0))],
+        ]
     if start is None:
         return [
             f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
@@ -103,7 +121,7 @@ def initial(vdd, vctl, period, start):
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
 
 
-def deck(header, netlist, vdd, band, vctl, period, stop, start=None):
+def deck(header, netlist, vdd, band, vctl, period, stop, start=None, opening=False):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     step = period / STEPS_PER_PERIOD
     lines = [
@@ -119,7 +137,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None):
         "xlen_bias en_bias bias_en vddl 0 sg13g2_buf_2",
         *[f"vb{bit} band{bit} 0 {vdd * level:g}\nxlb{bit} b{bit} band{bit} vddl 0 sg13g2_buf_2\ncw_b{bit} b{bit} 0 20f"
           for bit, level in zip((3, 2, 1, 0), bits)],
-        *controls(vdd, period, start),
+        *controls(vdd, period, start, opening),
         "xlrst rst_a rst vddl 0 sg13g2_buf_2",
         "xlen en_a en vddl 0 sg13g2_buf_2",
         "xlhold hold_a hold vddl 0 sg13g2_buf_2",
@@ -158,6 +176,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        *(["* the logic's edges cut the time step to attoseconds, below the ten digits that wrdata prints", "set numdgt=15"] if opening else []),
         "option method=trap",
         f"save {' '.join(f'v({name})' for name in SAVED)}",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -265,11 +284,44 @@ def run_case(header, netlist, folder, vdd, target_mhz, band, vctl, start):
     return judge(waves, vdd, target_mhz, stop)
 
 
+def judge_opening(waves, vdd, target_mhz, opened, stop):
+    """Shortest high or low pulse at clk_out from the gate's opening on, as a share of the period, and the
+    pulses counted at half the supply."""
+    period = 1e-6 / target_mhz
+    if not pathlib.Path(waves).exists():
+        raise BenchError(f"ngspice wrote no {waves}")
+    freq = measure("freq", waves, "v(ck)", "--level", vdd / 2, "--from", stop - 2 * WINDOW_PERIODS * period, "--to", stop)["freq_hz"]
+    if abs(freq / (target_mhz * 1e6) - 1) > FREQ_TOLERANCE:
+        raise BenchError(f"{target_mhz} MHz: ring at {freq / 1e6:.1f} MHz, more than {FREQ_TOLERANCE:.0%} from the target")
+    shortest, count = float("inf"), 0
+    for share, kinds in PULSE_LEVELS.items():
+        figures = measure("pulses", waves, "v(clk_out)", "--level", share * vdd, "--period", period, "--from", opened, "--to", stop)
+        if "min_low_pct" not in figures:
+            raise BenchError(f"{target_mhz} MHz: no whole low pulse at clk_out after the opening, at {share:.0%} of the supply")
+        shortest = min([shortest] + [figures[kind] for kind in kinds])
+        if share == 0.5:
+            count = int(figures["pulses"])
+    return shortest, count
+
+
+def run_opening(header, netlist, folder, vdd, target_mhz, band, vctl):
+    period = 1e-6 / target_mhz
+    stop = OPEN_AT + OPEN_PERIODS[target_mhz] * period
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck(header, netlist, vdd, band, vctl, period, stop, opening=True))
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    bench.ngspice(folder, "deck.sp", "ngspice.log")
+    return judge_opening(waves, vdd, target_mhz, OPEN_AT, stop)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir")
     parser.add_argument("--full", action="store_true", help="release the corrector from its preset and print the settled nodes")
+    parser.add_argument("--opening", action="store_true",
+                        help="open the gate from the corrector's preset and judge every pulse at clk_out, in place of the duty runs")
     parser.add_argument("--search", action="store_true",
                         help="choose band and control from the ring's curves, as at a crossing, and run in full")
     args = parser.parse_args()
@@ -293,25 +345,38 @@ def main():
             print(f"vctl_v_{target_mhz} = {vctl:.4f}")
 
     failed = []
-    for target_mhz, (band, vctl) in settings.items():
-        start = None if full else START[corner][target_mhz]
-        try:
-            freq, raw, duty, settled = run_case(header, netlist, folder / f"f{target_mhz}", vdd, target_mhz, band, vctl, start)
-        except BenchError as error:
-            if corner in SETTINGS and not args.search:
-                sys.exit(f"dcc: {error}")
-            # a crossing goes on to its other output, so that a failure at both is seen
-            print(f"dcc: {error}", file=sys.stderr)
-            failed.append(f"{target_mhz} MHz")
-            continue
-        print(f"band_{target_mhz} = {band}")
-        print(f"freq_mhz_{target_mhz} = {freq / 1e6:.1f}")
-        print(f"raw_pct_{target_mhz} = {raw:.2f}")
-        print(f"vc_v_{target_mhz} = {settled['xdcc.vc']:.3f}")
-        print(f"duty_pct = {duty:.2f}")
-        if full:
-            for name, value in settled.items():
-                print(f"settled_{name.replace('xdcc.', '')}_v_{target_mhz} = {value:.4f}")
+    if args.opening:
+        for target_mhz, (band, vctl) in settings.items():
+            try:
+                shortest, count = run_opening(header, netlist, folder / f"open{target_mhz}", vdd, target_mhz, band, vctl)
+            except BenchError as error:
+                print(f"dcc: {error}", file=sys.stderr)
+                failed.append(f"{target_mhz} MHz")
+                continue
+            print(f"open_pulses_{target_mhz} = {count}")
+            print(f"open_pulse_pct_{target_mhz} = {shortest:.2f}")
+            print(f"open_pulse_pct = {shortest:.2f}")
+    else:
+        for target_mhz, (band, vctl) in settings.items():
+            start = None if full else START[corner][target_mhz]
+            try:
+                freq, raw, duty, settled = run_case(header, netlist, folder / f"f{target_mhz}", vdd, target_mhz, band, vctl, start)
+            except BenchError as error:
+                if corner in SETTINGS and not args.search:
+                    sys.exit(f"dcc: {error}")
+                # a crossing goes on to its other output, so that a failure at both is seen
+                print(f"dcc: {error}", file=sys.stderr)
+                failed.append(f"{target_mhz} MHz")
+                continue
+            print(f"band_{target_mhz} = {band}")
+            print(f"freq_mhz_{target_mhz} = {freq / 1e6:.1f}")
+            print(f"raw_pct_{target_mhz} = {raw:.2f}")
+            print(f"vc_v_{target_mhz} = {settled['xdcc.vc']:.3f}")
+            print(f"duty_pct = {duty:.2f}")
+            if full:
+                for name, value in settled.items():
+                    print(f"settled_{name.replace('xdcc.', '')}_v_{target_mhz} = {value:.4f}")
+
     print(f"dcc_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f}")
     if failed:
         sys.exit(f"dcc: failed at {' and '.join(failed)}")
