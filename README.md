@@ -406,15 +406,6 @@ to vring is a gate, so its state does not move the ring's frequency
 the ring creep by about 0.04% after power-up and every band change
 (case_bank_float in the open list).
 
-While hold is high the corrector trims on its own output, and while it is
-low on the converter's pin. The logic raises hold whenever en is low and
-lowers it on the third fb edge after en, once the gate's open report has
-passed its synchroniser, so the corrector never integrates a gated pin and
-meets every opening already settled on its own output. The dcc bench's
-opening run starts from power-up with the corrector held, opens the gate
-with en and hold as the logic drives them, and judges every pulse at
-clk_out from the opening (row gate_opening_pulse).
-
 ![tuning curves at typ](doc/plots/vco_curves_typ.png)
 
 ### Pump current

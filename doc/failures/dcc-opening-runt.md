@@ -1,21 +1,21 @@
-# dcc: runt pulses at clk_out when the gate opened
+# dcc: runt pulses at clk_out when the gate opens
 
-The dcc testbench's opening run starts the bias, the ring, the corrector and the gate from power-up with vctl at the lock point and the corrector held, and opens the gate after 200 ns with en and hold as the logic drives them. On the corrector as it was, with hold falling on the fb edge at which en rose, the shortest pulse after the opening at slow was a low pulse of 32.85% of the period at 1000 MHz and 39.51% at 500 MHz, against the 40% of gate_pulse. typ gave 41.32 and 43.57% and fast 44.53 and 45.27%, so only fast had any margin.
+The dcc testbench's opening run (`python3 benches/dcc.py --opening`, row gate_opening_pulse) starts the bias, the ring, the corrector and the gate from power-up with vctl at the lock point and the corrector held, and opens the gate after 200 ns with en and hold as the logic drives them. With hold falling on the fb edge at which en rises, the shortest pulse after the opening at slow is a low pulse of 32.85% of the period at 1000 MHz and 39.51% at 500 MHz, against the 40% of gate_pulse. typ gives 41.32 and 43.57% and fast 44.53 and 45.27%, by hand on the merged extraction.
 
-Two things added up. While held, the corrector preset vc to mid-range (0.533 V at slow), far from the trim that slow needs, and that preset alone gave clk_out 61/39 at 1000 MHz. At the release, avg, held at ref (0.570 V), was joined to sf, which had sat at 0 V behind the gated pin, and the gate had not yet opened, so the integrator saw a pin with no pulses. avg fell to 0.33 V, and the integrator drove vc down to 0.449 V before it turned. About 15 cycles ran near 66/34. In the runs that found the fault, releasing hold 10 ns after en, once the gate had opened, still dipped to 36.3% and the first pulses came from the preset alone at 39.0%, so a later release alone could not mend it.
+Two things add up. While held, the corrector presets vc to mid-range (0.533 V at slow), far from the trim that slow needs, and that preset alone gives clk_out 61/39 at 1000 MHz. At the release, avg, held at ref (0.570 V), is joined to sf, which has sat at 0 V behind the gated pin, and the gate has not yet opened, so the integrator sees a pin with no pulses and drives vc down to 0.449 V before it turns. In the runs that found the fault, releasing hold 10 ns after en still dipped to 36.3%, so a later release alone does not mend it.
 
-The corrector now trims on its own output while held. A pair of transmission gates in front of the 20 kΩ average takes the corrector's output while hold is high and the converter's pin while it is low, so the average is continuous across the change and there is no node left at the gated pin's level. The mid-range preset, the switch between sf and avg, the preset of avg and the switch that cut the integrator's tail are gone, so the integrator runs all the time. The logic raises hold whenever en is low and lowers it on the third fb edge after en, once the gate's open report has passed its two flops, so the corrector never trims on a gated pin. The logic bench now checks that hold is high while en is low and never falls before the gate reports open. With the old sequencing put into a copy of the logic, 35 cases failed, each with hold falling before the gate reported open.
+## First repair, withdrawn
 
-While held, vc trains on the corrector's own output, which the gate's path then moves by about 2% at the pin. At slow and 1000 MHz the first pulses after the opening run 53.4/46.6 at half the supply, and the duty reaches the pin's own settling point once hold has fallen. The shortest pulse there is a low pulse of 43.97%, judged at 90% of the supply.
+The corrector was made to trim on its own output while held. A pair of transmission gates in front of the 20 kΩ average took the corrector's output while hold was high and the converter's pin while it was low, and the mid-range preset, the switch between sf and avg, the preset of avg and the switch in the integrator's tail were removed, so the integrator ran all the time. The logic raised hold whenever en was low and lowered it on the third fb edge after en, once the gate's open report had passed its two flops. The logic bench checked that hold is high while en is low and never falls before the gate reports open, and with the old sequence in a copy of the logic 35 cases failed on that rule.
 
-## Results
+The opening run then gave, by hand on the merged extraction (1000/500 MHz):
 
-Shortest pulse at clk_out from the gate's opening (%), from `python3 benches/dcc.py --opening` by hand on the merged extraction, before and after the change.
+| Corner | before | with the repair |
+|---|---|---|
+| typ | 41.32 / 43.57 | 46.42 / 48.88 |
+| slow | 32.85 / 39.51 | 43.97 / 48.08 |
+| fast | 44.53 / 45.27 | 48.81 / 48.63 |
 
-| Corner | before, 1000 MHz | before, 500 MHz | after, 1000 MHz | after, 500 MHz |
-|---|---|---|---|---|
-| typ | 41.32 | 43.57 | 46.42 | 48.88 |
-| slow | 32.85 | 39.51 | 43.97 | 48.08 |
-| fast | 44.53 | 45.27 | 48.81 | 48.63 |
+At the four crossings, with each crossing's own search, it gave 47.07/47.91% at slow_cold, 48.42/47.48% at fast_hot, 43.10/45.61% at slow_fastrc and 48.70/48.59% at fast_slowrc. signoff sim of the dcc bench at slow gave a duty of 51.47 and 50.22%, and the whole transistor loop at slow (`make loop-whole CORNER=slow`, 4166 s of bench CPU), which had stopped with no clock at clk_out, locked with a last error of -59.18 ps, a spread of 9.51 ps, 999.9713 MHz and 51.27% duty at clk_out.
 
-The full run from power-up at slow and 1000 MHz (`--full`), which had stopped before, now settles at 51.46% with vc at 0.935 V.
+The clean-clone CI run of that revision (289ff05) failed. The model bench at typ and fast stopped in its pump deck, and the loop bench's warm start at typ and fast, on "Transient op failed, timestep too small" after gmin and source stepping had failed. Both decks carry the corrector with hold high and the ring at its operating point, where ck sits between the rails. With hold high the corrector's own output reaches its integrator, so the operating point has to solve a loop of very high gain through the integrator, the trim stage and the latching level shifter, which the old preset had left open. slow converged. The repair was reverted, and the corrector must keep its operating point well defined with the clock stopped before it trims on its own output.
