@@ -224,7 +224,9 @@ def render(runs, corners, specs, revision=None):
         "bench takes the band that the logic's search leaves there and the control where that band's curve "
         "crosses the output, and runs from the corrector's preset. The other rows come from the loop model "
         "fitted by the model bench at that crossing, and the jitter is an estimate from simulated "
-        "sensitivities and device noise. Each bench's run is kept in build/run/crossings/CROSSING/BENCH.",
+        "sensitivities and device noise. The holdover is the model's drift of the frozen filter from the "
+        "freeze on; the step that the pump puts on vctl before the loss flag freezes it is not included. "
+        "Each bench's run is kept in build/run/crossings/CROSSING/BENCH.",
         "",
     ]
     if revision:

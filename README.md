@@ -58,7 +58,7 @@ with its restore stage.
 | peaking (dB) | ≤ 1.5 | 0.77 | 0.74 | 0.86 | met | model |
 | jitter (ps, estimate) | ≤ 12 | 11.48 | 16.57 | 6.96 | unmet at slow (listed) | model |
 | lock_time (µs) | ≤ 15 | 7.62 | 7.48 | 7.06 | met | model |
-| holdover (%, stretch) | ≤ 2 | 0.011 | 0.008 | 0.024 | met | model |
+| holdover (%, stretch) | ≤ 2 | 0.011 | 0.008 | 0.024 | met | model: the model's drift of the frozen filter from the freeze on; the step that the pump puts on vctl before the loss flag freezes it is not included |
 | area (µm²) | reported | 162 724 | | | | model: the ring's drawing, 121 655, and the rest from device sizes |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
 | lock | locked = 1 | 1 | 1 | 1 | met on the two-run; the whole run at slow stopped (listed) | two-run, whole |

@@ -11,7 +11,7 @@ The vco, dcc and model benches are run once, outside CI, at each crossing of the
 | slow_fastrc | ss | 1.14 | 125 | bcs, bcs, bcs |
 | fast_slowrc | ff | 1.26 | -40 | wcs, wcs, wcs |
 
-The ring is its merged extraction (make pex) and the other blocks their schematics, as make crossings runs them. fmin, fmax and overlap are the vco bench's tuning curves at the control window's ends, and the duty is clk_out after the corrector and the gate with ck from the ring itself. At each output the dcc bench takes the band that the logic's search leaves there and the control where that band's curve crosses the output, and runs from the corrector's preset. The other rows come from the loop model fitted by the model bench at that crossing, and the jitter is an estimate from simulated sensitivities and device noise. Each bench's run is kept in build/run/crossings/CROSSING/BENCH.
+The ring is its merged extraction (make pex) and the other blocks their schematics, as make crossings runs them. fmin, fmax and overlap are the vco bench's tuning curves at the control window's ends, and the duty is clk_out after the corrector and the gate with ck from the ring itself. At each output the dcc bench takes the band that the logic's search leaves there and the control where that band's curve crosses the output, and runs from the corrector's preset. The other rows come from the loop model fitted by the model bench at that crossing, and the jitter is an estimate from simulated sensitivities and device noise. The holdover is the model's drift of the frozen filter from the freeze on; the step that the pump puts on vctl before the loss flag freezes it is not included. Each bench's run is kept in build/run/crossings/CROSSING/BENCH.
 
 The runs were made at revision fd005b2.
 

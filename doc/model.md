@@ -98,7 +98,7 @@ Three options take the terms that the loop bench fits to a transistor run. `--ga
 
 ### Holdover
 
-hold_drift_pct is the largest magnitude, over the lock points, of the frequency change after 20 µs with the pump frozen and the leak table's current integrated on the filter (through R1), the leak taken afresh every 100 ns.
+hold_drift_pct is the largest magnitude, over the lock points, of the frequency change after 20 µs with the pump frozen and the leak table's current integrated on the filter (through R1), the leak taken afresh every 100 ns. It is the model's drift of the frozen filter from the freeze on. The step that the pump puts on vctl before the loss flag freezes it is not included, since the model does not run the reference's loss through the logic.
 
 ## Commands
 
