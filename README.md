@@ -94,6 +94,15 @@ holds, from the same run:
 | pump_match (%) | ≤ 5 | 0.059 | 0.094 | 0.040 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.013 | 0.088 | 0.027 | met | pump |
 | gate_closed_sense | = 0 | 0 | 0 | 0 | met | gate |
+| gate_opening_pulse (%) | ≥ 40 | 41.32, 43.57 | 32.85, 39.51 | 44.53, 45.27 | unmet at slow (listed) | dcc, opening from power-up at 1000 and 500 MHz |
+
+gate_opening_pulse was added after that run, and its figures come from the
+clean-clone CI run of revision 8c9cfa2 on 8 cores (CI time below). It judges
+every pulse at clk_out from the gate's opening, with the corrector held from
+power-up and en and hold as the logic drives them. At slow the corrector's
+mid-range preset and its release onto the gated pin put a 32.85% low pulse on
+clk_out (`doc/failures/dcc-opening-runt.md`, which also records a first
+repair that met the row but was withdrawn).
 
 The model judges every lock point that a search can leave, including those of
 a part calibrated at the other end of the temperature range and run at this
@@ -592,6 +601,23 @@ for the loop bench at N = 10 at slow and fast, and 20 for the drawn ring's
 checks, the logic's flow and the reference loss in the loop bench's
 transistor run. The slower run's 134.1 min leaves 15.9 minutes for the flow
 and the reference loss, which are not built yet.
+
+The dcc bench's opening run (row gate_opening_pulse) came after those runs
+and costs about 17 minutes of CPU over the three corners (1006 s in the run
+of 8c9cfa2 below). Revision 289ff05, the first repair of that row, was run on
+2 cores while a whole transistor run and four crossing runs used the other
+six cores for its first 70 minutes. It took 122 min 43 s and 237.3 minutes of
+user CPU, about twice the CPU of the earlier runs in the benches that
+overlapped those jobs, and ended SIGNOFF FAIL on the operating point of the
+model and loop benches at typ and fast, so it was reverted. The revert,
+revision 8c9cfa2, was run on a clean clone with all 8 cores and no other job
+of the project: 43 min 54 s wall and 278.5 minutes of user CPU, exit 0,
+SIGNOFF OPEN for `signoff/enaclk.toml` (24 of 33 spec items, every failure
+on the open list) and SIGNOFF PASS for `signoff/vco.toml`. Its CPU is not
+comparable with the 2-core runs, since eight benches at once take far more
+CPU each, and no 2-core run of it was made. With
+the opening run added, the two 2-core runs above come to about 124 and 151
+minutes of CPU, so the slower of them would miss the plan's 150.
 
 Three planted faults run in CI and each is caught. The layout's fault (a gate
 contact left out of the ring's last finger) is caught by LVS in the ring's own
