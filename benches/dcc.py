@@ -202,16 +202,21 @@ def measure(*args):
     return figures
 
 
-def judge(waves, vdd, target_mhz, stop):
-    """Frequency, raw and corrected duty and vc over the last window, after the settled and frequency checks."""
+def ring_frequency(waves, vdd, target_mhz, stop):
+    """The ring's frequency over the last two windows, which must be within FREQ_TOLERANCE of the target."""
     period = 1e-6 / target_mhz
     if not pathlib.Path(waves).exists():
         raise BenchError(f"ngspice wrote no {waves}")
-
-    # the ring's own period sets the windows, so a missed preset cannot shift them
     freq = measure("freq", waves, "v(ck)", "--level", vdd / 2, "--from", stop - 2 * WINDOW_PERIODS * period, "--to", stop)["freq_hz"]
     if abs(freq / (target_mhz * 1e6) - 1) > FREQ_TOLERANCE:
         raise BenchError(f"{target_mhz} MHz: ring at {freq / 1e6:.1f} MHz, more than {FREQ_TOLERANCE:.0%} from the target")
+    return freq
+
+
+def judge(waves, vdd, target_mhz, stop):
+    """Frequency, raw and corrected duty and vc over the last window, after the settled and frequency checks."""
+    # the ring's own period sets the windows, so a missed preset cannot shift them
+    freq = ring_frequency(waves, vdd, target_mhz, stop)
     window = WINDOW_PERIODS / freq
     last = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", stop - window, "--to", stop)["duty_pct"]
     before = measure("duty", waves, "v(clk_out)", "--level", vdd / 2, "--from", stop - 2 * window, "--to", stop - window)["duty_pct"]
@@ -288,11 +293,7 @@ def judge_opening(waves, vdd, target_mhz, opened, stop):
     """Shortest high or low pulse at clk_out from the gate's opening on, as a share of the period, and the
     pulses counted at half the supply."""
     period = 1e-6 / target_mhz
-    if not pathlib.Path(waves).exists():
-        raise BenchError(f"ngspice wrote no {waves}")
-    freq = measure("freq", waves, "v(ck)", "--level", vdd / 2, "--from", stop - 2 * WINDOW_PERIODS * period, "--to", stop)["freq_hz"]
-    if abs(freq / (target_mhz * 1e6) - 1) > FREQ_TOLERANCE:
-        raise BenchError(f"{target_mhz} MHz: ring at {freq / 1e6:.1f} MHz, more than {FREQ_TOLERANCE:.0%} from the target")
+    ring_frequency(waves, vdd, target_mhz, stop)
     shortest, count = float("inf"), 0
     for share, kinds in PULSE_LEVELS.items():
         figures = measure("pulses", waves, "v(clk_out)", "--level", share * vdd, "--period", period, "--from", opened, "--to", stop)
