@@ -30,7 +30,7 @@ rslot slot vss 10k
 .ends divider
 
 * corrector and gate left out, since no clock runs
-.subckt dcc vdd vss ck sense hold vring band3 band2 band1 band0 idcc out
+.subckt dcc vdd vss ck sense hold rst vring band3 band2 band1 band0 idcc out
 xmb1 idcc idcc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the corrector's termination
 rout out vss 10k
 .ends dcc

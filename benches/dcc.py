@@ -14,9 +14,9 @@ import vco  # noqa: E402
 
 # Band and preset control for each output, from the band search and curves of the ring with the
 # regulated corrector, on the merged extraction. The full runs put them at 1000.7 and 500.5 MHz (typ),
-# 500.9 MHz (slow) and 1000.6 and 500.9 MHz (fast). At slow the full run at 1000 MHz stops: the
-# corrector's hold falls with en before its restore stage passes the clock, and the integrator then
-# drives vc to 0 V (open list), so its start nodes are those of the ring before its restore stage.
+# 500.9 MHz (slow) and 1000.6 and 500.9 MHz (fast). The start nodes at slow and 1000 MHz are those of
+# the ring before its restore stage, since the full run there stopped before the corrector's hold
+# waited for the gate's open report.
 SETTINGS = {
     "typ": {1000: (2, 0.4085), 500: (10, 0.4095)},
     "slow": {1000: (0, 0.4751), 500: (6, 0.4274)},
@@ -30,32 +30,32 @@ FREQ_TOLERANCE = 0.03
 SEARCH_MARGIN = 5 / 32
 CURVE_POINTS = 5
 
-# Settled corrector and supply nodes, the means over the last 16 periods of the full run from the
-# preset, on the same netlists as the settings above (`python3 benches/dcc.py --corner NAME --search`,
-# with ENACLK_CELLS=build/pex/cells.spice for the extraction).
+# Settled corrector and supply nodes, the means over the last 16 periods of the full run, on the same
+# netlists as the settings above (`python3 benches/dcc.py --corner NAME --search`, with
+# ENACLK_CELLS=build/pex/cells.spice for the extraction). They were taken while the corrector was still
+# preset to mid-range while held, and are not taken again since it trims on its own output instead.
 START = {
     "typ": {
-        1000: {"xdcc.vc": 0.6754, "xdcc.ci": 0.6754, "xdcc.avg": 0.5991, "xdcc.sf": 0.6011,
+        1000: {"xdcc.vc": 0.6754, "xdcc.ci": 0.6754, "xdcc.avg": 0.5991,
                "xdcc.vreg": 0.8780, "xdcc.g": 0.6538, "vring": 0.8644},
-        500: {"xdcc.vc": 0.6248, "xdcc.ci": 0.6248, "xdcc.avg": 0.5968, "xdcc.sf": 0.5985,
+        500: {"xdcc.vc": 0.6248, "xdcc.ci": 0.6248, "xdcc.avg": 0.5968,
               "xdcc.vreg": 0.8974, "xdcc.g": 0.6801, "vring": 0.8829},
     },
     "slow": {
-        1000: {"xdcc.vc": 0.6412, "xdcc.ci": 0.6412, "xdcc.avg": 0.5700, "xdcc.sf": 0.5733,
+        1000: {"xdcc.vc": 0.6412, "xdcc.ci": 0.6412, "xdcc.avg": 0.5700,
                "xdcc.vreg": 0.8552, "xdcc.g": 0.5906, "vring": 0.8416},
-        500: {"xdcc.vc": 0.7391, "xdcc.ci": 0.7382, "xdcc.avg": 0.5750, "xdcc.sf": 0.5782,
+        500: {"xdcc.vc": 0.7391, "xdcc.ci": 0.7382, "xdcc.avg": 0.5750,
               "xdcc.vreg": 0.8944, "xdcc.g": 0.6159, "vring": 0.8798},
     },
     "fast": {
-        1000: {"xdcc.vc": 0.6048, "xdcc.ci": 0.6049, "xdcc.avg": 0.6239, "xdcc.sf": 0.6245,
+        1000: {"xdcc.vc": 0.6048, "xdcc.ci": 0.6049, "xdcc.avg": 0.6239,
                "xdcc.vreg": 0.8863, "xdcc.g": 0.7431, "vring": 0.8705},
-        500: {"xdcc.vc": 0.6050, "xdcc.ci": 0.6052, "xdcc.avg": 0.6226, "xdcc.sf": 0.6231,
+        500: {"xdcc.vc": 0.6050, "xdcc.ci": 0.6052, "xdcc.avg": 0.6226,
               "xdcc.vreg": 0.8798, "xdcc.g": 0.7702, "vring": 0.8630},
     },
 }
 
-# full run from the corrector's preset
-RELEASE = 10e-9
+# full run from power-up, with the opening's sequence below
 SETTLE_PERIODS = {1000: 200, 500: 130}
 
 # Short run from START, with the gate open and the corrector running from the first edge. A mismatch
@@ -66,7 +66,7 @@ SETTLE_PERIODS = {1000: 200, 500: 130}
 SHORT_PERIODS = {1000: 80, 500: 64}
 
 # Sense stays low until the ring's first edges have passed the corrector, which pulls avg down before
-# the loop runs. avg and sf start above their settled values by a share that makes up for it, fitted on
+# the loop runs. avg starts above its settled value by a share that makes up for it, fitted on
 # 40-period runs at typ with the gate open (ci moved by -22 and +18 mV with 10 and 20% at 1000 MHz,
 # by -8 and +30 mV with 15 and 30% at 500 MHz).
 SENSE_LEAD = {1000: 0.155, 500: 0.18}
@@ -75,10 +75,11 @@ SENSE_LEAD = {1000: 0.155, 500: 0.18}
 # operating point is closed and passes nothing until its synchroniser has seen two ring edges.
 GATE_OPEN = {"d1": 1, "d2": 0, "d3": 1, "e1": 0, "e3": 0, "q2": 1, "g1": 1, "g2": 0, "g3": 1, "xh": 0, "xl": 0}
 
-# opening of the gate from the corrector's preset, with en and hold as the logic drives them: en and
-# hold leave the logic through 500 ohm with 60 ps edges, and hold falls on the fb edge at which en rises
+# Opening of the gate from power-up, with en and hold as the logic drives them. Both leave
+# the logic through 500 ohm with 60 ps edges. hold falls on the third fb edge after en, once the gate's
+# open report has passed the logic's two flops, and fb runs at fref in lock.
 OPEN_AT = 200e-9
-HOLD_LAG = 0.0
+HOLD_LAG = 3 / 50e6
 EDGE = 60e-12
 LOGIC_OHMS = 500
 OPEN_PERIODS = {1000: 100, 500: 60}
@@ -96,19 +97,13 @@ class BenchError(Exception):
     pass
 
 
-def controls(vdd, period, start, opening=False):
-    """Sources for rst, en and hold: the power-up sequence for the full run, an open gate from START."""
-    if opening:
+def controls(vdd, period, start):
+    """Sources for rst, en and hold: the power-up sequence and the opening, or an open gate from START."""
+    if start is None:
         return [
             f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
             *[f"v{name} {name}_s 0 pwl(0 {low:g} {a:g} {low:g} {a + EDGE:g} {high:g})\nr{name} {name}_s {name} {LOGIC_OHMS:g}"
               for name, a, low, high in (("en", OPEN_AT, 0, vdd), ("hold", OPEN_AT + HOLD_LAG, vdd, 0))],
-        ]
-    if start is None:
-        return [
-            f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
-            f"ven en 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd:g})",
-            f"vhold hold 0 pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 100e-12:g} 0)",
         ]
     return ["vrst rst 0 0", f"ven en 0 {vdd:g}", "vhold hold 0 0"]
 
@@ -116,12 +111,12 @@ def controls(vdd, period, start, opening=False):
 def initial(vdd, vctl, period, start):
     nodes = {"xvco.n1": 0.0, "vctl": vctl, "vint": vctl}
     if start is not None:
-        nodes.update({node: value * (1 + SENSE_LEAD[round(1e-6 / period)]) if node in ("xdcc.avg", "xdcc.sf") else value for node, value in start.items()})
+        nodes.update({node: value * (1 + SENSE_LEAD[round(1e-6 / period)]) if node == "xdcc.avg" else value for node, value in start.items()})
         nodes.update({f"xclkgate.{node}": vdd * level for node, level in GATE_OPEN.items()})
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
 
 
-def deck(header, netlist, vdd, band, vctl, period, stop, start=None, opening=False):
+def deck(header, netlist, vdd, band, vctl, period, stop, start=None):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     step = period / STEPS_PER_PERIOD
     lines = [
@@ -137,7 +132,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None, opening=Fal
         "xlen_bias en_bias bias_en vddl 0 sg13g2_buf_2",
         *[f"vb{bit} band{bit} 0 {vdd * level:g}\nxlb{bit} b{bit} band{bit} vddl 0 sg13g2_buf_2\ncw_b{bit} b{bit} 0 20f"
           for bit, level in zip((3, 2, 1, 0), bits)],
-        *controls(vdd, period, start, opening),
+        *controls(vdd, period, start),
         "xlrst rst_a rst vddl 0 sg13g2_buf_2",
         "xlen en_a en vddl 0 sg13g2_buf_2",
         "xlhold hold_a hold vddl 0 sg13g2_buf_2",
@@ -150,7 +145,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None, opening=Fal
         "xfilter vctl vint 0 filter",
         "",
         "xvco vdd 0 vctl b3 b2 b1 b0 icore ck vring vco",
-        "xdcc vdd 0 ck clk_out hold_a vring b3 b2 b1 b0 idcc ckc dcc",
+        "xdcc vdd 0 ck clk_out hold_a rst_a vring b3 b2 b1 b0 idcc ckc dcc",
         "xclkgate vdd 0 ckc en_a rst_a clk_out closed clkgate",
         "",
         "* the divider's input inverter and route on ck, the converter pin on clk_out",
@@ -176,7 +171,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None, opening=Fal
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        *(["* the logic's edges cut the time step to attoseconds, below the ten digits that wrdata prints", "set numdgt=15"] if opening else []),
+        *(["* the logic's edges cut the time step to attoseconds, below the ten digits that wrdata prints", "set numdgt=15"] if start is None else []),
         "option method=trap",
         f"save {' '.join(f'v({name})' for name in SAVED)}",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -187,7 +182,7 @@ def deck(header, netlist, vdd, band, vctl, period, stop, start=None, opening=Fal
     return "\n".join(lines) + "\n"
 
 
-SAVED = ["ck", "clk_out", "xdcc.vc", "xdcc.ci", "xdcc.avg", "xdcc.sf", "xdcc.vreg", "xdcc.g", "vring"]
+SAVED = ["ck", "clk_out", "xdcc.vc", "xdcc.ci", "xdcc.avg", "xdcc.vreg", "xdcc.g", "vring"]
 
 
 def measure(*args):
@@ -280,7 +275,7 @@ def crossing_settings(header, netlist, folder, vdd):
 
 def run_case(header, netlist, folder, vdd, target_mhz, band, vctl, start):
     period = 1e-6 / target_mhz
-    stop = RELEASE + SETTLE_PERIODS[target_mhz] * period if start is None else SHORT_PERIODS[target_mhz] * period
+    stop = OPEN_AT + SETTLE_PERIODS[target_mhz] * period if start is None else SHORT_PERIODS[target_mhz] * period
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck(header, netlist, vdd, band, vctl, period, stop, start))
     waves = folder / "waves.txt"
@@ -309,7 +304,7 @@ def run_opening(header, netlist, folder, vdd, target_mhz, band, vctl):
     period = 1e-6 / target_mhz
     stop = OPEN_AT + OPEN_PERIODS[target_mhz] * period
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(header, netlist, vdd, band, vctl, period, stop, opening=True))
+    (folder / "deck.sp").write_text(deck(header, netlist, vdd, band, vctl, period, stop))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     bench.ngspice(folder, "deck.sp", "ngspice.log")
@@ -320,9 +315,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir")
-    parser.add_argument("--full", action="store_true", help="release the corrector from its preset and print the settled nodes")
+    parser.add_argument("--full", action="store_true", help="run from power-up through the opening and print the settled nodes")
     parser.add_argument("--opening", action="store_true",
-                        help="open the gate from the corrector's preset and judge every pulse at clk_out, in place of the duty runs")
+                        help="open the gate from power-up and judge every pulse at clk_out, in place of the duty runs")
     parser.add_argument("--search", action="store_true",
                         help="choose band and control from the ring's curves, as at a crossing, and run in full")
     args = parser.parse_args()
@@ -334,7 +329,7 @@ def main():
     elif os.environ.get("SIGNOFF_HEADER") and not args.search:
         sys.exit(f"dcc: no band and control chosen for corner {corner}")
     else:
-        # a crossing has no settled nodes to start from, so it runs from the corrector's preset
+        # a crossing has no settled nodes to start from, so it runs from power-up
         try:
             settings, fast = crossing_settings(header, netlist, folder / "curves", vdd)
         except (BenchError, vco.BenchError) as error:

@@ -23,6 +23,8 @@ cvring vring 0 200f
 * logic inputs through kit buffers
 vhold hs 0 pwl(0 {vdd} {tstart} {vdd} {tstart+50p} 0 {thold} 0 {thold+50p} {vdd})
 xbhold hold hs vdd 0 sg13g2_buf_2
+vrst rs 0 pwl(0 {vdd} {tstart} {vdd} {tstart+50p} 0)
+xbrst rst rs vdd 0 sg13g2_buf_2
 vb3 s3 0 0
 vb2 s2 0 0
 vb1 s1 0 {vdd}
@@ -35,7 +37,7 @@ xbb0 band0 s0 vdd 0 sg13g2_buf_2
 * bias stand-in
 iidcc idcc 0 10u
 
-xdut vdd_dcc 0 ck sense hold vring band3 band2 band1 band0 idcc out dcc
+xdut vdd_dcc 0 ck sense hold rst vring band3 band2 band1 band0 idcc out dcc
 
 * gate stand-in: clock pins of the gate, 50 um route, buffer into the converter pin
 xlf1 lf1 out vdd 0 sg13g2_inv_1

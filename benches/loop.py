@@ -373,8 +373,9 @@ def controls(vdd, band, ref_delay, clr_release, started=False, reference=None):
         resets = [
             f"vrst rst 0 pwl(0 {vdd:g} 5n {vdd:g} 5.1n 0)",
             f"ven en 0 pwl(0 0 10n 0 10.1n {vdd:g})",
-            "* the logic drives the corrector's hold as the inverse of en",
-            f"vhold hold 0 pwl(0 {vdd:g} 10n {vdd:g} 10.1n 0)",
+            "* the logic lowers the corrector's hold on the third fb edge after en, once the gate's open",
+            "* report has passed its two flops",
+            f"vhold hold 0 pwl(0 {vdd:g} 70n {vdd:g} 70.1n 0)",
         ]
     return [
         f"vdd vdd 0 {vdd:g}",

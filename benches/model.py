@@ -213,9 +213,9 @@ def pump_deck(header, netlist, vdd, band):
               "xlready ready_l ready vdd vss sg13g2_buf_2",
               "xvco vdd vss vctl b3 b2 b1 b0 icore ck vring vco",
               "xlck ck_l ck vdd vss sg13g2_buf_2",
-              *logic("hold", 1, vdd),
-              "xdcc vdd vss ck sense hold vring b3 b2 b1 b0 idcc ckc dcc",
-              "xsense sense ckc vdd vss sg13g2_buf_4",
+              "* the corrector reaches nothing on vctl and is left out, since with the ring between its rails",
+              "* its chain made the sweep's operating point fragile. idcc ends in a copy of its input device.",
+              terminations()[1],
               f"vctl vctl 0 {low:g}"]
     sweep = f"dc vctl {low:g} {high + step / 1000:g} {step:g}"
     high_level, low_level = f"{vdd:g}", "0"

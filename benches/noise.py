@@ -169,14 +169,14 @@ def bias_lines(text):
 
 
 def ring_lines(text, vdd, band):
-    """Ring with the loads of the vco bench: the corrector held at mid-range into the gate's load,
+    """Ring with the loads of the vco bench: the corrector in reset at its mid-range preset, into the gate's load,
     a kit buffer for the divider's input, and a diode for the pump's bias input."""
-    lines = logic_inputs(vdd, {"bias_en": 1, **band_values(band), "hold": 1})
+    lines = logic_inputs(vdd, {"bias_en": 1, **band_values(band), "hold": 1, "rst": 1})
     lines += bias_lines(text)
     lines.append(bench.PUMP_BIAS_LOAD)
     lines.append(instance(text, "vco", "vco", {}, {"vdd", "vss", "vctl", "band3", "band2", "band1", "band0",
                                                     "icore", "ck", "vring"}))
-    lines.append(instance(text, "dcc", "dcc", {"out": "ckc"}, {"vdd", "vss", "ck", "sense", "hold", "vring", "band3",
+    lines.append(instance(text, "dcc", "dcc", {"out": "ckc"}, {"vdd", "vss", "ck", "sense", "hold", "rst", "vring", "band3",
                                                               "band2", "band1", "band0", "idcc"}))
     lines += ["xck_load ck_load ck vdd vss sg13g2_buf_2", "cck_load ck_load vss 2f",
               "xsense sense ckc vdd vss sg13g2_buf_4", "csense sense vss 250f",

@@ -1,8 +1,10 @@
-.subckt dcc vdd vss ck sense hold vring band3 band2 band1 band0 idcc out
+.subckt dcc vdd vss ck sense hold rst vring band3 band2 band1 band0 idcc out
 
-* hold inverter
+* hold and reset inverters
 xmh1 holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic only
 xmh2 holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic only
+xmh3 rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic only
+xmh4 rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic only
 
 * local supply following vring
 * the delay stages run on vreg, a copy of vring that draws no ring current, so that vc cannot move the
@@ -74,29 +76,28 @@ xmp9 o2 o1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u
 xmn11 out o2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; drives the gate clock pins
 xmp11 out o2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=6.88u ps=6.88u ; drives the gate clock pins
 
+* sense select
+* while held the corrector trims on its own output, so that it meets the gate's opening already settled.
+* once the gate is open it trims on the converter's pin. the switches carry the average's current at the
+* rails, and are wide so that their drop cannot shift the mean of avg.
+xms1 si hold out vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; own output while held
+xms2 si holdb out vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; own output while held
+xms3 si holdb sense vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; converter pin once open
+xms4 si hold sense vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; converter pin once open
+
 * sense average and reference
-* the switch carries the average's current at mid-supply, where its resistance depends on the level.
-* it is kept wide so that this cannot shift the mean of avg away from the mean of sense.
-xrf sense sf vss rppd w=0.5u l=38.4u ; 20 kohm, 7 ns with cf and the integrator's input
-xmq7 sf holdb avg vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cuts sense from avg while held
-xmq8 sf hold avg vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cuts sense from avg while held
+xrf si avg vss rppd w=0.5u l=38.4u ; 20 kohm, 7 ns with cf and the integrator's input
 xcf avg vss cap_cmim w=8.2u l=8.2u ; 0.1 pf, the input pair adds about 0.2 pf
 xrr1 vdd ref vss rppd w=0.5u l=96u ; 50 kohm, draws 12 ua
 xrr2 ref vss vss rppd w=0.5u l=96u ; matches xrr1
 xcr ref vss cap_cmim w=8.2u l=8.2u ; matches xcf
-
-* average preset while held
-* sense is low while the gate is closed. avg is cut from sense and held at ref, so that on release
-* the integrator does not drive vc towards the dead end of its range while avg rises.
-xmq5 avg hold ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
-xmq6 avg holdb ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
 
 * bias from idcc
 xmb1 idcc idcc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; terminates idcc
 xmb2 nb idcc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 copy
 xmb3 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail reference
 xmb4 t nb tail vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 ua tail
-xmb5 tail holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail off while held
+xmb5 tail rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tail off in reset
 
 * integrator
 xma1 d1 avg t vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; weak inversion, low offset
@@ -107,11 +108,13 @@ xrs vc ci vss rppd w=0.5u l=29u ; 15 kohm, zero that damps the loop against the 
 xci ci vss cap_cmim w=18.3u l=18.3u ; 0.5 pf, less rings at slow where the trim gain is highest
 xcv vc vss cap_cmim w=5.8u l=5.8u ; 0.05 pf, keeps the clock ripple of the zero off vc
 
-* preset while held
-xmq1 qt holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; divider on only while held
+* preset in reset
+* with the integrator off and vc set, the loop through the corrector's own output is open, so the
+* operating point is defined while the ring sits between its rails, before it has started.
+xmq1 qt rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; divider on only in reset
 xrq1 qt mid vss rppd w=0.5u l=40u ; sets the mid-range level
 xrq2 mid vss vss rppd w=0.5u l=40u ; sets the mid-range level
-xmq2 vc hold mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
-xmq3 vc holdb mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
-xmq4 d1 holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; shuts xma4 so it cannot pull on the preset
+xmq2 vc rst mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
+xmq3 vc rstb mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; preset switch
+xmq4 d1 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; shuts xma4 so it cannot pull on the preset
 .ends

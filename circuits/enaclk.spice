@@ -39,7 +39,7 @@ xfilter vctl vint vss filter
 xprecharge vdd vss vctl vint pre_a mid_a ready precharge
 xvco vdd vss vctl b3 b2 b1 b0 icore ck vring vco
 xdivider vdd vss ck m2 m1 m0 rst_a fb slot divider
-xdcc vdd vss ck clk_out hold_a vring b3 b2 b1 b0 idcc ckc dcc
+xdcc vdd vss ck clk_out hold_a rst_a vring b3 b2 b1 b0 idcc ckc dcc
 xclkgate vdd vss ckc en_a rst_a clk_out closed clkgate
 
 * route loads

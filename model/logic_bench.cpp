@@ -285,8 +285,10 @@ private:
             violation("pre changed with the gate open");
         if (after.mid != before.mid && !shut)
             violation("mid changed with the gate open");
-        if (after.hold && !before.hold && !shut)
-            violation("hold rose with the gate open");
+        if (!after.hold && before.hold && (closed || !after.en))
+            violation("hold fell before the gate reported open");
+        if (!after.hold && !after.en)
+            violation("hold low with en low");
         if (!after.bias_en && before.bias_en && !(shut && after.freeze))
             violation("bias_en fell before the gate closed and the pump froze");
         if (after.ref_lost && !(after.freeze && after.clr))
@@ -743,8 +745,9 @@ void check_closed_first(Case& c, const Bench& bench, double written)
 {
     const double fell = bench.time_of("en", 0, written);
     c.check(fell < written + 10 * bench.period(), "en did not fall after the write");
-    for (const char* signal : {"band", "mod", "pre", "mid", "hold", "bias_en"})
+    for (const char* signal : {"band", "mod", "pre", "mid", "bias_en"})
         c.check(bench.change_of(signal, written) > fell, std::string(signal) + " changed before en fell");
+    c.check(bench.time_of("hold", 1, written) == fell, "hold did not rise with en's fall");
 }
 
 void modulus_write(Case& c, const Params& params)
@@ -784,7 +787,7 @@ void late_closed(Case& c, const Params& params)
     c.rules(bench);
     check_closed_first(c, bench, written);
     const double fell = bench.time_of("en", 0, written);
-    for (const char* signal : {"band", "mod", "pre", "mid", "hold", "freeze"})
+    for (const char* signal : {"band", "mod", "pre", "mid", "freeze"})
         c.check(bench.change_of(signal, fell) > fell + delay,
                 std::string(signal) + " changed before the late closed report");
     c.check(bench.outputs().en && bench.modulus() == 8, "no lock at N = 16");

@@ -588,8 +588,8 @@ module enaclk_ctrl #(
       en_q <= en_sync[1];
     end
 
-  // corrector hold. it falls with en, but rises again only once the gate reports closed,
-  // so the corrector's preset never moves while pulses still reach the pin.
+  // corrector hold. it rises with en's fall, a reset's included, and falls only once the gate's
+  // open report has passed the synchroniser, so the corrector never trims on a gated pin.
 
   always_ff @(posedge fb_clk or negedge apply_rst_n)
     if (!apply_rst_n) begin
@@ -597,8 +597,8 @@ module enaclk_ctrl #(
       hold_q <= 1'b1;
     end else begin
       closed_fb_sync <= {closed_fb_sync[0], closed};
-      if (en_sync[1]) hold_q <= 1'b0;
-      else if (!en_q && closed_fb_sync[1]) hold_q <= 1'b1;
+      if (!en_sync[1]) hold_q <= 1'b1;
+      else if (en_q && !closed_fb_sync[1]) hold_q <= 1'b0;
     end
 
   // reference loss detector
@@ -655,7 +655,7 @@ module enaclk_ctrl #(
   assign clr = clr_q | lost_q;
   assign div_rst = ~ref_rst_n;
   assign en = en_q;
-  assign hold = hold_q;
+  assign hold = hold_q | ~en_q;
   assign lock = lock_q;
   assign ref_lost = lost_q;
   assign cal_fail = cal_fail_q;

@@ -54,7 +54,7 @@ def known_clock(folder):
     assert abs(freq / 1e9 - 1) < 1e-3, freq
     assert abs(raw - 44.0) < 0.5, raw
     assert abs(duty - 50.6) < 0.5, duty
-    assert abs(settled["xdcc.vc"] - 0.1) < 1e-6 and abs(settled["vring"] - 0.7) < 1e-6, settled
+    assert abs(settled["xdcc.vc"] - 0.1) < 1e-6 and abs(settled["vring"] - 0.6) < 1e-6, settled
 
 
 def swapped_duty(folder):
@@ -171,7 +171,7 @@ def opening_bad_inputs(folder):
 
 def opening_controls(folder):
     # en and hold leave the logic through its output resistance, with hold falling HOLD_LAG after en
-    lines = "\n".join(dcc.controls(1.14, 1e-9, None, opening=True))
+    lines = "\n".join(dcc.controls(1.14, 1e-9, None))
     at = dcc.OPEN_AT
     assert f"pwl(0 0 {at:g} 0 {at + dcc.EDGE:g} 1.14)" in lines, lines
     assert f"pwl(0 1.14 {at + dcc.HOLD_LAG:g} 1.14 {at + dcc.HOLD_LAG + dcc.EDGE:g} 0)" in lines, lines

@@ -36,7 +36,7 @@ def clean_logic():
 def undriven_output():
     # hold left unassigned stays Z, one output bit
     with tempfile.TemporaryDirectory() as folder:
-        rtl = planted(folder, "hold is left undriven", "  assign hold = hold_q;\n", "")
+        rtl = planted(folder, "hold is left undriven", "  assign hold = hold_q | ~en_q;\n", "")
         assert logic.reset_test(rtl) == 1
 
 

@@ -57,7 +57,7 @@ rs slot vss 10k
 .model div20 d_fdiv(div_factor=20 high_cycles=10 i_count=0 rise_delay=1p fall_delay=1p)
 .ends divider
 
-.subckt dcc vdd vss ck sense hold vring band3 band2 band1 band0 idcc out
+.subckt dcc vdd vss ck sense hold rst vring band3 band2 band1 band0 idcc out
 bo out 0 v=v(ck)
 .ends dcc
 

@@ -77,10 +77,11 @@ with its restore stage.
 At typ the dcc bench's short run at 1000 MHz ended with the duty still moving
 (49.27% then 49.68% over its last two windows, against the bench's 0.2%),
 inside the row but not settled, and six of the ten mismatch samples did the
-same. The short runs start from nodes of the full run from the corrector's
-preset with a lead on two of them that was fitted on the ring before its
-restore stage; the corrector's repairs, not built yet, start them from that
-run's own state.
+same. The short runs start from nodes of full runs of the corrector from
+before it trimmed on its own output while held, with a lead on avg that was
+fitted on the ring before its restore stage. Starting them from the state of
+the full run, which now follows the logic's rst, en and hold, is not built
+yet.
 
 The project's own rows, for findings of the design review that no locked row
 holds, from the same run:
@@ -94,15 +95,16 @@ holds, from the same run:
 | pump_match (%) | ≤ 5 | 0.059 | 0.094 | 0.040 | met | pump |
 | pump_leak (nA) | ≤ 40 | 0.013 | 0.088 | 0.027 | met | pump |
 | gate_closed_sense | = 0 | 0 | 0 | 0 | met | gate |
-| gate_opening_pulse (%) | ≥ 40 | 41.32, 43.57 | 32.85, 39.51 | 44.53, 45.27 | unmet at slow (listed) | dcc, opening from power-up at 1000 and 500 MHz |
+| gate_opening_pulse (%) | ≥ 40 | 46.33, 48.87 | 43.74, 47.92 | 48.89, 48.21 | met | dcc, opening from power-up at 1000 and 500 MHz |
 
-gate_opening_pulse was added after that run, and its figures come from the
-clean-clone CI run of revision 8c9cfa2 on 8 cores (CI time below). It judges
-every pulse at clk_out from the gate's opening, with the corrector held from
-power-up and en and hold as the logic drives them. At slow the corrector's
-mid-range preset and its release onto the gated pin put a 32.85% low pulse on
-clk_out (`doc/failures/dcc-opening-runt.md`, which also records a first
-repair that met the row but was withdrawn).
+gate_opening_pulse was added after that run, and its figures come from hand
+runs of the dcc bench's opening run (`python3 benches/dcc.py --opening` on the
+merged extraction, schematic of the other blocks). It judges every pulse at
+clk_out from the gate's opening, with the corrector from power-up and rst, en
+and hold as the logic drives them. The corrector's mid-range preset while
+held and its release onto the gated pin first put a 32.85% low pulse on
+clk_out at slow. It now trims on its own output while held
+(`doc/failures/dcc-opening-runt.md`).
 
 The model judges every lock point that a search can leave, including those of
 a part calibrated at the other end of the temperature range and run at this
@@ -414,6 +416,17 @@ to vring is a gate, so its state does not move the ring's frequency
 (`doc/failures/loop-slow-drift.md`). The off banks' floating plates still let
 the ring creep by about 0.04% after power-up and every band change
 (case_bank_float in the open list).
+
+In reset (rst, high while the logic's reference domain is in reset) the
+corrector presets vc to mid-range with its integrator off, so its operating
+point is defined before the ring has started. After reset it trims on its own
+output while hold is high and on the converter's pin while hold is low. The
+logic raises hold whenever en is low and lowers it on the third fb edge after
+en, once the gate's open report has passed its synchroniser, so the corrector
+never integrates a gated pin and meets every opening already settled on its
+own output. The dcc bench's opening run starts from power-up, opens the gate
+with rst, en and hold as the logic drives them, and judges every pulse at
+clk_out from the opening (row gate_opening_pulse).
 
 ![tuning curves at typ](doc/plots/vco_curves_typ.png)
 

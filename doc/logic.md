@@ -34,7 +34,7 @@ Reset clears en at once, together with freeze, clr and the sequencer. band, mod,
 
 bias_en is set by reset and stays high after it, so the bias starts with the supply. rst_n must therefore be held until the bias has settled after the supply ramp, and no BIAS_SETTLE wait follows a reset. BIAS_SETTLE is used only when the enable bit is set again after the bias was turned off.
 
-hold falls on the fb edge at which en rises. It rises again only once closed, synchronised into the fb domain, is seen with en low, so the corrector's preset never moves while the gate still passes pulses. Reset raises it through the same closed-qualified reset as band and mod.
+hold is high whenever en is low, so it rises with en, a reset's clearing of en included. It falls on the third fb edge after en rises, once closed, synchronised into the fb domain through two flops, has been seen low with en high. The corrector therefore trims on its own output while the gate is closed and on the converter's pin only while the gate passes the clock. While div_rst is high the corrector is preset to mid-range with its integrator off.
 
 ### Band search
 
@@ -73,9 +73,9 @@ en is launched from the fb domain through a two-flop synchroniser and one more f
 | mid | out | 1 | preset to the window centre, reset 0 |
 | freeze | out | 1 | pump frozen, reset 1 |
 | clr | out | 1 | PFD held clear, reset 1 |
-| div_rst | out | 1 | divider and gate reset, high while the ref domain is in reset |
+| div_rst | out | 1 | divider, gate and corrector reset, high while the ref domain is in reset |
 | en | out | 1 | gate enable, reset 0 |
-| hold | out | 1 | corrector hold, low while en is high, raised once the gate is closed |
+| hold | out | 1 | corrector hold, high while en is low, low once the gate has reported open |
 | lock | out | 1 | lock status |
 | ref_lost | out | 1 | reference loss flag |
 | cal_fail | out | 1 | calibration failed |
@@ -151,7 +151,8 @@ Cases known to fail are listed in `tests/cases/logic_misses.txt`, one a line wit
 
 The reference is a clock at fref, and the bench can stop it, delay it, or hold back the gate's closed report. These rules are checked at every evaluation of the logic in every case, and each broken rule counts once in a case:
 
-- band, mod, pre and mid change, and hold rises, only while the gate is closed and en is low;
+- band, mod, pre and mid change only while the gate is closed and en is low;
+- hold is high while en is low, and falls only once the gate reports open;
 - bias_en falls only with the gate closed and the pump frozen;
 - ref_lost is never high without freeze and clr;
 - en is high only with the bias on, no preset, and the pump running or the reference lost, and it rises only with lock;
@@ -165,7 +166,7 @@ The reference is a clock at fref, and the bench can stop it, delay it, or hold b
 | gap_lock | 1 µs without reference in lock | ref_lost within 2 periods of the first missing edge, en held through the gap and dropped once the reference returns until lock is seen again, no recalibration |
 | lock_loss_relock | the reference delayed by 0.3 of a period in lock | lock and en fall, en rises again with lock, no recalibration and no ref_lost |
 | lock_loss_recalibrate | N = 14, the ring slowed until its band misses N·fref even at vctl = 0 | en falls with lock, the band is held for 1024 cycles, then a recalibration finds a faster band that locks |
-| modulus_write | M = 8 written in lock at N = 20 | en falls before band, mod, pre, mid, hold or bias_en change, mod changes once, no ref_lost, lock at N = 16 |
+| modulus_write | M = 8 written in lock at N = 20 | en falls before band, mod, pre, mid or bias_en change and hold rises with it, mod changes once, no ref_lost, lock at N = 16 |
 | late_closed | as modulus_write, with the closed report 2 µs late | nothing changes before the report arrives |
 | band_force | force value and force bit written in lock, then the force bit cleared | the force value alone changes nothing, the forced band is reached directly after en falls and locks, and clearing the force searches again |
 | bad_modulus | M = 4, 11, 0, 15 and 255 written in lock | bad_write set, the modulus register unchanged, no output changes, bad_write cleared only by a 1 in bit 4 |

@@ -16,7 +16,7 @@ Densities are one-sided and are given at 16 frequencies from 1 kHz to 100 MHz, t
 
 ## Ring
 
-The ring's impulse sensitivity is measured with charge kicks in one transient of the ring at the lock point, with the bias block, the corrector held at mid-range and the loads of the vco bench. After 40 settling cycles (with 15 the larger gates of the tuned mirror were still settling, a drift of 560 kHz at slow), 12 kicks of 1 fC (a 10 ps pulse) go into each ring node (n1, n2, n3) and then into vring, two cycles apart, each a further 1/12 of a period into the cycle. One least-squares fit of every rising edge of ck, a line with a step at each kick, gives the phase step of each kick. The first edge after a kick is left out while the ring's amplitude recovers. The sensitivity s is the output phase step per charge (rad/C), and its phase is counted from the rising edge of ck. The transient uses trap integration with 100 steps a cycle, and a short run first sets the period.
+The ring's impulse sensitivity is measured with charge kicks in one transient of the ring at the lock point, with the bias block, the corrector in reset at its mid-range preset and the loads of the vco bench. After 40 settling cycles (with 15 the larger gates of the tuned mirror were still settling, a drift of 560 kHz at slow), 12 kicks of 1 fC (a 10 ps pulse) go into each ring node (n1, n2, n3) and then into vring, two cycles apart, each a further 1/12 of a period into the cycle. One least-squares fit of every rising edge of ck, a line with a step at each kick, gives the phase step of each kick. The first edge after a kick is left out while the ring's amplitude recovers. The sensitivity s is the output phase step per charge (rad/C), and its phase is counted from the rising edge of ck. The transient uses trap integration with 100 steps a cycle, and a short run first sets the period.
 
 The noise current into each ring node is taken from `.noise` at 24 bias points evenly spread over one clean cycle of the same transient. At each point the three ring nodes and vring are held by sources at their transient values, and the noise of the current in each node's source is broken down by device. White noise is a device's noise at 1 GHz less its flicker part. A device whose channel runs from vring to the node takes its noise current out of vring, so its sensitivity is that of the node less that of vring. Without this, the slow noise of the pull-ups would be counted as if vring were an ideal supply, while in the ring vring is fed by current sources. The ring's frequency noise is
 
