@@ -45,29 +45,29 @@ device noise. Rows that are not met or not built are listed in
 `signoff/pending`.
 
 Every figure of the two tables below comes from the clean-clone CI run of
-revision 4278a2c on 2 cores (`bash .ci/run`, CI time below), on the ring
+revision 3f093ad on 2 cores (`bash .ci/run`, CI time below), on the ring
 with its restore stage.
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 195.2 | 177.2 | 245.8 | met | vco, extracted ring |
-| range_high (MHz) | ≥ 1000 | 1650 | 1320 | 2098 | met | vco, extracted ring |
-| band_overlap (%) | ≥ 10 | 87.14 | 79.76 | 90.05 | met | vco, extracted ring |
-| bandwidth_low (MHz) | ≥ 0.5 | 1.53 | 1.31 | 1.65 | met | model |
-| bandwidth_high (MHz) | ≤ 2 | 1.61 | 1.43 | 1.71 | met, short of a 20% margin at typ and fast (listed) | model |
+| range_low (MHz) | ≤ 500 | 195.2 | 177.1 | 245.8 | met | vco, extracted ring |
+| range_high (MHz) | ≥ 1000 | 1650 | 1320 | 2100 | met | vco, extracted ring |
+| band_overlap (%) | ≥ 10 | 87.14 | 79.76 | 90.07 | met | vco, extracted ring |
+| bandwidth_low (MHz) | ≥ 0.5 | 1.54 | 1.31 | 1.65 | met | model |
+| bandwidth_high (MHz) | ≤ 2 | 1.60 | 1.43 | 1.71 | met, short of a 20% margin at typ and fast (listed) | model |
 | peaking (dB) | ≤ 1.5 | 0.77 | 0.74 | 0.86 | met | model |
-| jitter (ps, estimate) | ≤ 12 | 11.48 | 16.57 | 6.96 | unmet at slow (listed) | model |
+| jitter (ps, estimate) | ≤ 12 | 11.51 | 16.57 | 6.94 | unmet at slow (listed) | model |
 | lock_time (µs) | ≤ 15 | 7.62 | 7.48 | 7.06 | met | model |
 | holdover (%, stretch) | ≤ 2 | 0.011 | 0.008 | 0.024 | met | model: the model's drift of the frozen filter from the freeze on; the step that the pump puts on vctl before the loss flag freezes it is not included |
-| area (µm²) | reported | 162 724 | | | | model: the ring's drawing, 121 655, and the rest from device sizes |
+| area (µm²) | reported | 162 738 | | | | model: the ring's drawing, 121 655, and the rest from device sizes |
 | lock_typical | locked = 1 | 1 | | | met | two-run |
-| lock | locked = 1 | 1 | 1 | 1 | met on the two-run; the whole run at slow stopped (listed) | two-run, whole |
+| lock | locked = 1 | 1 | 1 | 1 | met | two-run, whole |
 | lock_n10 | locked = 1 | | 1 | 1 | met | two-run at N = 10 |
-| model_agreement (%) | ≤ 20 | 1.99 | 0.81 | 1.15 | met | two-run and model |
-| spur (dBc) | ≤ -35 | -64.81 | -73.46 | -65.38 | met | two-run, cycles in lock on transistors |
-| power (mW) | ≤ 15 | 3.572 | | | met | two-run, cycles in lock on transistors |
-| duty (%) | 48 to 52 | not settled at 1000 MHz | 51.71, 50.49 | 49.60, 49.48 | unmet at typ (listed) | dcc, at 1000 and 500 MHz |
-| duty_mismatch (%) | 48 to 52 | 4 of 10 samples settled, 49.80 to 50.46; 6 not settled | | | unmet (listed) | dcc |
+| model_agreement (%) | ≤ 20 | 2.47 | 0.41 | 2.09 | met | two-run and model |
+| spur (dBc) | ≤ -35 | -69.74 | -76.17 | -75.31 | met | two-run, cycles in lock on transistors |
+| power (mW) | ≤ 15 | 3.619 | | | met | two-run, cycles in lock on transistors |
+| duty (%) | 48 to 52 | not settled at 1000 MHz | 51.49, 50.21 | 49.24, 49.30 | unmet at typ (listed) | dcc, at 1000 and 500 MHz |
+| duty_mismatch (%) | 48 to 52 | 8 of 10 samples settled, 49.16 to 52.37; 2 not settled | | | unmet (listed) | dcc |
 | gate_pulse (%) | ≥ 40 | 50.02 | 50.23 | 49.75 | met | gate |
 | logic_bench | 0 failures | 0 | | | met | logic bench around the model |
 | logic_reset | 0 unknown | 0 | | | met | Icarus reset test |
@@ -75,9 +75,11 @@ with its restore stage.
 | slack_setup, slack_hold, route_violations, logic_power | | | | | not built | the logic's flow |
 
 At typ the dcc bench's short run at 1000 MHz ended with the duty still moving
-(49.27% then 49.68% over its last two windows, against the bench's 0.2%),
-inside the row but not settled, and six of the ten mismatch samples did the
-same. The short runs start from nodes of full runs of the corrector from
+(48.90% then 49.13% over its last two windows, against the bench's 0.2%),
+inside the row but not settled, and two of the ten mismatch samples did the
+same. Sample 8 settled at 52.37% at 1000 MHz, over the row. CI runs the
+mismatch samples at typ only. By hand at slow they reach 58.81%, where vc
+ends at 1.09 V at the end of the trim's range (open list). The short runs start from nodes of full runs of the corrector from
 before it trimmed on its own output while held, with a lead on avg that was
 fitted on the ring before its restore stage. Starting them from the state of
 the full run, which now follows the logic's rst, en and hold, is not built
@@ -88,8 +90,8 @@ holds, from the same run:
 
 | Row | Limit | typ | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| loop_gain_match, N = 20 (%) | ≤ 10 | 0.84 | 2.51 | 3.38 | met | two-run and model |
-| loop_gain_match_n10, N = 10 (%) | ≤ 10 | | 0.61 | 5.00 | met | two-run and model |
+| loop_gain_match, N = 20 (%) | ≤ 10 | 0.76 | 3.60 | 0.76 | met | two-run and model |
+| loop_gain_match_n10, N = 10 (%) | ≤ 10 | | 2.33 | 4.14 | met | two-run and model |
 | cross_lock_lost | = 0 | 0 | 0 | 0 | met | model |
 | divider_2ghz, divider_1ghz | = 1 | 1 | 1 | 1 | met | divider |
 | pump_match (%) | ≤ 5 | 0.059 | 0.094 | 0.040 | met | pump |
@@ -97,14 +99,11 @@ holds, from the same run:
 | gate_closed_sense | = 0 | 0 | 0 | 0 | met | gate |
 | gate_opening_pulse (%) | ≥ 40 | 46.33, 48.87 | 43.74, 47.92 | 48.89, 48.21 | met | dcc, opening from power-up at 1000 and 500 MHz |
 
-gate_opening_pulse was added after that run, and its figures come from hand
-runs of the dcc bench's opening run (`python3 benches/dcc.py --opening` on the
-merged extraction, schematic of the other blocks). It judges every pulse at
-clk_out from the gate's opening, with the corrector from power-up and rst, en
-and hold as the logic drives them. The corrector's mid-range preset while
-held and its release onto the gated pin first put a 32.85% low pulse on
-clk_out at slow. It now trims on its own output while held
-(`doc/failures/dcc-opening-runt.md`).
+gate_opening_pulse judges every pulse at clk_out from the gate's opening, with
+the corrector from power-up and rst, en and hold as the logic drives them. The
+corrector's mid-range preset while held and its release onto the gated pin
+first put a 32.85% low pulse on clk_out at slow. It now trims on its own
+output while held (`doc/failures/dcc-opening-runt.md`).
 
 The model judges every lock point that a search can leave, including those of
 a part calibrated at the other end of the temperature range and run at this
@@ -276,47 +275,39 @@ bench and the warm start do, and prints the ring's frequency against N·f_ref
 from fb's edges while the PFD is still held clear (ring_preset_offset_pct,
 `doc/failures/loop-whole-start-gate-filter.md`). It is run once at each
 corner outside CI and recorded here. Row lock at a corner stands only with a
-whole run that locks there, so at slow it is held open by the open list's
-whole_lock_slow until this run locks.
+whole run that locks there.
 
-These runs were made by hand (`ENACLK_CELLS=build/pex/cells.spice python3
-benches/loop.py --whole --corner C`, as `make loop-whole` runs it) on the
-merged extraction of the ring with its restore stage, whose circuits differ
-from this revision's only in the input of the gate's closed report (g2 then,
-g3 now), which feeds nothing in these runs but puts one inverter's gate on
-g3; they were not made again. Slow
-and fast ran at revision de0781c, typ at de0781c and again
-at fd005b2, which gave the same figures to the last digit printed (the
-column below):
+These runs were made by hand (`make loop-whole CORNER=C`) on the merged
+extraction at revision 3f093ad, the corrector presetting in reset and
+trimming on its own output while held, with hold falling at 70 ns, 60 ns
+after en:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | chosen band | 2 | 0 | 5 |
 | preset vctl (V) | 0.4089 | 0.4750 | 0.4006 |
-| ring against N·f_ref at the preset (%) | 0.005 | -0.007 | 0.038 |
-| largest error, last 16 cycles (ps) | 31.44 | not judged | 32.45 |
-| error at the last cycle (ps) | -27.64 | -48 at 2.6 µs | -25.88 |
-| spread of the error, last 16 cycles (ps) | 3.80 | not judged | 6.56 |
-| fout, last 16 cycles (MHz) | 999.9913 | not judged | within 0.1% |
-| duty at clk_out (%) | 50.26 | no clock | 49.59 |
-| spur (dBc) | -63.73 | not judged | -64.43 |
-| power (mW) | 3.569 | not judged | 4.864 |
-| locked | 1 | stopped: no clk_out | 1 |
-| CPU of the closed run (s) | 2797 (3066 for the bench) | 2628 (whole bench) | 2986 |
+| ring against N·f_ref at the preset (%) | 0.007 | -0.007 | 0.036 |
+| largest error, last 16 cycles (ps) | 38.64 | 68.98 | 34.65 |
+| error at the last cycle (ps) | -32.80 | -59.49 | -27.13 |
+| spread of the error, last 16 cycles (ps) | 5.84 | 9.49 | 7.52 |
+| fout, last 16 cycles (MHz) | 999.9853 | 999.9713 | 999.9807 |
+| duty at clk_out (%) | 49.63 | 51.26 | 49.25 |
+| spur (dBc) | -63.28 | -61.39 | -64.07 |
+| power (mW) | 3.616 | 2.576 | 4.916 |
+| locked | 1 | 1 | 1 |
+| CPU of the closed run (s) | 5554 | 3707 | 5869 |
 
-At typ and fast the loop locks. At slow the loop tracked the reference from
-its preset (the error went from the 1 ns step to -120 ps by 0.7 µs and back to
--48 ps at 2.6 µs, with vctl steady within 0.3 mV), but clk_out never toggled,
-so the bench stopped without a verdict. The corrector's restore stage passes
-no edge while its supply vreg is below about 0.8 V in the first 20 ns, the
-bench releases hold with en at 10 ns as the logic drives it today, and the
-integrator then drives vc to 0 V, where the corrector stays dead
-(`doc/failures/loop-whole-slow-corrector-start.md`). A run that held hold
-until the gate had opened passed the clock. The fix belongs to the logic's
-hold sequencing and the corrector's repairs, which are not built yet.
+The loop locks at each corner. Every run shared the machine with other jobs:
+the slow run with hand runs of the dcc bench and the first hour of a CI run,
+typ and fast with the rest of that CI run and each other. Their CPU is
+therefore not comparable with the 2797 and 2986 s of the earlier typ and fast
+runs (revisions fd005b2 and de0781c, before the corrector's repair). The
+earlier slow run passed no clock at clk_out
+(`doc/failures/loop-whole-slow-corrector-start.md`).
 
-The lock transient below is the typ run of this table (`make plots WAVES=...`
-on its waves, revision fd005b2).
+The lock transient below is the earlier typ run of revision fd005b2, before
+the corrector's repair (`make plots WAVES=...` on its waves). It was not drawn
+again from the run of this table, since matplotlib is not on this machine.
 
 ![lock transient at typ](doc/plots/lock_typ.png)
 
@@ -564,7 +555,7 @@ Longer runs, recorded outside CI:
 
 | Target | What it runs | CPU |
 |---|---|---|
-| `make loop-whole CORNER=typ` | the whole transistor loop from the phase step, on the merged extraction | 44 to 50 minutes |
+| `make loop-whole CORNER=typ` | the whole transistor loop from the phase step, on the merged extraction | 62 to 98 minutes for the closed run at revision 3f093ad, on a shared machine |
 | `make extraction-ratio` | the merged extraction against the schematic at bands 0, 8 and 15 at each corner | about 2.5 minutes |
 | `make ring-drift` | the ring's end-to-end drift over temperature at band 8 with the bias block (schematic; ENACLK_CELLS=build/pex/cells.spice for the extraction) | about 5 minutes |
 | `make model-params` | the model bench at each corner on the merged extraction, copied to `tests/cases/model_*.txt` for the logic bench | 12 to 21 minutes a corner |
@@ -579,58 +570,46 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-Runs of `.ci/run` on clean clones of revisions 5dd3456 and 4278a2c, with
+The last run of `.ci/run` was on a clean clone of revision 3f093ad, with
 CI=true and an empty HOME (`time bash .ci/run`), held to 2 cores (`taskset
--c 0,1`, so that signoff also saw 2) with no other job of the project on the
-machine, exited 0. Each ended SIGNOFF OPEN (24 of 32 spec items passed,
-every failure on the open list) for `signoff/enaclk.toml` and SIGNOFF PASS
-for `signoff/vco.toml`, and caught every planted fault of CI. The two
-revisions differ only in how the gate bench calls the measurement tool, and
-every figure of the two runs is the same, but the second took a quarter more
-CPU in every bench, for a reason that was not looked into. No run on 8 cores was made at
-these revisions; the last one, of revision bc29fa0 on 6 cores before the
-extraction, took 20 min 16 s.
+-c 0,1`, so that signoff also saw 2). It exited 0, with SIGNOFF OPEN for
+`signoff/enaclk.toml` (25 of 33 spec items passed, every failure on the open
+list) and SIGNOFF PASS for `signoff/vco.toml`, and caught every planted fault
+of CI. It took 123 min 6 s wall and 233.1 minutes of user CPU, over both the
+120 minutes that CI must land in and the plan's 150 minutes of CPU (ci_time
+in the open list). Whole transistor runs of the loop bench ran on one or two
+of the other six cores throughout it.
+
+Two earlier 2-core runs, of revisions 5dd3456 and 4278a2c, with no other job
+of the project on the machine, gave every figure the same and took 54 min
+50 s and 107.7 minutes of CPU, and 68 min 10 s and 134.1 minutes. The second
+took a quarter more CPU in every bench, and the run of 3f093ad more again, for
+a reason that was not looked into.
 
 | Run | Wall time | User CPU |
 |---|---|---|
 | 2 cores, 5dd3456 | 54 min 50 s | 107.7 min |
 | 2 cores, 4278a2c | 68 min 10 s | 134.1 min |
+| 2 cores, 3f093ad | 123 min 6 s | 233.1 min |
 
 CPU by bench, summed over its runs (s):
 
-| Bench | Runs | 5dd3456 | 4278a2c |
-|---|---|---|---|
-| model | 3 corners | 2444 (typ 1067, slow 617, fast 760) | 3260 (typ 1388, slow 785, fast 1087) |
-| loop | 3 corners, N = 10 at slow and fast | 2314 (typ 501, slow 822, fast 991) | 3031 (typ 699, slow 1089, fast 1243) |
-| vco | 3 corners | 317 | 356 |
-| dcc | 3 corners and 10 mismatch samples | 331 | 356 |
+| Bench | Runs | 5dd3456 | 4278a2c | 3f093ad |
+|---|---|---|---|---|
+| model | 3 corners | 2444 (typ 1067, slow 617, fast 760) | 3260 (typ 1388, slow 785, fast 1087) | 4192 (typ 1698, slow 1107, fast 1387) |
+| loop | 3 corners, N = 10 at slow and fast | 2314 (typ 501, slow 822, fast 991) | 3031 (typ 699, slow 1089, fast 1243) | 3990 (typ 907, slow 1422, fast 1661) |
+| vco | 3 corners | 317 | 356 | 506 |
+| dcc | 3 corners and 10 mismatch samples | 331 (6 runs) | 356 (6 runs) | 918 (10 runs) |
+| dcc, opening run | 3 corners | | | 1665 |
 
-The dcc bench's CPU counts the six runs that printed it; the seven that
-stopped unsettled print none.
+The dcc bench's CPU counts the runs that printed it; a run that stops
+unsettled prints none.
 
 The plan budgets 150 minutes of CPU for the whole specification: about 110 for
 the benches of the loop, model, ring, corrector, gate, divider and pump, 20
 for the loop bench at N = 10 at slow and fast, and 20 for the drawn ring's
 checks, the logic's flow and the reference loss in the loop bench's
-transistor run. The slower run's 134.1 min leaves 15.9 minutes for the flow
-and the reference loss, which are not built yet.
-
-The dcc bench's opening run (row gate_opening_pulse) came after those runs
-and costs about 17 minutes of CPU over the three corners (1006 s in the run
-of 8c9cfa2 below). Revision 289ff05, the first repair of that row, was run on
-2 cores while a whole transistor run and four crossing runs used the other
-six cores for its first 70 minutes. It took 122 min 43 s and 237.3 minutes of
-user CPU, about twice the CPU of the earlier runs in the benches that
-overlapped those jobs, and ended SIGNOFF FAIL on the operating point of the
-model and loop benches at typ and fast, so it was reverted. The revert,
-revision 8c9cfa2, was run on a clean clone with all 8 cores and no other job
-of the project: 43 min 54 s wall and 278.5 minutes of user CPU, exit 0,
-SIGNOFF OPEN for `signoff/enaclk.toml` (24 of 33 spec items, every failure
-on the open list) and SIGNOFF PASS for `signoff/vco.toml`. Its CPU is not
-comparable with the 2-core runs, since eight benches at once take far more
-CPU each, and no 2-core run of it was made. With
-the opening run added, the two 2-core runs above come to about 124 and 151
-minutes of CPU, so the slower of them would miss the plan's 150.
+transistor run. The logic's flow and the reference loss are not built yet.
 
 Three planted faults run in CI and each is caught. The layout's fault (a gate
 contact left out of the ring's last finger) is caught by LVS in the ring's own

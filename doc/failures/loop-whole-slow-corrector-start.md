@@ -7,3 +7,9 @@ A 400 ns run of the same deck, saving the corrector's nodes, showed ck at full s
 The dcc bench's full run from the corrector's preset at slow and 1000 MHz (`python3 benches/dcc.py --corner slow --search`, same netlists, 409 s of CPU) stopped the same way, so its start nodes at slow and 1000 MHz are still those of the ring before its restore stage.
 
 A run of the same deck with hold kept high until 150 ns, after the gate had opened at about 20 ns, passed the clock from 20 ns on, and after the release vc rose from 0.5 V towards 0.88 V at 300 ns, still moving. So releasing hold only once the gate reports open starts the corrector here, as the logic's repairs ask, but whether vc then settles inside the trim's range was not run. The fix belongs with the corrector's repairs and the logic's hold sequencing, which are not built yet (open list).
+
+## Fix
+
+The corrector now presets only in reset and trims on its own output while held, and the logic lowers hold on the third fb edge after en, once the gate's open report has passed its synchroniser (`dcc-opening-runt` failure note). The whole run lowers hold at 70 ns, 60 ns after en. At slow on the merged extraction (`make loop-whole CORNER=slow`, revision 3f093ad, 3707 s of CPU for the closed run) the loop locked, with a last error of -59.49 ps, a spread of 9.49 ps over the last 16 cycles, 999.9713 MHz and 51.26% duty at clk_out.
+
+The same runs at typ and fast at that revision locked too (last errors -32.80 and -27.13 ps, 49.63 and 49.25% duty at clk_out).
