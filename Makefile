@@ -178,7 +178,7 @@ unit: model-filter-test
 # the drawn ring, Magic's extraction of it, and the project's own netlist with the parallel fingers merged,
 # which both configurations sign off on
 PDK_ROOT ?= /opt/pdk
-.PHONY: gds pex fingers-test
+.PHONY: gds pex fingers-test layout-test
 gds: build/gds/vco.gds
 
 build/gds/vco.gds: layout/vco.py circuits/vco.spice
@@ -206,6 +206,10 @@ build/pex/cells.spice: build/pex/vco.spice
 fingers-test: build/extracted/vco.spice
 	python3 tests/fingers_test.py
 unit: fingers-test
+
+layout-test:
+	python3 tests/layout_test.py
+unit: layout-test
 
 # the merged extraction against the schematic: bands 0, 8 and 15 at both ends of the control window at each
 # corner, read on a ring node, recorded outside CI (two ngspice runs at a time)

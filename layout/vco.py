@@ -1,6 +1,7 @@
 # klayout -zz -r layout/vco.py -rd output=build/gds/vco.gds
 # Sizes and nets are read from the vco subcircuit of circuits/vco.spice, so a resized schematic is redrawn as
 # it stands; only the placement below is written here.
+import math
 import re
 import sys
 from itertools import zip_longest
@@ -78,6 +79,9 @@ TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
 FIRST_TAP = 8.0
 UNIT_WIDTH = 12.0
+TIE_GAP = 0.6
+# LU.b: every part of N+ active in PWell within 20 um of a substrate tie
+TIE_REACH = 20.0
 SEGMENT = 60.0
 POWER = ("vdd", "vss")
 
@@ -283,8 +287,24 @@ def capacitor(drawing, device):
     return slot
 
 
+def tie_reach(left, right, start, width, depth):
+    """Distance in um from the far side of a lower-row device, start to start + width and depth deep, to the
+    nearer of the tap slots at x = left and x = right (None where there is none), whose actives span
+    x + 0.4 to x + 1.4 and the row's first 1 um, taken at the side's two ends and at its point nearest the
+    middle between the taps; infinite with no tap."""
+    if width < 0 or depth < 0:
+        raise ValueError(f"a device {width} um wide and {depth} um deep")
+    edges = ([] if left is None else [left + 1.4]) + ([] if right is None else [right + 0.4])
+    if not edges:
+        return math.inf
+    middle = min(max(sum(edges) / len(edges), start), start + width)
+    return max(min(math.hypot(abs(x - edge), max(depth - 1.0, 0.0)) for edge in edges)
+               for x in (start, start + width, middle))
+
+
 class Rows:
-    """Pairs left to right, with a tap pair at least every TAP_EVERY um and one pSD a run of PMOS."""
+    """Pairs left to right, with a tap pair at least every TAP_EVERY um, one pSD a run of PMOS, and a
+    substrate-tie strip along an NMOS that lies beyond the taps' reach."""
 
     def __init__(self, drawing, devices, parts):
         self.drawing = drawing
@@ -400,12 +420,44 @@ class Rows:
                 mirror = pya.DTrans.M0 if sign < 0 else pya.DTrans.R0
                 top.insert(pya.DCellInstArray(slot.cell.cell_index(),
                                               pya.DTrans(mirror, snap(pair["x"]), snap(y0))))
+        self.tie_strips(lower_ys)
         height = max([high for _, _, high in self.runs] + [1.0])
         for left, right, high in self.runs:
             self.drawing.box(top, "psd", left - 0.18, -0.3, right + 0.18, high + 0.3)
         for left, right in self.wells:
             self.drawing.box(top, "nwell", left - 0.4, -0.4, right + 0.4, height + 0.4)
         return pins
+
+    def tie_strips(self, lower_ys):
+        """An NMOS in the lower row whose far side lies more than TIE_REACH from the taps on either side gets
+        a substrate-tie strip along that side, joined in Metal1 to those two taps. The reach is taken from the
+        slot's box, which holds the active, to the taps' actives. Every other device between the two taps must
+        end at least TIE_GAP short of this one's depth, so that the strip passes clear of it."""
+        for pair in self.pairs:
+            slot = pair["lower"]
+            device = slot and self.devices.get(slot.cell.name)
+            if not device or not device["model"].endswith("nmos"):
+                continue
+            taps = [other["x"] for other in self.pairs if other["group"] == pair["group"] and other["lower"]
+                    and other["lower"].cell.name.startswith("ptap")]
+            left = max((x for x in taps if x < pair["x"]), default=None)
+            right = min((x for x in taps if x > pair["x"]), default=None)
+            depth = slot.cell.dbbox().top
+            reach = tie_reach(left, right, pair["x"], slot.width, depth)
+            if reach <= TIE_REACH:
+                continue
+            if left is None or right is None:
+                fail(f"{slot.cell.name} reaches {reach:.1f} um from a tap with no tap on one side for a tie strip")
+            deeper = [other["lower"].cell.name for other in self.pairs if other is not pair and other["lower"]
+                      and left < other["x"] < right and other["lower"].cell.dbbox().top > depth - TIE_GAP]
+            if deeper:
+                fail(f"the tie strip under {slot.cell.name} would run into {deeper}")
+            y0 = lower_ys[pair["group"]]
+            far = y0 - depth - TIE_GAP
+            self.drawing.pcell(self.drawing.top, "ptap1", {"w": f"{snap(right - left + 1.0):g}u", "l": "1u"},
+                               left + 0.4, far - 1.0)
+            for x in (left, right):
+                self.drawing.box(self.drawing.top, "metal1", x + 0.6, far - 0.5, x + 1.2, y0 - 0.5)
 
     def group_of(self, name):
         name = self.parts[name][0]
@@ -631,4 +683,5 @@ def main(output):
     drawing.layout.write(output)
 
 
-main(globals().get("output", "build/gds/vco.gds"))
+if __name__ == "__main__":
+    main(globals().get("output", "build/gds/vco.gds"))

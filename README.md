@@ -445,8 +445,13 @@ The ring is drawn by `layout/vco.py`, a KLayout script that places the kit's
 PCells (SG13_dev) for the devices of `circuits/vco.spice` in a row of PMOS
 over a mirrored row of NMOS, with the bank capacitors beside their switches,
 the restore stage at the ring's output and every port labelled on metal (`make
-gds`, build/gds/vco.gds). It is still the strip of the second cut, 943.7 ×
-128.9 µm; the compact cluster that the design review asks for (the ring core
+gds`, build/gds/vco.gds). A pair of taps comes before the next device once
+16 µm of the rows have passed since the last pair. The kit's deck passes a
+shape of N+ active under LU.b when any part of it lies within 20 µm of a
+substrate tie, so the script itself keeps every part of an NMOS within that
+reach. The bias mirror xmtn1, 45 µm long, has a tie strip along its far side,
+joined in Metal1 to the taps at its ends. It is still the strip of the second
+cut, 943.7 × 128.9 µm; the compact cluster that the design review asks for (the ring core
 as one cluster with the large mirrors and the gate filter's capacitors beside
 it) is not drawn yet (ring_compact in the open list). LVS compares the drawing
 with `circuits/vco.spice`, which carries no estimated wire loads. In its own
