@@ -409,7 +409,8 @@ def initial_conditions(state):
     return lines
 
 
-def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_steps=True, rshunt=None):
+def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_steps=True, rshunt=None,
+         newton_first=True):
     lines = [
         title,
         f".include {header}",
@@ -421,7 +422,8 @@ def deck(title, header, cells, body, saves, stop, max_step, raw=False, gmin_step
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap" + ("" if gmin_steps else " gminsteps=0") + (f" rshunt={rshunt:g}" if rshunt else ""),
+        "option method=trap" + ("" if gmin_steps else " gminsteps=0") + (f" rshunt={rshunt:g}" if rshunt else "")
+        + ("" if newton_first else " noopiter"),
         "save all" if raw else "save " + " ".join(saves),
         f"tran 20p {stop:.12e} 0 {max_step:.3e}",
         "wrdata waves.txt " + " ".join(saves),
@@ -660,11 +662,13 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     # stage all three failed at typ on the merged extraction (a NaN solution, trouble at ref_pad), while
     # the same deck with 1 Tohm from every node to ground found its operating point directly (43.5 s of
     # CPU in a hand run of the deck of revision fd005b2). That shunt draws about a picoampere a node
-    # over the warm start's 37 ns, so the deck with it stands behind the first.
+    # over the warm start's 37 ns, so the deck with it stands behind the first. The second deck also
+    # begins with gmin stepping, since a direct solution that ends in NaN leaves every stepping after it
+    # failing too (at fast, in hand runs of the CI deck of revision 8a6ade4).
     text = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP, raw=True,
                 gmin_steps=False)
     fallback = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP,
-                    raw=True, rshunt=1e12)
+                    raw=True, rshunt=1e12, newton_first=False)
     waves, warm_cpu = simulate(folder / "warm", text, fallback)
     try:
         warm_state = node_state(read_raw_last(folder / "warm" / "state.raw"), lambda node: node not in DRIVEN)
