@@ -663,8 +663,8 @@ def transistor_run(header, netlist, folder, vdd, band, kvco, state):
     # the same deck with 1 Tohm from every node to ground found its operating point directly (43.5 s of
     # CPU in a hand run of the deck of revision fd005b2). That shunt draws about a picoampere a node
     # over the warm start's 37 ns, so the deck with it stands behind the first. The second deck also
-    # begins with gmin stepping, since a direct solution that ends in NaN leaves every stepping after it
-    # failing too (at fast, in hand runs of the CI deck of revision 8a6ade4).
+    # begins with gmin stepping (noopiter). At fast its direct solution ended in NaN and every stepping
+    # after it failed, while gmin stepping from the start found the point.
     text = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP, raw=True,
                 gmin_steps=False)
     fallback = deck("enaclk transistor run, warm start", header, netlist, body, saves, WARM, TRANSISTOR_STEP,

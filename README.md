@@ -457,7 +457,7 @@ it) is not drawn yet (ring_compact in the open list). LVS compares the drawing
 with `circuits/vco.spice`, which carries no estimated wire loads. In its own
 configuration (`signoff/vco.toml`, kind analog) the drawn ring passes DRC, LVS
 and its extraction, and its own bench runs on that extraction: `signoff run
-signoff/vco.toml` ended SIGNOFF PASS in the CI run of revision 4278a2c (DRC, LVS, the extraction, range_high on it at the three corners, and the layout fault). The area row takes the
+signoff/vco.toml` ended SIGNOFF PASS in the CI run of revision 4239ae2 (DRC, LVS, the extraction, range_high on it at the three corners, and the layout fault). The area row takes the
 ring's bounding box, 121 655 µm², from the drawing and the rest of the IP
 from device sizes (Results above). A planted fault, a gate contact left out of
 the last finger (`tests/faults/vco_layout_missing_contact.patch`), is caught
@@ -575,15 +575,24 @@ rows on the committed typ parameters with the filter measured now (seconds).
 
 ### CI time
 
-The last run of `.ci/run` was on a clean clone of revision 3f093ad, with
-CI=true and an empty HOME (`time bash .ci/run`), held to 2 cores (`taskset
--c 0,1`, so that signoff also saw 2). It exited 0, with SIGNOFF OPEN for
-`signoff/enaclk.toml` (25 of 33 spec items passed, every failure on the open
-list) and SIGNOFF PASS for `signoff/vco.toml`, and caught every planted fault
-of CI. It took 123 min 6 s wall and 233.1 minutes of user CPU, over both the
-120 minutes that CI must land in and the plan's 150 minutes of CPU (ci_time
-in the open list). Whole transistor runs of the loop bench ran on one or two
-of the other six cores throughout it.
+The last run of `.ci/run` was on a clean clone of revision 4239ae2, with
+CI=true and an empty HOME (`time bash .ci/run`), on all 8 cores of the
+machine. It exited 0, with SIGNOFF OPEN for `signoff/enaclk.toml` (25 of 33
+spec items passed, every failure on the open list) and SIGNOFF PASS for
+`signoff/vco.toml`, and caught every planted fault of CI. It took 46 min 52 s
+wall and 279.7 minutes of user CPU, more CPU than any 2-core run, for a reason
+that was not looked into.
+
+The 2-core run before it, of revision 8a6ade4 (`taskset -c 0,1`, so that
+signoff also saw 2, with no other job on the machine), took 114 min 50 s wall
+and 220.9 minutes of CPU and ended SIGNOFF FAIL. The loop bench at fast found
+no operating point for its warm start and stopped before its transistor run,
+which revision 4239ae2 mends (loop-warm-op-restore failure note). That run is
+therefore short of the loop bench's check at fast, and no complete 2-core run
+of the present revision was made. Both that run and the run of 3f093ad were
+over the 120 minutes that CI must land in and the plan's 150 minutes of CPU
+(ci_time in the open list). Whole transistor runs of the loop bench ran on one
+or two of the other six cores throughout the run of 3f093ad.
 
 Two earlier 2-core runs, of revisions 5dd3456 and 4278a2c, with no other job
 of the project on the machine, gave every figure the same and took 54 min
@@ -596,6 +605,8 @@ a reason that was not looked into.
 | 2 cores, 5dd3456 | 54 min 50 s | 107.7 min |
 | 2 cores, 4278a2c | 68 min 10 s | 134.1 min |
 | 2 cores, 3f093ad | 123 min 6 s | 233.1 min |
+| 2 cores, 8a6ade4, stopped at the loop bench's warm start at fast | 114 min 50 s | 220.9 min |
+| 8 cores, 4239ae2 | 46 min 52 s | 279.7 min |
 
 CPU by bench, summed over its runs (s):
 
