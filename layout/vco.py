@@ -433,15 +433,16 @@ class Rows:
         a substrate-tie strip along that side, joined in Metal1 to those two taps. The reach is taken from the
         slot's box, which holds the active, to the taps' actives. Every other device between the two taps must
         end at least TIE_GAP short of this one's depth, so that the strip passes clear of it."""
+        taps = [(pair["group"], pair["x"]) for pair in self.pairs
+                if pair["lower"] and pair["lower"].cell.name.startswith("ptap")]
         for pair in self.pairs:
             slot = pair["lower"]
             device = slot and self.devices.get(slot.cell.name)
             if not device or not device["model"].endswith("nmos"):
                 continue
-            taps = [other["x"] for other in self.pairs if other["group"] == pair["group"] and other["lower"]
-                    and other["lower"].cell.name.startswith("ptap")]
-            left = max((x for x in taps if x < pair["x"]), default=None)
-            right = min((x for x in taps if x > pair["x"]), default=None)
+            row = [x for group, x in taps if group == pair["group"]]
+            left = max((x for x in row if x < pair["x"]), default=None)
+            right = min((x for x in row if x > pair["x"]), default=None)
             depth = slot.cell.dbbox().top
             reach = tie_reach(left, right, pair["x"], slot.width, depth)
             if reach <= TIE_REACH:

@@ -24,7 +24,7 @@ def near_one_side():
     # device 2-10 between taps at 0 and 30: the far end, 10, is 8.6 from the left active and 20.4 from the
     # right; a shallow device adds nothing below the taps' 1 um
     assert close(vco.tie_reach(0.0, 30.0, 2.0, 8.0, 0.5), 8.6)
-    # mirrored: the same device seen from the right tap alone
+    # its mirror image, 22-30 with only a right tap, and the same device with only a left one
     assert close(vco.tie_reach(None, 30.0, 22.0, 8.0, 0.5), 8.4)
     assert close(vco.tie_reach(0.0, None, 2.0, 8.0, 0.5), 8.6)
 
