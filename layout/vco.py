@@ -79,6 +79,8 @@ TOPMETAL_WIDTH = 1.8
 TAP_EVERY = 16.0
 FIRST_TAP = 8.0
 UNIT_WIDTH = 12.0
+TAP_LEFT = 0.4
+TAP_SIDE = 1.0
 TIE_GAP = 0.6
 # LU.b: every part of N+ active in PWell within 20 um of a substrate tie
 TIE_REACH = 20.0
@@ -260,9 +262,10 @@ def resistor(drawing, device):
 
 def tap(drawing, kind, net, name):
     slot = Slot(drawing, name)
-    drawing.pcell(slot.cell, kind, {"w": "1u", "l": "1u"}, 0.4, 0)
-    slot.square("via1", 0.9, 0.5, VIA / 2)
-    slot.bars.append((net, 0.5))
+    side = f"{TAP_SIDE:g}u"
+    drawing.pcell(slot.cell, kind, {"w": side, "l": side}, TAP_LEFT, 0)
+    slot.square("via1", TAP_LEFT + TAP_SIDE / 2, TAP_SIDE / 2, VIA / 2)
+    slot.bars.append((net, TAP_SIDE / 2))
     slot.width = 1.8
     return slot
 
@@ -289,16 +292,16 @@ def capacitor(drawing, device):
 
 def tie_reach(left, right, start, width, depth):
     """Distance in um from the far side of a lower-row device, start to start + width and depth deep, to the
-    nearer of the tap slots at x = left and x = right (None where there is none), whose actives span
-    x + 0.4 to x + 1.4 and the row's first 1 um, taken at the side's two ends and at its point nearest the
-    middle between the taps; infinite with no tap."""
+    nearer of the tap slots at x = left and x = right (None where there is none), whose actives are
+    TAP_SIDE square from x + TAP_LEFT, taken at the side's two ends and at its point nearest the middle
+    between the taps; infinite with no tap."""
     if width < 0 or depth < 0:
         raise ValueError(f"a device {width} um wide and {depth} um deep")
-    edges = ([] if left is None else [left + 1.4]) + ([] if right is None else [right + 0.4])
+    edges = ([] if left is None else [left + TAP_LEFT + TAP_SIDE]) + ([] if right is None else [right + TAP_LEFT])
     if not edges:
         return math.inf
     middle = min(max(sum(edges) / len(edges), start), start + width)
-    return max(min(math.hypot(abs(x - edge), max(depth - 1.0, 0.0)) for edge in edges)
+    return max(min(math.hypot(abs(x - edge), max(depth - TAP_SIDE, 0.0)) for edge in edges)
                for x in (start, start + width, middle))
 
 
@@ -455,10 +458,12 @@ class Rows:
                 fail(f"the tie strip under {slot.cell.name} would run into {deeper}")
             y0 = lower_ys[pair["group"]]
             far = y0 - depth - TIE_GAP
-            self.drawing.pcell(self.drawing.top, "ptap1", {"w": f"{snap(right - left + 1.0):g}u", "l": "1u"},
-                               left + 0.4, far - 1.0)
+            self.drawing.pcell(self.drawing.top, "ptap1",
+                               {"w": f"{snap(right - left + TAP_SIDE):g}u", "l": f"{TAP_SIDE:g}u"},
+                               left + TAP_LEFT, far - TAP_SIDE)
             for x in (left, right):
-                self.drawing.box(self.drawing.top, "metal1", x + 0.6, far - 0.5, x + 1.2, y0 - 0.5)
+                self.drawing.box(self.drawing.top, "metal1", x + TAP_LEFT + 0.2, far - TAP_SIDE / 2,
+                                 x + TAP_LEFT + TAP_SIDE - 0.2, y0 - TAP_SIDE / 2)
 
     def group_of(self, name):
         name = self.parts[name][0]

@@ -451,9 +451,9 @@ shape of N+ active under LU.b when any part of it lies within 20 µm of a
 substrate tie, so the script itself keeps every part of an NMOS within that
 reach. The bias mirror xmtn1, 45 µm long, has a tie strip along its far side,
 joined in Metal1 to the taps at its ends. It is still the strip of the second
-cut, 943.7 × 128.9 µm; the compact cluster that the design review asks for (the ring core
-as one cluster with the large mirrors and the gate filter's capacitors beside
-it) is not drawn yet (ring_compact in the open list). LVS compares the drawing
+cut, 943.7 × 128.9 µm; the compact cluster that the design review asks for
+(the ring core as one cluster with the large mirrors and the gate filter's
+capacitors beside it) is not drawn yet (ring_compact in the open list). LVS compares the drawing
 with `circuits/vco.spice`, which carries no estimated wire loads. In its own
 configuration (`signoff/vco.toml`, kind analog) the drawn ring passes DRC, LVS
 and its extraction, and its own bench runs on that extraction: `signoff run
